@@ -1,0 +1,39 @@
+# duitune_lc_pll
+
+PYTHON ?= /usr/bin/python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIG := signoff/pll.toml
+
+.PHONY: setup test check lock osc start plots clean
+
+# install the Python packages into a project venv
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV)/.done
+
+# measurement tests, then the whole sign-off
+test: setup
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+
+check: setup
+	python3 -m pytest -q tests
+
+# transistor loop at typ and its plot
+lock: setup
+	signoff sim $(CONFIG) loop --corner typ
+	python3 doc/plots.py lock build/signoff/pll.sim.loop/spec/loop/typ
+
+osc: setup
+	signoff sim $(CONFIG) osc --corner typ
+	python3 doc/plots.py tuning build/signoff/pll.sim.osc/spec/osc/typ
+
+start: setup
+	signoff sim $(CONFIG) start --corner slow --at temp=-40
+
+clean:
+	rm -rf build

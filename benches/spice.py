@@ -1,0 +1,117 @@
+"""ngspice runs for the command benches"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# ngspice lines that void a run even when it exits 0
+FATAL = re.compile(
+    r"(^|\s)(error|fatal|singular matrix|timestep too small|"
+    r"could not find|unknown subckt|no such|can't find)",
+    re.IGNORECASE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Read the corner that signoff set, and fail outside it."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+             "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise SimulationError("not started by signoff, missing " + " ".join(missing))
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
+    }
+
+
+def write_spiceinit(folder):
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in OSDI:
+        path = pdk / "libs.tech" / "ngspice" / "osdi" / name
+        if not path.exists():
+            raise SimulationError(f"kit model {path} is missing")
+        lines.append(f"osdi {path}")
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name="run", timeout=3600):
+    """Write deck into folder, run ngspice in batch, return the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = folder / f"{name}.log"
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=folder, capture_output=True, text=True, timeout=timeout,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{deck_path} timed out after {timeout} s") from exc
+    log = done.stdout + done.stderr
+    log_path.write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{deck_path} exited {done.returncode}, see {log_path}")
+    bad = [line for line in log.splitlines()
+           if FATAL.search(line) and "warning" not in line.lower()]
+    if bad:
+        raise SimulationError(f"{deck_path}: {bad[0].strip()}")
+    return log
+
+
+def run_many(jobs, workers=None):
+    """Run (deck, folder, name) jobs, each one ngspice thread, a fixed number at once."""
+    workers = workers or int(os.environ.get("PLL_WORKERS", "2"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))
+
+
+def read_wrdata(path, columns):
+    """Read a wrdata file of one sweep into a dict of arrays.
+
+    wrdata writes a scale column before every vector, so n vectors make
+    2 n columns. Only the first scale is kept, as time.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(
+            f"{path}: {data.shape[1]} columns, expected {2 * len(columns)}")
+    out = {"time": data[:, 0]}
+    for index, column in enumerate(columns):
+        out[column] = data[:, 2 * index + 1]
+    return out
+
+
+def figure(name, value, fmt="{:.6g}"):
+    """Print a figure as signoff reads it."""
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} has no finite value")
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
