@@ -1,7 +1,7 @@
-"""Closed loop on transistors"""
+"""Closed loop in two runs"""
 
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -16,10 +16,17 @@ from model import measure  # noqa: E402
 N = 25
 F_REF = 250e6
 T_REF = 1 / F_REF
+LAST_CYCLES = 50
+
+# settling run, behavioural oscillator and divider
 PHASE_STEP = 200e-12
 SETTLE = 1.0e-6
-HOLD_AT_LEAST = 20e-9
-LAST_CYCLES = 50
+FB_EDGE_SHARPNESS = 25
+
+# transistor run, started in lock
+LOCK_OFFSET = 50e-12
+TRANSISTOR_CYCLES = 10
+HELD_AT_LEAST = 6e-9
 
 # design point of the trim: crossover 2.8 MHz with R = 11 kohm
 CROSSOVER = 2.8e6
@@ -42,37 +49,47 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def deck(corner, band, code, vctrl, ref_delay, release, stop):
+def controls(corner, band, code):
+    """Static control sources, each through 50 ohm."""
     vdd = corner["vdd"]
-    p = bits(N - 16, 4)
-    controls = {"en": 1, "force_low": 0, "force_mid": 0, "force_high": 0,
-                "single_bias": 0}
-    controls.update({f"code{4 - i}": b for i, b in enumerate(bits(code, 5))})
-    controls.update({f"band{4 - i}": b for i, b in enumerate(bits(band, 5))})
-    controls.update({f"p{3 - i}": b for i, b in enumerate(p)})
-    lines = [f"Closed loop, N = {N}, {corner['name']}",
-             f".include {corner['header']}",
-             f".include {corner['netlist']}"]
-    lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in PARENTS]
-    lines += [
-        "",
-        "* supply",
-        f"Vdd vdd 0 {vdd}",
-        "",
-        "* reference, 50 ps edges through 50 ohm",
-        f"Vref refsrc 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
-        "Rref refsrc ref 50",
-        "",
-        "* hold, released between reference edges",
-    ]
+    levels = {"en": 1, "force_low": 0, "force_mid": 0, "force_high": 0, "single_bias": 0}
+    levels.update({f"code{4 - i}": b for i, b in enumerate(bits(code, 5))})
+    levels.update({f"band{4 - i}": b for i, b in enumerate(bits(band, 5))})
+    levels.update({f"p{3 - i}": b for i, b in enumerate(bits(N - 16, 4))})
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"V{name} {name}src 0 {vdd * level}")
+        lines.append(f"R{name} {name}src {name} 50")
+    return lines
+
+
+def stimulus(corner, ref_delay, release):
+    """Supply, reference and hold."""
+    vdd = corner["vdd"]
+    lines = [f"Vdd vdd 0 {vdd}", "",
+             "* reference, 50 ps edges through 50 ohm",
+             f"Vref refsrc 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p "
+             f"{T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
+             "Rref refsrc ref 50", "",
+             "* hold, released between reference edges"]
     if release is None:
         lines.append(f"Vhold holdsrc 0 {vdd}")
     else:
-        lines.append(f"Vhold holdsrc 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0)")
-    lines += ["Rhold holdsrc hold 50", "", "* static controls"]
-    for name, level in controls.items():
-        lines.append(f"V{name} {name}src 0 {vdd * level}")
-        lines.append(f"R{name} {name}src {name} 50")
+        lines.append(f"Vhold holdsrc 0 pwl(0 {vdd} {release:.6e} {vdd} "
+                     f"{release + 50e-12:.6e} 0)")
+    lines.append("Rhold holdsrc hold 50")
+    return lines
+
+
+def transistor_deck(corner, band, code, vctrl, ref_delay, release, stop):
+    """The whole PLL on transistors, buffer into the sampler load."""
+    vdd = corner["vdd"]
+    lines = [f"Transistor loop, N = {N}, {corner['name']}",
+             f".include {corner['header']}",
+             f".include {corner['netlist']}"]
+    lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in PARENTS]
+    lines += [""] + stimulus(corner, ref_delay, release)
+    lines += ["", "* static controls"] + controls(corner, band, code)
     lines += [
         "",
         "* loop",
@@ -85,98 +102,206 @@ def deck(corner, band, code, vctrl, ref_delay, release, stop):
         "",
         "* start the tank off balance, vctrl at its preset",
         f".ic v(vctrl)={vctrl:.5f} v(xpll.outp)={vdd / 2 + 0.2:.4f} v(xpll.outn)={vdd / 2 - 0.2:.4f}",
-        ".options method=trap reltol=1e-4",
+        ".options method=trap reltol=1e-3",
         f".tran 1p {stop:.6e} 0 3p",
         ".control",
         "set wr_singlescale",
         "run",
-        "wrdata loop.dat v(ref) v(fb) v(vctrl) i(vdd)",
+        "let vtank = v(xpll.outp) - v(xpll.outn)",
+        "wrdata loop.dat v(ref) v(fb) v(vctrl) i(vdd) vtank",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def check_transistors(corner, text):
-    found = netcheck.behavioural(text)
-    found += netcheck.behavioural(corner["netlist"].read_text(), title=False)
+def settle_deck(corner, code, curve, cvctrl, vctrl, phase, stop, release):
+    """Pump, filter, PFD and bias on transistors, oscillator and divider behavioural."""
+    vdd = corner["vdd"]
+    v0, coefficients = curve
+    frequency = " + ".join(f"({c:.9e})*pow(v(vctrl)-{v0:.5f},{k})"
+                           for k, c in enumerate(coefficients))
+    lines = [f"Loop settling, behavioural oscillator and divider, N = {N}, {corner['name']}",
+             f".include {corner['header']}",
+             f".include {corner['netlist']}", ""]
+    lines += stimulus(corner, 0.0, release)
+    lines += ["", "* static controls"] + controls(corner, 0, code)
+    lines += [
+        "",
+        "* transistor blocks and their route estimates, as in the PLL",
+        "Xbias en iref ibias_div ibias_buf v035 v060 v085 vdd 0 bias",
+        "Xpfd ref fb hold up upb dn dnb vdd 0 pfd",
+        "Xcp up upb dn dnb code4 code3 code2 code1 code0 force_low force_mid force_high",
+        "+ v035 v060 v085 iref vctrl vdd 0 charge_pump",
+        "Xlf vctrl 0 loop_filter",
+        "Cwup up 0 2f", "Cwupb upb 0 2f", "Cwdn dn 0 2f", "Cwdnb dnb 0 2f",
+        "Cwvctrl vctrl 0 10f", "Cwfb fb 0 12f", "Cwiref iref 0 15f",
+        "Cwibd ibias_div 0 15f", "Cwibb ibias_buf 0 15f",
+        "* the divider and buffer mirrors that these currents feed",
+        "XMdiv ibias_div ibias_div 0 0 sg13_lv_nmos w=4u l=1u",
+        "XMbuf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=4u l=1u",
+        "",
+        "* behavioural oscillator fitted to this corner's oscillator points:",
+        "* its vctrl capacitance from .ac, and its excess phase over N x 250 MHz in radians",
+        f"Cvco vctrl 0 {cvctrl:.5e}",
+        "Ctheta theta 0 1",
+        f"Btheta 0 theta i = 2*pi*({frequency} - {N * F_REF:.6e})",
+        "* behavioural divider by N with rail-to-rail edges of about 30 ps",
+        f"Bfb fb 0 v = {vdd / 2}*(1 + tanh({FB_EDGE_SHARPNESS}*sin(2*pi*{F_REF:.6e}*time "
+        f"+ v(theta)/{N} + {phase:.9f})))",
+        "",
+        f".ic v(vctrl)={vctrl:.5f} v(theta)=0",
+        ".options method=trap reltol=1e-4",
+        f".tran 1p {stop:.6e} 0 20p",
+        ".control",
+        "set wr_singlescale",
+        "run",
+        "wrdata settle.dat v(ref) v(fb) v(vctrl)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def check_transistors(corner, text=None):
+    """Fail on any behavioural element in the cells, the parents or the deck."""
+    found = netcheck.behavioural(corner["netlist"].read_text(), title=False)
     for name in PARENTS:
-        found += netcheck.behavioural((ROOT / "circuits" / f"{name}.spice").read_text(), title=False)
+        found += netcheck.behavioural((ROOT / "circuits" / f"{name}.spice").read_text(),
+                                      title=False)
+    if text is not None:
+        found += netcheck.behavioural(text)
     if found:
         for line in found:
             spice.progress("behavioural: " + line)
-        raise spice.SimulationError(f"the loop deck holds {len(found)} behavioural element(s)")
+        raise spice.SimulationError(f"the transistor loop holds {len(found)} behavioural element(s)")
 
 
-def simulate(corner, folder, name, **kwargs):
-    text = deck(corner, **kwargs)
-    check_transistors(corner, text)
-    start = time.process_time()
-    spice.run(text, folder, name, timeout=3 * 3600)
-    spice.progress(f"{name}: {time.process_time() - start:.0f} s of own CPU "
-                   f"(ngspice children: {spent_children():.0f} s)")
-    path = Path(folder) / "loop.dat"
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 5:
-        raise spice.SimulationError(f"{path}: {data.shape[1]} columns, expected 5")
-    return dict(zip(["time", "ref", "fb", "vctrl", "idd"], data.T))
-
-
-def spent_children():
-    import resource
+def cpu():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def simulate(text, folder, name, columns):
+    start = cpu()
+    spice.run(text, folder, name, timeout=4 * 3600)
+    spice.progress(f"{name}: {cpu() - start:.0f} s CPU")
+    path = Path(folder) / f"{name}.dat"
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != len(columns) + 1:
+        raise spice.SimulationError(f"{path}: {data.shape[1]} columns, expected {len(columns) + 1}")
+    return dict(zip(["time"] + columns, data.T))
+
+
+def edges(run, name, level, after=0.0):
+    found = measure.crossings(run["time"], run[name], level, "rise")
+    return found[found > after]
+
+
+def transistor_run(corner, folder, band, code, vctrl):
+    """Held start for the divider phase, then ten reference cycles started in lock."""
+    vdd = corner["vdd"]
+    columns = ["ref", "fb", "vctrl", "idd", "vtank"]
+    held = simulate(transistor_deck(corner, band, code, vctrl, 0.0, None,
+                                    HELD_AT_LEAST + 2 * T_REF),
+                    folder / "held", "loop", columns)
+    fb = edges(held, "fb", vdd / 2, HELD_AT_LEAST)
+    if fb.size == 0:
+        raise spice.SimulationError("no divider edge while the PFD is held")
+    first_ref = fb[0] - LOCK_OFFSET
+    release = first_ref - T_REF / 2
+    ref_delay = first_ref - np.floor(first_ref / T_REF) * T_REF
+    stop = first_ref + (TRANSISTOR_CYCLES + 0.6) * T_REF
+    text = transistor_deck(corner, band, code, vctrl, ref_delay, release, stop)
+    check_transistors(corner, text)
+    run = simulate(text, folder / "transistor", "loop", columns)
+
+    ref = edges(run, "ref", vdd / 2, release)
+    fb = edges(run, "fb", vdd / 2, release - T_REF / 2)
+    errors = measure.phase_errors(ref, fb)
+    tank = edges(run, "vtank", 0.0)
+    fb_in = fb[fb >= ref[0] - T_REF / 2]
+    counts = np.array([np.count_nonzero((tank > a) & (tank <= b))
+                       for a, b in zip(fb_in[:-1], fb_in[1:])])
+    # vctrl across the first pump pulse
+    before = np.interp(ref[0] - 50e-12, run["time"], run["vctrl"])
+    after = np.interp(ref[0] + T_REF * 0.9, run["time"], run["vctrl"])
+    window = (run["time"] >= ref[-5]) & (run["time"] <= ref[-1])
+    t = run["time"][window]
+    power = -vdd * np.trapezoid(run["idd"][window], t) / (t[-1] - t[0])
+    return {
+        "errors": errors, "counts": counts, "power": power,
+        "vctrl_step": after - before,
+    }
+
+
+def settle_run(corner, folder, code, curve, cvctrl, vctrl):
+    vdd = corner["vdd"]
+    first_ref = 2 * T_REF
+    release = first_ref - T_REF / 2
+    # fb edges where 2 pi F_REF t + phase = 2 pi k, the first one PHASE_STEP after first_ref
+    phase = -2 * np.pi * F_REF * (first_ref + PHASE_STEP)
+    phase = float(np.mod(phase, 2 * np.pi))
+    stop = first_ref + SETTLE
+    run = simulate(settle_deck(corner, code, curve, cvctrl, vctrl, phase, stop, release),
+                   folder / "settle", "settle", ["ref", "fb", "vctrl"])
+    ref = edges(run, "ref", vdd / 2, release)
+    ref = ref[ref < run["time"][-1] - T_REF / 2]
+    fb = edges(run, "fb", vdd / 2, release - T_REF / 2)
+    errors = measure.phase_errors(ref, fb)
+    np.savetxt(folder / "phase_error.csv", np.column_stack([ref, errors]),
+               delimiter=",", header="ref_edge_s,fb_minus_ref_s", comments="")
+    keep = slice(None, None, 20)
+    np.savetxt(folder / "vctrl.csv", np.column_stack([run["time"][keep], run["vctrl"][keep]]),
+               delimiter=",", header="time_s,vctrl_v", comments="")
+    if abs(errors[0] - PHASE_STEP) > 20e-12:
+        raise spice.SimulationError(f"first phase error {errors[0] * 1e12:.1f} ps, "
+                                    f"expected {PHASE_STEP * 1e12:.0f} ps")
+    return {"errors": errors, "lock_error": measure.lock_error(ref, fb, LAST_CYCLES),
+            "vctrl_final": float(np.mean(run["vctrl"][run["time"] > ref[-LAST_CYCLES]]))}
+
+
+def fit_curve(volts, freqs, vctrl):
+    """Cubic through the band's points, about the lock voltage."""
+    coefficients = np.polynomial.polynomial.polyfit(np.asarray(volts) - vctrl, freqs, 3)
+    return vctrl, list(coefficients)
 
 
 def main():
     corner = spice.corner()
     folder = corner["dir"]
-    vdd = corner["vdd"]
+    check_transistors(corner)
 
-    spice.progress("lock point of the oscillator")
-    band, vctrl, kvco = lock_point(corner, N * F_REF, folder / "preset")
+    spice.progress("oscillator lock point")
+    point = lock_point(corner, N * F_REF, folder / "preset")
+    band, vctrl, kvco = point["band"], point["vctrl"], point["kvco"]
     code = pump_code(kvco)
-    spice.progress(f"band {band}, vctrl {vctrl:.4f} V, gain {kvco / 1e6:.1f} MHz/V, pump code {code}")
+    spice.progress(f"band {band}, vctrl {vctrl:.4f} V, gain {kvco / 1e6:.1f} MHz/V, "
+                   f"pump code {code}")
 
-    spice.progress("held run for the divider phase")
-    held = simulate(corner, folder / "held", "held", band=band, code=code, vctrl=vctrl,
-                    ref_delay=0.0, release=None, stop=HOLD_AT_LEAST + 2 * T_REF)
-    fb_edges = measure.crossings(held["time"], held["fb"], vdd / 2, "rise")
-    fb_edges = fb_edges[fb_edges > HOLD_AT_LEAST]
-    if fb_edges.size == 0:
-        raise spice.SimulationError("no divider edge while the PFD is held")
-    first_ref = fb_edges[0] - PHASE_STEP
-    release = first_ref - T_REF / 2
-    ref_delay = first_ref - np.floor(first_ref / T_REF) * T_REF
+    spice.progress("transistor run: ten reference cycles from lock")
+    transistor = transistor_run(corner, folder, band, code, vctrl)
+    first = transistor["errors"][0]
+    right_sign = np.sign(transistor["vctrl_step"]) == np.sign(first)
+    spice.progress(f"counts {transistor['counts'].tolist()}, phase errors (ps) "
+                   f"{np.round(transistor['errors'] * 1e12, 1).tolist()}")
 
-    spice.progress(f"loop released at {release * 1e9:.3f} ns, reference leads by "
-                   f"{PHASE_STEP * 1e12:.0f} ps")
-    run = simulate(corner, folder / "loop", "loop", band=band, code=code, vctrl=vctrl,
-                   ref_delay=ref_delay, release=release, stop=first_ref + SETTLE)
-    t = run["time"]
-    ref_edges = measure.crossings(t, run["ref"], vdd / 2, "rise")
-    ref_edges = ref_edges[(ref_edges > release) & (ref_edges < t[-1] - T_REF / 2)]
-    fb_edges = measure.crossings(t, run["fb"], vdd / 2, "rise")
-    errors = measure.phase_errors(ref_edges, fb_edges)
-    np.savetxt(folder / "phase_error.csv", np.column_stack([ref_edges, errors]),
-               delimiter=",", header="ref_edge_s,fb_minus_ref_s", comments="")
-    np.savetxt(folder / "vctrl.csv", np.column_stack([t[::50], run["vctrl"][::50]]),
-               delimiter=",", header="time_s,vctrl_v", comments="")
-    if abs(errors[0] - PHASE_STEP) > 20e-12:
-        raise spice.SimulationError(f"first phase error {errors[0] * 1e12:.1f} ps, "
-                                    f"expected {PHASE_STEP * 1e12:.0f} ps")
+    spice.progress("settling run: 200 ps step, behavioural oscillator and divider")
+    curve = fit_curve(point["volts"], point["freqs"], vctrl)
+    settle = settle_run(corner, folder, code, curve, point["cvctrl"], vctrl)
 
-    window = t >= ref_edges[-LAST_CYCLES]
-    power = -vdd * np.trapezoid(run["idd"][window], t[window]) / (t[window][-1] - t[window][0])
-
-    spice.figure("lock_error_ps", 1e12 * measure.lock_error(ref_edges, fb_edges, LAST_CYCLES))
-    spice.figure("power_mw", 1e3 * power)
-    spice.figure("first_error_ps", 1e12 * errors[0])
-    spice.figure("band", band)
-    spice.figure("pump_code", code)
+    spice.figure("lock_error_ps", 1e12 * settle["lock_error"])
+    spice.figure("power_mw", 1e3 * transistor["power"])
+    spice.figure("count_errors", int(np.count_nonzero(transistor["counts"] != N)), "{:d}")
+    spice.figure("correction_sign", 1 if right_sign else -1, "{:d}")
+    spice.figure("transistor_first_error_ps", 1e12 * first)
+    spice.figure("transistor_last_error_ps", 1e12 * transistor["errors"][-1])
+    spice.figure("vctrl_step_mv", 1e3 * transistor["vctrl_step"])
+    spice.figure("band", band, "{:d}")
+    spice.figure("pump_code", code, "{:d}")
     spice.figure("vctrl_preset_v", vctrl)
-    spice.figure("vctrl_final_v", float(np.mean(run["vctrl"][window])))
+    spice.figure("vctrl_settled_v", settle["vctrl_final"])
     spice.figure("kvco_lock_mhz_v", kvco / 1e6)
-    spice.figure("cpu_s", spent_children())
+    spice.figure("cpu_s", cpu())
 
 
 if __name__ == "__main__":

@@ -1,0 +1,239 @@
+"""Oscillator tuning bench"""
+
+import csv
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import spice  # noqa: E402
+from model.measure import (carry_step, crossings, frequency,  # noqa: E402
+                           gain_ratio, local_slopes, overlap_pct)
+
+ROOT = spice.ROOT
+CENTRES = [0.35, 0.45, 0.55, 0.60, 0.65, 0.75, 0.85]
+WINDOW = [0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
+DV = 0.010
+BANDS = range(32)
+MID_BAND = 16
+TARGETS = {"6g25": 6.25e9, "6g00": 6.00e9}
+SEGMENTS = 6
+BITS = 5
+
+# Spans of each transient, in periods
+STEPS_A_PERIOD = 50
+SETTLE_PERIODS = 2
+MEASURE_PERIODS = 6
+
+# Coil series resistance and differential inductance, for the start kick
+COIL_R = 3.066
+COIL_L = 0.8e-9
+
+
+def band_estimate(band):
+    """Rough frequency of a band at typ, to size the time step and spans."""
+    return 6.76e9 / (1 + 0.0121 * band) ** 0.5
+
+
+def points_of(mode):
+    centres = CENTRES if mode == "seg" else WINDOW
+    points = []
+    for centre in centres:
+        points += [round(centre - DV, 4), round(centre + DV, 4)]
+    return centres, points
+
+
+def kick(amplitude, f, common):
+    """outp and outn just after a rising zero crossing, coil current at its peak.
+
+    The operating point holds the two coil ends apart by the drop of that
+    current, so the transient starts with the coil carrying it and every
+    other node at its own bias.
+    """
+    current = amplitude / (2 * np.pi * f * COIL_L)
+    half = current * COIL_R / 2
+    return common + half, common - half
+
+
+def tuning_deck(run, band, mode):
+    """One band and mode: a transient from the same start at each control voltage."""
+    vdd = run["vdd"]
+    centres, points = points_of(mode)
+    period = 1 / band_estimate(band)
+    step = period / STEPS_A_PERIOD
+    stop = (SETTLE_PERIODS + MEASURE_PERIODS) * period
+    outp, outn = kick(vdd - 0.05, 1 / period, 0.45 * vdd)
+    lines = ["* Oscillator tuning",
+             f".include {run['header']}",
+             f".include {run['netlist']}",
+             f".include {ROOT / 'circuits' / 'vco.spice'}",
+             "",
+             f"Vdd vdd 0 {vdd}",
+             f"Vctrl vctrl 0 {points[0]}"]
+    for bit in range(BITS):
+        level = vdd if band >> bit & 1 else 0
+        lines += [f"Vband{bit} band{bit}_src 0 {level}", f"Rband{bit} band{bit}_src band{bit} 50"]
+    lines += [f"Vsingle single_src 0 {vdd if mode == 'single' else 0}",
+              "Rsingle single_src single 50",
+              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+              "",
+              "* Next-stage inputs, estimated at 15 fF a side for the divider and 15 fF for the buffer",
+              "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+              "",
+              "* Start near the steady state",
+              f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
+              ".options method=trap",
+              ".save v(outp) v(outn)",
+              ".control"]
+    for index, vctrl in enumerate(points):
+        lines += [f"alter Vctrl dc={vctrl:.4f}",
+                  f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                  "let vd = v(outp) - v(outn)",
+                  f"wrdata point{index}.txt vd",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", centres, points, period
+
+
+def refined_crossings(time, value):
+    """Rising zero crossings, each refined on a cubic through four samples.
+
+    Straight-line interpolation at 50 steps a period leaves about 10 fs of
+    scatter on each crossing of the clipped tank waveform, several times
+    the period change of a 20 mV step; the cubic removes most of it.
+    """
+    rough = crossings(time, value, 0.0, "rise")
+    index = np.searchsorted(time, rough) - 1
+    keep = (index >= 1) & (index + 2 < time.size)
+    refined = []
+    for k, guess in zip(index[keep], rough[keep]):
+        local = time[k - 1:k + 3] - time[k]
+        poly = np.polyfit(local, value[k - 1:k + 3], 3)
+        slope = np.polyder(poly)
+        root = guess - time[k]
+        for _ in range(8):
+            root -= np.polyval(poly, root) / np.polyval(slope, root)
+        if not time[k - 1] <= time[k] + root <= time[k + 2]:
+            raise ValueError(f"crossing refinement left its samples near {guess:g} s")
+        refined.append(time[k] + root)
+    return np.array(refined)
+
+
+def point_frequency(path, period):
+    data = spice.read_wrdata(path, ["vd"])
+    time, vd = data["time"], data["vd"]
+    coarse = frequency(time, vd, skip=SETTLE_PERIODS * period)
+    edges = refined_crossings(time, vd)
+    edges = edges[edges >= SETTLE_PERIODS * period]
+    if edges.size < MEASURE_PERIODS - 1:
+        raise ValueError(f"{path}: {edges.size} edges after the settling span")
+    fine = (edges.size - 1) / (edges[-1] - edges[0])
+    if abs(fine / coarse - 1) > 1e-3:
+        raise ValueError(f"{path}: refined and plain frequency differ by {fine / coarse - 1:.2e}")
+    return fine
+
+
+def capacitance_deck(run):
+    """Small-signal capacitance on vctrl, middle band, 0.60 V."""
+    vdd = run["vdd"]
+    lines = ["* Control line capacitance",
+             f".include {run['header']}",
+             f".include {run['netlist']}",
+             f".include {ROOT / 'circuits' / 'vco.spice'}",
+             f"Vdd vdd 0 {vdd}",
+             "Vctrl vctrl 0 dc 0.6 ac 1"]
+    for bit in range(BITS):
+        lines.append(f"Vband{bit} band{bit} 0 {vdd if MID_BAND >> bit & 1 else 0}")
+    lines += ["Vsingle single 0 0",
+              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+              "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+              ".control", "ac lin 1 1e6 1e6",
+              "let cv = -imag(i(Vctrl)) / (2 * pi * 1e6)",
+              "print cv", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def preset(curve, target):
+    """Control voltage that gives the target on one band's curve, by interpolation."""
+    curve = np.asarray(curve)
+    if np.any(np.diff(curve) <= 0):
+        raise spice.SimulationError("band curve does not rise with vctrl")
+    if not curve[0] <= target <= curve[-1]:
+        raise spice.SimulationError(
+            f"{target / 1e9:.3f} GHz lies outside {curve[0] / 1e9:.4f} to {curve[-1] / 1e9:.4f} GHz")
+    return float(np.interp(target, curve, CENTRES))
+
+
+def main():
+    run = spice.corner()
+    folder = run["dir"] / "osc"
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # Run every band and mode, and the vctrl capacitance
+    jobs, decks = {}, []
+    for mode in ("seg", "single"):
+        for band in BANDS:
+            text, centres, points, period = tuning_deck(run, band, mode)
+            place = folder / f"{mode}{band:02d}"
+            jobs[mode, band] = dict(centres=centres, points=points, period=period, folder=place)
+            decks.append((text, place, "tune"))
+    decks.append((capacitance_deck(run), folder / "cap", "cap"))
+    spice.progress(f"osc: {len(decks)} decks at {run['name']}, "
+                   f"{sum(len(job['points']) for job in jobs.values())} oscillator points")
+    spice.run_many(decks)
+    cap_log = (folder / "cap" / "cap.log").read_text()
+
+    # Tuning curves and local slopes
+    f_centre, slopes = {}, {}
+    for (mode, band), job in jobs.items():
+        f = np.array([point_frequency(job["folder"] / f"point{index}.txt", job["period"])
+                      for index in range(len(job["points"]))])
+        f_minus, f_plus = f[0::2], f[1::2]
+        f_centre[mode, band] = (f_minus + f_plus) / 2
+        slopes[mode, band] = local_slopes(f_minus, f_plus, DV)
+
+    with open(run["dir"] / "curves.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "mode", "vctrl", "f_ghz", "slope_mhz_v"])
+        for (mode, band), job in jobs.items():
+            for index, vctrl in enumerate(job["centres"]):
+                writer.writerow([band, "segmented" if mode == "seg" else "single",
+                                 f"{vctrl:.2f}", f"{f_centre[mode, band][index] / 1e9:.6f}",
+                                 f"{slopes[mode, band][index] / 1e6:.3f}"])
+
+    # Figures from the segmented mode, gain ratio of both
+    window = [CENTRES.index(v) for v in WINDOW]
+    middle = CENTRES.index(0.60)
+    ends = np.array([[f_centre["seg", band][window[0]], f_centre["seg", band][window[-1]]]
+                     for band in BANDS])
+    every = np.array([f_centre["seg", band] for band in BANDS])
+    spice.figure("f_min_ghz", every.min() / 1e9)
+    spice.figure("f_max_ghz", every.max() / 1e9)
+    spice.figure("overlap_min_pct", overlap_pct(ends[:, 0], ends[:, 1]))
+    spice.figure("kvco_ratio", max(gain_ratio(slopes["seg", band]) for band in BANDS))
+    spice.figure("kvco_ratio_single", max(gain_ratio(slopes["single", band]) for band in BANDS))
+    spice.figure("carry_step_lsb", carry_step(every[:, middle]))
+    capacitance = [float(line.split("=")[1]) for line in cap_log.splitlines()
+                   if line.strip().startswith("cv =")]
+    if len(capacitance) != 1:
+        raise spice.SimulationError("no vctrl capacitance in the .ac log")
+    spice.figure("cvctrl_ff", capacitance[0] * 1e15)
+    spice.figure("kvco_mid_mhz_v", slopes["seg", MID_BAND][middle] / 1e6)
+    for label, target in TARGETS.items():
+        band = int(np.argmin(np.abs(every[:, middle] - target)))
+        spice.figure(f"band_{label}", band, "{:d}")
+        spice.figure(f"vctrl_{label}", preset(f_centre["seg", band], target), "{:.4f}")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.progress(f"osc: {used.ru_utime - start.ru_utime:.0f} s CPU in ngspice")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        spice.progress(f"osc failed: {error}")
+        sys.exit(1)

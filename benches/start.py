@@ -1,0 +1,89 @@
+"""Oscillator start-up bench"""
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import spice  # noqa: E402
+
+ROOT = spice.ROOT
+STOP = 50e-9
+RAMP = 2e-9
+LAST = 5e-9
+BANDS = {"slowest": 31, "fastest": 0}
+VCTRL = 0.60
+
+
+def deck(run, band):
+    vdd = run["vdd"]
+    ramp = f"pwl(0 0 {RAMP:g} {vdd})"
+    lines = ["* Oscillator start-up",
+             f".include {run['header']}",
+             f".include {run['netlist']}",
+             f".include {ROOT / 'circuits' / 'vco.spice'}",
+             "",
+             "* Supply and controls ramp up together from rest",
+             f"Vdd vdd 0 {ramp}",
+             f"Vctrl vctrl 0 pwl(0 0 {RAMP:g} {VCTRL})"]
+    for bit in range(5):
+        level = ramp if band >> bit & 1 else "0"
+        lines += [f"Vband{bit} band{bit}_src 0 {level}", f"Rband{bit} band{bit}_src band{bit} 50"]
+    lines += ["Vsingle single_src 0 0", "Rsingle single_src single 50",
+              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+              "",
+              "* Next-stage input estimates, 15 fF a side each for the divider and the buffer",
+              "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+              "",
+              "* Kick: 1 mV of differential imbalance, every other node at 0 V",
+              ".ic v(outp)=0.5m v(outn)=-0.5m",
+              ".options method=trap",
+              ".control",
+              f"tran 3p {STOP:g} 0 3p uic",
+              "let vd = v(outp) - v(outn)",
+              "wrdata start.txt vd",
+              "quit",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def amplitude(path):
+    data = spice.read_wrdata(path, ["vd"])
+    time, vd = data["time"], data["vd"]
+    if time[-1] < STOP * 0.999:
+        raise spice.SimulationError(f"{path} ends at {time[-1]:g} s")
+    last = vd[time >= STOP - LAST]
+    if last.size < 100:
+        raise spice.SimulationError(f"{path}: too few samples in the last {LAST:g} s")
+    return (last.max() - last.min()) / 2
+
+
+def main():
+    run = spice.corner()
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    jobs = []
+    for label, band in BANDS.items():
+        folder = run["dir"] / "start" / label
+        jobs.append((deck(run, band), folder, "start"))
+    spice.progress(f"start: bands {list(BANDS.values())} at {run['name']}, {run['temp']} C")
+    spice.run_many(jobs)
+
+    amplitudes = {}
+    for label in BANDS:
+        amplitudes[label] = amplitude(run["dir"] / "start" / label / "start.txt")
+        spice.progress(f"start: {label} band {amplitudes[label]:.3f} V")
+    spice.figure("amplitude_v", min(amplitudes.values()))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.progress(f"start: {used.ru_utime - start.ru_utime:.0f} s CPU in ngspice")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        spice.progress(f"start failed: {error}")
+        sys.exit(1)

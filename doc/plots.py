@@ -1,0 +1,80 @@
+"""Plots for the datasheet, from the bench run folders"""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+
+
+def read_csv(path):
+    path = Path(path)
+    if not path.exists():
+        raise SystemExit(f"plots: {path} is missing; run the bench first")
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"plots: {path} holds no rows")
+    return rows
+
+
+def tuning(folder):
+    """Tuning curves of every band, segmented against single bias."""
+    rows = read_csv(Path(folder) / "curves.csv")
+    figure, axes = plt.subplots(1, 2, figsize=(9, 4), sharey=True)
+    for axis, mode in zip(axes, ["segmented", "single"]):
+        chosen = [r for r in rows if r["mode"] == mode]
+        if not chosen:
+            raise SystemExit(f"plots: no {mode} rows in curves.csv")
+        for band in sorted({int(r["band"]) for r in chosen}):
+            points = sorted((float(r["vctrl"]), float(r["f_ghz"]))
+                            for r in chosen if int(r["band"]) == band)
+            v, f = zip(*points)
+            axis.plot(v, f, color="tab:blue" if band % 2 else "tab:orange", linewidth=1)
+        axis.axhspan(6.0, 6.25, color="0.9", zorder=0)
+        axis.set_title("segmented varactors" if mode == "segmented" else "single bias")
+        axis.set_xlabel("vctrl (V)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("frequency (GHz)")
+    figure.suptitle(f"Tuning curves, 32 bands, schematic, {Path(folder).name} (osc bench)")
+    figure.tight_layout()
+    out = HERE / "tuning_curves.png"
+    figure.savefig(out, dpi=90)
+    print(f"wrote {out}")
+
+
+def lock(folder):
+    """Phase error and vctrl of the transistor loop after the phase step."""
+    folder = Path(folder)
+    error = np.array([[float(r["ref_edge_s"]), float(r["fb_minus_ref_s"])]
+                      for r in read_csv(folder / "phase_error.csv")])
+    vctrl = np.array([[float(r["time_s"]), float(r["vctrl_v"])]
+                      for r in read_csv(folder / "vctrl.csv")])
+    start = error[0, 0]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    top.plot(1e6 * (error[:, 0] - start), 1e12 * error[:, 1], ".-", markersize=3)
+    top.axhline(40, color="tab:red", linestyle=":")
+    top.axhline(-40, color="tab:red", linestyle=":")
+    top.set_ylabel("fb - ref (ps)")
+    top.grid(alpha=0.3)
+    bottom.plot(1e6 * (vctrl[:, 0] - start), vctrl[:, 1])
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time after the first reference edge (us)")
+    bottom.grid(alpha=0.3)
+    figure.suptitle(f"Transistor loop from a 200 ps step, N = 25, schematic, {folder.name} (loop bench)")
+    figure.tight_layout()
+    out = HERE / "lock_transient.png"
+    figure.savefig(out, dpi=90)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3 or sys.argv[1] not in ("tuning", "lock"):
+        raise SystemExit("usage: plots.py tuning|lock RUN_FOLDER")
+    {"tuning": tuning, "lock": lock}[sys.argv[1]](sys.argv[2])

@@ -1,0 +1,26 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix. Figures are from schematic runs.
+
+## Bias
+
+- **Reference current rang in transient.** iref alternated by ±1 % from one time step to the next
+  under trapezoidal integration, while the operating point was clean. The ringing was numerical, so
+  the bias block's own transients use gear integration.
+- **Reference amplifier phase margin.** With 1 pF of compensation the margin was 54° at fast. The
+  capacitor was raised to 2 pF, which gives at least 64° at every corner and crossing run.
+
+## Buffer
+
+- **First cut stuck at a rail.** A CML input stage, AC-coupled self-biased restore inverters and a
+  4/10/25 chain into 150 fF switched rail to rail only at fast. At typ, slow and slow at -40 °C the
+  output sat at one rail. The FO4 delay is 54 to 58 ps at typ and 75 to 79 ps at slow against a half
+  period of 80 ps, and an inverter's gain at 6.25 GHz is only 1.25 at fan-out 1 (typ), so extra
+  stages cannot restore the CML swing. The working window of restore bias at typ was 20 mV wide.
+- **Output fed back to the restore inverter.** The loop relaxation-oscillated near 700 MHz and was
+  dropped.
+- **Cross-coupled inverters between the two restore outputs.** They latched and were dropped.
+- **AC coupling and self-biasing every stage.** The duty cycle held near 52 %, but each stage lost
+  swing and the output reached only 0.4 to 0.5 V peak to peak at typ.
+- **Short runs misled.** The AC couplings settle with a time constant near 5 ns, so 8 ns runs showed
+  duty cycles that were not in steady state. Buffer runs last 30 ns.
