@@ -95,7 +95,12 @@ def deck(corner, runs):
         f"Cout out 0 {LOAD_OUT}",
         f"Ctap tap 0 {LOAD_TAP}",
         "",
-        ".options method=trap",
+        "* The operating point fails at the slow corners without help: the CML latches start",
+        "* from a latched state, and 10 Gohm from every node to ground gives the dynamic TSPC",
+        "* nodes a DC path.",
+        f".nodeset v(xdiv.xcml.masterp)={vdd} v(xdiv.xcml.mastern)={vdd - 0.4:.2f}",
+        f".nodeset v(xdiv.xcml.outp)={vdd} v(xdiv.xcml.outn)={vdd - 0.4:.2f}",
+        ".options method=trap rshunt=1e10",
         ".control",
     ]
     for ratio, frequency, name, steps in runs:

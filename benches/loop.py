@@ -16,6 +16,7 @@ from model import measure  # noqa: E402
 N = 25
 F_REF = 250e6
 T_REF = 1 / F_REF
+EDGE = 50e-12
 LAST_CYCLES = 50
 
 # settling run, behavioural oscillator and divider
@@ -119,12 +120,15 @@ def settle_deck(corner, code, curve, cvctrl, vctrl, phase, stop, release):
     """Pump, filter, PFD and bias on transistors, oscillator and divider behavioural."""
     vdd = corner["vdd"]
     v0, coefficients = curve
-    frequency = " + ".join(f"({c:.9e})*pow(v(vctrl)-{v0:.5f},{k})"
-                           for k, c in enumerate(coefficients))
+    # Horner form, since ngspice's pow() takes the magnitude of a negative base
+    offset = f"(v(vctrl)-{v0:.5f})"
+    frequency = f"({coefficients[-1]:.9e})"
+    for c in reversed(coefficients[:-1]):
+        frequency = f"({c:.9e})+{offset}*({frequency})"
     lines = [f"Loop settling, behavioural oscillator and divider, N = {N}, {corner['name']}",
              f".include {corner['header']}",
              f".include {corner['netlist']}", ""]
-    lines += stimulus(corner, 0.0, release)
+    lines += stimulus(corner, T_REF - EDGE / 2, release)
     lines += ["", "* static controls"] + controls(corner, 0, code)
     lines += [
         "",
@@ -209,7 +213,7 @@ def transistor_run(corner, folder, band, code, vctrl):
         raise spice.SimulationError("no divider edge while the PFD is held")
     first_ref = fb[0] - LOCK_OFFSET
     release = first_ref - T_REF / 2
-    ref_delay = first_ref - np.floor(first_ref / T_REF) * T_REF
+    ref_delay = first_ref - EDGE / 2 - np.floor(first_ref / T_REF) * T_REF
     stop = first_ref + (TRANSISTOR_CYCLES + 0.6) * T_REF
     text = transistor_deck(corner, band, code, vctrl, ref_delay, release, stop)
     check_transistors(corner, text)

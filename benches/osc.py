@@ -14,19 +14,23 @@ from model.measure import (carry_step, crossings, frequency,  # noqa: E402
                            gain_ratio, local_slopes, overlap_pct)
 
 ROOT = spice.ROOT
+# The segmented mode adds 0.60 V for the carry step, the lock presets and the mid-band gain
 CENTRES = [0.35, 0.45, 0.55, 0.60, 0.65, 0.75, 0.85]
 WINDOW = [0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
 DV = 0.010
 BANDS = range(32)
 MID_BAND = 16
 TARGETS = {"6g25": 6.25e9, "6g00": 6.00e9}
-SEGMENTS = 6
 BITS = 5
 
 # Spans of each transient, in periods
+# The bank pull-ups and the varactor gate bias settle in about 12 ns, far longer
+# than a point. Both points of a slope start from the same state, so most of the
+# offset cancels: against 60 ns runs at reltol 1e-5 the slopes come within 4 %,
+# and the frequencies read up to 0.1 % low.
 STEPS_A_PERIOD = 50
 SETTLE_PERIODS = 2
-MEASURE_PERIODS = 6
+MEASURE_PERIODS = 4
 
 # Coil series resistance and differential inductance, for the start kick
 COIL_R = 3.066
@@ -186,7 +190,8 @@ def main():
     spice.run_many(decks)
     cap_log = (folder / "cap" / "cap.log").read_text()
 
-    # Tuning curves and local slopes
+    # Read the tuning curves and local slopes
+    spice.progress("osc: reading the points")
     f_centre, slopes = {}, {}
     for (mode, band), job in jobs.items():
         f = np.array([point_frequency(job["folder"] / f"point{index}.txt", job["period"])
@@ -195,6 +200,7 @@ def main():
         f_centre[mode, band] = (f_minus + f_plus) / 2
         slopes[mode, band] = local_slopes(f_minus, f_plus, DV)
 
+    # Write the curves
     with open(run["dir"] / "curves.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "mode", "vctrl", "f_ghz", "slope_mhz_v"])
@@ -204,7 +210,7 @@ def main():
                                  f"{vctrl:.2f}", f"{f_centre[mode, band][index] / 1e9:.6f}",
                                  f"{slopes[mode, band][index] / 1e6:.3f}"])
 
-    # Figures from the segmented mode, gain ratio of both
+    # Print the figures, all from the segmented mode but the single-bias ratio
     window = [CENTRES.index(v) for v in WINDOW]
     middle = CENTRES.index(0.60)
     ends = np.array([[f_centre["seg", band][window[0]], f_centre["seg", band][window[-1]]]

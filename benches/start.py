@@ -65,6 +65,8 @@ def amplitude(path):
 def main():
     run = spice.corner()
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # Run both bands
     jobs = []
     for label, band in BANDS.items():
         folder = run["dir"] / "start" / label
@@ -72,6 +74,7 @@ def main():
     spice.progress(f"start: bands {list(BANDS.values())} at {run['name']}, {run['temp']} C")
     spice.run_many(jobs)
 
+    # Read the amplitudes
     amplitudes = {}
     for label in BANDS:
         amplitudes[label] = amplitude(run["dir"] / "start" / label / "start.txt")

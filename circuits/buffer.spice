@@ -1,76 +1,69 @@
 * Clock buffer
 .subckt buffer inp inn ibias out vdd vss
 
-* Tail mirror, 16 x 50 uA
+* Bias termination
+* Every stage biases itself, so the 50 uA from the bias block only needs a load.
 XMdiode ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMtail tail ibias vss vss sg13_lv_nmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
-* Input coupling
-* 30 fF against the pair's gate keeps the tank load near 14 fF a side and still
-* passes about 0.65 V peak to peak to the gates.
-XCinp inp gatep cap_cmim w=4.47u l=4.47u
-XCinn inn gaten cap_cmim w=4.47u l=4.47u
-XRgatep gatep gatebias vss rppd w=0.5u l=39.11u b=0
-XRgaten gaten gatebias vss rppd w=0.5u l=39.11u b=0
+* Input stage on inp
+* 54 fF into a 1.2 um inverter loads the tank by 11 fF and passes about
+* 0.85 V peak to peak to the gate.
+XCstage1 inp gate1 cap_cmim w=6u l=6u
+XRstage1 stage1 gate1 vss rppd w=0.5u l=98.19u b=0
+XMstage1n stage1 gate1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMstage1p stage1 gate1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
-* Gate bias at 0.71 vdd
-* The pair's source then sits 0.25 V above vss, which the tail needs.
-XRtop vdd gatebias vss rppd w=0.5u l=34.19u b=0
-XRbottom gatebias vss vss rppd w=0.5u l=83.42u b=0
-XCgatebias gatebias vss cap_cmim w=11.55u l=11.55u
+* Matching load on inn
+* 8 fF stands in for the gate of stage 2.
+XCdummy inn dummyin cap_cmim w=6u l=6u
+XRdummy dummy dummyin vss rppd w=0.5u l=98.19u b=0
+XMdummyn dummy dummyin vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMdummyp dummy dummyin vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XCdummyload dummy vss cap_cmim w=2.31u l=2.31u
 
-* Input pair and loads, 1 kohm and 0.8 mA
-XMinp cmln gatep tail vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XMinn cmlp gaten tail vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XRloadp vdd cmlp vss rppd w=2u l=7.47u b=0
-XRloadn vdd cmln vss rppd w=2u l=7.47u b=0
-
-* Self-biased inverters
-* Every inverter uses 1u NMOS and 2u PMOS fingers, so all stages trip at the same
-* input level. The second stage is coupled again to drop the offset of the first.
-XCcouple cmln restore cap_cmim w=8.16u l=8.16u
-XMrestoren swing restore vss vss sg13_lv_nmos w=3u l=0.13u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-XMrestorep swing restore vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-XRfeedback swing restore vss rppd w=0.5u l=98.19u b=0
-XCcouple2 swing restore2 cap_cmim w=8.16u l=8.16u
-XMrestore2n swing2 restore2 vss vss sg13_lv_nmos w=3u l=0.13u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-XMrestore2p swing2 restore2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-XRfeedback2 swing2 restore2 vss rppd w=0.5u l=98.19u b=0
-
-* Matching load on cmlp
-XCdummy cmlp dummyin cap_cmim w=8.16u l=8.16u
-XMdummyn dummyout dummyin vss vss sg13_lv_nmos w=3u l=0.13u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-XMdummyp dummyout dummyin vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-XRdummy dummyout dummyin vss rppd w=0.5u l=98.19u b=0
-
-* Driver chain into 150 fF
-* At 6.25 GHz these stages run near their speed limit and roughly double any duty
-* error at each stage. Only the fast corner reaches a steady rail-to-rail output,
-* so the chain still needs a duty-cycle loop or a lower fan-out.
-XMdrive1n drive1 swing2 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XMdrive1p drive1 swing2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XMdrive2n drive2 drive1 vss vss sg13_lv_nmos w=10u l=0.13u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
-XMdrive2p drive2 drive1 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-XMdrive3n out drive2 vss vss sg13_lv_nmos w=25u l=0.13u ng=25 as=4.9p ad=4.9p ps=35.8u pd=35.8u
-XMdrive3p out drive2 vdd vdd sg13_lv_pmos w=50u l=0.13u ng=25 as=9.8p ad=9.8p ps=61.8u pd=61.8u
+* Driver chain
+* Stages 4 and 7, like stage 1, are AC-coupled and biased at their own trip point.
+* At 6.25 GHz an inverter at fan-out 1.5 only just completes its swing, so a run
+* of plain stages drifts in duty cycle, and each coupled stage pulls it back to
+* 50 %. The coupling caps are ten times the gate they drive.
+* At ss and 1.14 V the coupled stages lose swing and the output stops toggling.
+XMstage2n stage2 stage1 vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XMstage2p stage2 stage1 vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XMstage3n stage3 stage2 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XMstage3p stage3 stage2 vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+XCstage4 stage3 gate4 cap_cmim w=10.95u l=10.95u
+XRstage4 stage4 gate4 vss rppd w=0.5u l=54.43u b=0
+XMstage4n stage4 gate4 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMstage4p stage4 gate4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMstage5n stage5 stage4 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+XMstage5p stage5 stage4 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+XMstage6n stage6 stage5 vss vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u
+XMstage6p stage6 stage5 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+XCstage7 stage6 gate7 cap_cmim w=20.12u l=20.12u
+XRstage7 stage7 gate7 vss rppd w=0.5u l=15.93u b=0
+XMstage7n stage7 gate7 vss vss sg13_lv_nmos w=13.5u l=0.13u ng=7 as=2.854p ad=2.854p ps=18.39u pd=18.39u
+XMstage7p stage7 gate7 vdd vdd sg13_lv_pmos w=27u l=0.13u ng=7 as=5.709p ad=5.709p ps=33.82u pd=33.82u
+* 25 ps edges into the 150 fF sampler at typ
+XMfinaln out stage7 vss vss sg13_lv_nmos w=20.3u l=0.13u ng=10 as=4.466p ad=3.857p ps=28.76u pd=24.1u
+XMfinalp out stage7 vdd vdd sg13_lv_pmos w=40.6u l=0.13u ng=10 as=8.932p ad=7.714p ps=53.12u pd=44.4u
 
 * Wire loads
-* The output runs to the sampler, and the inputs reach over to the tank.
+* The inputs reach over to the tank and the output runs to the sampler. The
+* bottom plate of each coupling cap adds 1 % of its value on the driving side.
 Cwinp inp vss 3f
 Cwinn inn vss 3f
-Cwgatep gatep vss 2f
-Cwgaten gaten vss 2f
-Cwtail tail vss 2f
 Cwibias ibias vss 2f
-Cwcmlp cmlp vss 3f
-Cwcmln cmln vss 3f
-Cwrestore restore vss 2f
-Cwswing swing vss 2f
-Cwrestore2 restore2 vss 2f
-Cwswing2 swing2 vss 2f
 Cwdummyin dummyin vss 2f
-Cwdummyout dummyout vss 1f
-Cwdrive1 drive1 vss 3f
-Cwdrive2 drive2 vss 4f
+Cwdummy dummy vss 2f
+Cwgate1 gate1 vss 2f
+Cwstage1 stage1 vss 2f
+Cwstage2 stage2 vss 2f
+Cwstage3 stage3 vss 5f
+Cwgate4 gate4 vss 2f
+Cwstage4 stage4 vss 3f
+Cwstage5 stage5 vss 4f
+Cwstage6 stage6 vss 10f
+Cwgate7 gate7 vss 2f
+Cwstage7 stage7 vss 5f
 Cwout out vss 10f
 .ends buffer

@@ -108,6 +108,13 @@ XRN rpm iref vss vss sg13_lv_nmos w=8u l=2u ng=4 m=2 as=2.12p ad=1.52p ps=14.1u 
 XRZ replica rzc vss rppd w=0.5u l=38u b=0
 XCZ rzc vss cap_cmim w=36u l=36u
 
+* Replica reference
+* The replica amplifier sees vctrl through a 0.5 us low-pass, so the up current follows the
+* control voltage only well below the loop bandwidth. Without it the replica loop answers each
+* pump pulse within a few cycles and turns the pulse ripple into mismatch current.
+XRLP vctrl vslow vss rppd w=0.5u l=500u b=0
+XCLP vslow vss cap_cmim w=36.5u l=36.5u
+
 * Amplifier bias, 12.5 uA PMOS diode
 XBN pbias iref vss vss sg13_lv_nmos w=8u l=2u ng=4 m=1 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 XBP pbias pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=1 as=2.04p ad=1.14p ps=13.4u pd=6.76u
@@ -115,12 +122,12 @@ XBP pbias pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=1 as=2.04p ad=1.14p ps=1
 * Replica amplifier, replica + vctrl -
 * NMOS and PMOS input pairs share the output so that the input range covers 0.35 to 0.85 V.
 XAR1 ran1 replica ratn vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XAR2 vbp vctrl ratn vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XAR2 vbp vslow ratn vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XAR3 ratn iref vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 XAR4 ran1 ran1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XAR5 vbp ran1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XAR6 rap1 replica ratp vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XAR7 vbp vctrl ratp vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XAR7 vbp vslow ratp vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XAR8 ratp pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 XAR9 rap1 rap1 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XAR10 vbp rap1 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -198,6 +205,7 @@ Cwrzc rzc vss 1f
 Cwratn ratn vss 1f
 Cwratp ratp vss 1f
 Cwran1 ran1 vss 1f
+Cwvslow vslow vss 2f
 Cwrap1 rap1 vss 1f
 Cwdatn datn vss 1f
 Cwdatp datp vss 1f

@@ -8,15 +8,18 @@ Cwn outn vss 25f
 
 * Switched bank
 * Unit of 4.1 um x 4.1 um (25 fF) and a 6 um switch: about 21 fF a side switched, a
-* 0.63 % step at mid band. The switch gives Q near 18 on and leaves 3 fF off. The
+* 0.6 % step at mid band. The switch gives Q near 18 on and leaves 3 fF off. The
 * bottom plates are pulled to the inverted bit through 30 k, so an off switch sees
 * its junctions reverse biased by vdd and an on switch a full gate drive.
+* Capacitor lengths are trimmed off the binary ratio to equal switched capacitance
+* a unit, since wiring, cap edges and the off switch take a larger share of the small
+* bits. Untrimmed, the major carry stepped 1.5 LSB and the overlap fell to 23 %.
 
 * Bit 0
 XMI0 bn0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPI0 bn0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCB0p outp ap0 cap_cmim w=4.1u l=4.1u
-XCB0n outn an0 cap_cmim w=4.1u l=4.1u
+XCB0p outp ap0 cap_cmim w=4.1u l=4.53u
+XCB0n outn an0 cap_cmim w=4.1u l=4.53u
 XMS0 ap0 band0 an0 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XRB0p ap0 bn0 vss rppd w=0.5u l=58.11u b=0
 XRB0n an0 bn0 vss rppd w=0.5u l=58.11u b=0
@@ -26,8 +29,8 @@ Cwb0n an0 vss 3f
 * Bit 1
 XMI1 bn1 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPI1 bn1 band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCB1p outp ap1 cap_cmim w=4.1u l=8.2u
-XCB1n outn an1 cap_cmim w=4.1u l=8.2u
+XCB1p outp ap1 cap_cmim w=4.1u l=8.58u
+XCB1n outn an1 cap_cmim w=4.1u l=8.58u
 XMS1 ap1 band1 an1 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 XRB1p ap1 bn1 vss rppd w=0.5u l=58.11u b=0
 XRB1n an1 bn1 vss rppd w=0.5u l=58.11u b=0
@@ -37,8 +40,8 @@ Cwb1n an1 vss 4f
 * Bit 2
 XMI2 bn2 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPI2 bn2 band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCB2p outp ap2 cap_cmim w=4.1u l=16.4u
-XCB2n outn an2 cap_cmim w=4.1u l=16.4u
+XCB2p outp ap2 cap_cmim w=4.1u l=16.61u
+XCB2n outn an2 cap_cmim w=4.1u l=16.61u
 XMS2 ap2 band2 an2 vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
 XRB2p ap2 bn2 vss rppd w=0.5u l=58.11u b=0
 XRB2n an2 bn2 vss rppd w=0.5u l=58.11u b=0
@@ -48,8 +51,8 @@ Cwb2n an2 vss 6f
 * Bit 3
 XMI3 bn3 band3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPI3 bn3 band3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCB3p outp ap3 cap_cmim w=4.1u l=32.8u
-XCB3n outn an3 cap_cmim w=4.1u l=32.8u
+XCB3p outp ap3 cap_cmim w=4.1u l=32.66u
+XCB3n outn an3 cap_cmim w=4.1u l=32.66u
 XMS3 ap3 band3 an3 vss sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u
 XRB3p ap3 bn3 vss rppd w=0.5u l=58.11u b=0
 XRB3n an3 bn3 vss rppd w=0.5u l=58.11u b=0
@@ -59,8 +62,8 @@ Cwb3n an3 vss 10f
 * Bit 4
 XMI4 bn4 band4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPI4 bn4 band4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCB4p outp ap4 cap_cmim w=4.1u l=65.6u
-XCB4n outn an4 cap_cmim w=4.1u l=65.6u
+XCB4p outp ap4 cap_cmim w=4.1u l=64.72u
+XCB4n outn an4 cap_cmim w=4.1u l=64.72u
 XMS4 ap4 band4 an4 vss sg13_lv_nmos w=96u l=0.13u ng=32 as=19.14p ad=18.24p ps=114.8u pd=108.2u
 XRB4p ap4 bn4 vss rppd w=0.5u l=58.11u b=0
 XRB4n an4 bn4 vss rppd w=0.5u l=58.11u b=0

@@ -24,3 +24,18 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   swing and the output reached only 0.4 to 0.5 V peak to peak at typ.
 - **Short runs misled.** The AC couplings settle with a time constant near 5 ns, so 8 ns runs showed
   duty cycles that were not in steady state. Buffer runs last 30 ns.
+
+## Loop
+
+- **Loop unstable with the pump's replica loop in it.** The first settling run (pump code 13, 262 µA)
+  overshot to -78 ps and then oscillated with growing amplitude near 7 MHz, although the linear loop
+  has a 2.6 MHz crossover and 61° of margin. Each pump pulse moved vctrl by about 40 mV, and the
+  replica amplifier, which compares the replica with vctrl, answered within a few reference cycles.
+  Its lag turned the vctrl ripple into up/down mismatch of up to 200 µA that followed vctrl from
+  several cycles before, which is a positive feedback path. The replica amplifier now sees vctrl
+  through a 0.5 µs rppd and cap_cmim low-pass, so it tracks only the settled control voltage, and
+  the same run settles without ringing.
+- **Behavioural oscillator ran the wrong way below its lock voltage.** ngspice's pow() takes the
+  magnitude of a negative base, so the fitted tuning polynomial gave a rising frequency on both
+  sides of the lock point and the settling run ran away. The bench now writes the polynomial in
+  Horner form.
