@@ -9,8 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import netcheck, spice  # noqa: E402
-from benches.osc import lock_point  # noqa: E402
+from benches import netcheck, osc, spice  # noqa: E402
 from model import measure  # noqa: E402
 
 N = 25
@@ -35,6 +34,48 @@ FILTER_R = 11e3
 PUMP_LSB = 12.5e-6
 
 PARENTS = ["vco", "divider", "pll"]
+
+
+def band_curve(corner, band, folder):
+    """Frequencies of one band at the osc bench's control voltages."""
+    text, centres, points, period = osc.tuning_deck(corner, band, "seg")
+    spice.run(text, folder, "tune")
+    f = np.array([osc.point_frequency(Path(folder) / f"point{index}.txt", period)
+                  for index in range(len(points))])
+    f_minus, f_plus = f[0::2], f[1::2]
+    return np.array(centres), (f_minus + f_plus) / 2, measure.local_slopes(f_minus, f_plus, osc.DV)
+
+
+def lock_point(corner, target, folder):
+    """Band whose 0.60 V point lies nearest the target, and the vctrl that reaches it.
+
+    The search starts from the typical band and steps by the band's measured
+    spacing, so it needs two or three band runs at a corner.
+    """
+    middle = osc.CENTRES.index(0.60)
+    band = int(np.argmin([abs(osc.band_estimate(b) - target) for b in osc.BANDS]))
+    seen = {}
+    for _ in range(6):
+        seen[band] = band_curve(corner, band, Path(folder) / f"band{band:02d}")
+        volts, freqs, slopes = seen[band]
+        step = freqs[middle] * (1 - (1 + 0.0121) ** -0.5)
+        move = int(np.clip(np.round((freqs[middle] - target) / step), -8, 8))
+        if move == 0 or band + move in seen or not 0 <= band + move <= 31:
+            break
+        band += move
+    band = min(seen, key=lambda b: abs(seen[b][1][middle] - target))
+    volts, freqs, slopes = seen[band]
+    vctrl = osc.preset(freqs, target)
+    kvco = float(np.interp(vctrl, volts, slopes))
+
+    spice.run(osc.capacitance_deck(corner), Path(folder) / "cap", "cap")
+    log = (Path(folder) / "cap" / "cap.log").read_text()
+    values = [float(line.split("=")[1]) for line in log.splitlines()
+              if line.strip().startswith("cv =")]
+    if len(values) != 1:
+        raise spice.SimulationError("no vctrl capacitance in the .ac log")
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "volts": volts, "freqs": freqs,
+            "cvctrl": values[0]}
 
 
 def pump_code(kvco):

@@ -30,7 +30,7 @@ BITS = 5
 # and the frequencies read up to 0.1 % low.
 STEPS_A_PERIOD = 50
 SETTLE_PERIODS = 2
-MEASURE_PERIODS = 4
+MEASURE_PERIODS = 5
 
 # Coil series resistance and differential inductance, for the start kick
 COIL_R = 3.066
@@ -129,10 +129,10 @@ def refined_crossings(time, value):
 def point_frequency(path, period):
     data = spice.read_wrdata(path, ["vd"])
     time, vd = data["time"], data["vd"]
-    coarse = frequency(time, vd, skip=SETTLE_PERIODS * period)
+    coarse = frequency(time, vd, skip=SETTLE_PERIODS * period, min_periods=3)
     edges = refined_crossings(time, vd)
     edges = edges[edges >= SETTLE_PERIODS * period]
-    if edges.size < MEASURE_PERIODS - 1:
+    if edges.size < 4:
         raise ValueError(f"{path}: {edges.size} edges after the settling span")
     fine = (edges.size - 1) / (edges[-1] - edges[0])
     if abs(fine / coarse - 1) > 1e-3:
