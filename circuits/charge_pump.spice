@@ -94,19 +94,20 @@ XDO vctrl dn pd vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd
 XDD dump dnb pd vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 
 * Replica branch
-* Two units through switches scaled to 1/12 of the output switches, so the replica sees the drops of
-* code 16 at the same vctrl.
-XRP rpu vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XRU replica vss rpu vdd sg13_lv_pmos w=1.33u l=0.13u ng=1 as=0.452p ad=0.452p ps=3.34u pd=3.34u
-XRD replica vdd rpd vss sg13_lv_nmos w=0.67u l=0.13u ng=1 as=0.228p ad=0.228p ps=2.02u pd=2.02u
-XRK rpd vcas rpm vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRN rpm iref vss vss sg13_lv_nmos w=8u l=2u ng=4 m=2 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+* Eight units through switches scaled to 1/3 of the output switches, so the replica sees the
+* drops of code 16 at the same vctrl. Its mismatch to the main arrays sets most of the pump's
+* share of static phase spread, hence 100 uA rather than a smaller replica.
+XRP rpu vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=8 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+XRU replica vss rpu vdd sg13_lv_pmos w=5.33u l=0.13u ng=2 as=1.81p ad=1.01p ps=12u pd=6.09u
+XRD replica vdd rpd vss sg13_lv_nmos w=2.67u l=0.13u ng=1 as=0.908p ad=0.908p ps=6.02u pd=6.02u
+XRK rpd vcas rpm vss sg13_lv_nmos w=2u l=1u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRN rpm iref vss vss sg13_lv_nmos w=8u l=2u ng=4 m=8 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 
 * Replica loop zero
 * The replica node is a second integrator in the loop around vbp. The series RC makes the node
-* resistive above about 4 MHz, so the loop crosses over with one pole.
-XRZ replica rzc vss rppd w=0.5u l=38u b=0
-XCZ rzc vss cap_cmim w=36u l=36u
+* resistive above about 8 MHz, so the loop crosses over with one pole.
+XRZ replica rzc vss rppd w=0.5u l=9.5u b=0
+XCZ rzc vss cap_cmim w=51u l=51u
 
 * Replica reference
 * The replica amplifier sees vctrl through a 0.5 us low-pass, so the up current follows the

@@ -101,7 +101,7 @@ XPIS sbn single_bias vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 * corners. Six segments give about 150 MHz/V at mid band. 20 k gate resistors cost
 * about 3 % of tank Q and filter the ladder noise above 27 MHz.
 * The gate swings to about 1.7 V (1.8 V at fast) against a channel at 0.35 V, above
-* the 1.2 V rating of the thin oxide; see the oscillator notes.
+* the 1.2 V rating of the thin oxide. That stress is not yet resolved.
 
 * Segment 1
 XMT1 b1 single_bias t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -119,3 +119,28 @@ show it, or, for a part not built yet, its rule was written into the part's pend
        after each band step, and acts only on a flag that persists for about 1 µs.
      - Still to come: the controller and ``vctrl_monitor`` are not built; the rule stands in their
        pending entries.
+   * - 13
+     - Sources and drains at vctrl put a varactor segment's C(V) slope where its gate bias is
+       vctrl plus Vthn. With Vthn near 0.47 V at slow and -40 °C, a slope centred at 0.85 V needs a
+       tap above the supply, so the top of the window would keep gain only from the tank swing and
+       the gain ratio could break 1.6 at that crossing.
+     - serious
+     - CASE13_FIX
+     - CASE13_COVER
+   * - 14
+     - The benches set the divider only to 16 and 25, so a swapped programming bit or a modulus path
+       too slow at some ratio would pass every row, and the CML and TSPC cells were never run at the
+       search's top frequency.
+     - serious
+     - The divider bench drives the whole divider at each corner's highest search frequency (7.0 GHz
+       at typ and fast, 6.6 GHz at slow) and counts input cycles in every output cycle for every
+       ratio from 16 to 31.
+     - Project row ``divider_ratios`` (divider bench) at every corner.
+   * - 15
+     - Six points 0.1 V apart give five secant gains centred at 0.40 to 0.80 V. A gain of 160 MHz/V
+       that falls to 90 MHz/V at 0.85 V reads 1.28 from secants, while the true ratio is 1.78.
+     - serious
+     - The osc bench measures the local gain at every control voltage from 0.35 to 0.85 V from two
+       points 10 mV either side of it, and takes the ratio of those.
+     - Rows ``gain_ratio`` and ``gain_ratio_single_bias`` (osc bench); the test
+       ``test_gain_ratio_sees_a_collapse_at_the_window_end`` carries the case's numbers.

@@ -67,7 +67,9 @@ def lock(folder):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time after the first reference edge (us)")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"Transistor loop from a 200 ps step, N = 25, schematic, {folder.name} (loop bench)")
+    figure.suptitle(f"Settling from a 200 ps step, N = 25, {folder.name} (loop bench, settling run)\n"
+                    "PFD, pump, filter and bias schematic; oscillator and divider behavioural",
+                    fontsize=10)
     figure.tight_layout()
     out = HERE / "lock_transient.png"
     figure.savefig(out, dpi=90)

@@ -85,17 +85,23 @@ def overlap_pct(fmin, fmax):
 
 
 def carry_step(f_mid):
-    """Largest band-to-band step over the mean step, at one control voltage."""
+    """Largest band-to-band step over the mean of its neighbouring steps.
+
+    Neighbours, not the mean over the bank, are the reference because the
+    step of an ideal binary bank already grows with the cube of frequency.
+    """
     f_mid = np.asarray(f_mid, dtype=float)
     if f_mid.ndim != 1 or f_mid.size < 3:
         raise ValueError("need three bands or more")
-    steps = np.abs(np.diff(f_mid))
+    steps = np.diff(f_mid)
     if not np.all(np.isfinite(steps)) or np.any(steps == 0):
         raise ValueError("a band step is zero or not finite")
-    direction = np.sign(np.diff(f_mid))
-    if np.any(direction != direction[0]):
+    if np.any(np.sign(steps) != np.sign(steps[0])):
         raise ValueError("band frequencies are not monotonic")
-    return float(steps.max() / steps.mean())
+    steps = np.abs(steps)
+    padded = np.concatenate([[np.nan], steps, [np.nan]])
+    neighbours = np.nanmean(np.vstack([padded[:-2], padded[2:]]), axis=0)
+    return float(np.max(steps / neighbours))
 
 
 def phase_errors(ref_edges, fb_edges):

@@ -153,9 +153,19 @@ def test_overlap_refuses_garbled_bands():
 def test_carry_step_finds_the_large_step_in_either_direction():
     f = 6e9 - 40e6 * np.arange(8.0)
     f[4:] -= 20e6
-    expected = 60e6 / ((f[0] - f[-1]) / 7)
-    assert measure.carry_step(f) == pytest.approx(expected)
-    assert measure.carry_step(f[::-1]) == pytest.approx(expected)
+    assert measure.carry_step(f) == pytest.approx(60 / 40)
+    assert measure.carry_step(f[::-1]) == pytest.approx(60 / 40)
+
+
+def test_an_ideal_binary_bank_has_no_carry_step():
+    # f = 1 / sqrt(L C) with equal capacitance steps from 5.5 to 6.8 GHz
+    capacitance = 1.0 + 0.0173 * np.arange(32)
+    f = 6.8e9 / np.sqrt(capacitance)
+    assert f[-1] == pytest.approx(5.5e9, rel=0.02)
+    assert measure.carry_step(f) == pytest.approx(1.0, abs=0.05)
+    # a mean over the bank would have read about 1.3
+    steps = -np.diff(f)
+    assert steps.max() / steps.mean() > 1.25
 
 
 def test_carry_step_refuses_a_non_monotonic_bank():

@@ -1,0 +1,36 @@
+# Bench timing
+
+The CPU cost of the oscillator and of the whole transistor loop was measured before the loop bench
+was written, because it decides the form of the lock run. Every run uses one ngspice thread
+(`set num_threads=1`) on the schematic with the kit's typical models.
+
+## Measured cost
+
+| Run | Command | CPU |
+|---|---|---|
+| One oscillator point, steady-state start, enough periods for 20 ppm | OSC_POINT | OSC_POINT_CPU |
+| Whole transistor PLL, 5 ns from the operating point (reltol 1e-4) | scratch deck of `benches/loop.py`'s transistor deck, typ | 89 s |
+| Whole transistor PLL, 25 ns from the operating point (reltol 1e-4) | the same deck, 25 ns | 323 s |
+| Transistor run of the loop bench, 6 ns held plus 10 reference cycles (reltol 1e-3) | `signoff sim signoff/pll.toml loop --corner typ` | 104 s held, 320 s in lock |
+| Settling run of the loop bench, 1 µs | the same | 378 s |
+| Whole loop bench at typ (lock point, both transistor runs, settling run) | the same | 872 s |
+| Oscillator bench at typ, 32 bands by 7 voltages, two modes, 2 workers | `signoff sim signoff/pll.toml osc --corner typ` | OSC_BENCH_CPU |
+
+From the two slices, the transistor loop costs about 11.7 s of CPU a nanosecond once running, and a
+50 ns slice about 10 minutes. A 1 µs lock run would take more than three hours a corner, far over the
+30 minutes that the specification allows for a single run.
+
+## Form of the lock run
+
+The loop bench therefore uses the two-run form of the specification:
+
+1. The settling run starts from a 200 ps phase step and runs 1 µs. The PFD, charge pump, loop filter
+   and bias are transistors. The oscillator is a phase integrator that follows a cubic fitted to the
+   locked band's tuning points at the same corner, with its .ac control-line capacitance, and the
+   divider is an edge generator at the oscillator's phase over N. `lock_error_ps` comes from this run.
+2. The transistor run is the whole PLL on transistors, buffer included. A held start of 6 ns finds
+   the divider's phase, and the run is then released with the reference 50 ps ahead of the divider
+   output, at the lock band, vctrl and pump code. Over ten reference cycles it counts the oscillator
+   cycles in every divider period (`count_errors`, 0 when each is 25), checks that the first pump
+   pulse moves vctrl the way that the phase error asks (`correction_sign`, 1 when right), and gives
+   `power_mw` over the last five cycles.
