@@ -125,8 +125,13 @@ show it, or, for a part not built yet, its rule was written into the part's pend
        tap above the supply, so the top of the window would keep gain only from the tank swing and
        the gain ratio could break 1.6 at that crossing.
      - serious
-     - CASE13_FIX
-     - CASE13_COVER
+     - Confirmed by simulation: a first cut reached a ratio near 2.2 there. The coupling capacitors
+       now put 0.95 of the tank swing on each varactor gate, so each segment tunes over about 0.9 V,
+       and the ladder stands on two diode-connected NMOS, so its taps follow the varactor threshold.
+       The ratio is 1.12 to 1.22 at slow and -40 °C (bands 0, 8, 16, 24, 31). Longer channels were
+       tried and rejected (0.08 V of shift for most of the varactor Q).
+     - Row ``gain_ratio`` at every corner. The slow and -40 °C crossing was run once outside CI
+       (five bands), and is not a row yet.
    * - 14
      - The benches set the divider only to 16 and 25, so a swapped programming bit or a modulus path
        too slow at some ratio would pass every row, and the CML and TSPC cells were never run at the

@@ -2,6 +2,27 @@
 
 Each note gives what failed, its cause and the fix. Figures are from schematic runs.
 
+## Oscillator
+
+- **Gain collapsed at the top of the window at slow and -40 °C.** With 70 fF coupling capacitors and
+  taps from 0.6 to 1.2 V on a plain ladder, the gain at 0.85 V fell to 103 MHz/V against a 224 MHz/V
+  peak, a ratio near 2.2. A segment's slope sits where the gate is about 0.48 V above vctrl there,
+  so the top tap, capped at the supply, centres near 0.65 V. Longer varactor channels moved that
+  centre by only 0.08 V, because body effect dominates, and cost most of the varactor Q. The
+  coupling capacitors were raised to about 20 times the varactor, so 0.95 of the tank swing reaches
+  the gate and each segment tunes over about 0.9 V of vctrl.
+- **Plain ladder moved the taps with the supply.** The taps fell with the supply at the slow corners,
+  not with the threshold, and the ratio reached 1.63 at slow and 1.75 at slow and -40 °C. The ladder
+  now stands on two diode-connected varactor-length NMOS, so the taps follow the varactor threshold.
+- **Major carry of 1.54 LSB and 23 % overlap.** Wiring, capacitor edges and the off switch take a
+  larger share of the small bits. The bank's capacitor lengths are trimmed off the binary ratio, which
+  gives about 1.05 LSB locally and 47 % overlap at typ.
+- **Crossing scatter hid the local gain.** Straight-line interpolation at 50 steps a period scattered
+  each period by about ±80 ppm, several percent of a 20 mV frequency difference. The osc bench refines
+  each crossing on a cubic through four samples and checks the result against the plain frequency.
+- **Default tolerance moved the slopes.** reltol 1e-3 moved single slopes by up to 7 % against 1e-4,
+  so the osc bench runs at 1e-4.
+
 ## Bias
 
 - **Reference current rang in transient.** iref alternated by ±1 % from one time step to the next
