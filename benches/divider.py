@@ -24,6 +24,11 @@ LOAD_TAP = 5e-15
 RATIOS = range(16, 32)
 COUNTED = 3
 SKIP = 0.5e-9
+
+# The bits switch on after the operating point, which is solved at ratio 16 because
+# some other ratios leave it without a solution at the slow corners. The first output
+# cycle after that is a start-up cycle and is not counted.
+BITS_AT = 20e-12
 # counting needs fewer steps than the timing figures of the power run
 COUNT_STEPS = 25
 TIMING_STEPS = 50
@@ -45,7 +50,7 @@ def bits(ratio):
 
 
 def stop_time(ratio, frequency):
-    return SKIP + (COUNTED + 1.5) * ratio / frequency
+    return SKIP + (COUNTED + 2.5) * ratio / frequency
 
 
 def run_lines(ratio, frequency, vdd, name, steps):
@@ -77,10 +82,11 @@ def deck(corner, runs):
              f"Rsrcp srcp inp {SOURCE_R}",
              f"Rsrcn srcn inn {SOURCE_R}",
              "",
-             "* programming bits through 50 ohm",
+             "* programming bits through 50 ohm, set after the operating point at ratio 16",
              ]
     for bit in range(4):
-        lines += [f"Vp{bit} p{bit}src 0 {{p{bit}}}", f"Rp{bit} p{bit}src p{bit} {SOURCE_R}"]
+        lines += [f"Vp{bit} p{bit}src 0 pwl(0 0 {BITS_AT:.3e} 0 {BITS_AT + 50e-12:.3e} {{p{bit}}})",
+                  f"Rp{bit} p{bit}src p{bit} {SOURCE_R}"]
     lines += [
         "",
         "* transistor copy of the bias output, about 50 uA from an rppd reference",
@@ -95,9 +101,9 @@ def deck(corner, runs):
         f"Cout out 0 {LOAD_OUT}",
         f"Ctap tap 0 {LOAD_TAP}",
         "",
-        "* The operating point fails at the slow corners without help: the CML latches start",
-        "* from a latched state, and 10 Gohm from every node to ground gives the dynamic TSPC",
-        "* nodes a DC path.",
+        "* The operating point needs help at the slow corners: the CML latches start from a",
+        "* latched state, and 10 Gohm from every node to ground gives the dynamic TSPC nodes",
+        "* a DC path.",
         f".nodeset v(xdiv.xcml.masterp)={vdd} v(xdiv.xcml.mastern)={vdd - 0.4:.2f}",
         f".nodeset v(xdiv.xcml.outp)={vdd} v(xdiv.xcml.outn)={vdd - 0.4:.2f}",
         ".options method=trap rshunt=1e10",
@@ -114,7 +120,7 @@ def cycle_counts(wave, ratio, vdd):
     t = wave["time"]
     inputs = measure.crossings(t, wave["inp"] - wave["inn"], 0.0, "rise")
     outputs = measure.crossings(t, wave["out"], vdd / 2, "rise")
-    outputs = outputs[outputs >= SKIP][:COUNTED + 1]
+    outputs = outputs[outputs >= SKIP][1:COUNTED + 2]
     counts = [int(np.count_nonzero((inputs > start) & (inputs <= end)))
               for start, end in zip(outputs[:-1], outputs[1:])]
     return counts + [None] * (COUNTED - len(counts))
@@ -137,7 +143,8 @@ def input_delay(wave, vdd):
     edge = outputs
     for column in ("clk3", "tap", "clk1"):
         edge = last_before(measure.crossings(t, wave[column], vdd / 2, "rise"), edge)
-    edge = last_before(measure.crossings(t, wave["cmlp"] - wave["cmln"], 0.0, "rise"), edge)
+    # the converter inverts, so a rising clk1 follows a falling CML output
+    edge = last_before(measure.crossings(t, wave["cmlp"] - wave["cmln"], 0.0, "fall"), edge)
     edge = last_before(measure.crossings(t, wave["inp"] - wave["inn"], 0.0, "rise"), edge)
     return float(np.median(outputs - edge))
 

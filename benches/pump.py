@@ -123,7 +123,9 @@ def next_offset(charge_first):
 def zero_offset(offsets, charges):
     """Offset of zero net charge on the line through two points."""
     slope = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
-    if not 0.5 * PUMP_CURRENT < slope < 2 * PUMP_CURRENT:
+    # Near lock both pulses overlap their switching edges, so the slope runs at 0.4 to 0.8 of
+    # the pump current. A slope outside a quarter to twice that current is a broken run.
+    if not 0.25 * PUMP_CURRENT < slope < 2 * PUMP_CURRENT:
         raise spice.SimulationError(
             f"charge slope {slope * 1e6:.1f} uA is not the pump current of {PUMP_CURRENT * 1e6:.0f} uA")
     return offsets[1] - charges[1] / slope, slope

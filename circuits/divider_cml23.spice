@@ -3,9 +3,9 @@
 
 * Clock bias
 * The clock devices are the latch tails. Their gates sit at the diode voltage through the
-* bias resistors, so each carries its width times 50 uA/um at the clock crossing. Without a
-* tail device the data pairs keep enough headroom at 1.14 V and 125 C.
-XMbias ibias ibias vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* bias resistors, so each carries its width times about 70 uA/um at the clock crossing.
+* Without a tail device the data pairs keep enough headroom at 1.14 V and 125 C.
+XMbias ibias ibias vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XCbias ibias vss cap_cmim w=6u l=6u
 XRbiasp ibias ckp vss rppd w=0.5u l=40u b=0
 XRbiasn ibias ckn vss rppd w=0.5u l=40u b=0
@@ -65,12 +65,13 @@ XRload4a vdd swallowp vss rppd w=1u l=10u b=0
 XRload4b vdd swallown vss rppd w=1u l=10u b=0
 
 * Modulus enable, static CMOS from modin and p
-XMnand1 enable_n modin nand vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnand2 nand p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnand3 enable_n modin vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnand4 enable_n p vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMinv1 enable enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMinv2 enable enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* modin arrives late in its window at the slow corner, so the gate is sized for speed.
+XMnand1 enable_n modin nand vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMnand2 nand p vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XMnand3 enable_n modin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnand4 enable_n p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMinv1 enable enable_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMinv2 enable enable_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
 * Wire loads
 * Clock nets span the four latches, about 40 um each.

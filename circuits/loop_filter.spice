@@ -8,7 +8,7 @@ XC1 zero vss cap_cmim w=115.5u l=115.5u
 * Ripple capacitor
 * Sized so that the whole vctrl node, with the varactor channels, the pump and the force gates,
 * comes to 1.25 pF.
-XC2 vctrl vss cap_cmim w=24.7u l=24.7u
+XC2 vctrl vss cap_cmim w=24.4u l=24.4u
 
 * Wire loads
 * vctrl runs about 150 um to the pump and the oscillator.
