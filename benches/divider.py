@@ -29,6 +29,7 @@ SKIP = 0.5e-9
 # some other ratios leave it without a solution at the slow corners. The first output
 # cycle after that is a start-up cycle and is not counted.
 BITS_AT = 20e-12
+
 # counting needs fewer steps than the timing figures of the power run
 COUNT_STEPS = 25
 TIMING_STEPS = 50
@@ -94,6 +95,7 @@ def deck(corner, runs):
         "XRref ref 0 0 rppd w=1u l=38u b=0",
         "XMout ibias_src ref vbias vbias sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u",
         "Vib ibias_src ibias 0",
+        "* bias line across the macro, as in the PLL",
         "Cbias ibias 0 15f",
         "",
         "* divider with the PFD input and counter estimates on its outputs",
@@ -155,6 +157,8 @@ def rise_time(wave, vdd):
     low = measure.crossings(t, wave["out"], 0.2 * vdd, "rise")
     high = measure.crossings(t, wave["out"], 0.8 * vdd, "rise")
     low = low[low >= SKIP]
+    if low.size == 0:
+        raise spice.SimulationError("no rising out edge for the rise time")
     high = high[high > low[0]][:low.size]
     return float(np.median(high - low[:high.size]))
 

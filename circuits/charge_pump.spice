@@ -120,7 +120,7 @@ XCLP vslow vss cap_cmim w=36.5u l=36.5u
 XBN pbias iref vss vss sg13_lv_nmos w=8u l=2u ng=4 m=1 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 XBP pbias pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=1 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 
-* Replica amplifier, replica + vctrl -
+* Replica amplifier, replica + vslow -
 * NMOS and PMOS input pairs share the output so that the input range covers 0.35 to 0.85 V.
 XAR1 ran1 replica ratn vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XAR2 vbp vslow ratn vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
@@ -160,6 +160,8 @@ XFI2P force_highb force_high vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p a
 XFI2N force_highb force_high vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Force gates
+* The gates do not steer the pump current themselves. The detector must be held while any
+* force is set, so that up and dn stay low and both currents run into the dump node.
 XFL vctrl force_low v035 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XFLP vctrl force_lowb v035 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 XFM vctrl force_mid v060 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
@@ -168,7 +170,7 @@ XFH vctrl force_high v085 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p p
 XFHP vctrl force_highb v085 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 
 * Wire loads
-* The bias lines and pu, pd run along the 43-unit arrays, about 120 um each.
+* The bias lines and pu, pd run along the unit arrays, about 120 um each.
 Cwiref iref vss 12f
 Cwvcas vcas vss 10f
 Cwvbp vbp vss 12f

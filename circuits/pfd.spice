@@ -31,7 +31,7 @@ XA3 coincide ref_qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p
 XA4 coincide fb_qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Reset delay
-* The AND-to-reset delay is about 210 ps at typ and 150 ps at fast, so the pump gates are fully
+* The AND-to-reset delay is about 220 ps at typ and 160 ps at fast, so the pump gates are fully
 * on before reset even at zero phase error.
 XD1P delay1 coincide vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XD1N delay1 coincide vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -49,7 +49,7 @@ XH5N reset reset_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 * Up outputs
 * The pass gate in the complementary path stands in for the third inverter, so up and upb switch
 * together. The last stages pull down harder than up, so up and upb cross near 0.2 V and one of
-* the pump's PMOS switches is always on. Each drives about 13 to 23 fF of pump gate.
+* the pump's PMOS switches is always on. Each drives 10 to 23 fF of pump gate.
 XOr1P up_a ref_qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XOr1N up_a ref_qb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XOr2P up_b up_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -36,10 +36,23 @@ capacitors. The coil is a pi model with a Q of 10.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) with the kit's corner models. The
-run that made it is named beside it; the datasheet gives every row with its corner.
+Every figure below is from the schematic (no block is drawn yet) with the kit's corner models, made by
+`signoff sim signoff/pll.toml BENCH --corner CORNER` with the bench named beside it. The datasheet
+gives every row with its corner.
 
-RESULTS_TABLE
+| Row (specification limit) | Figure | Corner | Run |
+|---|---|---|---|
+| Lock, largest phase error over the last 50 cycles (≤ 40 ps) | 0.36 ps | typ | loop bench, settling run, schematic |
+| Lock at every corner (≤ 40 ps) | missed: no operating point at slow and fast | slow, fast | loop bench, settling run, schematic |
+| Divide count and correction sign on transistors | 25 in every cycle, vctrl rises for a lagging divider | typ | loop bench, transistor run, schematic |
+| Power at 6.25 GHz, buffer included (≤ 36 mW) | 13.8 mW | typ | loop bench, transistor run, schematic |
+| Lowest frequency (≤ 6.00 GHz) | 5.54, 5.57, 5.45 GHz | typ, slow, fast | osc bench, schematic |
+| Highest frequency (≥ 6.25 GHz) | 6.82, 7.06, 6.50 GHz | typ, slow, fast | osc bench, schematic |
+| Band overlap (≥ 30 %) | 43.4 % (slow) | worst corner | osc bench, schematic |
+| Gain ratio, segmented (≤ 1.6) | 1.13, 1.43, 1.26 (typ, slow, fast) | worst corner | osc bench, schematic |
+| Start-up amplitude, slow and -40 °C (≥ 0.4 V) | 1.07 V | slow, -40 °C | start bench, schematic |
+| Static phase error (±40 ps) | missed: mean -8.6 ps, sigma 20.5 ps; -24.1 ps worst corner without mismatch | typ, 30 samples, 3 sigma | pump bench, schematic |
+| Bandwidth, phase margin, jitter, spur, cold start | not built | | the phase-domain model is still to come |
 
 The transistor loop takes about 12 s of CPU for each nanosecond at typ, so 1 µs would take more than
 three hours a corner. The loop bench therefore uses the two-run form of the specification: a settling

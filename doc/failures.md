@@ -60,3 +60,10 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   magnitude of a negative base, so the fitted tuning polynomial gave a rising frequency on both
   sides of the lock point and the settling run ran away. The bench now writes the polynomial in
   Horner form.
+- **No operating point for the whole PLL at slow and fast.** The transistor run of the loop bench
+  stopped before its first time step at slow and fast: gmin stepping and source stepping failed and
+  the transient operating point ran into a time step too small on the control inputs. The divider's
+  dynamic TSPC nodes have no DC path and its CML latches start balanced. A 10 GΩ shunt on every node
+  alone did not help at slow. The divider bench solves its own operating point at ratio 16 with the
+  latches preset by .nodeset and sets the programming bits afterwards; the loop bench needs the same
+  start. Until then lock_corners stays open, and only typ locks on transistors.

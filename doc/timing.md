@@ -8,13 +8,13 @@ was written, because it decides the form of the lock run. Every run uses one ngs
 
 | Run | Command | CPU |
 |---|---|---|
-| One oscillator point, steady-state start, enough periods for 20 ppm | OSC_POINT | OSC_POINT_CPU |
+| One oscillator point, steady-state start, enough periods for 20 ppm | a cut-down copy of the osc bench deck (band 16, 0.60 V, 7 periods, reltol 1e-4), `ngspice -b` | 2.9 s |
 | Whole transistor PLL, 5 ns from the operating point (reltol 1e-4) | scratch deck of `benches/loop.py`'s transistor deck, typ | 89 s |
 | Whole transistor PLL, 25 ns from the operating point (reltol 1e-4) | the same deck, 25 ns | 323 s |
 | Transistor run of the loop bench, 6 ns held plus 10 reference cycles (reltol 1e-3) | `signoff sim signoff/pll.toml loop --corner typ` | 104 s held, 320 s in lock |
 | Settling run of the loop bench, 1 µs | the same | 378 s |
 | Whole loop bench at typ (lock point, both transistor runs, settling run) | the same | 872 s |
-| Oscillator bench at typ, 32 bands by 7 voltages, two modes, 2 workers | `signoff sim signoff/pll.toml osc --corner typ` | OSC_BENCH_CPU |
+| Oscillator bench at typ, 32 bands by 7 voltages, two modes, 2 workers | `signoff sim signoff/pll.toml osc --corner typ` | 1848 s (slow 1690 s, fast 2192 s) |
 
 From the two slices, the transistor loop costs about 11.7 s of CPU a nanosecond once running, and a
 50 ns slice about 10 minutes. A 1 µs lock run would take more than three hours a corner, far over the
