@@ -23,6 +23,44 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
 - **Default tolerance moved the slopes.** reltol 1e-3 moved single slopes by up to 7 % against 1e-4,
   so the osc bench runs at 1e-4.
 
+## Divider
+
+- **CML latches held a balanced state.** The keeper gain was about one. Wider keepers and larger
+  loads fixed it.
+- **No headroom for a tail device.** Division by three failed at slow and at fast with 125 °C. The
+  clock devices now act as the latch tails.
+- **Tank load of 15.5 fF a side** with the clock devices driven directly. A 30 fF series coupling
+  capacitor brought it to about 14 fF.
+- **Converter stuck at slow and -40 °C.** The amplifier's output centre moved against the inverter
+  threshold over corners, and AC coupling shrank the short pulse of a divide-by-three cycle to
+  34 ps. The converter is DC coupled with its mirror width chosen to centre it, and a four-stage
+  taper drives the TSPC clock.
+- **Modulus path too slow at slow.** Converter, TSPC latch and a 200 ps enable gate took more than
+  two input periods. A faster enable gate and an inverting converter fixed it.
+- **Double swallow and missed swallow in the TSPC cell.** A lighter internal node and stronger
+  pull-downs fixed both.
+- **Deadlock at slow and 125 °C.** When the converter missed the short pulse, the TSPC chain stopped
+  with modout high and the CML cell divided by three for good. A lower tail resistance and a wider
+  mirror fixed it; the chain resumes once the input slows, so a zero count must fail the band search.
+- **No operating point at the slow corners.** The divider bench presets the CML latches with
+  .nodeset, shunts every node with 10 GΩ and sets the programming bits after the operating point.
+
+## Pump and PFD
+
+- **Break-before-make steering.** Transmission-gate steering switches left the pump node floating at
+  one end of the window, +5 fC a cycle. A PMOS-only pair for up and an NMOS-only pair for down, with
+  the driver crossings skewed low and high, fixed it.
+- **Sink current rose 12 % across the window** from drain-induced barrier lowering. Each unit got a
+  long-channel cascode.
+- **Up current 9 % low at slow, code 31, 0.85 V.** The sources left saturation. They were resized to
+  W/L = 12 with 16 µm switches.
+- **Reset loop slowed to 261 ps by wire loads.** The delay inverters went to minimum length, and the
+  reset AND got mirrored stacks to remove a 4 ps skew.
+- **Gain near lock only 0.57 of the pump current.** Large pump-node capacitance traded charge with
+  the moving vctrl. Narrower cascodes helped only in part; the model must use the measured slope.
+- **Static phase spread of 24 ps (1 sigma).** Larger PFD flip-flops and an 8-unit replica brought it
+  to about 20 ps, still too much for the ±40 ps row at 3 sigma.
+
 ## Bias
 
 - **Reference current rang in transient.** iref alternated by ±1 % from one time step to the next
