@@ -103,5 +103,7 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   the transient operating point ran into a time step too small on the control inputs. The divider's
   dynamic TSPC nodes have no DC path and its CML latches start balanced. A 10 GΩ shunt on every node
   alone did not help at slow. The divider bench solves its own operating point at ratio 16 with the
-  latches preset by .nodeset and sets the programming bits afterwards; the loop bench needs the same
-  start. Until then lock_corners stays open, and only typ locks on transistors.
+  latches preset by .nodeset and sets the programming bits afterwards. The same start, with the 10 GΩ
+  shunt, gave the held loop deck at slow an operating point and a clean 2 ns transient (one scratch
+  run of the bench's own slow deck). It is not in the loop bench yet, so lock_corners stays open and
+  only typ locks on transistors.
