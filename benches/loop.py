@@ -228,7 +228,7 @@ def cpu():
 
 def simulate(text, folder, name, columns):
     start = cpu()
-    spice.run(text, folder, name, timeout=4 * 3600)
+    spice.run(text, folder, name)
     spice.progress(f"{name}: {cpu() - start:.0f} s CPU")
     path = Path(folder) / f"{name}.dat"
     data = np.loadtxt(path, ndmin=2)

@@ -1,9 +1,11 @@
 """ngspice runs for the command benches"""
 
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,8 +22,38 @@ FATAL = re.compile(
 )
 
 
+# Every bench and corner that signoff runs at once shares the machine's cores,
+# so a run waits for a free core here instead of adding to the load.
+SLOT_LOCK = Path("/tmp/pll-ngspice-slots.lock")
+POLL = 0.5
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def running_ngspice():
+    """Number of ngspice processes on the machine."""
+    count = 0
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            if (entry / "comm").read_text().strip() == "ngspice":
+                count += 1
+        except OSError:
+            continue
+    return count
+
+
+def start_when_free(command, **options):
+    """Start a process once fewer ngspice runs than cores are under way."""
+    cores = os.cpu_count() or 1
+    with open(SLOT_LOCK, "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        while running_ngspice() >= cores:
+            time.sleep(POLL)
+        return subprocess.Popen(command, **options)
 
 
 def corner():
@@ -53,26 +85,28 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, name="run", timeout=3600):
-    """Write deck into folder, run ngspice in batch, return the log text."""
+def run(deck, folder, name="run"):
+    """Write deck into folder, run ngspice in batch, return the log text.
+
+    No wall-clock limit is set here, because the load of the machine decides
+    the time; the bench's own time-out in the configuration stops a hung run.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = folder / f"{name}.log"
-    try:
-        done = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
-            cwd=folder, capture_output=True, text=True, timeout=timeout,
-            env={**os.environ, "OMP_NUM_THREADS": "1"},
-        )
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{deck_path} timed out after {timeout} s") from exc
-    log = done.stdout + done.stderr
+    process = start_when_free(
+        ["ngspice", "-b", deck_path.name],
+        cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+        env={**os.environ, "OMP_NUM_THREADS": "1"},
+    )
+    stdout, stderr = process.communicate()
+    log = stdout + stderr
     log_path.write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"{deck_path} exited {done.returncode}, see {log_path}")
+    if process.returncode != 0:
+        raise SimulationError(f"{deck_path} exited {process.returncode}, see {log_path}")
     bad = [line for line in log.splitlines()
            if FATAL.search(line) and "warning" not in line.lower()]
     if bad:
