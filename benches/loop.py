@@ -10,10 +10,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import netcheck, osc, spice  # noqa: E402
-from model import measure  # noqa: E402
+from model import clock, measure  # noqa: E402
+from model import transistor_run as transistor_run_measure  # noqa: E402
 
 N = 25
 F_REF = 250e6
+# whole-transistor runs: the ratio, and the start error fb minus ref
+TRANSISTOR_RUNS = {"n25": (25, +50e-12), "n24": (24, -50e-12)}
 T_REF = 1 / F_REF
 EDGE = 50e-12
 LAST_CYCLES = 50
@@ -24,9 +27,13 @@ SETTLE = 1.0e-6
 FB_EDGE_SHARPNESS = 25
 
 # transistor run, started in lock
-LOCK_OFFSET = 50e-12
 TRANSISTOR_CYCLES = 10
-HELD_AT_LEAST = 6e-9
+# the held start ends after one reference period and a margin for the first fb edge
+HELD_STOP = T_REF / 2 + 0.2e-9 + T_REF + 0.1e-9
+FB_EDGE_AFTER = T_REF / 2 + 0.2e-9
+# vctrl averaged over about six oscillator periods, so its ripple cancels
+CHARGE_SPAN = 1.0e-9
+POWER_CYCLES = 5
 
 # design point of the trim: crossover 2.8 MHz with R = 11 kohm
 CROSSOVER = 2.8e6
@@ -78,9 +85,9 @@ def lock_point(corner, target, folder):
             "cvctrl": values[0]}
 
 
-def pump_code(kvco):
-    """Code that puts the crossover at its design point, wc = Icp R Kvco / N."""
-    current = 2 * np.pi * CROSSOVER * N / (FILTER_R * kvco)
+def pump_code(kvco, ratio):
+    """Code that puts the crossover at its design point, wc = Icp R |Kvco| / N."""
+    current = 2 * np.pi * CROSSOVER * ratio / (FILTER_R * abs(kvco))
     code = int(round(current / PUMP_LSB)) - 8
     if not 0 <= code <= 31:
         raise spice.SimulationError(f"gain {kvco / 1e6:.1f} MHz/V needs pump code {code}")
@@ -91,13 +98,13 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def controls(corner, band, code):
+def controls(corner, band, code, ratio):
     """Static control sources, each through 50 ohm."""
     vdd = corner["vdd"]
     levels = {"en": 1, "force_low": 0, "force_mid": 0, "force_high": 0, "single_bias": 0}
     levels.update({f"code{4 - i}": b for i, b in enumerate(bits(code, 5))})
     levels.update({f"band{4 - i}": b for i, b in enumerate(bits(band, 5))})
-    levels.update({f"p{3 - i}": b for i, b in enumerate(bits(N - 16, 4))})
+    levels.update({f"p{3 - i}": b for i, b in enumerate(bits(ratio - 16, 4))})
     lines = []
     for name, level in levels.items():
         lines.append(f"V{name} {name}src 0 {vdd * level}")
@@ -123,15 +130,23 @@ def stimulus(corner, ref_delay, release):
     return lines
 
 
-def transistor_deck(corner, band, code, vctrl, ref_delay, release, stop):
-    """The whole PLL on transistors, buffer into the sampler load."""
+def divider_start(vdd, prefix):
+    """Operating-point help for the divider: its CML latches start latched."""
+    return [f".nodeset v({prefix}.xcml.masterp)={vdd} v({prefix}.xcml.mastern)={vdd - 0.4:.2f}",
+            f".nodeset v({prefix}.xcml.outp)={vdd} v({prefix}.xcml.outn)={vdd - 0.4:.2f}"]
+
+
+def transistor_deck(corner, point, code, ratio, ref_delay, release, stop):
+    """The whole PLL on transistors from its lock point, buffer into the sampler load."""
     vdd = corner["vdd"]
-    lines = [f"Transistor loop, N = {N}, {corner['name']}",
+    vctrl = point["vctrl"]
+    outp, outn = osc.kick(vdd - 0.05, ratio * F_REF, 0.45 * vdd)
+    lines = [f"Transistor loop, N = {ratio}, {corner['name']}",
              f".include {corner['header']}",
              f".include {corner['netlist']}"]
     lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in PARENTS]
     lines += [""] + stimulus(corner, ref_delay, release)
-    lines += ["", "* static controls"] + controls(corner, band, code)
+    lines += ["", "* static controls"] + controls(corner, point["band"], code, ratio)
     lines += [
         "",
         "* loop",
@@ -142,19 +157,71 @@ def transistor_deck(corner, band, code, vctrl, ref_delay, release, stop):
         "Cload clk_out 0 150f",
         "Ctap tap 0 5f",
         "",
-        "* start the tank off balance, vctrl at its preset",
-        f".ic v(vctrl)={vctrl:.5f} v(xpll.outp)={vdd / 2 + 0.2:.4f} v(xpll.outn)={vdd / 2 - 0.2:.4f}",
-        ".options method=trap reltol=1e-3",
+        "* Start the tank at its steady state, the coil carrying its peak current, and the",
+        "* filter at the lock voltage. The varactor bias and the pump's replica low-pass start",
+        "* at their operating point, which is their value in lock.",
+        f".ic v(xpll.outp)={outp:.5f} v(xpll.outn)={outn:.5f}",
+        f".ic v(vctrl)={vctrl:.5f} v(xpll.xlf.zero)={vctrl:.5f}",
+        *divider_start(vdd, "xpll.xdiv"),
+        ".options method=trap reltol=1e-3 rshunt=1e10",
         f".tran 1p {stop:.6e} 0 3p",
         ".control",
         "set wr_singlescale",
         "run",
         "let vtank = v(xpll.outp) - v(xpll.outn)",
-        "wrdata loop.dat v(ref) v(fb) v(vctrl) i(vdd) vtank",
+        "wrdata loop.dat v(ref) v(fb) v(vctrl) v(xpll.xlf.zero) i(vdd) vtank v(clk_out)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def pll_instances(names):
+    """Instance lines of the PLL's own netlist, so the settling run keeps its connections."""
+    wanted, found, keep = set(names), [], False
+    for line in (ROOT / "circuits" / "pll.spice").read_text().splitlines():
+        if line.startswith("+"):
+            if keep:
+                found.append(line)
+            continue
+        words = line.split()
+        keep = bool(words) and words[0].lower() in wanted
+        if keep:
+            wanted.discard(words[0].lower())
+            found.append(line)
+    if wanted:
+        raise spice.SimulationError(f"pll.spice has no instance {' '.join(sorted(wanted))}")
+    return [" ".join("0" if word == "vss" else word for word in line.split()) for line in found]
+
+
+def filter_deck(corner):
+    """Loop filter alone: capacitance at 1 kHz (all of it) and at 10 GHz (the ripple part)."""
+    return "\n".join([
+        "* Loop filter capacitances",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        "Vctrl vctrl 0 dc 0.6 ac 1",
+        "Xlf vctrl 0 loop_filter",
+        ".control",
+        "ac lin 1 1e3 1e3",
+        "let c_all = -imag(i(Vctrl)) / (2 * pi * 1e3)",
+        "print c_all",
+        "ac lin 1 1e10 1e10",
+        "let c_ripple = -imag(i(Vctrl)) / (2 * pi * 1e10)",
+        "print c_ripple",
+        "quit", ".endc", ".end", ""])
+
+
+def filter_capacitances(corner, folder):
+    log = spice.run(filter_deck(corner), folder, "filter")
+    values = {}
+    for line in log.splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() in ("c_all", "c_ripple"):
+            values[words[0].strip()] = float(words[1])
+    if set(values) != {"c_all", "c_ripple"} or not 0 < values["c_ripple"] < values["c_all"]:
+        raise spice.SimulationError(f"loop filter capacitances not read: {values}")
+    return {"c_ripple": values["c_ripple"], "c_integral": values["c_all"] - values["c_ripple"]}
 
 
 def settle_deck(corner, code, curve, cvctrl, vctrl, phase, stop, release):
@@ -170,15 +237,10 @@ def settle_deck(corner, code, curve, cvctrl, vctrl, phase, stop, release):
              f".include {corner['header']}",
              f".include {corner['netlist']}", ""]
     lines += stimulus(corner, T_REF - EDGE / 2, release)
-    lines += ["", "* static controls"] + controls(corner, 0, code)
+    lines += ["", "* static controls"] + controls(corner, 0, code, N)
+    lines += ["", "* transistor blocks, connected as in the PLL, and their route estimates"]
+    lines += pll_instances(["xbias", "xpfd", "xcp", "xlf"])
     lines += [
-        "",
-        "* transistor blocks and their route estimates, as in the PLL",
-        "Xbias en iref ibias_div ibias_buf v035 v060 v085 vdd 0 bias",
-        "Xpfd ref fb hold up upb dn dnb vdd 0 pfd",
-        "Xcp up upb dn dnb code4 code3 code2 code1 code0 force_low force_mid force_high",
-        "+ v035 v060 v085 iref vctrl vdd 0 charge_pump",
-        "Xlf vctrl 0 loop_filter",
         "Cwup up 0 2f", "Cwupb upb 0 2f", "Cwdn dn 0 2f", "Cwdnb dnb 0 2f",
         "Cwvctrl vctrl 0 10f", "Cwfb fb 0 12f", "Cwiref iref 0 15f",
         "Cwibd ibias_div 0 15f", "Cwibb ibias_buf 0 15f",
@@ -242,21 +304,25 @@ def edges(run, name, level, after=0.0):
     return found[found > after]
 
 
-def transistor_run(corner, folder, band, code, vctrl):
-    """Held start for the divider phase, then ten reference cycles started in lock."""
+def transistor_run(corner, folder, point, code, ratio, error):
+    """Held start for the divider's phase, then ten reference cycles started in lock.
+
+    From its preset state the divider's first edges come within one reference
+    period, so the held start is short. The released run repeats it exactly up to
+    the release, with the reference placed error ahead of the fb edge found.
+    """
     vdd = corner["vdd"]
-    columns = ["ref", "fb", "vctrl", "idd", "vtank"]
-    held = simulate(transistor_deck(corner, band, code, vctrl, 0.0, None,
-                                    HELD_AT_LEAST + 2 * T_REF),
+    columns = ["ref", "fb", "vctrl", "zero", "idd", "vtank", "clk"]
+    held = simulate(transistor_deck(corner, point, code, ratio, 0.0, None, HELD_STOP),
                     folder / "held", "loop", columns)
-    fb = edges(held, "fb", vdd / 2, HELD_AT_LEAST)
+    fb = edges(held, "fb", vdd / 2, FB_EDGE_AFTER)
     if fb.size == 0:
         raise spice.SimulationError("no divider edge while the PFD is held")
-    first_ref = fb[0] - LOCK_OFFSET
+    first_ref = fb[0] - error
     release = first_ref - T_REF / 2
     ref_delay = first_ref - EDGE / 2 - np.floor(first_ref / T_REF) * T_REF
     stop = first_ref + (TRANSISTOR_CYCLES + 0.6) * T_REF
-    text = transistor_deck(corner, band, code, vctrl, ref_delay, release, stop)
+    text = transistor_deck(corner, point, code, ratio, ref_delay, release, stop)
     check_transistors(corner, text)
     run = simulate(text, folder / "transistor", "loop", columns)
 
@@ -264,18 +330,18 @@ def transistor_run(corner, folder, band, code, vctrl):
     fb = edges(run, "fb", vdd / 2, release - T_REF / 2)
     errors = measure.phase_errors(ref, fb)
     tank = edges(run, "vtank", 0.0)
-    fb_in = fb[fb >= ref[0] - T_REF / 2]
-    counts = np.array([np.count_nonzero((tank > a) & (tank <= b))
-                       for a, b in zip(fb_in[:-1], fb_in[1:])])
-    # vctrl across the first pump pulse
-    before = np.interp(ref[0] - 50e-12, run["time"], run["vctrl"])
-    after = np.interp(ref[0] + T_REF * 0.9, run["time"], run["vctrl"])
-    window = (run["time"] >= ref[-5]) & (run["time"] <= ref[-1])
-    t = run["time"][window]
-    power = -vdd * np.trapezoid(run["idd"][window], t) / (t[-1] - t[0])
+    counts = transistor_run_measure.cycle_counts(tank, fb[fb >= ref[0] - T_REF / 2])
+    charge = transistor_run_measure.pump_charge(
+        run["time"], run["vctrl"], run["zero"], point["c_vctrl"], point["c_integral"],
+        ref[0] - CHARGE_SPAN, ref[0] + T_REF - CHARGE_SPAN, CHARGE_SPAN)
+    last = (run["time"] >= ref[-POWER_CYCLES]) & (run["time"] <= ref[-1])
+    t = run["time"][last]
     return {
-        "errors": errors, "counts": counts, "power": power,
-        "vctrl_step": after - before,
+        "errors": errors, "counts": counts, "charge": charge, "ratio": ratio,
+        "power": -vdd * np.trapezoid(run["idd"][last], t) / (t[-1] - t[0]),
+        "swing": clock.clock_swing_pct(t, run["clk"][last], vdd),
+        "duty": clock.clock_duty_pct(t, run["clk"][last], vdd),
+        "right": transistor_run_measure.correction_right(errors[0], charge, point["kvco"]),
     }
 
 
@@ -316,36 +382,53 @@ def main():
     folder = corner["dir"]
     check_transistors(corner)
 
-    spice.progress("oscillator lock point")
-    point = lock_point(corner, N * F_REF, folder / "preset")
-    band, vctrl, kvco = point["band"], point["vctrl"], point["kvco"]
-    code = pump_code(kvco)
-    spice.progress(f"band {band}, vctrl {vctrl:.4f} V, gain {kvco / 1e6:.1f} MHz/V, "
-                   f"pump code {code}")
+    spice.progress("oscillator lock points and the loop filter")
+    capacitances = filter_capacitances(corner, folder / "filter")
+    points, codes = {}, {}
+    for name, (ratio, _) in TRANSISTOR_RUNS.items():
+        point = lock_point(corner, ratio * F_REF, folder / f"preset_{name}")
+        point["c_vctrl"] = capacitances["c_ripple"] + point["cvctrl"]
+        point["c_integral"] = capacitances["c_integral"]
+        points[name], codes[name] = point, pump_code(point["kvco"], ratio)
+        spice.progress(f"N = {ratio}: band {point['band']}, vctrl {point['vctrl']:.4f} V, "
+                       f"gain {point['kvco'] / 1e6:.1f} MHz/V, pump code {codes[name]}")
 
-    spice.progress("transistor run: ten reference cycles from lock")
-    transistor = transistor_run(corner, folder, band, code, vctrl)
-    first = transistor["errors"][0]
-    right_sign = np.sign(transistor["vctrl_step"]) == np.sign(first)
-    spice.progress(f"counts {transistor['counts'].tolist()}, phase errors (ps) "
-                   f"{np.round(transistor['errors'] * 1e12, 1).tolist()}")
+    spice.progress("transistor runs: ten reference cycles from lock at N = 25 and 24")
+    transistor = {}
+    for name, (ratio, error) in TRANSISTOR_RUNS.items():
+        transistor[name] = transistor_run(corner, folder / name, points[name], codes[name],
+                                          ratio, error)
+        result = transistor[name]
+        spice.progress(f"N = {ratio}: counts {result['counts'].tolist()}, phase errors (ps) "
+                       f"{np.round(result['errors'] * 1e12, 1).tolist()}, "
+                       f"first charge {result['charge'] * 1e15:.1f} fC")
 
     spice.progress("settling run: 200 ps step, behavioural oscillator and divider")
-    curve = fit_curve(point["volts"], point["freqs"], vctrl)
-    settle = settle_run(corner, folder, code, curve, point["cvctrl"], vctrl)
+    point = points["n25"]
+    curve = fit_curve(point["volts"], point["freqs"], point["vctrl"])
+    settle = settle_run(corner, folder, codes["n25"], curve, point["cvctrl"], point["vctrl"])
 
+    main_run = transistor["n25"]
     spice.figure("lock_error_ps", 1e12 * settle["lock_error"])
-    spice.figure("power_mw", 1e3 * transistor["power"])
-    spice.figure("count_errors", int(np.count_nonzero(transistor["counts"] != N)), "{:d}")
-    spice.figure("correction_sign", 1 if right_sign else -1, "{:d}")
-    spice.figure("transistor_first_error_ps", 1e12 * first)
-    spice.figure("transistor_last_error_ps", 1e12 * transistor["errors"][-1])
-    spice.figure("vctrl_step_mv", 1e3 * transistor["vctrl_step"])
-    spice.figure("band", band, "{:d}")
-    spice.figure("pump_code", code, "{:d}")
-    spice.figure("vctrl_preset_v", vctrl)
+    spice.figure("power_mw", 1e3 * main_run["power"])
+    spice.figure("clk_swing_pct", main_run["swing"])
+    spice.figure("clk_duty_pct", main_run["duty"])
+    errors = sum(transistor_run_measure.count_errors(run["counts"], run["ratio"])
+                 for run in transistor.values())
+    spice.figure("count_errors", errors, "{:d}")
+    right = all(run["right"] for run in transistor.values())
+    spice.figure("correction_sign", 1 if right else -1, "{:d}")
+    for name, run in transistor.items():
+        spice.figure(f"{name}_count_errors",
+                     transistor_run_measure.count_errors(run["counts"], run["ratio"]), "{:d}")
+        spice.figure(f"{name}_first_error_ps", 1e12 * run["errors"][0])
+        spice.figure(f"{name}_last_error_ps", 1e12 * run["errors"][-1])
+        spice.figure(f"{name}_first_charge_fc", 1e15 * run["charge"])
+        spice.figure(f"{name}_band", points[name]["band"], "{:d}")
+        spice.figure(f"{name}_pump_code", codes[name], "{:d}")
+        spice.figure(f"{name}_vctrl_preset_v", points[name]["vctrl"])
+        spice.figure(f"{name}_kvco_lock_mhz_v", points[name]["kvco"] / 1e6)
     spice.figure("vctrl_settled_v", settle["vctrl_final"])
-    spice.figure("kvco_lock_mhz_v", kvco / 1e6)
     spice.figure("cpu_s", cpu())
 
 
