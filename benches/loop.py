@@ -429,7 +429,6 @@ def main():
         spice.figure(f"{name}_vctrl_preset_v", points[name]["vctrl"])
         spice.figure(f"{name}_kvco_lock_mhz_v", points[name]["kvco"] / 1e6)
     spice.figure("vctrl_settled_v", settle["vctrl_final"])
-    spice.figure("cpu_s", cpu())
 
 
 if __name__ == "__main__":

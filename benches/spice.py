@@ -1,7 +1,9 @@
 """ngspice runs for the command benches"""
 
+import atexit
 import fcntl
 import os
+import resource
 import re
 import subprocess
 import sys
@@ -30,6 +32,20 @@ POLL = 0.5
 
 class SimulationError(RuntimeError):
     pass
+
+
+def print_cpu():
+    """Print the CPU of a bench and its ngspice runs, for CI's record of each bench and corner."""
+    used = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        used += usage.ru_utime + usage.ru_stime
+    print(f"cpu_s = {used:.0f}", flush=True)
+
+
+# Report the CPU of every bench that signoff starts
+if os.environ.get("SIGNOFF_DIR") and Path(sys.argv[0]).parent.name == "benches":
+    atexit.register(print_cpu)
 
 
 def running_ngspice():
