@@ -4,6 +4,7 @@ PYTHON ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/pll.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test check lock osc start plots clean
 
@@ -15,10 +16,10 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 
-# measurement tests, then the whole sign-off
+# measurement tests, then the whole sign-off of every configuration
 test: setup
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: setup
 	python3 -m pytest -q tests
