@@ -1,0 +1,575 @@
+"""Phase-domain model from block simulations"""
+
+import csv
+import json
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(1, str(ROOT / "benches"))
+
+from benches import osc, spice  # noqa: E402
+import pump  # noqa: E402
+from model import loop, noise, plant  # noqa: E402
+
+F_REF = 250e6
+RATIOS = (24, 25)
+PLANT_BANDS = (0, 8, 16, 24, 31)
+MIDDLE = 0.60
+
+# Controller constants
+TRIM_K = 74
+TRIM_WINDOW = 512
+F_CLK = 125e6
+PUMP_LSB = 12.5e-6
+FORCE_TAU = 2e-7
+
+# Pump offsets either side of lock, for the incremental gain
+PUMP_OFFSET = 20e-12
+
+# Filter fit
+FIT_FREQS = np.logspace(4, 9, 26)
+
+# Oscillator sensitivity, kicks of 20 fC spread over the cycle
+KICKS = 20
+KICK_SPACING = 5
+KICK_CHARGE = 20e-15
+KICK_WIDTH = 2e-12
+KICK_EDGE = 0.2e-12
+ISF_SETTLE = 8
+ISF_STEPS = 200
+CYCLE_POINTS = 8
+SENSE_OHMS = 0.1
+
+# Noise
+NOISE_FREQS = np.logspace(3, 9, 31)
+FLICKER_LOW = 1e4
+FLICKER_HIGH = 1e6
+JITTER_BAND = (10e3, 100e6)
+
+# The detector samples once a reference period, which the loop sees as about half a period of delay.
+SAMPLING_DELAY = 0.5 / F_REF
+
+ERRORS = (spice.SimulationError, pump.spice.SimulationError, ValueError, OSError)
+
+
+def cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def band_curves(run, bands, folder):
+    """Centre frequencies and local slopes of the segmented curves of some bands."""
+    jobs, decks = {}, []
+    for band in bands:
+        text, centres, points, period = osc.tuning_deck(run, band, "seg")
+        place = folder / f"band{band:02d}"
+        jobs[band] = (centres, points, period, place)
+        decks.append((text, place, "tune"))
+    spice.run_many(decks)
+    curves = {}
+    for band, (centres, points, period, place) in jobs.items():
+        f = np.array([osc.point_frequency(place / f"point{index}.txt", period)
+                      for index in range(len(points))])
+        f_minus, f_plus = f[0::2], f[1::2]
+        curves[band] = {"volts": np.array(centres), "f": (f_minus + f_plus) / 2,
+                        "slope": (f_plus - f_minus) / (2 * osc.DV)}
+    return curves
+
+
+def middle_frequency(curve):
+    return float(np.interp(MIDDLE, curve["volts"], curve["f"]))
+
+
+def oscillator(run, folder):
+    """Plant bands, the lock band and point of each ratio, and the vctrl capacitance."""
+    spice.progress(f"model: oscillator bands {list(PLANT_BANDS)}")
+    curves = band_curves(run, PLANT_BANDS, folder)
+
+    # Run the estimated lock bands, then a neighbour where the target lies off centre
+    known = sorted(curves)
+    guesses = {n: plant.nearest_band_estimate(known, [middle_frequency(curves[b]) for b in known],
+                                              n * F_REF) for n in RATIOS}
+    wanted = sorted(set(guesses.values()) - set(curves))
+    if wanted:
+        spice.progress(f"model: oscillator bands {wanted} near the targets")
+        curves.update(band_curves(run, wanted, folder))
+    wanted = set()
+    for n, guess in guesses.items():
+        neighbour = plant.neighbour_toward(curves, guess, n * F_REF, MIDDLE)
+        if neighbour is not None and neighbour not in curves:
+            wanted.add(neighbour)
+    if wanted:
+        spice.progress(f"model: oscillator bands {sorted(wanted)} beside the estimates")
+        curves.update(band_curves(run, sorted(wanted), folder))
+
+    # Pick each lock point as the search would
+    points = {}
+    for n in RATIOS:
+        target = n * F_REF
+        known = sorted(curves)
+        band = plant.lock_band([middle_frequency(curves[b]) for b in known], known, target)
+        curve = curves[band]
+        vctrl = plant.lock_voltage(curve["volts"], curve["f"], target)
+        kvco = float(np.interp(vctrl, curve["volts"], curve["slope"]))
+        low = float(np.interp(0.35, curve["volts"], curve["f"]))
+        high = float(np.interp(0.85, curve["volts"], curve["f"]))
+        points[n] = {"band": band, "vctrl": vctrl, "kvco": kvco, "f_low": low, "f_high": high}
+
+    spice.run(osc.capacitance_deck(run), folder / "cap", "cap")
+    log = (folder / "cap" / "cap.log").read_text()
+    values = [float(line.split("=")[1]) for line in log.splitlines()
+              if line.strip().startswith("cv =")]
+    if len(values) != 1:
+        raise spice.SimulationError("no vctrl capacitance in the .ac log")
+    return curves, points, values[0]
+
+
+def admittance_deck(run, vctrl):
+    """Admittance of the loop filter alone and of the held pump output, by .ac."""
+    vdd = run["vdd"]
+    statics = {"en": vdd, "hold": vdd, "ref": 0, "fb": 0, "force_low": 0, "force_mid": 0,
+               "force_high": 0}
+    statics.update({f"code{k}": 0 for k in range(5)})
+    lines = ["* Filter and pump admittance",
+             f".include {run['header']}",
+             f".include {run['netlist']}",
+             f"Vdd vdd 0 {vdd}"]
+    for name, level in statics.items():
+        lines += [f"V{name} {name}_src 0 {level}", f"R{name} {name}_src {name} 50"]
+    lines += [
+        "",
+        "* Filter alone",
+        f"Vfilter lf 0 dc {vctrl:.4f} ac 1",
+        "Xlf lf 0 loop_filter",
+        "",
+        "* Held pump output, no filter",
+        f"Vpump out 0 dc {vctrl:.4f} ac 1",
+        "Xbias en iref ibias_div ibias_buf v035 v060 v085 vdd 0 bias",
+        f"XLdiv ibias_div ibias_div 0 0 {pump.BIAS_LOAD}",
+        f"XLbuf ibias_buf ibias_buf 0 0 {pump.BIAS_LOAD}",
+        "Xpfd ref fb hold up upb dn dnb vdd 0 pfd",
+        "Xcp up upb dn dnb code4 code3 code2 code1 code0 force_low force_mid force_high",
+        "+ v035 v060 v085 iref out vdd 0 charge_pump",
+        "",
+        ".control",
+        f"ac dec 5 {FIT_FREQS[0]:g} {FIT_FREQS[-1]:g}",
+        "let yfilter = -i(Vfilter)",
+        "let ypump = -i(Vpump)",
+        "wrdata admittance.txt real(yfilter) imag(yfilter) real(ypump) imag(ypump)",
+        "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_filter(f, y):
+    """R, C1 and C2 of the filter from its admittance, Y = sC2 + sC1 / (1 + sRC1)."""
+    w = 2 * np.pi * f
+    c_total = y.imag[0] / w[0]
+    c_small = y.imag[-1] / w[-1]
+    if not c_total > c_small > 0:
+        raise spice.SimulationError("filter admittance is not that of a lead-lag network")
+    guess = [np.log(11e3), np.log(c_total - c_small), np.log(c_small)]
+
+    def residual(x):
+        r, c1, c2 = np.exp(x)
+        model = 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1)
+        error = (model - y) / np.abs(y)
+        return np.concatenate([error.real, error.imag])
+
+    fit = least_squares(residual, guess, xtol=1e-12, ftol=1e-12)
+    worst = np.max(np.abs(residual(fit.x)))
+    if worst > 0.05:
+        raise spice.SimulationError(f"filter fit misses the admittance by {worst:.1%}")
+    r, c1, c2 = np.exp(fit.x)
+    return {"r": float(r), "c1": float(c1), "c2": float(c2), "fit_error": float(worst)}
+
+
+def filter_values(run, vctrl, folder):
+    spice.progress("model: filter and pump admittance")
+    spice.run(admittance_deck(run, vctrl), folder / "admittance", "admittance")
+    data = np.loadtxt(folder / "admittance" / "admittance.txt", ndmin=2)
+    if data.shape[1] != 8:
+        raise spice.SimulationError("admittance file has the wrong columns")
+    f = data[:, 0]
+    values = fit_filter(f, data[:, 1] + 1j * data[:, 3])
+    pump_y = data[:, 5] + 1j * data[:, 7]
+    index = int(np.argmin(np.abs(f - 1e6)))
+    values["c_pump"] = float(pump_y.imag[index] / (2 * np.pi * f[index]))
+    return values
+
+
+def pump_point(run, vctrl, code, folder):
+    """Incremental gain, lock offset and the lock current's reference harmonic."""
+    pump.CODE = code
+    setup = {**run}
+    names = {"minus": -PUMP_OFFSET, "plus": PUMP_OFFSET}
+    jobs = [(pump.deck(setup, vctrl, offset, f"{label}.txt"), folder, label)
+            for label, offset in names.items()]
+    spice.run_many(jobs)
+    charges = {label: pump.charge(spice.read_wrdata(folder / f"{label}.txt", ["current"]))
+               for label in names}
+    slope = (charges["plus"] - charges["minus"]) / (2 * PUMP_OFFSET)
+    nominal = (8 + code) * PUMP_LSB
+    if not 0.25 * nominal < slope < 2 * nominal:
+        raise spice.SimulationError(f"pump charge slope {slope * 1e6:.1f} uA against "
+                                    f"{nominal * 1e6:.1f} uA nominal")
+    offset = -charges["minus"] / slope - PUMP_OFFSET
+
+    # Run the lock offset, saving the switch drives too
+    text = pump.deck(setup, vctrl, offset, "lock.txt")
+    plain = "wrdata lock.txt i(Vmeas)"
+    if plain not in text:
+        raise spice.SimulationError("the pump deck no longer writes its current as expected")
+    spice.run(text.replace(plain, plain + " v(up) v(dn)"), folder, "lock")
+    data = spice.read_wrdata(folder / "lock.txt", ["current", "up", "dn"])
+
+    # Read the reference harmonic of the current and the switches' on-time
+    start = pump.edge_time(pump.MEASURED[0]) - pump.WINDOW_BEFORE
+    span = len(pump.MEASURED) * pump.PERIOD
+    inside = (data["time"] >= start) & (data["time"] <= start + span)
+    time = data["time"][inside]
+    harmonic = loop.fundamental(time, data["current"][inside], F_REF)
+    duty = max(np.trapezoid(data[name][inside] > run["vdd"] / 2, time) / span
+               for name in ("up", "dn"))
+    if not 0 < duty < 0.5:
+        raise spice.SimulationError(f"pump switches are on for {duty:.1%} of a cycle in lock")
+    return {"gain": float(slope), "share": float(slope / nominal), "offset": float(offset),
+            "harmonic": harmonic, "duty": float(duty), "residual_charge": float(pump.charge(data))}
+
+
+def isf_deck(run, band, vctrl, f_estimate):
+    """One transient of the lock band with differential charge kicks across the cycle."""
+    vdd = run["vdd"]
+    period = 1 / f_estimate
+    step = period / ISF_STEPS
+    kicks = [(ISF_SETTLE + k * (KICK_SPACING + 1 / KICKS)) * period for k in range(KICKS)]
+    stop = kicks[-1] + (KICK_SPACING + 1) * period
+    amplitude = KICK_CHARGE / (KICK_WIDTH + KICK_EDGE)
+    wave = ["0 0"]
+    for time in kicks:
+        wave += [f"{time:.6e} 0", f"{time + KICK_EDGE:.6e} {amplitude:.6e}",
+                 f"{time + KICK_EDGE + KICK_WIDTH:.6e} {amplitude:.6e}",
+                 f"{time + 2 * KICK_EDGE + KICK_WIDTH:.6e} 0"]
+    outp, outn = osc.kick(vdd - 0.05, f_estimate, 0.45 * vdd)
+    lines = ["* Oscillator sensitivity by charge kicks",
+             f".include {run['header']}",
+             f".include {run['netlist']}",
+             f".include {ROOT / 'circuits' / 'vco.spice'}",
+             "",
+             f"Vdd vdd 0 {vdd}",
+             f"Vctrl vctrl 0 {vctrl:.4f}"]
+    lines += band_sources(run, band)
+    lines += ["Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+              "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+              "",
+              "* Kicks into outp and out of outn",
+              "Ikick outn outp pwl(" + " ".join(wave) + ")",
+              "",
+              f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
+              ".options method=trap",
+              ".save v(outp) v(outn)",
+              ".control",
+              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+              "wrdata isf.txt v(outp) v(outn)",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", np.array(kicks)
+
+
+def band_sources(run, band):
+    vdd = run["vdd"]
+    lines = []
+    for bit in range(osc.BITS):
+        level = vdd if band >> bit & 1 else 0
+        lines += [f"Vband{bit} band{bit}_src 0 {level}", f"Rband{bit} band{bit}_src band{bit} 50"]
+    return lines + ["Vsingle single_src 0 0", "Rsingle single_src single 50"]
+
+
+def tank_noise_deck(run, band, vctrl, states, f0):
+    """Differential noise current into the tank with outp and outn held at points of the cycle."""
+    vdd = run["vdd"]
+    lines = ["* Tank noise at points of the cycle",
+             f".include {run['header']}",
+             f".include {run['netlist']}",
+             f".include {ROOT / 'circuits' / 'vco.spice'}",
+             "",
+             f"Vdd vdd 0 {vdd}",
+             f"Vctrl vctrl 0 {vctrl:.4f}"]
+    lines += band_sources(run, band)
+    lines += ["Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+              "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+              "",
+              "* Hold both ends through noiseless sense resistors",
+              f"Vp sp 0 dc {states[0][0]:.4f} ac 1",
+              f"Rsp sp outp {SENSE_OHMS} noisy=0",
+              f"Vn sn 0 dc {states[0][1]:.4f}",
+              f"Rsn sn outn {SENSE_OHMS} noisy=0",
+              ".control"]
+    for vp, vn in states:
+        lines += [f"alter Vp dc={vp:.4f}", f"alter Vn dc={vn:.4f}"]
+        for f in (f0, FLICKER_LOW, FLICKER_HIGH):
+            lines += [f"noise v(outp,outn) Vp lin 1 {f:.6e} {f:.6e}", "print onoise_spectrum"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_noise(log, count):
+    values = [float(line.split("=")[1]) for line in log.splitlines()
+              if line.strip().startswith("onoise_spectrum =")]
+    if len(values) != count:
+        raise spice.SimulationError(f"{len(values)} noise values in the log, expected {count}")
+    return np.array(values)
+
+
+def oscillator_noise(run, point, folder):
+    """Phase noise of the free oscillator at the lock point, from kicks and .noise."""
+    f0 = point["f_lock"]
+    text, kicks = isf_deck(run, point["band"], point["vctrl"], f0)
+    spice.run(text, folder, "isf")
+    data = spice.read_wrdata(folder / "isf.txt", ["outp", "outn"])
+    time, vd = data["time"], data["outp"] - data["outn"]
+    edges = osc.refined_crossings(time, vd)
+    phases, jumps = noise.kick_response(edges, kicks)
+    sensitivity = jumps / KICK_CHARGE
+
+    # Pick the cycle before the first kick for the noise points
+    before = edges[edges < kicks[0]]
+    start, period = before[-2], before[-1] - before[-2]
+    cycle = (np.arange(CYCLE_POINTS) + 0.5) / CYCLE_POINTS
+    times = start + cycle * period
+    states = [(float(np.interp(t, time, data["outp"])), float(np.interp(t, time, data["outn"])))
+              for t in times]
+    spice.run(tank_noise_deck(run, point["band"], point["vctrl"], states, f0), folder, "tank")
+    values = read_noise((folder / "tank.log").read_text(), 3 * CYCLE_POINTS).reshape(-1, 3)
+    current = (values / (2 * SENSE_OHMS)) ** 2
+    white = current[:, 0]
+    flicker = noise.flicker_at_1hz(current[:, 1], current[:, 2], FLICKER_LOW, FLICKER_HIGH)
+    at_points = noise.sensitivity_at(phases, sensitivity, 1.0, cycle)
+    rows = [(p, s) for p, s in zip(phases, sensitivity)]
+    return {"isf": rows, "points": list(zip(cycle, at_points, white, flicker)),
+            "spectrum": noise.oscillator_phase_noise(NOISE_FREQS, at_points, white, flicker),
+            "rms_sensitivity": float(np.sqrt(np.mean(sensitivity ** 2)))}
+
+
+def pump_noise_deck(run, vctrl, code):
+    """Output noise current of the pump with both switches on, bias included."""
+    vdd = run["vdd"]
+    statics = {"en": vdd, "up": vdd, "upb": 0, "dn": vdd, "dnb": 0, "force_low": 0,
+               "force_mid": 0, "force_high": 0}
+    statics.update({f"code{k}": vdd * ((code >> k) & 1) for k in range(5)})
+    lines = ["* Pump noise with both switches on",
+             f".include {run['header']}",
+             f".include {run['netlist']}",
+             f"Vdd vdd 0 {vdd}"]
+    for name, level in statics.items():
+        lines += [f"V{name} {name}_src 0 {level}", f"R{name} {name}_src {name} 50"]
+    lines += [
+        "Xbias en iref ibias_div ibias_buf v035 v060 v085 vdd 0 bias",
+        f"XLdiv ibias_div ibias_div 0 0 {pump.BIAS_LOAD}",
+        f"XLbuf ibias_buf ibias_buf 0 0 {pump.BIAS_LOAD}",
+        "Xcp up upb dn dnb code4 code3 code2 code1 code0 force_low force_mid force_high",
+        "+ v035 v060 v085 iref out vdd 0 charge_pump",
+        "",
+        "* Output held at the lock voltage through a noiseless sense resistor",
+        f"Vout hold 0 dc {vctrl:.4f} ac 1",
+        f"Rsense hold out {SENSE_OHMS} noisy=0",
+        ".control",
+        f"noise v(out,hold) Vout dec 5 {NOISE_FREQS[0]:g} {NOISE_FREQS[-1]:g}",
+        "wrdata pumpnoise.txt onoise_spectrum",
+        "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_noise(run, point, folder):
+    spice.run(pump_noise_deck(run, point["vctrl"], point["code"]), folder, "pumpnoise")
+    data = np.loadtxt(folder / "pumpnoise.txt", ndmin=2)
+    if data.shape[1] != 2:
+        raise spice.SimulationError("pump noise file has the wrong columns")
+    density = (data[:, 1] / SENSE_OHMS) ** 2
+    return np.exp(np.interp(np.log(NOISE_FREQS), np.log(data[:, 0]), np.log(density)))
+
+
+def blocks(run):
+    """Run the block simulations of one corner and return the model parameters."""
+    folder = run["dir"] / "model"
+    start = cpu()
+    curves, points, cvctrl = oscillator(run, folder / "osc")
+    spice.progress(f"model: oscillator done, {cpu() - start:.0f} s CPU")
+
+    for n in RATIOS:
+        point = points[n]
+        delta = (loop.window_count(point["f_high"], TRIM_WINDOW, F_CLK)
+                 - loop.window_count(point["f_low"], TRIM_WINDOW, F_CLK))
+        point["delta_count"] = abs(delta)
+        point["code"] = loop.trim_code(abs(delta), n, TRIM_K)
+        spice.progress(f"model: N = {n}, band {point['band']}, vctrl {point['vctrl']:.4f} V, "
+                       f"gain {point['kvco'] / 1e6:.1f} MHz/V, delta count {abs(delta)}, "
+                       f"code {point['code']}")
+
+    filt = filter_values(run, points[RATIOS[0]]["vctrl"], folder)
+    spice.progress(f"model: R {filt['r'] / 1e3:.2f} kohm, C1 {filt['c1'] * 1e12:.2f} pF, "
+                   f"C2 {filt['c2'] * 1e12:.3f} pF, pump {filt['c_pump'] * 1e15:.1f} fF, "
+                   f"oscillator {cvctrl * 1e15:.1f} fF")
+
+    for n in RATIOS:
+        point = points[n]
+        spice.progress(f"model: pump at N = {n}, code {point['code']}")
+        point["pump"] = pump_point(run, point["vctrl"], point["code"], folder / f"pump_n{n}")
+        spice.progress(f"model: pump gain {point['pump']['gain'] * 1e6:.1f} uA "
+                       f"(share {point['pump']['share']:.3f}), lock offset "
+                       f"{point['pump']['offset'] * 1e12:.1f} ps")
+
+    # Noise of the oscillator at the top ratio's lock point, and of the pump at each
+    top = points[RATIOS[-1]]
+    top["f_lock"] = RATIOS[-1] * F_REF
+    spice.progress("model: oscillator sensitivity and tank noise")
+    vco = oscillator_noise(run, top, folder / "isf")
+    spice.progress(f"model: rms sensitivity {vco['rms_sensitivity']:.3g} rad/C")
+    for n in RATIOS:
+        points[n]["pump_noise"] = pump_noise(run, points[n], folder / f"pump_n{n}")
+
+    return {"corner": run["name"], "vdd": run["vdd"], "temp": run["temp"],
+            "curves": curves, "points": points, "cvctrl": cvctrl, "filter": filt,
+            "oscillator_noise": vco, "cpu_blocks": cpu() - start}
+
+
+def phase_noise(parameters, n):
+    """Output phase noise by source in rad^2/Hz at one ratio."""
+    point = parameters["points"][n]
+    values = loop_values(parameters, n)
+    transfer = loop.noise_transfers(NOISE_FREQS, **values, f_ref=F_REF, delay=SAMPLING_DELAY)
+    pump_timing = loop.pump_timing_noise(point["pump_noise"], point["pump"]["duty"],
+                                         values["current"], F_REF)
+    resistor = loop.resistor_noise(values["r"], parameters["temp"])
+    sources = {
+        "oscillator": parameters["oscillator_noise"]["spectrum"] * transfer["oscillator"],
+        "pump_bias": pump_timing * transfer["timing"],
+        "filter_r": resistor * transfer["resistor"],
+    }
+    sources["total"] = sum(sources.values())
+    return sources
+
+
+def loop_values(parameters, n, code=None):
+    """Pump current, gain and filter of the loop at one ratio."""
+    point = parameters["points"][n]
+    filt = parameters["filter"]
+    code = point["code"] if code is None else code
+    current = (8 + code) * PUMP_LSB * point["pump"]["share"]
+    c2 = filt["c2"] + parameters["cvctrl"] + filt["c_pump"]
+    return {"current": current, "kvco": point["kvco"], "n": n, "r": filt["r"],
+            "c1": filt["c1"], "c2": c2}
+
+
+def plant_file(parameters, path):
+    curves = parameters["curves"]
+    bands = sorted(curves)
+    volts = curves[bands[0]]["volts"]
+    shares = [parameters["points"][n]["pump"]["share"] for n in RATIOS]
+    filt = parameters["filter"]
+    data = {"corner": parameters["corner"], "f_ref_hz": F_REF, "vdd": parameters["vdd"],
+            "vctrl_v": [float(v) for v in volts], "bands": bands,
+            "f_hz": [[float(f) for f in curves[b]["f"]] for b in bands],
+            "pump_gain_share": float(np.mean(shares)), "r_ohm": filt["r"], "c1_f": filt["c1"],
+            "c2_f": filt["c2"] + parameters["cvctrl"] + filt["c_pump"],
+            "force_tau_s": FORCE_TAU}
+    plant.write_plant(path, data)
+
+
+def cold_start(parameters, folder):
+    """Run the controller testbench on this corner's plant; None when it is not there."""
+    runner = ROOT / "tb" / "run.py"
+    plant_path = folder / "plant.json"
+    result_path = folder / "cold_start.json"
+    plant_file(parameters, plant_path)
+    if not runner.exists():
+        spice.progress("model: tb/run.py does not exist, so cold start was not run")
+        return None
+    spice.progress("model: cold start through the controller testbench")
+    done = subprocess.run([sys.executable, str(runner), "cold_start", "--plant", str(plant_path),
+                           "--result", str(result_path)], cwd=ROOT, capture_output=True, text=True)
+    (folder / "cold_start.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise spice.SimulationError(f"cold start run exited {done.returncode}, "
+                                    f"see {folder / 'cold_start.log'}")
+    return json.loads(result_path.read_text())
+
+
+def rows(run, parameters):
+    """Print the model's figures for one corner."""
+    folder = run["dir"] / "model"
+    points = parameters["points"]
+
+    # Cold start
+    result = cold_start(parameters, folder)
+    rtl_code = {}
+    if result is not None:
+        spice.figure("lock_us", float(result["lock_us"]))
+        if "code" in result and "n" in result:
+            rtl_code[int(result["n"])] = int(result["code"])
+
+    # Bandwidth and margin after trim
+    for n in RATIOS:
+        code = rtl_code.get(n, points[n]["code"])
+        if n in rtl_code and rtl_code[n] != points[n]["code"]:
+            spice.progress(f"model: the controller trimmed code {rtl_code[n]} at N = {n}, "
+                           f"the model's count gives {points[n]['code']}")
+        values = loop_values(parameters, n, code)
+        spice.figure(f"bw_n{n}_mhz", loop.crossover(**values, delay=SAMPLING_DELAY) / 1e6)
+        spice.figure(f"pm_n{n}_deg", loop.phase_margin(**values, delay=SAMPLING_DELAY))
+        spice.figure(f"bw3db_n{n}_mhz", loop.bandwidth_3db(**values, delay=SAMPLING_DELAY) / 1e6)
+        spice.figure(f"code_n{n}", code, "{:d}")
+        spice.figure(f"band_n{n}", points[n]["band"], "{:d}")
+        spice.figure(f"kvco_n{n}_mhz_v", points[n]["kvco"] / 1e6)
+        spice.figure(f"pump_share_n{n}", points[n]["pump"]["share"])
+
+    # Reference spur, worst ratio
+    spurs = []
+    for n in RATIOS:
+        values = loop_values(parameters, n)
+        impedance = abs(loop.filter_impedance(F_REF, values["r"], values["c1"], values["c2"]))
+        ripple = points[n]["pump"]["harmonic"] * impedance
+        spurs.append(loop.spur_dbc(ripple, points[n]["kvco"], F_REF))
+    spice.figure("spur_dbc", max(spurs))
+
+    # Jitter by source, worst ratio
+    jitters = {}
+    for n in RATIOS:
+        sources = phase_noise(parameters, n)
+        with open(folder / f"phase_noise_n{n}.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["f_hz"] + [f"{name}_dbc_hz" for name in sources])
+            for index, f in enumerate(NOISE_FREQS):
+                writer.writerow([f"{f:.6g}"] + [f"{10 * np.log10(sources[name][index] / 2):.3f}"
+                                                for name in sources])
+        jitters[n] = {name: loop.rms_jitter(NOISE_FREQS, density, n * F_REF, *JITTER_BAND)
+                      for name, density in sources.items()}
+    worst = max(RATIOS, key=lambda n: jitters[n]["total"])
+    spice.figure("jitter_ps", jitters[worst]["total"] * 1e12)
+    for name, value in jitters[worst].items():
+        if name != "total":
+            spice.figure(f"jitter_{name}_fs", value * 1e15)
+    spice.figure("jitter_ratio", worst, "{:d}")
+
+    filt = parameters["filter"]
+    spice.figure("r_kohm", filt["r"] / 1e3)
+    spice.figure("c1_pf", filt["c1"] * 1e12)
+    spice.figure("c2_total_pf", (filt["c2"] + parameters["cvctrl"] + filt["c_pump"]) * 1e12)
+
+
+def main():
+    run = spice.corner()
+    parameters = blocks(run)
+    rows(run, parameters)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ERRORS as error:
+        spice.progress(f"model bench failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,303 @@
+"""Phase-domain model against known answers"""
+
+import json
+
+import numpy as np
+import pytest
+
+from model import loop, noise, plant
+
+F_REF = 250e6
+
+
+def third_order(ratio=15.0, r=11e3, c1=20e-12, n=24, kvco=140e6):
+    """Type-II third-order loop with its unity gain at the zero-pole mean, solved by hand."""
+    c2 = c1 / ratio
+    tz = r * c1
+    tp = r * c1 * c2 / (c1 + c2)
+    wc = 1 / np.sqrt(tz * tp)
+    magnitude = np.sqrt(1 + (wc * tz) ** 2) / (wc ** 2 * (c1 + c2) * np.sqrt(1 + (wc * tp) ** 2))
+    current = n / (kvco * magnitude)
+    b = 1 + ratio
+    margin = np.degrees(np.arctan((b - 1) / (2 * np.sqrt(b))))
+    return dict(current=current, kvco=kvco, n=n, r=r, c1=c1, c2=c2), wc / (2 * np.pi), margin
+
+
+# Crossover and margin
+
+def test_crossover_and_margin_of_a_known_loop():
+    print("third-order loop, b = 16")
+    values, fc, margin = third_order()
+    assert loop.crossover(**values) == pytest.approx(fc, rel=1e-6)
+    assert loop.phase_margin(**values) == pytest.approx(margin, abs=1e-4)
+    assert margin == pytest.approx(61.93, abs=0.01)
+
+
+def test_margin_follows_the_capacitor_ratio():
+    print("b = 9 against b = 16")
+    values, fc, margin = third_order(ratio=8.0)
+    assert margin == pytest.approx(53.13, abs=0.01)
+    assert loop.phase_margin(**values) == pytest.approx(margin, abs=1e-4)
+
+
+def test_gain_doubled_moves_the_crossover():
+    print("double pump current")
+    values, fc, _ = third_order()
+    doubled = {**values, "current": 2 * values["current"]}
+    assert loop.crossover(**doubled) > 1.5 * fc
+
+
+def test_delay_takes_its_phase_from_the_margin():
+    print("half-period delay")
+    values, fc, margin = third_order()
+    delay = 2e-9
+    late = loop.phase_margin(**values, delay=delay)
+    assert loop.crossover(**values, delay=delay) == pytest.approx(fc, rel=1e-6)
+    assert late == pytest.approx(margin - np.degrees(2 * np.pi * fc * delay), abs=1e-4)
+
+
+def test_gain_sign_does_not_matter():
+    print("reversed oscillator gain")
+    values, fc, _ = third_order()
+    assert loop.crossover(**{**values, "kvco": -values["kvco"]}) == pytest.approx(fc, rel=1e-9)
+
+
+def test_closed_loop_is_n_in_band_and_3db_above_crossover():
+    print("closed loop")
+    values, fc, _ = third_order()
+    assert abs(loop.closed_loop(1e3, **values)) == pytest.approx(24, rel=1e-3)
+    f3 = loop.bandwidth_3db(**values)
+    assert 1.2 * fc < f3 < 2.5 * fc
+    assert abs(loop.closed_loop(f3, **values)) / 24 == pytest.approx(2 ** -0.5, rel=1e-6)
+
+
+def test_noise_transfers_in_and_out_of_band():
+    print("noise transfers")
+    values, fc, _ = third_order()
+    transfer = loop.noise_transfers(np.array([1e3, 1e9]), **values, f_ref=F_REF)
+    f_out = 24 * F_REF
+    assert transfer["timing"][0] == pytest.approx((2 * np.pi * f_out) ** 2, rel=1e-3)
+    assert transfer["timing"][1] < 1e-3 * (2 * np.pi * f_out) ** 2
+    assert transfer["oscillator"][0] < 1e-6
+    assert transfer["oscillator"][1] == pytest.approx(1, rel=1e-2)
+    assert transfer["control"][1] == pytest.approx((140e6 / 1e9) ** 2, rel=1e-2)
+
+
+@pytest.mark.parametrize("bad", [{"r": -1.0}, {"c1": 0.0}, {"n": np.nan}, {"kvco": 0.0}])
+def test_broken_loop_values_fail(bad):
+    print(f"broken value {bad}")
+    values, _, _ = third_order()
+    with pytest.raises(ValueError):
+        loop.crossover(**{**values, **bad})
+
+
+# Step response
+
+def test_step_response_follows_the_second_order_answer():
+    print("sampled step against the continuous second-order loop")
+    r, c1, kvco, n, step = 110.0, 2e-9, 1e9, 24, 100e-12
+    current = 1e-3
+    gain = current * kvco / n
+    wn = np.sqrt(gain / c1)
+    zeta = gain * r / (2 * wn)
+    errors = loop.step_response(step, 400, current, kvco, n, r, c1, 0.0, F_REF)
+    t = np.arange(400) / F_REF
+    wd = wn * np.sqrt(1 - zeta ** 2)
+    expected = step * np.exp(-zeta * wn * t) * (np.cos(wd * t) - zeta * wn / wd * np.sin(wd * t))
+    assert zeta < 1
+    assert np.max(np.abs(errors - expected)) < 0.02 * step
+    assert errors[0] == step
+    assert np.min(errors) < -0.05 * step
+
+
+def test_step_response_of_a_negative_step_is_mirrored():
+    print("negative step")
+    values, _, _ = third_order()
+    up = loop.step_response(50e-12, 40, **values, f_ref=F_REF)
+    down = loop.step_response(-50e-12, 40, **values, f_ref=F_REF)
+    assert np.allclose(up, -down, atol=1e-18)
+    assert abs(up[-1]) < 0.5 * up[0]
+
+
+def test_step_response_needs_cycles():
+    values, _, _ = third_order()
+    with pytest.raises(ValueError):
+        loop.step_response(50e-12, 0, **values, f_ref=F_REF)
+
+
+# Jitter
+
+def test_flat_spectrum_integrates_to_its_area():
+    print("flat phase noise over the band")
+    f = np.logspace(3, 9, 61)
+    density = np.full_like(f, 1e-10)
+    expected = np.sqrt(1e-10 * (100e6 - 10e3)) / (2 * np.pi * 6e9)
+    assert loop.rms_jitter(f, density, 6e9) == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(2.652e-12, rel=1e-3)
+
+
+def test_a_slope_integrates_to_its_closed_form():
+    print("1/f^2 phase noise")
+    f = np.logspace(3, 9, 61)
+    density = 1e2 / f ** 2
+    expected = np.sqrt(1e2 * (1 / 10e3 - 1 / 100e6)) / (2 * np.pi * 6e9)
+    assert loop.rms_jitter(f, density, 6e9) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("f, density", [
+    (np.logspace(5, 9, 5), np.ones(5)),
+    (np.logspace(3, 9, 5), np.array([1, 1, np.nan, 1, 1.0])),
+    (np.logspace(3, 9, 5), np.array([1, 1, -1, 1, 1.0])),
+    (np.logspace(3, 9, 5), np.ones(4)),
+])
+def test_garbled_spectra_fail(f, density):
+    with pytest.raises(ValueError):
+        loop.rms_jitter(f, density, 6e9)
+
+
+def test_pump_noise_is_referred_by_its_duty_and_current():
+    print("pump noise")
+    timing = loop.pump_timing_noise(1e-22, 0.05, 300e-6, F_REF)
+    assert timing == pytest.approx(0.05 * 1e-22 / (300e-6 * F_REF) ** 2)
+    with pytest.raises(ValueError):
+        loop.pump_timing_noise(1e-22, 0.0, 300e-6, F_REF)
+
+
+# Spur
+
+def test_spur_of_a_hand_example():
+    print("1 mV at 140 MHz/V")
+    assert loop.spur_dbc(1e-3, 140e6, F_REF) == pytest.approx(-71.06, abs=0.01)
+    assert loop.spur_dbc(2e-3, -140e6, F_REF) == pytest.approx(-65.04, abs=0.01)
+
+
+def test_spur_of_no_ripple_fails():
+    with pytest.raises(ValueError):
+        loop.spur_dbc(0.0, 140e6, F_REF)
+
+
+def test_fundamental_of_a_sine_with_offset_and_harmonic():
+    print("fundamental of a known waveform")
+    t = np.linspace(0, 3 / F_REF, 3001)
+    wave = 0.6 + 2e-3 * np.sin(2 * np.pi * F_REF * t + 0.3) + 5e-3 * np.sin(4 * np.pi * F_REF * t)
+    assert loop.fundamental(t, wave, F_REF) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_fundamental_of_a_short_record_fails():
+    t = np.linspace(0, 0.5 / F_REF, 100)
+    with pytest.raises(ValueError):
+        loop.fundamental(t, np.sin(t), F_REF)
+
+
+# Trim
+
+def test_trim_code_solves_its_product():
+    print("trim code")
+    assert loop.trim_code(72, 24, 74) == 17
+    assert loop.trim_code(72, 25, 74) == 18
+    assert loop.trim_code(300, 24, 74) == 0
+    assert loop.trim_code(20, 25, 74) == 31
+    with pytest.raises(ValueError):
+        loop.trim_code(0, 24, 74)
+
+
+def test_window_count():
+    assert loop.window_count(6e9, 512) == 6144
+    assert loop.window_count(6.07e9, 512) - loop.window_count(6e9, 512) == 71
+
+
+# Oscillator ISF and phase noise
+
+def kicked_edges(period, kicks, shifts, count=400):
+    """Zero crossings of an oscillator whose phase jumps by shifts at kicks."""
+    edges = np.arange(count) * period
+    for time, shift in zip(kicks, shifts):
+        edges[edges > time] -= shift / (2 * np.pi) * period
+    return edges
+
+
+def test_isf_recovers_known_phase_jumps():
+    print("phase jumps at known kicks")
+    period = 1 / 6e9
+    phases = np.array([0.1, 0.35, 0.6, 0.85])
+    kicks = (np.array([20, 60, 100, 140]) + phases) * period
+    shifts = np.array([0.002, -0.001, -0.003, 0.0005])
+    edges = kicked_edges(period, kicks, shifts)
+    found_phase, found_shift = noise.kick_response(edges, kicks)
+    moved = phases + np.concatenate([[0], np.cumsum(shifts)[:-1]]) / (2 * np.pi)
+    assert np.allclose(found_phase, moved, atol=1e-6)
+    assert np.allclose(found_shift, shifts, atol=1e-7)
+
+
+def test_isf_of_unsorted_kicks_fails():
+    period = 1 / 6e9
+    edges = kicked_edges(period, [], [])
+    with pytest.raises(ValueError):
+        noise.kick_response(edges, np.array([60, 20]) * period)
+
+
+def test_oscillator_phase_noise_of_white_current():
+    print("white current through a flat sensitivity")
+    f = np.array([1e5, 1e6])
+    density = noise.oscillator_phase_noise(f, np.array([2e12]), np.array([1e-24]), 0.0)
+    assert density == pytest.approx(4e24 * 1e-24 / (2 * np.pi * f) ** 2, rel=1e-9)
+
+
+# Lock points and plant
+
+def test_lock_band_picks_the_nearest_in_either_order():
+    print("nearest band")
+    assert plant.lock_band([5.9e9, 6.02e9, 6.1e9], [3, 4, 5], 6.0e9) == 4
+    assert plant.lock_band([6.1e9, 6.02e9, 5.9e9], [5, 4, 3], 6.0e9) == 4
+    assert plant.lock_band([6.1e9, 5.99e9, 6.2e9], [1, 2, 3], 6.0e9) == 2
+
+
+def test_lock_voltage_for_either_gain_sign():
+    volts = [0.35, 0.6, 0.85]
+    assert plant.lock_voltage(volts, [5.9e9, 6.0e9, 6.1e9], 5.95e9) == pytest.approx(0.475)
+    assert plant.lock_voltage(volts, [6.1e9, 6.0e9, 5.9e9], 5.95e9) == pytest.approx(0.725)
+    with pytest.raises(ValueError):
+        plant.lock_voltage(volts, [5.9e9, 6.0e9, 6.1e9], 6.2e9)
+    with pytest.raises(ValueError):
+        plant.lock_voltage(volts, [5.9e9, 6.1e9, 6.0e9], 6.05e9)
+
+
+def test_band_estimate_from_a_tank_law():
+    bands = [0, 8, 16, 24, 31]
+    f = [6.8e9 / np.sqrt(1 + 0.0121 * b) for b in bands]
+    target = 6.8e9 / np.sqrt(1 + 0.0121 * 13)
+    assert plant.nearest_band_estimate(bands, f, target) == 13
+
+
+def test_plant_file_round_trip_and_missing_key(tmp_path):
+    print("plant file")
+    data = {"corner": "typ", "f_ref_hz": F_REF, "vdd": 1.2, "vctrl_v": [0.35, 0.85],
+            "bands": [0, 31], "f_hz": [[6.7e9, 6.8e9], [5.5e9, 5.6e9]], "pump_gain_share": 0.95,
+            "r_ohm": 11e3, "c1_f": 20e-12, "c2_f": 1.25e-12, "force_tau_s": 2e-7}
+    path = tmp_path / "plant.json"
+    plant.write_plant(path, data)
+    assert json.loads(path.read_text())["bands"] == [0, 31]
+    del data["c1_f"]
+    with pytest.raises(ValueError):
+        plant.write_plant(path, data)
+
+
+def test_plant_file_with_a_short_curve_fails(tmp_path):
+    data = {"corner": "typ", "f_ref_hz": F_REF, "vdd": 1.2, "vctrl_v": [0.35, 0.85],
+            "bands": [0, 31], "f_hz": [[6.7e9, 6.8e9], [5.5e9]], "pump_gain_share": 0.95,
+            "r_ohm": 11e3, "c1_f": 20e-12, "c2_f": 1.25e-12, "force_tau_s": 2e-7}
+    with pytest.raises(ValueError):
+        plant.write_plant(tmp_path / "plant.json", data)
+
+
+def test_neighbour_toward_the_target_for_either_band_order():
+    print("neighbour band")
+    volts = np.array([0.35, 0.6, 0.85])
+    falling = {10: {"volts": volts, "f": np.array([6.00e9, 6.035e9, 6.07e9])},
+               16: {"volts": volts, "f": np.array([5.78e9, 5.815e9, 5.85e9])}}
+    assert plant.neighbour_toward(falling, 10, 6.06e9) == 9
+    assert plant.neighbour_toward(falling, 10, 6.01e9) == 11
+    assert plant.neighbour_toward(falling, 10, 6.036e9) is None
+    rising = {10: falling[10], 4: falling[16]}
+    assert plant.neighbour_toward(rising, 10, 6.06e9) == 11
+    assert plant.neighbour_toward(rising, 10, 6.01e9) == 9
