@@ -1,0 +1,119 @@
+"""Output buffer bench"""
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import spice  # noqa: E402
+from model import measure  # noqa: E402
+from model.clock import clock_duty_pct, clock_swing_pct  # noqa: E402
+
+FREQUENCY = 6.25e9
+STOP = 30e-9
+STEPS = 100
+
+# Tank swing a side at the low end of its range, about half the supply
+AMPLITUDE = 0.4
+SOURCE_R = 50
+SAMPLER = 150e-15
+TAIL = 5e-9
+
+COLUMNS = ["out", "idd", "ibias"]
+PROBES = ["v(out)", "i(Vdd)", "i(Vib)"]
+
+
+def deck(corner):
+    vdd = corner["vdd"]
+    step = 1 / (STEPS * FREQUENCY)
+    lines = [f"Output buffer at {FREQUENCY / 1e9:.2f} GHz, {corner['name']}",
+             f".include {corner['header']}",
+             f".include {corner['netlist']}",
+             "",
+             f"Vdd vdd 0 {vdd}",
+             f"Vbias vbias 0 {vdd}",
+             "",
+             "* tank, differential sine through 50 ohm a side",
+             f"Vsrcp srcp 0 sin({vdd / 2} {AMPLITUDE} {FREQUENCY:.6e} 0 0 0)",
+             f"Vsrcn srcn 0 sin({vdd / 2} {AMPLITUDE} {FREQUENCY:.6e} 0 0 180)",
+             f"Rsrcp srcp inp {SOURCE_R}",
+             f"Rsrcn srcn inn {SOURCE_R}",
+             "",
+             "* transistor copy of ibias_buf, about 50 uA from an rppd reference",
+             "XMref ref ref vbias vbias sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u",
+             "XRref ref 0 0 rppd w=1u l=38u b=0",
+             "XMout ibias_src ref vbias vbias sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u",
+             "Vib ibias_src ibias 0",
+             "Cbias ibias 0 15f",
+             "",
+             "* buffer into the sampler input",
+             "Xbuf inp inn ibias out vdd 0 buffer",
+             f"Cload out 0 {SAMPLER:.3e}",
+             "",
+             ".options method=trap",
+             ".control",
+             f"tran {step:.4e} {STOP:.4e} 0 {step:.4e}",
+             f"wrdata buffer.txt {' '.join(PROBES)}",
+             "quit",
+             ".endc",
+             ".end",
+             ""]
+    return "\n".join(lines)
+
+
+def mean_power(wave, vdd):
+    """Supply and bias power over the whole cycles of the last TAIL."""
+    t = wave["time"]
+    rises = measure.crossings(t, wave["out"], vdd / 2, "rise")
+    rises = rises[rises >= t[-1] - TAIL]
+    if rises.size < 2:
+        raise spice.SimulationError("no whole output cycle for the power")
+    grid = np.linspace(rises[0], rises[-1], 20000)
+    current = -np.interp(grid, t, wave["idd"]) + np.interp(grid, t, wave["ibias"])
+    return float(np.mean(current) * vdd)
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    folder = corner["dir"] / "buffer"
+    spice.progress(f"buffer: {STOP * 1e9:.0f} ns at {FREQUENCY / 1e9:.2f} GHz, {corner['name']}, "
+                   f"{vdd} V, {corner['temp']} C, {AMPLITUDE} V a side through {SOURCE_R} ohm")
+    before = child_cpu()
+    spice.run(deck(corner), folder, "buffer")
+    spice.progress(f"buffer: ngspice took {child_cpu() - before:.1f} CPU seconds")
+    wave = spice.read_wrdata(folder / "buffer.txt", COLUMNS)
+
+    # Show where the output sits before judging it
+    t, out = wave["time"], wave["out"]
+    tail = out[t >= t[-1] - TAIL]
+    spice.progress(f"buffer: out spans {tail.min():.3f} to {tail.max():.3f} V over the last "
+                   f"{TAIL * 1e9:.0f} ns")
+
+    try:
+        swing = clock_swing_pct(t, out, vdd)
+        duty = clock_duty_pct(t, out, vdd)
+    except ValueError as error:
+        raise spice.SimulationError(f"out does not toggle through {vdd / 2:.3f} V: {error}")
+    power = mean_power(wave, vdd)
+
+    spice.figure("swing_pct", swing, "{:.1f}")
+    spice.figure("duty_pct", duty, "{:.2f}")
+    spice.figure("power_mw", power * 1e3, "{:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        spice.progress(f"buffer bench failed: {error}")
+        sys.exit(1)
