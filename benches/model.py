@@ -2,6 +2,7 @@
 
 import csv
 import json
+import re
 import resource
 import subprocess
 import sys
@@ -24,11 +25,11 @@ PLANT_BANDS = (0, 8, 16, 24, 31)
 MIDDLE = 0.60
 
 # Controller constants
-TRIM_K = 74
-TRIM_WINDOW = 512
+CONTROLLER = ROOT / "rtl" / "pll_controller.sv"
 F_CLK = 125e6
 PUMP_LSB = 12.5e-6
 FORCE_TAU = 2e-7
+COLD_START_RATIO = 24
 
 # Pump offsets either side of lock, for the incremental gain
 PUMP_OFFSET = 20e-12
@@ -57,6 +58,15 @@ JITTER_BAND = (10e3, 100e6)
 SAMPLING_DELAY = 0.5 / F_REF
 
 ERRORS = (spice.SimulationError, pump.spice.SimulationError, ValueError, OSError)
+
+
+def rtl_parameter(name):
+    """Integer parameter of the controller, as the RTL declares it."""
+    text = CONTROLLER.read_text()
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    if len(found) != 1:
+        raise spice.SimulationError(f"{CONTROLLER.name} declares {name} {len(found)} times")
+    return int(found[0])
 
 
 def cpu():
@@ -379,6 +389,7 @@ def pump_noise_deck(run, vctrl, code):
         f"Rsense hold out {SENSE_OHMS} noisy=0",
         ".control",
         f"noise v(out,hold) Vout dec 5 {NOISE_FREQS[0]:g} {NOISE_FREQS[-1]:g}",
+        "setplot noise1",
         "wrdata pumpnoise.txt onoise_spectrum",
         "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -400,12 +411,14 @@ def blocks(run):
     curves, points, cvctrl = oscillator(run, folder / "osc")
     spice.progress(f"model: oscillator done, {cpu() - start:.0f} s CPU")
 
+    # Trim each ratio as the controller does
+    trim_k, window = rtl_parameter("TRIM_K"), rtl_parameter("TRIM_WINDOW")
     for n in RATIOS:
         point = points[n]
-        delta = (loop.window_count(point["f_high"], TRIM_WINDOW, F_CLK)
-                 - loop.window_count(point["f_low"], TRIM_WINDOW, F_CLK))
+        delta = (loop.window_count(point["f_high"], window, F_CLK)
+                 - loop.window_count(point["f_low"], window, F_CLK))
         point["delta_count"] = abs(delta)
-        point["code"] = loop.trim_code(abs(delta), n, TRIM_K)
+        point["code"] = loop.trim_code(abs(delta), n, trim_k)
         spice.progress(f"model: N = {n}, band {point['band']}, vctrl {point['vctrl']:.4f} V, "
                        f"gain {point['kvco'] / 1e6:.1f} MHz/V, delta count {abs(delta)}, "
                        f"code {point['code']}")
@@ -508,9 +521,11 @@ def rows(run, parameters):
     result = cold_start(parameters, folder)
     rtl_code = {}
     if result is not None:
+        if result.get("cal_fail"):
+            raise spice.SimulationError("the controller set cal_fail on this corner's plant")
         spice.figure("lock_us", float(result["lock_us"]))
-        if "code" in result and "n" in result:
-            rtl_code[int(result["n"])] = int(result["code"])
+        rtl_code[COLD_START_RATIO] = int(result["code"])
+        spice.figure("cold_start_band", int(result["band"]), "{:d}")
 
     # Bandwidth and margin after trim
     for n in RATIOS:
