@@ -172,6 +172,12 @@ class Plant:
         """Scale every frequency by a ramp of ppm_per_us from start_s, held after duration_s."""
         self.drift = (start_s, ppm_per_us, duration_s)
 
+    def hold_drift(self):
+        """Stop the drift where it is now."""
+        if self.drift is not None:
+            start, rate, duration = self.drift
+            self.drift = (start, rate, min(duration, max(self.time - start, 0.0)))
+
     def drift_factor(self, time):
         if self.drift is None:
             return 1.0

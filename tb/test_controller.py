@@ -241,11 +241,13 @@ async def cold_start(dut):
     bench.check(bench.out["cal_done"] == 1 and bench.out["busy"] == 0, "cal_done set and busy clear")
     bench.check(bench.read("ratio_p") == bench.ratio - 16, f"ratio_p {bench.read('ratio_p')} for N = {bench.ratio}")
     bench.result.update({
-        "lock_us": settled, "flag_us": flag, "band": band, "code": code,
+        "lock_us": round(settled, 3) if settled is not None else None,
+        "flag_us": round(flag, 3) if flag is not None else None, "band": band, "code": code,
         "cal_fail": bench.out["cal_fail"], "locked": int(bool(locked)),
         "expected_bands": bands, "expected_code": round(expected, 3),
     })
-    bench.log(f"within 100 ppm at {settled} us, lock flag at {flag} us")
+    bench.log(f"within 100 ppm at {settled:.2f} us, lock flag at {flag:.2f} us" if settled and flag
+              else f"within 100 ppm at {settled} us, lock flag at {flag} us")
     bench.finish()
 
 
@@ -370,6 +372,7 @@ async def drift_lost(dut):
     start = bench.since_reset_us()
     lost = await bench.wait_for(lambda: bench.out["locked"] == 0, total / rate / US + 40.0)
     bench.check(lost, f"lock lost at {bench.since_reset_us():.1f} us")
+    bench.plant.hold_drift()
     rerun = await bench.wait_for(lambda: bench.out["busy"] == 1, 1.0)
     bench.check(rerun, "lost lock reruns the search")
     bench.plant.monitor_override = None
