@@ -46,7 +46,7 @@ def run_case(job):
              "--plant", str(CASES / f"{stem}.json"), "--result", str(result)],
             cwd=ROOT, stdout=output, stderr=subprocess.STDOUT, text=True)
 
-    # A failed check exits 1 with a result; anything else could not run
+    # Take exit 1 with a result as failed checks, anything else as a run that did not finish
     if process.returncode not in (0, 1) or not result.exists():
         raise spice.SimulationError(f"{stem}: tests did not run (exit {process.returncode}), see {log}")
     data = json.loads(result.read_text())

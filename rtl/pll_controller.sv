@@ -271,7 +271,7 @@ module pll_controller #(
                     count_length <= 12'(SEARCH_WINDOW);
                 end
 
-                // Keep a bit while the band counts above target, as more capacitance lowers the frequency
+                // Keep a trial bit while the count lies above target
                 SEARCH_COUNT: if (count_done) begin
                     if (search_error < best_error) begin
                         best_error <= search_error;
@@ -414,7 +414,7 @@ module pll_controller #(
                 default: state <= FAILED;
             endcase
 
-            // Manual writes
+            // Take manual writes
             if (manual && band_write) band <= write_code;
             if (manual && pump_write) pump_code <= write_code;
 

@@ -53,8 +53,8 @@ def check(params):
         raise ValueError("plant: vctrl_v must rise and hold at least two points")
     if len(bands) < 2 or any(b <= a for a, b in zip(bands, bands[1:])):
         raise ValueError("plant: bands must rise and hold at least two bands")
-    if bands[0] != 0 or bands[-1] != 31:
-        raise ValueError("plant: bands must run from 0 to 31")
+    if any(not isinstance(b, int) or isinstance(b, bool) or not 0 <= b <= 31 for b in bands):
+        raise ValueError("plant: bands must be codes from 0 to 31")
     if len(table) != len(bands):
         raise ValueError(f"plant: f_hz has {len(table)} rows for {len(bands)} bands")
     for row in table:

@@ -310,7 +310,7 @@ async def monitor(dut):
     stepped = await bench.wait_for(lambda: bench.out["band"] != band, 1.5)
     bench.check(stepped, "band stepped on a flag of 1 us")
     bench.check(bench.out["band"] == expected, f"band stepped from {band} to {bench.out['band']}, expected {expected}")
-    await bench.wait_us(max(0.0, 1.5 - 1.0))
+    await bench.wait_us(0.5)
     bench.plant.monitor_override = (0, 0)
     await bench.wait_us(4.0)
     bench.check(bench.out["locked"] == 1 and bench.out["busy"] == 0, "still locked after the band step")
@@ -394,7 +394,7 @@ async def cal_fail(dut):
     ended = await bench.wait_for(lambda: bench.out["cal_fail"] or bench.out["locked"], 60.0)
     bench.check(ended and bench.out["cal_fail"] == 1, f"cal_fail set at {bench.since_reset_us():.1f} us")
 
-    # Loop open at the middle tap
+    # Check that the loop stays open at the middle tap
     await bench.wait_us(10.0)
     out = bench.out
     bench.check(out["force_mid"] == 1 and out["force_low"] == 0 and out["force_high"] == 0,
@@ -405,7 +405,7 @@ async def cal_fail(dut):
     status = await bench.read_register(3)
     bench.check(status is not None and status & 0x0F == 0x04, f"status reads {status:#04x}, cal_fail alone")
 
-    # A dead oscillator counts zero
+    # Stop the oscillator so that every count is zero
     bench.log("oscillator stopped, search rerun")
     bench.plant.oscillator_dead = True
     await bench.write(0, 0x81)
@@ -430,14 +430,14 @@ async def registers(dut):
     bench.check(values[1] == 16 and values[2] == 16, "band and pump reset to 16")
     bench.check(values[3] is not None and values[3] & 0x0F == 0x08, "status reads busy")
 
-    # Single bias and ignored band writes
+    # Set single bias and try a band write
     await bench.write(0, 0x82)
     bench.check(await bench.read_register(0) == 0x82 and bench.read("single_bias") == 1, "single_bias set and read back")
     await bench.write(0, 0x80)
     await bench.write(1, 3)
     bench.check(await bench.read_register(1) != 3, "band write ignored outside manual mode")
 
-    # Manual release at N = 25
+    # Release by hand at N = 25
     bands = bench.expected_bands(25)
     manual_band = bands[0]
     await bench.write(0, 0x94)
@@ -457,7 +457,7 @@ async def registers(dut):
     bench.check(bench.out["cal_done"] == 0, "cal_done clear in manual mode")
     bench.check_lock(ratio=25)
 
-    # Automatic calibration at N = 25
+    # Calibrate at N = 25
     bench.log("automatic start at N = 25")
     bench.ratio = 25
     await bench.write(0, 0x91)

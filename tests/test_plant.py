@@ -92,7 +92,8 @@ def test_missing_field_fails():
     ("f_hz", [[6e9, 6e9], [5e9, 5e9]]),
     ("f_hz", [[6e9, -1, 6e9], [5e9, 5e9, 5e9]]),
     ("vctrl_v", [0.0, 1.2, 0.6]),
-    ("bands", [0, 16]),
+    ("bands", [0, 40]),
+    ("bands", [0.5, 31]),
     ("r_ohm", "11k"),
     ("force_tau_s", 0),
 ])

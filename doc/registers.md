@@ -1,0 +1,123 @@
+# Controller
+
+The controller `pll_controller` (in `rtl/`) starts the PLL from reset, picks the capacitor band, trims the pump current to the measured oscillator gain, closes the loop and then watches lock and the control voltage. It runs on clk125, the reference divided by two in the counter block. Reset (`rst_n`, active low) is asynchronous on assertion and synchronous on release, and every output has a defined value while reset is asserted, before the first clock edge too.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk125`, `rst_n` | in | Clock and reset |
+| `addr[1:0]`, `wdata[7:0]`, `we` | in | Register write port, sampled on clk125 |
+| `rdata[7:0]` | out | Register read data, one cycle after `addr` |
+| `count[12:0]` | in | Counter value, read four cycles after the gate closes |
+| `vctrl_high`, `vctrl_low` | in | Monitor flags (vctrl above 0.85 V, below 0.35 V), sampled on clk125 |
+| `bias_en` | out | Bias enable, set from the first cycle after reset |
+| `pfd_hold` | out | Holds the PFD; set during calibration and while any force is set |
+| `force_low`, `force_mid`, `force_high` | out | Tie vctrl to the 0.35, 0.60 or 0.85 V tap, never two at once |
+| `band[4:0]` | out | Capacitor bank code; a higher code lowers the frequency |
+| `pump_code[4:0]` | out | Pump current, (8 + code) × 12.5 µA |
+| `ratio_p[3:0]` | out | Divider ratio N - 16; 0 during calibration, so the tap runs at fvco/4 |
+| `single_bias` | out | Ties every varactor segment to one bias |
+| `count_select` | out | 0 counts the fvco/4 tap, 1 counts the divider output |
+| `count_gate`, `count_clear` | out | Counter gate, open for exactly W cycles, and a one-cycle clear before it |
+| `locked`, `cal_done`, `cal_fail`, `busy` | out | Status, also in register 3 |
+
+## Start-up and calibration
+
+After reset the controller runs the whole sequence by itself. Times are in clk125 cycles of 8 ns.
+
+| Step | Outputs | Cycles |
+|---|---|---|
+| Bias and oscillator start | `bias_en` set, PFD held, vctrl at 0.60 V | 250 |
+| Search settle | Band 16, divider at 16, tap counted | 125 |
+| Five search steps | 32 cycles of settling, then a count over W = 128 | 5 × 166 |
+| Trim at 0.35 V | `force_low`, 125 cycles of settling, count over W = `TRIM_WINDOW` | 642 |
+| Trim at 0.85 V | `force_high`, the same | 642 |
+| Trim division | Back to 0.60 V | about 20 |
+| Release | 0.60 V held for 125 cycles at the final N, then the forces and the PFD hold drop on one edge | 125 |
+
+The loop is released about 20.9 µs after reset. The search is a binary search over `band[4:0]` that starts at band 16 and keeps each trial bit while the count at 0.60 V lies above the target of N × 64, because more bank capacitance lowers the frequency. Of the bands that it counts, it keeps the one nearest the target. Band 0 is never a trial band, so when the search ends there one more step counts it.
+
+The trim counts the tap at 0.35 V and at 0.85 V over `TRIM_WINDOW` cycles and sets
+
+  code = round(`TRIM_K` × N / |count(0.85 V) - count(0.35 V)|) - 8, clamped to 0 to 31.
+
+The sign of the difference is the oscillator gain's sign. It is kept in status bit 4 and chooses the direction of monitor band steps, so the controller works with either sign. Counts are compared modulo 8192, so `TRIM_WINDOW` = 1024 works although the tap count (12288 at N = 24) overflows the 13-bit counter.
+
+Calibration fails, and `cal_fail` is set, when the kept band counts zero or when the target count of N × `TRIM_WINDOW` / 2 lies outside the two trim counts. The PFD then stays held with vctrl at the middle tap, `busy` drops, and nothing else happens until you write the start bit.
+
+## Lock and the control voltage monitor
+
+Once the loop is released the counter counts the divider output over windows of 2048 cycles, 4096 counts at lock. Lock is declared after two windows in a row within ±1 count, which is about 33 µs after release. A window off by more than 4 counts clears `locked` and reruns the search. A loop that has not locked after four windows also reruns the search.
+
+The monitor flags are ignored until lock is declared and for 250 cycles (2 µs) after each band step. A flag must stay set for 125 cycles (1 µs) in a row before the controller acts on it. It then steps the band by one in the closed loop toward the band that brings vctrl back to the middle. With rising gain `vctrl_high` lowers the band code, and with falling gain it raises it. A second flag within 2500 cycles (20 µs) of a step, or a step past band 0 or 31, reruns the search.
+
+## Registers
+
+| Address | Register | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0 | control | 0 | start: writing 1 reruns calibration (or the manual release); reads 0 | write | 0 |
+| | | 1 | single_bias | read/write | 0 |
+| | | 2 | manual | read/write | 0 |
+| | | 7:4 | ratio, N - 16 | read/write | 8 (N = 24) |
+| 1 | band | 4:0 | band in use; writable only with manual set | read/write | 16 |
+| 2 | pump | 4:0 | pump code in use; writable only with manual set | read/write | 16 |
+| 3 | status | 0 | locked | read | 0 |
+| | | 1 | cal_done | read | 0 |
+| | | 2 | cal_fail | read | 0 |
+| | | 3 | busy | read | 1 |
+| | | 4 | gain falling (frequency falls as vctrl rises) | read | 0 |
+
+Unused bits read 0. A new ratio takes effect at the next start. To run the loop at your own codes, write control with manual set, write the band and pump registers, which drive the outputs at once, and then write control again with manual and start set. The controller then skips the search and the trim, holds 0.60 V for 1 µs, releases the loop and declares lock as above, but it neither reruns the search nor steps the band. `cal_done` stays clear in manual mode.
+
+## Parameters
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `TRIM_K` | 70 (provisional) | Trim constant for the window in use; it doubles with `TRIM_WINDOW` |
+| `TRIM_WINDOW` | 512 | Trim count window in clk125 cycles; 1024 if the pump cannot hold its gain within ±5 % |
+
+## Testbench
+
+The cocotb testbench `tb/test_controller.py` runs the RTL on Icarus and closes the search, trim and lock loops around the plant in `tb/plant.py`. The plant holds the oscillator as a tuning table, the gated counter, the monitor comparators, the forced taps settling with a time constant, and the released loop as an averaged pump into the second-order filter. Its file holds the fields below, and the model bench writes the same file from its block simulations.
+
+| Field | Meaning |
+|---|---|
+| `corner`, `f_ref_hz`, `vdd` | Corner name, reference frequency, supply |
+| `vctrl_v`, `bands`, `f_hz` | Tuning table, one row of frequencies a listed band; 1/f² is linear in band between listed bands |
+| `pump_gain_share` | Incremental pump gain as a share of (8 + code) × 12.5 µA |
+| `r_ohm`, `c1_f`, `c2_f` | Loop filter |
+| `force_tau_s` | Time constant of the forced taps |
+
+You run one test, several joined by commas, or `all` (every test but `cal_fail`) with
+
+    build/venv/bin/python tb/run.py cold_start --plant tests/cases/plant_typ.json --result build/cold.json
+
+The runner exits 1 when a check fails and 2 when the tests cannot run. For `cold_start` the result file holds `lock_us` (from reset release until the oscillator stays within 100 ppm of N × 250 MHz), `flag_us` (until the lock flag), `band`, `code` and `cal_fail`.
+
+| Test | What it checks |
+|---|---|
+| `cold_start` | Lock from reset, the nearest band, the pump code within 1 of the ideal, 100 ppm within 50 µs |
+| `acquisition_flags` | Both flags held through calibration, a flag in the first cycles after release and a 2 µs flag before lock are ignored |
+| `monitor` | A 0.5 µs flag is ignored, a 1.5 µs flag steps the band once in the right direction, a second flag 5 µs later reruns the search |
+| `drift_follow` | A drift of -1.1 % at 150 ppm/µs is followed by band steps without losing lock |
+| `drift_lost` | A drift of -1.8 % with the monitor silent loses lock, reruns the search and relocks in the new band |
+| `registers` | Reset values, read-back, manual mode at N = 25, then calibration at N = 25 |
+| `reset` | No output bit is x or z in reset before the first clock, with the clock running, after release, and when reset is asserted between edges |
+| `cal_fail` | A plant with no band at the target, and one whose oscillator does not run, leave the loop open at the middle tap |
+
+Every test also fails on a count window of an unexpected length, two forces at once, a PFD released while forced, or a tap count with the divider away from 16.
+
+## Logic bench
+
+`benches/logic.py` (bench `logic`) runs every test on the plants `tests/cases/plant_typ.json`, `plant_slow.json`, `plant_fast.json` and `plant_falling.json`, and `cal_fail` on `plant_no_band.json`. It prints `failures` (failed checks over all runs) and `reset_unknowns` (output bits unknown in the reset test, the largest over the runs). It fails when Icarus or cocotb is missing or a test does not run. The plant cases are test inputs built from the oscillator figures of the datasheet with a model of a fixed, a switched and a varactor capacitance, not product figures. `plant_falling.json` mirrors the typical table about 0.60 V for a reversed gain, and `plant_no_band.json` scales it by 0.85 so that no band reaches 6.00 GHz.
+
+| Figure (`signoff sim signoff/pll.toml logic`, RTL against the plant cases) | Value |
+|---|---|
+| failures | 0 |
+| reset_unknowns | 0 |
+| Reset release to 100 ppm, typ, slow, fast and falling plants | 21.76, 21.74, 21.77, 21.76 µs |
+| Reset release to the lock flag, each plant | 53.78 µs |
+| Band and pump code, typ, slow, fast | 18 and 15, 20 and 14, 13 and 15 |
+
+The planted fault `fault_search` reverses the search's keep decision. The logic bench then reports 75 failed checks.
