@@ -112,12 +112,17 @@ Every test also fails on a count window of an unexpected length, two forces at o
 
 `benches/logic.py` (bench `logic`) runs every test on the plants `tests/cases/plant_typ.json`, `plant_slow.json`, `plant_fast.json` and `plant_falling.json`, and `cal_fail` on `plant_no_band.json`. It prints `failures` (failed checks over all runs) and `reset_unknowns` (output bits unknown in the reset test, the largest over the runs). It fails when Icarus or cocotb is missing or a test does not run. The plant cases are test inputs built from the oscillator figures of the datasheet with a model of a fixed, a switched and a varactor capacitance, not product figures. `plant_falling.json` mirrors the typical table about 0.60 V for a reversed gain, and `plant_no_band.json` scales it by 0.85 so that no band reaches 6.00 GHz.
 
-| Figure (`signoff sim signoff/pll.toml logic`, RTL against the plant cases) | Value |
-|---|---|
-| failures | 0 |
-| reset_unknowns | 0 |
-| Reset release to 100 ppm, typ, slow, fast and falling plants | 21.76, 21.74, 21.77, 21.76 µs |
-| Reset release to the lock flag, each plant | 53.78 µs |
-| Band and pump code, typ, slow, fast | 18 and 15, 20 and 14, 13 and 15 |
+The figures below come from `signoff sim signoff/pll.toml logic --corner typ` with `PLL_WORKERS=1`, the RTL on Icarus against the plant cases (104 s of CPU).
 
-The planted fault `fault_search` reverses the search's keep decision. The logic bench then reports 75 failed checks.
+| Figure | typ plant | slow plant | fast plant | falling plant |
+|---|---|---|---|---|
+| Checks passed, failed | 109, 0 | 109, 0 | 109, 0 | 109, 0 |
+| Reset release to 100 ppm | 21.76 µs | 21.74 µs | 21.77 µs | 21.76 µs |
+| Reset release to the lock flag | 53.78 µs | 53.78 µs | 53.78 µs | 53.78 µs |
+| Band, pump code (ideal code) | 18, 15 (14.54) | 20, 14 (13.32) | 13, 15 (14.66) | 18, 15 (14.54) |
+
+The `cal_fail` run on `plant_no_band.json` passes its 10 checks, and the bench prints `failures = 0` and `reset_unknowns = 0`. Note that the lock flag comes later than the cold-start limit of 50 µs, because it needs two full windows after release. The cold-start figure is therefore the time to 100 ppm.
+
+The planted fault `fault_search` reverses the search's keep decision. On a patched copy of the tree, `python3 benches/logic.py` prints `failures = 75`.
+
+The RTL synthesises with Yosys (`read_slang rtl/*.sv; synth -top pll_controller`) to 1537 generic cells, 272 of them flip-flops.
