@@ -26,12 +26,12 @@ SEARCH_WINDOW = 128
 US = 1e-6
 
 
-def parameter(dut, name, default):
-    """Read a module parameter, or fall back to the RTL default."""
+def parameter(dut, name):
+    """Read a module parameter of the RTL under test."""
     try:
         return int(getattr(dut, name).value)
-    except (AttributeError, TypeError, ValueError):
-        return default
+    except (AttributeError, TypeError, ValueError) as error:
+        raise RuntimeError(f"cannot read parameter {name} of the RTL") from error
 
 
 class Bench:
@@ -48,9 +48,10 @@ class Bench:
         self.out = {}
         self.history = {"time": [], "fvco": [], "released": []}
         self.events = []
+        self.unknown = set()
         self.reset_time = None
-        self.trim_k = parameter(dut, "TRIM_K", 70)
-        self.trim_window = parameter(dut, "TRIM_WINDOW", 512)
+        self.trim_k = parameter(dut, "TRIM_K")
+        self.trim_window = parameter(dut, "TRIM_WINDOW")
         self.ratio = 24
 
     def log(self, text):
@@ -105,7 +106,9 @@ class Bench:
             for name in PLANT_OUTPUTS + ["locked", "busy", "cal_done", "cal_fail"]:
                 value = self.read(name)
                 if value is None:
-                    self.failures.append(f"{name} unknown at {self.now_us:.3f} us")
+                    if name not in self.unknown:
+                        self.unknown.add(name)
+                        self.failures.append(f"{name} unknown at {self.now_us:.3f} us")
                     value = 0
                 out[name] = value
             self.out = out
@@ -186,9 +189,8 @@ class Bench:
         self.check(set(widths) <= allowed, f"count gate widths {widths} within {sorted(allowed)}")
         self.check(not self.plant.violations,
                    "plant protocol kept" + (f" ({self.plant.violations[0]})" if self.plant.violations else ""))
-        unknown = [text for text in self.failures if "unknown at" in text]
-        if unknown:
-            self.log(f"{len(unknown)} unknown output samples, first: {unknown[0]}")
+        if self.unknown:
+            self.log(f"outputs unknown while running: {' '.join(sorted(self.unknown))}")
 
     def check_lock(self, ratio=None, deadline_us=None):
         settled, flag = self.lock_times(ratio)
@@ -234,7 +236,8 @@ async def cold_start(dut):
     band, code = bench.out["band"], bench.out["pump_code"]
     bands = bench.expected_bands()
     expected = bench.expected_code(band)
-    bench.log(f"band {band} (nearest {bands}), pump code {code} (ideal {expected:.2f})")
+    bench.log(f"band {band} (nearest {bands}), pump code {code} (ideal {expected:.2f} "
+              f"for TRIM_K {bench.trim_k}, TRIM_WINDOW {bench.trim_window})")
     bench.check(band in bands, f"band {band} is the nearest at 0.60 V {bands}")
     bench.check(abs(code - expected) <= 1.0, f"pump code {code} within 1 of {expected:.2f}")
     settled, flag = bench.check_lock(deadline_us=COLD_START_LIMIT_US)
