@@ -27,12 +27,8 @@ MIDDLE = 0.60
 # Controller constants
 CONTROLLER = ROOT / "rtl" / "pll_controller.sv"
 F_CLK = 125e6
-PUMP_LSB = 12.5e-6
 FORCE_TAU = 2e-7
 COLD_START_RATIO = 24
-
-# Pump offsets either side of lock, for the incremental gain
-PUMP_OFFSET = 20e-12
 
 # Filter fit
 FIT_FREQS = np.logspace(4, 9, 26)
@@ -215,27 +211,13 @@ def filter_values(run, vctrl, folder):
 
 def pump_point(run, vctrl, code, folder):
     """Incremental gain, lock offset and the lock current's reference harmonic."""
-    pump.CODE = code
-    setup = {**run}
-    names = {"minus": -PUMP_OFFSET, "plus": PUMP_OFFSET}
-    jobs = [(pump.deck(setup, vctrl, offset, f"{label}.txt"), folder, label)
-            for label, offset in names.items()]
-    spice.run_many(jobs)
-    charges = {label: pump.charge(spice.read_wrdata(folder / f"{label}.txt", ["current"]))
-               for label in names}
-    slope = (charges["plus"] - charges["minus"]) / (2 * PUMP_OFFSET)
-    nominal = (8 + code) * PUMP_LSB
-    if not 0.25 * nominal < slope < 2 * nominal:
-        raise spice.SimulationError(f"pump charge slope {slope * 1e6:.1f} uA against "
-                                    f"{nominal * 1e6:.1f} uA nominal")
-    offset = -charges["minus"] / slope - PUMP_OFFSET
+    setup = {**run, "dir": folder}
+    offset, slope = pump.measure(setup, [(code, vctrl)], "gain")[(code, vctrl)]
+    nominal = pump.nominal_current(code)
 
     # Run the lock offset, saving the switch drives too
-    text = pump.deck(setup, vctrl, offset, "lock.txt")
-    plain = "wrdata lock.txt i(Vmeas)"
-    if plain not in text:
-        raise spice.SimulationError("the pump deck no longer writes its current as expected")
-    spice.run(text.replace(plain, plain + " v(up) v(dn)"), folder, "lock")
+    probes = ("i(Vmeas)", "v(up)", "v(dn)")
+    spice.run(pump.gain_deck(setup, vctrl, code, offset, "lock.txt", probes), folder, "lock")
     data = spice.read_wrdata(folder / "lock.txt", ["current", "up", "dn"])
 
     # Read the reference harmonic of the current and the switches' on-time
@@ -404,8 +386,12 @@ def pump_noise(run, point, folder):
     return np.exp(np.interp(np.log(NOISE_FREQS), np.log(data[:, 0]), np.log(density)))
 
 
-def blocks(run):
-    """Run the block simulations of one corner and return the model parameters."""
+def blocks(run, noise_sources=True):
+    """Run the block simulations of one corner and return the model parameters.
+
+    Without noise_sources the oscillator sensitivity and the .noise runs are
+    left out, which is all that a step response needs.
+    """
     folder = run["dir"] / "model"
     start = cpu()
     curves, points, cvctrl = oscillator(run, folder / "osc")
@@ -436,6 +422,11 @@ def blocks(run):
                        f"(share {point['pump']['share']:.3f}), lock offset "
                        f"{point['pump']['offset'] * 1e12:.1f} ps")
 
+    parameters = {"corner": run["name"], "vdd": run["vdd"], "temp": run["temp"],
+                  "curves": curves, "points": points, "cvctrl": cvctrl, "filter": filt}
+    if not noise_sources:
+        return parameters
+
     # Noise of the oscillator at the top ratio's lock point, and of the pump at each
     top = points[RATIOS[-1]]
     top["f_lock"] = RATIOS[-1] * F_REF
@@ -445,9 +436,8 @@ def blocks(run):
     for n in RATIOS:
         points[n]["pump_noise"] = pump_noise(run, points[n], folder / f"pump_n{n}")
 
-    return {"corner": run["name"], "vdd": run["vdd"], "temp": run["temp"],
-            "curves": curves, "points": points, "cvctrl": cvctrl, "filter": filt,
-            "oscillator_noise": vco, "cpu_blocks": cpu() - start}
+    parameters["oscillator_noise"] = vco
+    return parameters
 
 
 def phase_noise(parameters, n):
@@ -472,7 +462,7 @@ def loop_values(parameters, n, code=None):
     point = parameters["points"][n]
     filt = parameters["filter"]
     code = point["code"] if code is None else code
-    current = (8 + code) * PUMP_LSB * point["pump"]["share"]
+    current = pump.nominal_current(code) * point["pump"]["share"]
     c2 = filt["c2"] + parameters["cvctrl"] + filt["c_pump"]
     return {"current": current, "kvco": point["kvco"], "n": n, "r": filt["r"],
             "c1": filt["c1"], "c2": c2}
