@@ -112,7 +112,7 @@ Every test also fails on a count window of an unexpected length, two forces at o
 
 `benches/logic.py` (bench `logic`) runs every test on the plants `tests/cases/plant_typ.json`, `plant_slow.json`, `plant_fast.json` and `plant_falling.json`, and `cal_fail` on `plant_no_band.json`. It prints `failures` (failed checks over all runs) and `reset_unknowns` (output bits unknown in the reset test, the largest over the runs). It fails when Icarus or cocotb is missing or a test does not run. The plant cases are test inputs built from the oscillator figures of the datasheet with a model of a fixed, a switched and a varactor capacitance, not product figures. `plant_falling.json` mirrors the typical table about 0.60 V for a reversed gain, and `plant_no_band.json` scales it by 0.85 so that no band reaches 6.00 GHz.
 
-The figures below come from `signoff sim signoff/pll.toml logic --corner typ` with `PLL_WORKERS=1`, the RTL on Icarus against the plant cases (104 s of CPU).
+The figures below come from `signoff sim signoff/pll.toml logic --corner typ` with `PLL_WORKERS=1`, the RTL on Icarus against the plant cases (about 100 s of CPU).
 
 | Figure | typ plant | slow plant | fast plant | falling plant |
 |---|---|---|---|---|
