@@ -1,6 +1,8 @@
 """Oscillator tuning bench"""
 
 import csv
+import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -10,8 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import spice  # noqa: E402
-from model.measure import (carry_step, crossings, frequency,  # noqa: E402
-                           gain_ratio, local_slopes, overlap_pct)
+from model.measure import (carry_step, crossings, device_stress,  # noqa: E402
+                           frequency, gain_ratio, local_slopes, overlap_pct)
 
 ROOT = spice.ROOT
 # The segmented mode adds 0.60 V for the carry step, the lock presets and the mid-band gain
@@ -19,6 +21,7 @@ CENTRES = [0.35, 0.45, 0.55, 0.60, 0.65, 0.75, 0.85]
 WINDOW = [0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
 DV = 0.010
 BANDS = range(32)
+SINGLE_BANDS = [0, 16, 31]
 MID_BAND = 16
 TARGETS = {"6g25": 6.25e9, "6g00": 6.00e9}
 BITS = 5
@@ -42,6 +45,41 @@ def band_estimate(band):
     return 6.76e9 / (1 + 0.0121 * band) ** 0.5
 
 
+# Kit devices checked for stress, and how the cells' ports reach the bench's nets
+DEVICE_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"}
+CELLS = {"core": ("vco_core", "xvco.xcore"), "tank": ("tank_tuning", "xvco.xtank")}
+BENCH_NETS = {"outp": "outp", "outn": "outn", "vctrl": "vctrl", "single_bias": "single",
+              "vdd": "vdd", "vss": "0", **{f"band{bit}": f"band{bit}" for bit in range(5)}}
+
+
+def devices():
+    """Terminal nets of every kit device of the core and tank, as bench vector names."""
+    found = {}
+    for cell, prefix in CELLS.values():
+        text = (ROOT / "circuits" / f"{cell}.spice").read_text()
+        header = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+        if header is None:
+            raise spice.SimulationError(f"circuits/{cell}.spice has no subcircuit {cell}")
+        ports = header.group(1).split()
+        for line in text.splitlines():
+            words = line.split()
+            if not words or not words[0].upper().startswith("X"):
+                continue
+            model = next((word for word in words[1:] if word in DEVICE_MODELS), None)
+            if model is None:
+                raise spice.SimulationError(f"{cell}: unknown instance {words[0]}")
+            nets = words[1:words.index(model)]
+            found[f"{prefix}.{words[0].lower()}"] = [
+                BENCH_NETS[net] if net in ports else f"{prefix}.{net}".lower() for net in nets]
+    if not found:
+        raise spice.SimulationError("no oscillator devices found")
+    return found
+
+
+def stress_nets(device_map):
+    return sorted({net for nets in device_map.values() for net in nets} - {"0"})
+
+
 def points_of(mode):
     centres = CENTRES if mode == "seg" else WINDOW
     points = []
@@ -62,8 +100,13 @@ def kick(amplitude, f, common):
     return common + half, common - half
 
 
-def tuning_deck(run, band, mode):
-    """One band and mode: a transient from the same start at each control voltage."""
+def tuning_deck(run, band, mode, stress=False, parts=False):
+    """One band and mode: a transient from the same start at each control voltage.
+
+    With stress, the first and last control voltages also write every device
+    net. With parts, the core and coil come from circuits/ rather than the
+    netlist that signoff wrote, for a configuration that lists only the tank.
+    """
     vdd = run["vdd"]
     centres, points = points_of(mode)
     period = 1 / band_estimate(band)
@@ -72,11 +115,14 @@ def tuning_deck(run, band, mode):
     outp, outn = kick(vdd - 0.05, 1 / period, 0.45 * vdd)
     lines = ["* Oscillator tuning",
              f".include {run['header']}",
-             f".include {run['netlist']}",
-             f".include {ROOT / 'circuits' / 'vco.spice'}",
-             "",
-             f"Vdd vdd 0 {vdd}",
-             f"Vctrl vctrl 0 {points[0]}"]
+             f".include {run['netlist']}"]
+    if parts:
+        lines += [f".include {ROOT / 'circuits' / 'vco_core.spice'}",
+                  f".include {ROOT / 'circuits' / 'coil.spice'}"]
+    lines += [f".include {ROOT / 'circuits' / 'vco.spice'}",
+              "",
+              f"Vdd vdd 0 {vdd}",
+              f"Vctrl vctrl 0 {points[0]}"]
     for bit in range(BITS):
         level = vdd if band >> bit & 1 else 0
         lines += [f"Vband{bit} band{bit}_src 0 {level}", f"Rband{bit} band{bit}_src band{bit} 50"]
@@ -89,15 +135,17 @@ def tuning_deck(run, band, mode):
               "",
               "* Start near the steady state",
               f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
-              ".options method=trap",
-              ".save v(outp) v(outn)",
-              ".control"]
+              ".options method=trap"]
+    nets = stress_nets(devices()) if stress else ["outp", "outn"]
+    lines += [".save " + " ".join(f"v({net})" for net in nets), ".control"]
     for index, vctrl in enumerate(points):
         lines += [f"alter Vctrl dc={vctrl:.4f}",
                   f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                   "let vd = v(outp) - v(outn)",
-                  f"wrdata point{index}.txt vd",
-                  "destroy all"]
+                  f"wrdata point{index}.txt vd"]
+        if stress and index in (0, len(points) - 1):
+            lines.append(f"wrdata stress{index}.txt " + " ".join(f"v({net})" for net in nets))
+        lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", centres, points, period
 
@@ -160,38 +208,79 @@ def capacitance_deck(run):
     return "\n".join(lines) + "\n"
 
 
-def preset(curve, target):
-    """Control voltage that gives the target on one band's curve, by interpolation."""
-    curve = np.asarray(curve)
-    if np.any(np.diff(curve) <= 0):
-        raise spice.SimulationError("band curve does not rise with vctrl")
+def preset(curve, target, volts=CENTRES):
+    """Control voltage that gives the target on one band's curve, by interpolation.
+
+    The curve may rise or fall with vctrl, but must do so over the whole band.
+    """
+    curve = np.asarray(curve, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if curve.shape != volts.shape or curve.size < 2 or not np.all(np.isfinite(curve)):
+        raise spice.SimulationError("band curve and control voltages do not match")
+    steps = np.diff(curve)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise spice.SimulationError("band curve is not monotonic in vctrl")
+    if steps[0] < 0:
+        curve, volts = curve[::-1], volts[::-1]
     if not curve[0] <= target <= curve[-1]:
         raise spice.SimulationError(
             f"{target / 1e9:.3f} GHz lies outside {curve[0] / 1e9:.4f} to {curve[-1] / 1e9:.4f} GHz")
-    return float(np.interp(target, curve, CENTRES))
+    return float(np.interp(target, curve, volts))
 
 
-def main():
+def stress_of(folder, points, device_map):
+    """Largest device voltage over the stress files of one deck."""
+    nets = stress_nets(device_map)
+    worst = (0.0, "", ("", ""))
+    for index in (0, len(points) - 1):
+        data = spice.read_wrdata(folder / f"stress{index}.txt", nets)
+        waveforms = {net: data[net] for net in nets}
+        found = device_stress(waveforms, device_map)
+        if found[0] > worst[0]:
+            worst = found
+    return worst
+
+
+def bands_in_use():
+    """Bands of this run: all 32, or a list in OSC_BANDS for a short run outside sign-off."""
+    text = os.environ.get("OSC_BANDS", "").strip()
+    if not text:
+        return list(BANDS)
+    try:
+        chosen = sorted({int(word) for word in text.replace(",", " ").split()})
+    except ValueError:
+        raise spice.SimulationError(f"OSC_BANDS must list band codes, not {text!r}")
+    if not chosen or chosen[0] < 0 or chosen[-1] > 31:
+        raise spice.SimulationError(f"OSC_BANDS lists a code outside 0 to 31: {text!r}")
+    return chosen
+
+
+def main(tank=False):
     run = spice.corner()
-    folder = run["dir"] / "osc"
+    folder = run["dir"] / ("tank" if tank else "osc")
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bands = SINGLE_BANDS if tank else bands_in_use()
+    complete = bands == list(BANDS)
+    device_map = None if tank else devices()
 
     # Run every band and mode, and the vctrl capacitance
+    plan = [("seg", band) for band in bands]
+    if not tank:
+        plan += [("single", band) for band in SINGLE_BANDS]
     jobs, decks = {}, []
-    for mode in ("seg", "single"):
-        for band in BANDS:
-            text, centres, points, period = tuning_deck(run, band, mode)
-            place = folder / f"{mode}{band:02d}"
-            jobs[mode, band] = dict(centres=centres, points=points, period=period, folder=place)
-            decks.append((text, place, "tune"))
-    decks.append((capacitance_deck(run), folder / "cap", "cap"))
-    spice.progress(f"osc: {len(decks)} decks at {run['name']}, "
+    for mode, band in plan:
+        text, centres, points, period = tuning_deck(run, band, mode, stress=not tank, parts=tank)
+        place = folder / f"{mode}{band:02d}"
+        jobs[mode, band] = dict(centres=centres, points=points, period=period, folder=place)
+        decks.append((text, place, "tune"))
+    if not tank:
+        decks.append((capacitance_deck(run), folder / "cap", "cap"))
+    spice.progress(f"{folder.name}: {len(decks)} decks at {run['name']}, {run['temp']:g} C, "
                    f"{sum(len(job['points']) for job in jobs.values())} oscillator points")
     spice.run_many(decks)
-    cap_log = (folder / "cap" / "cap.log").read_text()
 
     # Read the tuning curves and local slopes
-    spice.progress("osc: reading the points")
+    spice.progress(f"{folder.name}: reading the points")
     f_centre, slopes = {}, {}
     for (mode, band), job in jobs.items():
         f = np.array([point_frequency(job["folder"] / f"point{index}.txt", job["period"])
@@ -199,6 +288,21 @@ def main():
         f_minus, f_plus = f[0::2], f[1::2]
         f_centre[mode, band] = (f_minus + f_plus) / 2
         slopes[mode, band] = local_slopes(f_minus, f_plus, DV)
+    worst = {band: gain_ratio(slopes["seg", band]) for band in bands}
+    spice.progress(f"{folder.name}: worst gain ratio {max(worst.values()):.3f} in band "
+                   f"{max(worst, key=worst.get)}")
+
+    if tank:
+        spice.figure("kvco_ratio", max(worst.values()))
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spice.progress(f"tank: {used.ru_utime - start.ru_utime:.0f} s CPU in ngspice")
+        return
+
+    # Find the largest device voltage
+    stress = max((stress_of(job["folder"], job["points"], device_map) + (mode, band)
+                  for (mode, band), job in jobs.items()), key=lambda found: found[0])
+    spice.progress(f"osc: largest device voltage {stress[0]:.3f} V on {stress[1]} "
+                   f"between {stress[2][0]} and {stress[2][1]} ({stress[3]}, band {stress[4]})")
 
     # Write the curves
     with open(run["dir"] / "curves.csv", "w", newline="") as handle:
@@ -214,24 +318,34 @@ def main():
     window = [CENTRES.index(v) for v in WINDOW]
     middle = CENTRES.index(0.60)
     ends = np.array([[f_centre["seg", band][window[0]], f_centre["seg", band][window[-1]]]
-                     for band in BANDS])
-    every = np.array([f_centre["seg", band] for band in BANDS])
+                     for band in bands])
+    every = np.array([f_centre["seg", band] for band in bands])
     spice.figure("f_min_ghz", every.min() / 1e9)
     spice.figure("f_max_ghz", every.max() / 1e9)
-    spice.figure("overlap_min_pct", overlap_pct(ends[:, 0], ends[:, 1]))
-    spice.figure("kvco_ratio", max(gain_ratio(slopes["seg", band]) for band in BANDS))
-    spice.figure("kvco_ratio_single", max(gain_ratio(slopes["single", band]) for band in BANDS))
-    spice.figure("carry_step_lsb", carry_step(every[:, middle]))
-    capacitance = [float(line.split("=")[1]) for line in cap_log.splitlines()
+    spice.figure("kvco_ratio", max(worst.values()))
+    spice.figure("kvco_ratio_single", max(gain_ratio(slopes["single", band]) for band in SINGLE_BANDS))
+    spice.figure("stress_v", stress[0], "{:.4f}")
+    capacitance = [float(line.split("=")[1]) for line in
+                   (folder / "cap" / "cap.log").read_text().splitlines()
                    if line.strip().startswith("cv =")]
     if len(capacitance) != 1:
         raise spice.SimulationError("no vctrl capacitance in the .ac log")
     spice.figure("cvctrl_ff", capacitance[0] * 1e15)
-    spice.figure("kvco_mid_mhz_v", slopes["seg", MID_BAND][middle] / 1e6)
-    for label, target in TARGETS.items():
-        band = int(np.argmin(np.abs(every[:, middle] - target)))
-        spice.figure(f"band_{label}", band, "{:d}")
-        spice.figure(f"vctrl_{label}", preset(f_centre["seg", band], target), "{:.4f}")
+    if MID_BAND in bands:
+        spice.figure("kvco_mid_mhz_v", slopes["seg", MID_BAND][middle] / 1e6)
+    if not complete:
+        spice.progress(f"osc: bands {bands} only, so overlap, carry step and the lock "
+                       f"presets are not printed")
+    else:
+        spice.figure("overlap_min_pct", overlap_pct(ends[:, 0], ends[:, 1]))
+        spice.figure("carry_step_lsb", carry_step(every[:, middle]))
+        for label, target in TARGETS.items():
+            band = int(np.argmin(np.abs(every[:, middle] - target)))
+            vctrl = preset(f_centre["seg", band], target)
+            spice.figure(f"band_{label}", band, "{:d}")
+            spice.figure(f"vctrl_{label}", vctrl, "{:.4f}")
+            spice.figure(f"kvco_{label}_mhz_v",
+                         float(np.interp(vctrl, CENTRES, slopes["seg", band])) / 1e6)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.progress(f"osc: {used.ru_utime - start.ru_utime:.0f} s CPU in ngspice")

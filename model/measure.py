@@ -134,3 +134,47 @@ def lock_error(ref_edges, fb_edges, cycles=50):
         raise ValueError(f"{ref.size} reference edges, need {cycles}")
     error = phase_errors(ref[-cycles:], fb_edges)
     return float(np.max(np.abs(error)))
+
+
+def device_stress(waveforms, devices):
+    """Largest voltage between two terminals of any device, over one transient.
+
+    waveforms maps a net to its samples, all on one time base; net "0" is
+    ground and needs no entry. devices maps a device name to its terminal
+    nets. Returns the voltage, the device and the two nets.
+    """
+    if not devices:
+        raise ValueError("no devices to check")
+    lengths = set()
+    for net, values in waveforms.items():
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or values.size == 0:
+            raise ValueError(f"net {net} has no samples")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"net {net} holds a non-finite sample")
+        lengths.add(values.size)
+    if len(lengths) > 1:
+        raise ValueError("nets differ in sample count")
+    size = lengths.pop() if lengths else 1
+
+    def samples(net):
+        if net == "0":
+            return np.zeros(size)
+        if net not in waveforms:
+            raise ValueError(f"net {net} has no waveform")
+        return np.asarray(waveforms[net], dtype=float)
+
+    worst = (-1.0, None, None)
+    for name, nets in devices.items():
+        if len(nets) < 2:
+            raise ValueError(f"device {name} has fewer than two terminals")
+        for first in range(len(nets)):
+            for second in range(first + 1, len(nets)):
+                if nets[first] == nets[second]:
+                    continue
+                value = float(np.max(np.abs(samples(nets[first]) - samples(nets[second]))))
+                if value > worst[0]:
+                    worst = (value, name, (nets[first], nets[second]))
+    if worst[1] is None:
+        raise ValueError("every device has its terminals on one net")
+    return worst
