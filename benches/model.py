@@ -45,6 +45,8 @@ CYCLE_POINTS = 8
 SENSE_OHMS = 0.1
 
 # Noise
+TANK_PORTS = {"outp": "outp", "outn": "outn", "vctrl": "vctrl", "single_bias": "single",
+              "vdd": "vdd", "vss": "0", **{f"band{bit}": f"band{bit}" for bit in range(5)}}
 NOISE_FREQS = np.logspace(3, 9, 31)
 FLICKER_LOW = 1e4
 FLICKER_HIGH = 1e6
@@ -125,7 +127,8 @@ def oscillator(run, folder):
         kvco = float(np.interp(vctrl, curve["volts"], curve["slope"]))
         low = float(np.interp(0.35, curve["volts"], curve["f"]))
         high = float(np.interp(0.85, curve["volts"], curve["f"]))
-        points[n] = {"band": band, "vctrl": vctrl, "kvco": kvco, "f_low": low, "f_high": high}
+        points[n] = {"band": band, "vctrl": vctrl, "kvco": kvco, "f_low": low, "f_high": high,
+                     "volts": curve["volts"], "freqs": curve["f"]}
 
     spice.run(osc.capacitance_deck(run), folder / "cap", "cap")
     log = (folder / "cap" / "cap.log").read_text()
@@ -347,6 +350,49 @@ def oscillator_noise(run, point, folder):
             "rms_sensitivity": float(np.sqrt(np.mean(sensitivity ** 2)))}
 
 
+def varactor_noise_deck(run, band, vctrl, controls):
+    """Noise of each varactor's gate-to-channel voltage, referred to vctrl."""
+    vdd = run["vdd"]
+    lines = ["* Varactor bias noise",
+             f".include {run['header']}",
+             f".include {run['netlist']}",
+             f".include {ROOT / 'circuits' / 'vco.spice'}",
+             "",
+             f"Vdd vdd 0 {vdd}",
+             f"Vctrl vctrl 0 dc {vctrl:.4f} ac 1"]
+    lines += band_sources(run, band)
+    lines += ["Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+              "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+              ".control"]
+    for index, (gate, channel) in enumerate(controls):
+        lines += [f"noise v({tank_node(gate)},{tank_node(channel)}) Vctrl dec 5 "
+                  f"{NOISE_FREQS[0]:g} {NOISE_FREQS[-1]:g}",
+                  f"setplot noise{2 * index + 1}",
+                  f"wrdata varactor{index}.txt inoise_spectrum"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tank_node(node):
+    """Deck name of a node of tank_tuning as the oscillator decks connect it."""
+    if node in TANK_PORTS:
+        return TANK_PORTS[node]
+    return f"xvco.xtank.{node}"
+
+
+def varactor_noise(run, point, folder):
+    """vctrl-referred noise of the worst varactor bias, as if it carried the whole gain."""
+    controls = sorted(set(noise.varactor_controls(run["netlist"].read_text())))
+    spice.run(varactor_noise_deck(run, point["band"], point["vctrl"], controls), folder, "varactor")
+    worst = np.zeros_like(NOISE_FREQS)
+    for index in range(len(controls)):
+        data = np.loadtxt(folder / f"varactor{index}.txt", ndmin=2)
+        if data.shape[1] != 2 or data.shape[0] != NOISE_FREQS.size:
+            raise spice.SimulationError(f"varactor noise file {index} has the wrong shape")
+        worst = np.maximum(worst, data[:, 1] ** 2)
+    return worst
+
+
 def pump_noise_deck(run, vctrl, code):
     """Output noise current of the pump with both switches on, bias included."""
     vdd = run["vdd"]
@@ -435,6 +481,7 @@ def blocks(run, noise_sources=True):
     spice.progress(f"model: rms sensitivity {vco['rms_sensitivity']:.3g} rad/C")
     for n in RATIOS:
         points[n]["pump_noise"] = pump_noise(run, points[n], folder / f"pump_n{n}")
+        points[n]["varactor_noise"] = varactor_noise(run, points[n], folder / f"varactor_n{n}")
 
     parameters["oscillator_noise"] = vco
     return parameters
@@ -452,6 +499,7 @@ def phase_noise(parameters, n):
         "oscillator": parameters["oscillator_noise"]["spectrum"] * transfer["oscillator"],
         "pump_bias": pump_timing * transfer["timing"],
         "filter_r": resistor * transfer["resistor"],
+        "varactor_bias": point["varactor_noise"] * transfer["control"],
     }
     sources["total"] = sum(sources.values())
     return sources

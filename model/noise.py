@@ -1,5 +1,7 @@
 """Oscillator sensitivity and noise sources"""
 
+import re
+
 import numpy as np
 
 # Edges right after a kick are left out of the phase fit while the amplitude settles
@@ -80,3 +82,31 @@ def flicker_at_1hz(low, high, f_low, f_high):
     low = np.asarray(low, dtype=float)
     high = np.asarray(high, dtype=float)
     return np.maximum(low - high, 0.0) / (1 / f_low - 1 / f_high)
+
+
+def varactor_controls(netlist, cell="tank_tuning"):
+    """Gate and channel nodes of every rfmode MOS varactor in one subcircuit."""
+    lines, inside, found = [], False, []
+    for raw in netlist.splitlines():
+        line = raw.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x") and re.search(r"\brfmode\s*=\s*1\b", line):
+            if len(words) < 6:
+                raise ValueError(f"varactor line too short: {line}")
+            drain, gate, source = words[1], words[2], words[3]
+            if drain != source:
+                raise ValueError(f"varactor {words[0]} has drain {drain} and source {source} apart")
+            found.append((gate, drain))
+    if not found:
+        raise ValueError(f"no rfmode varactor in subcircuit {cell}")
+    return found

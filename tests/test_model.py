@@ -301,3 +301,26 @@ def test_neighbour_toward_the_target_for_either_band_order():
     rising = {10: falling[10], 4: falling[16]}
     assert plant.neighbour_toward(rising, 10, 6.06e9) == 11
     assert plant.neighbour_toward(rising, 10, 6.01e9) == 9
+
+
+def test_varactor_controls_in_their_own_cell():
+    print("varactors of tank_tuning")
+    netlist = "\n".join([
+        ".subckt other a b",
+        "XMV9 a g9 a 0 sg13_lv_nmos w=1u l=1u rfmode=1",
+        ".ends other",
+        ".subckt tank_tuning outp outn vctrl vss",
+        "XMV1p vctrl gp1 vctrl vss sg13_lv_nmos w=22u l=0.3u",
+        "+ ng=4 rfmode=1",
+        "* XMV0 vctrl g0 vctrl vss sg13_lv_nmos rfmode=1",
+        "XMV4n vf gn4 vf vss sg13_lv_nmos w=22u l=0.3u rfmode=1",
+        "XMS1 outp b1 vss vss sg13_lv_nmos w=6u l=0.13u",
+        ".ends tank_tuning"])
+    assert noise.varactor_controls(netlist) == [("gp1", "vctrl"), ("gn4", "vf")]
+
+
+def test_varactor_controls_missing_or_split_fail():
+    with pytest.raises(ValueError):
+        noise.varactor_controls(".subckt tank_tuning a b\nXM1 a g b 0 nmos\n.ends\n")
+    with pytest.raises(ValueError):
+        noise.varactor_controls(".subckt tank_tuning a b\nXM1 a g b 0 nmos rfmode=1\n.ends\n")
