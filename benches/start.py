@@ -62,6 +62,14 @@ def amplitude(path):
     return (last.max() - last.min()) / 2
 
 
+def weakest(amplitudes):
+    """Band with the smallest amplitude, and that amplitude."""
+    if not amplitudes:
+        raise spice.SimulationError("no start-up amplitudes")
+    label = min(amplitudes, key=amplitudes.get)
+    return label, amplitudes[label]
+
+
 def main():
     run = spice.corner()
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -79,7 +87,9 @@ def main():
     for label in BANDS:
         amplitudes[label] = amplitude(run["dir"] / "start" / label / "start.txt")
         spice.progress(f"start: {label} band {amplitudes[label]:.3f} V")
-    spice.figure("amplitude_v", min(amplitudes.values()))
+    label, value = weakest(amplitudes)
+    spice.progress(f"start: weakest is the {label} band")
+    spice.figure("amplitude_v", value)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.progress(f"start: {used.ru_utime - start.ru_utime:.0f} s CPU in ngspice")
 

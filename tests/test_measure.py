@@ -137,6 +137,19 @@ def test_overlap_is_the_same_in_either_band_order():
     assert forward == pytest.approx(100 * 30 / 90)
 
 
+def test_overlap_picks_the_least_pair_in_either_order():
+    # pairs: 20 MHz shared of 60 (33 %), then 45 of 90 (50 %)
+    fmin = np.array([6.00e9, 6.04e9, 6.055e9])
+    fmax = np.array([6.06e9, 6.10e9, 6.145e9])
+    assert measure.overlap_pct(fmin, fmax) == pytest.approx(100 * 20 / 60)
+    assert measure.overlap_pct(fmin[::-1], fmax[::-1]) == pytest.approx(100 * 20 / 60)
+    # 45 of 90 (50 %), then 25 of the larger span 90 (28 %)
+    fmin = np.array([6.00e9, 6.045e9, 6.11e9])
+    fmax = np.array([6.09e9, 6.135e9, 6.17e9])
+    assert measure.overlap_pct(fmin, fmax) == pytest.approx(100 * 25 / 90)
+    assert measure.overlap_pct(fmin[::-1], fmax[::-1]) == pytest.approx(100 * 25 / 90)
+
+
 def test_a_gap_gives_negative_overlap():
     assert measure.overlap_pct([6.0e9, 6.1e9], [6.05e9, 6.15e9]) < 0
 
@@ -201,3 +214,52 @@ def test_missing_feedback_edges_fail():
         measure.lock_error(ref[:20], ref, 50)
     with pytest.raises(ValueError):
         measure.phase_errors(ref, [])
+
+
+# device stress
+
+def test_stress_of_a_known_swing_against_ground_and_a_rail():
+    t = np.linspace(0, 1e-9, 501)
+    gate = 0.6 + 0.7 * np.sin(2 * np.pi * 5e9 * t)
+    waves = {"gate": gate, "vdd": np.full(t.size, 1.0)}
+    value, device, pair = measure.device_stress(waves, {"m1": ["vdd", "gate", "0", "0"]})
+    assert value == pytest.approx(1.3, abs=1e-3)
+    assert device == "m1"
+    assert set(pair) == {"gate", "0"}
+    # against the rail it reaches 1.0 - (0.6 - 0.7) = 1.1 at the trough
+    value, _, pair = measure.device_stress(waves, {"m2": ["vdd", "gate"]})
+    assert value == pytest.approx(1.1, abs=1e-3)
+
+
+def test_stress_picks_the_worst_device_in_either_order():
+    t = np.linspace(0, 1e-9, 201)
+    swing = np.sin(2 * np.pi * 5e9 * t)
+    waves = {"a": 0.6 + 0.5 * swing, "b": 0.6 - 0.5 * swing, "c": 0.75 + 0.2 * swing}
+    small = ("small", ["c", "0"])
+    large = ("large", ["a", "b"])
+    for order in ([small, large], [large, small]):
+        value, device, _ = measure.device_stress(waves, dict(order))
+        assert device == "large"
+        assert value == pytest.approx(1.0, abs=1e-3)
+
+
+def test_stress_takes_the_sign_that_is_larger():
+    waves = {"a": np.array([0.2, 0.1, -0.4]), "b": np.array([0.0, 0.9, 0.0])}
+    value, _, _ = measure.device_stress(waves, {"d": ["a", "b"]})
+    assert value == pytest.approx(0.8)
+    waves = {"a": np.array([1.5, 0.1, 0.0]), "b": np.array([0.0, 0.9, 0.0])}
+    assert measure.device_stress(waves, {"d": ["a", "b"]})[0] == pytest.approx(1.5)
+
+
+def test_stress_refuses_missing_or_garbled_nets():
+    good = {"a": np.array([0.0, 1.0]), "b": np.array([1.0, 0.0])}
+    with pytest.raises(ValueError):
+        measure.device_stress(good, {"d": ["a", "missing"]})
+    with pytest.raises(ValueError):
+        measure.device_stress({"a": np.array([0.0, np.nan]), "b": good["b"]}, {"d": ["a", "b"]})
+    with pytest.raises(ValueError):
+        measure.device_stress({"a": np.array([0.0, 1.0, 2.0]), "b": good["b"]}, {"d": ["a", "b"]})
+    with pytest.raises(ValueError):
+        measure.device_stress(good, {})
+    with pytest.raises(ValueError):
+        measure.device_stress(good, {"d": ["a", "a"]})
