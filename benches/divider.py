@@ -9,11 +9,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import spice  # noqa: E402
+from benches import osc, spice  # noqa: E402
 from model import measure  # noqa: E402
 
-# highest frequency the band search can visit at each corner
-TOP_FREQUENCY = {"typ": 7.0e9, "slow": 6.6e9, "fast": 7.0e9}
+# Oscillator at its top, band 0 with vctrl at either rail
+TOP_BAND = 0
+VCO_GUESS = 7.0e9
+VCO_STEP = 2e-12
+VCO_STOP = 3e-9
+VCO_SKIP = 1.5e-9
 
 # tank swing a side, the low end of its range, around vdd/2
 AMPLITUDE = 0.4
@@ -22,7 +26,7 @@ LOAD_OUT = 5e-15
 LOAD_TAP = 5e-15
 
 RATIOS = range(16, 32)
-COUNTED = 3
+COUNTED = 2
 SKIP = 0.5e-9
 
 # The bits switch on after the operating point, which is solved at ratio 16 because
@@ -36,6 +40,15 @@ TIMING_STEPS = 50
 
 POWER_FREQUENCY = 6.25e9
 POWER_RATIO = 25
+
+# Stall and recovery at the main ratio, above the top first, then at its lock frequency
+RECOVERY_RATIO = 24
+RECOVERY_FREQUENCY = 6.00e9
+OVERSPEED = 1.25
+OVERSPEED_PERIODS = 4
+RECOVERY_PERIODS = 4
+RECOVERY_SETTLE = 2
+PWL_POINTS = 24
 
 COLUMNS = ["inp", "inn", "srcp", "srcn", "out", "tap", "clk3", "clk1", "cmlp", "cmln",
            "idd", "ibias"]
@@ -64,23 +77,106 @@ def run_lines(ratio, frequency, vdd, name, steps):
     return lines
 
 
-def deck(corner, runs):
+def start_lines(prefix, vdd):
+    """Operating-point help for a divider instance: its CML latches start latched.
+
+    The slave latch's outputs are the CML cell's ports, so they carry the divider's
+    own net names (cmlp, cmln), and ngspice ignores a nodeset on xcml.outp. The
+    dynamic TSPC nodes also need a DC path, which the deck's rshunt gives.
+    """
+    return [f".nodeset v({prefix}.xcml.masterp)={vdd} v({prefix}.xcml.mastern)={vdd - 0.4:.2f}",
+            f".nodeset v({prefix}.cmlp)={vdd} v({prefix}.cmln)={vdd - 0.4:.2f}"]
+
+
+def vco_deck(corner):
+    """Band 0 with vctrl at vss, then at vdd, each from a steady-state tank."""
+    vdd = corner["vdd"]
+    outp, outn = osc.kick(vdd - 0.05, VCO_GUESS, 0.45 * vdd)
+    lines = [f"Oscillator top, {corner['name']}",
+             f".include {corner['header']}",
+             f".include {corner['netlist']}",
+             f".include {ROOT / 'circuits' / 'vco.spice'}",
+             "",
+             f"Vdd vdd 0 {vdd}",
+             "Vctrl vctrl 0 0"]
+    for bit in range(5):
+        level = vdd if TOP_BAND >> bit & 1 else 0
+        lines += [f"Vband{bit} band{bit}_src 0 {level}", f"Rband{bit} band{bit}_src band{bit} 50"]
+    lines += ["Vsingle single_src 0 0", "Rsingle single_src single 50",
+              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+              "",
+              "* divider and buffer inputs, 15 fF a side each",
+              "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+              "",
+              f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
+              ".options method=trap",
+              ".save v(outp) v(outn)",
+              ".control"]
+    for name, level in (("vss", 0.0), ("vdd", vdd)):
+        lines += [f"alter Vctrl dc={level}",
+                  f"tran {VCO_STEP:.3e} {VCO_STOP:.3e} 0 {VCO_STEP:.3e}",
+                  "let vd = v(outp) - v(outn)",
+                  f"wrdata vco_{name}.txt vd",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def chirp_sources(vdd, top):
+    """Differential PWL input, OVERSPEED times the top at first, then RECOVERY_FREQUENCY."""
+    fast = OVERSPEED * top
+    slow = RECOVERY_FREQUENCY
+    fast_cycles = OVERSPEED_PERIODS * RECOVERY_RATIO
+    slow_cycles = (RECOVERY_SETTLE + RECOVERY_PERIODS + 2) * RECOVERY_RATIO
+    step_fast = 1 / (PWL_POINTS * fast)
+    step_slow = 1 / (PWL_POINTS * slow)
+    times = np.concatenate([np.arange(fast_cycles * PWL_POINTS) * step_fast,
+                            fast_cycles / fast + np.arange(slow_cycles * PWL_POINTS + 1) * step_slow])
+    phase = 2 * np.pi * np.arange(times.size) / PWL_POINTS
+    lines = ["* tank, phase-continuous sine through 50 ohm a side, fast then slow"]
+    for name, sign in (("Vsrcp srcp", 1), ("Vsrcn srcn", -1)):
+        values = vdd / 2 + sign * AMPLITUDE * np.sin(phase)
+        pairs = [f"{t:.6e} {v:.5f}" for t, v in zip(times, values)]
+        lines.append(f"{name} 0 pwl(")
+        lines += ["+ " + " ".join(pairs[k:k + 16]) for k in range(0, len(pairs), 16)]
+        lines.append("+ )")
+    return lines, fast_cycles / fast, times[-1]
+
+
+def recovery_deck(corner, top):
+    """Ratio 24 driven above the top, then at its lock frequency."""
+    vdd = corner["vdd"]
+    sources, slow_from, stop = chirp_sources(vdd, top)
+    text = deck(corner, [], top, sources)
+    control = [f"alterparam p{bit}={vdd * level}" for bit, level in enumerate(bits(RECOVERY_RATIO))]
+    control += ["reset",
+                f"tran {1 / (COUNT_STEPS * OVERSPEED * top):.4e} {stop:.6e}",
+                "wrdata recovery.txt " + " ".join(PROBES)]
+    text = text.replace(".control\n", ".control\n" + "\n".join(control) + "\n")
+    return text, slow_from
+
+
+def sine_sources(vdd):
+    return ["* tank, differential sine through 50 ohm a side",
+            f"Vsrcp srcp 0 sin({vdd / 2} {AMPLITUDE} {{fin}} 0 0 0)",
+            f"Vsrcn srcn 0 sin({vdd / 2} {AMPLITUDE} {{fin}} 0 0 180)"]
+
+
+def deck(corner, runs, frequency, sources=None):
     vdd = corner["vdd"]
     lines = [f"Divider at its highest frequency, {corner['name']}",
              f".include {corner['header']}",
              f".include {corner['netlist']}",
              f".include {ROOT / 'circuits' / 'divider.spice'}",
              "",
-             f".param fin={TOP_FREQUENCY[corner['name']]:.6e} p0=0 p1=0 p2=0 p3=0",
+             f".param fin={frequency:.6e} p0=0 p1=0 p2=0 p3=0",
              "",
              "* supplies, the bias copy on its own",
              f"Vdd vdd 0 {vdd}",
              f"Vbias vbias 0 {vdd}",
-             "",
-             "* tank, differential sine through 50 ohm a side",
-             f"Vsrcp srcp 0 sin({vdd / 2} {AMPLITUDE} {{fin}} 0 0 0)",
-             f"Vsrcn srcn 0 sin({vdd / 2} {AMPLITUDE} {{fin}} 0 0 180)",
-             f"Rsrcp srcp inp {SOURCE_R}",
+             ""]
+    lines += sources or sine_sources(vdd)
+    lines += [f"Rsrcp srcp inp {SOURCE_R}",
              f"Rsrcn srcn inn {SOURCE_R}",
              "",
              "* programming bits through 50 ohm, set after the operating point at ratio 16",
@@ -106,8 +202,7 @@ def deck(corner, runs):
         "* The operating point needs help at the slow corners: the CML latches start from a",
         "* latched state, and 10 Gohm from every node to ground gives the dynamic TSPC nodes",
         "* a DC path.",
-        f".nodeset v(xdiv.xcml.masterp)={vdd} v(xdiv.xcml.mastern)={vdd - 0.4:.2f}",
-        f".nodeset v(xdiv.xcml.outp)={vdd} v(xdiv.xcml.outn)={vdd - 0.4:.2f}",
+        *start_lines("xdiv", vdd),
         ".options method=trap rshunt=1e10",
         ".control",
     ]
@@ -117,15 +212,55 @@ def deck(corner, runs):
     return "\n".join(lines)
 
 
-def cycle_counts(wave, ratio, vdd):
-    """Input cycles in each output cycle after the skip, missing cycles as None."""
+def _edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise ValueError(f"{name} edges must be a 1-D array")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name} edges hold a non-finite time")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} edges do not increase")
+    return edges
+
+
+def cycle_counts(input_edges, output_edges, periods):
+    """Input edges in each of the first periods output cycles, None where one is missing."""
+    inputs = _edges(input_edges, "input")
+    outputs = _edges(output_edges, "output")
+    if periods < 1:
+        raise ValueError("need one period or more")
+    counts = [int(np.count_nonzero((inputs > start) & (inputs <= end)))
+              for start, end in zip(outputs[:periods], outputs[1:periods + 1])]
+    return counts + [None] * (periods - len(counts))
+
+
+def ratio_errors(counts, ratio):
+    """Output cycles that did not hold exactly ratio input cycles, missing ones included."""
+    if not 16 <= ratio <= 31:
+        raise ValueError(f"ratio {ratio} is outside 16 to 31")
+    if len(counts) == 0:
+        raise ValueError("no output cycle to judge")
+    return sum(1 for count in counts if count != ratio)
+
+
+def top_frequency(frequencies):
+    """Highest of the oscillator frequencies at the two rails."""
+    values = np.asarray(frequencies, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError("need the frequency at both rails")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("an oscillator frequency is not a positive number")
+    return float(values.max())
+
+
+def wave_counts(wave, vdd, skip, periods):
+    """Counts of one run: input rising zero crossings in each out cycle after skip."""
     t = wave["time"]
     inputs = measure.crossings(t, wave["inp"] - wave["inn"], 0.0, "rise")
     outputs = measure.crossings(t, wave["out"], vdd / 2, "rise")
-    outputs = outputs[outputs >= SKIP][1:COUNTED + 2]
-    counts = [int(np.count_nonzero((inputs > start) & (inputs <= end)))
-              for start, end in zip(outputs[:-1], outputs[1:])]
-    return counts + [None] * (COUNTED - len(counts))
+    # The first edge after skip closes a start-up cycle
+    outputs = outputs[outputs >= skip][1:]
+    return cycle_counts(inputs, outputs, periods)
 
 
 def last_before(edges, times):
@@ -195,43 +330,74 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def vco_frequency(path):
+    data = spice.read_wrdata(path, ["vd"])
+    return measure.frequency(data["time"], data["vd"], skip=VCO_SKIP)
+
+
 def main():
     corner = spice.corner()
-    if corner["name"] not in TOP_FREQUENCY:
-        raise spice.SimulationError(f"unknown corner {corner['name']!r}")
-    frequency = TOP_FREQUENCY[corner["name"]]
     vdd = corner["vdd"]
     folder = corner["dir"] / "divider"
-
-    runs = [(ratio, frequency, f"ratio{ratio}", COUNT_STEPS) for ratio in RATIOS]
-    runs.append((POWER_RATIO, POWER_FREQUENCY, "power", TIMING_STEPS))
-    spice.progress(f"divider at {frequency / 1e9:.2f} GHz, {corner['name']}, "
-                   f"{corner['vdd']} V, {corner['temp']} C, ratios 16 to 31 and the power run")
     before = child_cpu()
-    spice.run(deck(corner, runs), folder, "divider")
-    spice.progress(f"ngspice took {child_cpu() - before:.0f} CPU seconds")
 
-    # count input cycles in each output cycle
+    # Find the oscillator's top at this corner
+    spice.progress(f"divider: oscillator band {TOP_BAND} at both vctrl rails, {corner['name']}, "
+                   f"{vdd} V, {corner['temp']} C")
+    spice.run(vco_deck(corner), folder / "vco", "vco")
+    rails = {name: vco_frequency(folder / "vco" / f"vco_{name}.txt") for name in ("vss", "vdd")}
+    top = top_frequency(list(rails.values()))
+    spice.progress("divider: band 0 runs at " + ", ".join(
+        f"{value / 1e9:.3f} GHz with vctrl at {name}" for name, value in rails.items()))
+
+    # Count every ratio at the top, then stall and recover at ratio 24
+    runs = [(ratio, top, f"ratio{ratio}", COUNT_STEPS) for ratio in RATIOS]
+    runs.append((POWER_RATIO, POWER_FREQUENCY, "power", TIMING_STEPS))
+    recovery, slow_from = recovery_deck(corner, top)
+    spice.progress(f"divider: ratios 16 to 31 at {top / 1e9:.3f} GHz and the power run; ratio "
+                   f"{RECOVERY_RATIO} at {OVERSPEED * top / 1e9:.3f} GHz, then "
+                   f"{RECOVERY_FREQUENCY / 1e9:.2f} GHz")
+    spice.run_many([(deck(corner, runs, top), folder / "count", "divider"),
+                    (recovery, folder / "recovery", "recovery")])
+    spice.progress(f"divider: ngspice took {child_cpu() - before:.0f} CPU seconds")
+
+    # Count input cycles in each output cycle
     errors = 0
     for ratio in RATIOS:
-        wave = spice.read_wrdata(folder / f"ratio{ratio}.txt", COLUMNS)
-        counts = cycle_counts(wave, ratio, vdd)
-        wrong = sum(1 for count in counts if count != ratio)
+        wave = spice.read_wrdata(folder / "count" / f"ratio{ratio}.txt", COLUMNS)
+        counts = wave_counts(wave, vdd, SKIP, COUNTED)
+        wrong = ratio_errors(counts, ratio)
         errors += wrong
         shown = ", ".join("none" if count is None else str(count) for count in counts)
-        spice.progress(f"ratio {ratio}: counts {shown}" + (f", {wrong} wrong" if wrong else ""))
+        spice.progress(f"ratio {ratio} (p = {''.join(map(str, bits(ratio)[::-1]))}): counts {shown}"
+                       + (f", {wrong} wrong" if wrong else ""))
 
-    # power, load and timing at 6.25 GHz, N = 25
-    wave = spice.read_wrdata(folder / "power.txt", COLUMNS)
-    counts = cycle_counts(wave, POWER_RATIO, vdd)
-    if any(count != POWER_RATIO for count in counts):
+    # Judge the periods after the input slows, and show those before it
+    wave = spice.read_wrdata(folder / "recovery" / "recovery.txt", COLUMNS)
+    stalled = wave_counts(wave, vdd, SKIP, OVERSPEED_PERIODS - 1)
+    recovered = wave_counts(wave, vdd, slow_from, RECOVERY_SETTLE + RECOVERY_PERIODS)
+    shown = ", ".join("none" if count is None else str(count) for count in stalled)
+    spice.progress(f"recovery: counts while overspeed {shown}")
+    shown = ", ".join("none" if count is None else str(count) for count in recovered)
+    spice.progress(f"recovery: counts after the input slows {shown}, the first "
+                   f"{RECOVERY_SETTLE} not judged")
+    recovery_errors = ratio_errors(recovered[RECOVERY_SETTLE:], RECOVERY_RATIO)
+    stall_errors = ratio_errors(stalled, RECOVERY_RATIO)
+
+    # Power, load and timing at 6.25 GHz, N = 25
+    wave = spice.read_wrdata(folder / "count" / "power.txt", COLUMNS)
+    counts = wave_counts(wave, vdd, SKIP, COUNTED)
+    if ratio_errors(counts, POWER_RATIO):
         raise spice.SimulationError(f"power run counts {counts}, not {POWER_RATIO}")
     power = mean_power(wave, vdd)
     capacitance = input_capacitance(wave, POWER_FREQUENCY)
     delay = input_delay(wave, vdd)
     rise = rise_time(wave, vdd)
 
+    spice.figure("top_ghz", top / 1e9, "{:.3f}")
     spice.figure("ratio_errors", errors, "{:d}")
+    spice.figure("overspeed_errors", stall_errors, "{:d}")
+    spice.figure("recovery_errors", recovery_errors, "{:d}")
     spice.figure("power_mw", power * 1e3, "{:.3f}")
     spice.figure("cin_ff", capacitance * 1e15, "{:.2f}")
     spice.figure("delay_ps", delay * 1e12, "{:.1f}")

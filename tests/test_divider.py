@@ -1,0 +1,126 @@
+"""Known-answer tests of the divider counts"""
+
+import numpy as np
+import pytest
+
+from benches.divider import (bits, cycle_counts, ratio_errors, start_lines,
+                             top_frequency, wave_counts)
+
+PERIOD = 1 / 7e9
+
+
+def edge_train(counts, offset=0.3):
+    """Input edges every PERIOD and an output edge after each count in counts."""
+    inputs = np.arange(sum(counts) + 4) * PERIOD
+    outputs = [offset * PERIOD]
+    for count in counts:
+        outputs.append(outputs[-1] + count * PERIOD)
+    return inputs, np.array(outputs)
+
+
+# counts
+
+def test_a_known_ratio_counts_right():
+    inputs, outputs = edge_train([24, 24, 24])
+    counts = cycle_counts(inputs, outputs, 3)
+    assert counts == [24, 24, 24]
+    assert ratio_errors(counts, 24) == 0
+
+
+@pytest.mark.parametrize("where", [0, 2])
+def test_a_miscount_shows_in_the_first_and_in_the_last_period(where):
+    pattern = [25, 25, 25]
+    pattern[where] = 24
+    inputs, outputs = edge_train(pattern)
+    counts = cycle_counts(inputs, outputs, 3)
+    assert counts[where] == 24
+    assert ratio_errors(counts, 25) == 1
+
+
+def test_a_neighbouring_ratio_is_wrong_both_ways():
+    inputs, outputs = edge_train([24, 24])
+    assert ratio_errors(cycle_counts(inputs, outputs, 2), 25) == 2
+    inputs, outputs = edge_train([25, 25])
+    assert ratio_errors(cycle_counts(inputs, outputs, 2), 24) == 2
+
+
+def test_missing_output_edges_count_as_errors():
+    inputs, outputs = edge_train([20, 20])
+    counts = cycle_counts(inputs, outputs, 4)
+    assert counts == [20, 20, None, None]
+    assert ratio_errors(counts, 20) == 2
+
+
+def test_a_stalled_divider_is_all_errors():
+    inputs = np.arange(100) * PERIOD
+    counts = cycle_counts(inputs, np.array([]), 3)
+    assert ratio_errors(counts, 16) == 3
+
+
+@pytest.mark.parametrize("edges", [
+    ([0.0, 2.0, 1.0], [0.5, 1.5]),
+    ([0.0, 1.0, np.nan], [0.5, 1.5]),
+    ([0.0, 1.0, 2.0], [1.5, 0.5]),
+    (np.zeros((2, 2)), [0.5, 1.5]),
+])
+def test_garbled_edges_fail(edges):
+    with pytest.raises(ValueError):
+        cycle_counts(edges[0], edges[1], 1)
+
+
+def test_no_period_to_judge_fails():
+    with pytest.raises(ValueError):
+        cycle_counts([0.0, 1.0], [0.5], 0)
+    with pytest.raises(ValueError):
+        ratio_errors([], 24)
+
+
+@pytest.mark.parametrize("ratio", [15, 32])
+def test_a_ratio_outside_the_range_fails(ratio):
+    with pytest.raises(ValueError):
+        ratio_errors([ratio], ratio)
+    with pytest.raises(ValueError):
+        bits(ratio)
+
+
+# programming bits
+
+def test_bits_run_from_p0_to_p3():
+    assert bits(16) == [0, 0, 0, 0]
+    assert bits(17) == [1, 0, 0, 0]
+    assert bits(20) == [0, 0, 1, 0]
+    assert bits(24) == [0, 0, 0, 1]
+    assert bits(31) == [1, 1, 1, 1]
+
+
+# oscillator top
+
+def test_top_is_the_higher_rail_in_both_orders():
+    assert top_frequency([6.9e9, 7.1e9]) == 7.1e9
+    assert top_frequency([7.1e9, 6.9e9]) == 7.1e9
+
+
+@pytest.mark.parametrize("values", [[7e9], [7e9, np.nan], [7e9, 0.0], [7e9, -1e9]])
+def test_a_missing_or_broken_rail_fails(values):
+    with pytest.raises(ValueError):
+        top_frequency(values)
+
+
+# waveforms
+
+def test_wave_counts_skip_the_start_up_cycle():
+    frequency = 7e9
+    t = np.arange(0.0, 20e-9, 1 / (25 * frequency))
+    tank = np.sin(2 * np.pi * frequency * t)
+    ratio = 18
+    out = np.where(np.floor(2 * t * frequency / ratio + 0.2) % 2 == 0, 0.0, 1.2)
+    wave = {"time": t, "inp": tank / 2, "inn": -tank / 2, "out": out}
+    counts = wave_counts(wave, 1.2, 0.5e-9, 2)
+    assert counts == [ratio, ratio]
+
+
+def test_start_lines_name_the_instance():
+    lines = start_lines("xpll.xdiv", 1.14)
+    assert all(line.startswith(".nodeset v(xpll.xdiv.") for line in lines)
+    assert "v(xpll.xdiv.cmlp)=1.14" in lines[1] and "v(xpll.xdiv.cmln)=0.74" in lines[1]
+    assert "xcml.outp" not in " ".join(lines)
