@@ -601,6 +601,8 @@ def rows(run, parameters):
                                                 for name in sources])
         jitters[n] = {name: loop.rms_jitter(NOISE_FREQS, density, n * F_REF, *JITTER_BAND)
                       for name, density in sources.items()}
+    spice.progress("model: jitter holds the oscillator, pump and bias, filter R and varactor bias "
+                   "terms; the PFD, divider and buffer edges are not estimated")
     worst = max(RATIOS, key=lambda n: jitters[n]["total"])
     spice.figure("jitter_ps", jitters[worst]["total"] * 1e12)
     for name, value in jitters[worst].items():
