@@ -42,7 +42,7 @@ COIL_L = 0.8e-9
 
 def band_estimate(band):
     """Rough frequency of a band at typ, to size the time step and spans."""
-    return 6.76e9 / (1 + 0.0121 * band) ** 0.5
+    return 6.65e9 / (1 + 0.0149 * band) ** 0.5
 
 
 # Kit devices checked for stress, and how the cells' ports reach the bench's nets

@@ -25,24 +25,42 @@ def read_csv(path):
 
 
 def tuning(folder):
-    """Tuning curves of every band, segmented against single bias."""
+    """Tuning curves of every band, and the gain of bands 0, 16 and 31 in both modes."""
     rows = read_csv(Path(folder) / "curves.csv")
-    figure, axes = plt.subplots(1, 2, figsize=(9, 4), sharey=True)
-    for axis, mode in zip(axes, ["segmented", "single"]):
-        chosen = [r for r in rows if r["mode"] == mode]
-        if not chosen:
-            raise SystemExit(f"plots: no {mode} rows in curves.csv")
-        for band in sorted({int(r["band"]) for r in chosen}):
-            points = sorted((float(r["vctrl"]), float(r["f_ghz"]))
-                            for r in chosen if int(r["band"]) == band)
-            v, f = zip(*points)
-            axis.plot(v, f, color="tab:blue" if band % 2 else "tab:orange", linewidth=1)
-        axis.axhspan(6.0, 6.25, color="0.9", zorder=0)
-        axis.set_title("segmented varactors" if mode == "segmented" else "single bias")
-        axis.set_xlabel("vctrl (V)")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("frequency (GHz)")
-    figure.suptitle(f"Tuning curves, 32 bands, schematic, {Path(folder).name} (osc bench)")
+    figure, (curves, gains) = plt.subplots(1, 2, figsize=(10, 4))
+
+    # Plot the segmented curves
+    chosen = [r for r in rows if r["mode"] == "segmented"]
+    if not chosen:
+        raise SystemExit("plots: no segmented rows in curves.csv")
+    bands = sorted({int(r["band"]) for r in chosen})
+    for band in bands:
+        points = sorted((float(r["vctrl"]), float(r["f_ghz"]))
+                        for r in chosen if int(r["band"]) == band)
+        v, f = zip(*points)
+        curves.plot(v, f, color="tab:blue" if band % 2 else "tab:orange", linewidth=1)
+    curves.axhspan(6.0, 6.25, color="0.9", zorder=0)
+    curves.set_title(f"segmented, {len(bands)} bands")
+    curves.set_xlabel("vctrl (V)")
+    curves.set_ylabel("frequency (GHz)")
+    curves.grid(alpha=0.3)
+
+    # Plot the local gain of three bands
+    for mode, style in (("segmented", "-"), ("single", ":")):
+        for band, colour in ((0, "tab:red"), (16, "tab:green"), (31, "tab:blue")):
+            points = sorted((float(r["vctrl"]), float(r["slope_mhz_v"]))
+                            for r in rows if r["mode"] == mode and int(r["band"]) == band)
+            if not points:
+                raise SystemExit(f"plots: band {band} has no {mode} rows in curves.csv")
+            v, k = zip(*points)
+            gains.plot(v, k, style, color=colour, marker=".", label=f"band {band}, {mode}")
+    gains.set_title("local gain, 10 mV either side")
+    gains.set_xlabel("vctrl (V)")
+    gains.set_ylabel("gain (MHz/V)")
+    gains.set_ylim(bottom=0)
+    gains.grid(alpha=0.3)
+    gains.legend(fontsize=7)
+    figure.suptitle(f"Oscillator tuning, schematic, {Path(folder).name} (osc bench)")
     figure.tight_layout()
     out = HERE / "tuning_curves.png"
     figure.savefig(out, dpi=90)

@@ -1,0 +1,159 @@
+"""Large-signal C(V) table of one varactor segment"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import spice  # noqa: E402
+
+ROOT = spice.ROOT
+OUT = ROOT / "doc" / "varactor_table.md"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+FREQUENCY = 6.1e9
+AMPLITUDE = 0.55
+PERIODS = 20
+VCTRL = np.round(np.arange(0.0, 1.201, 0.05), 3)
+SHOWN = np.round(np.arange(0.0, 1.201, 0.1), 3)
+CROSSINGS = {
+    "slow, -40 C, 1.14 V": ("ss", "wcs", 1.14, -40),
+    "fast, 125 C, 1.14 V": ("ff", "bcs", 1.14, 125),
+}
+ARRANGEMENTS = {
+    "plain, gate 0.6 V": ("vctrl", 0.6),
+    "plain, gate at vdd": ("vctrl", None),
+    "follower, gate 0.6 V": ("vf", 0.6),
+    "follower, gate 0.9 V": ("vf", 0.9),
+}
+
+
+def header(process, passives, temp):
+    return [f".lib {MODELS / 'cornerMOSlv.lib'} mos_{process}",
+            f".lib {MODELS / 'cornerRES.lib'} res_{passives}",
+            f".lib {MODELS / 'cornerCAP.lib'} cap_{passives}",
+            f".temp {temp}",
+            ".options reltol=1e-4 method=trap"]
+
+
+def deck(crossing, arrangement):
+    """One segment, both sides, driven by the tank swing through 50 ohm."""
+    process, passives, vdd, temp = CROSSINGS[crossing]
+    channel, gate = ARRANGEMENTS[arrangement]
+    gate = vdd if gate is None else gate
+    common = vdd / 2
+    period = 1 / FREQUENCY
+    step = period / 100
+    lines = ["* Varactor segment C(V)"] + header(process, passives, temp) + [
+        "",
+        "* Segment as in the array, 6.35 um coupling cap and a 22 um x 0.3 um varactor",
+        ".subckt side tank channel bias vss",
+        "XCC tank g cap_cmim w=6.35u l=6.35u",
+        "XRG bias g vss rppd w=0.5u l=38.65u b=0",
+        "XMV channel g channel vss sg13_lv_nmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.12u "
+        "pd=23.52u rfmode=1",
+        ".ends",
+        "",
+        "* Follower and its sink, as in the array",
+        "XMD d d 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+        "XRL d vdd 0 rppd w=0.5u l=162u b=0",
+        "XMF vdd vctrl vf 0 sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "XMS vf d 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+        "XCF vf 0 cap_cmim w=10u l=10u",
+        "",
+        f"Vdd vdd 0 {vdd}",
+        "Vctrl vctrl 0 0.5",
+        f"Vbias bias 0 {gate}",
+        f"Vp sp 0 sin({common} {AMPLITUDE} {FREQUENCY:g})",
+        f"Vn sn 0 sin({common} {-AMPLITUDE} {FREQUENCY:g})",
+        "Rp sp tp 50",
+        "Rn sn tn 50",
+        f"Xp tp {channel} bias 0 side",
+        f"Xn tn {channel} bias 0 side",
+        ".control"]
+    for index, vctrl in enumerate(VCTRL):
+        lines += [f"alter Vctrl dc={vctrl}",
+                  f"tran {step:.4g} {PERIODS * period:.4g} 0 {step:.4g}",
+                  f"wrdata point{index}.txt v(tp) i(Vp)",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def capacitance(path):
+    """Effective capacitance of one side from the fundamental of its voltage and current."""
+    data = spice.read_wrdata(path, ["v", "i"])
+    time = data["time"]
+    keep = time >= (PERIODS // 2) / FREQUENCY
+    if keep.sum() < 100:
+        raise spice.SimulationError(f"{path}: too few samples")
+    time, voltage, current = time[keep], data["v"][keep], -data["i"][keep]
+    phasor = np.exp(-2j * np.pi * FREQUENCY * time)
+    span = time[-1] - time[0]
+    v1 = np.trapezoid(voltage * phasor, time) / span
+    i1 = np.trapezoid(current * phasor, time) / span
+    return float((i1 / v1).imag / (2 * np.pi * FREQUENCY))
+
+
+def centre(values):
+    """Control voltage where the capacitance is halfway between its ends."""
+    half = (values[0] + values[-1]) / 2
+    below = np.nonzero(values < half)[0]
+    if values[0] <= values[-1] or below.size == 0 or below[0] == 0:
+        return None
+    k = below[0]
+    return float(VCTRL[k - 1] + (values[k - 1] - half) / (values[k - 1] - values[k]) * 0.05)
+
+
+def main():
+    folder = ROOT / "build" / "varactor_table"
+    jobs, keys = [], []
+    for crossing in CROSSINGS:
+        for arrangement in ARRANGEMENTS:
+            place = folder / f"{CROSSINGS[crossing][0]}_{len(keys)}"
+            jobs.append((deck(crossing, arrangement), place, "cv"))
+            keys.append((crossing, arrangement, place))
+    spice.progress(f"varactor_table: {len(jobs)} decks of {VCTRL.size} points")
+    spice.run_many(jobs)
+
+    # Collect the tables
+    results = {}
+    for crossing, arrangement, place in keys:
+        results[crossing, arrangement] = np.array(
+            [capacitance(place / f"point{index}.txt") for index in range(VCTRL.size)]) * 1e15
+        spice.progress(f"varactor_table: {crossing}, {arrangement} done")
+
+    # Write the document
+    text = ["# Varactor segment C(V)", "",
+            "This file is generated by `python3 benches/varactor_table.py` from ngspice runs of one "
+            "segment on the schematic. Do not edit it by hand.", "",
+            f"Each side of the segment is driven with {AMPLITUDE} V at {FREQUENCY / 1e9:.1f} GHz around "
+            "half the supply through 50 ohm, as the tank would drive it. The table gives the effective "
+            "capacitance of one side in fF, taken from the fundamental of its current and voltage. "
+            "Plain means the channel at vctrl, and follower means the channel at the follower output "
+            "of the array. The gate voltage is the tap behind the 20 k gate resistor.", ""]
+    for crossing in CROSSINGS:
+        text += [f"## {crossing.capitalize()}", "",
+                 "| vctrl (V) | " + " | ".join(ARRANGEMENTS) + " |",
+                 "|---" * (len(ARRANGEMENTS) + 1) + "|"]
+        for vctrl in SHOWN:
+            index = int(np.argmin(np.abs(VCTRL - vctrl)))
+            text.append(f"| {vctrl:.1f} | " + " | ".join(
+                f"{results[crossing, name][index]:.1f}" for name in ARRANGEMENTS) + " |")
+        centres = []
+        for name in ARRANGEMENTS:
+            found = centre(results[crossing, name])
+            centres.append("none" if found is None else f"{found:.2f} V")
+        text += ["| step centre | " + " | ".join(centres) + " |", ""]
+    OUT.write_text("\n".join(text) + "\n")
+    print(f"wrote {OUT}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        spice.progress(f"varactor_table failed: {error}")
+        sys.exit(1)
