@@ -121,7 +121,7 @@ def start_lines(prefix, value, vdd, gate_high=False):
     # retiming stages, counted clock low
     gate = int(gate_high)
     levels += [("sa_x", 1 - gate), ("sa_y", 1), ("gate_n", 1 - gate),
-               ("sb_x", 0), ("sb_y", 1 - gate), ("enable", gate)]
+               ("sample", gate), ("latch", gate), ("enable_n", 1 - gate), ("enable", gate)]
 
     # TSPC bits
     clock_high = False
