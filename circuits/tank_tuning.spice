@@ -74,8 +74,8 @@ Cwb4n an4 vss 18f
 * Fixed ladder
 * Plain rppd divider of about 10 uA for the upper segments and the bank plates.
 * These taps need not follow the threshold, because the follower already does.
-XRP0 vss fp vss rppd w=0.5u l=111.5u b=0
-XRP1 fp fq vss rppd w=0.5u l=34.62u b=0
+XRP0 vss fp vss rppd w=0.5u l=121.2u b=0
+XRP1 fp fq vss rppd w=0.5u l=25u b=0
 XRP2 fq fr vss rppd w=0.5u l=34.62u b=0
 XRP3 fr vdd vss rppd w=0.5u l=50u b=0
 XCQ fq vss cap_cmim w=10u l=10u
@@ -116,10 +116,10 @@ XPIS sbn single_bias vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 * Each side of a segment is an rfmode NMOS of 22 um x 0.3 um, coupled by 6.35 um x
 * 6.35 um (60 fF), so 0.4 to 0.65 of the tank swing reaches the gate and a step
 * spans about 0.35 V. Lower segments take vctrl on the channel and a tap of the
-* tracking ladder, upper ones the follower output and a fixed tap. The steps sit
-* near 0.10, 0.28, 0.46, 0.64, 0.82 and 1.0 V of vctrl. Transmission gates pass
-* the taps, which run from 0.4 to 1.0 V. With single_bias set, every lower segment
-* takes tc and every upper one fp, which centres them all near 0.55 to 0.65 V.
+* tracking ladder, upper ones the follower output and a fixed tap. The steps are
+* spread from about 0.1 to 1.0 V of vctrl. Transmission gates pass the taps, which
+* run from 0.4 to 1.0 V. With single_bias set, every lower segment takes tc and
+* every upper one fp, which puts all six steps near the middle of the window.
 * 20 k gate resistors filter the ladder noise above 150 MHz.
 
 * Segment 1
