@@ -27,8 +27,11 @@ MIDDLE = 0.60
 # Controller constants
 CONTROLLER = ROOT / "rtl" / "pll_controller.sv"
 F_CLK = 125e6
-FORCE_TAU = 2e-7
 COLD_START_RATIO = 24
+
+# The forced-tap settling is the bias block's design bound (21 pF within 1 us), not a
+# simulation of this run; the controller waits 1 us at every force, five of these.
+FORCE_TAU = 2e-7
 
 # Filter fit
 FIT_FREQS = np.logspace(4, 9, 26)
