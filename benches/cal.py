@@ -51,7 +51,7 @@ READ_HELD = REF_STOP + HOLD
 READ_CLEAR = CLEAR[1] + 4e-9
 COUNTER_STOP = READ_CLEAR + 1e-9
 COUNT_COLUMNS = [f"count{bit}" for bit in range(BITS)]
-COUNTER_COLUMNS = COUNT_COLUMNS + ["tap", "fb", "enable", "clk125"]
+COUNTER_COLUMNS = COUNT_COLUMNS + ["tap", "fb", "cclk", "enable", "clk125", "idd"]
 
 # Force run, each level held 1 us and read at its end
 FORCES = [("force_low", "v035", 0.35), ("force_high", "v085", 0.85), ("force_mid", "v060", 0.60)]
@@ -174,6 +174,13 @@ def gated_edges(time, clock, enable, vdd, start, stop):
     if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
         raise ValueError("enable changes during a rising edge of the counted clock")
     return int(np.count_nonzero(levels > vdd / 2))
+
+
+def edge_difference(time, source, copy, vdd, start, stop):
+    """Rising edges that copy has more or fewer than source between start and stop."""
+    edges = [measure.crossings(time, wave, vdd / 2, "rise") for wave in (source, copy)]
+    counts = [np.count_nonzero((found > start) & (found < stop)) for found in edges]
+    return abs(int(counts[1]) - int(counts[0]))
 
 
 def count_error(reads, expected):
@@ -316,7 +323,7 @@ def counter_deck(corner, tap_frequency):
               ".options method=trap rshunt=1e10",
               ".control",
               f"tran 10p {COUNTER_STOP:.6e} 0 1n",
-              f"wrdata counter.txt {probes} v(tap) v(fb) v(xcnt.enable) v(clk125)",
+              f"wrdata counter.txt {probes} v(tap) v(fb) v(xcnt.cclk) v(xcnt.enable) v(clk125) i(Vdd)",
               "quit",
               ".endc",
               ".end"]
@@ -469,8 +476,15 @@ def counter_figures(corner, folder, tap_frequency):
         raise spice.SimulationError(f"clk125 runs at {clk125 / 1e6:.3f} MHz")
 
     # windows and the held count
-    tap_edges = gated_edges(time, wave["tap"], wave["enable"], vdd, TAP_START - 1e-9, TAP_STOP + 1e-9)
-    fb_edges = gated_edges(time, wave["fb"], wave["enable"], vdd, FB_START - 1e-9, FB_STOP + 1e-9)
+    # Enable is read at the selected clock, where the gating takes place, and the selected
+    # clock must carry every edge of its input.
+    windows = {"tap": (TAP_START - 1e-9, SELECT_AT), "fb": (SELECT_AT + 1e-9, FB_STOP + 1e-9)}
+    tap_edges, fb_edges = [gated_edges(time, wave["cclk"], wave["enable"], vdd, *windows[name])
+                           for name in ("tap", "fb")]
+    mux_error = sum(edge_difference(time, wave[name], wave["cclk"], vdd, *windows[name])
+                    for name in ("tap", "fb"))
+    if mux_error:
+        spice.progress(f"the clock select lost or added {mux_error} edges")
     after_tap = value_at(READ_TAP)
     after_fb = value_at(READ_FB)
     held = value_at(READ_HELD)
@@ -481,9 +495,14 @@ def counter_figures(corner, folder, tap_frequency):
                                              reads, expected):
         spice.progress(f"{label}: {before} to {after}, {count_step(before, after)} counts "
                        f"for {edges} gated edges")
+    # supply power while counting fb, as in lock
+    inside = (time >= GATE_FB[0]) & (time <= GATE_FB[1])
+    power = -np.trapezoid(wave["idd"][inside], time[inside]) / (GATE_FB[1] - GATE_FB[0]) * vdd
+
     spice.figure("tap_frequency_ghz", tap_frequency / 1e9, "{:.4f}")
+    spice.figure("counter_lock_power_mw", power * 1e3, "{:.3f}")
     spice.figure("clk125_mhz", clk125 / 1e6, "{:.3f}")
-    spice.figure("count_error", count_error(reads, expected), "{:d}")
+    spice.figure("count_error", count_error(reads, expected) + mux_error, "{:d}")
 
 
 def force_figures(corner, folder):

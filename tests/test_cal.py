@@ -121,6 +121,15 @@ def test_gated_edges_refuses_enable_moving_on_an_edge():
         cal.gated_edges(time, clock, enable, VDD, 0, 40e-9)
 
 
+def test_edge_difference_finds_a_lost_edge_either_way():
+    time, clock = square(1e9, 40e-9)
+    copy = clock.copy()
+    copy[(time > 20.7e-9) & (time < 21.7e-9)] = 0.0
+    assert cal.edge_difference(time, clock, copy, VDD, 0, 40e-9) == 1
+    assert cal.edge_difference(time, copy, clock, VDD, 0, 40e-9) == 1
+    assert cal.edge_difference(time, clock, clock, VDD, 0, 40e-9) == 0
+
+
 # forced vctrl
 
 def test_force_error_known_answer():
