@@ -1,7 +1,7 @@
 // PLL controller
 
 module pll_controller #(
-    parameter int TRIM_K      = 80,
+    parameter int TRIM_K      = 84,
     parameter int TRIM_WINDOW = 512
 ) (
     input  logic        clk125,
