@@ -227,8 +227,9 @@ def pump_point(run, vctrl, code, folder):
     data = spice.read_wrdata(folder / "lock.txt", ["current", "up", "dn"])
 
     # Read the reference harmonic of the current and the switches' on-time
-    start = pump.edge_time(pump.MEASURED[0]) - pump.WINDOW_BEFORE
-    span = len(pump.MEASURED) * pump.PERIOD
+    measured = np.atleast_1d(pump.MEASURED)
+    start = pump.edge_time(int(measured[0])) - pump.WINDOW_BEFORE
+    span = measured.size * pump.PERIOD
     inside = (data["time"] >= start) & (data["time"] <= start + span)
     time = data["time"][inside]
     harmonic = loop.fundamental(time, data["current"][inside], F_REF)
