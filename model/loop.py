@@ -157,7 +157,7 @@ def fundamental(t, value, f):
         raise ValueError("need a 1-D waveform of eight samples or more")
     if np.any(np.diff(t) <= 0):
         raise ValueError("time does not increase")
-    periods = int(np.floor((t[-1] - t[0]) * f + 1e-9))
+    periods = int(np.floor((t[-1] - t[0]) * f + 1e-3))
     if periods < 1:
         raise ValueError("waveform is shorter than one period")
     stop = t[0] + periods / f
