@@ -68,10 +68,12 @@ XMSA6 sa_a2 cclk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 XMSA7 gate_n sa_y vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMSA8 gate_n cclk sa_a3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSA9 sa_a3 sa_y vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * Sample buffer
 * gate_n floats while the clock is low, and the open latch would share its charge.
 XMSQp sample gate_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSQn sample gate_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * Enable latch, open while the counted clock is low
 * enable must settle within half a tap period after cclk falls, about 280 ps at slow, so
 * the path from cclk through the latch is sized for speed and the feedback is minimum.
@@ -100,11 +102,11 @@ XMCLRn clearb clear vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=
 
 * Bits 0 to 2, TSPC toggles
 * The stage sizes follow the divider's TSPC cell at half its speed. The gated clock parks
-* low after the window, which leaves only q floating, so a weak keeper (0.3/1 um, a tenth
-* of the drive it fights) holds it while the controller reads. clear pulls q and x low
-* and y high. A bit's clock rises when clear empties the bit below, and without x held
-* low that edge was kept on x and counted when clear fell. qb clocks the next bit, so
-* every bit counts up.
+* low after the window, which leaves only q floating, so a weak keeper (0.3/1 um, under a
+* tenth of the drive it fights) holds it while the controller reads. clear pulls q and x
+* low and y high. A bit's clock rises when clear empties the bit below, and without x held
+* low that edge was kept on x and counted when clear fell. qb clocks the next bit, so every
+* bit counts up.
 * Bit 0
 XMB0T1 b0t_a1 q0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMB0T2 b0t_x gclk b0t_a1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u

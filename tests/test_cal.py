@@ -159,7 +159,7 @@ def monitor_ramp(trip, rising=True):
         vctrl = 0.80 + 0.1 * time / 2e-6
     else:
         vctrl = 0.40 - 0.1 * time / 2e-6
-    edges = np.arange(0.5 / 125e6 * 0, 2e-6, 8e-9)
+    edges = np.arange(0, 2e-6, 8e-9)
     sampled = np.zeros_like(time)
     for edge in edges:
         level = np.interp(edge, time, vctrl)
