@@ -245,6 +245,19 @@ def kick_voltage(time, current, clock, vdd, start, stop, farads=VCTRL_FARADS):
     return worst / farads
 
 
+def input_capacitance(time, current, vctrl, start, stop):
+    """Mean current over mean slope of vctrl between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise ValueError("too few samples for the input capacitance")
+    span = time[inside][-1] - time[inside][0]
+    slope = (vctrl[inside][-1] - vctrl[inside][0]) / span
+    if slope == 0:
+        raise ValueError("vctrl does not move, so the input capacitance is undefined")
+    charge = np.trapezoid(current[inside], time[inside])
+    return charge / span / slope
+
+
 def kick_lines(amplitude, frequency, common):
     """outp and outn just after a rising zero crossing, coil current at its peak."""
     current = amplitude / (2 * np.pi * frequency * COIL_L)
@@ -544,6 +557,11 @@ def monitor_figures(corner, folder, first, second):
     spice.figure("monitor_resolution_mv", max(abs(low[0] - low[1]), abs(high[0] - high[1])) * 1e3,
                  "{:.2f}")
     spice.figure("monitor_kick_mv", kick * 1e3, "{:.3f}")
+
+    # load on vctrl, skipping the first 100 ns of each ramp
+    load = max(input_capacitance(time, wave["current"], wave["vctrl"], start + 100e-9, stop)
+               for start, stop in (first, second))
+    spice.figure("monitor_cin_ff", load * 1e15, "{:.2f}")
 
 
 def main():

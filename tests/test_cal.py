@@ -210,6 +210,20 @@ def test_kick_voltage_takes_the_larger_of_two_kicks_in_either_order():
         assert cal.kick_voltage(time, current, clock, VDD, 0, 80e-9) == pytest.approx(2e-3, rel=0.05)
 
 
+def test_input_capacitance_of_a_known_load_on_either_ramp():
+    time = np.linspace(0, 1e-6, 1001)
+    for sign in (1, -1):
+        vctrl = 0.6 + sign * 0.08 * time / 1e-6
+        current = 20e-15 * sign * 0.08 / 1e-6 * np.ones_like(time)
+        assert cal.input_capacitance(time, current, vctrl, 0, 1e-6) == pytest.approx(20e-15)
+
+
+def test_input_capacitance_refuses_a_still_vctrl():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(ValueError):
+        cal.input_capacitance(time, np.zeros_like(time), np.full_like(time, 0.6), 0, 1e-6)
+
+
 # preset lines
 
 def test_start_lines_preset_every_bit():
