@@ -33,6 +33,9 @@ COLD_START_RATIO = 24
 # simulation of this run; the controller waits 1 us at every force, five of these.
 FORCE_TAU = 2e-7
 
+# Output step of the pump deck, to take a whole cycle of its record
+PUMP_SAMPLE = 10e-12
+
 # Filter fit
 FIT_FREQS = np.logspace(4, 9, 26)
 
@@ -230,7 +233,7 @@ def pump_point(run, vctrl, code, folder):
     measured = np.atleast_1d(pump.MEASURED)
     start = pump.edge_time(int(measured[0])) - pump.WINDOW_BEFORE
     span = measured.size * pump.PERIOD
-    inside = (data["time"] >= start) & (data["time"] <= start + span)
+    inside = (data["time"] >= start - 2 * PUMP_SAMPLE) & (data["time"] <= start + span)
     time = data["time"][inside]
     harmonic = loop.fundamental(time, data["current"][inside], F_REF)
     duty = max(np.trapezoid(data[name][inside] > run["vdd"] / 2, time) / span

@@ -150,14 +150,18 @@ def spur_dbc(ripple, kvco, f_ref):
 
 
 def fundamental(t, value, f):
-    """Amplitude of the component at f over the whole periods of a waveform."""
+    """Amplitude of the component at f over the whole periods of a waveform.
+
+    A record up to a hundredth of a period short of a whole number still
+    counts, and its ends are held over the gap.
+    """
     t = np.asarray(t, dtype=float)
     value = np.asarray(value, dtype=float)
     if t.ndim != 1 or value.shape != t.shape or t.size < 8:
         raise ValueError("need a 1-D waveform of eight samples or more")
     if np.any(np.diff(t) <= 0):
         raise ValueError("time does not increase")
-    periods = int(np.floor((t[-1] - t[0]) * f + 1e-3))
+    periods = int(np.floor((t[-1] - t[0]) * f + 1e-2))
     if periods < 1:
         raise ValueError("waveform is shorter than one period")
     stop = t[0] + periods / f
