@@ -135,7 +135,7 @@ def main():
             "Plain means the channel at vctrl, and follower means the channel at the follower output "
             "of the array. The gate voltage is the tap behind the 20 k gate resistor.", ""]
     for crossing in CROSSINGS:
-        text += [f"## {crossing.capitalize()}", "",
+        text += [f"## {crossing[0].upper()}{crossing[1:]}", "",
                  "| vctrl (V) | " + " | ".join(ARRANGEMENTS) + " |",
                  "|---" * (len(ARRANGEMENTS) + 1) + "|"]
         for vctrl in SHOWN:
@@ -147,6 +147,21 @@ def main():
             found = centre(results[crossing, name])
             centres.append("none" if found is None else f"{found:.2f} V")
         text += ["| step centre | " + " | ".join(centres) + " |", ""]
+    # State what the table shows
+    cold, hot = CROSSINGS
+    plain = [centre(results[name, "plain, gate at vdd"]) for name in CROSSINGS]
+    follower = [centre(results[name, "follower, gate 0.9 V"]) for name in CROSSINGS]
+    if None in plain + follower:
+        raise spice.SimulationError("a step centre was not found")
+    text += ["## Conclusion", "",
+             f"With the channel at vctrl, even a gate at the supply puts the step centre at "
+             f"{plain[0]:.2f} V at {cold} and {plain[1]:.2f} V at {hot}, so no plain NMOS segment "
+             f"can tune beyond 0.85 V and the centre moves by {abs(plain[1] - plain[0]):.2f} V "
+             f"between the crossings. With the channel at the follower output, a fixed 0.9 V gate "
+             f"puts the centre at {follower[0]:.2f} V and {follower[1]:.2f} V, so the upper three "
+             f"segments use the follower and the lower three keep the channel at vctrl.", "",
+             "The centre is where the capacitance lies halfway between its values at 0 and 1.2 V.",
+             ""]
     OUT.write_text("\n".join(text) + "\n")
     print(f"wrote {OUT}")
 
