@@ -1,29 +1,43 @@
-"""Pump static phase bench"""
+"""Pump gain and static phase bench"""
 
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-import spice
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import spice  # noqa: E402
 
 PERIOD = 4e-9
 EDGE = 50e-12
 SOURCE_OHMS = 50
 HOLD_RELEASE = 2.5e-9
-VCTRL = (0.35, 0.60, 0.85)
-CODE = 16
-PUMP_CURRENT = (8 + CODE) * 12.5e-6
+UNIT_CURRENT = 12.5e-6
 
-# Each run holds one offset (fb lags ref when positive) and is read on its last two cycles,
-# because the dump node and vctrl carry a few mV from one cycle into the next.
-CYCLES = 6
-MEASURED = (4, 5)
+CODES = (0, 16, 31)
+VCTRL = (0.35, 0.45, 0.60, 0.75, 0.85)
+PHASE_VCTRL = (0.35, 0.60, 0.85)
+LOCK_RANGE = (0.45, 0.75)
+
+# Share of the nominal current that the trim constant takes as the pump's gain near lock
+GAIN_SHARE = 1.0
+
+# A pair of runs shares its history with ref and fb aligned and differs only in the fb edge of
+# the measured cycle (late when positive). A constant offset would let vctrl drift by a
+# different amount in each run, and the pump's output conductance would then enter the gain.
+CYCLES = 4
+MEASURED = 4
 WINDOW_BEFORE = 1e-9
-MIN_STEP = 10e-12
-MAX_STEP = 100e-12
+STEP = 20e-12
 
 # Loads on the bias outputs that this bench does not use
 BIAS_LOAD = "sg13_lv_nmos w=4u l=2u ng=2 m=4 as=1.36p ad=0.76p ps=9.36u pd=4.76u"
+
+
+def nominal_current(code):
+    return (8 + code) * UNIT_CURRENT
 
 
 def edge_time(index, offset=0.0):
@@ -33,7 +47,7 @@ def edge_time(index, offset=0.0):
 def fb_wave(vdd, offset):
     points = [(0.0, 0.0)]
     for index in range(CYCLES + 1):
-        rise = edge_time(index, offset)
+        rise = edge_time(index, offset if index == MEASURED else 0.0)
         fall = rise + PERIOD / 2
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
@@ -44,13 +58,24 @@ def control(name, node, level, vdd):
             f"R{name} {node}_source {node} {SOURCE_OHMS}\n")
 
 
-def deck(setup, vctrl, offset, data_file):
+def point_name(code, vctrl):
+    return f"c{code:02d}_v{round(vctrl * 100):03d}"
+
+
+def gain_deck(setup, vctrl, code, offset, data_file, probes=("i(Vmeas)",)):
+    """Deck of the PFD, pump, bias and filter at one vctrl, code and fb offset.
+
+    setup is the dict of spice.corner(). The deck writes probes with wrdata into data_file,
+    the pump's output current i(Vmeas) first.
+    """
+    if not 0 <= code <= 31:
+        raise ValueError(f"pump code {code} is outside 0 to 31")
     vdd = setup["vdd"]
-    stop = edge_time(MEASURED[-1]) + PERIOD - WINDOW_BEFORE
-    bits = "".join(control(f"code{k}", f"code{k}", (CODE >> k) & 1, vdd) for k in range(5))
+    stop = edge_time(MEASURED) + PERIOD - WINDOW_BEFORE
+    bits = "".join(control(f"code{k}", f"code{k}", (code >> k) & 1, vdd) for k in range(5))
     forces = "".join(control(name, name, 0, vdd)
                      for name in ("force_low", "force_mid", "force_high"))
-    return f"""* Pump charge at vctrl = {vctrl} V, fb {offset * 1e12:.2f} ps late
+    return f"""* Pump charge at vctrl = {vctrl} V, code {code}, fb {offset * 1e12:.2f} ps late
 .include {setup['header']}
 .include {setup['netlist']}
 
@@ -81,79 +106,99 @@ Xlf vctrl 0 loop_filter
 .options method=trap reltol=1e-4
 .control
 tran 1p {stop:.6e} 0 10p
-wrdata {data_file} i(Vmeas)
+wrdata {data_file} {' '.join(probes)}
 .endc
 .end
 """
 
 
 def charge(data):
-    """Net charge into vctrl a cycle, mean of the measured reference edges."""
+    """Net charge into vctrl over the measured reference cycle."""
     time, current = data["time"], data["current"]
-    result = []
-    for index in MEASURED:
-        start = edge_time(index) - WINDOW_BEFORE
-        inside = (time >= start) & (time <= start + PERIOD)
-        if inside.sum() < 100:
-            raise spice.SimulationError(f"too few points around reference edge {index}")
-        result.append(np.trapezoid(current[inside], time[inside]))
-    return float(np.mean(result))
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise spice.SimulationError("pump current has non-finite samples")
+    start = edge_time(MEASURED) - WINDOW_BEFORE
+    inside = (time >= start) & (time <= start + PERIOD)
+    if inside.sum() < 100:
+        raise spice.SimulationError(f"too few points around reference edge {MEASURED}")
+    return float(np.trapezoid(current[inside], time[inside]))
 
 
-def run_offsets(setup, offsets, tag):
-    """Charge a cycle at each vctrl, with that vctrl's own fb offset."""
-    folder = setup["dir"]
-    jobs = []
-    for vctrl, offset in zip(VCTRL, offsets):
-        name = f"pump_{tag}_{vctrl:.2f}"
-        jobs.append((deck(setup, vctrl, offset, f"{name}.txt"), folder, name))
-    spice.run_many(jobs)
-    return [charge(spice.read_wrdata(folder / f"pump_{tag}_{vctrl:.2f}.txt", ["current"]))
-            for vctrl in VCTRL]
-
-
-def next_offset(charge_first):
-    """Second offset, where the nominal pump current would cancel the first charge."""
-    step = -charge_first / PUMP_CURRENT
-    if abs(step) < MIN_STEP:
-        step = MIN_STEP if step >= 0 else -MIN_STEP
-    return float(np.clip(step, -MAX_STEP, MAX_STEP))
-
-
-def zero_offset(offsets, charges):
-    """Offset of zero net charge on the line through two points."""
+def zero_offset(offsets, charges, current):
+    """Offset of zero net charge on the line through two points, and the slope there."""
+    if offsets[1] == offsets[0]:
+        raise spice.SimulationError("the two offsets of a zero solve are equal")
     slope = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
-    # Near lock both pulses overlap their switching edges, so the slope runs at 0.4 to 0.8 of
-    # the pump current. A slope outside a quarter to twice that current is a broken run.
-    if not 0.25 * PUMP_CURRENT < slope < 2 * PUMP_CURRENT:
+
+    # Reject a slope outside a quarter to twice the nominal current as a broken run
+    if not 0.25 * current < slope < 2 * current:
         raise spice.SimulationError(
-            f"charge slope {slope * 1e6:.1f} uA is not the pump current of {PUMP_CURRENT * 1e6:.0f} uA")
+            f"charge slope {slope * 1e6:.1f} uA is not near the pump current of {current * 1e6:.1f} uA")
     return offsets[1] - charges[1] / slope, slope
+
+
+def farthest(values):
+    """The value farthest from zero, with its sign."""
+    values = list(values)
+    if not values or not all(np.isfinite(values)):
+        raise spice.SimulationError("no finite values to pick the worst from")
+    return max(values, key=abs)
+
+
+def gain_deviation(gains, share=GAIN_SHARE):
+    """Largest deviation of gains (shares of the nominal current) from share, in percent."""
+    return farthest(100 * (gain / share - 1) for gain in gains)
+
+
+def measure(setup, points, tag="pump"):
+    """Zero offset (s) and gain (A) at each (code, vctrl) point, two runs a point."""
+    folder = setup["dir"]
+    offsets = (-STEP, STEP)
+    jobs, names = [], {}
+    for code, vctrl in points:
+        for side, offset in zip("mp", offsets):
+            name = f"{tag}_{point_name(code, vctrl)}_{side}"
+            names[(code, vctrl, side)] = name
+            jobs.append((gain_deck(setup, vctrl, code, offset, f"{name}.txt"), folder, name))
+    spice.run_many(jobs)
+
+    results = {}
+    for code, vctrl in points:
+        charges = [charge(spice.read_wrdata(folder / f"{names[(code, vctrl, side)]}.txt", ["current"]))
+                   for side in "mp"]
+        results[(code, vctrl)] = zero_offset(offsets, charges, nominal_current(code))
+    return results
 
 
 def main():
     setup = spice.corner()
+    mismatch = bool(os.environ.get("SIGNOFF_SEED"))
 
-    # Measure the charge with ref and fb aligned
-    spice.progress(f"pump: {setup['name']}, seed {setup['seed']}, charge at zero offset")
-    first = run_offsets(setup, [0.0] * len(VCTRL), "zero")
+    # Solve every code at the window ends and middle, and add the lock range without mismatch
+    voltages = PHASE_VCTRL if mismatch else VCTRL
+    points = [(code, vctrl) for code in CODES for vctrl in voltages]
+    spice.progress(f"pump: {setup['name']}, seed {setup['seed']}, {len(points)} points, "
+                   f"offsets +-{STEP * 1e12:.0f} ps")
+    results = measure(setup, points)
 
-    # Step each vctrl to where its first charge should cancel, then solve on the two points
-    seconds = [next_offset(value) for value in first]
-    spice.progress("pump: charge at " + ", ".join(f"{value * 1e12:.1f}" for value in seconds) + " ps")
-    second = run_offsets(setup, seconds, "step")
+    # Report each point
+    shares = {}
+    for (code, vctrl), (phase, slope) in results.items():
+        shares[(code, vctrl)] = slope / nominal_current(code)
+        spice.progress(f"code {code:2d}, vctrl {vctrl:.2f} V: zero at {phase * 1e12:7.2f} ps, "
+                       f"gain {slope * 1e6:6.1f} uA ({100 * shares[(code, vctrl)]:.1f} %)")
+        spice.figure(f"gain_{point_name(code, vctrl)}_pct", 100 * shares[(code, vctrl)])
 
-    # Keep the offset farthest from zero
-    worst = None
-    for vctrl, charge_a, offset_b, charge_b in zip(VCTRL, first, seconds, second):
-        phase, slope = zero_offset((0.0, offset_b), (charge_a, charge_b))
-        spice.progress(
-            f"vctrl {vctrl:.2f} V: {charge_a * 1e15:.3f} fC at 0 ps, {charge_b * 1e15:.3f} fC at "
-            f"{offset_b * 1e12:.2f} ps, slope {slope * 1e6:.1f} uA, zero at {phase * 1e12:.2f} ps")
-        if worst is None or abs(phase) > abs(worst):
-            worst = phase
+    # Keep the static phase farthest from zero over codes and the three window points
+    spice.figure("static_phase_ps",
+                 1e12 * farthest(results[(code, vctrl)][0] for code in CODES for vctrl in PHASE_VCTRL))
 
-    spice.figure("static_phase_ps", worst * 1e12)
+    # Compare the gains with the trim's share over the lock range and the whole window
+    if not mismatch:
+        lock = [share for (code, vctrl), share in shares.items()
+                if LOCK_RANGE[0] <= vctrl <= LOCK_RANGE[1]]
+        spice.figure("gain_dev_lock_pct", gain_deviation(lock))
+        spice.figure("gain_dev_window_pct", gain_deviation(shares.values()))
 
 
 if __name__ == "__main__":

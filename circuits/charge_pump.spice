@@ -2,42 +2,33 @@
 .subckt charge_pump up upb dn dnb code4 code3 code2 code1 code0 force_low force_mid force_high
 + v035 v060 v085 iref vctrl vdd vss
 
-* Reference and cascode bias
-* A unit sinks 12.5 uA, so the 25 uA reference takes two. W/L = 8/2 puts the sink in weak
-* inversion, saturated at 0.15 V, with sigma(Vth) near 1 mV a unit. Each sink has its own small
-* cascode, whose low threshold at L = 1 um leaves both saturated with pd at 0.27 V. The cascodes
-* are kept narrow because their drains load pd.
+* Reference mirror
+* A unit sinks 12.5 uA, so the 25 uA reference takes two. The cascode holds the reference drain
+* near 0.2 V, where the output sinks sit.
 XMRK iref vcas rm vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMR rm iref vss vss sg13_lv_nmos w=8u l=2u ng=4 m=2 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 XBK vcas vcas vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XBKP vcas pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=1 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 
 * Sinks, base 8 units and binary code groups
-XMN8 pm8 iref vss vss sg13_lv_nmos w=8u l=2u ng=4 m=8 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-XMN0 pm0 gn0 vss vss sg13_lv_nmos w=8u l=2u ng=4 m=1 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-XMN1 pm1 gn1 vss vss sg13_lv_nmos w=8u l=2u ng=4 m=2 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-XMN2 pm2 gn2 vss vss sg13_lv_nmos w=8u l=2u ng=4 m=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-XMN3 pm3 gn3 vss vss sg13_lv_nmos w=8u l=2u ng=4 m=8 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-XMN4 pm4 gn4 vss vss sg13_lv_nmos w=8u l=2u ng=4 m=16 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-
-* Sink cascodes
-XMK8 pd vcas pm8 vss sg13_lv_nmos w=2u l=1u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMK0 pd vcas pm0 vss sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMK1 pd vcas pm1 vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMK2 pd vcas pm2 vss sg13_lv_nmos w=2u l=1u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMK3 pd vcas pm3 vss sg13_lv_nmos w=2u l=1u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMK4 pd vcas pm4 vss sg13_lv_nmos w=2u l=1u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* W/L = 8/2 puts a unit in weak inversion, saturated above 0.15 V, with sigma(Vth) near 1 mV.
+* Each group drains into its own node and steering pair, so every switch runs at the same
+* current density whatever the code.
+XMN8 pd8 iref vss vss sg13_lv_nmos w=8u l=2u ng=4 m=8 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XMN0 pd0 gn0 vss vss sg13_lv_nmos w=8u l=2u ng=4 m=1 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XMN1 pd1 gn1 vss vss sg13_lv_nmos w=8u l=2u ng=4 m=2 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XMN2 pd2 gn2 vss vss sg13_lv_nmos w=8u l=2u ng=4 m=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XMN3 pd3 gn3 vss vss sg13_lv_nmos w=8u l=2u ng=4 m=8 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XMN4 pd4 gn4 vss vss sg13_lv_nmos w=8u l=2u ng=4 m=16 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 
 * Sources, same grouping
-* W/L = 12 keeps a unit near saturation at 0.2 V source-drain, which is what is left at
-* vctrl = 0.85 V and the slow supply. L = 0.5 um rather than longer keeps the drain load on pu
-* small. The gate voltage comes from the replica amplifier.
-XMP8 pu vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=8 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XMP0 pu gp0 vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=1 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XMP1 pu gp1 vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XMP2 pu gp2 vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=4 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XMP3 pu gp3 vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=8 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XMP4 pu gp4 vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=16 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+* W/L = 12 at L = 0.5 um. The gate voltage comes from the replica amplifier.
+XMP8 pu8 vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=8 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+XMP0 pu0 gp0 vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=1 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+XMP1 pu1 gp1 vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+XMP2 pu2 gp2 vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=4 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+XMP3 pu3 gp3 vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=8 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+XMP4 pu4 gp4 vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=16 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 
 * Code inverters
 XCI0P codeb0 code0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -82,25 +73,80 @@ XGP4 gp4 codeb4 vbp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XGP4N gp4 code4 vbp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XGP4F gp4 code4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Up steering
-* PMOS pair, driven by up and upb with a low crossing so that one gate is always on. At low
-* vctrl the pair runs saturated and acts as the cascode of the sources.
-XUO vctrl upb pu vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
-XUD dump up pu vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+* Switch gate rails
+* The steering switches work as cascodes rather than resistors. Their gates swing between
+* ground and vgn (NMOS) or between vgl and vdd (PMOS), so pd and pu stay about 0.2 V from their
+* supplies whatever vctrl and the dump node do, and no charge moves between those nodes and
+* vctrl as the window changes. Each rail is a diode at the switches' current density over
+* 0.2 V of rppd. 6 pF of cap_cmim and 100 to 150 uA keep the gate charge of an edge from
+* moving a rail by more than a few mV, because every mV on a rail moves pd or pu with it.
+XGNP vgn pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=8 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+XGND vgn vgn vgnr vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGNR vgnr vss vss rppd w=1u l=7.3u b=0
+XGNC vgn vss cap_cmim w=63u l=63u
+XGLN vgl iref vss vss sg13_lv_nmos w=8u l=2u ng=4 m=12 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XGLD vgl vgl vglr vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGLR vdd vglr vss rppd w=2u l=9.46u b=0
+XGLC vgl vss cap_cmim w=63u l=63u
 
-* Down steering
-* NMOS pair with a high crossing, the mirror of the up side.
-XDO vctrl dn pd vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-XDD dump dnb pd vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+* Down switch drivers
+* The first inverters pull down harder than up, so dn_1 and dnb_1 cross low and the second
+* stage turns the new switch on before the old one turns off.
+XDA1P dn_1 dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XDA1N dn_1 dn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XDA2P dn_g dn_1 vgn vgn sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XDA2N dn_g dn_1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XDB1P dnb_1 dnb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XDB1N dnb_1 dnb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XDB2P dnb_g dnb_1 vgn vgn sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XDB2N dnb_g dnb_1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* Up switch drivers
+* Here the first stage pulls up harder, for a high crossing into the vgl inverters.
+XUA1P up_1 up vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+XUA1N up_1 up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XUA2P up_g up_1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 as=1.36p ad=1.14p ps=9.36u pd=7.52u
+XUA2N up_g up_1 vgl vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XUB1P upb_1 upb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+XUB1N upb_1 upb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XUB2P upb_g upb_1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 as=1.36p ad=1.14p ps=9.36u pd=7.52u
+XUB2N upb_g upb_1 vgl vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+
+* Up steering, 1 um a unit
+XUO8 vctrl upb_g pu8 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUO0 vctrl upb_g pu0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUO1 vctrl upb_g pu1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUO2 vctrl upb_g pu2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUO3 vctrl upb_g pu3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUO4 vctrl upb_g pu4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUD8 dump up_g pu8 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUD0 dump up_g pu0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUD1 dump up_g pu1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUD2 dump up_g pu2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUD3 dump up_g pu3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUD4 dump up_g pu4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Down steering, 1 um a unit
+XDO8 vctrl dn_g pd8 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDO0 vctrl dn_g pd0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDO1 vctrl dn_g pd1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDO2 vctrl dn_g pd2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDO3 vctrl dn_g pd3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDO4 vctrl dn_g pd4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDD8 dump dnb_g pd8 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDD0 dump dnb_g pd0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDD1 dump dnb_g pd1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDD2 dump dnb_g pd2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDD3 dump dnb_g pd3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDD4 dump dnb_g pd4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Replica branch
-* Eight units through switches scaled to 1/3 of the output switches, so the replica sees the
-* drops of code 16 at the same vctrl. Its mismatch to the main arrays sets most of the pump's
+* Eight units through eight unit switches on the same rails, so the replica's pu and pd copy
+* the output groups' at any code. Its mismatch to the main arrays sets most of the pump's
 * share of static phase spread, hence 100 uA rather than a smaller replica.
 XRP rpu vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=8 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XRU replica vss rpu vdd sg13_lv_pmos w=5.33u l=0.13u ng=2 as=1.81p ad=1.01p ps=12u pd=6.09u
-XRD replica vdd rpd vss sg13_lv_nmos w=2.67u l=0.13u ng=1 as=0.908p ad=0.908p ps=6.02u pd=6.02u
-XRK rpd vcas rpm vss sg13_lv_nmos w=2u l=1u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRU replica vgl rpu vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRD replica vgn rpm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRN rpm iref vss vss sg13_lv_nmos w=8u l=2u ng=4 m=8 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 
 * Replica loop zero
@@ -170,15 +216,33 @@ XFH vctrl force_high v085 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p p
 XFHP vctrl force_highb v085 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 
 * Wire loads
-* The bias lines and pu, pd run along the unit arrays, about 120 um each.
+* The bias lines run along the unit arrays, about 120 um each.
 Cwiref iref vss 12f
 Cwvcas vcas vss 10f
 Cwvbp vbp vss 12f
-Cwpu pu vss 10f
-Cwpd pd vss 10f
+Cwpu8 pu8 vss 2f
+Cwpd8 pd8 vss 2f
+Cwpu0 pu0 vss 2f
+Cwpd0 pd0 vss 2f
+Cwpu1 pu1 vss 2f
+Cwpd1 pd1 vss 2f
+Cwpu2 pu2 vss 2f
+Cwpd2 pd2 vss 2f
+Cwpu3 pu3 vss 2f
+Cwpd3 pd3 vss 2f
+Cwpu4 pu4 vss 2f
+Cwpd4 pd4 vss 2f
 Cwvctrl vctrl vss 5f
 Cwdump dump vss 5f
 Cwpbias pbias vss 3f
+Cwvgn vgn vss 10f
+Cwvgl vgl vss 10f
+
+* Switch gate lines along the 39 unit switches
+Cwdn_g dn_g vss 6f
+Cwdnb_g dnb_g vss 6f
+Cwup_g up_g vss 6f
+Cwupb_g upb_g vss 6f
 
 * Group gate lines, longer for the larger groups
 Cwgn0 gn0 vss 2f
@@ -194,15 +258,8 @@ Cwgp4 gp4 vss 6f
 
 * Local nets
 Cwrm rm vss 1f
-Cwpm8 pm8 vss 2f
-Cwpm0 pm0 vss 1f
-Cwpm1 pm1 vss 1f
-Cwpm2 pm2 vss 1f
-Cwpm3 pm3 vss 2f
-Cwpm4 pm4 vss 3f
 Cwreplica replica vss 2f
 Cwrpu rpu vss 1f
-Cwrpd rpd vss 1f
 Cwrpm rpm vss 1f
 Cwrzc rzc vss 1f
 Cwratn ratn vss 1f
@@ -222,4 +279,10 @@ Cwcodeb4 codeb4 vss 1f
 Cwforce_lowb force_lowb vss 1f
 Cwforce_midb force_midb vss 1f
 Cwforce_highb force_highb vss 1f
+Cwvgnr vgnr vss 1f
+Cwvglr vglr vss 1f
+Cwdn_1 dn_1 vss 1f
+Cwdnb_1 dnb_1 vss 1f
+Cwup_1 up_1 vss 1f
+Cwupb_1 upb_1 vss 1f
 .ends charge_pump
