@@ -88,8 +88,8 @@ Cwfp fp vss 2f
 * tb and tc follow the varactor threshold over process and temperature.
 XMD d d vss vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRL0 d ta vss rppd w=0.5u l=25u b=0
-XRL1 ta tb vss rppd w=0.5u l=42.31u b=0
-XRL2 tb tc vss rppd w=0.5u l=38.46u b=0
+XRL1 ta tb vss rppd w=0.5u l=34.62u b=0
+XRL2 tb tc vss rppd w=0.5u l=46.15u b=0
 XRL3 tc vdd vss rppd w=0.5u l=55.77u b=0
 Cwd d vss 2f
 Cwta ta vss 2f
