@@ -9,8 +9,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import netcheck, osc, spice  # noqa: E402
-from model import clock, measure  # noqa: E402
+from benches import model as model_bench  # noqa: E402
+from benches import divider, netcheck, osc, spice  # noqa: E402
+from model import clock, loop as loop_model, measure  # noqa: E402
 from model import transistor_run as transistor_run_measure  # noqa: E402
 
 N = 25
@@ -35,63 +36,7 @@ FB_EDGE_AFTER = T_REF / 2 + 0.2e-9
 CHARGE_SPAN = 1.0e-9
 POWER_CYCLES = 5
 
-# design point of the trim: crossover 2.8 MHz with R = 11 kohm
-CROSSOVER = 2.8e6
-FILTER_R = 11e3
-PUMP_LSB = 12.5e-6
-
 PARENTS = ["vco", "divider", "pll"]
-
-
-def band_curve(corner, band, folder):
-    """Frequencies of one band at the osc bench's control voltages."""
-    text, centres, points, period = osc.tuning_deck(corner, band, "seg")
-    spice.run(text, folder, "tune")
-    f = np.array([osc.point_frequency(Path(folder) / f"point{index}.txt", period)
-                  for index in range(len(points))])
-    f_minus, f_plus = f[0::2], f[1::2]
-    return np.array(centres), (f_minus + f_plus) / 2, measure.local_slopes(f_minus, f_plus, osc.DV)
-
-
-def lock_point(corner, target, folder):
-    """Band whose 0.60 V point lies nearest the target, and the vctrl that reaches it.
-
-    The search starts from the typical band and steps by the band's measured
-    spacing, so it needs two or three band runs at a corner.
-    """
-    middle = osc.CENTRES.index(0.60)
-    band = int(np.argmin([abs(osc.band_estimate(b) - target) for b in osc.BANDS]))
-    seen = {}
-    for _ in range(6):
-        seen[band] = band_curve(corner, band, Path(folder) / f"band{band:02d}")
-        volts, freqs, slopes = seen[band]
-        step = freqs[middle] * (1 - (1 + 0.0121) ** -0.5)
-        move = int(np.clip(np.round((freqs[middle] - target) / step), -8, 8))
-        if move == 0 or band + move in seen or not 0 <= band + move <= 31:
-            break
-        band += move
-    band = min(seen, key=lambda b: abs(seen[b][1][middle] - target))
-    volts, freqs, slopes = seen[band]
-    vctrl = osc.preset(freqs, target)
-    kvco = float(np.interp(vctrl, volts, slopes))
-
-    spice.run(osc.capacitance_deck(corner), Path(folder) / "cap", "cap")
-    log = (Path(folder) / "cap" / "cap.log").read_text()
-    values = [float(line.split("=")[1]) for line in log.splitlines()
-              if line.strip().startswith("cv =")]
-    if len(values) != 1:
-        raise spice.SimulationError("no vctrl capacitance in the .ac log")
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "volts": volts, "freqs": freqs,
-            "cvctrl": values[0]}
-
-
-def pump_code(kvco, ratio):
-    """Code that puts the crossover at its design point, wc = Icp R |Kvco| / N."""
-    current = 2 * np.pi * CROSSOVER * ratio / (FILTER_R * abs(kvco))
-    code = int(round(current / PUMP_LSB)) - 8
-    if not 0 <= code <= 31:
-        raise spice.SimulationError(f"gain {kvco / 1e6:.1f} MHz/V needs pump code {code}")
-    return code
 
 
 def bits(value, width):
@@ -130,12 +75,6 @@ def stimulus(corner, ref_delay, release):
     return lines
 
 
-def divider_start(vdd, prefix):
-    """Operating-point help for the divider: its CML latches start latched."""
-    return [f".nodeset v({prefix}.xcml.masterp)={vdd} v({prefix}.xcml.mastern)={vdd - 0.4:.2f}",
-            f".nodeset v({prefix}.xcml.outp)={vdd} v({prefix}.xcml.outn)={vdd - 0.4:.2f}"]
-
-
 def transistor_deck(corner, point, code, ratio, ref_delay, release, stop):
     """The whole PLL on transistors from its lock point, buffer into the sampler load."""
     vdd = corner["vdd"]
@@ -162,7 +101,7 @@ def transistor_deck(corner, point, code, ratio, ref_delay, release, stop):
         "* at their operating point, which is their value in lock.",
         f".ic v(xpll.outp)={outp:.5f} v(xpll.outn)={outn:.5f}",
         f".ic v(vctrl)={vctrl:.5f} v(xpll.xlf.zero)={vctrl:.5f}",
-        *divider_start(vdd, "xpll.xdiv"),
+        *divider.start_lines("xpll.xdiv", vdd),
         ".options method=trap reltol=1e-3 rshunt=1e10",
         f".tran 1p {stop:.6e} 0 3p",
         ".control",
@@ -192,36 +131,6 @@ def pll_instances(names):
     if wanted:
         raise spice.SimulationError(f"pll.spice has no instance {' '.join(sorted(wanted))}")
     return [" ".join("0" if word == "vss" else word for word in line.split()) for line in found]
-
-
-def filter_deck(corner):
-    """Loop filter alone: capacitance at 1 kHz (all of it) and at 10 GHz (the ripple part)."""
-    return "\n".join([
-        "* Loop filter capacitances",
-        f".include {corner['header']}",
-        f".include {corner['netlist']}",
-        "Vctrl vctrl 0 dc 0.6 ac 1",
-        "Xlf vctrl 0 loop_filter",
-        ".control",
-        "ac lin 1 1e3 1e3",
-        "let c_all = -imag(i(Vctrl)) / (2 * pi * 1e3)",
-        "print c_all",
-        "ac lin 1 1e10 1e10",
-        "let c_ripple = -imag(i(Vctrl)) / (2 * pi * 1e10)",
-        "print c_ripple",
-        "quit", ".endc", ".end", ""])
-
-
-def filter_capacitances(corner, folder):
-    log = spice.run(filter_deck(corner), folder, "filter")
-    values = {}
-    for line in log.splitlines():
-        words = line.split("=")
-        if len(words) == 2 and words[0].strip() in ("c_all", "c_ripple"):
-            values[words[0].strip()] = float(words[1])
-    if set(values) != {"c_all", "c_ripple"} or not 0 < values["c_ripple"] < values["c_all"]:
-        raise spice.SimulationError(f"loop filter capacitances not read: {values}")
-    return {"c_ripple": values["c_ripple"], "c_integral": values["c_all"] - values["c_ripple"]}
 
 
 def settle_deck(corner, code, curve, cvctrl, vctrl, phase, stop, release):
@@ -377,39 +286,57 @@ def fit_curve(volts, freqs, vctrl):
     return vctrl, list(coefficients)
 
 
+def agreement(measured, step, values):
+    """Largest difference from the model's response to the same step, as a share of the step."""
+    predicted = loop_model.step_response(step, len(measured), **values, f_ref=F_REF)
+    return float(np.max(np.abs(np.asarray(measured) - predicted)) / abs(step))
+
+
 def main():
     corner = spice.corner()
     folder = corner["dir"]
     check_transistors(corner)
 
-    spice.progress("oscillator lock points and the loop filter")
-    capacitances = filter_capacitances(corner, folder / "filter")
-    points, codes = {}, {}
+    spice.progress("model block runs: lock points, trim, pump and filter")
+    parameters = model_bench.blocks(corner, noise_sources=False)
+    filt = parameters["filter"]
+    points = {}
     for name, (ratio, _) in TRANSISTOR_RUNS.items():
-        point = lock_point(corner, ratio * F_REF, folder / f"preset_{name}")
-        point["c_vctrl"] = capacitances["c_ripple"] + point["cvctrl"]
-        point["c_integral"] = capacitances["c_integral"]
-        points[name], codes[name] = point, pump_code(point["kvco"], ratio)
-        spice.progress(f"N = {ratio}: band {point['band']}, vctrl {point['vctrl']:.4f} V, "
-                       f"gain {point['kvco'] / 1e6:.1f} MHz/V, pump code {codes[name]}")
+        point = dict(parameters["points"][ratio])
+        point["c_vctrl"] = filt["c2"] + filt["c_pump"] + parameters["cvctrl"]
+        point["c_integral"] = filt["c1"]
+        points[name] = point
+        spice.progress(f"ratio {ratio}: band {point['band']}, vctrl {point['vctrl']:.4f} V, "
+                       f"gain {point['kvco'] / 1e6:.1f} MHz/V, pump code {point['code']}")
 
     spice.progress("transistor runs: ten reference cycles from lock at N = 25 and 24")
     transistor = {}
     for name, (ratio, error) in TRANSISTOR_RUNS.items():
-        transistor[name] = transistor_run(corner, folder / name, points[name], codes[name],
-                                          ratio, error)
+        transistor[name] = transistor_run(corner, folder / name, points[name],
+                                          points[name]["code"], ratio, error)
         result = transistor[name]
-        spice.progress(f"N = {ratio}: counts {result['counts'].tolist()}, phase errors (ps) "
+        spice.progress(f"ratio {ratio}: counts {result['counts'].tolist()}, phase errors (ps) "
                        f"{np.round(result['errors'] * 1e12, 1).tolist()}, "
                        f"first charge {result['charge'] * 1e15:.1f} fC")
 
     spice.progress("settling run: 200 ps step, behavioural oscillator and divider")
     point = points["n25"]
     curve = fit_curve(point["volts"], point["freqs"], point["vctrl"])
-    settle = settle_run(corner, folder, codes["n25"], curve, point["cvctrl"], point["vctrl"])
+    settle = settle_run(corner, folder, point["code"], curve, parameters["cvctrl"],
+                        point["vctrl"])
+
+    spice.progress("model against the same steps")
+    shares = {"settle": agreement(settle["errors"], PHASE_STEP,
+                                  model_bench.loop_values(parameters, N))}
+    for name, run in transistor.items():
+        shares[name] = agreement(run["errors"], run["errors"][0],
+                                 model_bench.loop_values(parameters, run["ratio"]))
 
     main_run = transistor["n25"]
     spice.figure("lock_error_ps", 1e12 * settle["lock_error"])
+    spice.figure("agreement_pct", 100 * max(shares.values()))
+    for name, share in shares.items():
+        spice.figure(f"agreement_{name}_pct", 100 * share)
     spice.figure("power_mw", 1e3 * main_run["power"])
     spice.figure("clk_swing_pct", main_run["swing"])
     spice.figure("clk_duty_pct", main_run["duty"])
@@ -425,7 +352,7 @@ def main():
         spice.figure(f"{name}_last_error_ps", 1e12 * run["errors"][-1])
         spice.figure(f"{name}_first_charge_fc", 1e15 * run["charge"])
         spice.figure(f"{name}_band", points[name]["band"], "{:d}")
-        spice.figure(f"{name}_pump_code", codes[name], "{:d}")
+        spice.figure(f"{name}_pump_code", points[name]["code"], "{:d}")
         spice.figure(f"{name}_vctrl_preset_v", points[name]["vctrl"])
         spice.figure(f"{name}_kvco_lock_mhz_v", points[name]["kvco"] / 1e6)
     spice.figure("vctrl_settled_v", settle["vctrl_final"])
@@ -434,6 +361,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, ValueError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
