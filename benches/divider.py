@@ -30,22 +30,24 @@ COUNTED = 2
 SKIP = 0.5e-9
 
 # The bits switch on after the operating point, which is solved at ratio 16 because
-# some other ratios leave it without a solution at the slow corners. The first output
-# cycle after that is a start-up cycle and is not counted.
+# some other ratios leave it without a solution at the slow corners. The first two
+# output cycles after that are start-up cycles from the preset state and are not counted.
+START_CYCLES = 2
 BITS_AT = 20e-12
 
 # counting needs fewer steps than the timing figures of the power run
-COUNT_STEPS = 25
+COUNT_STEPS = 20
 TIMING_STEPS = 50
 
 POWER_FREQUENCY = 6.25e9
 POWER_RATIO = 25
 
-# Stall and recovery at the main ratio, above the top first, then at its lock frequency
+# Stall and recovery at the main ratio: running at its lock frequency, then above the
+# top, then back at the lock frequency
 RECOVERY_RATIO = 24
 RECOVERY_FREQUENCY = 6.00e9
 OVERSPEED = 1.25
-OVERSPEED_PERIODS = 4
+STALL_PERIODS = 3
 RECOVERY_PERIODS = 4
 RECOVERY_SETTLE = 2
 PWL_POINTS = 24
@@ -64,7 +66,7 @@ def bits(ratio):
 
 
 def stop_time(ratio, frequency):
-    return SKIP + (COUNTED + 2.5) * ratio / frequency
+    return SKIP + (COUNTED + START_CYCLES + 1.5) * ratio / frequency
 
 
 def run_lines(ratio, frequency, vdd, name, steps):
@@ -78,14 +80,19 @@ def run_lines(ratio, frequency, vdd, name, steps):
 
 
 def start_lines(prefix, vdd):
-    """Operating-point help for a divider instance: its CML latches start latched.
+    """Operating-point start of a divider instance, CML latches latched, TSPC cells at q = 0.
 
     The slave latch's outputs are the CML cell's ports, so they carry the divider's
     own net names (cmlp, cmln), and ngspice ignores a nodeset on xcml.outp. The
-    dynamic TSPC nodes also need a DC path, which the deck's rshunt gives.
+    TSPC nodes have no DC path, so each cell starts from a legal state by .ic.
     """
-    return [f".nodeset v({prefix}.xcml.masterp)={vdd} v({prefix}.xcml.mastern)={vdd - 0.4:.2f}",
-            f".nodeset v({prefix}.cmlp)={vdd} v({prefix}.cmln)={vdd - 0.4:.2f}"]
+    lines = [f".nodeset v({prefix}.xcml.masterp)={vdd} v({prefix}.xcml.mastern)={vdd - 0.4:.2f}",
+             f".nodeset v({prefix}.cmlp)={vdd} v({prefix}.cmln)={vdd - 0.4:.2f}"]
+    for cell in ("xtspc1", "xtspc2", "xtspc3"):
+        node = f"{prefix}.{cell}"
+        lines.append(f".ic v({node}.q)=0 v({node}.qb)={vdd} v({node}.x)={vdd} v({node}.y)={vdd} "
+                     f"v({node}.xm)={vdd} v({node}.xs)={vdd} v({node}.swallow)=0")
+    return lines
 
 
 def vco_deck(corner):
@@ -122,38 +129,42 @@ def vco_deck(corner):
     return "\n".join(lines)
 
 
-def chirp_sources(vdd, top):
-    """Differential PWL input, OVERSPEED times the top at first, then RECOVERY_FREQUENCY."""
-    fast = OVERSPEED * top
-    slow = RECOVERY_FREQUENCY
-    fast_cycles = OVERSPEED_PERIODS * RECOVERY_RATIO
-    slow_cycles = (RECOVERY_SETTLE + RECOVERY_PERIODS + 2) * RECOVERY_RATIO
-    step_fast = 1 / (PWL_POINTS * fast)
-    step_slow = 1 / (PWL_POINTS * slow)
-    times = np.concatenate([np.arange(fast_cycles * PWL_POINTS) * step_fast,
-                            fast_cycles / fast + np.arange(slow_cycles * PWL_POINTS + 1) * step_slow])
+def segments(top):
+    """Name, frequency and input cycles of each part of the recovery run."""
+    slow_periods = RECOVERY_SETTLE + RECOVERY_PERIODS + 2
+    return [("start", RECOVERY_FREQUENCY, STALL_PERIODS * RECOVERY_RATIO),
+            ("overspeed", OVERSPEED * top, STALL_PERIODS * RECOVERY_RATIO),
+            ("slow", RECOVERY_FREQUENCY, slow_periods * RECOVERY_RATIO)]
+
+
+def chirp_sources(vdd, parts):
+    """Differential PWL sine that keeps its phase across the frequency steps."""
+    times, start = [], 0.0
+    for _, frequency, cycles in parts:
+        times.append(start + np.arange(cycles * PWL_POINTS) / (PWL_POINTS * frequency))
+        start += cycles / frequency
+    times = np.concatenate(times + [[start]])
     phase = 2 * np.pi * np.arange(times.size) / PWL_POINTS
-    lines = ["* tank, phase-continuous sine through 50 ohm a side, fast then slow"]
+    lines = ["* tank, phase-continuous sine through 50 ohm a side, stepped in frequency"]
     for name, sign in (("Vsrcp srcp", 1), ("Vsrcn srcn", -1)):
         values = vdd / 2 + sign * AMPLITUDE * np.sin(phase)
         pairs = [f"{t:.6e} {v:.5f}" for t, v in zip(times, values)]
         lines.append(f"{name} 0 pwl(")
         lines += ["+ " + " ".join(pairs[k:k + 16]) for k in range(0, len(pairs), 16)]
         lines.append("+ )")
-    return lines, fast_cycles / fast, times[-1]
+    return lines, start
 
 
 def recovery_deck(corner, top):
-    """Ratio 24 driven above the top, then at its lock frequency."""
+    """Ratio 24 at its lock frequency, above the top, then back."""
     vdd = corner["vdd"]
-    sources, slow_from, stop = chirp_sources(vdd, top)
+    sources, stop = chirp_sources(vdd, segments(top))
     text = deck(corner, [], top, sources)
     control = [f"alterparam p{bit}={vdd * level}" for bit, level in enumerate(bits(RECOVERY_RATIO))]
     control += ["reset",
                 f"tran {1 / (COUNT_STEPS * OVERSPEED * top):.4e} {stop:.6e}",
                 "wrdata recovery.txt " + " ".join(PROBES)]
-    text = text.replace(".control\n", ".control\n" + "\n".join(control) + "\n")
-    return text, slow_from
+    return text.replace(".control\n", ".control\n" + "\n".join(control) + "\n")
 
 
 def sine_sources(vdd):
@@ -253,13 +264,25 @@ def top_frequency(frequencies):
     return float(values.max())
 
 
+def window_counts(input_edges, output_edges, start, end, periods):
+    """Counts of the output cycles that lie wholly between start and end.
+
+    The first output edge after start opens the first counted cycle. A divider
+    that stalls leaves None for the cycles it missed.
+    """
+    if not end > start:
+        raise ValueError("the window ends before it starts")
+    outputs = _edges(output_edges, "output")
+    outputs = outputs[(outputs >= start) & (outputs <= end)]
+    return cycle_counts(input_edges, outputs, periods)
+
+
 def wave_counts(wave, vdd, skip, periods):
-    """Counts of one run: input rising zero crossings in each out cycle after skip."""
+    """Counts of one run: input rising zero crossings in each out cycle after the start."""
     t = wave["time"]
     inputs = measure.crossings(t, wave["inp"] - wave["inn"], 0.0, "rise")
     outputs = measure.crossings(t, wave["out"], vdd / 2, "rise")
-    # The first edge after skip closes a start-up cycle
-    outputs = outputs[outputs >= skip][1:]
+    outputs = outputs[outputs >= skip][START_CYCLES:]
     return cycle_counts(inputs, outputs, periods)
 
 
@@ -353,12 +376,12 @@ def main():
     # Count every ratio at the top, then stall and recover at ratio 24
     runs = [(ratio, top, f"ratio{ratio}", COUNT_STEPS) for ratio in RATIOS]
     runs.append((POWER_RATIO, POWER_FREQUENCY, "power", TIMING_STEPS))
-    recovery, slow_from = recovery_deck(corner, top)
+    parts = segments(top)
     spice.progress(f"divider: ratios 16 to 31 at {top / 1e9:.3f} GHz and the power run; ratio "
-                   f"{RECOVERY_RATIO} at {OVERSPEED * top / 1e9:.3f} GHz, then "
-                   f"{RECOVERY_FREQUENCY / 1e9:.2f} GHz")
+                   f"{RECOVERY_RATIO} at " + ", then ".join(
+                       f"{frequency / 1e9:.3f} GHz" for _, frequency, _ in parts))
     spice.run_many([(deck(corner, runs, top), folder / "count", "divider"),
-                    (recovery, folder / "recovery", "recovery")])
+                    (recovery_deck(corner, top), folder / "recovery", "recovery")])
     spice.progress(f"divider: ngspice took {child_cpu() - before:.0f} CPU seconds")
 
     # Count input cycles in each output cycle
@@ -372,17 +395,19 @@ def main():
         spice.progress(f"ratio {ratio} (p = {''.join(map(str, bits(ratio)[::-1]))}): counts {shown}"
                        + (f", {wrong} wrong" if wrong else ""))
 
-    # Judge the periods after the input slows, and show those before it
+    # Count each part of the recovery run on its own, and judge the slow part
     wave = spice.read_wrdata(folder / "recovery" / "recovery.txt", COLUMNS)
-    stalled = wave_counts(wave, vdd, SKIP, OVERSPEED_PERIODS - 1)
-    recovered = wave_counts(wave, vdd, slow_from, RECOVERY_SETTLE + RECOVERY_PERIODS)
-    shown = ", ".join("none" if count is None else str(count) for count in stalled)
-    spice.progress(f"recovery: counts while overspeed {shown}")
-    shown = ", ".join("none" if count is None else str(count) for count in recovered)
-    spice.progress(f"recovery: counts after the input slows {shown}, the first "
-                   f"{RECOVERY_SETTLE} not judged")
-    recovery_errors = ratio_errors(recovered[RECOVERY_SETTLE:], RECOVERY_RATIO)
-    stall_errors = ratio_errors(stalled, RECOVERY_RATIO)
+    inputs = measure.crossings(wave["time"], wave["inp"] - wave["inn"], 0.0, "rise")
+    outputs = measure.crossings(wave["time"], wave["out"], vdd / 2, "rise")
+    boundary, counted = 0.0, {}
+    for name, frequency, cycles in parts:
+        start, boundary = boundary, boundary + cycles / frequency
+        periods = RECOVERY_SETTLE + RECOVERY_PERIODS if name == "slow" else STALL_PERIODS - 1
+        counted[name] = window_counts(inputs, outputs, max(start, SKIP), boundary, periods)
+        shown = ", ".join("none" if count is None else str(count) for count in counted[name])
+        spice.progress(f"recovery at {frequency / 1e9:.3f} GHz ({name}): counts {shown}")
+    stall_errors = ratio_errors(counted["overspeed"], RECOVERY_RATIO)
+    recovery_errors = ratio_errors(counted["slow"][RECOVERY_SETTLE:], RECOVERY_RATIO)
 
     # Power, load and timing at 6.25 GHz, N = 25
     wave = spice.read_wrdata(folder / "count" / "power.txt", COLUMNS)
@@ -396,7 +421,7 @@ def main():
 
     spice.figure("top_ghz", top / 1e9, "{:.3f}")
     spice.figure("ratio_errors", errors, "{:d}")
-    spice.figure("overspeed_errors", stall_errors, "{:d}")
+    spice.figure("stall_errors", stall_errors, "{:d}")
     spice.figure("recovery_errors", recovery_errors, "{:d}")
     spice.figure("power_mw", power * 1e3, "{:.3f}")
     spice.figure("cin_ff", capacitance * 1e15, "{:.2f}")

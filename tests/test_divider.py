@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches.divider import (bits, cycle_counts, ratio_errors, start_lines,
-                             top_frequency, wave_counts)
+                             top_frequency, wave_counts, window_counts)
 
 PERIOD = 1 / 7e9
 
@@ -119,8 +119,29 @@ def test_wave_counts_skip_the_start_up_cycle():
     assert counts == [ratio, ratio]
 
 
+def test_window_counts_leave_a_stall_empty():
+    inputs, outputs = edge_train([24] * 6)
+    # No output edge between the third and the fifth: the divider stalled there
+    stalled = np.delete(outputs, [3, 4])
+    window = (outputs[2] - PERIOD, outputs[5] + PERIOD)
+    counts = window_counts(inputs, stalled, window[0], window[1], 2)
+    assert counts == [72, None]
+    assert ratio_errors(counts, 24) == 2
+
+
+def test_window_counts_stay_inside_the_window():
+    inputs, outputs = edge_train([24, 24, 20, 20, 20])
+    counts = window_counts(inputs, outputs, outputs[2] - PERIOD, outputs[5] + PERIOD, 3)
+    assert counts == [20, 20, 20]
+    with pytest.raises(ValueError):
+        window_counts(inputs, outputs, 1e-9, 1e-9, 1)
+
+
 def test_start_lines_name_the_instance():
     lines = start_lines("xpll.xdiv", 1.14)
-    assert all(line.startswith(".nodeset v(xpll.xdiv.") for line in lines)
+    assert all(line.split()[1].startswith("v(xpll.xdiv.") for line in lines)
     assert "v(xpll.xdiv.cmlp)=1.14" in lines[1] and "v(xpll.xdiv.cmln)=0.74" in lines[1]
     assert "xcml.outp" not in " ".join(lines)
+    ics = [line for line in lines if line.startswith(".ic")]
+    assert len(ics) == 3
+    assert all("q)=0 " in line and "y)=1.14" in line for line in ics)
