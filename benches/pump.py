@@ -15,14 +15,17 @@ EDGE = 50e-12
 SOURCE_OHMS = 50
 HOLD_RELEASE = 2.5e-9
 UNIT_CURRENT = 12.5e-6
+REFERENCE_UNITS = 2
 
 CODES = (0, 16, 31)
 VCTRL = (0.35, 0.45, 0.60, 0.75, 0.85)
 PHASE_VCTRL = (0.35, 0.60, 0.85)
 LOCK_RANGE = (0.45, 0.75)
 
-# Share of the nominal current that the trim constant takes as the pump's gain near lock
-GAIN_SHARE = 1.0
+# Share of (8 + code) pump units that the trim constant takes as the gain near lock. A unit is
+# half the bias generator's reference, which follows v060 over rppd, so the spread of supply and
+# rppd cancels in the trim and is left out of the share.
+GAIN_SHARE = 0.9
 
 # A pair of runs shares its history with ref and fb aligned and differs only in the fb edge of
 # the measured cycle (late when positive). A constant offset would let vctrl drift by a
@@ -34,10 +37,6 @@ STEP = 20e-12
 
 # Loads on the bias outputs that this bench does not use
 BIAS_LOAD = "sg13_lv_nmos w=4u l=2u ng=2 m=4 as=1.36p ad=0.76p ps=9.36u pd=4.76u"
-
-
-def nominal_current(code):
-    return (8 + code) * UNIT_CURRENT
 
 
 def edge_time(index, offset=0.0):
@@ -62,11 +61,11 @@ def point_name(code, vctrl):
     return f"c{code:02d}_v{round(vctrl * 100):03d}"
 
 
-def gain_deck(setup, vctrl, code, offset, data_file, probes=("i(Vmeas)",)):
+def gain_deck(setup, vctrl, code, offset, data_file, probes=("i(Vmeas)", "i(Viref)")):
     """Deck of the PFD, pump, bias and filter at one vctrl, code and fb offset.
 
     setup is the dict of spice.corner(). The deck writes probes with wrdata into data_file,
-    the pump's output current i(Vmeas) first.
+    by default the pump's output current i(Vmeas) and its reference current i(Viref).
     """
     if not 0 <= code <= 31:
         raise ValueError(f"pump code {code} is outside 0 to 31")
@@ -83,7 +82,8 @@ def gain_deck(setup, vctrl, code, offset, data_file, probes=("i(Vmeas)",)):
 Vdd vdd 0 {vdd}
 {control('en', 'en', 1, vdd)}{bits}{forces}
 * Bias, its unused outputs into diode loads
-Xbias en iref ibias_div ibias_buf v035 v060 v085 vdd 0 bias
+Xbias en bias_iref ibias_div ibias_buf v035 v060 v085 vdd 0 bias
+Viref bias_iref iref 0
 XLdiv ibias_div ibias_div 0 0 {BIAS_LOAD}
 XLbuf ibias_buf ibias_buf 0 0 {BIAS_LOAD}
 
@@ -112,16 +112,32 @@ wrdata {data_file} {' '.join(probes)}
 """
 
 
-def charge(data):
-    """Net charge into vctrl over the measured reference cycle."""
-    time, current = data["time"], data["current"]
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise spice.SimulationError("pump current has non-finite samples")
+def measured_cycle(time, *waves):
+    """Mask of the measured reference cycle, after checking the waveforms."""
+    if not all(np.all(np.isfinite(wave)) for wave in (time, *waves)):
+        raise spice.SimulationError("pump waveform has non-finite samples")
     start = edge_time(MEASURED) - WINDOW_BEFORE
     inside = (time >= start) & (time <= start + PERIOD)
     if inside.sum() < 100:
         raise spice.SimulationError(f"too few points around reference edge {MEASURED}")
+    return inside
+
+
+def charge(data):
+    """Net charge into vctrl over the measured reference cycle."""
+    time, current = data["time"], data["current"]
+    inside = measured_cycle(time, current)
     return float(np.trapezoid(current[inside], time[inside]))
+
+
+def unit_current(data):
+    """Pump unit current over the measured cycle, from the reference current."""
+    time, reference = data["time"], data["reference"]
+    inside = measured_cycle(time, reference)
+    mean = np.trapezoid(reference[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    if not 0.5 * UNIT_CURRENT < mean / REFERENCE_UNITS < 2 * UNIT_CURRENT:
+        raise spice.SimulationError(f"reference current {mean * 1e6:.2f} uA is not near 25 uA")
+    return float(mean / REFERENCE_UNITS)
 
 
 def zero_offset(offsets, charges, current):
@@ -151,7 +167,10 @@ def gain_deviation(gains, share=GAIN_SHARE):
 
 
 def measure(setup, points, tag="pump"):
-    """Zero offset (s) and gain (A) at each (code, vctrl) point, two runs a point."""
+    """Zero offset (s), gain (A) and unit current (A) at each (code, vctrl) point.
+
+    Two runs a point, at fb offsets of -STEP and +STEP on the measured edge.
+    """
     folder = setup["dir"]
     offsets = (-STEP, STEP)
     jobs, names = [], {}
@@ -164,9 +183,11 @@ def measure(setup, points, tag="pump"):
 
     results = {}
     for code, vctrl in points:
-        charges = [charge(spice.read_wrdata(folder / f"{names[(code, vctrl, side)]}.txt", ["current"]))
-                   for side in "mp"]
-        results[(code, vctrl)] = zero_offset(offsets, charges, nominal_current(code))
+        data = [spice.read_wrdata(folder / f"{names[(code, vctrl, side)]}.txt", ["current", "reference"])
+                for side in "mp"]
+        unit = unit_current(data[0])
+        phase, slope = zero_offset(offsets, [charge(run) for run in data], (8 + code) * unit)
+        results[(code, vctrl)] = (phase, slope, unit)
     return results
 
 
@@ -181,13 +202,15 @@ def main():
                    f"offsets +-{STEP * 1e12:.0f} ps")
     results = measure(setup, points)
 
-    # Report each point
+    # Report each point as a share of its own units
     shares = {}
-    for (code, vctrl), (phase, slope) in results.items():
-        shares[(code, vctrl)] = slope / nominal_current(code)
+    for (code, vctrl), (phase, slope, unit) in results.items():
+        shares[(code, vctrl)] = slope / ((8 + code) * unit)
         spice.progress(f"code {code:2d}, vctrl {vctrl:.2f} V: zero at {phase * 1e12:7.2f} ps, "
-                       f"gain {slope * 1e6:6.1f} uA ({100 * shares[(code, vctrl)]:.1f} %)")
+                       f"gain {slope * 1e6:6.1f} uA ({100 * shares[(code, vctrl)]:.1f} % of "
+                       f"{8 + code} units of {unit * 1e6:.2f} uA)")
         spice.figure(f"gain_{point_name(code, vctrl)}_pct", 100 * shares[(code, vctrl)])
+    spice.figure("unit_ua", 1e6 * results[points[0]][2])
 
     # Keep the static phase farthest from zero over codes and the three window points
     spice.figure("static_phase_ps",

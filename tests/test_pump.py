@@ -66,6 +66,32 @@ def test_charge_fails_on_a_nan():
         pump.charge(data)
 
 
+# unit current
+
+def reference_record(level, ripple=0.0):
+    time = np.linspace(0.0, pump.edge_time(pump.MEASURED) + pump.PERIOD, 5000)
+    return {"time": time, "reference": level + ripple * np.sin(2 * np.pi * time / pump.PERIOD)}
+
+
+@pytest.mark.parametrize("reference, unit", [(25e-6, 12.5e-6), (29e-6, 14.5e-6), (21.6e-6, 10.8e-6)])
+def test_unit_is_half_the_reference(reference, unit):
+    print(f"pump: unit current of a {reference * 1e6:.1f} uA reference")
+    assert pump.unit_current(reference_record(reference, ripple=1e-6)) == pytest.approx(unit, rel=1e-3)
+
+
+@pytest.mark.parametrize("reference", [-25e-6, 2.5e-6, 250e-6])
+def test_unit_fails_on_a_reference_far_from_25_ua(reference):
+    with pytest.raises(SimulationError):
+        pump.unit_current(reference_record(reference))
+
+
+def test_unit_fails_on_a_nan():
+    data = reference_record(25e-6)
+    data["reference"][-10] = np.nan
+    with pytest.raises(SimulationError):
+        pump.unit_current(data)
+
+
 # zero solve
 
 def test_zero_of_a_known_line():
