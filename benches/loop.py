@@ -236,20 +236,28 @@ def transistor_run(corner, folder, point, code, ratio, error):
     run = simulate(text, folder / "transistor", "loop", columns)
 
     ref = edges(run, "ref", vdd / 2, release)
-    fb = edges(run, "fb", vdd / 2, release - T_REF / 2)
+    fb = edges(run, "fb", vdd / 2, release)
     errors = measure.phase_errors(ref, fb)
     tank = edges(run, "vtank", 0.0)
-    counts = transistor_run_measure.cycle_counts(tank, fb[fb >= ref[0] - T_REF / 2])
+    counts = transistor_run_measure.cycle_counts(tank, fb)
     charge = transistor_run_measure.pump_charge(
         run["time"], run["vctrl"], run["zero"], point["c_vctrl"], point["c_integral"],
         ref[0] - CHARGE_SPAN, ref[0] + T_REF - CHARGE_SPAN, CHARGE_SPAN)
     last = (run["time"] >= ref[-POWER_CYCLES]) & (run["time"] <= ref[-1])
     t = run["time"][last]
+
+    # A clock that no longer toggles at the oscillator rate has no swing or duty cycle
+    clk = run["clk"][last]
+    if measure.crossings(t, clk, vdd / 2, "rise").size < clock.CYCLES + 1:
+        spice.progress("clk_out does not toggle at the oscillator rate, swing and duty read 0")
+        swing = duty = 0.0
+    else:
+        swing = clock.clock_swing_pct(t, clk, vdd)
+        duty = clock.clock_duty_pct(t, clk, vdd)
     return {
         "errors": errors, "counts": counts, "charge": charge, "ratio": ratio,
         "power": -vdd * np.trapezoid(run["idd"][last], t) / (t[-1] - t[0]),
-        "swing": clock.clock_swing_pct(t, run["clk"][last], vdd),
-        "duty": clock.clock_duty_pct(t, run["clk"][last], vdd),
+        "swing": swing, "duty": duty,
         "right": transistor_run_measure.correction_right(errors[0], charge, point["kvco"]),
     }
 
