@@ -65,14 +65,10 @@ def deck(corner):
     return "\n".join(lines)
 
 
-def mean_power(wave, vdd):
-    """Supply and bias power over the whole cycles of the last TAIL."""
+def mean_power(wave, vdd, start, end):
+    """Supply and bias power between start and end."""
     t = wave["time"]
-    rises = measure.crossings(t, wave["out"], vdd / 2, "rise")
-    rises = rises[rises >= t[-1] - TAIL]
-    if rises.size < 2:
-        raise spice.SimulationError("no whole output cycle for the power")
-    grid = np.linspace(rises[0], rises[-1], 20000)
+    grid = np.linspace(start, end, 20000)
     current = -np.interp(grid, t, wave["idd"]) + np.interp(grid, t, wave["ibias"])
     return float(np.mean(current) * vdd)
 
@@ -99,12 +95,19 @@ def main():
     spice.progress(f"buffer: out spans {tail.min():.3f} to {tail.max():.3f} V over the last "
                    f"{TAIL * 1e9:.0f} ns")
 
-    try:
+    # Give no swing or duty to a clock that does not toggle at the input rate
+    rises = measure.crossings(t, out, vdd / 2, "rise")
+    rises = rises[rises >= t[-1] - TAIL]
+    expected = TAIL * FREQUENCY
+    if abs(rises.size - expected) > 1:
+        spice.progress(f"buffer: out rises through {vdd / 2:.3f} V {rises.size} times in the last "
+                       f"{TAIL * 1e9:.0f} ns instead of {expected:.0f}, swing and duty read 0")
+        swing = duty = 0.0
+        power = mean_power(wave, vdd, t[-1] - TAIL, t[-1])
+    else:
         swing = clock_swing_pct(t, out, vdd)
         duty = clock_duty_pct(t, out, vdd)
-    except ValueError as error:
-        raise spice.SimulationError(f"out does not toggle through {vdd / 2:.3f} V: {error}")
-    power = mean_power(wave, vdd)
+        power = mean_power(wave, vdd, rises[0], rises[-1])
 
     spice.figure("swing_pct", swing, "{:.1f}")
     spice.figure("duty_pct", duty, "{:.2f}")
