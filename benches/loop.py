@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import model as model_bench  # noqa: E402
-from benches import divider, netcheck, osc, spice  # noqa: E402
+from benches import cal, divider, netcheck, osc, spice  # noqa: E402
 from model import clock, loop as loop_model, measure  # noqa: E402
 from model import transistor_run as transistor_run_measure  # noqa: E402
 
@@ -35,6 +35,7 @@ FB_EDGE_AFTER = T_REF / 2 + 0.2e-9
 # vctrl averaged over about six oscillator periods, so its ripple cancels
 CHARGE_SPAN = 1.0e-9
 POWER_CYCLES = 5
+COUNT_BITS = 13
 
 PARENTS = ["vco", "divider", "pll"]
 
@@ -46,7 +47,9 @@ def bits(value, width):
 def controls(corner, band, code, ratio):
     """Static control sources, each through 50 ohm."""
     vdd = corner["vdd"]
-    levels = {"en": 1, "force_low": 0, "force_mid": 0, "force_high": 0, "single_bias": 0}
+    # In lock the counter counts fb for the lock monitor
+    levels = {"en": 1, "force_low": 0, "force_mid": 0, "force_high": 0, "single_bias": 0,
+              "select": 1, "gate": 1, "clear": 0}
     levels.update({f"code{4 - i}": b for i, b in enumerate(bits(code, 5))})
     levels.update({f"band{4 - i}": b for i, b in enumerate(bits(band, 5))})
     levels.update({f"p{3 - i}": b for i, b in enumerate(bits(ratio - 16, 4))})
@@ -90,11 +93,16 @@ def transistor_deck(corner, point, code, ratio, ref_delay, release, stop):
         "",
         "* loop",
         "Xpll ref hold en code4 code3 code2 code1 code0 force_low force_mid force_high",
-        "+ band4 band3 band2 band1 band0 single_bias p3 p2 p1 p0 vctrl clk_out fb tap vdd 0 pll",
+        "+ band4 band3 band2 band1 band0 single_bias p3 p2 p1 p0 select gate clear vctrl clk_out",
+        "+ fb tap clk125 " + " ".join(f"count{bit}" for bit in reversed(range(COUNT_BITS)))
+        + " high low vdd 0 pll",
         "",
-        "* sampler input and counter input",
+        "* sampler input, and the controller's inputs",
         "Cload clk_out 0 150f",
-        "Ctap tap 0 5f",
+        "Cclk125 clk125 0 10f",
+        *[f"Ccount{bit} count{bit} 0 2f" for bit in range(COUNT_BITS)],
+        "Chigh high 0 2f",
+        "Clow low 0 2f",
         "",
         "* Start the tank at its steady state, the coil carrying its peak current, and the",
         "* filter at the lock voltage. The varactor bias and the pump's replica low-pass start",
@@ -102,6 +110,7 @@ def transistor_deck(corner, point, code, ratio, ref_delay, release, stop):
         f".ic v(xpll.outp)={outp:.5f} v(xpll.outn)={outn:.5f}",
         f".ic v(vctrl)={vctrl:.5f} v(xpll.xlf.zero)={vctrl:.5f}",
         *divider.start_lines("xpll.xdiv", vdd),
+        *cal.start_lines("xpll.xcnt", 0, vdd, gate_high=True),
         ".options method=trap reltol=1e-3 rshunt=1e10",
         f".tran 1p {stop:.6e} 0 3p",
         ".control",

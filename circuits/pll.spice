@@ -1,6 +1,8 @@
 * Sampling-clock PLL
 .subckt pll ref hold en code4 code3 code2 code1 code0 force_low force_mid force_high
-+ band4 band3 band2 band1 band0 single_bias p3 p2 p1 p0 vctrl clk_out fb tap vdd vss
++ band4 band3 band2 band1 band0 single_bias p3 p2 p1 p0 select gate clear vctrl clk_out fb tap
++ clk125 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1
++ count0 high low vdd vss
 
 * references and currents
 xbias en iref ibias_div ibias_buf v035 v060 v085 vdd vss bias
@@ -18,6 +20,11 @@ xvco outp outn vctrl band4 band3 band2 band1 band0 single_bias vdd vss vco
 xdiv outp outn p3 p2 p1 p0 ibias_div fb tap vdd vss divider
 xbuf outp outn ibias_buf clk_out vdd vss buffer
 
+* calibration counter, controller clock and vctrl monitor
+xcnt ref tap fb select gate clear clk125 count12 count11 count10 count9 count8
++ count7 count6 count5 count4 count3 count2 count1 count0 vdd vss counter
+xmon vctrl v035 v085 clk125 high low vdd vss vctrl_monitor
+
 * route estimates
 * tank to divider and buffer, about 60 um of paired Metal5 each way
 Cwoutp outp vss 6f
@@ -29,8 +36,11 @@ Cwdn dn vss 2f
 Cwdnb dnb vss 2f
 * vctrl runs 100 um from the filter to the varactor array
 Cwvctrl vctrl vss 10f
-* fb returns 150 um from the divider to the PFD
+* fb returns 150 um from the divider to the PFD, and the tap 100 um to the counter
 Cwfb fb vss 12f
+Cwtap tap vss 8f
+* clk125 runs 150 um to the controller
+Cwclk125 clk125 vss 12f
 * bias lines, 200 um each
 Cwiref iref vss 15f
 Cwibd ibias_div vss 15f
