@@ -25,7 +25,7 @@ LOCK_RANGE = (0.45, 0.75)
 # Share of (8 + code) pump units that the trim constant takes as the gain near lock. A unit is
 # half the bias generator's reference, which follows v060 over rppd, so the spread of supply and
 # rppd cancels in the trim and is left out of the share.
-GAIN_SHARE = 0.9
+GAIN_SHARE = 0.86
 
 # A pair of runs shares its history with ref and fb aligned and differs only in the fb edge of
 # the measured cycle (late when positive). A constant offset would let vctrl drift by a
