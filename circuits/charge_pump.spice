@@ -91,7 +91,8 @@ XGLC vgl vss cap_cmim w=63u l=63u
 
 * Down switch drivers
 * The first inverters pull down harder than up, so dn_1 and dnb_1 cross low and the second
-* stage turns the new switch on before the old one turns off.
+* stage turns the new switch on before the old one turns off. The second stages drive about
+* 60 fF of switch gate in about 100 ps.
 XDA1P dn_1 dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XDA1N dn_1 dn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XDA2P dn_g dn_1 vgn vgn sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
