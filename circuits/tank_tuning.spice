@@ -98,7 +98,7 @@ Cwtc tc vss 2f
 
 * Control follower
 * The upper three segments see vctrl one NMOS Vgs lower on their channels. That
-* puts their C(V) steps at 0.64 to 1.0 V of vctrl, which no gate tap under the
+* puts their C(V) steps at about 0.65 to 1.0 V of vctrl, which no gate tap under the
 * supply reaches with the channel at vctrl. The follower has the varactor length
 * and sits at the varactor source voltage, so its Vgs moves with the varactor
 * threshold and the steps stay in place. The sink mirrors the ladder current.
@@ -114,13 +114,13 @@ XPIS sbn single_bias vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 
 * Varactor array
 * Each side of a segment is an rfmode NMOS of 22 um x 0.3 um, coupled by 6.35 um x
-* 6.35 um (60 fF), so 0.4 to 0.65 of the tank swing reaches the gate and a step
-* spans about 0.35 V. Lower segments take vctrl on the channel and a tap of the
+* 6.35 um (60 fF), so 0.4 to 0.7 of the tank swing reaches the gate and a step
+* spans about 0.5 V. Lower segments take vctrl on the channel and a tap of the
 * tracking ladder, upper ones the follower output and a fixed tap. The steps are
 * spread from about 0.1 to 1.0 V of vctrl. Transmission gates pass the taps, which
 * run from 0.4 to 1.0 V. With single_bias set, every lower segment takes tc and
 * every upper one fp, which puts all six steps near the middle of the window.
-* 20 k gate resistors filter the ladder noise above 150 MHz.
+* 20 k gate resistors filter the ladder noise above about 70 MHz.
 
 * Segment 1
 XNT1 ta sbn b1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
