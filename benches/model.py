@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 
 from benches import osc, spice  # noqa: E402
+import divider  # noqa: E402
 import pump  # noqa: E402
 from model import loop, noise, plant  # noqa: E402
 
@@ -57,6 +58,30 @@ NOISE_FREQS = np.logspace(3, 9, 31)
 FLICKER_LOW = 1e4
 FLICKER_HIGH = 1e6
 JITTER_BAND = (10e3, 100e6)
+
+# Edge noise of the PFD, divider and buffer
+EDGE_BLOCKS = ("pfd", "divider", "buffer")
+EDGE_OUTPUTS = {"pfd": ("up", "upb", "dn", "dnb"), "divider": ("out",), "buffer": ("out",)}
+EDGE_NOISE_BAND = (1e3, 1e11)
+SWEEP_STEP = 0.005
+BUFFER_AMPLITUDE = 0.4
+# The coupled stages settle on their own trip points with time constants near 5 ns.
+BUFFER_STOP = 25e-9
+BUFFER_SKIP = 20e-9
+SAMPLER = 150e-15
+DIVIDER_RATIO = 25
+DIVIDER_STOP = 10.5e-9
+DIVIDER_SKIP = 4.5e-9
+DIVIDER_LOAD = 5e-15
+PFD_STOP = 12e-9
+PFD_SKIP = 4e-9
+PFD_LEAD = 10e-12
+PFD_EDGE = 50e-12
+# Each PFD output drives 10 to 23 fF of pump gate, so 20 fF stands in for the pump.
+PFD_LOAD = 20e-15
+# 100 Mohm from every node carries the DC sweeps through the TSPC cells' floating nodes,
+# where 10 Gohm still fails at the trip point. Its noise current is under 1 % of a stage's.
+HELD_RSHUNT = 1e8
 
 # The detector samples once a reference period, which the loop sees as about half a period of delay.
 SAMPLING_DELAY = 0.5 / F_REF
@@ -221,8 +246,8 @@ def filter_values(run, vctrl, folder):
 def pump_point(run, vctrl, code, folder):
     """Incremental gain, lock offset and the lock current's reference harmonic."""
     setup = {**run, "dir": folder}
-    offset, slope = pump.measure(setup, [(code, vctrl)], "gain")[(code, vctrl)]
-    nominal = pump.nominal_current(code)
+    offset, slope, unit = pump.measure(setup, [(code, vctrl)], "gain")[(code, vctrl)]
+    nominal = (8 + code) * unit
 
     # Run the lock offset, saving the switch drives too
     probes = ("i(Vmeas)", "v(up)", "v(dn)")
@@ -240,7 +265,8 @@ def pump_point(run, vctrl, code, folder):
                for name in ("up", "dn"))
     if not 0 < duty < 0.5:
         raise spice.SimulationError(f"pump switches are on for {duty:.1%} of a cycle in lock")
-    return {"gain": float(slope), "share": float(slope / nominal), "offset": float(offset),
+    return {"gain": float(slope), "share": float(slope / nominal), "unit": float(unit),
+            "offset": float(offset),
             "harmonic": harmonic, "duty": float(duty), "residual_charge": float(pump.charge(data))}
 
 
@@ -439,6 +465,196 @@ def pump_noise(run, point, folder):
     return np.exp(np.interp(np.log(NOISE_FREQS), np.log(data[:, 0]), np.log(density)))
 
 
+def edge_instance(run, block, static):
+    """Drive and load of one edge block, instanced by its ports.
+
+    static holds the inputs at rest for the DC and .noise decks; otherwise
+    they switch as in the loop.
+    """
+    vdd = run["vdd"]
+    if block == "buffer":
+        swing = 0 if static else BUFFER_AMPLITUDE
+        f_out = RATIOS[-1] * F_REF
+        return [f"Vsrcp srcp 0 sin({vdd / 2} {swing} {f_out:.6e} 0 0 0)",
+                f"Vsrcn srcn 0 sin({vdd / 2} {swing} {f_out:.6e} 0 0 180)",
+                "Rsrcp srcp inp 50", "Rsrcn srcn inn 50",
+                *bias_copy(vdd),
+                "Xbuf inp inn ibias out vdd 0 buffer",
+                f"Cload out 0 {SAMPLER:.3e}"], {"vss": "0"}, "xbuf"
+    if block == "divider":
+        swing = 0 if static else BUFFER_AMPLITUDE
+        f_in = DIVIDER_RATIO * F_REF
+        lines = [f"Vsrcp srcp 0 sin({vdd / 2} {swing} {f_in:.6e} 0 0 0)",
+                 f"Vsrcn srcn 0 sin({vdd / 2} {swing} {f_in:.6e} 0 0 180)",
+                 "Rsrcp srcp inp 50", "Rsrcn srcn inn 50"]
+        for bit, level in enumerate(divider.bits(DIVIDER_RATIO)):
+            lines += [f"Vp{bit} p{bit}src 0 {vdd * level}", f"Rp{bit} p{bit}src p{bit} 50"]
+        lines += [*bias_copy(vdd),
+                  "Xdiv inp inn p3 p2 p1 p0 ibias out tap vdd 0 divider",
+                  f"Cout out 0 {DIVIDER_LOAD:.3e}", f"Ctap tap 0 {DIVIDER_LOAD:.3e}",
+                  *divider.start_lines("xdiv", vdd)]
+        return lines, {"vss": "0"}, "xdiv"
+    if block == "pfd":
+        period = 1 / F_REF
+        lines = []
+        for name, delay in (("ref", 0.0), ("fb", PFD_LEAD)):
+            if static:
+                lines.append(f"V{name} {name}_src 0 0")
+            else:
+                lines.append(f"V{name} {name}_src 0 pulse(0 {vdd} {1e-9 + delay:.4e} "
+                             f"{PFD_EDGE:.3e} {PFD_EDGE:.3e} {period / 2 - PFD_EDGE:.4e} "
+                             f"{period:.4e})")
+            lines.append(f"R{name} {name}_src {name} 50")
+        lines += ["Vhold hold_src 0 0", "Rhold hold_src hold 50",
+                  "Xpfd ref fb hold up upb dn dnb vdd 0 pfd"]
+        lines += [f"C{name} {name} 0 {PFD_LOAD:.3e}" for name in ("up", "upb", "dn", "dnb")]
+        return lines, {"vss": "0"}, "xpfd"
+    raise ValueError(f"no edge block {block}")
+
+
+def bias_copy(vdd):
+    """Transistor copy of the bias block's 50 uA output, from an rppd reference."""
+    return [f"Vbias vbias 0 {vdd}",
+            "XMref biasref biasref vbias vbias sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u",
+            "XRref biasref 0 0 rppd w=1u l=38u b=0",
+            "XMout ibias biasref vbias vbias sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u",
+            "Cbias ibias 0 15f"]
+
+
+def edge_header(run, title):
+    return [f"* {title}",
+            f".include {run['header']}",
+            f".include {run['netlist']}",
+            f".include {ROOT / 'circuits' / 'divider.spice'}",
+            "",
+            f"Vdd vdd 0 {run['vdd']}"]
+
+
+def edge_transient_deck(run, block, outputs):
+    """The block switching as in the loop, every stage output saved."""
+    lines, _, _ = edge_instance(run, block, static=False)
+    if block == "buffer":
+        step, stop = 1 / (100 * RATIOS[-1] * F_REF), BUFFER_STOP
+    elif block == "divider":
+        step, stop = 1 / (100 * DIVIDER_RATIO * F_REF), DIVIDER_STOP
+    else:
+        step, stop = 1e-12, PFD_STOP
+    probes = " ".join(f"v({node})" for node in outputs)
+    text = edge_header(run, f"{block} edges") + lines + [
+        ".options method=trap rshunt=1e10",
+        f".save {probes}",
+        ".control",
+        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        f"wrdata edges.txt {probes}",
+        "quit", ".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+def stage_sweep_deck(run, block, stage):
+    """DC sweep of one stage input, held by a noiseless source, for its trip point."""
+    source, output = stage
+    lines, _, _ = edge_instance(run, block, static=True)
+    vdd = run["vdd"]
+    text = edge_header(run, f"{block} stage {output} transfer") + lines + [
+        f"Vstage {source} 0 dc {vdd / 2:.4f}",
+        f".options rshunt={HELD_RSHUNT:g}",
+        ".control",
+        f"dc Vstage 0 {vdd:.4f} {SWEEP_STEP}",
+        f"wrdata sweep.txt v({output})",
+        "quit", ".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+def stage_noise_deck(run, block, stage, trip):
+    """Output noise of one stage with its input held at the trip point."""
+    source, output = stage
+    lines, _, _ = edge_instance(run, block, static=True)
+    text = edge_header(run, f"{block} stage {output} noise") + lines + [
+        f"Vstage {source} 0 dc {trip:.5f} ac 1",
+        f".options rshunt={HELD_RSHUNT:g}",
+        ".control",
+        f"noise v({output}) Vstage dec 10 {EDGE_NOISE_BAND[0]:g} {EDGE_NOISE_BAND[1]:g}",
+        "setplot noise1",
+        "wrdata noise.txt onoise_spectrum",
+        "quit", ".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+def block_stages(run, block):
+    lines, nets, prefix = edge_instance(run, block, static=True)
+    text = run["netlist"].read_text() + (ROOT / "circuits" / "divider.spice").read_text()
+    elements = noise.flat_elements(text, block, prefix, nets)
+    stages = noise.stages_toward(elements, noise.inverter_stages(elements),
+                                 EDGE_OUTPUTS[block], ("0", "vdd"))
+    if not stages:
+        raise spice.SimulationError(f"no inverter stage found in {block}")
+    return stages
+
+
+def edge_noise(run, block, folder):
+    """Edge jitter of one block, the rss of its switching inverter stages.
+
+    Each stage is held with its input at the trip point, so that the stages
+    before it add nothing through the chain's small-signal gain, and its
+    output noise is divided by the slope of the slower edge at mid-rail.
+    """
+    vdd = run["vdd"]
+    stages = block_stages(run, block)
+    outputs = [output for _, output in stages]
+    spice.run(edge_transient_deck(run, block, outputs), folder, "edges")
+    data = spice.read_wrdata(folder / "edges.txt", outputs)
+    skip = {"buffer": BUFFER_SKIP, "divider": DIVIDER_SKIP, "pfd": PFD_SKIP}[block]
+    late = data["time"] >= skip
+
+    # Keep the stages that switch
+    slopes = {}
+    for stage in stages:
+        found = noise.crossing_slopes(data["time"][late], data[stage[1]][late], vdd / 2)
+        if np.any(found > 0) and np.any(found < 0):
+            slopes[stage] = noise.slower_edge(found)
+    still = [output for source, output in stages if (source, output) not in slopes]
+    if still:
+        spice.progress(f"model: {block} stages that never switch, left out: {' '.join(still)}")
+    # A stopped output has no edge to time, so the block's term stays undecided
+    stuck = set(EDGE_OUTPUTS[block]) & set(still)
+    if stuck:
+        return {"error": f"{block} output {' '.join(sorted(stuck))} does not switch"}
+
+    # Find each trip point, then the noise there
+    places = {stage: folder / f"stage{index}" for index, stage in enumerate(slopes)}
+    spice.run_many([(stage_sweep_deck(run, block, stage), place, "sweep")
+                    for stage, place in places.items()])
+    trips = {}
+    for stage, place in places.items():
+        sweep = spice.read_wrdata(place / "sweep.txt", ["out"])
+        trips[stage] = noise.trip_point(sweep["time"], sweep["out"], vdd / 2)
+    spice.run_many([(stage_noise_deck(run, block, stage, trips[stage]), place, "noise")
+                    for stage, place in places.items()])
+    rows = []
+    for stage, place in places.items():
+        table = np.loadtxt(place / "noise.txt", ndmin=2)
+        if table.shape[1] != 2 or table.shape[0] < 10:
+            raise spice.SimulationError(f"{place / 'noise.txt'} has the wrong shape")
+        f, density = table[:, 0], table[:, 1] ** 2
+        sigma, _ = noise.edge_timing(f, density, slopes[stage], F_REF / 2, NOISE_FREQS)
+        rows.append({"node": stage[1], "trip": trips[stage], "slope": slopes[stage],
+                     "f": f, "density": density, "sigma": sigma})
+        spice.progress(f"model: {block} {stage[1]}: trip {trips[stage]:.3f} V, "
+                       f"slope {slopes[stage] / 1e9:.1f} V/ns, "
+                       f"noise {np.sqrt(np.trapezoid(density, f)) * 1e3:.2f} mV, "
+                       f"edge {sigma * 1e15:.1f} fs")
+    total = float(np.sqrt(sum(row["sigma"] ** 2 for row in rows)))
+    return {"sigma": total, "stages": rows}
+
+
+def edge_train_noise(edges, nyquist):
+    """Timing noise in s^2/Hz of a block's edges, its stages added."""
+    total = np.zeros_like(NOISE_FREQS)
+    for row in edges["stages"]:
+        total += noise.edge_timing(row["f"], row["density"], row["slope"], nyquist, NOISE_FREQS)[1]
+    return total
+
+
 def blocks(run, noise_sources=True):
     """Run the block simulations of one corner and return the model parameters.
 
@@ -490,7 +706,18 @@ def blocks(run, noise_sources=True):
         points[n]["pump_noise"] = pump_noise(run, points[n], folder / f"pump_n{n}")
         points[n]["varactor_noise"] = varactor_noise(run, points[n], folder / f"varactor_n{n}")
 
+    # Edge jitter of the PFD, divider and buffer
+    edges = {}
+    for block in EDGE_BLOCKS:
+        spice.progress(f"model: {block} edge noise")
+        edges[block] = edge_noise(run, block, folder / f"edges_{block}")
+        if "error" in edges[block]:
+            spice.progress(f"model: {edges[block]['error']}, so jitter is not estimated")
+        else:
+            spice.progress(f"model: {block} edge jitter {edges[block]['sigma'] * 1e15:.1f} fs")
+
     parameters["oscillator_noise"] = vco
+    parameters["edge_noise"] = edges
     return parameters
 
 
@@ -508,6 +735,15 @@ def phase_noise(parameters, n):
         "filter_r": resistor * transfer["resistor"],
         "varactor_bias": point["varactor_noise"] * transfer["control"],
     }
+
+    # Detector and divider edges enter like the reference, the buffer at the output
+    edges = parameters["edge_noise"]
+    for block in ("pfd", "divider"):
+        if "error" not in edges[block]:
+            sources[block] = edge_train_noise(edges[block], F_REF / 2) * transfer["timing"]
+    f_out = n * F_REF
+    if "error" not in edges["buffer"]:
+        sources["buffer"] = (2 * np.pi * f_out) ** 2 * edge_train_noise(edges["buffer"], f_out)
     sources["total"] = sum(sources.values())
     return sources
 
@@ -517,7 +753,7 @@ def loop_values(parameters, n, code=None):
     point = parameters["points"][n]
     filt = parameters["filter"]
     code = point["code"] if code is None else code
-    current = pump.nominal_current(code) * point["pump"]["share"]
+    current = (8 + code) * point["pump"]["unit"] * point["pump"]["share"]
     c2 = filt["c2"] + parameters["cvctrl"] + filt["c_pump"]
     return {"current": current, "kvco": point["kvco"], "n": n, "r": filt["r"],
             "c1": filt["c1"], "c2": c2}
@@ -596,6 +832,11 @@ def rows(run, parameters):
         spurs.append(loop.spur_dbc(ripple, points[n]["kvco"], F_REF))
     spice.figure("spur_dbc", max(spurs))
 
+    filt = parameters["filter"]
+    spice.figure("r_kohm", filt["r"] / 1e3)
+    spice.figure("c1_pf", filt["c1"] * 1e12)
+    spice.figure("c2_total_pf", (filt["c2"] + parameters["cvctrl"] + filt["c_pump"]) * 1e12)
+
     # Jitter by source, worst ratio
     jitters = {}
     for n in RATIOS:
@@ -608,19 +849,24 @@ def rows(run, parameters):
                                                 for name in sources])
         jitters[n] = {name: loop.rms_jitter(NOISE_FREQS, density, n * F_REF, *JITTER_BAND)
                       for name, density in sources.items()}
-    spice.progress("model: jitter holds the oscillator, pump and bias, filter R and varactor bias "
-                   "terms; the PFD, divider and buffer edges are not estimated")
+    spice.progress("model: the PFD, divider and buffer terms hold their static inverter stages; "
+                   "the flops, CML latches and TSPC clocked stages are not estimated")
     worst = max(RATIOS, key=lambda n: jitters[n]["total"])
-    spice.figure("jitter_ps", jitters[worst]["total"] * 1e12)
     for name, value in jitters[worst].items():
         if name != "total":
             spice.figure(f"jitter_{name}_fs", value * 1e15)
     spice.figure("jitter_ratio", worst, "{:d}")
+    edges = parameters["edge_noise"]
+    for block in EDGE_BLOCKS:
+        if "error" not in edges[block]:
+            spice.figure(f"edge_{block}_fs", edges[block]["sigma"] * 1e15)
 
-    filt = parameters["filter"]
-    spice.figure("r_kohm", filt["r"] / 1e3)
-    spice.figure("c1_pf", filt["c1"] * 1e12)
-    spice.figure("c2_total_pf", (filt["c2"] + parameters["cvctrl"] + filt["c_pump"]) * 1e12)
+    # Leave the total out while a block has no edges to time
+    stopped = [edges[block]["error"] for block in EDGE_BLOCKS if "error" in edges[block]]
+    if stopped:
+        spice.progress("model: no jitter_ps, because " + " and ".join(stopped))
+        return
+    spice.figure("jitter_ps", jitters[worst]["total"] * 1e12)
 
 
 def main():

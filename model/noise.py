@@ -110,3 +110,202 @@ def varactor_controls(netlist, cell="tank_tuning"):
     if not found:
         raise ValueError(f"no rfmode varactor in subcircuit {cell}")
     return found
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Ports and element lines of every subcircuit in a netlist, names in lower case."""
+    cells, name = {}, None
+    for line in _logical_lines(text.lower()):
+        words = line.split()
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise ValueError(f"subcircuit without a name: {line}")
+            name = words[1]
+            cells[name] = {"ports": [w for w in words[2:] if "=" not in w], "lines": []}
+        elif words[0] == ".ends":
+            name = None
+        elif name is not None:
+            cells[name]["lines"].append(words)
+    return cells
+
+
+def _connections(words):
+    """Nodes and model of an X line, parameters left off."""
+    plain = [w for w in words[1:] if "=" not in w]
+    if len(plain) < 2:
+        raise ValueError(f"instance line too short: {' '.join(words)}")
+    return plain[:-1], plain[-1]
+
+
+def flat_elements(text, cell, prefix, nets=None):
+    """Leaf elements of one instance as (model, nodes), with ngspice's hierarchical node names.
+
+    nets maps the cell's ports to the deck's nets, a port left out keeping its
+    own name. R and C lines take the model names r and c.
+    """
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    elements = []
+
+    def expand(name, place, mapping, depth):
+        if depth > 10:
+            raise ValueError(f"subcircuit {name} nests too deep")
+
+        def net(node):
+            return node if node == "0" else mapping.get(node, f"{place}.{node}")
+
+        for words in cells[name]["lines"]:
+            head = words[0][0]
+            if head in "rc" and len(words) >= 3:
+                elements.append((head, tuple(map(net, words[1:3]))))
+            elif head == "x":
+                nodes, model = _connections(words)
+                if model in cells:
+                    ports = cells[model]["ports"]
+                    if len(ports) != len(nodes):
+                        raise ValueError(f"{words[0]} has {len(nodes)} nodes for {len(ports)} ports")
+                    expand(model, f"{place}.{words[0]}", dict(zip(ports, map(net, nodes))),
+                           depth + 1)
+                else:
+                    elements.append((model, tuple(map(net, nodes))))
+
+    ports = cells[cell]["ports"]
+    expand(cell, prefix, {port: (nets or {}).get(port, port) for port in ports}, 0)
+    return elements
+
+
+def _mos(elements):
+    for model, nodes in elements:
+        if ("nmos" in model or "pmos" in model) and len(nodes) == 4:
+            yield (*nodes, "n" if "nmos" in model else "p")
+
+
+def inverter_stages(elements):
+    """(input, output) of every static inverter, an NMOS and a PMOS on one gate and drain.
+
+    Only devices with source on bulk count, so stacked and clocked stages and
+    pass gates are left out.
+    """
+    pulls = {"n": set(), "p": set()}
+    for drain, gate, source, bulk, kind in _mos(elements):
+        if source == bulk and drain != gate:
+            pulls[kind].add((gate, drain))
+    return sorted(pulls["n"] & pulls["p"], key=lambda stage: stage[1])
+
+
+def stages_toward(elements, stages, outputs, rails):
+    """The stages whose output reaches one of outputs.
+
+    A gate reaches its device's drain and source, and a channel, resistor or
+    capacitor joins its two ends. Rails join nothing.
+    """
+    rails = set(rails)
+    links = {}
+    for drain, gate, source, _, _ in _mos(elements):
+        links.setdefault(drain, set()).update((gate, source))
+        links.setdefault(source, set()).update((gate, drain))
+    for model, nodes in elements:
+        if model in ("r", "c", "rppd", "rsil", "rhigh", "cap_cmim") and len(nodes) >= 2:
+            a, b = nodes[:2]
+            links.setdefault(a, set()).add(b)
+            links.setdefault(b, set()).add(a)
+    missing = set(outputs) - set(links)
+    if missing:
+        raise ValueError(f"no output {' '.join(sorted(missing))} in the netlist")
+    reached, todo = set(), [node for node in outputs if node not in rails]
+    while todo:
+        node = todo.pop()
+        if node in reached:
+            continue
+        reached.add(node)
+        todo += [other for other in links.get(node, ()) if other not in rails]
+    return [stage for stage in stages if stage[1] in reached]
+
+
+def crossing_slopes(time, v, level):
+    """Slope in V/s of each crossing of level, rising positive."""
+    time = np.asarray(time, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if time.ndim != 1 or v.shape != time.shape or time.size < 2:
+        raise ValueError("need a 1-D waveform of two samples or more")
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(v)):
+        raise ValueError("time must rise and the waveform must be finite")
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    return (v[index + 1] - v[index]) / (time[index + 1] - time[index])
+
+
+def slower_edge(slopes):
+    """Mean slope magnitude of the slower edge direction, in V/s."""
+    slopes = np.asarray(slopes, dtype=float)
+    rising, falling = slopes[slopes > 0], -slopes[slopes < 0]
+    if rising.size == 0 or falling.size == 0:
+        raise ValueError("the node does not both rise and fall")
+    return float(min(np.mean(rising), np.mean(falling)))
+
+
+def trip_point(vin, vout, level):
+    """Input at which a swept stage output passes level, exactly one crossing allowed."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.ndim != 1 or vout.shape != vin.shape or vin.size < 3 or np.any(np.diff(vin) <= 0):
+        raise ValueError("need a rising sweep of three points or more")
+    above = vout > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if index.size != 1:
+        raise ValueError(f"the output passes {level:g} V {index.size} times in the sweep")
+    k = index[0]
+    return float(vin[k] + (level - vout[k]) * (vin[k + 1] - vin[k]) / (vout[k + 1] - vout[k]))
+
+
+def edge_timing(f, density, slope, nyquist, at, rolloff=0.1):
+    """Jitter of one edge in s rms and the timing noise of the edge train in s^2/Hz at at.
+
+    density is the noise voltage (V^2/Hz) of a node held at its crossing and
+    slope its slew there. Below the Nyquist frequency of the edge rate the
+    density is read directly, so flicker stays at low offsets, and the part
+    above folds into the band as white noise. Offsets above the Nyquist
+    frequency take its value. The device models keep a small floor far above
+    fT, so the band must end near 100 GHz and its top decade may hold at most
+    rolloff of the total.
+    """
+    f = np.asarray(f, dtype=float)
+    density = np.asarray(density, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if f.ndim != 1 or density.shape != f.shape or f.size < 3:
+        raise ValueError("frequency and density must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(density))):
+        raise ValueError("noise density holds a non-finite value")
+    if np.any(np.diff(f) <= 0) or np.any(density < 0):
+        raise ValueError("frequencies must rise and densities must not be negative")
+    if not np.isfinite(slope) or slope == 0:
+        raise ValueError("slope must be finite and not zero")
+    if not f[0] <= np.min(at) or not nyquist < f[-1]:
+        raise ValueError(f"noise from {f[0]:g} to {f[-1]:g} Hz does not cover the offsets "
+                         f"and the Nyquist frequency {nyquist:g} Hz")
+    total = np.trapezoid(density, f)
+    top = f >= f[-1] / 10
+    if total <= 0 or np.trapezoid(density[top], f[top]) > rolloff * total:
+        raise ValueError("noise density has not fallen by the top of the band")
+
+    # Fold the part above the Nyquist frequency
+    grid = np.concatenate([[nyquist], f[f > nyquist]])
+    floor = np.maximum(density, 1e-300)
+    upper = np.exp(np.interp(np.log(grid), np.log(f), np.log(floor)))
+    folded = np.trapezoid(upper, grid) / nyquist
+
+    # Read the rest directly
+    below = np.exp(np.interp(np.log(np.minimum(at, nyquist)), np.log(f), np.log(floor)))
+    return float(np.sqrt(total) / abs(slope)), (below + folded) / slope ** 2

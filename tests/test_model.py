@@ -1,6 +1,7 @@
 """Phase-domain model against known answers"""
 
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -324,3 +325,149 @@ def test_varactor_controls_missing_or_split_fail():
         noise.varactor_controls(".subckt tank_tuning a b\nXM1 a g b 0 nmos\n.ends\n")
     with pytest.raises(ValueError):
         noise.varactor_controls(".subckt tank_tuning a b\nXM1 a g b 0 nmos rfmode=1\n.ends\n")
+
+
+# Edge noise stages
+
+CHAIN = Path(__file__).parent / "cases" / "edge_chain.spice"
+
+
+def chain_elements(text=None):
+    return noise.flat_elements(text or CHAIN.read_text(), "chain", "xc", {"vss": "0"})
+
+
+def test_inverters_of_a_nested_chain():
+    print("inverters of the edge chain")
+    stages = noise.inverter_stages(chain_elements())
+    assert stages == [("in", "xc.clk"), ("in", "xc.mid"), ("xc.gate", "xc.second"),
+                      ("inb", "xc.spare")]
+
+
+def test_only_stages_that_reach_the_output_count():
+    print("stages toward out")
+    elements = chain_elements()
+    stages = noise.stages_toward(elements, noise.inverter_stages(elements), ["out"], ["0", "vdd"])
+    assert stages == [("in", "xc.clk"), ("in", "xc.mid"), ("xc.gate", "xc.second")]
+    spare = noise.stages_toward(elements, noise.inverter_stages(elements), ["xc.spare"],
+                                ["0", "vdd"])
+    assert spare == [("inb", "xc.spare")]
+
+
+def test_broken_chains_fail():
+    text = CHAIN.read_text()
+    with pytest.raises(ValueError):
+        noise.flat_elements(text, "missing", "xc")
+    with pytest.raises(ValueError):
+        chain_elements(text.replace("xfirst in mid vdd vss inverter", "xfirst in mid vdd inverter"))
+    elements = chain_elements()
+    with pytest.raises(ValueError):
+        noise.stages_toward(elements, noise.inverter_stages(elements), ["outx"], ["0", "vdd"])
+
+
+# Edge slopes and trip points
+
+def triangle(rise, fall, cycles=4, samples=400):
+    """Triangle from 0 to 1 V with the given rise and fall times."""
+    period = rise + fall
+    time = np.linspace(0, cycles * period, cycles * samples + 1)
+    phase = time % period
+    v = np.where(phase < rise, phase / rise, 1 - (phase - rise) / fall)
+    return time, v
+
+
+def test_slopes_of_a_triangle():
+    print("triangle 100 ps up, 300 ps down")
+    time, v = triangle(100e-12, 300e-12)
+    slopes = noise.crossing_slopes(time, v, 0.5)
+    assert np.sum(slopes > 0) == 4 and np.sum(slopes < 0) == 4
+    assert slopes[slopes > 0] == pytest.approx(1e10, rel=1e-6)
+    assert slopes[slopes < 0] == pytest.approx(-1e10 / 3, rel=1e-6)
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 300e-12), (300e-12, 100e-12)])
+def test_slower_edge_in_either_direction(rise, fall):
+    print(f"rise {rise * 1e12:.0f} ps, fall {fall * 1e12:.0f} ps")
+    time, v = triangle(rise, fall)
+    assert noise.slower_edge(noise.crossing_slopes(time, v, 0.5)) == pytest.approx(1e10 / 3, rel=1e-6)
+
+
+def test_a_node_that_only_rises_fails():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError):
+        noise.slower_edge(noise.crossing_slopes(time, time * 1e9, 0.5))
+    with pytest.raises(ValueError):
+        noise.crossing_slopes(time[::-1], time, 0.5)
+
+
+def test_trip_point_of_a_linear_inverter():
+    print("inverter with gain -4 about 0.55 V")
+    vin = np.linspace(0, 1.2, 241)
+    vout = np.clip(0.6 - 4 * (vin - 0.55), 0, 1.2)
+    assert noise.trip_point(vin, vout, 0.6) == pytest.approx(0.55, abs=1e-9)
+
+
+def test_trip_point_needs_exactly_one_crossing():
+    vin = np.linspace(0, 1.2, 121)
+    with pytest.raises(ValueError):
+        noise.trip_point(vin, np.full_like(vin, 1.2), 0.6)
+    with pytest.raises(ValueError):
+        noise.trip_point(vin, 0.6 + 0.5 * np.sin(10 * vin), 0.6)
+    with pytest.raises(ValueError):
+        noise.trip_point(vin[::-1], 1.2 - vin, 0.6)
+
+
+# Edge timing noise
+
+def lorentzian(s0=1e-14, pole=1e9, points=4001):
+    f = np.logspace(3, 11, points)
+    return f, s0 / (1 + (f / pole) ** 2)
+
+
+def test_edge_jitter_of_a_single_pole():
+    print("1e-14 V^2/Hz to a 1 GHz pole over 10 V/ns")
+    f, density = lorentzian()
+    sigma, _ = noise.edge_timing(f, density, 1e10, 125e6, [1e4])
+    area = 1e-14 * 1e9 * (np.arctan(100) - np.arctan(1e-6))
+    assert sigma == pytest.approx(np.sqrt(area) / 1e10, rel=1e-4)
+    assert noise.edge_timing(f, density, -2e10, 125e6, [1e4])[0] == pytest.approx(sigma / 2,
+                                                                                    rel=1e-9)
+
+
+def test_edge_train_holds_the_whole_jitter_below_nyquist():
+    print("folded noise, 125 MHz Nyquist")
+    f, density = lorentzian()
+    nyquist = 125e6
+    at = np.logspace(3, np.log10(nyquist), 2001)
+    sigma, train = noise.edge_timing(f, density, 1e10, nyquist, at)
+    assert np.trapezoid(train, at) == pytest.approx(sigma ** 2, rel=2e-3)
+    folded = 1e-14 * 1e9 * (np.arctan(100) - np.arctan(0.125)) / nyquist / 1e20
+    assert train[0] == pytest.approx(1e-14 / 1e20 + folded, rel=1e-3)
+
+
+def test_flicker_stays_at_low_offsets():
+    print("flicker corner at 1 MHz")
+    f, white = lorentzian()
+    sigma, train = noise.edge_timing(f, white * (1 + 1e6 / f), 1e10, 125e6, [1e3, 1e4, 1e7])
+    _, flat = noise.edge_timing(f, white, 1e10, 125e6, [1e3, 1e4, 1e7])
+    assert (train[0] - flat[0]) / (train[1] - flat[1]) == pytest.approx(10, rel=1e-3)
+    assert train[2] == pytest.approx(flat[2] + 1e-14 * 0.1 / 1e20, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", ["unsorted", "negative", "nan", "flat", "slope", "nyquist"])
+def test_garbled_edge_noise_fails(change):
+    f, density = lorentzian(points=101)
+    slope, nyquist = 1e10, 125e6
+    if change == "unsorted":
+        f = f[::-1]
+    elif change == "negative":
+        density[5] = -1e-20
+    elif change == "nan":
+        density[5] = np.nan
+    elif change == "flat":
+        density = np.full_like(f, 1e-14)
+    elif change == "slope":
+        slope = 0.0
+    else:
+        nyquist = 2e11
+    with pytest.raises(ValueError):
+        noise.edge_timing(f, density, slope, nyquist, [1e4])
