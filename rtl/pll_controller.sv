@@ -1,8 +1,8 @@
 // PLL controller
 
 module pll_controller #(
-    parameter int TRIM_K      = 84,
-    parameter int TRIM_WINDOW = 512
+    parameter int TRIM_K      = 168,
+    parameter int TRIM_WINDOW = 1024
 ) (
     input  logic        clk125,
     input  logic        rst_n,

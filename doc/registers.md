@@ -31,12 +31,12 @@ After reset the controller runs the whole sequence by itself. Times are in clk12
 | Bias and oscillator start | `bias_en` set, PFD held, vctrl at 0.60 V | 250 |
 | Search settle | Band 16, divider at 16, tap counted | 125 |
 | Five search steps | 32 cycles of settling, then a count over W = 128 | 5 × 166 |
-| Trim at 0.35 V | `force_low`, 125 cycles of settling, count over W = `TRIM_WINDOW` | 642 |
-| Trim at 0.85 V | `force_high`, the same | 642 |
+| Trim at 0.35 V | `force_low`, 125 cycles of settling, count over W = `TRIM_WINDOW` | 1154 |
+| Trim at 0.85 V | `force_high`, the same | 1154 |
 | Trim division | Back to 0.60 V | about 20 |
 | Release | 0.60 V held for 125 cycles at the final N, then the forces and the PFD hold drop on one edge | 125 |
 
-The loop is released about 20.9 µs after reset. The search is a binary search over `band[4:0]` that starts at band 16 and keeps each trial bit while the count at 0.60 V lies above the target of N × 64, because more bank capacitance lowers the frequency. Of the bands that it counts, it keeps the one nearest the target. Band 0 is never a trial band, so when the search ends there one more step counts it.
+The loop is released about 29.1 µs after reset. The search is a binary search over `band[4:0]` that starts at band 16 and keeps each trial bit while the count at 0.60 V lies above the target of N × 64, because more bank capacitance lowers the frequency. Of the bands that it counts, it keeps the one nearest the target. Band 0 is never a trial band, so when the search ends there one more step counts it.
 
 The trim counts the tap at 0.35 V and at 0.85 V over `TRIM_WINDOW` cycles and sets
 
@@ -74,8 +74,8 @@ Unused bits read 0. A new ratio takes effect at the next start. To run the loop 
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| `TRIM_K` | 70 (provisional) | Trim constant for the window in use; it doubles with `TRIM_WINDOW` |
-| `TRIM_WINDOW` | 512 | Trim count window in clk125 cycles; 1024 if the pump cannot hold its gain within ±5 % |
+| `TRIM_K` | 168 | Trim constant for the window in use; it doubles with `TRIM_WINDOW` |
+| `TRIM_WINDOW` | 1024 | Trim count window in clk125 cycles. It is 1024 rather than 512 because the pump's incremental gain near lock moves by more than ±5 % over the lock voltages, and the longer window halves the count error |
 
 ## Testbench
 
@@ -112,14 +112,14 @@ Every test also fails on a count window of an unexpected length, two forces at o
 
 `benches/logic.py` (bench `logic`) runs every test on the plants `tests/cases/plant_typ.json`, `plant_slow.json`, `plant_fast.json` and `plant_falling.json`, and `cal_fail` on `plant_no_band.json`. It prints `failures` (failed checks over all runs) and `reset_unknowns` (output bits unknown in the reset test, the largest over the runs). It fails when Icarus or cocotb is missing or a test does not run. The plant cases are test inputs built from the oscillator figures of the datasheet with a model of a fixed, a switched and a varactor capacitance, not product figures. `plant_falling.json` mirrors the typical table about 0.60 V for a reversed gain, and `plant_no_band.json` scales it by 0.85 so that no band reaches 6.00 GHz.
 
-The figures below come from `signoff sim signoff/pll.toml logic --corner typ` with `PLL_WORKERS=1`, the RTL on Icarus against the plant cases (about 100 s of CPU).
+The figures below come from `signoff sim signoff/pll.toml logic --corner typ` with `PLL_WORKERS=1`, the RTL on Icarus against the plant cases with `TRIM_WINDOW` = 1024 and `TRIM_K` = 168 (111 s of CPU).
 
 | Figure | typ plant | slow plant | fast plant | falling plant |
 |---|---|---|---|---|
-| Checks passed, failed | 109, 0 | 109, 0 | 109, 0 | 109, 0 |
-| Reset release to 100 ppm | 21.76 µs | 21.74 µs | 21.77 µs | 21.76 µs |
-| Reset release to the lock flag | 53.78 µs | 53.78 µs | 53.78 µs | 53.78 µs |
-| Band, pump code (ideal code) | 18, 15 (14.54) | 20, 14 (13.32) | 13, 15 (14.66) | 18, 15 (14.54) |
+| Checks failed | 0 | 0 | 0 | 0 |
+| Reset release to 100 ppm | 29.93 µs | 29.90 µs | 29.94 µs | 29.93 µs |
+| Reset release to the lock flag | 61.98 µs | 61.98 µs | 61.98 µs | 61.98 µs |
+| Band, pump code | 18, 19 | 20, 18 | 13, 19 | 18, 19 |
 
 The `cal_fail` run on `plant_no_band.json` passes its 10 checks, and the bench prints `failures = 0` and `reset_unknowns = 0`. Note that the lock flag comes later than the cold-start limit of 50 µs, because it needs two full windows after release. The cold-start figure is therefore the time to 100 ppm.
 
