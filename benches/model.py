@@ -61,7 +61,11 @@ JITTER_BAND = (10e3, 100e6)
 
 # Edge noise of the PFD, divider and buffer
 EDGE_BLOCKS = ("pfd", "divider", "buffer")
-EDGE_OUTPUTS = {"pfd": ("up", "upb", "dn", "dnb"), "divider": ("out",), "buffer": ("out",)}
+EDGE_OUTPUTS = {"pfd": ("up", "dn"), "divider": ("out",), "buffer": ("out",)}
+# Count the PFD from its flop outputs to up and dn only. The reset chain ends both pulses
+# together, so its timing moves no net charge, and the pump steers on the average of up and
+# upb (dn and dnb), which one side bounds.
+EDGE_STARTS = {"pfd": ("xpfd.ref_qb", "xpfd.fb_qb"), "divider": (), "buffer": ()}
 EDGE_NOISE_BAND = (1e3, 1e11)
 SWEEP_STEP = 0.005
 BUFFER_AMPLITUDE = 0.4
@@ -585,7 +589,7 @@ def block_stages(run, block):
     text = run["netlist"].read_text() + (ROOT / "circuits" / "divider.spice").read_text()
     elements = noise.flat_elements(text, block, prefix, nets)
     stages = noise.stages_toward(elements, noise.inverter_stages(elements),
-                                 EDGE_OUTPUTS[block], ("0", "vdd"))
+                                 EDGE_OUTPUTS[block], ("0", "vdd"), EDGE_STARTS[block])
     if not stages:
         raise spice.SimulationError(f"no inverter stage found in {block}")
     return stages

@@ -217,4 +217,3 @@ def trim_code(delta_count, n, trim_k):
 def window_count(f_vco, window_cycles, f_clk=125e6, prescale=4):
     """Count of fvco/prescale over window_cycles of the controller clock."""
     return int(np.floor(f_vco / prescale * window_cycles / f_clk))
-

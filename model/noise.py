@@ -205,11 +205,12 @@ def inverter_stages(elements):
     return sorted(pulls["n"] & pulls["p"], key=lambda stage: stage[1])
 
 
-def stages_toward(elements, stages, outputs, rails):
+def stages_toward(elements, stages, outputs, rails, starts=()):
     """The stages whose output reaches one of outputs.
 
     A gate reaches its device's drain and source, and a channel, resistor or
-    capacitor joins its two ends. Rails join nothing.
+    capacitor joins its two ends. Rails join nothing, and the search stops at
+    starts, the nodes that launch the edge.
     """
     rails = set(rails)
     links = {}
@@ -221,7 +222,7 @@ def stages_toward(elements, stages, outputs, rails):
             a, b = nodes[:2]
             links.setdefault(a, set()).add(b)
             links.setdefault(b, set()).add(a)
-    missing = set(outputs) - set(links)
+    missing = (set(outputs) | set(starts)) - set(links)
     if missing:
         raise ValueError(f"no output {' '.join(sorted(missing))} in the netlist")
     reached, todo = set(), [node for node in outputs if node not in rails]
@@ -230,7 +231,8 @@ def stages_toward(elements, stages, outputs, rails):
         if node in reached:
             continue
         reached.add(node)
-        todo += [other for other in links.get(node, ()) if other not in rails]
+        if node not in starts:
+            todo += [other for other in links.get(node, ()) if other not in rails]
     return [stage for stage in stages if stage[1] in reached]
 
 

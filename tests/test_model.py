@@ -353,6 +353,17 @@ def test_only_stages_that_reach_the_output_count():
     assert spare == [("inb", "xc.spare")]
 
 
+def test_the_search_stops_at_the_launching_node():
+    print("stages toward out from second")
+    elements = chain_elements()
+    stages = noise.stages_toward(elements, noise.inverter_stages(elements), ["out"], ["0", "vdd"],
+                                 ["xc.second"])
+    assert stages == [("in", "xc.clk"), ("xc.gate", "xc.second")]
+    with pytest.raises(ValueError):
+        noise.stages_toward(elements, noise.inverter_stages(elements), ["out"], ["0", "vdd"],
+                            ["xc.nowhere"])
+
+
 def test_broken_chains_fail():
     text = CHAIN.read_text()
     with pytest.raises(ValueError):
