@@ -32,6 +32,8 @@ TRANSISTOR_CYCLES = 10
 # the held start ends after one reference period and a margin for the first fb edge
 HELD_STOP = T_REF / 2 + 0.2e-9 + T_REF + 0.1e-9
 FB_EDGE_AFTER = T_REF / 2 + 0.2e-9
+# the tank's frequency in the held start is read after its first nanosecond
+HELD_SETTLE = 1.0e-9
 # vctrl averaged over about six oscillator periods, so its ripple cancels
 CHARGE_SPAN = 1.0e-9
 POWER_CYCLES = 5
@@ -226,17 +228,26 @@ def transistor_run(corner, folder, point, code, ratio, error):
     """Held start for the divider's phase, then ten reference cycles started in lock.
 
     From its preset state the divider's first edges come within one reference
-    period, so the held start is short. The released run repeats it exactly up to
-    the release, with the reference placed error ahead of the fb edge found.
+    period, so the held start is short. The oscillator in the whole PLL runs a
+    little off the osc bench's curve, because its real loads differ from the
+    bench's estimates, so the held start also measures that offset and the released
+    run starts at the vctrl that cancels it. The reference is placed error ahead of
+    the fb edge found, moved by the frequency change.
     """
     vdd = corner["vdd"]
+    target = ratio * F_REF
     columns = ["ref", "fb", "vctrl", "zero", "idd", "vtank", "clk"]
     held = simulate(transistor_deck(corner, point, code, ratio, 0.0, None, HELD_STOP),
                     folder / "held", "loop", columns)
     fb = edges(held, "fb", vdd / 2, FB_EDGE_AFTER)
     if fb.size == 0:
         raise spice.SimulationError("no divider edge while the PFD is held")
-    first_ref = fb[0] - error
+    running = measure.frequency(held["time"], held["vtank"], skip=HELD_SETTLE)
+
+    # Start the released run at the vctrl that puts the oscillator on target
+    point = {**point, "vctrl": point["vctrl"] + (target - running) / point["kvco"]}
+    first_fb = fb[0] * running / target
+    first_ref = first_fb - error
     release = first_ref - T_REF / 2
     ref_delay = first_ref - EDGE / 2 - np.floor(first_ref / T_REF) * T_REF
     stop = first_ref + (TRANSISTOR_CYCLES + 0.6) * T_REF
@@ -264,6 +275,7 @@ def transistor_run(corner, folder, point, code, ratio, error):
         swing = clock.clock_swing_pct(t, clk, vdd)
         duty = clock.clock_duty_pct(t, clk, vdd)
     return {
+        "offset_ppm": 1e6 * (running / target - 1), "vctrl": point["vctrl"],
         "errors": errors, "counts": counts, "charge": charge, "ratio": ratio,
         "power": -vdd * np.trapezoid(run["idd"][last], t) / (t[-1] - t[0]),
         "swing": swing, "duty": duty,
@@ -371,6 +383,8 @@ def main():
         spice.figure(f"{name}_band", points[name]["band"], "{:d}")
         spice.figure(f"{name}_pump_code", points[name]["code"], "{:d}")
         spice.figure(f"{name}_vctrl_preset_v", points[name]["vctrl"])
+        spice.figure(f"{name}_held_offset_ppm", run["offset_ppm"])
+        spice.figure(f"{name}_vctrl_start_v", run["vctrl"])
         spice.figure(f"{name}_kvco_lock_mhz_v", points[name]["kvco"] / 1e6)
     spice.figure("vctrl_settled_v", settle["vctrl_final"])
 
