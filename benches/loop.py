@@ -355,8 +355,11 @@ def main():
                         point["vctrl"])
 
     spice.progress("model against the same steps")
-    shares = {"settle": agreement(settle["errors"], PHASE_STEP,
-                                  model_bench.loop_values(parameters, N))}
+    values = model_bench.loop_values(parameters, N)
+    shares = {"settle": agreement(settle["errors"], PHASE_STEP, values)}
+    predicted = loop_model.step_response(PHASE_STEP, len(settle["errors"]), **values, f_ref=F_REF)
+    np.savetxt(folder / "model_phase_error.csv", predicted, delimiter=",",
+               header="fb_minus_ref_s", comments="")
     for name, run in transistor.items():
         shares[name] = agreement(run["errors"], run["errors"][0],
                                  model_bench.loop_values(parameters, run["ratio"]))

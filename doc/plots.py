@@ -76,7 +76,15 @@ def lock(folder):
                       for r in read_csv(folder / "vctrl.csv")])
     start = error[0, 0]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    top.plot(1e6 * (error[:, 0] - start), 1e12 * error[:, 1], ".-", markersize=3)
+    top.plot(1e6 * (error[:, 0] - start), 1e12 * error[:, 1], ".-", markersize=3,
+             label="transistor pump, filter, PFD and bias")
+    model = folder / "model_phase_error.csv"
+    if model.exists():
+        predicted = np.array([float(r["fb_minus_ref_s"]) for r in read_csv(model)])
+        count = min(predicted.size, error.shape[0])
+        top.plot(1e6 * (error[:count, 0] - start), 1e12 * predicted[:count], "--",
+                 label="phase-domain model")
+        top.legend(fontsize=8)
     top.axhline(40, color="tab:red", linestyle=":")
     top.axhline(-40, color="tab:red", linestyle=":")
     top.set_ylabel("fb - ref (ps)")
