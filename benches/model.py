@@ -554,13 +554,18 @@ def edge_transient_deck(run, block, outputs):
     return "\n".join(text) + "\n"
 
 
-def stage_sweep_deck(run, block, stage):
-    """DC sweep of one stage input, held by a noiseless source, for its trip point."""
-    source, output = stage
+def held_inputs(inputs):
+    """Tie every input of a stage to the held node through a 0 V source."""
+    return [f"Vtie{index} {node} held 0" for index, node in enumerate(inputs)]
+
+
+def stage_sweep_deck(run, block, output, inputs):
+    """DC sweep of a stage's inputs, held by a noiseless source, for its trip point."""
     lines, _, _ = edge_instance(run, block, static=True)
     vdd = run["vdd"]
     text = edge_header(run, f"{block} stage {output} transfer") + lines + [
-        f"Vstage {source} 0 dc {vdd / 2:.4f}",
+        f"Vstage held 0 dc {vdd / 2:.4f}",
+        *held_inputs(inputs),
         f".options rshunt={HELD_RSHUNT:g}",
         ".control",
         f"dc Vstage 0 {vdd:.4f} {SWEEP_STEP}",
@@ -569,12 +574,12 @@ def stage_sweep_deck(run, block, stage):
     return "\n".join(text) + "\n"
 
 
-def stage_noise_deck(run, block, stage, trip):
-    """Output noise of one stage with its input held at the trip point."""
-    source, output = stage
+def stage_noise_deck(run, block, output, inputs, trip):
+    """Output noise of one stage with its inputs held at the trip point."""
     lines, _, _ = edge_instance(run, block, static=True)
     text = edge_header(run, f"{block} stage {output} noise") + lines + [
-        f"Vstage {source} 0 dc {trip:.5f} ac 1",
+        f"Vstage held 0 dc {trip:.5f} ac 1",
+        *held_inputs(inputs),
         f".options rshunt={HELD_RSHUNT:g}",
         ".control",
         f"noise v({output}) Vstage dec 10 {EDGE_NOISE_BAND[0]:g} {EDGE_NOISE_BAND[1]:g}",
@@ -598,13 +603,14 @@ def block_stages(run, block):
 def edge_noise(run, block, folder):
     """Edge jitter of one block, the rss of its switching inverter stages.
 
-    Each stage is held with its input at the trip point, so that the stages
+    Each stage is held with its inputs at the trip point, so that the stages
     before it add nothing through the chain's small-signal gain, and its
-    output noise is divided by the slope of the slower edge at mid-rail.
+    output noise is divided by the slope of the slower edge at mid-rail. A
+    node with a keeper has every driving input held, which opens the latch.
     """
     vdd = run["vdd"]
-    stages = block_stages(run, block)
-    outputs = [output for _, output in stages]
+    stages = noise.drivers(block_stages(run, block))
+    outputs = sorted(stages)
     spice.run(edge_transient_deck(run, block, outputs), folder, "edges")
     data = spice.read_wrdata(folder / "edges.txt", outputs)
     skip = {"buffer": BUFFER_SKIP, "divider": DIVIDER_SKIP, "pfd": PFD_SKIP}[block]
@@ -612,39 +618,40 @@ def edge_noise(run, block, folder):
 
     # Keep the stages that switch
     slopes = {}
-    for stage in stages:
-        found = noise.crossing_slopes(data["time"][late], data[stage[1]][late], vdd / 2)
+    for output in outputs:
+        found = noise.crossing_slopes(data["time"][late], data[output][late], vdd / 2)
         if np.any(found > 0) and np.any(found < 0):
-            slopes[stage] = noise.slower_edge(found)
-    still = [output for source, output in stages if (source, output) not in slopes]
+            slopes[output] = noise.slower_edge(found)
+    still = [output for output in outputs if output not in slopes]
     if still:
         spice.progress(f"model: {block} stages that never switch, left out: {' '.join(still)}")
+
     # A stopped output has no edge to time, so the block's term stays undecided
     stuck = set(EDGE_OUTPUTS[block]) & set(still)
     if stuck:
         return {"error": f"{block} output {' '.join(sorted(stuck))} does not switch"}
 
     # Find each trip point, then the noise there
-    places = {stage: folder / f"stage{index}" for index, stage in enumerate(slopes)}
-    spice.run_many([(stage_sweep_deck(run, block, stage), place, "sweep")
-                    for stage, place in places.items()])
+    places = {output: folder / f"stage{index}" for index, output in enumerate(slopes)}
+    spice.run_many([(stage_sweep_deck(run, block, output, stages[output]), place, "sweep")
+                    for output, place in places.items()])
     trips = {}
-    for stage, place in places.items():
+    for output, place in places.items():
         sweep = spice.read_wrdata(place / "sweep.txt", ["out"])
-        trips[stage] = noise.trip_point(sweep["time"], sweep["out"], vdd / 2)
-    spice.run_many([(stage_noise_deck(run, block, stage, trips[stage]), place, "noise")
-                    for stage, place in places.items()])
+        trips[output] = noise.trip_point(sweep["time"], sweep["out"], vdd / 2)
+    spice.run_many([(stage_noise_deck(run, block, output, stages[output], trips[output]), place,
+                     "noise") for output, place in places.items()])
     rows = []
-    for stage, place in places.items():
+    for output, place in places.items():
         table = np.loadtxt(place / "noise.txt", ndmin=2)
         if table.shape[1] != 2 or table.shape[0] < 10:
             raise spice.SimulationError(f"{place / 'noise.txt'} has the wrong shape")
         f, density = table[:, 0], table[:, 1] ** 2
-        sigma, _ = noise.edge_timing(f, density, slopes[stage], F_REF / 2, NOISE_FREQS)
-        rows.append({"node": stage[1], "trip": trips[stage], "slope": slopes[stage],
+        sigma, _ = noise.edge_timing(f, density, slopes[output], F_REF / 2, NOISE_FREQS)
+        rows.append({"node": output, "trip": trips[output], "slope": slopes[output],
                      "f": f, "density": density, "sigma": sigma})
-        spice.progress(f"model: {block} {stage[1]}: trip {trips[stage]:.3f} V, "
-                       f"slope {slopes[stage] / 1e9:.1f} V/ns, "
+        spice.progress(f"model: {block} {output}: trip {trips[output]:.3f} V, "
+                       f"slope {slopes[output] / 1e9:.1f} V/ns, "
                        f"noise {np.sqrt(np.trapezoid(density, f)) * 1e3:.2f} mV, "
                        f"edge {sigma * 1e15:.1f} fs")
     total = float(np.sqrt(sum(row["sigma"] ** 2 for row in rows)))

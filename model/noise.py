@@ -205,6 +205,14 @@ def inverter_stages(elements):
     return sorted(pulls["n"] & pulls["p"], key=lambda stage: stage[1])
 
 
+def drivers(stages):
+    """Inputs of the inverters that drive each output, for a keeper or a merged pair."""
+    found = {}
+    for source, output in stages:
+        found.setdefault(output, []).append(source)
+    return {output: sorted(set(inputs)) for output, inputs in found.items()}
+
+
 def stages_toward(elements, stages, outputs, rails, starts=()):
     """The stages whose output reaches one of outputs.
 

@@ -364,6 +364,13 @@ def test_the_search_stops_at_the_launching_node():
                             ["xc.nowhere"])
 
 
+def test_drivers_hold_a_keeper_with_its_stage():
+    print("keeper pair")
+    stages = [("neg8", "neg9"), ("pos9", "neg9"), ("neg9", "pos9"), ("pos8", "pos9"), ("a", "b")]
+    assert noise.drivers(stages) == {"neg9": ["neg8", "pos9"], "pos9": ["neg9", "pos8"],
+                                     "b": ["a"]}
+
+
 def test_broken_chains_fail():
     text = CHAIN.read_text()
     with pytest.raises(ValueError):
