@@ -315,9 +315,14 @@ def fit_curve(volts, freqs, vctrl):
     return vctrl, list(coefficients)
 
 
-def agreement(measured, step, values):
+def model_response(step, cycles, values, offset):
+    """The model's phase error after a step, settling to the pump bench's static phase offset."""
+    return offset + loop_model.step_response(step - offset, cycles, **values, f_ref=F_REF)
+
+
+def agreement(measured, step, values, offset):
     """Largest difference from the model's response to the same step, as a share of the step."""
-    predicted = loop_model.step_response(step, len(measured), **values, f_ref=F_REF)
+    predicted = model_response(step, len(measured), values, offset)
     return float(np.max(np.abs(np.asarray(measured) - predicted)) / abs(step))
 
 
@@ -356,13 +361,15 @@ def main():
 
     spice.progress("model against the same steps")
     values = model_bench.loop_values(parameters, N)
-    shares = {"settle": agreement(settle["errors"], PHASE_STEP, values)}
-    predicted = loop_model.step_response(PHASE_STEP, len(settle["errors"]), **values, f_ref=F_REF)
+    offset = parameters["points"][N]["pump"]["offset"]
+    shares = {"settle": agreement(settle["errors"], PHASE_STEP, values, offset)}
+    predicted = model_response(PHASE_STEP, len(settle["errors"]), values, offset)
     np.savetxt(folder / "model_phase_error.csv", predicted, delimiter=",",
                header="fb_minus_ref_s", comments="")
     for name, run in transistor.items():
         shares[name] = agreement(run["errors"], run["errors"][0],
-                                 model_bench.loop_values(parameters, run["ratio"]))
+                                 model_bench.loop_values(parameters, run["ratio"]),
+                                 parameters["points"][run["ratio"]]["pump"]["offset"])
 
     main_run = transistor["n25"]
     spice.figure("lock_error_ps", 1e12 * settle["lock_error"])
@@ -390,6 +397,7 @@ def main():
         spice.figure(f"{name}_vctrl_start_v", run["vctrl"])
         spice.figure(f"{name}_kvco_lock_mhz_v", points[name]["kvco"] / 1e6)
     spice.figure("vctrl_settled_v", settle["vctrl_final"])
+    spice.figure("model_static_phase_ps", 1e12 * offset)
 
 
 if __name__ == "__main__":
