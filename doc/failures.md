@@ -23,6 +23,21 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
 - **Default tolerance moved the slopes.** reltol 1e-3 moved single slopes by up to 7 % against 1e-4,
   so the osc bench runs at 1e-4.
 
+- **Segmentation bought nothing, and the array overstressed its devices.** Coupling capacitors put
+  0.92 of the tank swing on every varactor gate and the six taps spanned only 0.1 V, so single bias
+  was as flat as segmented, a gate saw 1.43 V against its channel and an off bank plate 1.87 V
+  against the kit's 1.6 V limit. The segments now see 0.4 to 0.7 of the swing through 60 fF
+  couplings, their steps are spread from about 0.1 to 1.0 V, and the off plates sit at 0.63 vdd.
+- **Upper segments drifted down at fast and hot.** With the channel at vctrl, even a gate at the
+  supply centres a step at 0.66 V at slow and -40 °C, so the upper three segments moved to a node one
+  NMOS Vgs below vctrl. On the first cut their taps came from the tracking ladder, which drifts down at
+  fast and hot, and the follower was 20 µm wide in deep subthreshold at 2 µA, so its offset fell from
+  0.33 V to 0.13 V between the crossings and the ratio reached 2.28 at fast and 125 °C. A plain rppd
+  divider now feeds the follower segments' taps, and a 1 µm follower runs at 10 µA (1.25 to 1.37).
+- **Raising the lowest tap made fast worse.** Moving the lowest tap up by 0.05 V took the fast ratio
+  from 1.38 to 1.51, because the first segment's step moved into the window instead of filling
+  0.35 V. The change was reverted.
+
 ## Divider
 
 - **CML latches held a balanced state.** The keeper gain was about one. Wider keepers and larger
@@ -44,6 +59,16 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   mirror fixed it; the chain resumes once the input slows, so a zero count must fail the band search.
 - **No operating point at the slow corners.** The divider bench presets the CML latches with
   .nodeset, shunts every node with 10 GΩ and sets the programming bits after the operating point.
+
+- **Divider stops above about 6.7 GHz at slow.** Checked at the oscillator's true top, the first
+  TSPC cell, clocked at fvco/2, counts right to about 6.60 GHz at slow, divides by three at 6.75 GHz
+  and stops at 6.90 GHz, because node x recharges through three series PMOS in the short clock-low
+  half. Four resizings failed (see the pending list). The stall clears once the input returns to
+  6.00 GHz.
+- **Operating-point nodesets had no effect.** They named xcml.outp and xcml.outn, which are port
+  nodes of the CML cell, so ngspice ignored them. They now name cmlp and cmln.
+- **Recovery counts after a stall were wrong.** Counting N periods from the start of the overspeed
+  took edges from the slow part after a stall. Each part is now counted in its own time window.
 
 ## Pump and PFD
 
@@ -84,6 +109,13 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
 - **Short runs misled.** The AC couplings settle with a time constant near 5 ns, so 8 ns runs showed
   duty cycles that were not in steady state. Buffer runs last 30 ns.
 
+- **CML-then-CMOS chain did not hold at every corner.** Six variants were tried: AC-coupled
+  self-biased inverters after two CML stages, a DC-coupled first inverter, a split-gate first
+  inverter with fan-out 1.5 and 1.25, complementary chains with cross-coupled inverters, and a duty
+  loop on the first stage's bias. The best held at slow and -40 °C but gave 57 % duty at typ, 45 %
+  at fast and a stuck output at slow. With an ideal rail-to-rail input, a fan-out 1.5 chain loses its
+  fifth stage at ss, 1.14 V and -40 °C, while fan-out 1.2 holds.
+
 ## Loop
 
 - **Loop unstable with the pump's replica loop in it.** The first settling run (pump code 13, 262 µA)
@@ -98,12 +130,56 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   magnitude of a negative base, so the fitted tuning polynomial gave a rising frequency on both
   sides of the lock point and the settling run ran away. The bench now writes the polynomial in
   Horner form.
-- **No operating point for the whole PLL at slow and fast.** The transistor run of the loop bench
-  stopped before its first time step at slow and fast: gmin stepping and source stepping failed and
-  the transient operating point ran into a time step too small on the control inputs. The divider's
-  dynamic TSPC nodes have no DC path and its CML latches start balanced. A 10 GΩ shunt on every node
-  alone did not help at slow. The divider bench solves its own operating point at ratio 16 with the
-  latches preset by .nodeset and sets the programming bits afterwards. The same start, with the 10 GΩ
-  shunt, gave the held loop deck at slow an operating point and a clean 2 ns transient (one scratch
-  run of the bench's own slow deck). It is not in the loop bench yet, so lock_corners stays open and
-  only typ locks on transistors.
+- **No operating point for the whole PLL at slow and fast.** The transistor run stopped before its
+  first time step at slow and fast. A bisection at slow showed that the oscillator and the divider
+  each converge alone but not together, and nodesets on the CML latches, a 10 GΩ shunt, other
+  iteration limits, KLU and the transient operating point with 100 ns steps all failed. The loop deck
+  now takes the divider bench's start, which also sets every TSPC node by .ic, and the operating
+  point converges at slow in 8 s.
+- **Sign read from ripple.** The first transistor run read the correction sign from two vctrl
+  samples, which 40 mV of ripple at twice the oscillator frequency decided. The sign now comes from
+  the charge that the pump puts into the loop filter over the first reference cycle, with vctrl
+  averaged over whole ripple periods.
+- **Wrong first edge paired at slow.** The phase errors paired the first reference edge after release
+  with a divider edge from before it, which read 82 ps for a 50 ps start. Only divider edges after the
+  release are paired now.
+
+## Counter and monitor
+
+- **Clear left static bits at 1.** The master latch was cleared through a NOR, so when clear fell with
+  a bit's clock high the master passed a 1 into the slave, and the count read 8184 instead of 0. The
+  master now clears through a NAND with the inverted clear.
+- **Retiming on the falling edge was too slow.** A second TSPC stage on the falling edge moved the
+  enable about 340 ps after a tap fall at slow, just past the next rising edge at 1.77 GHz, and its
+  floating output sagged to 0.85 V. A static latch that is open while the counted clock is low
+  replaced it.
+- **Charge sharing into the latch.** The latch was fed straight from the TSPC sample's floating
+  output, and enable stuck at 0.41 V while fb was counted at slow. A static inverter now sits between
+  them.
+- **A TSPC bit counted the edge made by clear.** Clearing bit 0 raises bit 1's clock, and that edge
+  was held on node x and counted when clear fell. clear now also pulls x low and holds y high.
+- **Force gate too weak at slow and -40 °C.** At 0.60 V both devices of the pump's force_mid gate are
+  near threshold there, so it is about 20 kΩ and vctrl is still 14 mV off after 1 µs. It is listed.
+
+## Controller
+
+- **Spurious window after a restart.** A search rerun in the same cycle as the end of a lock window
+  could leave a count start pending, which opened a 2048-cycle window during the search settle. A
+  restart now clears the pending start and stops the gate sequencer.
+- **Cut windows judged as wrong widths.** The testbench flagged gate widths of 1382, 1256 and 253
+  cycles, which were windows cut short by a restart and discarded by the controller. The plant now
+  judges only windows that finish.
+- **Drift test chose another band on the fast plant.** The drift kept running during the rerun
+  search. The plant now holds the drift once lock is lost.
+
+## Model
+
+- **Pump gain differs across corners.** The pump's incremental gain is 0.69, 0.86 and 1.06 of
+  (8 + code) × 12.5 µA at slow, typ and fast, so the bandwidth spread from 2.10 to 2.83 MHz with the
+  first trim constant. The constant was moved to centre the spread.
+- **vctrl capacitance above plan.** The held pump's output adds 211 to 358 fF and the varactors 208
+  to 236 fF, so vctrl carries 1.36 to 1.47 pF against the planned 1.25 pF, and the phase margin is
+  57 to 60° instead of 62°. It stays above 55° over the bandwidth window, so the filter was kept.
+- **Buffer noise at its resting point was unusable.** The self-biased buffer held at rest for .noise
+  gave 7.6 ns over its slew rate, and a 6.25 GHz sine did not make it toggle within 60 periods outside
+  the loop.
