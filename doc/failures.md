@@ -86,6 +86,20 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
 - **Static phase spread of 24 ps (1 sigma).** Larger PFD flip-flops and an 8-unit replica brought it
   to about 20 ps, still too much for the ±40 ps row at 3 sigma.
 
+- **Steering switches worked as resistors.** Their nodes followed vctrl and the dump node, so every
+  one-sided interval moved charge between those nodes and vctrl, and at the window ends the unit
+  cascodes and sources sat at their knee. The gain near lock was 0.56 to 0.62 of the current there,
+  and the static phase changed sign across the window because the dump amplifier sat 10 mV above
+  vctrl at 0.35 V and 12 mV below it at 0.85 V. The switches are now cascodes with gates on two
+  internal rails (about 0.83 and 0.36 V).
+- **Gain fell with code.** The switch gate rails drooped 30 mV at every edge, and the gain was 0.97,
+  0.88 and 0.79 of the units at codes 0, 16 and 31 (typ, 0.60 V). The rails now carry 6 pF and
+  100 and 150 µA, and the switches are split by code group so that their current density does not
+  depend on the code.
+- **Bench gain depended on vctrl drift.** A constant fb offset over five cycles moved vctrl 20 to
+  36 mV apart between the two runs of a slope, so output conductance entered the gain. Both runs now
+  share their history and differ only in the measured edge.
+
 ## Bias
 
 - **Reference current rang in transient.** iref alternated by ±1 % from one time step to the next
@@ -115,6 +129,13 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   loop on the first stage's bias. The best held at slow and -40 °C but gave 57 % duty at typ, 45 %
   at fast and a stuck output at slow. With an ideal rail-to-rail input, a fan-out 1.5 chain loses its
   fifth stage at ss, 1.14 V and -40 °C, while fan-out 1.2 holds.
+
+- **Tank-driven chains ran below the input rate at slow.** Inverters DC-coupled to the tank, with
+  each run of three stages biased from its own output and weak keepers between the two chains,
+  switched rail to rail at typ, fast and fast with 125 °C, but at slow only 5 to 8 times in 5 ns
+  instead of 31. At ss and 1.14 V an inverter's gain near its trip point is below one at 6.25 GHz
+  (0.60 V in gives 0.53, 0.46 and 0.34 V over three stages), so only an input already near rail to
+  rail is restored. The bench's rise count caught runs that a swing and duty check had passed.
 
 ## Loop
 
@@ -183,3 +204,15 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
 - **Buffer noise at its resting point was unusable.** The self-biased buffer held at rest for .noise
   gave 7.6 ns over its slew rate, and a 6.25 GHz sine did not make it toggle within 60 periods outside
   the loop.
+
+## Rows still missed
+
+Each row below is listed as missed in the pending list with its best figure. The attempts are
+schematic runs of the block's own bench at the corner named.
+
+| Row | Best figure | Attempts |
+|---|---|---|
+| `static_phase_corners` | +44.5 ps at slow (code 0, 0.85 V) | Cascode switches on 2 pF rails (typ -33.3 ps), the same on 6 pF rails (typ within ±13 ps, slow -44.4 ps), switches split by code group (slow +44.5 ps). The cause at slow is not isolated. |
+| `static_phase` | 3 sigma band -66.5 to +77.6 ps from 5 samples at typ | The same three pump versions; the worst point flips between code 0 at 0.35 V and at 0.85 V. |
+| `divider_ratios` | 32 miscounts at slow (6.90 GHz) | Four resizings of the first TSPC cell and converter, a two-PMOS charge path for x, a wider converter input (16 miscounts, odd ratios only), seven converter variants, a faster modulus latch. |
+| `clock_swing`, `clock_duty` | 0 at slow (output at a rail) | Six CML-then-CMOS chains and nine tank-driven chains, listed under Buffer. |
