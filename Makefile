@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test check lock osc start plots clean
+.PHONY: setup test check lock osc start crossings datasheet clean
 
 # install the Python packages into a project venv
 $(VENV)/.done: requirements.txt
@@ -35,6 +35,21 @@ osc: setup
 
 start: setup
 	signoff sim $(CONFIG) start --corner slow --at temp=-40
+
+# each block's shortest bench at the crossings, outside CI (osc on bands 0, 16 and 31)
+CROSSING_BENCHES := start pump divider buffer cal
+crossings: setup
+	status=0; \
+	for bench in osc $(CROSSING_BENCHES); do \
+	  OSC_BANDS=0,16,31 signoff sim $(CONFIG) $$bench --corner slow --at temp=-40 \
+	    --out build/signoff/crossing_cold_$$bench || status=1; \
+	  OSC_BANDS=0,16,31 signoff sim $(CONFIG) $$bench --corner fast --at temp=125 --at vdd=1.14 \
+	    --out build/signoff/crossing_hot_$$bench || status=1; \
+	done; exit $$status
+
+# datasheet rows from the last whole sign-off run, named by RUN
+datasheet: setup
+	python3 doc/datasheet.py "$(RUN)"
 
 clean:
 	rm -rf build

@@ -13,25 +13,33 @@ capacitors. The coil is a pi model with a Q of 10.
 ## Block diagram
 
 ```
- ref 250 MHz ──► pfd ──up/dn──► charge_pump ──► loop_filter ──vctrl──► vco ──► buffer ──► clk_out (150 fF)
-                  ▲  hold          ▲ code, force                        ▲ band, single_bias
-                  └──── fb ◄──── divider 16..31 ◄───────────────────────┘
+ ref 250 MHz ──┬──► pfd ──up/dn──► charge_pump ──► loop_filter ──vctrl──► vco ──► buffer ──► clk_out (150 fF)
+               │     ▲  hold          ▲ code, force                  │     ▲ band, single_bias
+               │     └──── fb ◄──── divider 16..31 ◄────────────────┼─────┘
+               │                        │ tap (fvco/4)               │
+               └──► counter (ref ÷2 = clk125, 13-bit gated count) ◄──┘ vctrl_monitor (high, low)
+                        │ count, clk125                                   │
+                        └──────────────► pll_controller (RTL) ◄──────────┘
                  bias: iref, ibias_div, ibias_buf, v035, v060, v085
 ```
 
 | Cell | Contents |
 |---|---|
 | `pfd` | Tristate PFD of dynamic flip-flops, reset AND with a 150 to 250 ps delay, hold input |
-| `charge_pump` | Current-steering pump, (8 + code) × 12.5 µA, dump node held at vctrl, replica-matched up current, force gates to v035, v060, v085 |
+| `charge_pump` | Current-steering pump, (8 + code) pump units of iref/2, cascode steering switches on gate rails, dump node held at vctrl, force gates to v035, v060, v085 |
 | `loop_filter` | 11 kΩ rppd, 20 pF and 0.9 pF cap_cmim |
 | `vco_core` | Tail-free complementary cross-coupled pair |
-| `tank_tuning` | 5-bit cap_cmim bank with NMOS switches, six segmented sg13_lv_nmos varactor pairs on their own rppd ladder, single_bias switches |
+| `tank_tuning` | 5-bit cap_cmim bank with NMOS switches and off plates at 0.63 vdd, six segmented sg13_lv_nmos varactor pairs (three on vctrl, three on a follower one Vgs below it) on their own rppd ladders, single_bias switches |
 | `coil` | Pi model of the 0.8 nH differential coil, Q = 10 at 6.1 GHz |
 | `divider_cml23`, `cml_to_cmos`, `divider_tspc23` | CML 2/3 cell, converter, three TSPC 2/3 cells: 16 to 31 |
+| `counter` | Reference divider by two (clk125), clock select, gate retimed to the counted clock, 13-bit ripple counter (three TSPC toggles, ten static) |
+| `vctrl_monitor` | Two clocked comparators of vctrl against v035 and v085 |
 | `bias` | V/R reference current in rppd, VDD ladder taps, start-up circuit |
 | `buffer` | Tank-driven inverter chain with self-biased AC-coupled stages into 150 fF |
 
-`vco`, `divider` and `pll` hold only their own instances. Ports are listed in
+`vco`, `divider` and `pll` hold only their own instances. The controller `pll_controller` (SystemVerilog in
+`rtl/`) starts the loop, searches the band, trims the pump to the measured oscillator gain and watches
+lock; its registers and sequence are in [the controller guide](doc/registers.md). Ports are listed in
 [the datasheet](doc/datasheet.md).
 
 ## Results
@@ -63,34 +71,37 @@ lock, which show the divide count and the sign of the correction. The timing is 
 
 ## Getting started
 
-You need the sign-off tool `signoff`, ngspice with the kit's OSDI models, and the IHP SG13G2 kit under
-`$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off: only a run whose last line is
-SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed nothing but what stands in
-`signoff/pending`.
+You need the sign-off tool `signoff`, ngspice with the kit's OSDI models, Icarus Verilog, and the IHP
+SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off: only a run
+whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed nothing
+but what stands in `signoff/pending`.
 
-On a fresh machine, this runs the main job, the transistor loop at typ, and draws its plot into
-`doc/lock_transient.png`:
+On a fresh machine, this runs the main job, the loop bench at typ (model block runs, both whole
+transistor runs and the settling run), and draws its plot into `doc/lock_transient.png`:
 
 ```
 make lock
 ```
 
-This passes the tests: the measurement tests, then `signoff run signoff/pll.toml` whole.
+This passes the tests: the measurement tests, then `signoff run` on every configuration in
+`signoff/` (the PLL and the drawn block `tank_tuning`):
 
 ```
 make test
 ```
 
-Both install the Python packages they need into `build/venv` first. CI runs `.ci/run`, which also
-installs missing system packages and prints `signoff/pending` and its duration.
+Both install the Python packages they need (NumPy, SciPy, Matplotlib, pytest and cocotb) into
+`build/venv` first. CI runs `.ci/run`, which also installs missing system packages and prints the CPU
+of each bench and corner, `signoff/pending` and its duration.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One subcircuit a file |
-| `benches/` | Command benches (`osc`, `start`, `loop`, `divider`, `pump`) and the ngspice runner |
-| `model/` | Measurements (edges, frequency, phase error, gain ratio, band overlap) |
-| `tests/` | pytest tests of the measurements and of the loop bench's transistor check |
-| `signoff/` | Configuration, the copy of the specification's limits, and the pending list |
-| `doc/` | Datasheet, design review, failure notes, timing, plots and the script that draws them |
+| `benches/` | Command benches (`loop`, `osc`, `model`, `pump`, `divider`, `cal`, `start`, `buffer`, `logic`, `tank`) and the ngspice runner |
+| `model/` | Phase-domain model, noise and plant functions, and the measurements |
+| `rtl/`, `tb/` | Controller SystemVerilog, its cocotb testbench and plant |
+| `tests/` | pytest tests of the measurements and the model, test cases and the planted faults |
+| `signoff/` | Configurations, the copies of the specification's limits, and the pending list |
+| `doc/` | Datasheet, controller guide, design review, failure notes, varactor table, timing, plots and the scripts that draw them |
