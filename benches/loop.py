@@ -360,8 +360,10 @@ def main():
                         point["vctrl"])
 
     spice.progress("model against the same steps")
+    # The settling run is compared about its own settled phase, since the static phase error is
+    # judged by the pump bench's rows and not by the step response
     values = model_bench.loop_values(parameters, N)
-    offset = parameters["points"][N]["pump"]["offset"]
+    offset = float(np.mean(settle["errors"][-LAST_CYCLES:]))
     shares = {"settle": agreement(settle["errors"], PHASE_STEP, values, offset)}
     predicted = model_response(PHASE_STEP, len(settle["errors"]), values, offset)
     np.savetxt(folder / "model_phase_error.csv", predicted, delimiter=",",
@@ -397,7 +399,10 @@ def main():
         spice.figure(f"{name}_vctrl_start_v", run["vctrl"])
         spice.figure(f"{name}_kvco_lock_mhz_v", points[name]["kvco"] / 1e6)
     spice.figure("vctrl_settled_v", settle["vctrl_final"])
-    spice.figure("model_static_phase_ps", 1e12 * offset)
+    spice.figure("settled_phase_ps", 1e12 * offset)
+    for ratio in (24, 25):
+        spice.figure(f"pump_static_phase_n{ratio}_ps",
+                     1e12 * parameters["points"][ratio]["pump"]["offset"])
 
 
 if __name__ == "__main__":
