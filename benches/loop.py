@@ -360,7 +360,7 @@ def main():
                         point["vctrl"])
 
     spice.progress("model against the same steps")
-    # The settling run is compared about its own settled phase, since the static phase error is
+    # Compare every run about the settling run's settled phase, since the static phase error is
     # judged by the pump bench's rows and not by the step response
     values = model_bench.loop_values(parameters, N)
     offset = float(np.mean(settle["errors"][-LAST_CYCLES:]))
@@ -370,8 +370,7 @@ def main():
                header="fb_minus_ref_s", comments="")
     for name, run in transistor.items():
         shares[name] = agreement(run["errors"], run["errors"][0],
-                                 model_bench.loop_values(parameters, run["ratio"]),
-                                 parameters["points"][run["ratio"]]["pump"]["offset"])
+                                 model_bench.loop_values(parameters, run["ratio"]), offset)
 
     main_run = transistor["n25"]
     spice.figure("lock_error_ps", 1e12 * settle["lock_error"])
