@@ -44,30 +44,38 @@ lock; its registers and sequence are in [the controller guide](doc/registers.md)
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) with the kit's corner models, made by
-`signoff sim signoff/pll.toml BENCH --corner CORNER` with the bench named beside it. The datasheet
-gives every row with its corner.
+Every figure below is from the CI run of 2026-12-20 on commit 5cfadd2 (`signoff run
+signoff/pll.toml` in a clean clone), on the schematic with the kit's corner models, or from the
+phase-domain model fed by block simulations of the same corner where the table says model. The
+datasheet gives every row with its corner.
 
-| Row (specification limit) | Figure | Corner | Run |
-|---|---|---|---|
-| Lock, largest phase error over the last 50 cycles (≤ 40 ps) | 0.36 ps | typ | loop bench, settling run, schematic |
-| Lock at every corner (≤ 40 ps) | missed: no operating point at slow and fast | slow, fast | loop bench, settling run, schematic |
-| Divide count and correction sign on transistors | 25 in every cycle, vctrl rises for a lagging divider | typ | loop bench, transistor run, schematic |
-| Power at 6.25 GHz, buffer included (≤ 36 mW) | 13.8 mW | typ | loop bench, transistor run, schematic |
-| Lowest frequency (≤ 6.00 GHz) | 5.54, 5.57, 5.45 GHz | typ, slow, fast | osc bench, schematic |
-| Highest frequency (≥ 6.25 GHz) | 6.82, 7.06, 6.50 GHz | typ, slow, fast | osc bench, schematic |
-| Band overlap (≥ 30 %) | 43.4 % (slow) | worst corner | osc bench, schematic |
-| Gain ratio, segmented (≤ 1.6) | 1.13, 1.43, 1.26 (typ, slow, fast) | worst corner | osc bench, schematic |
-| Start-up amplitude, slow and -40 °C (≥ 0.4 V) | 1.07 V | slow, -40 °C | start bench, schematic |
-| Static phase error (±40 ps) | missed: mean -8.6 ps, sigma 20.5 ps; -24.1 ps worst corner without mismatch | typ, 30 samples, 3 sigma | pump bench, schematic |
-| Bandwidth, phase margin, jitter, spur, cold start | not built | | the phase-domain model is still to come |
+| Row (specification limit) | typ | slow | fast | Run |
+|---|---|---|---|---|
+| Lowest frequency (≤ 6.00 GHz) | 5.45 GHz | 5.47 GHz | 5.38 GHz | osc bench |
+| Highest frequency (≥ 6.25 GHz) | 6.65 GHz | 6.86 GHz | 6.37 GHz | osc bench |
+| Band overlap (≥ 30 %) | 47.3 % | 44.0 % | 47.9 % | osc bench |
+| Gain ratio, segmented (≤ 1.6) | 1.16 | 1.09 | 1.36 | osc bench |
+| Gain ratio, single bias (printed) | 2.01 | 2.19 | 4.51 | osc bench |
+| Largest device voltage (≤ 1.6 V) | 1.37 V | 1.28 V | 1.46 V | osc bench |
+| Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 2.84, 2.89 MHz | 2.63, 2.65 MHz | 3.11, 3.29 MHz | model bench, model |
+| Phase margin N = 24, 25 (≥ 55°) | 59.0°, 59.0° | 59.9°, 59.8° | 57.5°, 57.4° | model bench, model |
+| Jitter, 10 kHz to 100 MHz (≤ 1.5 ps) | 0.75 ps | not measured (buffer stalls) | 0.48 ps | model bench, estimate from device noise |
+| Reference spur (≤ -45 dBc) | -72.9 dBc | -71.0 dBc | -75.8 dBc | model bench, model |
+| Cold start to 100 ppm (≤ 50 µs) | 30.0 µs | 30.3 µs | 30.4 µs | model bench, RTL on Icarus with the model as plant |
+| Static phase, no mismatch (±40 ps) | -19.5 ps | +44.5 ps (missed) | -14.7 ps | pump bench |
+| Static phase, 30 mismatch samples, 3 sigma (±40 ps) | -82.6 to +59.5 ps (missed) | | | pump bench |
+| Counter and forced vctrl (0 counts, ≤ 10 mV) | 0, 1.16 mV | 0, 2.27 mV | 0, 0.44 mV | cal bench |
+| Divider, ratios 16 to 31 at the top frequency (0) | 0 | 32 (missed) | 0 | divider bench |
+| Logic bench failures, reset unknowns (0) | 0, 0 | | | logic bench, RTL |
+| Lock, phase error over the last 50 cycles (≤ 40 ps) | 25.4 ps | 55.8 ps (missed) | 12.4 ps | loop bench, settling run (oscillator and divider behavioural) |
+| Divide count, whole transistor PLL at N = 25 and 24 (0 errors) | 0 | 0 | 0 | loop bench, transistor runs |
+| First correction against the start error (right) | right | wrong at N = 24 (missed) | right | loop bench, transistor runs |
+| Power at 6.25 GHz, buffer included (≤ 36 mW) | 15.2 mW | | | loop bench, transistor run |
+| Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 106.5 %, 50.7 % | 0, 0 (missed) | 108.7 %, 50.8 % | loop bench, transistor run |
+| Model against transistors (≤ 20 %) | 24.1 % (missed) | 43.2 % (missed) | 21.8 % (missed) | loop bench |
 
-The transistor loop takes about 12 s of CPU for each nanosecond at typ, so 1 µs would take more than
-three hours a corner. The loop bench therefore uses the two-run form of the specification: a settling
-run from a 200 ps phase step with the oscillator and divider behavioural, fitted to this corner's
-oscillator points and .ac capacitance, and ten reference cycles of the whole transistor PLL started in
-lock, which show the divide count and the sign of the correction. The timing is in
-[the bench timing note](doc/timing.md).
+The rows that are missed stand in `signoff/pending` with their figures, and their attempts are in
+[the failure notes](doc/failures.md).
 
 ## Getting started
 
