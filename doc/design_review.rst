@@ -228,7 +228,9 @@ each shown by a run, named in the last column. Figures are from the schematic.
        finds the divider's phase is now 4.9 ns, against 14 ns before.
      - Rows ``transistor_count_typical``, ``transistor_count_corners``,
        ``transistor_sign_typical`` and ``transistor_sign_corners``. The sign and count measurements
-       have their own tests.
+       have their own tests. In the CI run on 5cfadd2 every count is right at every corner and the
+       sign is right at typ and fast. At slow the N = 24 run's first cycle puts +2.1 fC into the filter
+       for a 47.5 ps lead, because the loop settles 54.8 ps early there, so that row is listed.
    * - 21
      - The whole PLL had no operating point at slow and fast: the TSPC nodes have no DC path and the
        CML latch and the pair have balanced solutions.
@@ -236,7 +238,9 @@ each shown by a run, named in the last column. Figures are from the schematic.
      - The loop deck takes the divider bench's start (CML latches by .nodeset, every TSPC node by
        .ic) and the counter's preset state. With the TSPC nodes set, the operating point converges
        at slow in 8 s; with only the CML nodesets it did not converge in 12 minutes.
-     - Rows ``lock_corners`` and ``transistor_*_corners``.
+     - Rows ``lock_corners`` and ``transistor_*_corners``: the whole-PLL runs now start and finish
+       at slow and fast. ``lock_corners`` is missed at slow (55.8 ps) through the pump's static phase
+       there, and is listed.
    * - 22
      - At slow the oscillator reached 7.06 GHz while the divider was checked to 6.6 GHz, and a stall
        of the first cut cleared only once the input slowed.
