@@ -165,6 +165,16 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   with a divider edge from before it, which read 82 ps for a 50 ps start. Only divider edges after the
   release are paired now.
 
+- **Whole-PLL oscillator off the osc bench's curve.** Started at the osc bench's lock voltage, the
+  whole transistor PLL ran about 0.1 % off target (its real divider, buffer and counter loads differ
+  from the bench's estimates), so the phase error of the N = 25 run grew from 50 to 73 ps over ten
+  cycles and the model comparison read 93 %. The held start now measures the oscillator's frequency
+  and the released run starts at the vctrl that cancels the offset; the same runs then fall from 52 to
+  27 ps.
+- **First correction near zero at slow.** The loop settles 54.8 ps early at slow, so the N = 24 run's
+  50 ps lead lies near the pump's own zero and its first cycle puts +2.1 fC into the filter, the wrong
+  sign. The cause is the pump's static phase at slow, and it is listed.
+
 ## Counter and monitor
 
 - **Clear left static bits at 1.** The master latch was cleared through a NOR, so when clear fell with
@@ -216,3 +226,7 @@ schematic runs of the block's own bench at the corner named.
 | `static_phase` | 3 sigma band -66.5 to +77.6 ps from 5 samples at typ | The same three pump versions; the worst point flips between code 0 at 0.35 V and at 0.85 V. |
 | `divider_ratios` | 32 miscounts at slow (6.90 GHz) | Four resizings of the first TSPC cell and converter, a two-PMOS charge path for x, a wider converter input (16 miscounts, odd ratios only), seven converter variants, a faster modulus latch. |
 | `clock_swing`, `clock_duty` | 0 at slow (output at a rail) | Six CML-then-CMOS chains and nine tank-driven chains, listed under Buffer. |
+| `lock_corners` | 55.8 ps at slow | The settling run settles 54.8 ps early at slow, against 22 ps of static phase in the pump bench at the same code and vctrl; it shares its cause with `static_phase_corners` and was not attacked on its own. |
+| `model_agreement` | 21.8 % at fast, 24.1 % at typ, 43.2 % at slow (N = 25 transistor run) | The model's response with no offset against a run started off frequency (93 % at typ); the run started on frequency and the model settling to the pump bench's static phase (7 to 11 % at typ, worked by hand from that run's errors, not a CI figure); the model settling to the settling run's own settled phase (the CI figures). The settling runs agree within 2.1 to 8.4 %. |
+| `transistor_sign_corners` | wrong at slow (+2.1 fC for a 47.5 ps lead) | Not attacked on its own: the 50 ps start error lies near the loop's settled phase at slow. |
+
