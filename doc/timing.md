@@ -34,3 +34,26 @@ The loop bench therefore uses the two-run form of the specification:
    cycles in every divider period (`count_errors`, 0 when each is 25), checks that the first pump
    pulse moves vctrl the way that the phase error asks (`correction_sign`, 1 when right), and gives
    `power_mw` over the last five cycles.
+
+## CPU of the sign-off run
+
+The CI run of 2026-12-20 on commit 5cfadd2 printed the CPU of each bench and corner (the bench's own
+CPU and its ngspice runs, one thread each). The specification stage of `signoff run
+signoff/pll.toml` took 69 minutes on 8 cores, longer than the 30 minutes aimed at, because the 30
+pump samples (131 CPU-minutes) and the oscillator bench started before the loop bench, which then
+ran last for about 40 minutes.
+
+| Bench | typ | slow | fast | Other |
+|---|---|---|---|---|
+| loop | 2221 s | 2028 s | 2340 s | |
+| osc | 1228 s | 940 s | 1461 s | |
+| model | 559 s | 503 s | 664 s | |
+| divider | 530 s | 500 s | 457 s | |
+| pump | 438 s | 450 s | 412 s | 30 mismatch samples at typ, 7861 s in all (262 s each) |
+| cal | 249 s | 265 s | 389 s | |
+| start | | 242 s (at -40 °C) | | |
+| logic | 125 s | | | no corner |
+
+The loop bench's time now goes to the model's block runs (about 5 minutes), two held starts of
+about 100 s, two ten-cycle transistor runs of about 10 minutes each, with the counter and monitor in
+the PLL, and the settling run.
