@@ -15,9 +15,12 @@ SOURCE = {"model": "model", "loop": "schematic", "osc": "schematic", "start": "s
           "logic": "RTL", "flow": "netlist"}
 
 
-def limits_of(config):
+def limits_of(configs):
     rows = {}
-    for spec in tomllib.loads(config.read_text())["spec"]:
+    specs = []
+    for config in configs:
+        specs += tomllib.loads(config.read_text()).get("spec", [])
+    for spec in specs:
         bound = []
         if "min" in spec:
             bound.append(f"≥ {spec['min']:g}")
@@ -40,15 +43,20 @@ def values_of(path):
         for line in csv.DictReader(handle):
             if set(line) < {"row", "where", "value"}:
                 raise ValueError(f"{path}: unexpected columns {list(line)}")
-            values.setdefault(line["row"], {})[line["where"]] = line["value"]
+            seen = values.setdefault(line["row"], {})
+            seen[line["where"]] = (seen[line["where"]] + " to " + line["value"]
+                                   if line["where"] in seen else line["value"])
     return values
 
 
 def cell(value):
-    try:
-        return f"{float(value):.4g}"
-    except ValueError:
-        return value or ""
+    parts = []
+    for part in (value or "").split(" to "):
+        try:
+            parts.append(f"{float(part):.4g}")
+        except ValueError:
+            parts.append(part)
+    return " to ".join(parts)
 
 
 def table(limits, values):
@@ -60,7 +68,7 @@ def table(limits, values):
                           if where not in CORNERS)
         figures = [cell(seen.get(corner, "")) for corner in CORNERS]
         if not seen:
-            figures = ["not measured", "", ""]
+            figures = ["no value in this run", "", ""]
         source = f"{row['bench']} bench, {SOURCE.get(row['bench'], 'schematic')}"
         lines.append(f"| {row['about']} | {row['limit']} | {row['unit']} | "
                      + " | ".join(figures) + f" | {other} | {source} |")
@@ -74,7 +82,7 @@ def main():
     print("datasheet: reading the limits and the run's values", file=sys.stderr)
     parts = []
     for name in ("pll", "tank_tuning"):
-        limits = limits_of(ROOT / "signoff" / f"{name}.limits.toml")
+        limits = limits_of([ROOT / "signoff" / f"{name}.limits.toml", ROOT / "signoff" / f"{name}.toml"])
         values = values_of(ROOT / "build" / "signoff" / name / "spec" / "values.csv")
         parts += [f"Configuration `{name}`, {run}:", ""] + table(limits, values) + [""]
     text = DATASHEET.read_text()
