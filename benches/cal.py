@@ -446,11 +446,8 @@ def monitor_deck(corner):
 
 
 def check_transistors(corner, decks):
-    found = netcheck.behavioural(corner["netlist"].read_text(), title=False)
-    for name in PARENTS:
-        found += netcheck.behavioural((ROOT / "circuits" / f"{name}.spice").read_text(), title=False)
-    for text in decks:
-        found += netcheck.behavioural(text)
+    parents = [ROOT / "circuits" / f"{name}.spice" for name in PARENTS]
+    found = netcheck.transistor_only(corner["netlist"], parents, decks)
     if found:
         for line in found:
             spice.progress("behavioural: " + line)

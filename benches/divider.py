@@ -223,21 +223,10 @@ def deck(corner, runs, frequency, sources=None):
     return "\n".join(lines)
 
 
-def _edges(edges, name):
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1:
-        raise ValueError(f"{name} edges must be a 1-D array")
-    if not np.all(np.isfinite(edges)):
-        raise ValueError(f"{name} edges hold a non-finite time")
-    if np.any(np.diff(edges) <= 0):
-        raise ValueError(f"{name} edges do not increase")
-    return edges
-
-
 def cycle_counts(input_edges, output_edges, periods):
     """Input edges in each of the first periods output cycles, None where one is missing."""
-    inputs = _edges(input_edges, "input")
-    outputs = _edges(output_edges, "output")
+    inputs = measure.edge_times(input_edges, "input")
+    outputs = measure.edge_times(output_edges, "output")
     if periods < 1:
         raise ValueError("need one period or more")
     counts = [int(np.count_nonzero((inputs > start) & (inputs <= end)))
@@ -272,7 +261,7 @@ def window_counts(input_edges, output_edges, start, end, periods):
     """
     if not end > start:
         raise ValueError("the window ends before it starts")
-    outputs = _edges(output_edges, "output")
+    outputs = measure.edge_times(output_edges, "output")
     outputs = outputs[(outputs >= start) & (outputs <= end)]
     return cycle_counts(input_edges, outputs, periods)
 

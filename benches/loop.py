@@ -192,12 +192,8 @@ def settle_deck(corner, code, curve, cvctrl, vctrl, phase, stop, release):
 
 def check_transistors(corner, text=None):
     """Fail on any behavioural element in the cells, the parents or the deck."""
-    found = netcheck.behavioural(corner["netlist"].read_text(), title=False)
-    for name in PARENTS:
-        found += netcheck.behavioural((ROOT / "circuits" / f"{name}.spice").read_text(),
-                                      title=False)
-    if text is not None:
-        found += netcheck.behavioural(text)
+    parents = [ROOT / "circuits" / f"{name}.spice" for name in PARENTS]
+    found = netcheck.transistor_only(corner["netlist"], parents, [] if text is None else [text])
     if found:
         for line in found:
             spice.progress("behavioural: " + line)

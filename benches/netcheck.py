@@ -1,6 +1,7 @@
 """Behavioural elements in a transistor deck"""
 
 import re
+from pathlib import Path
 
 # ideal controlled sources, behavioural sources, XSPICE, switches
 FORBIDDEN = {
@@ -83,4 +84,14 @@ def behavioural(text, title=True):
             found.append(f"behavioural value in {where}: {line}")
     if cell is not None:
         raise ValueError(f".subckt {cell} is not closed")
+    return found
+
+
+def transistor_only(netlist, parents, decks):
+    """Every behavioural element of the cells, the parent files and the decks."""
+    found = behavioural(Path(netlist).read_text(), title=False)
+    for parent in parents:
+        found += behavioural(Path(parent).read_text(), title=False)
+    for text in decks:
+        found += behavioural(text)
     return found

@@ -17,6 +17,18 @@ def _series(t, v):
     return t, v
 
 
+def edge_times(edges, name):
+    """Edge times as a 1-D array, refusing a garbled or unordered list."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise ValueError(f"{name} edges must be a 1-D array")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name} edges hold a non-finite time")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} edges do not increase")
+    return edges
+
+
 def crossings(t, v, level=0.0, edge="rise"):
     """Times at which v crosses level, linearly interpolated."""
     t, v = _series(t, v)

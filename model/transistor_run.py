@@ -2,16 +2,7 @@
 
 import numpy as np
 
-
-def _edges(name, edges):
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1:
-        raise ValueError(f"{name} edges must be a 1-D array")
-    if not np.all(np.isfinite(edges)):
-        raise ValueError(f"{name} edges hold a non-finite time")
-    if np.any(np.diff(edges) <= 0):
-        raise ValueError(f"{name} edges do not increase")
-    return edges
+from model.measure import edge_times
 
 
 def cycle_counts(tank_edges, fb_edges):
@@ -20,8 +11,8 @@ def cycle_counts(tank_edges, fb_edges):
     An oscillator edge that falls exactly on an fb edge counts in the period
     that it ends.
     """
-    tank = _edges("tank", tank_edges)
-    fb = _edges("fb", fb_edges)
+    tank = edge_times(tank_edges, "tank")
+    fb = edge_times(fb_edges, "fb")
     if fb.size < 2:
         raise ValueError(f"{fb.size} divider edges, at least two needed")
     if tank.size == 0 or tank[0] > fb[0] or tank[-1] < fb[-1]:
