@@ -205,6 +205,9 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
 
 ## Model
 
+The figures in this section come from `signoff sim signoff/pll.toml model` at the corner named, that is from the
+model fed by schematic block runs.
+
 - **Pump gain differs across corners.** The pump's incremental gain is 0.69, 0.86 and 1.06 of
   (8 + code) × 12.5 µA at slow, typ and fast, so the bandwidth spread from 2.10 to 2.83 MHz with the
   first trim constant. The constant was moved to centre the spread.
