@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed, its cause and the fix. Figures are from schematic runs.
+Each note gives what failed, its cause and the fix. Figures are from schematic runs unless a section says otherwise.
 
 ## Oscillator
 
