@@ -37,7 +37,7 @@ start: setup
 	signoff sim $(CONFIG) start --corner slow --at temp=-40
 
 # each block's shortest bench at the crossings, outside CI (osc on bands 0, 16 and 31)
-CROSSING_BENCHES := start pump divider buffer cal
+CROSSING_BENCHES := start pump divider buffer cal model loop
 crossings: setup
 	status=0; \
 	for bench in osc $(CROSSING_BENCHES); do \

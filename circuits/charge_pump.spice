@@ -211,8 +211,10 @@ XFI2N force_highb force_high vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p 
 * force is set, so that up and dn stay low and both currents run into the dump node.
 XFL vctrl force_low v035 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XFLP vctrl force_lowb v035 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-XFM vctrl force_mid v060 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XFMP vctrl force_midb v060 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+* At mid-rail both devices of the middle gate sit near threshold with body effect (about
+* 20 kohm at ss, 1.14 V and -40 C), so it is three times as wide as the end gates.
+XFM vctrl force_mid v060 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XFMP vctrl force_midb v060 vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XFH vctrl force_high v085 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XFHP vctrl force_highb v085 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 
