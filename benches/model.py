@@ -62,11 +62,20 @@ JITTER_BAND = (10e3, 100e6)
 # Edge noise of the PFD, divider and buffer
 EDGE_BLOCKS = ("pfd", "divider", "buffer")
 EDGE_OUTPUTS = {"pfd": ("up", "dn"), "divider": ("out",), "buffer": ("out",)}
-# Count the PFD from its flop outputs to up and dn only. The reset chain ends both pulses
-# together, so its timing moves no net charge, and the pump steers on the average of up and
-# upb (dn and dnb), which one side bounds.
-EDGE_STARTS = {"pfd": ("xpfd.ref_qb", "xpfd.fb_qb"), "divider": (), "buffer": ()}
+# Count the PFD from the shared reset node to up and dn. The chain up to reset ends both
+# pulses together, so its timing moves no net charge, and the pump steers on the average of
+# up and upb (dn and dnb), which one side bounds.
+EDGE_STARTS = {"pfd": ("xpfd.reset",), "divider": (), "buffer": ()}
 EDGE_NOISE_BAND = (1e3, 1e11)
+# The top decade of the noise band may hold this share of a stage's noise. The
+# resistor-loaded pair outputs have their pole near 5 GHz, so a fifth of their noise lies
+# between 10 and 100 GHz, and the band can't go higher because of the models' floor.
+# Their part above 100 GHz, under 4 % at typ, is left out.
+ROLLOFF = 0.1
+PAIR_ROLLOFF = 0.3
+RAILS = {"vdd": True, "0": False}
+# An input that moves less than this in the block's transient is taken as held.
+TOGGLE_SWING = 0.1
 SWEEP_STEP = 0.005
 BUFFER_AMPLITUDE = 0.4
 # The coupled stages settle on their own trip points with time constants near 5 ns.
@@ -554,35 +563,40 @@ def edge_transient_deck(run, block, outputs):
     return "\n".join(text) + "\n"
 
 
-def held_inputs(inputs):
-    """Tie every input of a stage to the held node through a 0 V source."""
-    return [f"Vtie{index} {node} held 0" for index, node in enumerate(inputs)]
+def held_inputs(switching, levels):
+    """Tie the switching inputs to the held node and every other input to its own level."""
+    lines = [f"Vtie{index} {node} held 0" for index, node in enumerate(switching)]
+    lines += [f"Vset{index} {node} 0 dc {level:.5f}"
+              for index, (node, level) in enumerate(sorted(levels.items()))]
+    return lines
 
 
-def stage_sweep_deck(run, block, output, inputs):
-    """DC sweep of a stage's inputs, held by a noiseless source, for its trip point."""
+def stage_sweep_deck(run, block, plan):
+    """DC sweep of a stage's switching input, held by a noiseless source, for its trip point."""
     lines, _, _ = edge_instance(run, block, static=True)
     vdd = run["vdd"]
-    text = edge_header(run, f"{block} stage {output} transfer") + lines + [
+    text = edge_header(run, f"{block} stage {plan['node']} transfer") + lines + [
         f"Vstage held 0 dc {vdd / 2:.4f}",
-        *held_inputs(inputs),
+        *held_inputs(plan["switching"], plan["levels"]),
         f".options rshunt={HELD_RSHUNT:g}",
         ".control",
         f"dc Vstage 0 {vdd:.4f} {SWEEP_STEP}",
-        f"wrdata sweep.txt v({output})",
+        f"wrdata sweep.txt {plan['probe']}",
         "quit", ".endc", ".end"]
     return "\n".join(text) + "\n"
 
 
-def stage_noise_deck(run, block, output, inputs, trip):
-    """Output noise of one stage with its inputs held at the trip point."""
+def stage_noise_deck(run, block, plan):
+    """Output noise of one stage with its switching input held at the trip or balance point."""
     lines, _, _ = edge_instance(run, block, static=True)
-    text = edge_header(run, f"{block} stage {output} noise") + lines + [
-        f"Vstage held 0 dc {trip:.5f} ac 1",
-        *held_inputs(inputs),
+    text = edge_header(run, f"{block} stage {plan['node']} noise") + lines + [
+        f"Vstage held 0 dc {plan['trip']:.5f} ac 1",
+        *held_inputs(plan["switching"], plan["levels"]),
         f".options rshunt={HELD_RSHUNT:g}",
         ".control",
-        f"noise v({output}) Vstage dec 10 {EDGE_NOISE_BAND[0]:g} {EDGE_NOISE_BAND[1]:g}",
+        "op",
+        f"wrdata level.txt {plan['probe']}",
+        f"noise {plan['probe']} Vstage dec 10 {EDGE_NOISE_BAND[0]:g} {EDGE_NOISE_BAND[1]:g}",
         "setplot noise1",
         "wrdata noise.txt onoise_spectrum",
         "quit", ".endc", ".end"]
@@ -590,79 +604,183 @@ def stage_noise_deck(run, block, output, inputs, trip):
 
 
 def block_stages(run, block):
-    lines, nets, prefix = edge_instance(run, block, static=True)
+    """Leaf elements and channel-connected stages of one edge block."""
+    _, nets, prefix = edge_instance(run, block, static=True)
     text = run["netlist"].read_text() + (ROOT / "circuits" / "divider.spice").read_text()
     elements = noise.flat_elements(text, block, prefix, nets)
-    stages = noise.stages_toward(elements, noise.inverter_stages(elements),
-                                 EDGE_OUTPUTS[block], ("0", "vdd"), EDGE_STARTS[block])
+    stages = noise.channel_stages(elements, RAILS, EDGE_OUTPUTS[block])
     if not stages:
-        raise spice.SimulationError(f"no inverter stage found in {block}")
-    return stages
+        raise spice.SimulationError(f"no stage found in {block}")
+    return elements, stages
+
+
+def cmos_plan(stage, output, waves, vdd):
+    """Switching input and held levels of a static or clocked CMOS stage.
+
+    The input that toggles most among those with a static arc is timed. An
+    input that toggles as often but reaches the output only while it floats
+    has no DC point, so it is reported and left out.
+    """
+    kind = noise.cmos_kind(stage, output, RAILS)
+    counts = {node: noise.toggles(waves[node], TOGGLE_SWING) for node in stage["inputs"]}
+    moving = [node for node in stage["inputs"] if counts[node]]
+    arcs = {node: noise.logic_arc(stage, output, node, RAILS) for node in moving}
+    static = [node for node in moving if arcs[node][0] == "static"]
+    if static:
+        switching = max(static, key=lambda node: counts[node])
+        levels = arcs[switching][1]
+        skipped = [node for node in moving if arcs[node][0] == "dynamic"
+                   and counts[node] >= counts[switching]]
+        follow = [switching]
+    elif any(arc == "dynamic" for arc, _ in arcs.values()):
+        return {"node": output, "kind": kind, "skipped": [node for node in moving
+                                                          if arcs[node][0] == "dynamic"],
+                "follow": moving, "left_out": True}
+    else:
+        raise ValueError(f"no switching input moves the stage at {output}")
+    return {"node": output, "probe": f"v({output})", "kind": kind, "switching": [switching],
+            "levels": {node: vdd if high else 0.0 for node, high in levels.items()},
+            "sweep": True, "skipped": skipped, "follow": follow, "left_out": False}
+
+
+def pair_plan(stage, waves):
+    """Balance point of a differential pair stage.
+
+    The data pair that toggles most is held at its own common mode. Every
+    other data input keeps its median level, the tail that feeds the timed
+    pair is held at its highest level and every other tail at its lowest, so
+    a latch tracks with its keeper off.
+    """
+    tails = noise.tails(stage, RAILS)
+    data = [node for node in stage["inputs"] if node not in tails]
+    moving = {node: waves[node] for node in data if noise.toggles(waves[node], TOGGLE_SWING)}
+    pairs = noise.complementary_pairs(moving)
+    if not pairs:
+        raise ValueError(f"pair stage at {' '.join(stage['outputs'])} has no moving input pair")
+    switching = max(pairs, key=lambda ab: noise.toggles(waves[ab[0]] - waves[ab[1]], TOGGLE_SWING))
+    levels = {node: float(np.median(waves[node])) for node in data if node not in switching}
+    for gate, reached in tails.items():
+        if not noise.toggles(waves[gate], TOGGLE_SWING):
+            levels[gate] = float(np.median(waves[gate]))
+        elif set(switching) & set(reached):
+            levels[gate] = float(np.max(waves[gate]))
+        else:
+            levels[gate] = float(np.min(waves[gate]))
+    kind, outputs = noise.pair_kind(stage), stage["outputs"]
+    balance = float(np.median((waves[switching[0]] + waves[switching[1]]) / 2))
+    return {"node": ",".join(outputs), "probe": f"v({','.join(outputs)})",
+            "kind": kind, "switching": list(switching),
+            "levels": levels, "sweep": False, "trip": balance, "skipped": [],
+            "follow": list(switching), "outputs": outputs, "left_out": False}
 
 
 def edge_noise(run, block, folder):
-    """Edge jitter of one block, the rss of its switching inverter stages.
+    """Edge jitter of one block, the rss of the stages on its timing path.
 
-    Each stage is held with its inputs at the trip point, so that the stages
-    before it add nothing through the chain's small-signal gain, and its
-    output noise is divided by the slope of the slower edge at mid-rail. A
-    node with a keeper has every driving input held, which opens the latch.
+    Each stage is held with its switching input at the trip point (CMOS) or
+    balance point (pairs), so that the stages before it add nothing through
+    the chain's small-signal gain, and its output noise is divided by the
+    slope of the slower edge at the same level in the block's transient.
     """
     vdd = run["vdd"]
-    stages = noise.drivers(block_stages(run, block))
-    outputs = sorted(stages)
-    spice.run(edge_transient_deck(run, block, outputs), folder, "edges")
-    data = spice.read_wrdata(folder / "edges.txt", outputs)
+    elements, stages = block_stages(run, block)
+    probes = sorted({node for stage in stages for node in stage["outputs"] + stage["inputs"]}
+                    - set(RAILS))
+    spice.run(edge_transient_deck(run, block, probes), folder, "edges")
+    data = spice.read_wrdata(folder / "edges.txt", probes)
     skip = {"buffer": BUFFER_SKIP, "divider": DIVIDER_SKIP, "pfd": PFD_SKIP}[block]
     late = data["time"] >= skip
+    time = data["time"][late]
+    waves = {node: data[node][late] for node in probes}
 
-    # Keep the stages that switch
-    slopes = {}
-    for output in outputs:
-        found = noise.crossing_slopes(data["time"][late], data[output][late], vdd / 2)
-        if np.any(found > 0) and np.any(found < 0):
-            slopes[output] = noise.slower_edge(found)
-    still = [output for output in outputs if output not in slopes]
+    # Walk back from the outputs, one plan a stage
+    plans, still = {}, []
+
+    def follow(stage, output):
+        key = tuple(stage["nodes"])
+        if key in plans or output in still:
+            return []
+        if stage["kind"] == "cmos":
+            slopes = noise.crossing_slopes(time, waves[output], vdd / 2)
+            if not (np.any(slopes > 0) and np.any(slopes < 0)):
+                still.append(output)
+                return []
+            plan = cmos_plan(stage, output, waves, vdd)
+            plan["slope"] = noise.slower_edge(slopes)
+        else:
+            plan = pair_plan(stage, waves)
+        plans[key] = plan
+        return plan["follow"]
+
+    path = noise.timing_path(elements, stages, EDGE_OUTPUTS[block], RAILS, follow,
+                             EDGE_STARTS[block])
+    spice.progress(f"model: {block} timing path {' '.join(node for node, _ in path)}")
     if still:
         spice.progress(f"model: {block} stages that never switch, left out: {' '.join(still)}")
+    for plan in plans.values():
+        for node in plan["skipped"]:
+            spice.progress(f"model: {block} {plan['node']}: the edge from {node} reaches the node "
+                           f"only while it floats or both networks drive it, which has no DC "
+                           f"point, so it is left out")
 
     # A stopped output has no edge to time, so the block's term stays undecided
-    stuck = set(EDGE_OUTPUTS[block]) & set(still)
+    stuck = [node for node in EDGE_OUTPUTS[block] if node in still]
     if stuck:
         return {"error": f"{block} output {' '.join(sorted(stuck))} does not switch"}
 
-    # Find each trip point, then the noise there
-    places = {output: folder / f"stage{index}" for index, output in enumerate(slopes)}
-    spice.run_many([(stage_sweep_deck(run, block, output, stages[output]), place, "sweep")
-                    for output, place in places.items()])
-    trips = {}
-    for output, place in places.items():
-        sweep = spice.read_wrdata(place / "sweep.txt", ["out"])
-        trips[output] = noise.trip_point(sweep["time"], sweep["out"], vdd / 2)
-    spice.run_many([(stage_noise_deck(run, block, output, stages[output], trips[output]), place,
-                     "noise") for output, place in places.items()])
+    # Find each CMOS trip point, then the noise there
+    timed = [key for key in plans if not plans[key]["left_out"]]
+    places = {key: folder / f"stage{index}" for index, key in enumerate(timed)}
+    spice.run_many([(stage_sweep_deck(run, block, plans[key]), place, "sweep")
+                    for key, place in places.items() if plans[key]["sweep"]])
+    for key, place in places.items():
+        plan = plans[key]
+        if plan["sweep"]:
+            sweep = spice.read_wrdata(place / "sweep.txt", ["out"])
+            plan["trip"] = noise.trip_point(sweep["time"], sweep["out"], vdd / 2)
+    spice.run_many([(stage_noise_deck(run, block, plans[key]), place, "noise")
+                    for key, place in places.items()])
     rows = []
-    for output, place in places.items():
+    for key, place in places.items():
+        plan = plans[key]
+        if not plan["sweep"]:
+            plan["slope"] = pair_slope(plan, time, waves, place)
         table = np.loadtxt(place / "noise.txt", ndmin=2)
         if table.shape[1] != 2 or table.shape[0] < 10:
             raise spice.SimulationError(f"{place / 'noise.txt'} has the wrong shape")
         f, density = table[:, 0], table[:, 1] ** 2
-        sigma, _ = noise.edge_timing(f, density, slopes[output], F_REF / 2, NOISE_FREQS)
-        rows.append({"node": output, "trip": trips[output], "slope": slopes[output],
-                     "f": f, "density": density, "sigma": sigma})
-        spice.progress(f"model: {block} {output}: trip {trips[output]:.3f} V, "
-                       f"slope {slopes[output] / 1e9:.1f} V/ns, "
-                       f"noise {np.sqrt(np.trapezoid(density, f)) * 1e3:.2f} mV, "
+        rolloff = ROLLOFF if plan["sweep"] else PAIR_ROLLOFF
+        sigma, _ = noise.edge_timing(f, density, plan["slope"], F_REF / 2, NOISE_FREQS, rolloff)
+        rows.append({**plan, "f": f, "density": density, "sigma": sigma, "rolloff": rolloff})
+        total = np.trapezoid(density, f)
+        top = f >= f[-1] / 10
+        spice.progress(f"model: {block} {plan['node']} ({plan['kind']}, from "
+                       f"{' '.join(plan['switching'])}): "
+                       f"{'trip' if plan['sweep'] else 'balance'} {plan['trip']:.3f} V, "
+                       f"slope {plan['slope'] / 1e9:.1f} V/ns, noise {np.sqrt(total) * 1e3:.2f} mV "
+                       f"({np.trapezoid(density[top], f[top]) / total:.0%} in the top decade), "
                        f"edge {sigma * 1e15:.1f} fs")
     total = float(np.sqrt(sum(row["sigma"] ** 2 for row in rows)))
     return {"sigma": total, "stages": rows}
+
+
+def pair_slope(plan, time, waves, place):
+    """Slope of a pair stage's output where it crosses its balance level."""
+    if len(plan["outputs"]) == 2:
+        p, n = plan["outputs"]
+        return noise.slower_edge(noise.crossing_slopes(time, waves[p] - waves[n], 0.0))
+    level = np.loadtxt(place / "level.txt", ndmin=2)
+    if level.shape != (1, 2):
+        raise spice.SimulationError(f"{place / 'level.txt'} has the wrong shape")
+    return noise.slower_edge(noise.crossing_slopes(time, waves[plan["outputs"][0]], level[0, 1]))
 
 
 def edge_train_noise(edges, nyquist):
     """Timing noise in s^2/Hz of a block's edges, its stages added."""
     total = np.zeros_like(NOISE_FREQS)
     for row in edges["stages"]:
-        total += noise.edge_timing(row["f"], row["density"], row["slope"], nyquist, NOISE_FREQS)[1]
+        total += noise.edge_timing(row["f"], row["density"], row["slope"], nyquist, NOISE_FREQS,
+                                   row["rolloff"])[1]
     return total
 
 
@@ -860,8 +978,8 @@ def rows(run, parameters):
                                                 for name in sources])
         jitters[n] = {name: loop.rms_jitter(NOISE_FREQS, density, n * F_REF, *JITTER_BAND)
                       for name, density in sources.items()}
-    spice.progress("model: the PFD, divider and buffer terms hold their static inverter stages; "
-                   "the flops, CML latches and TSPC clocked stages are not estimated")
+    spice.progress("model: the PFD, divider and buffer terms hold every stage on their timing "
+                   "paths that has a DC point; the edges listed above without one are not estimated")
     worst = max(RATIOS, key=lambda n: jitters[n]["total"])
     for name, value in jitters[worst].items():
         if name != "total":

@@ -1,5 +1,6 @@
 """Oscillator sensitivity and noise sources"""
 
+import itertools
 import re
 
 import numpy as np
@@ -192,56 +193,244 @@ def _mos(elements):
             yield (*nodes, "n" if "nmos" in model else "p")
 
 
-def inverter_stages(elements):
-    """(input, output) of every static inverter, an NMOS and a PMOS on one gate and drain.
+RESISTORS = ("r", "rppd", "rsil", "rhigh")
+CAPACITORS = ("c", "cap_cmim")
 
-    Only devices with source on bulk count, so stacked and clocked stages and
-    pass gates are left out.
+
+def channel_stages(elements, rails, outputs=()):
+    """Stages of an instance, each a group of MOS devices joined through their channels.
+
+    rails maps each supply node to its logic level. A stage's outputs are its
+    nodes that drive a gate of another stage, or that are in outputs. A stage
+    with two devices of one type on a common source and different drains holds
+    a differential pair (kind pair); the others are CMOS logic (kind cmos).
     """
-    pulls = {"n": set(), "p": set()}
-    for drain, gate, source, bulk, kind in _mos(elements):
-        if source == bulk and drain != gate:
-            pulls[kind].add((gate, drain))
-    return sorted(pulls["n"] & pulls["p"], key=lambda stage: stage[1])
+    devices = list(_mos(elements))
+    parent = {}
 
+    def root(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
 
-def drivers(stages):
-    """Inputs of the inverters that drive each output, for a keeper or a merged pair."""
-    found = {}
-    for source, output in stages:
-        found.setdefault(output, []).append(source)
-    return {output: sorted(set(inputs)) for output, inputs in found.items()}
+    # Join the channel nodes
+    for drain, _, source, _, _ in devices:
+        ends = [node for node in (drain, source) if node not in rails]
+        for node in ends:
+            parent.setdefault(node, node)
+        if len(ends) == 2:
+            parent[root(ends[0])] = root(ends[1])
+    groups = {}
+    for device in devices:
+        ends = [node for node in (device[0], device[2]) if node not in rails]
+        if ends:
+            groups.setdefault(root(ends[0]), []).append(device)
 
-
-def stages_toward(elements, stages, outputs, rails, starts=()):
-    """The stages whose output reaches one of outputs.
-
-    A gate reaches its device's drain and source, and a channel, resistor or
-    capacitor joins its two ends. Rails join nothing, and the search stops at
-    starts, the nodes that launch the edge.
-    """
-    rails = set(rails)
-    links = {}
-    for drain, gate, source, _, _ in _mos(elements):
-        links.setdefault(drain, set()).update((gate, source))
-        links.setdefault(source, set()).update((gate, drain))
+    # Find which groups each node reaches, by a gate or through a resistor or capacitor
+    users = {}
+    for key, members in groups.items():
+        for device in members:
+            users.setdefault(device[1], set()).add(key)
     for model, nodes in elements:
-        if model in ("r", "c", "rppd", "rsil", "rhigh", "cap_cmim") and len(nodes) >= 2:
+        if model in RESISTORS + CAPACITORS and len(nodes) >= 2 and not set(nodes[:2]) & set(rails):
+            for a, b in (nodes[:2], nodes[1::-1]):
+                users.setdefault(a, set()).add(("coupled", b))
+
+    stages = []
+    for key, members in groups.items():
+        nodes = sorted({node for device in members for node in (device[0], device[2])} - set(rails))
+        driven = [node for node in nodes
+                  if node in outputs or users.get(node, set()) - {key} - {("coupled", other)
+                                                                           for other in nodes}]
+        inputs = sorted({device[1] for device in members} - set(nodes) - set(rails))
+        pair = any(a[4] == b[4] and a[2] == b[2] and a[2] not in rails and a[0] != b[0]
+                   for index, a in enumerate(members) for b in members[index + 1:])
+        stages.append({"devices": members, "nodes": nodes, "outputs": driven, "inputs": inputs,
+                       "kind": "pair" if pair else "cmos"})
+    return sorted(stages, key=lambda stage: stage["nodes"])
+
+
+def pulled(stage, node, values, rails):
+    """Whether node reaches a high rail and a low rail through conducting devices."""
+    levels = {**values, **rails}
+    reached, todo, up, down = set(), [node], False, False
+    while todo:
+        here = todo.pop()
+        if here in reached:
+            continue
+        reached.add(here)
+        for drain, gate, source, _, kind in stage["devices"]:
+            if here not in (drain, source) or levels[gate] != (kind == "n"):
+                continue
+            other = source if here == drain else drain
+            if other in rails:
+                up, down = up or rails[other], down or not rails[other]
+            else:
+                todo.append(other)
+    return up, down
+
+
+def logic_arc(stage, output, switching, rails):
+    """How a CMOS stage passes an edge from switching to output.
+
+    Returns ("static", levels) with the other inputs' logic levels for the
+    first setting in which exactly one network drives the output at both
+    levels of switching, ("dynamic", levels) where the edge only reaches a
+    floating or fought output, or (None, None) where switching cannot move it.
+    """
+    if any(device[1] in stage["nodes"] for device in stage["devices"]):
+        raise ValueError(f"stage at {output} drives its own gate")
+    if switching not in stage["inputs"]:
+        raise ValueError(f"{switching} is no input of the stage at {output}")
+    others = [node for node in stage["inputs"] if node != switching]
+    dynamic = None
+    for setting in itertools.product((True, False), repeat=len(others)):
+        levels = dict(zip(others, setting))
+        states = [pulled(stage, output, {**levels, switching: level}, rails)
+                  for level in (False, True)]
+        if states[0] == states[1]:
+            continue
+        if all(up != down for up, down in states):
+            return "static", levels
+        dynamic = dynamic or levels
+    return ("dynamic", dynamic) if dynamic is not None else (None, None)
+
+
+def cmos_kind(stage, output, rails):
+    """inverter, gate (one network drives output for every input) or clocked."""
+    if stage["kind"] != "cmos" or stage["outputs"] != [output]:
+        raise ValueError(f"stage with outputs {' '.join(stage['outputs'])} is no CMOS stage "
+                         f"with the one output {output}")
+    if any(device[1] in stage["nodes"] for device in stage["devices"]):
+        raise ValueError(f"stage at {output} drives its own gate")
+    if len(stage["inputs"]) == 1:
+        return "inverter"
+    for setting in itertools.product((True, False), repeat=len(stage["inputs"])):
+        up, down = pulled(stage, output, dict(zip(stage["inputs"], setting)), rails)
+        if up == down:
+            return "clocked"
+    return "gate"
+
+
+def pair_kind(stage):
+    """cml for a pair stage with a differential output, pair for a single-ended one."""
+    if stage["kind"] != "pair" or len(stage["outputs"]) not in (1, 2):
+        raise ValueError(f"stage with outputs {' '.join(stage['outputs']) or 'none'} is no pair "
+                         f"stage with one or two outputs")
+    return "cml" if len(stage["outputs"]) == 2 else "pair"
+
+
+def tails(stage, rails):
+    """Gate of each device that joins a pair stage to a rail, with the inputs its current reaches.
+
+    The walk from the device's inner node stops at the stage's outputs, so a
+    clocked latch's track device reaches its data inputs and its hold device
+    reaches only the keeper.
+    """
+    found = {}
+    for drain, gate, source, _, _ in stage["devices"]:
+        if gate in stage["nodes"] or (drain in rails) == (source in rails):
+            continue
+        reached, todo, gates = set(), [source if drain in rails else drain], set()
+        while todo:
+            here = todo.pop()
+            if here in reached or here in rails:
+                continue
+            reached.add(here)
+            if here in stage["outputs"]:
+                continue
+            for other in stage["devices"]:
+                if here in (other[0], other[2]) and other[1] != gate:
+                    gates.add(other[1])
+                    todo += [other[0], other[2]]
+        found[gate] = sorted(gates & set(stage["inputs"]))
+    return found
+
+
+def coupled_sources(elements, node, rails):
+    """Nodes joined to node through resistors and capacitors, rails left out."""
+    links = {}
+    for model, nodes in elements:
+        if model in RESISTORS + CAPACITORS and len(nodes) >= 2:
             a, b = nodes[:2]
             links.setdefault(a, set()).add(b)
             links.setdefault(b, set()).add(a)
-    missing = (set(outputs) | set(starts)) - set(links)
-    if missing:
-        raise ValueError(f"no output {' '.join(sorted(missing))} in the netlist")
-    reached, todo = set(), [node for node in outputs if node not in rails]
+    reached, todo = set(), [node]
     while todo:
-        node = todo.pop()
-        if node in reached:
+        here = todo.pop()
+        if here in reached or here in rails:
             continue
-        reached.add(node)
-        if node not in starts:
-            todo += [other for other in links.get(node, ()) if other not in rails]
-    return [stage for stage in stages if stage[1] in reached]
+        reached.add(here)
+        todo += links.get(here, ())
+    return reached - {node}
+
+
+def timing_path(elements, stages, outputs, rails, follow, starts=()):
+    """Stages that set the edges of outputs, walked back through the inputs that follow names.
+
+    follow(stage, output) gives the inputs through which the edge at output
+    arrives. An input that no stage drives is traced through resistors and
+    capacitors to the stages that couple into it. The walk stops at starts,
+    whose own stages are not counted. Returns (output, stage) in walk order.
+    """
+    driver = {}
+    for stage in stages:
+        for node in stage["outputs"]:
+            driver[node] = stage
+    nodes = {node for stage in stages for node in stage["nodes"] + stage["inputs"]}
+    missing = (set(outputs) | set(starts)) - nodes
+    if missing:
+        raise ValueError(f"no node {' '.join(sorted(missing))} in the netlist")
+    path, seen, todo = [], set(), list(outputs)
+    while todo:
+        node = todo.pop(0)
+        if node in seen or node in starts or node in rails:
+            continue
+        seen.add(node)
+        if node in driver:
+            path.append((node, driver[node]))
+            todo += follow(driver[node], node)
+        else:
+            todo += sorted(other for other in coupled_sources(elements, node, rails)
+                           if other in driver)
+    return path
+
+
+def toggles(v, swing):
+    """Crossings of a waveform's own mid level, none where it moves less than swing."""
+    v = np.asarray(v, dtype=float)
+    if v.ndim != 1 or v.size < 2 or not np.all(np.isfinite(v)):
+        raise ValueError("need a finite 1-D waveform of two samples or more")
+    low, high = float(np.min(v)), float(np.max(v))
+    if high - low < swing:
+        return 0
+    above = v > (low + high) / 2
+    return int(np.count_nonzero(above[1:] != above[:-1]))
+
+
+def complementary_pairs(waveforms):
+    """Pairs of waveforms that move against each other, the most opposed first.
+
+    Every waveform must find a partner whose correlation with it is below -0.5.
+    """
+    names = sorted(waveforms)
+    if len(names) % 2:
+        raise ValueError(f"odd number of differential inputs: {' '.join(names)}")
+    data = np.array([np.asarray(waveforms[name], dtype=float) for name in names])
+    if np.any(np.std(data, axis=1) == 0):
+        raise ValueError("a differential input does not move")
+    correlation = np.corrcoef(data)
+    pairs, left = [], set(range(len(names)))
+    while left:
+        order = sorted(left)
+        a, b = min(((a, b) for a in order for b in order if a < b),
+                   key=lambda ab: correlation[ab])
+        if correlation[a, b] > -0.5:
+            raise ValueError(f"{names[a]} and {names[b]} do not move against each other")
+        pairs.append((names[a], names[b]))
+        left -= {a, b}
+    return pairs
 
 
 def crossing_slopes(time, v, level):

@@ -336,39 +336,49 @@ def chain_elements(text=None):
     return noise.flat_elements(text or CHAIN.read_text(), "chain", "xc", {"vss": "0"})
 
 
-def test_inverters_of_a_nested_chain():
-    print("inverters of the edge chain")
-    stages = noise.inverter_stages(chain_elements())
-    assert stages == [("in", "xc.clk"), ("in", "xc.mid"), ("xc.gate", "xc.second"),
-                      ("inb", "xc.spare")]
+RAILS = {"vdd": True, "0": False}
 
 
-def test_only_stages_that_reach_the_output_count():
-    print("stages toward out")
+def test_stages_of_a_nested_chain():
+    print("channel stages of the edge chain")
+    stages = noise.channel_stages(chain_elements(), RAILS, ["out"])
+    found = {tuple(stage["outputs"]): (stage["kind"], stage["inputs"]) for stage in stages}
+    assert found == {("out",): ("cmos", ["xc.clk", "xc.second"]), ("xc.clk",): ("cmos", ["in"]),
+                     ("xc.mid",): ("cmos", ["in"]), ("xc.second",): ("cmos", ["xc.gate"]),
+                     (): ("cmos", ["inb"])}
+
+
+def test_walk_reaches_through_the_coupling_cap():
+    print("every input followed from out")
     elements = chain_elements()
-    stages = noise.stages_toward(elements, noise.inverter_stages(elements), ["out"], ["0", "vdd"])
-    assert stages == [("in", "xc.clk"), ("in", "xc.mid"), ("xc.gate", "xc.second")]
-    spare = noise.stages_toward(elements, noise.inverter_stages(elements), ["xc.spare"],
-                                ["0", "vdd"])
-    assert spare == [("inb", "xc.spare")]
+    stages = noise.channel_stages(elements, RAILS, ["out"])
+    path = noise.timing_path(elements, stages, ["out"], RAILS, lambda stage, node: stage["inputs"])
+    assert [node for node, _ in path] == ["out", "xc.clk", "xc.second", "xc.mid"]
 
 
-def test_the_search_stops_at_the_launching_node():
-    print("stages toward out from second")
+def test_walk_follows_only_the_named_inputs():
+    print("static arcs followed from out")
     elements = chain_elements()
-    stages = noise.stages_toward(elements, noise.inverter_stages(elements), ["out"], ["0", "vdd"],
-                                 ["xc.second"])
-    assert stages == [("in", "xc.clk"), ("xc.gate", "xc.second")]
+    stages = noise.channel_stages(elements, RAILS, ["out"])
+
+    def static(stage, node):
+        return [name for name in stage["inputs"]
+                if noise.logic_arc(stage, node, name, RAILS)[0] == "static"]
+
+    path = noise.timing_path(elements, stages, ["out"], RAILS, static)
+    assert [node for node, _ in path] == ["out", "xc.second", "xc.mid"]
+
+
+def test_the_walk_stops_at_the_launching_node():
+    print("stages toward out up to second")
+    elements = chain_elements()
+    stages = noise.channel_stages(elements, RAILS, ["out"])
+    path = noise.timing_path(elements, stages, ["out"], RAILS, lambda stage, node: stage["inputs"],
+                             ["xc.second"])
+    assert [node for node, _ in path] == ["out", "xc.clk"]
     with pytest.raises(ValueError):
-        noise.stages_toward(elements, noise.inverter_stages(elements), ["out"], ["0", "vdd"],
-                            ["xc.nowhere"])
-
-
-def test_drivers_hold_a_keeper_with_its_stage():
-    print("keeper pair")
-    stages = [("neg8", "neg9"), ("pos9", "neg9"), ("neg9", "pos9"), ("pos8", "pos9"), ("a", "b")]
-    assert noise.drivers(stages) == {"neg9": ["neg8", "pos9"], "pos9": ["neg9", "pos8"],
-                                     "b": ["a"]}
+        noise.timing_path(elements, stages, ["out"], RAILS, lambda stage, node: stage["inputs"],
+                          ["xc.nowhere"])
 
 
 def test_broken_chains_fail():
@@ -378,8 +388,108 @@ def test_broken_chains_fail():
     with pytest.raises(ValueError):
         chain_elements(text.replace("xfirst in mid vdd vss inverter", "xfirst in mid vdd inverter"))
     elements = chain_elements()
+    stages = noise.channel_stages(elements, RAILS, ["out"])
     with pytest.raises(ValueError):
-        noise.stages_toward(elements, noise.inverter_stages(elements), ["outx"], ["0", "vdd"])
+        noise.timing_path(elements, stages, ["outx"], RAILS, lambda stage, node: stage["inputs"])
+
+
+# Stage kinds
+
+KINDS = Path(__file__).parent / "cases" / "edge_stages.spice"
+
+
+def kind_stages(text=None):
+    elements = noise.flat_elements(text or KINDS.read_text(), "kinds", "xk", {"vss": "0"})
+    return {tuple(stage["outputs"]): stage
+            for stage in noise.channel_stages(elements, RAILS, ["out"])}
+
+
+def test_nand_inverter_and_clocked_stages():
+    print("NAND, inverter and TSPC stages")
+    stages = kind_stages()
+    nand, inverter = stages[("xk.n1",)], stages[("xk.n1b",)]
+    first, second = stages[("xk.xtspc.y",)], stages[("out",)]
+    assert [noise.cmos_kind(stage, stage["outputs"][0], RAILS)
+            for stage in (nand, inverter, first, second)] == ["gate", "inverter", "clocked",
+                                                              "clocked"]
+    assert noise.logic_arc(nand, "xk.n1", "a", RAILS) == ("static", {"b": True})
+    assert noise.logic_arc(nand, "xk.n1", "b", RAILS) == ("static", {"a": True})
+
+
+def test_tspc_stages_time_their_clock_and_data_arcs():
+    print("TSPC precharge and output stages")
+    stages = kind_stages()
+    first, second = stages[("xk.xtspc.y",)], stages[("out",)]
+    assert noise.logic_arc(first, "xk.xtspc.y", "clk", RAILS) == ("static", {"xk.s1": True})
+    assert noise.logic_arc(first, "xk.xtspc.y", "xk.s1", RAILS) == ("dynamic", {"clk": True})
+    assert noise.logic_arc(second, "out", "xk.xtspc.y", RAILS) == ("static", {"clk": True})
+    assert noise.logic_arc(second, "out", "clk", RAILS) == ("dynamic", {"xk.xtspc.y": True})
+
+
+def test_cml_latch_and_mirror_pair():
+    print("CML latch and pair with mirror load")
+    stages = kind_stages()
+    latch, sense = stages[("xk.ln", "xk.lp")], stages[("xk.s1",)]
+    assert latch["kind"] == sense["kind"] == "pair"
+    assert noise.pair_kind(latch) == "cml" and noise.pair_kind(sense) == "pair"
+    assert latch["inputs"] == ["ckn", "ckp", "xk.n1", "xk.n1b"]
+    assert noise.tails(latch, RAILS) == {"ckp": ["xk.n1", "xk.n1b"], "ckn": []}
+    assert sense["inputs"] == ["xk.ln", "xk.lp"] and noise.tails(sense, RAILS) == {}
+
+
+def test_unknown_structures_fail():
+    print("pass gate between two driven nodes, a stage on its own gate, a pair as CMOS")
+    text = KINDS.read_text().replace(
+        "XCcouple out far", "XMbridge n1b vdd n1 vss sg13_lv_nmos w=1u l=0.13u\nXCcouple out far")
+    bridged = kind_stages(text)[("xk.n1", "xk.n1b")]
+    with pytest.raises(ValueError):
+        noise.cmos_kind(bridged, "xk.n1", RAILS)
+    looped = kind_stages(KINDS.read_text().replace("XMinvn n1b n1 vss", "XMinvn n1b n1b vss"))
+    stage = looped[("xk.n1b",)]
+    with pytest.raises(ValueError):
+        noise.cmos_kind(stage, "xk.n1b", RAILS)
+    with pytest.raises(ValueError):
+        noise.logic_arc(stage, "xk.n1b", "xk.n1", RAILS)
+    stages = kind_stages()
+    with pytest.raises(ValueError):
+        noise.cmos_kind(stages[("xk.ln", "xk.lp")], "xk.lp", RAILS)
+    with pytest.raises(ValueError):
+        noise.pair_kind(stages[("xk.n1",)])
+    with pytest.raises(ValueError):
+        noise.logic_arc(stages[("xk.n1",)], "xk.n1", "clk", RAILS)
+
+
+# Switching inputs
+
+def test_toggles_of_a_square_and_a_still_node():
+    print("square wave of 5 periods, and 20 mV of ripple")
+    time = np.linspace(0, 5e-9, 5000, endpoint=False)
+    square = np.where((time * 1e9) % 1 < 0.5, 0.0, 1.2)
+    assert noise.toggles(square, 0.1) == 9
+    assert noise.toggles(0.6 + 0.01 * np.sin(2 * np.pi * 1e9 * time), 0.1) == 0
+    with pytest.raises(ValueError):
+        noise.toggles(np.array([0.0, np.nan, 1.0]), 0.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_complementary_pairs_in_either_order(order):
+    print("two differential pairs, names in either order")
+    time = np.linspace(0, 10e-9, 2001)
+    fast, slow = np.sin(2 * np.pi * 1e9 * time), np.sign(np.sin(2 * np.pi * 0.3e9 * time + 0.1))
+    waves = {"dp": fast, "dn": -fast, "sp": 0.9 * slow + 0.2, "sn": -0.9 * slow + 0.2}
+    waves = dict(sorted(waves.items())[::order])
+    assert sorted(noise.complementary_pairs(waves)) == [("dn", "dp"), ("sn", "sp")]
+
+
+def test_inputs_that_do_not_pair_fail():
+    time = np.linspace(0, 10e-9, 2001)
+    wave = np.sin(2 * np.pi * 1e9 * time)
+    with pytest.raises(ValueError):
+        noise.complementary_pairs({"a": wave, "b": -wave, "c": wave})
+    with pytest.raises(ValueError):
+        noise.complementary_pairs({"a": wave, "b": wave})
+    with pytest.raises(ValueError):
+        noise.complementary_pairs({"a": wave, "b": np.zeros_like(wave)})
 
 
 # Edge slopes and trip points
@@ -449,6 +559,18 @@ def test_edge_jitter_of_a_single_pole():
     assert sigma == pytest.approx(np.sqrt(area) / 1e10, rel=1e-4)
     assert noise.edge_timing(f, density, -2e10, 125e6, [1e4])[0] == pytest.approx(sigma / 2,
                                                                                     rel=1e-9)
+
+
+def test_pair_output_with_its_pole_at_5_ghz():
+    print("2e-16 V^2/Hz to a 5 GHz pole over 15 V/ns, band to 100 GHz")
+    f, density = lorentzian(s0=2e-16, pole=5e9)
+    f, density = f[f <= 1e11], density[f <= 1e11]
+    with pytest.raises(ValueError):
+        noise.edge_timing(f, density, 15e9, 125e6, [1e4])
+    sigma, _ = noise.edge_timing(f, density, 15e9, 125e6, [1e4], rolloff=0.3)
+    area = 2e-16 * 5e9 * (np.arctan(20) - np.arctan(2e-7))
+    assert sigma == pytest.approx(np.sqrt(area) / 15e9, rel=1e-3)
+    assert sigma == pytest.approx(66e-15, rel=0.05)
 
 
 def test_edge_train_holds_the_whole_jitter_below_nyquist():
