@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches import model as bench
 from model import loop, noise, plant
 
 F_REF = 250e6
@@ -611,3 +612,52 @@ def test_garbled_edge_noise_fails(change):
         nyquist = 2e11
     with pytest.raises(ValueError):
         noise.edge_timing(f, density, slope, nyquist, [1e4])
+
+
+# Stage plans of the model bench
+
+def square(period, cycles=8, samples=4000, low=0.0, high=1.2, shift=0.0):
+    time = np.linspace(0, cycles * 1e-9, samples, endpoint=False)
+    return np.where(((time / period + shift) % 1) < 0.5, low, high)
+
+
+@pytest.mark.parametrize("fast", ["a", "b"])
+def test_nand_times_the_input_that_toggles_most(fast):
+    print(f"NAND with {fast} toggling twice as often")
+    stage = kind_stages()[("xk.n1",)]
+    slow = "b" if fast == "a" else "a"
+    waves = {fast: square(0.5e-9), slow: square(1e-9)}
+    plan = bench.cmos_plan(stage, "xk.n1", waves, 1.2)
+    assert plan["switching"] == [fast] and plan["levels"] == {slow: 1.2}
+    assert plan["kind"] == "gate" and plan["skipped"] == [] and not plan["left_out"]
+
+
+def test_tspc_output_stage_leaves_its_clock_edge_out():
+    print("TSPC output stage, clock toggling twice as often as y")
+    stage = kind_stages()[("out",)]
+    waves = {"clk": square(0.5e-9), "xk.xtspc.y": square(1e-9)}
+    plan = bench.cmos_plan(stage, "out", waves, 1.2)
+    assert plan["switching"] == ["xk.xtspc.y"] and plan["levels"] == {"clk": 1.2}
+    assert plan["kind"] == "clocked" and plan["skipped"] == ["clk"]
+    with pytest.raises(ValueError):
+        bench.cmos_plan(stage, "out", {"clk": np.zeros(100), "xk.xtspc.y": np.zeros(100)}, 1.2)
+
+
+@pytest.mark.parametrize("track", ["ckp", "ckn"])
+def test_latch_holds_the_track_tail_high_and_the_data_at_balance(track):
+    print(f"CML latch with its track device on {track}")
+    text = KINDS.read_text()
+    if track == "ckn":
+        text = text.replace("XMtrack track ckp", "XMtrack track ckn").replace(
+            "XMhold hold ckn", "XMhold hold ckp")
+    stage = kind_stages(text)[("xk.ln", "xk.lp")]
+    clock = square(0.2e-9, low=0.5, high=1.0)
+    data = square(1e-9, low=0.8, high=1.2, shift=0.1)
+    waves = {"ckp": clock, "ckn": 1.5 - clock, "xk.n1": data, "xk.n1b": 2.0 - data}
+    plan = bench.pair_plan(stage, waves)
+    hold = "ckn" if track == "ckp" else "ckp"
+    assert plan["levels"] == {track: 1.0, hold: 0.5}
+    assert plan["switching"] == ["xk.n1", "xk.n1b"] and plan["trip"] == pytest.approx(1.0)
+    assert plan["kind"] == "cml" and plan["probe"] == "v(xk.ln,xk.lp)"
+    with pytest.raises(ValueError):
+        bench.pair_plan(stage, {**waves, "xk.n1b": data})
