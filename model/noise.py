@@ -367,7 +367,7 @@ def coupled_sources(elements, node, rails):
 
 
 def timing_path(elements, stages, outputs, rails, follow, starts=()):
-    """Stages that set the edges of outputs, walked back through the inputs that follow names.
+    """Stages that set the edges of outputs, walked back from them.
 
     follow(stage, output) gives the inputs through which the edge at output
     arrives. An input that no stage drives is traced through resistors and
