@@ -979,7 +979,8 @@ def rows(run, parameters):
         jitters[n] = {name: loop.rms_jitter(NOISE_FREQS, density, n * F_REF, *JITTER_BAND)
                       for name, density in sources.items()}
     spice.progress("model: the PFD, divider and buffer terms hold every stage on their timing "
-                   "paths that has a DC point; the edges listed above without one are not estimated")
+                   "paths that has a DC point; the edges listed above without one are not "
+                   "estimated")
     worst = max(RATIOS, key=lambda n: jitters[n]["total"])
     for name, value in jitters[worst].items():
         if name != "total":
