@@ -13,7 +13,7 @@ from benches import spice  # noqa: E402
 PERIOD = 4e-9
 EDGE = 50e-12
 SOURCE_OHMS = 50
-HOLD_RELEASE = 2.5e-9
+HOLD_RELEASE = 0.5e-9
 UNIT_CURRENT = 12.5e-6
 REFERENCE_UNITS = 2
 
@@ -30,10 +30,16 @@ GAIN_SHARE = 0.86
 # A pair of runs shares its history with ref and fb aligned and differs only in the fb edge of
 # the measured cycle (late when positive). A constant offset would let vctrl drift by a
 # different amount in each run, and the pump's output conductance would then enter the gain.
-CYCLES = 4
-MEASURED = 4
+# The detector is released before the first edge, so every history cycle pumps. Keep three,
+# because the replica loop and the switch rails carry charge between cycles, and with two the
+# zero of code 31 at 0.35 V moves by 2 ps.
+CYCLES = 3
+MEASURED = 3
 WINDOW_BEFORE = 1e-9
 STEP = 20e-12
+
+# Keep the 10 ps cap, because a coarser one moves the gain share by 1 to 2 %
+MAX_STEP = 10e-12
 
 # Loads on the bias outputs that this bench does not use
 BIAS_LOAD = "sg13_lv_nmos w=4u l=2u ng=2 m=4 as=1.36p ad=0.76p ps=9.36u pd=4.76u"
@@ -67,14 +73,34 @@ def gain_deck(setup, vctrl, code, offset, data_file, probes=("i(Vmeas)", "i(Vire
     setup is the dict of spice.corner(). The deck writes probes with wrdata into data_file,
     by default the pump's output current i(Vmeas) and its reference current i(Viref).
     """
+    return offsets_deck(setup, vctrl, code, [(offset, data_file)], probes)
+
+
+def offsets_deck(setup, vctrl, code, runs, probes=("i(Vmeas)", "i(Viref)")):
+    """Deck as gain_deck with one transient for each (offset, data_file) of runs.
+
+    The runs share one ngspice session and load the kit once. Between them only the fb
+    source is altered, so each run starts from its own operating point as a deck of its own.
+    """
     if not 0 <= code <= 31:
         raise ValueError(f"pump code {code} is outside 0 to 31")
+    if not runs:
+        raise ValueError("a pump deck needs at least one fb offset")
     vdd = setup["vdd"]
+    offset = runs[0][0]
+    late = " and ".join(f"{run_offset * 1e12:.2f}" for run_offset, _ in runs)
     stop = edge_time(MEASURED) + PERIOD - WINDOW_BEFORE
     bits = "".join(control(f"code{k}", f"code{k}", (code >> k) & 1, vdd) for k in range(5))
     forces = "".join(control(name, name, 0, vdd)
                      for name in ("force_low", "force_mid", "force_high"))
-    return f"""* Pump charge at vctrl = {vctrl} V, code {code}, fb {offset * 1e12:.2f} ps late
+    transient = f"tran 1p {stop:.6e} 0 {MAX_STEP:.3g}"
+    written = " ".join(probes)
+    commands = [transient, f"wrdata {runs[0][1]} {written}"]
+    for run_offset, data_file in runs[1:]:
+        commands += [f"alter @vfb[pwl] = [ {fb_wave(vdd, run_offset)} ]", transient,
+                    f"wrdata {data_file} {written}"]
+    commands = "\n".join(commands)
+    return f"""* Pump charge at vctrl = {vctrl} V, code {code}, fb {late} ps late
 .include {setup['header']}
 .include {setup['netlist']}
 
@@ -105,8 +131,7 @@ Xlf vctrl 0 loop_filter
 
 .options method=trap reltol=1e-4
 .control
-tran 1p {stop:.6e} 0 10p
-wrdata {data_file} {' '.join(probes)}
+{commands}
 .endc
 .end
 """
@@ -169,21 +194,21 @@ def gain_deviation(gains, share=GAIN_SHARE):
 def measure(setup, points, tag="pump"):
     """Zero offset (s), gain (A) and unit current (A) at each (code, vctrl) point.
 
-    Two runs a point, at fb offsets of -STEP and +STEP on the measured edge.
+    Two runs a point, at fb offsets of -STEP and +STEP on the measured edge, in one deck.
     """
     folder = setup["dir"]
     offsets = (-STEP, STEP)
-    jobs, names = [], {}
+    jobs = []
     for code, vctrl in points:
-        for side, offset in zip("mp", offsets):
-            name = f"{tag}_{point_name(code, vctrl)}_{side}"
-            names[(code, vctrl, side)] = name
-            jobs.append((gain_deck(setup, vctrl, code, offset, f"{name}.txt"), folder, name))
+        name = f"{tag}_{point_name(code, vctrl)}"
+        runs = [(offset, f"{name}_{side}.txt") for side, offset in zip("mp", offsets)]
+        jobs.append((offsets_deck(setup, vctrl, code, runs), folder, name))
     spice.run_many(jobs)
 
     results = {}
     for code, vctrl in points:
-        data = [spice.read_wrdata(folder / f"{names[(code, vctrl, side)]}.txt", ["current", "reference"])
+        name = f"{tag}_{point_name(code, vctrl)}"
+        data = [spice.read_wrdata(folder / f"{name}_{side}.txt", ["current", "reference"])
                 for side in "mp"]
         unit = unit_current(data[0])
         phase, slope = zero_offset(offsets, [charge(run) for run in data], (8 + code) * unit)

@@ -193,3 +193,77 @@ def test_missing_or_garbled_current_file_fails(tmp_path):
     text.write_text("time current\nabc def\n")
     with pytest.raises(ValueError):
         read_wrdata(text, ["current"])
+
+
+def test_deck_of_two_offsets_alters_only_the_fb_source(tmp_path):
+    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    deck = pump.offsets_deck(setup, 0.6, 16, [(-20e-12, "m.txt"), (20e-12, "p.txt")])
+    lines = deck.splitlines()
+    source = next(line for line in lines if line.startswith("Vfb "))
+    altered = next(line for line in lines if line.startswith("alter "))
+    assert pump.fb_wave(1.2, -20e-12) in source
+    assert altered == f"alter @vfb[pwl] = [ {pump.fb_wave(1.2, 20e-12)} ]"
+    commands = lines[lines.index(".control") + 1:lines.index(".endc")]
+    assert [line.split()[0] for line in commands] == ["tran", "wrdata", "alter", "tran", "wrdata"]
+    assert [line.split()[1] for line in commands if line.startswith("wrdata ")] == ["m.txt", "p.txt"]
+
+
+def test_deck_refuses_no_offsets(tmp_path):
+    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    with pytest.raises(ValueError):
+        pump.offsets_deck(setup, 0.6, 16, [])
+
+
+def test_every_history_cycle_pumps():
+    assert pump.HOLD_RELEASE + pump.EDGE < pump.edge_time(0)
+    assert pump.MEASURED == pump.CYCLES
+
+
+# measurement through the decks
+
+def fake_runs(zero, slope, reversed_files=False):
+    """run_many stand-in that writes a charge of slope times (offset - zero) for each run."""
+    def run_many(jobs):
+        for deck, folder, _ in jobs:
+            files = [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata ")]
+            if reversed_files:
+                files.reverse()
+            for offset, name in zip((-pump.STEP, pump.STEP), files):
+                width = abs(offset - zero)
+                sign = 1 if offset > zero else -1
+                data = pulse_train(width, current=sign * slope, steps=12000)
+                reference = np.full_like(data["time"], 2 * pump.UNIT_CURRENT)
+                np.savetxt(folder / name, np.column_stack(
+                    [data["time"], data["current"], data["time"], reference]))
+    return run_many
+
+
+@pytest.mark.parametrize("zero", [-7e-12, 12e-12])
+def test_measure_solves_each_point_from_its_own_pair(tmp_path, monkeypatch, zero):
+    print(f"pump: measure on written records with the zero at {zero * 1e12:.0f} ps")
+    slope = 0.86 * 24 * pump.UNIT_CURRENT
+    monkeypatch.setattr(pump.spice, "run_many", fake_runs(zero, slope))
+    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice",
+             "dir": tmp_path}
+    results = pump.measure(setup, [(16, 0.35), (16, 0.85)])
+    for phase, found, unit in results.values():
+        assert phase == pytest.approx(zero, abs=0.2e-12)
+        assert found == pytest.approx(slope, rel=0.02)
+        assert unit == pytest.approx(pump.UNIT_CURRENT, rel=1e-6)
+
+
+def test_measure_fails_when_the_pair_is_read_the_wrong_way_round(tmp_path, monkeypatch):
+    slope = 0.86 * 24 * pump.UNIT_CURRENT
+    monkeypatch.setattr(pump.spice, "run_many", fake_runs(-7e-12, slope, reversed_files=True))
+    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice",
+             "dir": tmp_path}
+    with pytest.raises(SimulationError):
+        pump.measure(setup, [(16, 0.6)])
+
+
+def test_measure_fails_when_a_run_writes_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump.spice, "run_many", lambda jobs: None)
+    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice",
+             "dir": tmp_path}
+    with pytest.raises(SimulationError):
+        pump.measure(setup, [(16, 0.6)])
