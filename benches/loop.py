@@ -1,7 +1,8 @@
 """Closed loop in two runs"""
 
-import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,12 +12,12 @@ sys.path.insert(0, str(ROOT))
 
 from benches import model as model_bench  # noqa: E402
 from benches import cal, divider, netcheck, osc, spice  # noqa: E402
-from model import clock, loop as loop_model, measure  # noqa: E402
+from model import clock, loop as loop_model, measure, noise  # noqa: E402
 from model import transistor_run as transistor_run_measure  # noqa: E402
 
 N = 25
 F_REF = 250e6
-# whole-transistor runs: the ratio, and the start error fb minus ref
+# whole-transistor runs: the ratio, and the start error fb minus ref about the settled phase
 TRANSISTOR_RUNS = {"n25": (25, +50e-12), "n24": (24, -50e-12)}
 T_REF = 1 / F_REF
 EDGE = 50e-12
@@ -29,11 +30,17 @@ FB_EDGE_SHARPNESS = 25
 
 # transistor run, started in lock
 TRANSISTOR_CYCLES = 10
+COLUMNS = ["ref", "fb", "vctrl", "zero", "idd", "vtank", "clk"]
 # the held start ends after one reference period and a margin for the first fb edge
 HELD_STOP = T_REF / 2 + 0.2e-9 + T_REF + 0.1e-9
 FB_EDGE_AFTER = T_REF / 2 + 0.2e-9
 # the tank's frequency in the held start is read after its first nanosecond
 HELD_SETTLE = 1.0e-9
+# The varactor bias nodes rectify the tank swing and drift for about 20 ns after a start
+# from the operating point, so the oscillator alone runs first and hands its settled bias to
+# the released run.
+TANK_SETTLE = 30e-9
+TANK_AVERAGE = 10e-9
 # vctrl averaged over about six oscillator periods, so its ripple cancels
 CHARGE_SPAN = 1.0e-9
 POWER_CYCLES = 5
@@ -80,8 +87,11 @@ def stimulus(corner, ref_delay, release):
     return lines
 
 
-def transistor_deck(corner, point, code, ratio, ref_delay, release, stop):
-    """The whole PLL on transistors from its lock point, buffer into the sampler load."""
+def transistor_deck(corner, point, code, ratio, ref_delay, release, stop, tank=None):
+    """The whole PLL on transistors from its lock point, buffer into the sampler load.
+
+    tank maps tank_tuning's inner nets to their start voltages.
+    """
     vdd = corner["vdd"]
     vctrl = point["vctrl"]
     outp, outn = osc.kick(vdd - 0.05, ratio * F_REF, 0.45 * vdd)
@@ -111,6 +121,7 @@ def transistor_deck(corner, point, code, ratio, ref_delay, release, stop):
         "* at their operating point, which is their value in lock.",
         f".ic v(xpll.outp)={outp:.5f} v(xpll.outn)={outn:.5f}",
         f".ic v(vctrl)={vctrl:.5f} v(xpll.xlf.zero)={vctrl:.5f}",
+        *[f".ic v(xpll.xvco.xtank.{net})={value:.5f}" for net, value in sorted((tank or {}).items())],
         *divider.start_lines("xpll.xdiv", vdd),
         *cal.start_lines("xpll.xcnt", 0, vdd, gate_high=True),
         ".options method=trap reltol=1e-3 rshunt=1e10",
@@ -200,14 +211,10 @@ def check_transistors(corner, text=None):
         raise spice.SimulationError(f"the transistor loop holds {len(found)} behavioural element(s)")
 
 
-def cpu():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-
 def simulate(text, folder, name, columns):
-    start = cpu()
+    start = time.monotonic()
     spice.run(text, folder, name)
-    spice.progress(f"{name}: {cpu() - start:.0f} s CPU")
+    spice.progress(f"{Path(folder).name}/{name}: done after {time.monotonic() - start:.0f} s")
     path = Path(folder) / f"{name}.dat"
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != len(columns) + 1:
@@ -220,36 +227,111 @@ def edges(run, name, level, after=0.0):
     return found[found > after]
 
 
-def transistor_run(corner, folder, point, code, ratio, error):
-    """Held start for the divider's phase, then ten reference cycles started in lock.
+def inner_nets(text, cell):
+    """Nets of a subcircuit that are not its ports, from its own element lines."""
+    cells = noise.subcircuits(text)
+    if cell not in cells:
+        raise spice.SimulationError(f"the netlist has no subcircuit {cell}")
+    found = set()
+    for words in cells[cell]["lines"]:
+        kind = words[0][0]
+        if kind == "x":
+            found.update(noise._connections(words)[0])
+        elif kind in "rcl":
+            found.update(words[1:3])
+        elif kind == "m":
+            found.update(words[1:5])
+        else:
+            raise spice.SimulationError(f"{cell}: element {words[0]} is not read here")
+    inner = sorted(found - set(cells[cell]["ports"]) - {"0"})
+    if not inner:
+        raise spice.SimulationError(f"{cell} has no inner nets")
+    return inner
+
+
+def tank_deck(corner, band, vctrl, ratio, nets):
+    """The oscillator alone at one band and vctrl, with the osc bench's load estimates."""
+    vdd = corner["vdd"]
+    outp, outn = osc.kick(vdd - 0.05, ratio * F_REF, 0.45 * vdd)
+    bits_on = {f"band{4 - i}": b for i, b in enumerate(bits(band, 5))}
+    lines = [f"Oscillator bias settling, band {band}, vctrl {vctrl:.4f} V, {corner['name']}",
+             f".include {corner['header']}",
+             f".include {corner['netlist']}",
+             f".include {ROOT / 'circuits' / 'vco.spice'}", "",
+             f"Vdd vdd 0 {vdd}",
+             f"Vctrl vctrlsrc 0 {vctrl:.5f}", "Rctrl vctrlsrc vctrl 50",
+             *[f"V{name} {name}src 0 {vdd * level}\nR{name} {name}src {name} 50"
+               for name, level in bits_on.items()],
+             "Vsingle singlesrc 0 0", "Rsingle singlesrc single 50",
+             "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+             "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+             f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
+             ".options method=trap",
+             f".tran 1p {TANK_SETTLE:.4e} 0 3p",
+             ".control", "set wr_singlescale", "run",
+             "let vtank = v(outp) - v(outn)",
+             "wrdata tank.dat vtank " + " ".join(f"v(xvco.xtank.{net})" for net in nets),
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tank_settle(corner, folder, band, vctrl, ratio):
+    """Settled averages of tank_tuning's inner nets, and the settled over the early frequency.
+
+    The early frequency is read over the same span as in the held start.
+    """
+    nets = inner_nets(Path(corner["netlist"]).read_text(), "tank_tuning")
+    run = simulate(tank_deck(corner, band, vctrl, ratio, nets), folder, "tank", ["vtank", *nets])
+    time = run["time"]
+    late = time >= TANK_SETTLE - TANK_AVERAGE
+    early = measure.frequency(time[time <= HELD_STOP], run["vtank"][time <= HELD_STOP],
+                              skip=HELD_SETTLE)
+    settled = measure.frequency(time[late], run["vtank"][late])
+    return {"nets": {net: float(np.mean(run[net][late])) for net in nets},
+            "drift": settled / early}
+
+
+def held_run(corner, folder, point, code, ratio):
+    """Held start: the divider's first edge and the oscillator's frequency in the whole PLL.
 
     From its preset state the divider's first edges come within one reference
     period, so the held start is short. The oscillator in the whole PLL runs a
     little off the osc bench's curve, because its real loads differ from the
-    bench's estimates, so the held start also measures that offset and the released
-    run starts at the vctrl that cancels it. The reference is placed error ahead of
-    the fb edge found, moved by the frequency change.
+    bench's estimates, so the held start also measures that offset.
     """
     vdd = corner["vdd"]
-    target = ratio * F_REF
-    columns = ["ref", "fb", "vctrl", "zero", "idd", "vtank", "clk"]
     held = simulate(transistor_deck(corner, point, code, ratio, 0.0, None, HELD_STOP),
-                    folder / "held", "loop", columns)
+                    folder / "held", "loop", COLUMNS)
     fb = edges(held, "fb", vdd / 2, FB_EDGE_AFTER)
     if fb.size == 0:
         raise spice.SimulationError("no divider edge while the PFD is held")
-    running = measure.frequency(held["time"], held["vtank"], skip=HELD_SETTLE)
+    return {"fb": fb[0], "running": measure.frequency(held["time"], held["vtank"], skip=HELD_SETTLE)}
 
-    # Start the released run at the vctrl that puts the oscillator on target
-    point = {**point, "vctrl": point["vctrl"] + (target - running) / point["kvco"]}
-    first_fb = fb[0] * running / target
-    first_ref = first_fb - error
+
+def transistor_run(corner, folder, point, code, ratio, held, settled, step):
+    """Ten reference cycles started in lock, step away from the settled phase.
+
+    The run starts at the vctrl that cancels the held start's frequency offset and
+    the oscillator's bias drift after it, with the bias settled, and with the
+    reference placed settled + step ahead of the fb edge found, moved by the
+    frequency change.
+    """
+    vdd = corner["vdd"]
+    target = ratio * F_REF
+    running = held["running"]
+    vctrl = point["vctrl"] + (target - running) / point["kvco"]
+
+    # Settle the oscillator's bias at that vctrl, then take out its drift after the held start
+    bias = tank_settle(corner, folder / "tank", point["band"], vctrl, ratio)
+    point = {**point, "vctrl": vctrl - target * (bias["drift"] - 1) / point["kvco"]}
+    first_fb = held["fb"] * running / target
+    first_ref = first_fb - (settled + step)
     release = first_ref - T_REF / 2
     ref_delay = first_ref - EDGE / 2 - np.floor(first_ref / T_REF) * T_REF
     stop = first_ref + (TRANSISTOR_CYCLES + 0.6) * T_REF
-    text = transistor_deck(corner, point, code, ratio, ref_delay, release, stop)
+    text = transistor_deck(corner, point, code, ratio, ref_delay, release, stop, bias["nets"])
     check_transistors(corner, text)
-    run = simulate(text, folder / "transistor", "loop", columns)
+    run = simulate(text, folder / "transistor", "loop", COLUMNS)
 
     ref = edges(run, "ref", vdd / 2, release)
     fb = edges(run, "fb", vdd / 2, release)
@@ -272,10 +354,12 @@ def transistor_run(corner, folder, point, code, ratio, error):
         duty = clock.clock_duty_pct(t, clk, vdd)
     return {
         "offset_ppm": 1e6 * (running / target - 1), "vctrl": point["vctrl"],
+        "drift_ppm": 1e6 * (bias["drift"] - 1),
         "errors": errors, "counts": counts, "charge": charge, "ratio": ratio,
         "power": -vdd * np.trapezoid(run["idd"][last], t) / (t[-1] - t[0]),
         "swing": swing, "duty": duty,
-        "right": transistor_run_measure.correction_right(errors[0], charge, point["kvco"]),
+        # the correction is judged against the start's distance from the lock point
+        "right": transistor_run_measure.correction_right(errors[0] - settled, charge, point["kvco"]),
     }
 
 
@@ -312,14 +396,14 @@ def fit_curve(volts, freqs, vctrl):
 
 
 def model_response(step, cycles, values, offset):
-    """The model's phase error after a step, settling to the pump bench's static phase offset."""
+    """The model's phase error after a step, settling to the given static phase offset."""
     return offset + loop_model.step_response(step - offset, cycles, **values, f_ref=F_REF)
 
 
 def agreement(measured, step, values, offset):
-    """Largest difference from the model's response to the same step, as a share of the step."""
+    """The run against the model's response to the same step, about the settled phase."""
     predicted = model_response(step, len(measured), values, offset)
-    return float(np.max(np.abs(np.asarray(measured) - predicted)) / abs(step))
+    return measure.agreement(measured, predicted, step - offset)
 
 
 def main():
@@ -339,27 +423,38 @@ def main():
         spice.progress(f"ratio {ratio}: band {point['band']}, vctrl {point['vctrl']:.4f} V, "
                        f"gain {point['kvco'] / 1e6:.1f} MHz/V, pump code {point['code']}")
 
-    spice.progress("transistor runs: ten reference cycles from lock at N = 25 and 24")
-    transistor = {}
-    for name, (ratio, error) in TRANSISTOR_RUNS.items():
-        transistor[name] = transistor_run(corner, folder / name, points[name],
-                                          points[name]["code"], ratio, error)
-        result = transistor[name]
-        spice.progress(f"ratio {ratio}: counts {result['counts'].tolist()}, phase errors (ps) "
+    # Run the settling run and both held starts side by side, since none needs another
+    spice.progress("settling run (200 ps step, behavioural oscillator and divider) and held starts")
+    point = points["n25"]
+    curve = fit_curve(point["volts"], point["freqs"], point["vctrl"])
+    with ThreadPoolExecutor(max_workers=1 + len(TRANSISTOR_RUNS)) as pool:
+        settling = pool.submit(settle_run, corner, folder, point["code"], curve,
+                               parameters["cvctrl"], point["vctrl"])
+        starts = {name: pool.submit(held_run, corner, folder / name, points[name],
+                                    points[name]["code"], ratio)
+                  for name, (ratio, _) in TRANSISTOR_RUNS.items()}
+        settle = settling.result()
+        held = {name: future.result() for name, future in starts.items()}
+
+    # Start the transistor runs a step either side of the loop's settled phase
+    settled = float(np.mean(settle["errors"][-LAST_CYCLES:]))
+    spice.progress(f"settled phase {settled * 1e12:.1f} ps; transistor runs: ten reference "
+                   "cycles from lock at N = 25 and 24")
+    with ThreadPoolExecutor(max_workers=len(TRANSISTOR_RUNS)) as pool:
+        futures = {name: pool.submit(transistor_run, corner, folder / name, points[name],
+                                     points[name]["code"], ratio, held[name], settled, step)
+                   for name, (ratio, step) in TRANSISTOR_RUNS.items()}
+        transistor = {name: future.result() for name, future in futures.items()}
+    for name, result in transistor.items():
+        spice.progress(f"ratio {result['ratio']}: counts {result['counts'].tolist()}, phase errors (ps) "
                        f"{np.round(result['errors'] * 1e12, 1).tolist()}, "
                        f"first charge {result['charge'] * 1e15:.1f} fC")
 
-    spice.progress("settling run: 200 ps step, behavioural oscillator and divider")
-    point = points["n25"]
-    curve = fit_curve(point["volts"], point["freqs"], point["vctrl"])
-    settle = settle_run(corner, folder, point["code"], curve, parameters["cvctrl"],
-                        point["vctrl"])
-
     spice.progress("model against the same steps")
-    # Compare every run about the settling run's settled phase, since the static phase error is
-    # judged by the pump bench's rows and not by the step response
+    # Compare every run about the settled phase, since the static phase error is judged by the
+    # pump bench's rows and by lock_error, not by the step response
     values = model_bench.loop_values(parameters, N)
-    offset = float(np.mean(settle["errors"][-LAST_CYCLES:]))
+    offset = settled
     shares = {"settle": agreement(settle["errors"], PHASE_STEP, values, offset)}
     predicted = model_response(PHASE_STEP, len(settle["errors"]), values, offset)
     np.savetxt(folder / "model_phase_error.csv", predicted, delimiter=",",
@@ -391,6 +486,7 @@ def main():
         spice.figure(f"{name}_pump_code", points[name]["code"], "{:d}")
         spice.figure(f"{name}_vctrl_preset_v", points[name]["vctrl"])
         spice.figure(f"{name}_held_offset_ppm", run["offset_ppm"])
+        spice.figure(f"{name}_bias_drift_ppm", run["drift_ppm"])
         spice.figure(f"{name}_vctrl_start_v", run["vctrl"])
         spice.figure(f"{name}_kvco_lock_mhz_v", points[name]["kvco"] / 1e6)
     spice.figure("vctrl_settled_v", settle["vctrl_final"])

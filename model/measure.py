@@ -190,3 +190,20 @@ def device_stress(waveforms, devices):
     if worst[1] is None:
         raise ValueError("every device has its terminals on one net")
     return worst
+
+
+def agreement(measured, predicted, step):
+    """Largest difference of two phase-error responses, as a share of the step.
+
+    step is the start error's distance from the lock point, the same one that
+    the prediction was given.
+    """
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.ndim != 1 or measured.size == 0 or measured.shape != predicted.shape:
+        raise ValueError("responses are empty or of unequal length")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise ValueError("a response holds a non-finite value")
+    if not np.isfinite(step) or step == 0:
+        raise ValueError("the step must be finite and not zero")
+    return float(np.max(np.abs(measured - predicted)) / abs(step))

@@ -263,3 +263,29 @@ def test_stress_refuses_missing_or_garbled_nets():
         measure.device_stress(good, {})
     with pytest.raises(ValueError):
         measure.device_stress(good, {"d": ["a", "a"]})
+
+
+def test_agreement_is_the_largest_difference_over_the_step():
+    predicted = np.array([50e-12, 40e-12, 30e-12])
+    measured = np.array([50e-12, 44e-12, 31e-12])
+    assert measure.agreement(measured, predicted, 50e-12) == pytest.approx(0.08)
+    assert measure.agreement(measured, predicted, -50e-12) == pytest.approx(0.08)
+
+
+def test_agreement_finds_the_worst_cycle_in_either_order():
+    predicted = np.zeros(4)
+    early = np.array([10e-12, 2e-12, 0.0, 0.0])
+    late = early[::-1]
+    assert measure.agreement(early, predicted, 20e-12) == pytest.approx(0.5)
+    assert measure.agreement(late, predicted, 20e-12) == pytest.approx(0.5)
+
+
+def test_agreement_refuses_garbled_responses():
+    with pytest.raises(ValueError):
+        measure.agreement([1e-12, 2e-12], [1e-12], 50e-12)
+    with pytest.raises(ValueError):
+        measure.agreement([], [], 50e-12)
+    with pytest.raises(ValueError):
+        measure.agreement([np.nan, 1e-12], [0.0, 0.0], 50e-12)
+    with pytest.raises(ValueError):
+        measure.agreement([1e-12], [0.0], 0.0)
