@@ -79,6 +79,8 @@ XRP1 fp fq vss rppd w=0.5u l=25u b=0
 XRP2 fq fr vss rppd w=0.5u l=34.62u b=0
 XRP3 fr vdd vss rppd w=0.5u l=50u b=0
 XCQ fq vss cap_cmim w=10u l=10u
+XCP fp vss cap_cmim w=18u l=18u
+XCR fr vss cap_cmim w=18u l=18u
 Cwfq fq vss 5f
 Cwfr fr vss 2f
 Cwfp fp vss 2f
@@ -91,6 +93,12 @@ XRL0 d ta vss rppd w=0.5u l=25u b=0
 XRL1 ta tb vss rppd w=0.5u l=34.62u b=0
 XRL2 tb tc vss rppd w=0.5u l=46.15u b=0
 XRL3 tc vdd vss rppd w=0.5u l=55.77u b=0
+* A vctrl step pulls every gate along through its varactor, and the taps then took
+* about 10 ns to recover through the ladder, a second slow path from vctrl to frequency.
+* 0.5 pF on each tap holds it while the gate recovers through its own resistor.
+XCTA ta vss cap_cmim w=18u l=18u
+XCTB tb vss cap_cmim w=18u l=18u
+XCTC tc vss cap_cmim w=18u l=18u
 Cwd d vss 2f
 Cwta ta vss 2f
 Cwtb tb vss 2f
@@ -103,8 +111,10 @@ Cwtc tc vss 2f
 * and sits at the varactor source voltage, so its Vgs moves with the varactor
 * threshold and the steps stay in place. The sink mirrors the ladder current.
 * The follower noise adds to vctrl noise, like the filter resistor.
-XMF vdd vctrl vf vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS vf d vss vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* It runs at eight times the ladder current, because vf carries the upper channels and
+* the 150 fF hold cap. At 10 uA its pole sat near 25 MHz and took 5 deg from the loop.
+XMF vdd vctrl vf vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMS vf d vss vss sg13_lv_nmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 XCF vf vss cap_cmim w=10u l=10u
 Cwf vf vss 10f
 

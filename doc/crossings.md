@@ -20,14 +20,16 @@ circuits of each block unless the table says otherwise.
 | divider | Miscounts, ratios 16 to 31 at the top frequency | **32** (6.93 GHz) | 0 (6.58 GHz) | 0 |
 | buffer | Output swing, duty cycle | **0, 0** (at a rail) | 105 %, 51.1 % | ≥ 90 %, 45 to 55 % |
 | cal | Counter errors | 0 | 0 | 0 |
-| cal | Forced vctrl error | **14.0 mV** | 0.48 mV | ≤ 10 mV |
+| cal | Forced vctrl error | 4.34 mV (14.0 mV before the wider middle gate) | 0.48 mV | ≤ 10 mV |
 | cal | Monitor trip points | 0.331, 0.809 V | 0.330, 0.808 V | printed |
 
 The osc crossings were run before the last ladder change of the array, which lowered the second
-tracking tap. The cal crossings were run with the pump before its cascode switches. The model and the
+tracking tap. The cal crossings were run with the pump before its cascode switches, except the
+forced vctrl error at slow and -40 °C, which was run again after the pump's middle force gate was
+made three times wider (`signoff sim` of the cal bench at slow and -40 °C on commit 5a17cc8, counter errors 0 again). The model and the
 loop bench were not run at the crossings.
 
 The misses are listed in the pending list with the corner rows that they share a cause with: the
 pump's static phase at high temperature and low supply, the divider's first TSPC cell and the output
-buffer at slow silicon, and the pump's force_mid gate at slow and -40 °C, where both of its devices
-are near threshold at 0.60 V.
+buffer at slow silicon. The pump's force_mid gate missed at slow and -40 °C, where both of its
+devices are near threshold at 0.60 V, and was widened.

@@ -99,6 +99,19 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
 - **Bench gain depended on vctrl drift.** A constant fb offset over five cycles moved vctrl 20 to
   36 mV apart between the two runs of a slope, so output conductance entered the gain. Both runs now
   share their history and differ only in the measured edge.
+- **Static phase in lock about twice the bench's zero at slow.** The loop settles with fb 54.8 ps
+  ahead of ref at slow, while the pump bench's zero at the same code and vctrl is -22 ps. The pump's
+  replica loop and switch rails carry charge from cycle to cycle, and the charge a cycle settles by a
+  factor of 0.6 to 0.7 each cycle. With the offset on every edge for 16 cycles (scratch decks of the
+  bench's circuit, slow, 0.615 V) the zero is -43 ps at code 8 and -48 ps at code 16, and the slope
+  is 0.80 and 0.75 of the nominal units against the bench's 0.84 and 0.81. The bench's zero after
+  aligned history cycles misses that part. The fix is open: rails and a replica loop that hold less
+  charge between cycles.
+- **Bench cost per mismatch sample.** A sample took about 262 CPU-s (18 runs of 20 ns at 10 ps
+  steps). Releasing the detector before the first edge took out an idle cycle, and both fb offsets of
+  a point now share one ngspice session, which gives 210 to 233 CPU-s with every figure unchanged to
+  0.001 ps. A coarser fixed step moved the gain by 1.2 to 2.4 %, an error-controlled step moved it by
+  up to 0.9 %, and two history cycles moved a static phase by 2.2 ps, so none of those was kept.
 
 ## Bias
 
@@ -172,8 +185,27 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   and the released run starts at the vctrl that cancels the offset; the same runs then fall from 52 to
   27 ps.
 - **First correction near zero at slow.** The loop settles 54.8 ps early at slow, so the N = 24 run's
-  50 ps lead lies near the pump's own zero and its first cycle puts +2.1 fC into the filter, the wrong
-  sign. The cause is the pump's static phase at slow, and it is listed.
+  50 ps lead lay near the pump's own zero and its first cycle put +2.1 fC into the filter, the wrong
+  sign. The transistor runs now start 50 ps either side of the settling run's settled phase, which is
+  the lock point of that corner, and the sign is judged against that distance.
+- **Oscillator bias not settled in the transistor runs.** The varactor bias nodes rectify the tank
+  swing and drift for about 20 ns after a start from the operating point. The oscillator alone at typ,
+  band 8, ran at 6.2586 GHz over its first 3 ns and at 6.2565 GHz after 20 ns (-330 ppm). The held start
+  read the early frequency, so the released run went about 300 ppm slow, and the N = 25 run's phase
+  error stalled for two cycles while the N = 24 run's fell fast (model comparison 19.6 and 12.6 % at
+  typ, 29.8 and 9.9 % at slow). The oscillator alone now runs 30 ns at the corrected vctrl first, its
+  settled inner nets start the released run by .ic, and its drift is taken out of the start vctrl. With
+  the same circuits the comparison became 8.9 and 6.1 % at typ and 19.4 and 4.1 % at slow (worked from
+  the runs' phase errors with the model's printed parameters, not a bench figure).
+- **Slow path from vctrl to frequency.** The comparison at slow was still 19.4 % for N = 25, because
+  the oscillator answered a vctrl step only in part at once. A 10 mV step on the oscillator alone
+  (typ band 8 and slow band 11, after 40 ns of settling) moved the frequency by 44 and 37 % within
+  1 ns and 64 and 57 % within 4 ns. The 10 µA follower of the upper segments had its pole near 25 MHz,
+  and every varactor gate followed the channel by about 20 % and recovered through a ladder tap
+  in about 10 ns. Together they took about 5° from the loop at 3 MHz, which the model did not hold.
+  The follower now runs at 80 µA at the same current density, so vf keeps its voltage, and each
+  ladder tap holds 0.5 pF. The same step now reaches 79 and 77 % within 2 ns and 93 and 92 % within
+  8 ns, so about 2° is left at 3 MHz.
 
 ## Counter and monitor
 
@@ -217,6 +249,20 @@ model fed by schematic block runs.
 - **Buffer noise at its resting point was unusable.** The self-biased buffer held at rest for .noise
   gave 7.6 ns over its slew rate, and a 6.25 GHz sine did not make it toggle within 60 periods outside
   the loop.
+- **Edge jitter counted inverters only.** The first edge estimate took only static inverters, so
+  the PFD's flip-flops and reset gates, the CML latches, the converter pair and the TSPC stages were
+  missing and the jitter read 0.75 ps at typ. Every stage on each block's timing path is now held at
+  its switching point (CMOS gates and clocked stages at their trip point, pairs at their balance) and
+  the jitter reads 0.86 ps at typ and 0.55 ps at fast.
+- **CML noise above the band.** The noise of the resistor-loaded pair outputs had not fallen by
+  100 GHz. Their pole is near 5 GHz, so 17 to 20 % of their noise lies in the top decade, and the
+  edge timing refused them under a 10 % rule. The models have a floor of about 3e-10 V/√Hz beyond
+  100 GHz, so the band can't be widened. Pair stages accept up to 30 % in the top decade, each stage
+  line prints its share, and the part above 100 GHz (under 4 % at typ) is left out.
+- **Clocked arcs with no DC point.** An edge that reaches its node only while the opposite network
+  is off (the PFD flip-flops' clock edges, TSPC clock to q) can't be held at a DC point in ngspice.
+  These arcs are listed by the bench and left out; the same nodes are counted through their static
+  arcs.
 
 ## Rows still missed
 
