@@ -293,7 +293,7 @@ def osc_deck(corner, guess):
               ".control"]
     for name, level in (("low", 0.0), ("high", vdd)):
         lines += [f"alter Vctrl dc={level:.4f}",
-                  f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                  f"tran {step / 30:.4g} {stop:.4g} 0 {step:.4g}",
                   "let vd = v(outp) - v(outn)",
                   f"wrdata osc_{name}.txt vd",
                   "destroy all"]

@@ -121,7 +121,7 @@ def vco_deck(corner):
               ".control"]
     for name, level in (("vss", 0.0), ("vdd", vdd)):
         lines += [f"alter Vctrl dc={level}",
-                  f"tran {VCO_STEP:.3e} {VCO_STOP:.3e} 0 {VCO_STEP:.3e}",
+                  f"tran {VCO_STEP / 30:.3e} {VCO_STOP:.3e} 0 {VCO_STEP:.3e}",
                   "let vd = v(outp) - v(outn)",
                   f"wrdata vco_{name}.txt vd",
                   "destroy all"]

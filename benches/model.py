@@ -315,7 +315,7 @@ def isf_deck(run, band, vctrl, f_estimate):
               ".options method=trap",
               ".save v(outp) v(outn)",
               ".control",
-              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+              f"tran {step / 30:.4g} {stop:.4g} 0 {step:.4g}",
               "wrdata isf.txt v(outp) v(outn)",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", np.array(kicks)

@@ -138,9 +138,11 @@ def tuning_deck(run, band, mode, stress=False, parts=False):
               ".options method=trap"]
     nets = stress_nets(devices()) if stress else ["outp", "outn"]
     lines += [".save " + " ".join(f"v({net})" for net in nets), ".control"]
+    # A first step of one thirtieth of the maximum, because a full-size first step from the
+    # kicked operating point failed on the follower node (fast, 125 C, 1.14 V, band 31, 0.44 V)
     for index, vctrl in enumerate(points):
         lines += [f"alter Vctrl dc={vctrl:.4f}",
-                  f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                  f"tran {step / 30:.4g} {stop:.4g} 0 {step:.4g}",
                   "let vd = v(outp) - v(outn)",
                   f"wrdata point{index}.txt vd"]
         if stress and index in (0, len(points) - 1):

@@ -224,13 +224,14 @@ each shown by a run, named in the last column. Figures are from the schematic.
      - The loop bench starts the tank at its steady state (coil current at its peak) and the divider
        and counter from preset states, takes the sign from the charge that the pump puts into the
        loop filter over the first reference cycle (vctrl averaged over whole ripple periods), and
-       runs N = 25 with the divider 50 ps late and N = 24 with it 50 ps early. The held start that
-       finds the divider's phase is now 4.9 ns, against 14 ns before.
+       runs N = 25 with the divider 50 ps late and N = 24 with it 50 ps early, both about the
+       settling run's settled phase, which is the lock point of the corner. The held start that
+       finds the divider's phase is now 4.9 ns, against 14 ns before. The varactor bias is settled
+       by a 30 ns run of the oscillator alone and set by .ic, since it drifts for about 20 ns.
      - Rows ``transistor_count_typical``, ``transistor_count_corners``,
        ``transistor_sign_typical`` and ``transistor_sign_corners``. The sign and count measurements
-       have their own tests. In the CI run on 5cfadd2 every count is right at every corner and the
-       sign is right at typ and fast. At slow the N = 24 run's first cycle puts +2.1 fC into the filter
-       for a 47.5 ps lead, because the loop settles 54.8 ps early there, so that row is listed.
+       have their own tests. In the loop bench's runs on 40ab3ee at typ, slow and fast every count
+       and every sign is right, and ``model_agreement`` is 4.3, 11.6 and 5.2 %.
    * - 21
      - The whole PLL had no operating point at slow and fast: the TSPC nodes have no DC path and the
        CML latch and the pair have balanced solutions.

@@ -275,7 +275,6 @@ schematic runs of the block's own bench at the corner named.
 | `static_phase` | 3 sigma band -66.5 to +77.6 ps from 5 samples at typ | The same three pump versions; the worst point flips between code 0 at 0.35 V and at 0.85 V. |
 | `divider_ratios` | 32 miscounts at slow (6.90 GHz) | Four resizings of the first TSPC cell and converter, a two-PMOS charge path for x, a wider converter input (16 miscounts, odd ratios only), seven converter variants, a faster modulus latch. |
 | `clock_swing`, `clock_duty` | 0 at slow (output at a rail) | Six CML-then-CMOS chains and nine tank-driven chains, listed under Buffer. |
-| `lock_corners` | 55.8 ps at slow | The settling run settles 54.8 ps early at slow, against 22 ps of static phase in the pump bench at the same code and vctrl; it shares its cause with `static_phase_corners` and was not attacked on its own. |
-| `model_agreement` | 21.8 % at fast, 24.1 % at typ, 43.2 % at slow (N = 25 transistor run) | The model's response with no offset against a run started off frequency (93 % at typ); the run started on frequency and the model settling to the pump bench's static phase (7 to 11 % at typ, worked by hand from that run's errors, not a CI figure); the model settling to the settling run's own settled phase (the CI figures). The settling runs agree within 2.1 to 8.4 %. |
-| `transistor_sign_corners` | wrong at slow (+2.1 fC for a 47.5 ps lead) | Not attacked on its own: the 50 ps start error lies near the loop's settled phase at slow. |
+| `jitter` | no value at slow (the other terms add to 1.24 ps) | The buffer's edge term has no slew while the buffer sits at a rail, so this row follows `clock_swing`. |
+| `lock_corners` | 55.6 ps at slow | The settling run settles 54.6 ps early at slow. Three changes of the loop bench (transistor runs about the settled phase, the oscillator's bias settled first, the faster tuning path) left it at 54.8 and 54.6 ps, because the settling run does not depend on them. Scratch runs of the pump with the offset on every cycle put its own zero at -43 to -48 ps there, so the cause is the pump's charge carried between cycles, which shares the attempts of `static_phase_corners`. |
 
