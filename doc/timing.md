@@ -28,32 +28,42 @@ The loop bench therefore uses the two-run form of the specification:
    and bias are transistors. The oscillator is a phase integrator that follows a cubic fitted to the
    locked band's tuning points at the same corner, with its .ac control-line capacitance, and the
    divider is an edge generator at the oscillator's phase over N. `lock_error_ps` comes from this run.
-2. The transistor run is the whole PLL on transistors, buffer included. A held start of 6 ns finds
-   the divider's phase, and the run is then released with the reference 50 ps ahead of the divider
-   output, at the lock band, vctrl and pump code. Over ten reference cycles it counts the oscillator
-   cycles in every divider period (`count_errors`, 0 when each is 25), checks that the first pump
-   pulse moves vctrl the way that the phase error asks (`correction_sign`, 1 when right), and gives
-   `power_mw` over the last five cycles.
+2. The transistor runs are the whole PLL on transistors, buffer included, at N = 25 and N = 24. A
+   held start of 6 ns finds the divider's phase and the oscillator's frequency in the whole PLL, and
+   a 30 ns run of the oscillator alone settles the varactor bias, which drifts for about 20 ns after
+   a start from the operating point. Each run is then released with its bias set by .ic, at the vctrl
+   that puts it on frequency, with the divider 50 ps late (N = 25) or early (N = 24) against the
+   settling run's settled phase. Over ten reference cycles it counts the oscillator cycles in every
+   divider period (`count_errors`), checks that the pump's charge over the first cycle moves the
+   oscillator against the start error (`correction_sign`, 1 when right), and gives `power_mw` and
+   the clock's swing and duty over the last five cycles.
+
+The settling run and both held starts run side by side, then both transistor runs.
 
 ## CPU of the sign-off run
 
-The CI run of 2026-12-20 on commit 5cfadd2 printed the CPU of each bench and corner (the bench's own
-CPU and its ngspice runs, one thread each). The specification stage of `signoff run
-signoff/pll.toml` took 69 minutes on 8 cores, longer than the 30 minutes aimed at, because the 30
-pump samples (131 CPU-minutes) and the oscillator bench started before the loop bench, which then
-ran last for about 40 minutes.
+The CI run of 2026-12-20 on commit ca582cf printed the CPU of each bench and corner (the bench's own
+CPU and its ngspice runs, one thread each). `.ci/run` took 82 minutes on 8 cores: 63 for the
+specification stage of `signoff run signoff/pll.toml`, 17 for its faults and 2 for `tank_tuning`.
+That is over the 60 minutes allowed and the 30 aimed at. Scratch runs of the model and loop benches
+at the cold crossing shared the machine during its first 20 minutes. The loop bench comes last in
+the specification's row order, so its three corners start after the 30 pump samples (112
+CPU-minutes) and run for about 30 minutes at the end, and the faults stage runs the model bench
+again at three corners.
 
 | Bench | typ | slow | fast | Other |
 |---|---|---|---|---|
-| loop | 2221 s | 2028 s | 2340 s | |
-| osc | 1228 s | 940 s | 1461 s | |
-| model | 559 s | 503 s | 664 s | |
-| divider | 530 s | 500 s | 457 s | |
-| pump | 438 s | 450 s | 412 s | 30 mismatch samples at typ, 7861 s in all (262 s each) |
-| cal | 249 s | 265 s | 389 s | |
-| start | | 242 s (at -40 °C) | | |
-| logic | 125 s | | | no corner |
+| loop | 2921 s | 2688 s | 3133 s | |
+| osc | 1290 s | 1008 s | 1527 s | |
+| model | 588 s | 534 s | 694 s | |
+| divider | 455 s | 491 s | 649 s | |
+| pump | 341 s | 361 s | 340 s | 30 mismatch samples at typ, 6730 s in all (195 to 239 s each) |
+| cal | 258 s | 246 s | 367 s | |
+| start | | 260 s (at -40 °C) | | |
+| logic | 97 s | | | no corner |
+| fault_filter (model bench) | 686 s | 592 s | 816 s | |
+| fault_pump (pump bench) | 450 s | | | |
+| fault_search (logic bench) | 73 s | | | |
+| tank (tank_tuning) | 135 s | 106 s | 167 s | |
 
-The loop bench's time now goes to the model's block runs (about 5 minutes), two held starts of
-about 100 s, two ten-cycle transistor runs of about 10 minutes each, with the counter and monitor in
-the PLL, and the settling run.
+In all the run used 28,003 CPU-seconds, 5.7 cores on average over its 82 minutes.
