@@ -22,14 +22,33 @@ circuits of each block unless the table says otherwise.
 | cal | Counter errors | 0 | 0 | 0 |
 | cal | Forced vctrl error | 4.34 mV (14.0 mV before the wider middle gate) | 0.48 mV | ≤ 10 mV |
 | cal | Monitor trip points | 0.331, 0.809 V | 0.330, 0.808 V | printed |
+| model | Bandwidth N = 24, 25 | not finished (see below) | 2.75, 2.73 MHz | 1.95 to 4.05 MHz |
+| model | Phase margin N = 24, 25 | not finished (see below) | 57.4°, 57.4° | ≥ 55° |
+| model | Reference spur | not finished (see below) | -81.3 dBc | ≤ -45 dBc |
+| model | Cold start to 100 ppm | not finished (see below) | 30.1 µs | ≤ 50 µs |
+| model | Jitter, estimate from device noise | not finished (see below) | 0.80 ps | ≤ 1.5 ps |
+| loop | Lock, last 50 cycles of the settling run | 35.1 ps | 22.0 ps | ≤ 40 ps |
+| loop | Counts, first correction (transistor runs) | 0, right | 0, right | 0, right |
+| loop | Model against transistors | 9.0 % | 11.6 % | ≤ 20 % |
+| loop | Clock swing, duty | **0, 0** (at a rail) | 105.0 %, 51.1 % | ≥ 90 %, 45 to 55 % |
 
 The osc crossings were run before the last ladder change of the array, which lowered the second
 tracking tap. The cal crossings were run with the pump before its cascode switches, except the
 forced vctrl error at slow and -40 °C, which was run again after the pump's middle force gate was
-made three times wider (`signoff sim` of the cal bench at slow and -40 °C on commit 5a17cc8, counter errors 0 again). The model and the
-loop bench were not run at the crossings.
+made three times wider (`signoff sim` of the cal bench at slow and -40 °C on commit 5a17cc8, counter
+errors 0 again).
+
+The model and loop benches were run at both crossings with the faster tuning path, on commit
+ca582cf, except the loop bench at slow and -40 °C, which ran on 40ab3ee (ca582cf changes only the
+first time step of the oscillator decks). At slow and -40 °C the model bench did not finish. Its oscillator, filter and pump runs gave
+N = 24 at band 17 (0.529 V, 162 MHz/V, code 17) and N = 25 at band 11 (0.509 V, 180 MHz/V, code
+15), but the .noise run of the converter's third stage, held at its trip point for the edge jitter,
+found no operating point within 16 minutes and was stopped, so no model row has a figure there.
+The loop bench at the same crossing locks (35.1 ps, settled phase -34.3 ps), with every count and
+sign right and 9.0 % against the model, and its clock stays at a rail as at slow.
 
 The misses are listed in the pending list with the corner rows that they share a cause with: the
 pump's static phase at high temperature and low supply, the divider's first TSPC cell and the output
-buffer at slow silicon. The pump's force_mid gate missed at slow and -40 °C, where both of its
-devices are near threshold at 0.60 V, and was widened.
+buffer at slow silicon. The model bench's hang at slow and -40 °C is listed on its own. The pump's
+force_mid gate missed at slow and -40 °C, where both of its devices are near threshold at 0.60 V,
+and was widened.
