@@ -263,6 +263,10 @@ model fed by schematic block runs.
   is off (the PFD flip-flops' clock edges, TSPC clock to q) can't be held at a DC point in ngspice.
   These arcs are listed by the bench and left out; the same nodes are counted through their static
   arcs.
+- **No operating point for a held converter stage at slow and -40 °C.** At the cold crossing the
+  .noise run of the divider converter's third stage, held at its trip point, found no operating point
+  within 16 minutes, so the model bench did not finish there. The other crossing and the three
+  corners finish. It is listed.
 
 ## Rows still missed
 
@@ -271,8 +275,8 @@ schematic runs of the block's own bench at the corner named.
 
 | Row | Best figure | Attempts |
 |---|---|---|
-| `static_phase_corners` | +44.5 ps at slow (code 0, 0.85 V) | Cascode switches on 2 pF rails (typ -33.3 ps), the same on 6 pF rails (typ within ±13 ps, slow -44.4 ps), switches split by code group (slow +44.5 ps). The cause at slow is not isolated. |
-| `static_phase` | 3 sigma band -66.5 to +77.6 ps from 5 samples at typ | The same three pump versions; the worst point flips between code 0 at 0.35 V and at 0.85 V. |
+| `static_phase_corners` | +44.75 ps at slow (code 0, 0.85 V, CI run on ca582cf) | Cascode switches on 2 pF rails (typ -33.3 ps), the same on 6 pF rails (typ within ±13 ps, slow -44.4 ps), switches split by code group (slow +44.5 ps). The cause at slow is not isolated. |
+| `static_phase` | 3 sigma band -83.1 to +59.9 ps from 30 samples at typ (CI run on ca582cf) | The same three pump versions; the worst point flips between code 0 at 0.35 V and at 0.85 V. |
 | `divider_ratios` | 32 miscounts at slow (6.90 GHz) | Four resizings of the first TSPC cell and converter, a two-PMOS charge path for x, a wider converter input (16 miscounts, odd ratios only), seven converter variants, a faster modulus latch. |
 | `clock_swing`, `clock_duty` | 0 at slow (output at a rail) | Six CML-then-CMOS chains and nine tank-driven chains, listed under Buffer. |
 | `jitter` | no value at slow (the other terms add to 1.24 ps) | The buffer's edge term has no slew while the buffer sits at a rail, so this row follows `clock_swing`. |
