@@ -179,9 +179,10 @@ each shown by a run, named in the last column. Figures are from the schematic.
      - The segments see 0.4 to 0.7 of the swing through 60 fF cap_cmim couplings. The lower
        three keep vctrl on their channels with gate taps from a ladder that stands on a diode NMOS,
        so their centres follow the threshold; the upper three take vctrl less one NMOS Vgs from a
-       10 µA follower and their taps from a plain rppd divider. The off bank plates sit at 0.63 vdd.
-       The largest device voltage is now 1.37, 1.28 and 1.46 V at typ, slow and fast, and single
-       bias gives 2.0, 2.2 and 4.5 against 1.16, 1.09 and 1.36 segmented.
+       follower (80 µA, so that its pole is well above the loop) and their taps from a plain rppd
+       divider. The off bank plates sit at 0.63 vdd. In the CI run on ca582cf the largest device
+       voltage is 1.37, 1.28 and 1.46 V at typ, slow and fast, and single bias gives 1.99, 2.19 and
+       4.23 against 1.15, 1.12 and 1.33 segmented.
      - Rows ``gain_ratio`` and ``device_stress`` at every corner, ``gain_ratio_single_bias``
        printed (osc bench). Crossings: 1.24 at slow and -40 °C and at fast, 125 °C and 1.14 V
        (bands 0, 16 and 31).
