@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import netcheck, spice  # noqa: E402
+from benches import netcheck, osc, spice  # noqa: E402
 from model import measure  # noqa: E402
 
 PARENTS = ["vco"]
@@ -285,7 +285,7 @@ def osc_deck(corner, guess):
     lines += ["Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
               "",
               "* divider and buffer inputs",
-              "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+              *osc.NEXT_STAGE_LOADS,
               "",
               f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
               ".options method=trap",

@@ -113,7 +113,7 @@ def vco_deck(corner):
               "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
               "",
               "* divider and buffer inputs, 15 fF a side each",
-              "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+              *osc.NEXT_STAGE_LOADS,
               "",
               f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
               ".options method=trap",

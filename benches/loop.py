@@ -264,7 +264,7 @@ def tank_deck(corner, band, vctrl, ratio, nets):
                for name, level in bits_on.items()],
              "Vsingle singlesrc 0 0", "Rsingle singlesrc single 50",
              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
-             "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+             *osc.NEXT_STAGE_LOADS,
              f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
              ".options method=trap",
              f".tran 1p {TANK_SETTLE:.4e} 0 3p",
@@ -282,11 +282,11 @@ def tank_settle(corner, folder, band, vctrl, ratio):
     """
     nets = inner_nets(Path(corner["netlist"]).read_text(), "tank_tuning")
     run = simulate(tank_deck(corner, band, vctrl, ratio, nets), folder, "tank", ["vtank", *nets])
-    time = run["time"]
-    late = time >= TANK_SETTLE - TANK_AVERAGE
-    early = measure.frequency(time[time <= HELD_STOP], run["vtank"][time <= HELD_STOP],
+    t = run["time"]
+    late = t >= TANK_SETTLE - TANK_AVERAGE
+    early = measure.frequency(t[t <= HELD_STOP], run["vtank"][t <= HELD_STOP],
                               skip=HELD_SETTLE)
-    settled = measure.frequency(time[late], run["vtank"][late])
+    settled = measure.frequency(t[late], run["vtank"][late])
     return {"nets": {net: float(np.mean(run[net][late])) for net in nets},
             "drift": settled / early}
 

@@ -306,7 +306,7 @@ def isf_deck(run, band, vctrl, f_estimate):
              f"Vctrl vctrl 0 {vctrl:.4f}"]
     lines += band_sources(run, band)
     lines += ["Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
-              "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+              *osc.NEXT_STAGE_LOADS,
               "",
               "* Kicks into outp and out of outn",
               "Ikick outn outp pwl(" + " ".join(wave) + ")",
@@ -342,7 +342,7 @@ def tank_noise_deck(run, band, vctrl, states, f0):
              f"Vctrl vctrl 0 {vctrl:.4f}"]
     lines += band_sources(run, band)
     lines += ["Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
-              "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+              *osc.NEXT_STAGE_LOADS,
               "",
               "* Hold both ends through noiseless sense resistors",
               f"Vp sp 0 dc {states[0][0]:.4f} ac 1",
@@ -408,7 +408,7 @@ def varactor_noise_deck(run, band, vctrl, controls):
              f"Vctrl vctrl 0 dc {vctrl:.4f} ac 1"]
     lines += band_sources(run, band)
     lines += ["Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
-              "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+              *osc.NEXT_STAGE_LOADS,
               ".control"]
     for index, (gate, channel) in enumerate(controls):
         lines += [f"noise v({tank_node(gate)},{tank_node(channel)}) Vctrl dec 5 "

@@ -36,6 +36,8 @@ SETTLE_PERIODS = 2
 MEASURE_PERIODS = 5
 
 # Coil series resistance and differential inductance, for the start kick
+# Next-stage inputs on the tank, estimated at 15 fF a side for the divider and for the buffer
+NEXT_STAGE_LOADS = ["Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f"]
 COIL_R = 3.066
 COIL_L = 0.8e-9
 
@@ -130,8 +132,7 @@ def tuning_deck(run, band, mode, stress=False, parts=False):
               "Rsingle single_src single 50",
               "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
               "",
-              "* Next-stage inputs, estimated at 15 fF a side for the divider and 15 fF for the buffer",
-              "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+              *NEXT_STAGE_LOADS,
               "",
               "* Start near the steady state",
               f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
@@ -203,7 +204,7 @@ def capacitance_deck(run):
         lines.append(f"Vband{bit} band{bit} 0 {vdd if MID_BAND >> bit & 1 else 0}")
     lines += ["Vsingle single 0 0",
               "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
-              "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+              *NEXT_STAGE_LOADS,
               ".control", "ac lin 1 1e6 1e6",
               "let cv = -imag(i(Vctrl)) / (2 * pi * 1e6)",
               "print cv", "quit", ".endc", ".end"]

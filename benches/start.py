@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import spice  # noqa: E402
+from benches import osc, spice  # noqa: E402
 
 ROOT = spice.ROOT
 STOP = 50e-9
@@ -36,7 +36,7 @@ def deck(run, band):
               "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
               "",
               "* Next-stage input estimates, 15 fF a side each for the divider and the buffer",
-              "Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f",
+              *osc.NEXT_STAGE_LOADS,
               "",
               "* Kick: 1 mV of differential imbalance, every other node at 0 V",
               ".ic v(outp)=0.5m v(outn)=-0.5m",
