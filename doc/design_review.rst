@@ -231,7 +231,7 @@ each shown by a run, named in the last column. Figures are from the schematic.
        by a 30 ns run of the oscillator alone and set by .ic, since it drifts for about 20 ns.
      - Rows ``transistor_count_typical``, ``transistor_count_corners``,
        ``transistor_sign_typical`` and ``transistor_sign_corners``. The sign and count measurements
-       have their own tests. In the loop bench's runs on 40ab3ee at typ, slow and fast every count
+       have their own tests. In the loop bench's runs on 40ab3ee (schematic) at typ, slow and fast every count
        and every sign is right, and ``model_agreement`` is 4.3, 11.6 and 5.2 %.
    * - 21
      - The whole PLL had no operating point at slow and fast: the TSPC nodes have no DC path and the

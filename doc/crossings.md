@@ -5,7 +5,8 @@ ranges also allow slow silicon at -40 °C (cold) and fast silicon at 125 °C wit
 passives at the corner's own side. Each block's shortest bench was run once at these two crossings,
 outside CI, with `signoff sim signoff/pll.toml BENCH --corner slow --at temp=-40` and
 `--corner fast --at temp=125 --at vdd=1.14`. `make crossings` repeats them. Every figure is from the
-schematic. The runs were made on 2026-12-20 on the working tree while the blocks were being revised, on the final
+schematic, except the model rows, which come from the model fed by schematic block runs (jitter is
+an estimate from device noise). The runs were made on 2026-12-20 on the working tree while the blocks were being revised, on the final
 circuits of each block unless the table says otherwise.
 
 | Bench | Figure | Slow, -40 °C | Fast, 125 °C, 1.14 V | Limit |

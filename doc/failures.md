@@ -190,7 +190,7 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   the lock point of that corner, and the sign is judged against that distance.
 - **Oscillator bias not settled in the transistor runs.** The varactor bias nodes rectify the tank
   swing and drift for about 20 ns after a start from the operating point. The oscillator alone at typ,
-  band 8, ran at 6.2586 GHz over its first 3 ns and at 6.2565 GHz after 20 ns (-330 ppm). The held start
+  band 8 (a scratch deck of the schematic), ran at 6.2586 GHz over its first 3 ns and at 6.2565 GHz after 20 ns (-330 ppm). The held start
   read the early frequency, so the released run went about 300 ppm slow, and the N = 25 run's phase
   error stalled for two cycles while the N = 24 run's fell fast (model comparison 19.6 and 12.6 % at
   typ, 29.8 and 9.9 % at slow). The oscillator alone now runs 30 ns at the corrected vctrl first, its
@@ -199,7 +199,7 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   the runs' phase errors with the model's printed parameters, not a bench figure).
 - **Slow path from vctrl to frequency.** The comparison at slow was still 19.4 % for N = 25, because
   the oscillator answered a vctrl step only in part at once. A 10 mV step on the oscillator alone
-  (typ band 8 and slow band 11, after 40 ns of settling) moved the frequency by 44 and 37 % within
+  (scratch decks of the schematic, typ band 8 and slow band 11, after 40 ns of settling) moved the frequency by 44 and 37 % within
   1 ns and 64 and 57 % within 4 ns. The 10 µA follower of the upper segments had its pole near 25 MHz,
   and every varactor gate followed the channel by about 20 % and recovered through a ladder tap
   in about 10 ns. Together they took about 5° from the loop at 3 MHz, which the model did not hold.
