@@ -241,7 +241,7 @@ each shown by a run, named in the last column. Figures are from the schematic.
        .ic) and the counter's preset state. With the TSPC nodes set, the operating point converges
        at slow in 8 s; with only the CML nodesets it did not converge in 12 minutes.
      - Rows ``lock_corners`` and ``transistor_*_corners``: the whole-PLL runs now start and finish
-       at slow and fast. ``lock_corners`` is missed at slow (55.8 ps) through the pump's static phase
+       at slow and fast. ``lock_corners`` is missed at slow (55.6 ps in the CI run on ca582cf, schematic) through the pump's static phase
        there, and is listed.
    * - 22
      - At slow the oscillator reached 7.06 GHz while the divider was checked to 6.6 GHz, and a stall

@@ -115,8 +115,8 @@ The crossings of the specification's ranges (slow at -40 °C, fast at 125 °C wi
 
 ## Segmentation
 
-With every segment on one bias (`single_bias` set) the gain ratio is 2.0 to 4.5, against 1.09 to
-1.36 segmented, so the segmented array holds the oscillator gain flat where a single varactor bias
+With every segment on one bias (`single_bias` set) the gain ratio is 1.99 to 4.23, against 1.12 to
+1.33 segmented (osc bench, schematic, CI run on ca582cf), so the segmented array holds the oscillator gain flat where a single varactor bias
 does not. The array and its arrangement are described in [the varactor table](varactor_table.md).
 
 ## Rows not met
