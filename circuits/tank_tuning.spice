@@ -2,10 +2,6 @@
 
 .subckt tank_tuning outp outn vctrl band4 band3 band2 band1 band0 single_bias vdd vss
 
-* Tank wiring, about 200 um of wide top metal a side across pair, bank and array
-Cwp outp vss 25f
-Cwn outn vss 25f
-
 * Switched bank
 * Unit of 4.1 um x 4.1 um (25 fF) and a 6 um switch: about 21 fF a side switched, a
 * 0.6 % step at mid band. The switch gives Q near 18 on and leaves 3 fF off.
@@ -24,8 +20,6 @@ XCB0n outn an0 cap_cmim w=4.1u l=4.53u
 XMS0 ap0 band0 an0 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XRB0p ap0 bn0 vss rppd w=0.5u l=58.11u b=0
 XRB0n an0 bn0 vss rppd w=0.5u l=58.11u b=0
-Cwb0p ap0 vss 3f
-Cwb0n an0 vss 3f
 
 * Bit 1
 XMI1 bn1 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -35,8 +29,6 @@ XCB1n outn an1 cap_cmim w=4.1u l=8.58u
 XMS1 ap1 band1 an1 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 XRB1p ap1 bn1 vss rppd w=0.5u l=58.11u b=0
 XRB1n an1 bn1 vss rppd w=0.5u l=58.11u b=0
-Cwb1p ap1 vss 4f
-Cwb1n an1 vss 4f
 
 * Bit 2
 XMI2 bn2 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -46,8 +38,6 @@ XCB2n outn an2 cap_cmim w=4.1u l=16.61u
 XMS2 ap2 band2 an2 vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
 XRB2p ap2 bn2 vss rppd w=0.5u l=58.11u b=0
 XRB2n an2 bn2 vss rppd w=0.5u l=58.11u b=0
-Cwb2p ap2 vss 6f
-Cwb2n an2 vss 6f
 
 * Bit 3
 XMI3 bn3 band3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -57,8 +47,6 @@ XCB3n outn an3 cap_cmim w=4.1u l=32.66u
 XMS3 ap3 band3 an3 vss sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u
 XRB3p ap3 bn3 vss rppd w=0.5u l=58.11u b=0
 XRB3n an3 bn3 vss rppd w=0.5u l=58.11u b=0
-Cwb3p ap3 vss 10f
-Cwb3n an3 vss 10f
 
 * Bit 4
 XMI4 bn4 band4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -68,8 +56,6 @@ XCB4n outn an4 cap_cmim w=4.1u l=64.72u
 XMS4 ap4 band4 an4 vss sg13_lv_nmos w=96u l=0.13u ng=32 as=19.14p ad=18.24p ps=114.8u pd=108.2u
 XRB4p ap4 bn4 vss rppd w=0.5u l=58.11u b=0
 XRB4n an4 bn4 vss rppd w=0.5u l=58.11u b=0
-Cwb4p ap4 vss 18f
-Cwb4n an4 vss 18f
 
 * Fixed ladder
 * Plain rppd divider of about 10 uA for the upper segments and the bank plates.
@@ -81,9 +67,6 @@ XRP3 fr vdd vss rppd w=0.5u l=50u b=0
 XCQ fq vss cap_cmim w=10u l=10u
 XCP fp vss cap_cmim w=18u l=18u
 XCR fr vss cap_cmim w=18u l=18u
-Cwfq fq vss 5f
-Cwfr fr vss 2f
-Cwfp fp vss 2f
 
 * Tracking ladder
 * A diode-connected NMOS of the varactor length carries about 10 uA, so taps ta,
@@ -99,10 +82,6 @@ XRL3 tc vdd vss rppd w=0.5u l=55.77u b=0
 XCTA ta vss cap_cmim w=18u l=18u
 XCTB tb vss cap_cmim w=18u l=18u
 XCTC tc vss cap_cmim w=18u l=18u
-Cwd d vss 2f
-Cwta ta vss 2f
-Cwtb tb vss 2f
-Cwtc tc vss 2f
 
 * Control follower
 * The upper three segments see vctrl one NMOS Vgs lower on their channels. That
@@ -116,7 +95,6 @@ Cwtc tc vss 2f
 XMF vdd vctrl vf vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMS vf d vss vss sg13_lv_nmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 XCF vf vss cap_cmim w=10u l=10u
-Cwf vf vss 10f
 
 * Single bias select
 XMIS sbn single_bias vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -143,9 +121,6 @@ XCC1p outp gp1 cap_cmim w=6.35u l=6.35u
 XCC1n outn gn1 cap_cmim w=6.35u l=6.35u
 XMV1p vctrl gp1 vctrl vss sg13_lv_nmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u rfmode=1
 XMV1n vctrl gn1 vctrl vss sg13_lv_nmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u rfmode=1
-Cwg1p gp1 vss 4f
-Cwg1n gn1 vss 4f
-Cws1 b1 vss 2f
 
 * Segment 2
 XNT2 tb sbn b2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -158,9 +133,6 @@ XCC2p outp gp2 cap_cmim w=6.35u l=6.35u
 XCC2n outn gn2 cap_cmim w=6.35u l=6.35u
 XMV2p vctrl gp2 vctrl vss sg13_lv_nmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u rfmode=1
 XMV2n vctrl gn2 vctrl vss sg13_lv_nmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u rfmode=1
-Cwg2p gp2 vss 4f
-Cwg2n gn2 vss 4f
-Cws2 b2 vss 2f
 
 * Segment 3
 XRG3p tc gp3 vss rppd w=0.5u l=38.65u b=0
@@ -169,8 +141,6 @@ XCC3p outp gp3 cap_cmim w=6.35u l=6.35u
 XCC3n outn gn3 cap_cmim w=6.35u l=6.35u
 XMV3p vctrl gp3 vctrl vss sg13_lv_nmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u rfmode=1
 XMV3n vctrl gn3 vctrl vss sg13_lv_nmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u rfmode=1
-Cwg3p gp3 vss 4f
-Cwg3n gn3 vss 4f
 
 * Segment 4
 XRG4p fp gp4 vss rppd w=0.5u l=38.65u b=0
@@ -179,8 +149,6 @@ XCC4p outp gp4 cap_cmim w=6.35u l=6.35u
 XCC4n outn gn4 cap_cmim w=6.35u l=6.35u
 XMV4p vf gp4 vf vss sg13_lv_nmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u rfmode=1
 XMV4n vf gn4 vf vss sg13_lv_nmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u rfmode=1
-Cwg4p gp4 vss 4f
-Cwg4n gn4 vss 4f
 
 * Segment 5
 XNT5 fq sbn b5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -193,9 +161,6 @@ XCC5p outp gp5 cap_cmim w=6.35u l=6.35u
 XCC5n outn gn5 cap_cmim w=6.35u l=6.35u
 XMV5p vf gp5 vf vss sg13_lv_nmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u rfmode=1
 XMV5n vf gn5 vf vss sg13_lv_nmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u rfmode=1
-Cwg5p gp5 vss 4f
-Cwg5n gn5 vss 4f
-Cws5 b5 vss 2f
 
 * Segment 6
 XNT6 fr sbn b6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -208,11 +173,5 @@ XCC6p outp gp6 cap_cmim w=6.35u l=6.35u
 XCC6n outn gn6 cap_cmim w=6.35u l=6.35u
 XMV6p vf gp6 vf vss sg13_lv_nmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u rfmode=1
 XMV6n vf gn6 vf vss sg13_lv_nmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u rfmode=1
-Cwg6p gp6 vss 4f
-Cwg6n gn6 vss 4f
-Cws6 b6 vss 2f
-
-* Control line into the array
-Cwv vctrl vss 20f
 
 .ends tank_tuning
