@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test check lock osc start crossings datasheet clean
+.PHONY: setup gds layout-plot test check lock osc start crossings datasheet clean
 
 # install the Python packages into a project venv
 $(VENV)/.done: requirements.txt
@@ -16,8 +16,15 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 
+# the drawn block from its script, and its picture
+gds:
+	klayout -zz -r layout/tank_tuning.py -rd out=build/gds/tank_tuning.gds
+
+layout-plot: gds
+	klayout -zz -r layout/tank_tuning.py -rd out=build/gds/tank_tuning.gds -rd png=doc/layout.png
+
 # measurement tests, then the whole sign-off of every configuration
-test: setup
+test: setup gds
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

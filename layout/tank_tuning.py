@@ -423,3 +423,13 @@ for side, nets in PORTS.items():
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
 print(f"wrote {OUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+
+# Picture for the datasheet
+if "png" in globals():
+    view = pya.LayoutView()
+    view.load_layout(OUT, True)
+    view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1000, 780)
+    print(f"wrote {png}")
