@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup gds layout-plot test check lock osc start crossings datasheet clean
+.PHONY: setup gds pex layout-plot test check lock osc start crossings datasheet clean
 
 # install the Python packages into a project venv
 $(VENV)/.done: requirements.txt
@@ -20,11 +20,16 @@ setup: $(VENV)/.done
 gds:
 	klayout -zz -r layout/tank_tuning.py -rd out=build/gds/tank_tuning.gds
 
+# Magic's extraction of the drawn block, each transistor's fingers joined into one device again
+pex: gds
+	signoff extract signoff/tank_tuning.toml tank_tuning -D extracted= --out build/signoff/pex
+	python3 layout/merge_fingers.py build/extracted/tank_tuning.spice build/pex/tank_tuning.spice
+
 layout-plot: gds
 	klayout -zz -r layout/tank_tuning.py -rd out=build/gds/tank_tuning.gds -rd png=doc/layout.png
 
 # measurement tests, then the whole sign-off of every configuration
-test: setup gds
+test: setup pex
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

@@ -38,6 +38,19 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   from 1.38 to 1.51, because the first segment's step moved into the window instead of filling
   0.35 V. The change was reverted.
 
+## Layout
+
+- **Vias off the 5 nm grid.** The first DRC run of `tank_tuning` found 96 cuts of Via1 and Via2 off
+  the drawing grid. The via stacks of the wide bank switches were spread at fractions of the switch
+  width. The script now snaps every via centre and box edge to 5 nm.
+- **Rail notch over the smallest bank capacitor.** The top-metal rail was drawn 0.2 µm inside the
+  capacitors. The PCell insets its top plate by 0.16 µm on one side and 0.375 µm on the other, and
+  which is which depends on the orientation, so the plate of bit 0 stood 0.04 µm out of the rail and
+  made a notch under the 1.64 µm rule. The rail now stands 0.1 µm inside the capacitor edges.
+- **Top metal over bare bottom plates.** The first rails covered the whole plate with its via tabs.
+  That added about 13 fF from outp to ap4 and 17 fF in all on outp, in parallel with the bank. The
+  rail now covers only the capacitors, which left 34.5 fF on outp against 51.7 fF.
+
 ## Divider
 
 - **CML latches held a balanced state.** The keeper gain was about one. Wider keepers and larger
