@@ -37,20 +37,20 @@ check: setup
 	python3 -m pytest -q tests
 
 # transistor loop at typ and its plot
-lock: setup
+lock: setup pex
 	signoff sim $(CONFIG) loop --corner typ
 	python3 doc/plots.py lock build/signoff/pll.sim.loop/spec/loop/typ
 
-osc: setup
+osc: setup pex
 	signoff sim $(CONFIG) osc --corner typ
 	python3 doc/plots.py tuning build/signoff/pll.sim.osc/spec/osc/typ
 
-start: setup
+start: setup pex
 	signoff sim $(CONFIG) start --corner slow --at temp=-40
 
 # each block's shortest bench at the crossings, outside CI (osc on bands 0, 16 and 31)
 CROSSING_BENCHES := start pump divider buffer cal model loop
-crossings: setup
+crossings: setup pex
 	status=0; \
 	for bench in osc $(CROSSING_BENCHES); do \
 	  OSC_BANDS=0,16,31 signoff sim $(CONFIG) $$bench --corner slow --at temp=-40 \

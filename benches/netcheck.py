@@ -11,6 +11,9 @@ FORBIDDEN = {
 }
 EXPRESSION = re.compile(r"\b[vi]\s*\(", re.IGNORECASE)
 COIL_CELL = "coil"
+# The extraction holds each resistor body node, which carries the body's capacitance, to ground
+# through this much so that the node has a DC path.
+BODY_HOLD = 1e12
 
 
 def logical_lines(text, title=False):
@@ -43,12 +46,24 @@ def logical_lines(text, title=False):
     return lines
 
 
+def body_hold(line):
+    """True for the extraction's resistor to ground from a floating resistor body node."""
+    words = line.split()
+    if len(words) != 4 or not words[0].lower().startswith("rfloat") or "0" not in words[1:3]:
+        return False
+    try:
+        return float(words[3]) >= BODY_HOLD
+    except ValueError:
+        return False
+
+
 def behavioural(text, title=True):
     """List every element that is not a transistor-level part of the IP.
 
     At the top level (the bench) V sources, R and C stand for supplies,
     source impedances and loads. Inside a subcircuit only instances,
-    kit devices, plain C wire loads (named Cw...), and the coil's own L, R and C pass.
+    kit devices, plain C wire loads (named Cw...), the extraction's holds of resistor body
+    nodes, and the coil's own L, R and C pass.
     """
     found = []
     cell = None
@@ -76,7 +91,7 @@ def behavioural(text, title=True):
             found.append(f"inductor outside the coil model in {where}: {line}")
         elif kind == "v" and cell is not None:
             found.append(f"ideal voltage source in {where}: {line}")
-        elif kind == "r" and cell not in (None, COIL_CELL):
+        elif kind == "r" and cell not in (None, COIL_CELL) and not body_hold(line):
             found.append(f"ideal resistor in {where}: {line}")
         elif kind == "c" and cell not in (None, COIL_CELL) and not word.startswith("cw"):
             found.append(f"ideal capacitor that is no wire load in {where}: {line}")

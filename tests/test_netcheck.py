@@ -47,3 +47,18 @@ def test_title_line_is_no_element():
     deck = "Behavioural-free loop\nVdd vdd 0 1.2\n.end\n"
     assert netcheck.behavioural(deck) == []
     assert netcheck.behavioural(deck, title=False) != []
+
+
+def cell_with(line):
+    return f"Deck\n.subckt t a b vss\nX1 a b rppd l=10u w=0.5u b=0\n{line}\n.ends t\n.end\n"
+
+
+def test_hold_of_a_resistor_body_node_passes():
+    assert netcheck.behavioural(cell_with("Rfloat0 net_1_2 0 1e15")) == []
+
+
+@pytest.mark.parametrize("line", ["Rfloat0 net_1_2 0 1e6", "Rfloat0 net_1_2 a 1e15", "Rload0 net_1_2 0 1e15",
+                                  "Rfloat0 net_1_2 0 1e15x2"])
+def test_a_resistor_that_only_looks_like_a_hold_is_found(line):
+    found = netcheck.behavioural(cell_with(line))
+    assert len(found) == 1 and "ideal resistor" in found[0]

@@ -79,8 +79,8 @@ The rows that are missed stand in `signoff/pending` with their figures, and thei
 
 ## Getting started
 
-You need the sign-off tool `signoff`, ngspice with the kit's OSDI models, Icarus Verilog, and the IHP
-SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off: only a run
+You need the sign-off tool `signoff`, ngspice with the kit's OSDI models, Icarus Verilog, KLayout with
+Python, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off: only a run
 whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed nothing
 but what stands in `signoff/pending`.
 
@@ -99,7 +99,8 @@ make test
 ```
 
 Both install the Python packages they need (NumPy, SciPy, Matplotlib, pytest and cocotb) into
-`build/venv` first. CI runs `.ci/run`, which also installs missing system packages and prints the CPU
+`build/venv` first, and draw and extract `tank_tuning` from its script, since every bench simulates
+that block extracted. CI runs `.ci/run`, which also installs missing system packages and prints the CPU
 of each bench and corner, `signoff/pending` and its duration.
 
 ## Repository
@@ -111,5 +112,6 @@ of each bench and corner, `signoff/pending` and its duration.
 | `model/` | Phase-domain model, noise and plant functions, and the measurements |
 | `rtl/`, `tb/` | Controller SystemVerilog, its cocotb testbench and plant |
 | `tests/` | pytest tests of the measurements and the model, test cases and the planted faults |
+| `layout/` | The KLayout script that draws `tank_tuning`, and the finger merge of its extraction |
 | `signoff/` | Configurations, the copies of the specification's limits, and the pending list |
 | `doc/` | Datasheet, controller guide, design review, failure notes, varactor table, timing, plots and the scripts that draw them |
