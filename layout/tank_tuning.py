@@ -21,9 +21,9 @@ layout.dbu = 0.001
 top = layout.create_cell("tank_tuning")
 
 
-def box(layer, x1, y1, x2, y2, purpose=0):
+def box(layer, x1, y1, x2, y2):
     x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
-    top.shapes(layout.layer(LAYERS[layer], purpose)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    top.shapes(layout.layer(LAYERS[layer], 0)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def snap(value):
