@@ -6,9 +6,9 @@ oscillator, tuned by a 5-bit cap_cmim bank and a segmented varactor array on IHP
 controller on the reference divided by two searches the band, trims the pump current to the measured
 oscillator gain and watches lock.
 
-Every analog figure here is from the schematic with the kit's corner models, simulated with junction
-areas and estimated wire loads. `tank_tuning` is not drawn yet, so no figure is from an extracted
-layout. Bandwidth, phase margin, jitter, spur and cold start come from the phase-domain model, fed by
+Every analog figure here comes from the kit's corner models. The drawn block `tank_tuning` is simulated
+from its extracted layout (capacitance only) in every bench that holds it, and the other blocks from
+their schematics with junction areas and estimated wire loads. Bandwidth, phase margin, jitter, spur and cold start come from the phase-domain model, fed by
 block simulations of the same corner; jitter and phase noise are estimates from device noise, with the
 reference taken as noiseless.
 
@@ -112,6 +112,23 @@ osc bench at typ in the same run.
 
 The crossings of the specification's ranges (slow at -40 °C, fast at 125 °C with 1.14 V) are in
 [the crossing record](crossings.md).
+
+## Layout of `tank_tuning`
+
+The bank and the varactor array are drawn by a KLayout script from the kit's PCells
+(`make gds`), DRC clean in the kit's deck and matched to the schematic by LVS. The two tank rails of
+TopMetal1 run over mirrored rows of capacitors, one column for each varactor segment and each bank bit.
+The switches and transmission gates sit on the centre line between the rails, the bias resistors stand
+beyond them, and the two ladders with their hold capacitors are on the left, where vctrl, the band bits
+and the supplies come in on Metal2. The block measures 276.3 µm × 214.8 µm (59,349 µm², from LVS), and
+its extraction holds 1355 fF of wiring capacitance. The picture is drawn by `make layout-plot`.
+
+![tank_tuning layout](layout.png)
+
+The project's extraction is Magic's with each transistor's parallel fingers joined into one device of
+the schematic's finger count (`make pex`). Magic alone writes every finger as a device, which the
+kit's RF model takes with its single-finger parameters (25 % more vctrl capacitance at typ) and which
+doubles the run time of the osc bench.
 
 ## Segmentation
 
