@@ -60,7 +60,7 @@ def tuning(folder):
     gains.set_ylim(bottom=0)
     gains.grid(alpha=0.3)
     gains.legend(fontsize=7)
-    figure.suptitle(f"Oscillator tuning, schematic, {Path(folder).name} (osc bench)")
+    figure.suptitle(f"Oscillator tuning, tank_tuning extracted, {Path(folder).name} (osc bench)")
     figure.tight_layout()
     out = HERE / "tuning_curves.png"
     figure.savefig(out, dpi=90)

@@ -44,35 +44,37 @@ lock; its registers and sequence are in [the controller guide](doc/registers.md)
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-20 on commit ca582cf (`signoff run
-signoff/pll.toml` in a clean clone), on the schematic with the kit's corner models, or from the
-phase-domain model fed by block simulations of the same corner where the table says model. The
+Every figure below is from the CI run of 2026-12-21 on commit 3449b9b (`signoff run` in a clean
+clone) with the kit's corner models. The drawn block `tank_tuning` is simulated from its extracted
+layout in every bench that holds it, and the other blocks from their schematics; the table says model
+where a figure comes from the phase-domain model fed by block simulations of the same corner. The
 datasheet gives every row with its corner.
 
 | Row (specification limit) | typ | slow | fast | Run |
 |---|---|---|---|---|
-| Lowest frequency (≤ 6.00 GHz) | 5.45 GHz | 5.47 GHz | 5.38 GHz | osc bench |
-| Highest frequency (≥ 6.25 GHz) | 6.65 GHz | 6.86 GHz | 6.37 GHz | osc bench |
-| Band overlap (≥ 30 %) | 47.7 % | 45.0 % | 48.0 % | osc bench |
-| Gain ratio, segmented (≤ 1.6) | 1.15 | 1.12 | 1.33 | osc bench |
-| Gain ratio, single bias (printed) | 1.99 | 2.19 | 4.23 | osc bench |
-| Largest device voltage (≤ 1.6 V) | 1.37 V | 1.28 V | 1.46 V | osc bench |
-| Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 2.89, 2.91 MHz | 2.64, 2.59 MHz | 3.24, 3.40 MHz | model bench, model |
-| Phase margin N = 24, 25 (≥ 55°) | 58.8°, 58.8° | 59.6°, 59.7° | 57.3°, 57.1° | model bench, model |
-| Jitter, 10 kHz to 100 MHz (≤ 1.5 ps) | 0.85 ps | not measured (buffer stalls) | 0.55 ps | model bench, estimate from device noise |
-| Reference spur (≤ -45 dBc) | -72.9 dBc | -71.0 dBc | -75.9 dBc | model bench, model |
-| Cold start to 100 ppm (≤ 50 µs) | 30.5 µs | 30.2 µs | 30.4 µs | model bench, RTL on Icarus with the model as plant |
+| Lowest frequency (≤ 6.00 GHz) | 5.46 GHz | 5.49 GHz | 5.39 GHz | osc bench, tank extracted |
+| Highest frequency (≥ 6.25 GHz) | 6.67 GHz | 6.88 GHz | 6.39 GHz | osc bench, tank extracted |
+| Band overlap (≥ 30 %) | 45.0 % | 41.7 % | 45.8 % | osc bench, tank extracted |
+| Gain ratio, segmented (≤ 1.6) | 1.16 | 1.16 | 1.33 | osc bench, tank extracted |
+| Gain ratio, single bias (printed) | 1.80 | 2.07 | 3.17 | osc bench, tank extracted |
+| Largest device voltage (≤ 1.6 V) | 1.37 V | 1.31 V | 1.46 V | osc bench, tank extracted |
+| Gain ratio of the drawn block alone (≤ 1.6) | 1.15 | 1.16 | 1.31 | tank bench, tank extracted |
+| Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 3.00, 2.98 MHz | 2.61, 2.61 MHz | 3.31, 3.34 MHz | model bench, model |
+| Phase margin N = 24, 25 (≥ 55°) | 58.6°, 58.6° | 59.6°, 59.6° | 57.2°, 57.2° | model bench, model |
+| Jitter, 10 kHz to 100 MHz (≤ 1.5 ps) | 0.87 ps | not measured (buffer stalls) | 0.55 ps | model bench, estimate from device noise |
+| Reference spur (≤ -45 dBc) | -71.4 dBc | -69.5 dBc | -77.1 dBc | model bench, model |
+| Cold start to 100 ppm (≤ 50 µs) | 30.1 µs | 30.1 µs | 30.1 µs | model bench, RTL on Icarus with the model as plant |
 | Static phase, no mismatch (±40 ps) | -19.6 ps | +44.8 ps (missed) | -14.9 ps | pump bench |
 | Static phase, 30 mismatch samples, 3 sigma (±40 ps) | -83.1 to +59.9 ps (missed) | | | pump bench |
 | Counter and forced vctrl (0 counts, ≤ 10 mV) | 0, 1.01 mV | 0, 2.04 mV | 0, 0.42 mV | cal bench |
 | Divider, ratios 16 to 31 at the top frequency (0) | 0 | 32 (missed) | 0 | divider bench |
 | Logic bench failures, reset unknowns (0) | 0, 0 | | | logic bench, RTL |
-| Lock, phase error over the last 50 cycles (≤ 40 ps) | 25.5 ps | 55.6 ps (missed) | 12.5 ps | loop bench, settling run (oscillator and divider behavioural) |
+| Lock, phase error over the last 50 cycles (≤ 40 ps) | 27.0 ps | 58.0 ps (missed) | 11.4 ps | loop bench, settling run (oscillator and divider behavioural) |
 | Divide count, whole transistor PLL at N = 25 and 24 (0 errors) | 0 | 0 | 0 | loop bench, transistor runs |
 | First correction against the start error (right) | right | right | right | loop bench, transistor runs |
 | Power at 6.25 GHz, buffer included (≤ 36 mW) | 15.3 mW | | | loop bench, transistor run |
-| Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 106.5 %, 50.7 % | 0, 0 (missed) | 108.7 %, 50.8 % | loop bench, transistor run |
-| Model against transistors (≤ 20 %) | 4.3 % | 11.6 % | 5.6 % | loop bench |
+| Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 106.5 %, 50.7 % | 0, 0 (missed) | 108.8 %, 50.8 % | loop bench, transistor run |
+| Model against transistors (≤ 20 %) | 3.2 % | 7.5 % | 3.7 % | loop bench |
 
 The rows that are missed stand in `signoff/pending` with their figures, and their attempts are in
 [the failure notes](doc/failures.md).
