@@ -134,7 +134,8 @@ Extraction moved the oscillator rows by little. Against the schematic with its e
 (CI run of 2026-12-20 on commit ca582cf), the highest frequency rose from 6.652, 6.858 and 6.371 GHz
 to 6.674, 6.883 and 6.389 GHz at typ, slow and fast, the least band overlap fell from 47.7, 45.0 and
 48.0 % to 45.0, 41.7 and 45.8 %, and the gain ratio went from 1.146, 1.123 and 1.331 to 1.158, 1.156
-and 1.330. The gain at mid band and 0.60 V is 155 MHz/V at typ. The two changes behind this, the
+and 1.330. The gain at mid band and 0.60 V rose from 142.5 to 155.2 MHz/V at typ (osc bench on the schematic
+at commit 3c38e63, run outside CI), and the trim follows it. The two changes behind this, the
 extracted wiring in place of the estimates and the kit's post-layout setting of the extracted
 transistors, were not separated.
 
