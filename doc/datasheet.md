@@ -120,15 +120,17 @@ The bank and the varactor array are drawn by a KLayout script from the kit's PCe
 TopMetal1 run over mirrored rows of capacitors, one column for each varactor segment and each bank bit.
 The switches and transmission gates sit on the centre line between the rails, the bias resistors stand
 beyond them, and the two ladders with their hold capacitors are on the left, where vctrl, the band bits
-and the supplies come in on Metal2. The block measures 276.3 µm × 214.8 µm (59,349 µm², from LVS), and
-its extraction holds 1355 fF of wiring capacitance. The picture is drawn by `make layout-plot`.
+and the supplies come in on Metal2. The block measures 276.3 µm × 214.8 µm (59,349 µm², from LVS in the
+CI run on 3449b9b), and its extraction holds 1355 fF of wiring capacitance (pex of the same layout,
+`signoff run signoff/tank_tuning.toml --only lvs,pex` outside CI). The picture is drawn by `make layout-plot`.
 
 ![tank_tuning layout](layout.png)
 
 The project's extraction is Magic's with each transistor's parallel fingers joined into one device of
 the schematic's finger count (`make pex`). Magic alone writes every finger as a device, which the
-kit's RF model takes with its single-finger parameters (25 % more vctrl capacitance at typ) and which
-doubles the run time of the osc bench.
+kit's RF model takes with its single-finger parameters (282 against 225 fF of vctrl capacitance at typ)
+and which doubles the run time of the osc bench (5744 against 2859 CPU-s). These two figures come from
+`signoff sim signoff/pll.toml osc --corner typ` on each netlist, outside CI.
 
 Extraction moved the oscillator rows by little. Against the schematic with its estimated wire loads
 (CI run of 2026-12-20 on commit ca582cf), the highest frequency rose from 6.652, 6.858 and 6.371 GHz
@@ -148,7 +150,8 @@ the oscillator gain flat where a single varactor bias does not. The array and it
 ## Rows not met
 
 The rows that are missed, with their best figures and reasons, stand in `signoff/pending`, and the
-attempts are in [the failure notes](failures.md). In short:
+attempts are in [the failure notes](failures.md). In short (figures from the CI run on 3449b9b, except the
+pump's gain spread, which comes from the pump's schematic runs recorded in the failure notes):
 
 - The output buffer does not toggle at 6.25 GHz on slow silicon at 1.14 V, so the clock swing and duty
   rows and the jitter row at slow are missed. Typ and fast are rail to rail with a 50 to 51 % duty

@@ -50,7 +50,8 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
 - **Finger by finger, the extraction ran four times slower and moved the varactors.** Magic writes
   every finger as a device of its own, 149 transistors for the schematic's 48, and the kit's RF model
   takes a lone finger with its single-finger parameters. The osc bench at typ took 5744 CPU-s against
-  1290 on the schematic, and the vctrl capacitance rose from 225 to 282 fF. The project's extraction
+  1290 on the schematic, and the vctrl capacitance rose from 225 to 282 fF (`signoff sim` of the osc
+  bench at typ on each netlist). The project's extraction
   now joins each transistor's parallel fingers into one device of the schematic's finger count, with
   every wiring capacitor kept (`make pex`). The osc bench then takes 2859 CPU-s at typ. The oscillator
   rows hold on both netlists at typ and fast.
@@ -60,7 +61,8 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   1e12 ohm from a node to ground, and still finds any other resistor in a cell.
 - **Top metal over bare bottom plates.** The first rails covered the whole plate with its via tabs.
   That added about 13 fF from outp to ap4 and 17 fF in all on outp, in parallel with the bank. The
-  rail now covers only the capacitors, which left 34.5 fF on outp against 51.7 fF.
+  rail now covers only the capacitors, which left 34.5 fF on outp against 51.7 fF (Magic's extraction
+  of each version, `signoff extract signoff/tank_tuning.toml tank_tuning`).
 
 ## Divider
 
