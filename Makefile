@@ -1,5 +1,6 @@
 # duitune_lc_pll
 
+SHELL := /bin/bash
 PYTHON ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -28,18 +29,42 @@ pex: gds
 layout-plot: gds
 	klayout -zz -r layout/tank_tuning.py -rd out=build/gds/tank_tuning.gds -rd png=doc/layout.png
 
-# measurement tests, then the whole sign-off of every configuration
+# signoff starts a specification's runs in the order of its rows, which puts the loop bench, the
+# longest chain, behind the pump samples. With a core for every bench and corner they all start at
+# once, and the benches' ngspice runs then wait in benches/spice.py for a real core, the loop
+# bench's first.
+signoff-pll: SIGNOFF_FLAGS := -j 64
+
+# measurement tests, then the whole sign-off of every configuration, side by side so that the
+# drawn block's checks fill the cores that the PLL's last benches leave idle
 test: setup pex
-	python3 -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/ci
+	start=$$(date +%s); python3 -m pytest -q tests; status=$$?; \
+	echo "tests: $$(( $$(date +%s) - start )) s" > build/ci/tests.time; exit $$status
+	$(MAKE) --no-print-directory --output-sync=target -k -j $(words $(CONFIGS)) \
+	  $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+# one configuration's whole sign-off, with its wall time
+signoff-%:
+	mkdir -p build/ci
+	set -o pipefail; start=$$(date +%s); signoff run $(SIGNOFF_FLAGS) signoff/$*.toml 2>&1 | tee build/ci/$*.log; \
+	status=$$?; \
+	echo "$*: $$(( $$(date +%s) - start )) s, exit $$status" > build/ci/$*.time; exit $$status
 
 check: setup
 	python3 -m pytest -q tests
 
-# transistor loop at typ and its plot
+# transistor loop at typ and its plot, on every core, with the bench's progress as it runs
+CORES ?= $(shell nproc)
+LOCK_RUN := build/signoff/pll.sim.loop
 lock: setup pex
-	signoff sim $(CONFIG) loop --corner typ
-	python3 doc/plots.py lock build/signoff/pll.sim.loop/spec/loop/typ
+	rm -rf $(LOCK_RUN)
+	PLL_WORKERS=$(CORES) signoff sim -j $(CORES) $(CONFIG) loop --corner typ --out $(LOCK_RUN) & \
+	sim=$$!; log=$(LOCK_RUN)/spec/loop/typ/command.log; \
+	while [ ! -f $$log ] && kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	[ -f $$log ] && tail -n +1 --pid=$$sim -f $$log >&2; \
+	wait $$sim
+	python3 doc/plots.py lock $(LOCK_RUN)/spec/loop/typ
 
 osc: setup pex
 	signoff sim $(CONFIG) osc --corner typ

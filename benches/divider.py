@@ -26,6 +26,7 @@ LOAD_OUT = 5e-15
 LOAD_TAP = 5e-15
 
 RATIOS = range(16, 32)
+COUNT_DECKS = 4
 COUNTED = 2
 SKIP = 0.5e-9
 
@@ -369,8 +370,10 @@ def main():
     spice.progress(f"divider: ratios 16 to 31 at {top / 1e9:.3f} GHz and the power run; ratio "
                    f"{RECOVERY_RATIO} at " + ", then ".join(
                        f"{frequency / 1e9:.3f} GHz" for _, frequency, _ in parts))
-    spice.run_many([(deck(corner, runs, top), folder / "count", "divider"),
-                    (recovery_deck(corner, top), folder / "recovery", "recovery")])
+    # Split the counts over a few decks, since each run starts from its own operating point
+    decks = [(deck(corner, runs[part::COUNT_DECKS], top), folder / "count", f"divider{part}")
+             for part in range(COUNT_DECKS)]
+    spice.run_many(decks + [(recovery_deck(corner, top), folder / "recovery", "recovery")])
     spice.progress(f"divider: ngspice took {child_cpu() - before:.0f} CPU seconds")
 
     # Count input cycles in each output cycle

@@ -124,7 +124,7 @@ def transistor_deck(corner, point, code, ratio, ref_delay, release, stop, tank=N
         *[f".ic v(xpll.xvco.xtank.{net})={value:.5f}" for net, value in sorted((tank or {}).items())],
         *divider.start_lines("xpll.xdiv", vdd),
         *cal.start_lines("xpll.xcnt", 0, vdd, gate_high=True),
-        ".options method=trap reltol=1e-3 rshunt=1e10",
+        ".options method=trap reltol=1e-3 rshunt=1e10 klu",
         f".tran 1p {stop:.6e} 0 3p",
         ".control",
         "set wr_singlescale",
@@ -189,7 +189,7 @@ def settle_deck(corner, code, curve, cvctrl, vctrl, phase, stop, release):
         f"+ v(theta)/{N} + {phase:.9f})))",
         "",
         f".ic v(vctrl)={vctrl:.5f} v(theta)=0",
-        ".options method=trap reltol=1e-4",
+        ".options method=trap reltol=1e-4 klu",
         f".tran 1p {stop:.6e} 0 20p",
         ".control",
         "set wr_singlescale",
@@ -266,7 +266,7 @@ def tank_deck(corner, band, vctrl, ratio, nets):
              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
              *osc.NEXT_STAGE_LOADS,
              f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
-             ".options method=trap",
+             ".options method=trap klu",
              f".tran 1p {TANK_SETTLE:.4e} 0 3p",
              ".control", "set wr_singlescale", "run",
              "let vtank = v(outp) - v(outn)",
@@ -308,6 +308,21 @@ def held_run(corner, folder, point, code, ratio):
     return {"fb": fb[0], "running": measure.frequency(held["time"], held["vtank"], skip=HELD_SETTLE)}
 
 
+def start_point(corner, folder, point, code, ratio):
+    """Held start, then the oscillator's settled bias at the vctrl that cancels its offset.
+
+    Neither needs the settling run, so both run beside it.
+    """
+    held = held_run(corner, folder, point, code, ratio)
+    target = ratio * F_REF
+    vctrl = point["vctrl"] + (target - held["running"]) / point["kvco"]
+
+    # Settle the oscillator's bias at that vctrl, then take out its drift after the held start
+    bias = tank_settle(corner, folder / "tank", point["band"], vctrl, ratio)
+    return {**held, "vctrl": vctrl - target * (bias["drift"] - 1) / point["kvco"],
+            "nets": bias["nets"], "drift": bias["drift"]}
+
+
 def transistor_run(corner, folder, point, code, ratio, held, settled, step):
     """Ten reference cycles started in lock, step away from the settled phase.
 
@@ -319,17 +334,13 @@ def transistor_run(corner, folder, point, code, ratio, held, settled, step):
     vdd = corner["vdd"]
     target = ratio * F_REF
     running = held["running"]
-    vctrl = point["vctrl"] + (target - running) / point["kvco"]
-
-    # Settle the oscillator's bias at that vctrl, then take out its drift after the held start
-    bias = tank_settle(corner, folder / "tank", point["band"], vctrl, ratio)
-    point = {**point, "vctrl": vctrl - target * (bias["drift"] - 1) / point["kvco"]}
+    point = {**point, "vctrl": held["vctrl"]}
     first_fb = held["fb"] * running / target
     first_ref = first_fb - (settled + step)
     release = first_ref - T_REF / 2
     ref_delay = first_ref - EDGE / 2 - np.floor(first_ref / T_REF) * T_REF
     stop = first_ref + (TRANSISTOR_CYCLES + 0.6) * T_REF
-    text = transistor_deck(corner, point, code, ratio, ref_delay, release, stop, bias["nets"])
+    text = transistor_deck(corner, point, code, ratio, ref_delay, release, stop, held["nets"])
     check_transistors(corner, text)
     run = simulate(text, folder / "transistor", "loop", COLUMNS)
 
@@ -354,7 +365,7 @@ def transistor_run(corner, folder, point, code, ratio, held, settled, step):
         duty = clock.clock_duty_pct(t, clk, vdd)
     return {
         "offset_ppm": 1e6 * (running / target - 1), "vctrl": point["vctrl"],
-        "drift_ppm": 1e6 * (bias["drift"] - 1),
+        "drift_ppm": 1e6 * (held["drift"] - 1),
         "errors": errors, "counts": counts, "charge": charge, "ratio": ratio,
         "power": -vdd * np.trapezoid(run["idd"][last], t) / (t[-1] - t[0]),
         "swing": swing, "duty": duty,
@@ -411,8 +422,11 @@ def main():
     folder = corner["dir"]
     check_transistors(corner)
 
-    spice.progress("model block runs: lock points, trim, pump and filter")
-    parameters = model_bench.blocks(corner, noise_sources=False)
+    # Take cores ahead of the other benches, since this bench's chain of runs is the longest
+    spice.urgent = True
+
+    spice.progress("model block runs: lock points, trim, pump gains and filter")
+    parameters = model_bench.blocks(corner, noise_sources=False, whole_plant=False)
     filt = parameters["filter"]
     points = {}
     for name, (ratio, _) in TRANSISTOR_RUNS.items():
@@ -423,14 +437,15 @@ def main():
         spice.progress(f"ratio {ratio}: band {point['band']}, vctrl {point['vctrl']:.4f} V, "
                        f"gain {point['kvco'] / 1e6:.1f} MHz/V, pump code {point['code']}")
 
-    # Run the settling run and both held starts side by side, since none needs another
-    spice.progress("settling run (200 ps step, behavioural oscillator and divider) and held starts")
+    # Run the settling run beside both held starts and their oscillator bias runs
+    spice.progress("settling run (200 ps step, behavioural oscillator and divider), held starts "
+                   "and oscillator bias runs")
     point = points["n25"]
     curve = fit_curve(point["volts"], point["freqs"], point["vctrl"])
     with ThreadPoolExecutor(max_workers=1 + len(TRANSISTOR_RUNS)) as pool:
         settling = pool.submit(settle_run, corner, folder, point["code"], curve,
                                parameters["cvctrl"], point["vctrl"])
-        starts = {name: pool.submit(held_run, corner, folder / name, points[name],
+        starts = {name: pool.submit(start_point, corner, folder / name, points[name],
                                     points[name]["code"], ratio)
                   for name, (ratio, _) in TRANSISTOR_RUNS.items()}
         settle = settling.result()

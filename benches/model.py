@@ -1,5 +1,6 @@
 """Phase-domain model from block simulations"""
 
+import argparse
 import csv
 import json
 import re
@@ -115,13 +116,16 @@ def cpu():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def band_curves(run, bands, folder):
-    """Centre frequencies and local slopes of the segmented curves of some bands."""
+def band_curves(run, bands, folder, centres=None):
+    """Centre frequencies and local slopes of the segmented curves of some bands.
+
+    With centres, only those control voltages are run, in folders of their own.
+    """
     jobs, decks = {}, []
     for band in bands:
-        text, centres, points, period = osc.tuning_deck(run, band, "seg")
-        place = folder / f"band{band:02d}"
-        jobs[band] = (centres, points, period, place)
+        text, centres_run, points, period = osc.tuning_deck(run, band, "seg", centres=centres)
+        place = folder / (f"band{band:02d}" if centres is None else f"middle{band:02d}")
+        jobs[band] = (centres_run, points, period, place)
         decks.append((text, place, "tune"))
     spice.run_many(decks)
     curves = {}
@@ -134,20 +138,33 @@ def band_curves(run, bands, folder):
     return curves
 
 
+def whole(curve):
+    """Whether a band was run over the whole window, not at the middle voltage alone."""
+    return curve is not None and curve["volts"].size > 1
+
+
 def middle_frequency(curve):
     return float(np.interp(MIDDLE, curve["volts"], curve["f"]))
 
 
-def oscillator(run, folder):
-    """Plant bands, the lock band and point of each ratio, and the vctrl capacitance."""
-    spice.progress(f"model: oscillator bands {list(PLANT_BANDS)}")
-    curves = band_curves(run, PLANT_BANDS, folder)
+def oscillator(run, folder, whole_plant=True):
+    """Plant bands, the lock band and point of each ratio, and the vctrl capacitance.
+
+    Without whole_plant, the plant bands are run at the middle voltage alone, which is all that
+    the choice of the lock bands reads, and only the bands in use get whole curves.
+    """
+    if whole_plant:
+        spice.progress(f"model: oscillator bands {list(PLANT_BANDS)}")
+        curves = band_curves(run, PLANT_BANDS, folder)
+    else:
+        spice.progress(f"model: oscillator bands {list(PLANT_BANDS)} at {MIDDLE:.2f} V")
+        curves = band_curves(run, PLANT_BANDS, folder, centres=[MIDDLE])
 
     # Run the estimated lock bands, then a neighbour where the target lies off centre
     known = sorted(curves)
     guesses = {n: plant.nearest_band_estimate(known, [middle_frequency(curves[b]) for b in known],
                                               n * F_REF) for n in RATIOS}
-    wanted = sorted(set(guesses.values()) - set(curves))
+    wanted = sorted({band for band in guesses.values() if not whole(curves.get(band))})
     if wanted:
         spice.progress(f"model: oscillator bands {wanted} near the targets")
         curves.update(band_curves(run, wanted, folder))
@@ -161,11 +178,18 @@ def oscillator(run, folder):
         curves.update(band_curves(run, sorted(wanted), folder))
 
     # Pick each lock point as the search would
+    bands = {}
+    for n in RATIOS:
+        known = sorted(curves)
+        bands[n] = plant.lock_band([middle_frequency(curves[b]) for b in known], known, n * F_REF)
+    wanted = sorted({band for band in bands.values() if not whole(curves[band])})
+    if wanted:
+        spice.progress(f"model: oscillator bands {wanted} chosen for lock")
+        curves.update(band_curves(run, wanted, folder))
     points = {}
     for n in RATIOS:
         target = n * F_REF
-        known = sorted(curves)
-        band = plant.lock_band([middle_frequency(curves[b]) for b in known], known, target)
+        band = bands[n]
         curve = curves[band]
         vctrl = plant.lock_voltage(curve["volts"], curve["f"], target)
         kvco = float(np.interp(vctrl, curve["volts"], curve["slope"]))
@@ -256,11 +280,15 @@ def filter_values(run, vctrl, folder):
     return values
 
 
-def pump_point(run, vctrl, code, folder):
-    """Incremental gain, lock offset and the lock current's reference harmonic."""
+def pump_point(run, vctrl, code, folder, lock_current=True):
+    """Incremental gain, lock offset and, with lock_current, the lock current's reference harmonic."""
     setup = {**run, "dir": folder}
     offset, slope, unit = pump.measure(setup, [(code, vctrl)], "gain")[(code, vctrl)]
     nominal = (8 + code) * unit
+    gains = {"gain": float(slope), "share": float(slope / nominal), "unit": float(unit),
+             "offset": float(offset)}
+    if not lock_current:
+        return gains
 
     # Run the lock offset, saving the switch drives too
     probes = ("i(Vmeas)", "v(up)", "v(dn)")
@@ -278,9 +306,8 @@ def pump_point(run, vctrl, code, folder):
                for name in ("up", "dn"))
     if not 0 < duty < 0.5:
         raise spice.SimulationError(f"pump switches are on for {duty:.1%} of a cycle in lock")
-    return {"gain": float(slope), "share": float(slope / nominal), "unit": float(unit),
-            "offset": float(offset),
-            "harmonic": harmonic, "duty": float(duty), "residual_charge": float(pump.charge(data))}
+    return {**gains, "harmonic": harmonic, "duty": float(duty),
+            "residual_charge": float(pump.charge(data))}
 
 
 def isf_deck(run, band, vctrl, f_estimate):
@@ -312,7 +339,7 @@ def isf_deck(run, band, vctrl, f_estimate):
               "Ikick outn outp pwl(" + " ".join(wave) + ")",
               "",
               f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
-              ".options method=trap",
+              ".options method=trap klu",
               ".save v(outp) v(outn)",
               ".control",
               f"tran {step / 30:.4g} {stop:.4g} 0 {step:.4g}",
@@ -784,15 +811,17 @@ def edge_train_noise(edges, nyquist):
     return total
 
 
-def blocks(run, noise_sources=True):
+def blocks(run, noise_sources=True, whole_plant=True):
     """Run the block simulations of one corner and return the model parameters.
 
     Without noise_sources the oscillator sensitivity and the .noise runs are
-    left out, which is all that a step response needs.
+    left out, which is all that a step response needs. Without whole_plant the
+    plant bands and the pump's lock current are left out too, which leaves the
+    lock points, the trim, the filter and the pump gains.
     """
     folder = run["dir"] / "model"
     start = cpu()
-    curves, points, cvctrl = oscillator(run, folder / "osc")
+    curves, points, cvctrl = oscillator(run, folder / "osc", whole_plant)
     spice.progress(f"model: oscillator done, {cpu() - start:.0f} s CPU")
 
     # Trim each ratio as the controller does
@@ -815,7 +844,8 @@ def blocks(run, noise_sources=True):
     for n in RATIOS:
         point = points[n]
         spice.progress(f"model: pump at N = {n}, code {point['code']}")
-        point["pump"] = pump_point(run, point["vctrl"], point["code"], folder / f"pump_n{n}")
+        point["pump"] = pump_point(run, point["vctrl"], point["code"], folder / f"pump_n{n}",
+                                   lock_current=whole_plant)
         spice.progress(f"model: pump gain {point['pump']['gain'] * 1e6:.1f} uA "
                        f"(share {point['pump']['share']:.3f}), lock offset "
                        f"{point['pump']['offset'] * 1e12:.1f} ps")
@@ -922,8 +952,8 @@ def cold_start(parameters, folder):
     return json.loads(result_path.read_text())
 
 
-def rows(run, parameters):
-    """Print the model's figures for one corner."""
+def rows(run, parameters, jitter=True):
+    """Print the model's figures for one corner, the jitter only with jitter."""
     folder = run["dir"] / "model"
     points = parameters["points"]
 
@@ -965,6 +995,8 @@ def rows(run, parameters):
     spice.figure("r_kohm", filt["r"] / 1e3)
     spice.figure("c1_pf", filt["c1"] * 1e12)
     spice.figure("c2_total_pf", (filt["c2"] + parameters["cvctrl"] + filt["c_pump"]) * 1e12)
+    if not jitter:
+        return
 
     # Jitter by source, worst ratio
     jitters = {}
@@ -1000,9 +1032,13 @@ def rows(run, parameters):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Model bench of one corner")
+    parser.add_argument("--part", choices=("all", "loop"), default="all",
+                        help="loop: block gains, filter, bandwidth, margin, spur and cold start")
+    jitter = parser.parse_args().part == "all"
     run = spice.corner()
-    parameters = blocks(run)
-    rows(run, parameters)
+    parameters = blocks(run, noise_sources=jitter)
+    rows(run, parameters, jitter)
 
 
 if __name__ == "__main__":

@@ -21,7 +21,8 @@ CENTRES = [0.35, 0.45, 0.55, 0.60, 0.65, 0.75, 0.85]
 WINDOW = [0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
 DV = 0.010
 BANDS = range(32)
-SINGLE_BANDS = [0, 16, 31]
+SINGLE_BANDS = [0, 8, 16, 24, 31]
+TANK_BANDS = [0, 16, 31]
 MID_BAND = 16
 TARGETS = {"6g25": 6.25e9, "6g00": 6.00e9}
 BITS = 5
@@ -82,8 +83,9 @@ def stress_nets(device_map):
     return sorted({net for nets in device_map.values() for net in nets} - {"0"})
 
 
-def points_of(mode):
-    centres = CENTRES if mode == "seg" else WINDOW
+def points_of(mode, centres=None):
+    if centres is None:
+        centres = CENTRES if mode == "seg" else WINDOW
     points = []
     for centre in centres:
         points += [round(centre - DV, 4), round(centre + DV, 4)]
@@ -102,15 +104,17 @@ def kick(amplitude, f, common):
     return common + half, common - half
 
 
-def tuning_deck(run, band, mode, stress=False, parts=False):
+def tuning_deck(run, band, mode, stress=False, parts=False, centres=None):
     """One band and mode: a transient from the same start at each control voltage.
+
+    centres replaces the mode's control voltages, each still measured at -DV and +DV.
 
     With stress, the first and last control voltages also write every device
     net. With parts, the core and coil come from circuits/ rather than the
     netlist that signoff wrote, for a configuration that lists only the tank.
     """
     vdd = run["vdd"]
-    centres, points = points_of(mode)
+    centres, points = points_of(mode, centres)
     period = 1 / band_estimate(band)
     step = period / STEPS_A_PERIOD
     stop = (SETTLE_PERIODS + MEASURE_PERIODS) * period
@@ -136,7 +140,9 @@ def tuning_deck(run, band, mode, stress=False, parts=False):
               "",
               "* Start near the steady state",
               f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
-              ".options method=trap"]
+              "* KLU gives Sparse 1.3's frequencies to 0.4 ppm for a third less CPU. The oscillator and",
+              "* loop transients take it; .noise keeps the default solver, which KLU breaks.",
+              ".options method=trap klu"]
     nets = stress_nets(devices()) if stress else ["outp", "outn"]
     lines += [".save " + " ".join(f"v({net})" for net in nets), ".control"]
     # A first step of one thirtieth of the maximum, because a full-size first step from the
@@ -262,7 +268,7 @@ def main(tank=False):
     run = spice.corner()
     folder = run["dir"] / ("tank" if tank else "osc")
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    bands = SINGLE_BANDS if tank else bands_in_use()
+    bands = TANK_BANDS if tank else bands_in_use()
     complete = bands == list(BANDS)
     device_map = None if tank else devices()
 

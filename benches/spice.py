@@ -7,6 +7,7 @@ import resource
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,9 +26,13 @@ FATAL = re.compile(
 
 
 # Every bench and corner that signoff runs at once shares the machine's cores,
-# so a run waits for a free core here instead of adding to the load.
+# so a run waits for a free core here instead of adding to the load. Runs of a bench
+# on the sign-off's longest chain are marked urgent and go first.
 SLOT_LOCK = Path("/tmp/pll-ngspice-slots.lock")
+URGENT_DIR = Path("/tmp/pll-ngspice-urgent")
 POLL = 0.5
+BUSY = {"ngspice", "vvp", "klayout", "magic", "netgen"}
+urgent = False
 
 
 class SimulationError(RuntimeError):
@@ -48,28 +53,53 @@ if os.environ.get("SIGNOFF_DIR") and Path(sys.argv[0]).parent.name == "benches":
     atexit.register(print_cpu)
 
 
-def running_ngspice():
-    """Number of ngspice processes on the machine."""
+def running_simulators():
+    """Number of simulator and layout tool processes on the machine."""
     count = 0
     for entry in Path("/proc").iterdir():
         if not entry.name.isdigit():
             continue
         try:
-            if (entry / "comm").read_text().strip() == "ngspice":
+            if (entry / "comm").read_text().strip() in BUSY:
                 count += 1
         except OSError:
             continue
     return count
 
 
+def urgent_waiting():
+    """Whether an urgent run of a live process waits for a core."""
+    if not URGENT_DIR.is_dir():
+        return False
+    for marker in URGENT_DIR.iterdir():
+        if Path("/proc", marker.name.split("-")[0]).exists():
+            return True
+        marker.unlink(missing_ok=True)
+    return False
+
+
 def start_when_free(command, **options):
-    """Start a process once fewer ngspice runs than cores are under way."""
+    """Start a process once fewer simulator runs than cores are under way, urgent runs first."""
     cores = os.cpu_count() or 1
-    with open(SLOT_LOCK, "a") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        while running_ngspice() >= cores:
+    marker = None
+    if urgent:
+        URGENT_DIR.mkdir(exist_ok=True)
+        marker = URGENT_DIR / f"{os.getpid()}-{threading.get_ident()}"
+        marker.touch()
+    try:
+        while True:
+            with open(SLOT_LOCK, "a") as lock:
+                fcntl.flock(lock, fcntl.LOCK_EX)
+                while urgent or not urgent_waiting():
+                    if running_simulators() < cores:
+                        return subprocess.Popen(command, **options)
+                    time.sleep(POLL)
+
+            # Step back from the lock, so that an urgent run can take it
             time.sleep(POLL)
-        return subprocess.Popen(command, **options)
+    finally:
+        if marker is not None:
+            marker.unlink(missing_ok=True)
 
 
 def corner():
@@ -131,8 +161,11 @@ def run(deck, folder, name="run"):
 
 
 def run_many(jobs, workers=None):
-    """Run (deck, folder, name) jobs, each one ngspice thread, a fixed number at once."""
-    workers = workers or int(os.environ.get("PLL_WORKERS", "2"))
+    """Run (deck, folder, name) jobs, each one ngspice thread, as many at once as cores are free.
+
+    PLL_WORKERS caps the number at once, and start_when_free the machine's total.
+    """
+    workers = workers or int(os.environ.get("PLL_WORKERS", str(os.cpu_count() or 1)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda job: run(*job), jobs))
 

@@ -1,0 +1,63 @@
+"""Core slots of the benches' ngspice runs"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import spice  # noqa: E402
+
+
+def test_live_urgent_run_is_seen(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "URGENT_DIR", tmp_path)
+    (tmp_path / f"{os.getpid()}-1").touch()
+    assert spice.urgent_waiting()
+
+
+def test_marker_of_ended_process_is_dropped(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "URGENT_DIR", tmp_path)
+    done = subprocess.Popen(["true"])
+    done.wait()
+    marker = tmp_path / f"{done.pid}-1"
+    marker.touch()
+    assert not spice.urgent_waiting()
+    assert not marker.exists()
+
+
+def test_no_folder_means_no_urgent_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "URGENT_DIR", tmp_path / "absent")
+    assert not spice.urgent_waiting()
+
+
+def test_urgent_run_starts_and_leaves_no_marker(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "URGENT_DIR", tmp_path)
+    monkeypatch.setattr(spice, "SLOT_LOCK", tmp_path / "slots.lock")
+    monkeypatch.setattr(spice, "urgent", True)
+    monkeypatch.setattr(spice, "running_simulators", lambda: 0)
+    process = spice.start_when_free(["true"])
+    assert process.wait() == 0
+    assert [path.name for path in tmp_path.iterdir()] == ["slots.lock"]
+
+
+def test_plain_run_waits_behind_an_urgent_one(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "URGENT_DIR", tmp_path)
+    monkeypatch.setattr(spice, "SLOT_LOCK", tmp_path / "slots.lock")
+    monkeypatch.setattr(spice, "running_simulators", lambda: 0)
+    monkeypatch.setattr(spice, "POLL", 0.01)
+    marker = tmp_path / f"{os.getpid()}-1"
+    marker.touch()
+    checks = []
+
+    # Take the urgent run's marker away after a few looks, as its start would
+    def waiting():
+        checks.append(1)
+        if len(checks) == 3:
+            marker.unlink()
+        return marker.exists()
+
+    monkeypatch.setattr(spice, "urgent_waiting", waiting)
+    process = spice.start_when_free(["true"])
+    assert process.wait() == 0
+    assert len(checks) == 3

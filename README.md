@@ -93,8 +93,12 @@ transistor runs and the settling run), and draws its plot into `doc/lock_transie
 make lock
 ```
 
+It runs on every core (`CORES=4 make lock` takes fewer) and prints the bench's progress as it goes.
+On 8 cores it took 23 min 41 s, with scratch runs on three of the cores beside it. Most of that is
+the two transistor runs, each one ngspice run on one thread.
+
 This passes the tests: the measurement tests, then `signoff run` on every configuration in
-`signoff/` (the PLL and the drawn block `tank_tuning`):
+`signoff/` (the PLL and the drawn block `tank_tuning`, side by side):
 
 ```
 make test
@@ -102,8 +106,9 @@ make test
 
 Both install the Python packages they need (NumPy, SciPy, Matplotlib, pytest and cocotb) into
 `build/venv` first, and draw and extract `tank_tuning` from its script, since every bench simulates
-that block extracted. CI runs `.ci/run`, which also installs missing system packages and prints the CPU
-of each bench and corner, `signoff/pending` and its duration.
+that block extracted. CI runs `.ci/run`, which also installs missing system packages and prints the
+wall time of each stage, the CPU of each bench and corner, `signoff/pending` and its duration. The
+timing of the sign-off run is described in [the timing notes](doc/timing.md).
 
 ## Repository
 

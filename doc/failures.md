@@ -294,6 +294,29 @@ model fed by schematic block runs.
   within 16 minutes, so the model bench did not finish there. The other crossing and the three
   corners finish. It is listed.
 
+## Sign-off run time
+
+The figures in this section come from scratch runs of the bench's own decks at typ, copied from
+`signoff sim signoff/pll.toml osc --corner typ` with bands 0, 16 and 31, and changed only as named.
+
+- **Oscillator decks at reltol 1e-3.** The eight tuning decks took 243 CPU-s against about 464, but
+  the frequencies moved by 840 to 970 ppm and the slopes by up to 15 %, so the gain ratio of band 0
+  read 1.238 against 1.155. The decks keep the sign-off's reltol of 1e-4.
+- **Six oscillator periods a point instead of seven.** The frequencies moved by 16 to 36 ppm and the
+  slopes by 0.2 to 1.5 % (gain ratio of band 0 1.158 against 1.155), for about 14 % less CPU. It was
+  not kept, because KLU saves more and moves nothing: on the band 16 deck it took 44.7 against 67.3
+  CPU-s with every frequency within 0.4 ppm and the gain ratio equal to six digits, and on the loop
+  bench's held start 102 against 118 CPU-s with the same fb edges and frequency.
+- **The settling run cannot be cut short.** Over the run at typ, the largest phase error of 50
+  cycles falls from 36.8 ps (ending at cycle 150) to 29.2 ps (cycle 200) and 27.0 ps (cycle 250),
+  because the settled phase still drifts by a few picoseconds after 0.6 µs, so the run keeps its 1 µs.
+- **The loop bench started last.** signoff starts the runs of a specification in the order of its
+  rows, and the locked rows put the oscillator, the 30 pump samples, the pump, cal and model benches
+  ahead of the loop bench, whose chain of runs is the longest. Its three corners therefore started
+  about 25 minutes into the run on 7c8a900 and formed the tail of the stage with 3 of 8 cores busy.
+  Every bench and corner now starts at once, and the benches' ngspice runs take the machine's cores
+  through the benches' own slot lock, in which the loop bench's runs go first.
+
 ## Rows still missed
 
 Each row below is listed as missed in the pending list with its best figure. The attempts are
