@@ -1,5 +1,6 @@
 """Pump gain and static phase bench"""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -41,6 +42,15 @@ STEP = 20e-12
 # Keep the 10 ps cap, because a coarser one moves the gain share by 1 to 2 %
 MAX_STEP = 10e-12
 
+# The short deck of the static phase alone, for mismatch samples and --static-only. One history
+# run stops where the measured cycle's window opens and hands its node voltages to both offsets'
+# runs as .ic, so the two share one history; at the full deck's steps that hand-over gives every
+# zero to 0.005 ps. The history's step is left to the error control at reltol 1e-3 and the
+# measured runs cap theirs at 20 ps, which moves a zero by up to 0.2 ps at typ and 0.54 ps in
+# mismatch sample 1, but leaves the gains 1.4 to 1.8 % low, so the short deck reports none.
+HISTORY_RELTOL = 1e-3
+STATIC_MAX_STEP = 20e-12
+
 # Loads on the bias outputs that this bench does not use
 BIAS_LOAD = "sg13_lv_nmos w=4u l=2u ng=2 m=4 as=1.36p ad=0.76p ps=9.36u pd=4.76u"
 
@@ -49,13 +59,39 @@ def edge_time(index, offset=0.0):
     return 1e-9 + index * PERIOD + offset
 
 
-def fb_wave(vdd, offset):
+# Hand the short deck's history over where the measured cycle's window opens
+FORK = edge_time(MEASURED) - WINDOW_BEFORE
+
+
+def fb_wave(vdd, offset, start=0.0):
+    """fb's pwl points from start on, with time counted from start, while fb is low there."""
     points = [(0.0, 0.0)]
     for index in range(CYCLES + 1):
         rise = edge_time(index, offset if index == MEASURED else 0.0)
         fall = rise + PERIOD / 2
-        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+        if fall + EDGE <= start:
+            continue
+        if rise < start:
+            raise ValueError(f"fb is not low at {start * 1e9:.3f} ns")
+        points += [(rise - start, 0.0), (rise + EDGE - start, vdd), (fall - start, vdd),
+                   (fall + EDGE - start, 0.0)]
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def clocks(vdd, offset, start=0.0):
+    """The ref, fb and hold sources through 50 ohm, with time counted from start."""
+    if 0 < start < HOLD_RELEASE + EDGE:
+        raise ValueError(f"a deck from {start * 1e9:.3f} ns starts inside the hold release")
+    first = next(index for index in range(CYCLES + 1) if edge_time(index) >= start)
+    delay = edge_time(first) - start
+    hold = f"pwl(0 {vdd} {HOLD_RELEASE} {vdd} {HOLD_RELEASE + EDGE} 0)" if start == 0 else "0"
+    return (f"Vref ref_source 0 pulse(0 {vdd} {delay * 1e9:.6g}n {EDGE} {EDGE} {PERIOD / 2 - EDGE} "
+            f"{PERIOD})\n"
+            f"Rref ref_source ref {SOURCE_OHMS}\n"
+            f"Vfb fb_source 0 pwl({fb_wave(vdd, offset, start)})\n"
+            f"Rfb fb_source fb {SOURCE_OHMS}\n"
+            f"Vhold hold_source 0 {hold}\n"
+            f"Rhold hold_source hold {SOURCE_OHMS}\n")
 
 
 def control(name, node, level, vdd):
@@ -82,25 +118,85 @@ def offsets_deck(setup, vctrl, code, runs, probes=("i(Vmeas)", "i(Viref)")):
     The runs share one ngspice session and load the kit once. Between them only the fb
     source is altered, so each run starts from its own operating point as a deck of its own.
     """
-    if not 0 <= code <= 31:
-        raise ValueError(f"pump code {code} is outside 0 to 31")
     if not runs:
         raise ValueError("a pump deck needs at least one fb offset")
     vdd = setup["vdd"]
-    offset = runs[0][0]
     late = " and ".join(f"{run_offset * 1e12:.2f}" for run_offset, _ in runs)
     stop = edge_time(MEASURED) + PERIOD - WINDOW_BEFORE
-    bits = "".join(control(f"code{k}", f"code{k}", (code >> k) & 1, vdd) for k in range(5))
-    forces = "".join(control(name, name, 0, vdd)
-                     for name in ("force_low", "force_mid", "force_high"))
     transient = f"tran 1p {stop:.6e} 0 {MAX_STEP:.3g}"
+    return deck(setup, vctrl, code,
+                f"Pump charge at vctrl = {vctrl} V, code {code}, fb {late} ps late",
+                clocks(vdd, runs[0][0]), f".ic v(vctrl)={vctrl} v(xlf.zero)={vctrl}",
+                "method=trap reltol=1e-4", offset_runs(vdd, runs, transient, probes))
+
+
+def history_deck(setup, vctrl, runs):
+    """Deck of the aligned history cycles up to FORK for each (code, state_file) of runs.
+
+    Between the runs only the code bits are altered, so each starts from its own operating
+    point. The step is capped at a period only, which leaves it to the error control. A run
+    writes every vector over its last stretch, whose last row is the state at FORK.
+    """
+    if not runs:
+        raise ValueError("a history deck needs at least one code")
+    vdd = setup["vdd"]
+    transient = f"tran 1p {FORK:.6e} {FORK - WINDOW_BEFORE / 2:.6e} {PERIOD:.3g}"
+    commands = ["set wr_vecnames", "set wr_singlescale"]
+    for index, (code, state_file) in enumerate(runs):
+        if index:
+            commands += [f"alter @vcode{k}[dc] = {level * vdd:.4g}"
+                         for k, level in enumerate(code_bits(code))]
+        commands += [transient, f"wrdata {state_file} all"]
+    codes = " and ".join(str(code) for code, _ in runs)
+    return deck(setup, vctrl, runs[0][0],
+                f"Pump history at vctrl = {vctrl} V, codes {codes}, up to the window",
+                clocks(vdd, 0.0), f".ic v(vctrl)={vctrl} v(xlf.zero)={vctrl}",
+                f"method=trap reltol={HISTORY_RELTOL:g}", commands)
+
+
+def continued_deck(setup, vctrl, code, state, runs, probes=("i(Vmeas)", "i(Viref)")):
+    """Deck of one transient over the window for each (offset, data_file), all from state.
+
+    state holds the history's vectors at FORK (read_state), and time counts from FORK.
+    """
+    if not runs:
+        raise ValueError("a pump deck needs at least one fb offset")
+    vdd = setup["vdd"]
+    late = " and ".join(f"{run_offset * 1e12:.2f}" for run_offset, _ in runs)
+    transient = f"tran 1p {PERIOD:.6e} 0 {STATIC_MAX_STEP:.3g}"
+    return deck(setup, vctrl, code,
+                f"Pump charge at vctrl = {vctrl} V, code {code}, fb {late} ps late, "
+                f"from the history at {FORK * 1e9:g} ns",
+                clocks(vdd, runs[0][0], FORK), state_ic(state), "method=trap reltol=1e-4",
+                offset_runs(vdd, runs, transient, probes, FORK))
+
+
+def offset_runs(vdd, runs, transient, probes, start=0.0):
+    """Control lines of one transient for each (offset, data_file), with fb altered between."""
     written = " ".join(probes)
     commands = [transient, f"wrdata {runs[0][1]} {written}"]
     for run_offset, data_file in runs[1:]:
-        commands += [f"alter @vfb[pwl] = [ {fb_wave(vdd, run_offset)} ]", transient,
-                    f"wrdata {data_file} {written}"]
+        commands += [f"alter @vfb[pwl] = [ {fb_wave(vdd, run_offset, start)} ]", transient,
+                     f"wrdata {data_file} {written}"]
+    return commands
+
+
+def code_bits(code):
+    """The five bits of a pump code, least significant first."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"pump code {code} is outside 0 to 31")
+    return [(code >> k) & 1 for k in range(5)]
+
+
+def deck(setup, vctrl, code, title, sources, initial, options, commands):
+    """Deck of the PFD, pump, bias and filter around the clock sources, .ic line and commands."""
+    vdd = setup["vdd"]
+    bits = "".join(control(f"code{k}", f"code{k}", level, vdd)
+                   for k, level in enumerate(code_bits(code)))
+    forces = "".join(control(name, name, 0, vdd)
+                     for name in ("force_low", "force_mid", "force_high"))
     commands = "\n".join(commands)
-    return f"""* Pump charge at vctrl = {vctrl} V, code {code}, fb {late} ps late
+    return f"""* {title}
 .include {setup['header']}
 .include {setup['netlist']}
 
@@ -114,27 +210,74 @@ XLdiv ibias_div ibias_div 0 0 {BIAS_LOAD}
 XLbuf ibias_buf ibias_buf 0 0 {BIAS_LOAD}
 
 * Clocks through 50 ohm with 50 ps edges
-Vref ref_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
-Rref ref_source ref {SOURCE_OHMS}
-Vfb fb_source 0 pwl({fb_wave(vdd, offset)})
-Rfb fb_source fb {SOURCE_OHMS}
-Vhold hold_source 0 pwl(0 {vdd} {HOLD_RELEASE} {vdd} {HOLD_RELEASE + EDGE} 0)
-Rhold hold_source hold {SOURCE_OHMS}
-
+{sources}
 * Detector, pump and filter
 Xpfd ref fb hold up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb code4 code3 code2 code1 code0 force_low force_mid force_high
 + v035 v060 v085 iref pump vdd 0 charge_pump
 Vmeas pump vctrl 0
 Xlf vctrl 0 loop_filter
-.ic v(vctrl)={vctrl} v(xlf.zero)={vctrl}
+{initial}
 
-.options method=trap reltol=1e-4
+.options {options}
 .control
 {commands}
 .endc
 .end
 """
+
+
+def read_state(path):
+    """Every vector's value at FORK, from the last row of a history run's state_file."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    names = lines[0].split() if lines else []
+    if len(lines) < 2 or not names or names[0] != "time":
+        raise spice.SimulationError(f"{path}: no row under a line of vector names")
+    try:
+        values = [float(value) for value in lines[-1].split()]
+    except ValueError:
+        raise spice.SimulationError(f"{path}: unparsed last row") from None
+    if len(values) != len(names):
+        raise spice.SimulationError(
+            f"{path}: last row has {len(values)} values for {len(names)} names")
+    if not np.all(np.isfinite(values)):
+        raise spice.SimulationError(f"{path}: last row has non-finite values")
+    if abs(values[0] - FORK) > 1e-15:
+        raise spice.SimulationError(f"{path} ends at {values[0] * 1e9:.4f} ns, "
+                                    f"not at {FORK * 1e9:.4f} ns")
+    state = dict(zip(names[1:], values[1:]))
+    missing = [name for name in ("vctrl", "vmeas#branch", "viref#branch") if name not in state]
+    if missing:
+        raise spice.SimulationError(f"{path} lacks {' '.join(missing)}")
+    return state
+
+
+def state_ic(state):
+    """.ic lines that hold each node at its value in state, except nodes that a source sets.
+
+    Names with # are branch currents and device-internal nodes, which .ic cannot reach; the
+    held operating point solves them from the nodes around them.
+    """
+    held = [f"v({name})={value:.10e}" for name, value in state.items()
+            if "#" not in name and name not in ("time", "vdd") and not name.endswith("_source")]
+    return ".ic " + "\n+ ".join(" ".join(held[k:k + 6]) for k in range(0, len(held), 6))
+
+
+def continued(record, state):
+    """A measured run's record on the history's clock, with its first row from the history.
+
+    The first row is the held operating point, where the source currents are those of the
+    holding and not of the circuit, so the history's currents at FORK stand in for them.
+    """
+    time = record["time"]
+    if len(time) == 0 or time[0] != 0.0:
+        raise spice.SimulationError("a measured run's record does not start at 0")
+    current, reference = record["current"].copy(), record["reference"].copy()
+    current[0], reference[0] = state["vmeas#branch"], state["viref#branch"]
+    return {"time": time + FORK, "current": current, "reference": reference}
 
 
 def measured_cycle(time, *waves):
@@ -216,13 +359,65 @@ def measure(setup, points, tag="pump"):
     return results
 
 
-def main():
-    setup = spice.corner()
-    mismatch = bool(os.environ.get("SIGNOFF_SEED"))
+def measure_static(setup, points, tag="pump"):
+    """Zero offset (s), slope (A) and unit current (A) at each point, from the short deck.
 
-    # Solve every code at the window ends and middle, and add the lock range without mismatch
-    voltages = PHASE_VCTRL if mismatch else VCTRL
-    points = [(code, vctrl) for code in CODES for vctrl in voltages]
+    One history run a point, with the codes of a vctrl in one deck, then one deck with both
+    offsets' runs from each history's state at FORK.
+    """
+    folder = setup["dir"]
+    offsets = (-STEP, STEP)
+    names = {point: f"{tag}_{point_name(*point)}" for point in points}
+
+    # Run the history of every code up to the window, one deck for each vctrl
+    jobs = []
+    for vctrl in sorted({vctrl for _, vctrl in points}):
+        runs = [(code, f"{names[code, other]}_state.txt")
+                for code, other in points if other == vctrl]
+        jobs.append((history_deck(setup, vctrl, runs), folder,
+                     f"{tag}_v{round(vctrl * 100):03d}_history"))
+    spice.run_many(jobs)
+    states = {point: read_state(folder / f"{names[point]}_state.txt") for point in points}
+
+    # Run both offsets of each point from its history's state
+    jobs = []
+    for code, vctrl in points:
+        name = names[code, vctrl]
+        runs = [(offset, f"{name}_{side}.txt") for side, offset in zip("mp", offsets)]
+        jobs.append((continued_deck(setup, vctrl, code, states[code, vctrl], runs), folder, name))
+    spice.run_many(jobs)
+
+    # Solve each point's zero from its two records on the history's clock
+    results = {}
+    for point in points:
+        data = [continued(spice.read_wrdata(folder / f"{names[point]}_{side}.txt",
+                                            ["current", "reference"]), states[point])
+                for side in "mp"]
+        unit = unit_current(data[0])
+        phase, slope = zero_offset(offsets, [charge(run) for run in data], (8 + point[0]) * unit)
+        results[point] = (phase, slope, unit)
+    return results
+
+
+def report_static_phase(setup):
+    """Print the static phase alone, from the short deck at the window ends and middle."""
+    points = [(code, vctrl) for code in CODES for vctrl in PHASE_VCTRL]
+    spice.progress(f"pump: {setup['name']}, seed {setup['seed']}, {len(points)} points, "
+                   f"offsets +-{STEP * 1e12:.0f} ps, static phase alone")
+    results = measure_static(setup, points)
+
+    # Report each point's zero, and the unit current of the first
+    for (code, vctrl), (phase, _, _) in results.items():
+        spice.progress(f"code {code:2d}, vctrl {vctrl:.2f} V: zero at {phase * 1e12:7.2f} ps")
+    spice.figure("unit_ua", 1e6 * results[points[0]][2])
+
+    # Keep the static phase farthest from zero over codes and the three window points
+    spice.figure("static_phase_ps", 1e12 * farthest(phase for phase, _, _ in results.values()))
+
+
+def report_full(setup):
+    """Print the gains and the static phase from the full deck, over the lock range as well."""
+    points = [(code, vctrl) for code in CODES for vctrl in VCTRL]
     spice.progress(f"pump: {setup['name']}, seed {setup['seed']}, {len(points)} points, "
                    f"offsets +-{STEP * 1e12:.0f} ps")
     results = measure(setup, points)
@@ -242,11 +437,24 @@ def main():
                  1e12 * farthest(results[(code, vctrl)][0] for code in CODES for vctrl in PHASE_VCTRL))
 
     # Compare the gains with the trim's share over the lock range and the whole window
-    if not mismatch:
-        lock = [share for (code, vctrl), share in shares.items()
-                if LOCK_RANGE[0] <= vctrl <= LOCK_RANGE[1]]
-        spice.figure("gain_dev_lock_pct", gain_deviation(lock))
-        spice.figure("gain_dev_window_pct", gain_deviation(shares.values()))
+    lock = [share for (code, vctrl), share in shares.items()
+            if LOCK_RANGE[0] <= vctrl <= LOCK_RANGE[1]]
+    spice.figure("gain_dev_lock_pct", gain_deviation(lock))
+    spice.figure("gain_dev_window_pct", gain_deviation(shares.values()))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Pump gain and static phase bench, under signoff")
+    parser.add_argument("--static-only", action="store_true",
+                        help="the short deck of the static phase alone, as in a mismatch sample")
+    arguments = parser.parse_args()
+    setup = spice.corner()
+
+    # Measure a mismatch sample's static phase alone, in the short deck
+    if arguments.static_only or os.environ.get("SIGNOFF_SEED"):
+        report_static_phase(setup)
+    else:
+        report_full(setup)
 
 
 if __name__ == "__main__":

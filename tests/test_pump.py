@@ -1,5 +1,7 @@
 """Known-answer tests of the pump measurements"""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -267,3 +269,242 @@ def test_measure_fails_when_a_run_writes_nothing(tmp_path, monkeypatch):
              "dir": tmp_path}
     with pytest.raises(SimulationError):
         pump.measure(setup, [(16, 0.6)])
+
+
+# short deck of the static phase alone
+
+def test_fb_wave_from_the_fork_holds_only_the_measured_cycle():
+    print("pump: fb from the fork with the measured edge 30 ps late")
+    wave = [float(value) for value in pump.fb_wave(1.2, 30e-12, pump.FORK).split()]
+    rise = pump.WINDOW_BEFORE + 30e-12
+    expected = [0.0, 0.0, rise, 0.0, rise + pump.EDGE, 1.2, rise + pump.PERIOD / 2, 1.2,
+                rise + pump.PERIOD / 2 + pump.EDGE, 0.0]
+    assert wave == pytest.approx(expected, abs=1e-15)
+
+
+def test_fb_wave_from_zero_is_the_full_wave():
+    assert pump.fb_wave(1.2, -20e-12, 0.0) == pump.fb_wave(1.2, -20e-12)
+
+
+def test_fb_wave_refuses_a_start_where_fb_is_high():
+    with pytest.raises(ValueError):
+        pump.fb_wave(1.2, 0.0, pump.edge_time(1) + 1e-9)
+
+
+def test_clocks_from_the_fork_start_one_window_before_the_edge():
+    lines = pump.clocks(1.2, 20e-12, pump.FORK).splitlines()
+    assert lines[0].startswith(f"Vref ref_source 0 pulse(0 1.2 {pump.WINDOW_BEFORE * 1e9:g}n ")
+    assert lines[4] == "Vhold hold_source 0 0"
+
+
+def test_clocks_refuse_a_start_inside_the_hold_release():
+    with pytest.raises(ValueError):
+        pump.clocks(1.2, 0.0, pump.HOLD_RELEASE)
+
+
+STATE_NAMES = ["time", "vdd", "ref_source", "vctrl", "xcp.rail", "n.xcp.xm1.nsg13_lv_nmos#GP",
+               "vmeas#branch", "viref#branch"]
+
+
+def write_state(path, last=None, names=STATE_NAMES):
+    first = [pump.FORK - 0.2e-9, 1.2, 0.0, 0.60, 0.80, 0.40, 2e-8, 25e-6]
+    last = last or [pump.FORK, 1.2, 0.0, 0.61, 0.83, 0.45, -3e-8, 26e-6]
+    rows = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in (first, last)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_read_state_takes_the_last_row(tmp_path):
+    print("pump: state of a written history at the fork")
+    state = pump.read_state(write_state(tmp_path / "state.txt"))
+    assert state["vctrl"] == pytest.approx(0.61, rel=1e-9)
+    assert state["xcp.rail"] == pytest.approx(0.83, rel=1e-9)
+    assert state["vmeas#branch"] == pytest.approx(-3e-8, rel=1e-9)
+    assert "time" not in state
+
+
+@pytest.mark.parametrize("garble", ["absent", "no names", "text", "short row", "early end",
+                                    "no vctrl", "nan"])
+def test_read_state_fails_on_a_missing_or_garbled_file(tmp_path, garble):
+    path = tmp_path / "state.txt"
+    last = [pump.FORK, 1.2, 0.0, 0.61, 0.83, 0.45, -3e-8, 26e-6]
+    if garble == "no names":
+        path.write_text("1e-9 2e-9\n3e-9 4e-9\n")
+    elif garble == "text":
+        write_state(path)
+        path.write_text(path.read_text().replace("8.3000000000e-01", "abc"))
+    elif garble == "short row":
+        write_state(path)
+        path.write_text(path.read_text().rsplit(" ", 1)[0] + "\n")
+    elif garble == "early end":
+        write_state(path, [pump.FORK - 1e-12] + last[1:])
+    elif garble == "no vctrl":
+        write_state(path, names=[name.replace("vctrl", "vcontrol") for name in STATE_NAMES])
+    elif garble == "nan":
+        write_state(path, last[:3] + [np.nan] + last[4:])
+    with pytest.raises(SimulationError):
+        pump.read_state(path)
+
+
+def test_state_ic_holds_the_nodes_that_no_source_sets():
+    state = {"time": pump.FORK, "vdd": 1.2, "ref_source": 0.0, "vctrl": 0.61,
+             "n.xcp.xm1.nsg13_lv_nmos#GP": 0.45, "vmeas#branch": -3e-8}
+    state.update({f"xcp.node{k}": 0.1 * k for k in range(12)})
+    ic = pump.state_ic(state)
+    lines = ic.splitlines()
+    assert lines[0].startswith(".ic v(vctrl)=6.1000000000e-01 v(xcp.node0)=0.0000000000e+00")
+    assert [line[:2] for line in lines[1:]] == ["+ ", "+ "]
+    assert "v(xcp.node11)=1.1000000000e+00" in ic
+    assert ic.count("v(") == 13
+    for absent in ("vdd", "ref_source", "#", "time"):
+        assert absent not in ic
+
+
+def test_continued_puts_the_record_on_the_history_clock():
+    print("pump: a measured record joined to the history at the fork")
+    record = {"time": np.array([0.0, 1e-14, 1e-9]), "current": np.array([1.8e-3, 2e-8, 5e-6]),
+              "reference": np.array([0.0, 25.1e-6, 25.2e-6])}
+    state = {"vmeas#branch": 3e-8, "viref#branch": 25e-6}
+    joined = pump.continued(record, state)
+    expected = [pump.FORK, pump.FORK + 1e-14, pump.FORK + 1e-9]
+    assert joined["time"] == pytest.approx(expected, abs=1e-20)
+    assert list(joined["current"]) == [3e-8, 2e-8, 5e-6]
+    assert list(joined["reference"]) == [25e-6, 25.1e-6, 25.2e-6]
+    assert record["current"][0] == 1.8e-3
+
+
+def test_continued_fails_on_a_record_that_does_not_start_at_zero():
+    record = {"time": np.array([1e-12, 2e-12]), "current": np.zeros(2), "reference": np.zeros(2)}
+    with pytest.raises(SimulationError):
+        pump.continued(record, {"vmeas#branch": 0.0, "viref#branch": 25e-6})
+
+
+def test_history_deck_stops_at_the_fork_and_writes_every_vector(tmp_path):
+    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    lines = pump.history_deck(setup, 0.6, [(16, "c16.txt")]).splitlines()
+    commands = lines[lines.index(".control") + 1:lines.index(".endc")]
+    assert commands[:2] == ["set wr_vecnames", "set wr_singlescale"]
+    stop, start, cap = (float(value) for value in commands[2].split()[2:5])
+    assert stop == pytest.approx(pump.FORK, abs=1e-18)
+    assert start < stop
+    assert cap >= pump.PERIOD
+    assert commands[3:] == ["wrdata c16.txt all"]
+    assert f".options method=trap reltol={pump.HISTORY_RELTOL:g}" in lines
+    assert ".ic v(vctrl)=0.6 v(xlf.zero)=0.6" in lines
+    assert "Vcode4 code4_source 0 1.2" in lines
+    assert "Vcode0 code0_source 0 0" in lines
+
+
+def test_history_deck_alters_the_code_bits_between_codes(tmp_path):
+    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    lines = pump.history_deck(setup, 0.35, [(0, "c00.txt"), (19, "c19.txt")]).splitlines()
+    commands = lines[lines.index(".control") + 1:lines.index(".endc")]
+    assert [line.split()[0] for line in commands] == (
+        ["set", "set", "tran", "wrdata"] + ["alter"] * 5 + ["tran", "wrdata"])
+    assert commands[4:9] == ["alter @vcode0[dc] = 1.2", "alter @vcode1[dc] = 1.2",
+                             "alter @vcode2[dc] = 0", "alter @vcode3[dc] = 0",
+                             "alter @vcode4[dc] = 1.2"]
+    assert commands[-1] == "wrdata c19.txt all"
+
+
+@pytest.mark.parametrize("runs", [[], [(0, "c00.txt"), (32, "c32.txt")]])
+def test_history_deck_refuses_no_code_or_one_outside_five_bits(tmp_path, runs):
+    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    with pytest.raises(ValueError):
+        pump.history_deck(setup, 0.6, runs)
+
+
+def test_continued_deck_runs_both_offsets_from_the_state(tmp_path):
+    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    state = {"vctrl": 0.61, "xlf.zero": 0.60, "vmeas#branch": 0.0}
+    deck = pump.continued_deck(setup, 0.6, 16, state, [(-20e-12, "m.txt"), (20e-12, "p.txt")])
+    lines = deck.splitlines()
+    assert ".ic v(vctrl)=6.1000000000e-01 v(xlf.zero)=6.0000000000e-01" in lines
+    assert next(line for line in lines if line.startswith("Vfb ")).endswith(
+        f"pwl({pump.fb_wave(1.2, -20e-12, pump.FORK)})")
+    commands = lines[lines.index(".control") + 1:lines.index(".endc")]
+    assert [line.split()[0] for line in commands] == ["tran", "wrdata", "alter", "tran", "wrdata"]
+    assert commands[2] == f"alter @vfb[pwl] = [ {pump.fb_wave(1.2, 20e-12, pump.FORK)} ]"
+    stop, cap = float(commands[0].split()[2]), float(commands[0].split()[4])
+    assert stop == pytest.approx(pump.PERIOD, abs=1e-18)
+    assert cap == pytest.approx(pump.STATIC_MAX_STEP, rel=1e-9)
+    assert ".options method=trap reltol=1e-4" in lines
+
+
+def fake_static_runs(zero, share=0.86, held_current=1.8e-3):
+    """run_many stand-in that writes a state for each history and records from it for each pair.
+
+    A pair's charge is share of its code's units times (offset - zero), and the first row of
+    each record carries held_current, as ngspice's held operating point does.
+    """
+    def run_many(jobs):
+        for deck, folder, _ in jobs:
+            files = [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata ")]
+            if files[0].endswith("_state.txt"):
+                for name in files:
+                    write_state(folder / name, [pump.FORK, 1.2, 0.0, 0.6, 0.8, 0.4, 0.0,
+                                                2 * pump.UNIT_CURRENT])
+                continue
+            code = int(re.search(r"code (\d+),", deck).group(1))
+            slope = share * (8 + code) * pump.UNIT_CURRENT
+            for offset, name in zip((-pump.STEP, pump.STEP), files):
+                sign = 1 if offset > zero else -1
+                data = pulse_train(abs(offset - zero), current=sign * slope, steps=12000)
+                inside = data["time"] >= pump.FORK
+                time = np.concatenate([[0.0], data["time"][inside] - pump.FORK])
+                current = np.concatenate([[held_current], data["current"][inside]])
+                reference = np.full_like(time, 2 * pump.UNIT_CURRENT)
+                reference[0] = 0.0
+                np.savetxt(folder / name, np.column_stack([time, current, time, reference]))
+    return run_many
+
+
+@pytest.mark.parametrize("zero", [-7e-12, 12e-12])
+def test_measure_static_solves_each_point_from_its_history(tmp_path, monkeypatch, zero):
+    print(f"pump: short deck on written records with the zero at {zero * 1e12:.0f} ps")
+    monkeypatch.setattr(pump.spice, "run_many", fake_static_runs(zero))
+    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice",
+             "dir": tmp_path}
+    points = [(0, 0.35), (16, 0.35), (16, 0.85)]
+    results = pump.measure_static(setup, points)
+    assert set(results) == set(points)
+    for (code, _), (phase, found, unit) in results.items():
+        assert phase == pytest.approx(zero, abs=0.2e-12)
+        assert found == pytest.approx(0.86 * (8 + code) * pump.UNIT_CURRENT, rel=0.02)
+        assert unit == pytest.approx(pump.UNIT_CURRENT, rel=1e-3)
+    assert sorted(path.name for path in tmp_path.glob("*_state.txt")) == [
+        "pump_c00_v035_state.txt", "pump_c16_v035_state.txt", "pump_c16_v085_state.txt"]
+
+
+def test_measure_static_fails_when_a_history_writes_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump.spice, "run_many", lambda jobs: None)
+    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice",
+             "dir": tmp_path}
+    with pytest.raises(SimulationError):
+        pump.measure_static(setup, [(16, 0.6)])
+
+
+# choice of deck
+
+@pytest.mark.parametrize("arguments, seed, short", [
+    ([], "", False), (["--static-only"], "", True), ([], "7", True),
+])
+def test_main_takes_the_short_deck_for_samples_and_static_only(monkeypatch, capsys, arguments,
+                                                              seed, short):
+    setup = {"name": "typ", "seed": int(seed or 1)}
+    phases = {(code, vctrl): (-3e-12 * (code + 1), 250e-6, pump.UNIT_CURRENT)
+              for code in pump.CODES for vctrl in pump.VCTRL}
+    called = []
+    monkeypatch.setattr(pump.spice, "corner", lambda: setup)
+    monkeypatch.setattr(pump, "measure_static",
+                        lambda setup, points: called.append("short") or
+                        {point: phases[point] for point in points})
+    monkeypatch.setattr(pump, "measure", lambda setup, points: called.append("full") or
+                        {point: phases[point] for point in points})
+    monkeypatch.setattr(pump.sys, "argv", ["pump.py"] + arguments)
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    pump.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert called == ["short" if short else "full"]
+    assert float(printed["static_phase_ps"]) == pytest.approx(-96.0, rel=1e-6)
+    assert any(name.startswith("gain_") for name in printed) != short

@@ -139,6 +139,16 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   0.001 ps. A coarser fixed step moved the gain by 1.2 to 2.4 %, an error-controlled step moved it by
   up to 0.9 %, and two history cycles moved a static phase by 2.2 ps, so none of those was kept.
 
+- **Mismatch samples at 245 CPU-s.** The samples measure only the static phase now, in a short deck:
+  one history run a point up to the measured cycle's window (12 ns, no step cap, reltol 1e-3, the
+  three codes of a vctrl in one deck), whose every node voltage then starts both offsets' runs over
+  the window (20 ps step cap, reltol 1e-4). A sample takes 73 to 81 CPU-s, and at typ without
+  mismatch the nine zeros come within 0.20 ps of the full deck's (largest -0.17 and +0.20 ps, at code
+  16 and 0.85 and 0.60 V). The gains of the short deck read 1.4 to 1.8 % low, so it prints no gain.
+  Variants that missed by more than 1 ps: no step cap at reltol 1e-3 in every run (7.3 ps), looser
+  error tolerances (1.0 to 4.9 ps), trapezoid damping (1.5 ps), and two or four history cycles in
+  place of three (2.6 and 2.3 ps). Ending the window before 13.8 ns loses the pulse itself (19 ps).
+
 ## Bias
 
 - **Reference current rang in transient.** iref alternated by ±1 % from one time step to the next
