@@ -102,7 +102,25 @@ These changes bring the run under an hour without dropping a row.
   bench still prints every model figure, since the specification's rows name bench `model` for the
   loop figures and for the jitter alike. The loop part alone took 520 CPU-s at typ and printed the
   whole bench's loop figures to the last digit.
-- The pump bench's mismatch samples measure only the static phase, in a shorter deck.
+- The pump bench's mismatch samples measure only the static phase, in a short deck that shares one
+  history run between both offsets of a point and starts them from its node voltages where the
+  measured cycle's window opens. A sample takes 73 to 81 CPU-s against about 245. Without mismatch
+  at typ the nine zeros of the short deck (`python3 benches/pump.py --static-only`) and of the full
+  deck (`signoff sim signoff/pll.toml pump --corner typ --samples 0`) are:
+
+  | Code | vctrl | Full deck | Short deck | Difference |
+  |---|---|---|---|---|
+  | 0 | 0.35 V | -19.615 ps | -19.686 ps | -0.071 ps |
+  | 0 | 0.60 V | -8.123 ps | -8.000 ps | +0.122 ps |
+  | 0 | 0.85 V | +16.328 ps | +16.335 ps | +0.007 ps |
+  | 16 | 0.35 V | -13.799 ps | -13.915 ps | -0.117 ps |
+  | 16 | 0.60 V | -8.213 ps | -8.018 ps | +0.195 ps |
+  | 16 | 0.85 V | +1.187 ps | +1.013 ps | -0.174 ps |
+  | 31 | 0.35 V | -13.137 ps | -13.217 ps | -0.080 ps |
+  | 31 | 0.60 V | -8.472 ps | -8.346 ps | +0.127 ps |
+  | 31 | 0.85 V | -2.847 ps | -3.014 ps | -0.168 ps |
+
+  On the mismatch of sample 1 the full deck gives 21.813 ps and the short deck 21.598 ps.
 - The single-bias mode runs on bands 0, 8, 16, 24 and 31 (it ran on 0, 16 and 31). Its gain ratio
   is printed and binds nothing.
 
