@@ -189,7 +189,7 @@ def settle_deck(corner, code, curve, cvctrl, vctrl, phase, stop, release):
         f"+ v(theta)/{N} + {phase:.9f})))",
         "",
         f".ic v(vctrl)={vctrl:.5f} v(theta)=0",
-        ".options method=trap reltol=1e-4 klu",
+        ".options method=trap reltol=1e-4",
         f".tran 1p {stop:.6e} 0 20p",
         ".control",
         "set wr_singlescale",

@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -841,12 +842,17 @@ def blocks(run, noise_sources=True, whole_plant=True):
                    f"C2 {filt['c2'] * 1e12:.3f} pF, pump {filt['c_pump'] * 1e15:.1f} fF, "
                    f"oscillator {cvctrl * 1e15:.1f} fF")
 
+    # Run the pump at both lock points side by side
+    spice.progress("model: pump at " + ", ".join(f"N = {n}, code {points[n]['code']}"
+                                                 for n in RATIOS))
+    with ThreadPoolExecutor(max_workers=len(RATIOS)) as pool:
+        pumps = {n: pool.submit(pump_point, run, points[n]["vctrl"], points[n]["code"],
+                                folder / f"pump_n{n}", whole_plant) for n in RATIOS}
+        for n, future in pumps.items():
+            points[n]["pump"] = future.result()
     for n in RATIOS:
         point = points[n]
-        spice.progress(f"model: pump at N = {n}, code {point['code']}")
-        point["pump"] = pump_point(run, point["vctrl"], point["code"], folder / f"pump_n{n}",
-                                   lock_current=whole_plant)
-        spice.progress(f"model: pump gain {point['pump']['gain'] * 1e6:.1f} uA "
+        spice.progress(f"model: N = {n}, pump gain {point['pump']['gain'] * 1e6:.1f} uA "
                        f"(share {point['pump']['share']:.3f}), lock offset "
                        f"{point['pump']['offset'] * 1e12:.1f} ps")
 

@@ -140,8 +140,8 @@ def tuning_deck(run, band, mode, stress=False, parts=False, centres=None):
               "",
               "* Start near the steady state",
               f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
-              "* KLU gives Sparse 1.3's frequencies to 0.4 ppm for a third less CPU. The oscillator and",
-              "* loop transients take it; .noise keeps the default solver, which KLU breaks.",
+              "* KLU gives Sparse 1.3's frequencies to 0.4 ppm for a third less CPU, so the oscillator",
+              "* decks and the whole-PLL runs take it. .noise keeps Sparse 1.3, since KLU breaks it.",
               ".options method=trap klu"]
     nets = stress_nets(devices()) if stress else ["outp", "outn"]
     lines += [".save " + " ".join(f"v({net})" for net in nets), ".control"]

@@ -83,11 +83,13 @@ These changes bring the run under an hour without dropping a row.
   urgent, so they start ahead of every other bench's waiting runs. The time-out of every bench is 90
   minutes, because it counts the wait for a core as well. `tank_tuning` runs beside the PLL.
 - The oscillator's transients (the osc bench, the model's band curves and its impulse-sensitivity
-  run) and the loop bench's transients use the KLU solver. On the band 16 deck it took 44.7 against
+  run, the loop bench's oscillator bias runs) and the loop bench's whole-PLL runs use the KLU
+  solver. On the band 16 deck it took 44.7 against
   67.3 CPU-s with Sparse 1.3, with every frequency within 0.4 ppm, and on the loop bench's held start
   102 against 118 CPU-s with the same fb edges. The divider bench gained nothing from it (549
-  against 537 CPU-s at typ, the same figures), so it and the other benches keep Sparse 1.3, and the
-  .noise decks keep it because KLU breaks .noise.
+  against 537 CPU-s at typ, the same figures), and the loop's settling run little (514 against 528
+  CPU-s) with a singular-matrix warning at its start, so those and the other benches keep Sparse 1.3.
+  The .noise decks keep it too, because KLU breaks .noise.
 - Each bench runs as many ngspice processes at once as cores are free (`PLL_WORKERS` caps them).
   The loop bench runs its held starts and the oscillator bias runs beside the settling run, and the
   divider bench splits its 17 counting runs over four decks.
