@@ -86,13 +86,18 @@ def main():
         limits = limits_of([ROOT / "signoff" / f"{name}.limits.toml", ROOT / "signoff" / f"{name}.toml"])
         values = values_of(ROOT / "build" / "signoff" / name / "spec" / "values.csv")
         parts += [f"Configuration `{name}`, {run}:", ""] + table(limits, values) + [""]
-    text = DATASHEET.read_text()
-    if START not in text or END not in text:
-        raise SystemExit(f"{DATASHEET} has no generated section")
-    head, rest = text.split(START, 1)
-    tail = rest.split(END, 1)[1]
-    DATASHEET.write_text(head + START + "\n\n" + "\n".join(parts) + END + tail)
+    replace_section(DATASHEET, START, END, parts)
     print(f"datasheet: rows written from {run}", file=sys.stderr)
+
+
+def replace_section(path, start, end, lines):
+    """Put lines between a document's start and end markers."""
+    text = path.read_text()
+    if start not in text or end not in text:
+        raise SystemExit(f"{path} has no generated section")
+    head, rest = text.split(start, 1)
+    tail = rest.split(end, 1)[1]
+    path.write_text(head + start + "\n\n" + "\n".join(lines) + end + tail)
 
 
 if __name__ == "__main__":

@@ -263,12 +263,13 @@ def test_measure_fails_when_the_pair_is_read_the_wrong_way_round(tmp_path, monke
         pump.measure(setup, [(16, 0.6)])
 
 
-def test_measure_fails_when_a_run_writes_nothing(tmp_path, monkeypatch):
+@pytest.mark.parametrize("name", ["measure", "measure_static"])
+def test_measure_fails_when_a_run_writes_nothing(tmp_path, monkeypatch, name):
     monkeypatch.setattr(pump.spice, "run_many", lambda jobs: None)
     setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice",
              "dir": tmp_path}
     with pytest.raises(SimulationError):
-        pump.measure(setup, [(16, 0.6)])
+        getattr(pump, name)(setup, [(16, 0.6)])
 
 
 # short deck of the static phase alone
@@ -474,14 +475,6 @@ def test_measure_static_solves_each_point_from_its_history(tmp_path, monkeypatch
         assert unit == pytest.approx(pump.UNIT_CURRENT, rel=1e-3)
     assert sorted(path.name for path in tmp_path.glob("*_state.txt")) == [
         "pump_c00_v035_state.txt", "pump_c16_v035_state.txt", "pump_c16_v085_state.txt"]
-
-
-def test_measure_static_fails_when_a_history_writes_nothing(tmp_path, monkeypatch):
-    monkeypatch.setattr(pump.spice, "run_many", lambda jobs: None)
-    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice",
-             "dir": tmp_path}
-    with pytest.raises(SimulationError):
-        pump.measure_static(setup, [(16, 0.6)])
 
 
 # choice of deck
