@@ -24,7 +24,8 @@ def earlier_rows(commit):
         cells = [part.strip() for part in line.strip().strip("|").split("|")]
         if len(cells) != 8 or cells[0] in ("Row", "---"):
             continue
-        rows[cells[0]] = dict(zip(CORNERS + ["other"], cells[3:7]))
+        figures = ["" if part == "no value in this run" else part for part in cells[3:7]]
+        rows[cells[0]] = dict(zip(CORNERS + ["other"], figures))
     if not rows:
         raise SystemExit(f"the datasheet at {commit} has no rows")
     return rows

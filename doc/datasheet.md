@@ -143,9 +143,11 @@ transistors, were not separated.
 
 ## Segmentation
 
-With every segment on one bias (`single_bias` set) the gain ratio is 1.80 to 3.17, against 1.16 to
-1.33 segmented (osc bench, `tank_tuning` extracted, CI run on 3449b9b), so the segmented array holds
-the oscillator gain flat where a single varactor bias does not. The array and its arrangement are described in [the varactor table](varactor_table.md).
+With every segment on one bias (`single_bias` set) the gain ratio is 1.81 to 3.17, against 1.16 to
+1.33 segmented (osc bench, `tank_tuning` extracted, CI run on 9545eeb), so the segmented array holds
+the oscillator gain flat where a single varactor bias does not. The osc bench runs the single-bias
+mode on bands 0, 8, 16, 24 and 31, and the row table below, from the run on 3449b9b, on bands 0, 16
+and 31. The array and its arrangement are described in [the varactor table](varactor_table.md).
 
 ## Rows not met
 

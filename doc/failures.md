@@ -322,10 +322,11 @@ The figures in this section come from scratch runs of the bench's own decks at t
   because the settled phase still drifts by a few picoseconds after 0.6 µs, so the run keeps its 1 µs.
 - **The loop bench started last.** signoff starts the runs of a specification in the order of its
   rows, and the locked rows put the oscillator, the 30 pump samples, the pump, cal and model benches
-  ahead of the loop bench, whose chain of runs is the longest. Its three corners therefore started
-  about 25 minutes into the run on 7c8a900 and formed the tail of the stage with 3 of 8 cores busy.
-  Every bench and corner now starts at once, and the benches' ngspice runs take the machine's cores
-  through the benches' own slot lock, in which the loop bench's runs go first.
+  ahead of the loop bench, whose chain of runs is the longest, so its transistor runs formed the
+  tail of the stage with 3 of 8 cores busy. Every bench and corner now starts at once, and the
+  benches' ngspice runs take the machine's cores through the benches' own slot lock, in which the
+  loop bench's runs go first. In the CI run on 9545eeb the loop bench finished its three corners 27
+  minutes into a 39-minute stage.
 
 ## Rows still missed
 

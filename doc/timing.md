@@ -84,9 +84,8 @@ These changes bring the run under an hour without dropping a row.
   minutes, because it counts the wait for a core as well. `tank_tuning` runs beside the PLL.
 - The oscillator's transients (the osc bench, the model's band curves and its impulse-sensitivity
   run, the loop bench's oscillator bias runs) and the loop bench's whole-PLL runs use the KLU
-  solver. On the band 16 deck it took 44.7 against
-  67.3 CPU-s with Sparse 1.3, with every frequency within 0.4 ppm, and on the loop bench's held start
-  102 against 118 CPU-s with the same fb edges. The divider bench gained nothing from it (549
+  solver. On the band 16 deck it took 44.7 against 67.3 CPU-s with Sparse 1.3, with every frequency
+  within 0.4 ppm, and on the loop bench's held start 102 against 118 CPU-s with the same fb edges. The divider bench gained nothing from it (549
   against 537 CPU-s at typ, the same figures), and the loop's settling run little (514 against 528
   CPU-s) with a singular-matrix warning at its start, so those and the other benches keep Sparse 1.3.
   The .noise decks keep it too, because KLU breaks .noise.
@@ -97,7 +96,7 @@ These changes bring the run under an hour without dropping a row.
   run at 0.60 V alone, which is all that the choice of the lock bands reads, the bands in use get
   whole curves, and the pump's lock-current run (for the spur and the noise) is left out. At typ its
   CPU fell from 2955 to 2673 s with every printed figure unchanged (`signoff sim signoff/pll.toml loop
-  --corner typ` before and after).
+  --corner typ` before and after, both before KLU).
 - The model bench has a loop part, `benches/model.py --part loop` (bench `model_loop`: block gains,
   filter, bandwidth, phase margin, spur and cold start), with a row of its own at typ that the filter
   fault is aimed at, so that the faults stage reruns only that part at one corner. The whole model
@@ -128,6 +127,116 @@ These changes bring the run under an hour without dropping a row.
 
 The attempts that were not kept are in the failure notes, under Sign-off run time.
 
+### Wall time and CPU
+
+The clean-clone run of `.ci/run` on commit 9545eeb (empty HOME, 8 cores, nothing else running)
+took 43 min 1 s against 92 minutes on 7c8a900. The stages, as `.ci/run` prints them:
+
+| Stage | 7c8a900 | 9545eeb |
+|---|---|---|
+| Set-up, drawing and extraction of `tank_tuning` | not printed | 44 s |
+| Measurement tests | not printed | 16 s |
+| `pll`, specification stage | 69 min | 39 min 16 s |
+| `pll`, faults stage | about 18 min | 2 min 44 s |
+| `pll`, whole | not printed | 42 min 1 s |
+| `tank_tuning`, whole | not printed, after `pll` | 21 min 14 s, beside `pll` |
+| `.ci/run` | 92 min | 43 min 1 s |
+
+The specification stage kept about 7.5 cores busy on average (17,630 CPU-s of its benches and 340
+of the `tank_tuning` bench beside it, in 2356 s). Its tail was the model bench's noise part
+at three corners, which runs its .noise decks one after another: the loop bench finished all three
+corners 27 minutes into the stage, and the model benches about 12 minutes later.
+
+The CPU of each bench and corner, as `.ci/run` printed it (s, typ/slow/fast):
+
+| Bench | 7c8a900 | 9545eeb |
+|---|---|---|
+| loop | 2860/2667/3169 | 2111/2041/2192 |
+| osc | 2322/1766/2719 | 1277/1023/1514 |
+| pump | 406/418/381 | 327/330/316 |
+| pump, 30 mismatch samples at typ | 7473 in all | 1958 in all (55 to 75 each) |
+| model | 824/815/895 | 525/530/622 |
+| model_loop | | 324 at typ |
+| divider | 528/539/532 | 375/496/426 |
+| cal | 308/304/474 | 230/223/339 |
+| start (slow, -40 °C) | | 328 |
+| logic | 115 | 119 |
+| fault_filter | whole model bench at three corners | 299 (model_loop at typ) |
+| fault_pump | | 341 (pump at typ) |
+| fault_search | | 56 (logic) |
+| tank (`tank_tuning`) | | 117/80/141 |
+
+The benches whose decks were not changed (cal, and the divider apart from its deck split) also took
+15 to 30 % less CPU than on 7c8a900, so part of every fall comes from the run itself and not from the
+bench. Why the same decks took less CPU in this run was not measured.
+
+### Figures before and after
+
+The table below holds every row of both configurations. The jitter row has no value in either run,
+because the model bench prints no jitter at slow; at typ and fast the bench printed 0.869 and
+0.553 ps in the run on 9545eeb, against 0.87 and 0.55 ps before. The figures that the benches print
+besides their rows were compared at typ only, between `signoff sim signoff/pll.toml BENCH --corner
+typ` on the code of 7c8a900 and the CI run on 9545eeb. Of the loop bench's 36 figures the lock error
+moved by 0.004 ps, the settling run's share of the agreement from 2.175 to 2.146 % (the largest
+share from 3.1564 to 3.1559 %), the first and last phase errors by at most 0.001 ps, the first
+charges by 0.0004 fC, the duty cycle by 0.0002 %, the bias drift by 0.03 ppm, the start vctrl by
+1 µV, the oscillator gain at N = 24 by one unit in its last digit and the settled phase by 0.0009 ps,
+and the other 19 not at all. Of the
+model bench's figures only the oscillator gain at N = 24 moved, by one unit in its last printed
+digit. The divider's figures did not move (`signoff sim` before and after the deck split). No such
+comparison was made at slow or fast, where the table above holds the rows only.
+
 <!-- figures: generated by doc/timing_table.py, do not edit by hand -->
+
+Before: the datasheet's rows at commit 7c8a900. After: the clean-clone CI run of 2026-12-21 on commit 9545eeb. A cell shows one figure where both runs agree to the printed digits.
+
+Configuration `pll`:
+
+| Row | Limit | Unit | typ | slow | fast | Other |
+|---|---|---|---|---|---|---|
+| cover_low | ≤ 6 | GHz | 5.465 | 5.492 | 5.392 |  |
+| cover_high | ≥ 6.25 | GHz | 6.674 | 6.883 | 6.389 |  |
+| band_overlap | ≥ 30 | % | 44.96 | 41.73 | 45.84 → 45.85 |  |
+| gain_ratio | ≤ 1.6 |  | 1.158 | 1.156 | 1.33 |  |
+| gain_ratio_stretch | ≤ 1.3 (stretch) |  | 1.158 | 1.156 | 1.33 |  |
+| gain_ratio_single_bias | printed (stretch) |  | 1.8 → 1.811 | 2.065 | 3.165 |  |
+| device_stress | ≤ 1.6 | V | 1.373 | 1.312 | 1.456 |  |
+| start_cold | ≥ 0.4 | V |  |  |  | slow temp=-40: 1.07 |
+| static_phase | ≥ -40 and ≤ 40 | ps |  |  |  | typ, 3sigma of 30 samples: -83.12 to 59.91 → typ, 3sigma of 30 samples: -83.95 to 60.59 |
+| static_phase_corners | ≥ -40 and ≤ 40 | ps | -19.61 | 44.75 | -14.9 |  |
+| counter_exact | ≤ 0 |  | 0 | 0 | 0 |  |
+| force_error | ≤ 10 | mV | 1.01 | 2.04 | 0.42 |  |
+| bandwidth_n24 | ≥ 1.95 and ≤ 4.05 | MHz | 2.999 | 2.611 | 3.308 → 3.303 |  |
+| bandwidth_n25 | ≥ 1.95 and ≤ 4.05 | MHz | 2.979 | 2.609 | 3.337 → 3.334 |  |
+| phase_margin_n24 | ≥ 55 | deg | 58.62 | 59.58 | 57.23 |  |
+| phase_margin_n25 | ≥ 55 | deg | 58.65 | 59.58 | 57.21 |  |
+| jitter | ≤ 1.5 | ps |  |  |  |  |
+| jitter_stretch | ≤ 1.2 (stretch) | ps |  |  |  |  |
+| reference_spur | ≤ -45 | dBc | -71.42 | -69.52 | -77.13 |  |
+| cold_start | ≤ 50 | us | 30.1 | 30.11 | 30.06 |  |
+| lock_typical | ≤ 40 | ps | 26.99 |  |  |  |
+| lock_corners | ≤ 40 | ps | 26.99 | 58.04 → 58.08 | 11.44 → 11.49 |  |
+| power | ≤ 36 | mW | 15.26 |  |  |  |
+| model_agreement | ≤ 20 | % | 3.156 | 7.507 → 7.508 | 3.665 → 3.704 |  |
+| transistor_count_typical | ≤ 0 |  | 0 |  |  |  |
+| transistor_count_corners | ≤ 0 |  | 0 | 0 | 0 |  |
+| transistor_sign_typical | ≥ 1 |  | 1 |  |  |  |
+| transistor_sign_corners | ≥ 1 |  | 1 | 1 | 1 |  |
+| clock_swing | ≥ 90 | % | 106.5 | 0 | 108.8 |  |
+| clock_duty | ≥ 45 and ≤ 55 | % | 50.73 | 0 | 50.78 |  |
+| logic_bench | ≤ 0 |  | 0 |  |  |  |
+| logic_reset | ≤ 0 |  | 0 |  |  |  |
+| flow_violations | ≤ 0 |  |  |  |  |  |
+| slack_slow | ≥ 0 | ns |  |  |  |  |
+| slack_fast | ≥ 0 | ns |  |  |  |  |
+| divider_ratios | ≤ 0 |  | 0 | 32 | 0 |  |
+| static_phase_typical | ≥ -40 and ≤ 40 | ps | -19.61 |  |  |  |
+| phase_margin_loop_part | ≥ 55 | deg | – → 58.65 |  |  |  |
+
+Configuration `tank_tuning`:
+
+| Row | Limit | Unit | typ | slow | fast | Other |
+|---|---|---|---|---|---|---|
+| gain_ratio_tank | ≤ 1.6 |  | 1.155 | 1.156 | 1.312 |  |
 <!-- end of generated figures -->
 
