@@ -134,12 +134,12 @@ took 43 min 1 s against 92 minutes on 7c8a900. The stages, as `.ci/run` prints t
 
 | Stage | 7c8a900 | 9545eeb |
 |---|---|---|
-| Set-up, drawing and extraction of `tank_tuning` | not printed | 44 s |
-| Measurement tests | not printed | 16 s |
+| Set-up, drawing and extraction of `tank_tuning` | not recorded here | 44 s |
+| Measurement tests | not recorded here | 16 s |
 | `pll`, specification stage | 69 min | 39 min 16 s |
 | `pll`, faults stage | about 18 min | 2 min 44 s |
-| `pll`, whole | not printed | 42 min 1 s |
-| `tank_tuning`, whole | not printed, after `pll` | 21 min 14 s, beside `pll` |
+| `pll`, whole | not recorded here | 42 min 1 s |
+| `tank_tuning`, whole | not recorded here, after `pll` | 21 min 14 s, beside `pll` |
 | `.ci/run` | 92 min | 43 min 1 s |
 
 The specification stage kept about 7.5 cores busy on average (17,630 CPU-s of its benches and 340
@@ -159,12 +159,12 @@ The CPU of each bench and corner, as `.ci/run` printed it (s, typ/slow/fast):
 | model_loop | not a bench | 324 at typ |
 | divider | 528/539/532 | 375/496/426 |
 | cal | 308/304/474 | 230/223/339 |
-| start (slow, -40 °C) | not printed | 328 |
+| start (slow, -40 °C) | not recorded here | 328 |
 | logic | 115 | 119 |
 | fault_filter | whole model bench at three corners | 299 (model_loop at typ) |
-| fault_pump | not printed | 341 (pump at typ) |
-| fault_search | not printed | 56 (logic) |
-| tank (`tank_tuning`) | not printed | 117/80/141 |
+| fault_pump | not recorded here | 341 (pump at typ) |
+| fault_search | not recorded here | 56 (logic) |
+| tank (`tank_tuning`) | not recorded here | 117/80/141 |
 
 The benches whose decks were not changed (cal, and the divider apart from its deck split) also took
 15 to 30 % less CPU than on 7c8a900, so part of every fall comes from the run itself and not from the
