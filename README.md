@@ -94,7 +94,7 @@ make lock
 ```
 
 It runs on every core (`CORES=4 make lock` takes fewer) and prints the bench's progress as it goes.
-On 8 cores with nothing else running it took 21 min 0 s, 45 s of them to draw and extract
+On 8 cores with nothing else running it took 21 min 0 s, about 40 s of them to draw and extract
 `tank_tuning`. Most of that is the settling run and then the two transistor runs, each one ngspice
 run on one thread.
 
