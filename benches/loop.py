@@ -323,24 +323,24 @@ def start_point(corner, folder, point, code, ratio):
             "nets": bias["nets"], "drift": bias["drift"]}
 
 
-def transistor_run(corner, folder, point, code, ratio, held, settled, step):
+def transistor_run(corner, folder, point, code, ratio, start, settled, step):
     """Ten reference cycles started in lock, step away from the settled phase.
 
-    The run starts at the vctrl that cancels the held start's frequency offset and
-    the oscillator's bias drift after it, with the bias settled, and with the
-    reference placed settled + step ahead of the fb edge found, moved by the
-    frequency change.
+    start is start_point's: the run starts at its vctrl, which cancels the held
+    start's frequency offset and the oscillator's bias drift after it, with the bias
+    settled, and with the reference placed settled + step ahead of the fb edge
+    found, moved by the frequency change.
     """
     vdd = corner["vdd"]
     target = ratio * F_REF
-    running = held["running"]
-    point = {**point, "vctrl": held["vctrl"]}
-    first_fb = held["fb"] * running / target
+    running = start["running"]
+    point = {**point, "vctrl": start["vctrl"]}
+    first_fb = start["fb"] * running / target
     first_ref = first_fb - (settled + step)
     release = first_ref - T_REF / 2
     ref_delay = first_ref - EDGE / 2 - np.floor(first_ref / T_REF) * T_REF
     stop = first_ref + (TRANSISTOR_CYCLES + 0.6) * T_REF
-    text = transistor_deck(corner, point, code, ratio, ref_delay, release, stop, held["nets"])
+    text = transistor_deck(corner, point, code, ratio, ref_delay, release, stop, start["nets"])
     check_transistors(corner, text)
     run = simulate(text, folder / "transistor", "loop", COLUMNS)
 
@@ -365,7 +365,7 @@ def transistor_run(corner, folder, point, code, ratio, held, settled, step):
         duty = clock.clock_duty_pct(t, clk, vdd)
     return {
         "offset_ppm": 1e6 * (running / target - 1), "vctrl": point["vctrl"],
-        "drift_ppm": 1e6 * (held["drift"] - 1),
+        "drift_ppm": 1e6 * (start["drift"] - 1),
         "errors": errors, "counts": counts, "charge": charge, "ratio": ratio,
         "power": -vdd * np.trapezoid(run["idd"][last], t) / (t[-1] - t[0]),
         "swing": swing, "duty": duty,
@@ -449,7 +449,7 @@ def main():
                                     points[name]["code"], ratio)
                   for name, (ratio, _) in TRANSISTOR_RUNS.items()}
         settle = settling.result()
-        held = {name: future.result() for name, future in starts.items()}
+        started = {name: future.result() for name, future in starts.items()}
 
     # Start the transistor runs a step either side of the loop's settled phase
     settled = float(np.mean(settle["errors"][-LAST_CYCLES:]))
@@ -457,7 +457,7 @@ def main():
                    "cycles from lock at N = 25 and 24")
     with ThreadPoolExecutor(max_workers=len(TRANSISTOR_RUNS)) as pool:
         futures = {name: pool.submit(transistor_run, corner, folder / name, points[name],
-                                     points[name]["code"], ratio, held[name], settled, step)
+                                     points[name]["code"], ratio, started[name], settled, step)
                    for name, (ratio, step) in TRANSISTOR_RUNS.items()}
         transistor = {name: future.result() for name, future in futures.items()}
     for name, result in transistor.items():

@@ -94,9 +94,9 @@ make lock
 ```
 
 It runs on every core (`CORES=4 make lock` takes fewer) and prints the bench's progress as it goes.
-On 8 cores with nothing else running it took 21 min 0 s, about 40 s of them to draw and extract
-`tank_tuning`. Most of that is the settling run and then the two transistor runs, each one ngspice
-run on one thread.
+On 8 cores with nothing else running it took 21 min 0 s on commit 1a68bba, about 40 s of them to
+draw and extract `tank_tuning`. Most of that is the settling run and then the two transistor runs,
+each one ngspice run on one thread.
 
 This passes the tests: the measurement tests, then `signoff run` on every configuration in
 `signoff/` (the PLL and the drawn block `tank_tuning`, side by side):

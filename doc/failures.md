@@ -139,7 +139,10 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   0.001 ps. A coarser fixed step moved the gain by 1.2 to 2.4 %, an error-controlled step moved it by
   up to 0.9 %, and two history cycles moved a static phase by 2.2 ps, so none of those was kept.
 
-- **Mismatch samples at 245 CPU-s.** The samples measure only the static phase now, in a short deck:
+- **Mismatch samples at 245 CPU-s.** The figures of this entry come from the pump bench on the
+  schematic at typ (`signoff sim signoff/pll.toml pump --corner typ`, with `--samples 2` for the
+  samples, and `benches/pump.py --static-only` for the short deck without mismatch). The samples
+  measure only the static phase now, in a short deck:
   one history run a point up to the measured cycle's window (12 ns, no step cap, reltol 1e-3, the
   three codes of a vctrl in one deck), whose every node voltage then starts both offsets' runs over
   the window (20 ps step cap, reltol 1e-4). A sample takes 73 to 81 CPU-s, and at typ without
@@ -306,8 +309,11 @@ model fed by schematic block runs.
 
 ## Sign-off run time
 
-The figures in this section come from scratch runs of the bench's own decks at typ, copied from
-`signoff sim signoff/pll.toml osc --corner typ` with bands 0, 16 and 31, and changed only as named.
+The oscillator figures in this section come from scratch runs of the osc bench's own decks at typ
+(schematic core and coil, `tank_tuning` extracted), copied from `signoff sim signoff/pll.toml osc
+--corner typ` with bands 0, 16 and 31 and changed only as named. The loop figures come from
+`signoff sim signoff/pll.toml loop --corner typ` on the code of 7c8a900 (schematic with
+`tank_tuning` extracted, behavioural oscillator and divider in the settling run).
 
 - **Oscillator decks at reltol 1e-3.** The eight tuning decks took 243 CPU-s against about 464, but
   the frequencies moved by 840 to 970 ppm and the slopes by up to 15 %, so the gain ratio of band 0
@@ -317,7 +323,7 @@ The figures in this section come from scratch runs of the bench's own decks at t
   not kept, because KLU saves more and moves nothing: on the band 16 deck it took 44.7 against 67.3
   CPU-s with every frequency within 0.4 ppm and the gain ratio equal to six digits, and on the loop
   bench's held start 102 against 118 CPU-s with the same fb edges and frequency.
-- **The settling run cannot be cut short.** Over the run at typ, the largest phase error of 50
+- **The settling run cannot be cut short.** Over the settling run at typ, the largest phase error of 50
   cycles falls from 36.8 ps (ending at cycle 150) to 29.2 ps (cycle 200) and 27.0 ps (cycle 250),
   because the settled phase still drifts by a few picoseconds after 0.6 µs, so the run keeps its 1 µs.
 - **The loop bench started last.** signoff starts the runs of a specification in the order of its

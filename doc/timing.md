@@ -84,8 +84,10 @@ These changes bring the run under an hour without dropping a row.
   minutes, because it counts the wait for a core as well. `tank_tuning` runs beside the PLL.
 - The oscillator's transients (the osc bench, the model's band curves and its impulse-sensitivity
   run, the loop bench's oscillator bias runs) and the loop bench's whole-PLL runs use the KLU
-  solver. On the band 16 deck it took 44.7 against 67.3 CPU-s with Sparse 1.3, with every frequency
-  within 0.4 ppm, and on the loop bench's held start 102 against 118 CPU-s with the same fb edges. The divider bench gained nothing from it (549
+  solver. On the osc bench's band 16 deck at typ (`tank_tuning` extracted, scratch copy of the
+  deck) it took 44.7 against 67.3 CPU-s with Sparse 1.3, with every frequency within 0.4 ppm, and on
+  the loop bench's held start at N = 25 (whole transistor PLL, `tank_tuning` extracted) 102 against
+  118 CPU-s with the same fb edges. The divider bench gained nothing from it (549
   against 537 CPU-s at typ, the same figures), and the loop's settling run little (514 against 528
   CPU-s) with a singular-matrix warning at its start, so those and the other benches keep Sparse 1.3.
   The .noise decks keep it too, because KLU breaks .noise.
@@ -105,8 +107,9 @@ These changes bring the run under an hour without dropping a row.
   whole bench's loop figures to the last digit.
 - The pump bench's mismatch samples measure only the static phase, in a short deck that shares one
   history run between both offsets of a point and starts them from its node voltages where the
-  measured cycle's window opens. A sample takes 73 to 81 CPU-s against about 245. Without mismatch
-  at typ the nine zeros of the short deck (`python3 benches/pump.py --static-only`) and of the full
+  measured cycle's window opens. A sample took 73 to 81 CPU-s against about 245 in `signoff sim`
+  runs, and 55 to 75 CPU-s in the CI run on 9545eeb. On the schematic without mismatch at typ the
+  nine zeros of the short deck (`python3 benches/pump.py --static-only`) and of the full
   deck (`signoff sim signoff/pll.toml pump --corner typ --samples 0`) are:
 
   | Code | vctrl | Full deck | Short deck | Difference |
