@@ -169,9 +169,14 @@ The CPU of each bench and corner, as `.ci/run` printed it (s, typ/slow/fast):
 | fault_search | not recorded here | 56 (logic) |
 | tank (`tank_tuning`) | not recorded here | 117/80/141 |
 
-The benches whose decks were not changed (cal, and the divider apart from its deck split) also took
-15 to 30 % less CPU than on 7c8a900, so part of every fall comes from the run itself and not from the
-bench. Why the same decks took less CPU in this run was not measured.
+A second clean-clone run, on commit ce08f48 (the same benches and circuits, with documents and one
+renamed variable of the loop bench changed), took 49 min 38 s: 16 s of tests, a specification stage
+of 2769 s, a faults stage of 145 s, and 1535 s for `tank_tuning` beside it. Its values.csv equals
+the run on 9545eeb for both configurations, but every bench took more CPU (loop 2439/2329/2625,
+osc 1306/1060/1541, model 572/575/635, cal 349/326/469 and 30 samples 2435 s in all). The cal
+bench's decks were not changed at all and took 230/223/339 s on 9545eeb and 308/304/474 s on
+7c8a900, so the same decks vary by 30 % or more between runs on this machine, and a gap between two
+runs of that size says nothing of a bench. Why they vary was not measured.
 
 ### Figures before and after
 
