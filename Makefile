@@ -7,7 +7,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup gds pex layout-plot test check lock osc start crossings datasheet clean
+.PHONY: setup gds pex layout-plot test check lock osc start crossings pump-groups \
+	pump-slow-samples datasheet clean
 
 # install the Python packages into a project venv
 $(VENV)/.done: requirements.txt
@@ -83,6 +84,27 @@ crossings: setup pex
 	  OSC_BANDS=0,16,31 signoff sim $(CONFIG) $$bench --corner fast --at temp=125 --at vdd=1.14 \
 	    --out build/signoff/crossing_hot_$$bench || status=1; \
 	done; exit $$status
+
+# static phase allocation, 30 seeds at typ with mismatch on one device group at a time
+PUMP_GROUPS := detector_flops detector_outputs drivers_rails sources sinks_switches replica rest
+pump-groups: setup
+	mkdir -p build/pump
+	status=0; for group in $(PUMP_GROUPS); do \
+	  PUMP_MISMATCH_GROUP=$$group signoff sim $(CONFIG) pump --corner typ --samples 30 \
+	    --out build/signoff/pump_group_$$group > build/pump/group_$$group.log 2>&1 || status=1; \
+	  echo "$$group: $$(grep -h 'mismatch:' build/pump/group_$$group.log || echo no samples)"; \
+	done | tee build/pump/groups.txt; exit $$status
+
+# the same 30 seeds at slow and at slow with -40 C
+pump-slow-samples: setup
+	mkdir -p build/pump
+	status=0; \
+	signoff sim $(CONFIG) pump --corner slow --samples 30 --out build/signoff/pump_samples_slow \
+	  > build/pump/samples_slow.log 2>&1 || status=1; \
+	signoff sim $(CONFIG) pump --corner slow --at temp=-40 --samples 30 \
+	  --out build/signoff/pump_samples_slow_cold > build/pump/samples_slow_cold.log 2>&1 || status=1; \
+	grep -h "mismatch:\|^pump slow" build/pump/samples_slow.log build/pump/samples_slow_cold.log \
+	  | tee build/pump/samples.txt; exit $$status
 
 # datasheet rows from the last whole sign-off run, named by RUN
 datasheet: setup

@@ -284,7 +284,8 @@ def filter_values(run, vctrl, folder):
 def pump_point(run, vctrl, code, folder, lock_current=True):
     """Incremental gain, lock offset and, with lock_current, the lock current's reference harmonic."""
     setup = {**run, "dir": folder}
-    offset, slope, unit = pump.measure(setup, [(code, vctrl)], "gain")[(code, vctrl)]
+    _, slope, unit = pump.measure(setup, [(code, vctrl)], "gain")[(code, vctrl)]
+    offset = pump.measure_held(setup, [(code, vctrl)], "held")[(code, vctrl)][0]
     nominal = (8 + code) * unit
     gains = {"gain": float(slope), "share": float(slope / nominal), "unit": float(unit),
              "offset": float(offset)}

@@ -1,7 +1,9 @@
 """Pump gain and static phase bench"""
 
 import argparse
+import concurrent.futures
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -21,6 +23,19 @@ REFERENCE_UNITS = 2
 CODES = (0, 16, 31)
 VCTRL = (0.35, 0.45, 0.60, 0.75, 0.85)
 PHASE_VCTRL = (0.35, 0.60, 0.85)
+MARGIN_CODES = (0, 31)
+
+# Device groups of the static phase allocation, by cell and instance name
+MISMATCH_GROUPS = {
+    "detector_flops": ("pfd", r"X(F|A|D|H)\w*"),
+    "detector_outputs": ("pfd", r"XO\w*"),
+    "drivers_rails": ("charge_pump", r"X(DA|DB|UA|UB|GNP|GND|GNR|GNC|GLN|GLD|GLR|GLC)\w*"),
+    "sources": ("charge_pump", r"X(MP|GP)\w*"),
+    "sinks_switches": ("charge_pump", r"X(MN|GN[0-4]|UO|UD|DO|DD)\w*"),
+    "replica": ("charge_pump", r"X(R|AR|BN|BP|CZ|CLP)\w*"),
+}
+KIT_DEVICE = re.compile(r"\b(sg13_\w+|rppd|rsil|rhigh|cap_cmim)\b")
+MARGIN_VCTRL = (0.35, 0.85)
 LOCK_RANGE = (0.45, 0.75)
 
 # Share of (8 + code) pump units that the trim constant takes as the gain near lock. A unit is
@@ -51,6 +66,11 @@ MAX_STEP = 10e-12
 HISTORY_RELTOL = 1e-3
 STATIC_MAX_STEP = 20e-12
 
+# The static phase is the zero with fb carrying its offset on every edge, as in lock, since the
+# switch rails and the replica loop carry charge from cycle to cycle. Each offset gets its own
+# history up to the last edge's window, then a measured run over that window.
+HELD_EDGES = 8
+
 # Loads on the bias outputs that this bench does not use
 BIAS_LOAD = "sg13_lv_nmos w=4u l=2u ng=2 m=4 as=1.36p ad=0.76p ps=9.36u pd=4.76u"
 
@@ -59,15 +79,23 @@ def edge_time(index, offset=0.0):
     return 1e-9 + index * PERIOD + offset
 
 
-# Hand the short deck's history over where the measured cycle's window opens
-FORK = edge_time(MEASURED) - WINDOW_BEFORE
+# Hand the history over where the last edge's window opens
+HELD_MEASURED = HELD_EDGES - 1
+HELD_FORK = edge_time(HELD_MEASURED) - WINDOW_BEFORE
 
 
-def fb_wave(vdd, offset, start=0.0):
-    """fb's pwl points from start on, with time counted from start, while fb is low there."""
+def edge_count(held):
+    return HELD_EDGES if held else CYCLES + 1
+
+
+def fb_wave(vdd, offset, start=0.0, held=False):
+    """fb's pwl points from start on, with time counted from start, while fb is low there.
+
+    The offset moves the measured edge alone, or every edge when held.
+    """
     points = [(0.0, 0.0)]
-    for index in range(CYCLES + 1):
-        rise = edge_time(index, offset if index == MEASURED else 0.0)
+    for index in range(edge_count(held)):
+        rise = edge_time(index, offset if held or index == MEASURED else 0.0)
         fall = rise + PERIOD / 2
         if fall + EDGE <= start:
             continue
@@ -78,17 +106,17 @@ def fb_wave(vdd, offset, start=0.0):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def clocks(vdd, offset, start=0.0):
+def clocks(vdd, offset, start=0.0, held=False):
     """The ref, fb and hold sources through 50 ohm, with time counted from start."""
     if 0 < start < HOLD_RELEASE + EDGE:
         raise ValueError(f"a deck from {start * 1e9:.3f} ns starts inside the hold release")
-    first = next(index for index in range(CYCLES + 1) if edge_time(index) >= start)
+    first = next(index for index in range(edge_count(held)) if edge_time(index) >= start)
     delay = edge_time(first) - start
     hold = f"pwl(0 {vdd} {HOLD_RELEASE} {vdd} {HOLD_RELEASE + EDGE} 0)" if start == 0 else "0"
     return (f"Vref ref_source 0 pulse(0 {vdd} {delay * 1e9:.6g}n {EDGE} {EDGE} {PERIOD / 2 - EDGE} "
             f"{PERIOD})\n"
             f"Rref ref_source ref {SOURCE_OHMS}\n"
-            f"Vfb fb_source 0 pwl({fb_wave(vdd, offset, start)})\n"
+            f"Vfb fb_source 0 pwl({fb_wave(vdd, offset, start, held)})\n"
             f"Rfb fb_source fb {SOURCE_OHMS}\n"
             f"Vhold hold_source 0 {hold}\n"
             f"Rhold hold_source hold {SOURCE_OHMS}\n")
@@ -130,53 +158,52 @@ def offsets_deck(setup, vctrl, code, runs, probes=("i(Vmeas)", "i(Viref)")):
                 "method=trap reltol=1e-4", offset_runs(vdd, runs, transient, probes))
 
 
-def history_deck(setup, vctrl, runs):
-    """Deck of the aligned history cycles up to FORK for each (code, state_file) of runs.
+def history_deck(setup, vctrl, code, runs):
+    """Deck of the history up to HELD_FORK for each (offset, state_file) of runs.
 
-    Between the runs only the code bits are altered, so each starts from its own operating
-    point. The step is capped at a period only, which leaves it to the error control. A run
-    writes every vector over its last stretch, whose last row is the state at FORK.
+    fb carries the offset on every edge. Between the runs only fb is altered, so each starts
+    from its own operating point. The step is capped at a period only, which leaves it to the
+    error control. A run writes every vector over its last stretch, whose last row is the
+    state at the fork.
     """
     if not runs:
-        raise ValueError("a history deck needs at least one code")
+        raise ValueError("a history deck needs at least one fb offset")
     vdd = setup["vdd"]
-    transient = f"tran 1p {FORK:.6e} {FORK - WINDOW_BEFORE / 2:.6e} {PERIOD:.3g}"
+    transient = f"tran 1p {HELD_FORK:.6e} {HELD_FORK - WINDOW_BEFORE / 2:.6e} {PERIOD:.3g}"
     commands = ["set wr_vecnames", "set wr_singlescale"]
-    for index, (code, state_file) in enumerate(runs):
+    for index, (offset, state_file) in enumerate(runs):
         if index:
-            commands += [f"alter @vcode{k}[dc] = {level * vdd:.4g}"
-                         for k, level in enumerate(code_bits(code))]
+            commands.append(f"alter @vfb[pwl] = [ {fb_wave(vdd, offset, 0.0, True)} ]")
         commands += [transient, f"wrdata {state_file} all"]
-    codes = " and ".join(str(code) for code, _ in runs)
-    return deck(setup, vctrl, runs[0][0],
-                f"Pump history at vctrl = {vctrl} V, codes {codes}, up to the window",
-                clocks(vdd, 0.0), f".ic v(vctrl)={vctrl} v(xlf.zero)={vctrl}",
+    late = " and ".join(f"{offset * 1e12:.2f}" for offset, _ in runs)
+    return deck(setup, vctrl, code,
+                f"Pump history at vctrl = {vctrl} V, code {code}, fb {late} ps late on every "
+                f"edge, up to the window", clocks(vdd, runs[0][0], 0.0, True),
+                f".ic v(vctrl)={vctrl} v(xlf.zero)={vctrl}",
                 f"method=trap reltol={HISTORY_RELTOL:g}", commands)
 
 
-def continued_deck(setup, vctrl, code, state, runs, probes=("i(Vmeas)", "i(Viref)")):
-    """Deck of one transient over the window for each (offset, data_file), all from state.
+def continued_deck(setup, vctrl, code, state, offset, data_file,
+                   probes=("i(Vmeas)", "i(Viref)")):
+    """Deck of one transient over the last edge's window from state, time counted from there.
 
-    state holds the history's vectors at FORK (read_state), and time counts from FORK.
+    state holds the history's vectors at HELD_FORK (read_state).
     """
-    if not runs:
-        raise ValueError("a pump deck needs at least one fb offset")
     vdd = setup["vdd"]
-    late = " and ".join(f"{run_offset * 1e12:.2f}" for run_offset, _ in runs)
     transient = f"tran 1p {PERIOD:.6e} 0 {STATIC_MAX_STEP:.3g}"
     return deck(setup, vctrl, code,
-                f"Pump charge at vctrl = {vctrl} V, code {code}, fb {late} ps late, "
-                f"from the history at {FORK * 1e9:g} ns",
-                clocks(vdd, runs[0][0], FORK), state_ic(state), "method=trap reltol=1e-4",
-                offset_runs(vdd, runs, transient, probes, FORK))
+                f"Pump charge at vctrl = {vctrl} V, code {code}, fb {offset * 1e12:.2f} ps late "
+                f"on every edge, from the history at {HELD_FORK * 1e9:g} ns",
+                clocks(vdd, offset, HELD_FORK, True), state_ic(state), "method=trap reltol=1e-4",
+                offset_runs(vdd, [(offset, data_file)], transient, probes, HELD_FORK, True))
 
 
-def offset_runs(vdd, runs, transient, probes, start=0.0):
+def offset_runs(vdd, runs, transient, probes, start=0.0, held=False):
     """Control lines of one transient for each (offset, data_file), with fb altered between."""
     written = " ".join(probes)
     commands = [transient, f"wrdata {runs[0][1]} {written}"]
     for run_offset, data_file in runs[1:]:
-        commands += [f"alter @vfb[pwl] = [ {fb_wave(vdd, run_offset, start)} ]", transient,
+        commands += [f"alter @vfb[pwl] = [ {fb_wave(vdd, run_offset, start, held)} ]", transient,
                      f"wrdata {data_file} {written}"]
     return commands
 
@@ -227,8 +254,8 @@ Xlf vctrl 0 loop_filter
 """
 
 
-def read_state(path):
-    """Every vector's value at FORK, from the last row of a history run's state_file."""
+def read_state(path, fork=HELD_FORK):
+    """Every vector's value at the fork, from the last row of a history run's state_file."""
     path = Path(path)
     if not path.exists():
         raise spice.SimulationError(f"{path} was not written")
@@ -245,9 +272,9 @@ def read_state(path):
             f"{path}: last row has {len(values)} values for {len(names)} names")
     if not np.all(np.isfinite(values)):
         raise spice.SimulationError(f"{path}: last row has non-finite values")
-    if abs(values[0] - FORK) > 1e-15:
+    if abs(values[0] - fork) > 1e-15:
         raise spice.SimulationError(f"{path} ends at {values[0] * 1e9:.4f} ns, "
-                                    f"not at {FORK * 1e9:.4f} ns")
+                                    f"not at {fork * 1e9:.4f} ns")
     state = dict(zip(names[1:], values[1:]))
     missing = [name for name in ("vctrl", "vmeas#branch", "viref#branch") if name not in state]
     if missing:
@@ -266,7 +293,7 @@ def state_ic(state):
     return ".ic " + "\n+ ".join(" ".join(held[k:k + 6]) for k in range(0, len(held), 6))
 
 
-def continued(record, state):
+def continued(record, state, fork=HELD_FORK):
     """A measured run's record on the history's clock, with its first row from the history.
 
     The first row is the held operating point, where the source currents are those of the
@@ -277,31 +304,31 @@ def continued(record, state):
         raise spice.SimulationError("a measured run's record does not start at 0")
     current, reference = record["current"].copy(), record["reference"].copy()
     current[0], reference[0] = state["vmeas#branch"], state["viref#branch"]
-    return {"time": time + FORK, "current": current, "reference": reference}
+    return {"time": time + fork, "current": current, "reference": reference}
 
 
-def measured_cycle(time, *waves):
+def measured_cycle(time, *waves, measured=MEASURED):
     """Mask of the measured reference cycle, after checking the waveforms."""
     if not all(np.all(np.isfinite(wave)) for wave in (time, *waves)):
         raise spice.SimulationError("pump waveform has non-finite samples")
-    start = edge_time(MEASURED) - WINDOW_BEFORE
+    start = edge_time(measured) - WINDOW_BEFORE
     inside = (time >= start) & (time <= start + PERIOD)
     if inside.sum() < 100:
-        raise spice.SimulationError(f"too few points around reference edge {MEASURED}")
+        raise spice.SimulationError(f"too few points around reference edge {measured}")
     return inside
 
 
-def charge(data):
+def charge(data, measured=MEASURED):
     """Net charge into vctrl over the measured reference cycle."""
     time, current = data["time"], data["current"]
-    inside = measured_cycle(time, current)
+    inside = measured_cycle(time, current, measured=measured)
     return float(np.trapezoid(current[inside], time[inside]))
 
 
-def unit_current(data):
+def unit_current(data, measured=MEASURED):
     """Pump unit current over the measured cycle, from the reference current."""
     time, reference = data["time"], data["reference"]
-    inside = measured_cycle(time, reference)
+    inside = measured_cycle(time, reference, measured=measured)
     mean = np.trapezoid(reference[inside], time[inside]) / (time[inside][-1] - time[inside][0])
     if not 0.5 * UNIT_CURRENT < mean / REFERENCE_UNITS < 2 * UNIT_CURRENT:
         raise spice.SimulationError(f"reference current {mean * 1e6:.2f} uA is not near 25 uA")
@@ -359,56 +386,133 @@ def measure(setup, points, tag="pump"):
     return results
 
 
-def measure_static(setup, points, tag="pump"):
-    """Zero offset (s), slope (A) and unit current (A) at each point, from the short deck.
+def measure_held(setup, points, tag="held"):
+    """Zero offset (s), slope (A) and unit current (A) at each point, with fb's offset held.
 
-    One history run a point, with the codes of a vctrl in one deck, then one deck with both
-    offsets' runs from each history's state at FORK.
+    Each offset's history runs on its own up to HELD_FORK, both offsets of a point in one
+    deck, then each offset's last window runs from its history's state.
     """
     folder = setup["dir"]
     offsets = (-STEP, STEP)
-    names = {point: f"{tag}_{point_name(*point)}" for point in points}
+    names = {(point, side): f"{tag}_{point_name(*point)}_{side}"
+             for point in points for side in "mp"}
 
-    # Run the history of every code up to the window, one deck for each vctrl
-    jobs = []
-    for vctrl in sorted({vctrl for _, vctrl in points}):
-        runs = [(code, f"{names[code, other]}_state.txt")
-                for code, other in points if other == vctrl]
-        jobs.append((history_deck(setup, vctrl, runs), folder,
-                     f"{tag}_v{round(vctrl * 100):03d}_history"))
-    spice.run_many(jobs)
-    states = {point: read_state(folder / f"{names[point]}_state.txt") for point in points}
-
-    # Run both offsets of each point from its history's state
+    # Run both offsets' histories of each point
     jobs = []
     for code, vctrl in points:
-        name = names[code, vctrl]
-        runs = [(offset, f"{name}_{side}.txt") for side, offset in zip("mp", offsets)]
-        jobs.append((continued_deck(setup, vctrl, code, states[code, vctrl], runs), folder, name))
+        runs = [(offset, f"{names[(code, vctrl), side]}_state.txt")
+                for side, offset in zip("mp", offsets)]
+        jobs.append((history_deck(setup, vctrl, code, runs), folder,
+                     f"{tag}_{point_name(code, vctrl)}_history"))
+    spice.run_many(jobs)
+    states = {key: read_state(folder / f"{name}_state.txt") for key, name in names.items()}
+
+    # Run each offset's last window from its history's state
+    jobs = []
+    for (point, side), name in names.items():
+        offset = offsets["mp".index(side)]
+        jobs.append((continued_deck(setup, point[1], point[0], states[point, side], offset,
+                                    f"{name}.txt"), folder, name))
     spice.run_many(jobs)
 
     # Solve each point's zero from its two records on the history's clock
     results = {}
     for point in points:
-        data = [continued(spice.read_wrdata(folder / f"{names[point]}_{side}.txt",
-                                            ["current", "reference"]), states[point])
+        data = [continued(spice.read_wrdata(folder / f"{names[point, side]}.txt",
+                                            ["current", "reference"]), states[point, side])
                 for side in "mp"]
-        unit = unit_current(data[0])
-        phase, slope = zero_offset(offsets, [charge(run) for run in data], (8 + point[0]) * unit)
+        unit = unit_current(data[0], HELD_MEASURED)
+        charges = [charge(run, HELD_MEASURED) for run in data]
+        phase, slope = zero_offset(offsets, charges, (8 + point[0]) * unit)
         results[point] = (phase, slope, unit)
     return results
 
 
-def report_static_phase(setup):
-    """Print the static phase alone, from the short deck at the window ends and middle."""
+def margin_deck(setup, code_levels, data_file):
+    """Operating points with the detector held and vctrl driven, at each (code, vctrl).
+
+    Each point writes every unit's drain-source and saturation voltage into data_file, one
+    line of 'name = value' a quantity.
+    """
+    vdd = setup["vdd"]
+    sources = (f"Vref ref 0 0\nVfb fb 0 0\nVhold hold_source 0 {vdd}\n"
+               f"Rhold hold_source hold {SOURCE_OHMS}\n")
+    commands = []
+    for code, vctrl in code_levels:
+        commands += [f"alter @vcode{k}[dc] = {level * vdd:.4g}"
+                     for k, level in enumerate(code_bits(code))]
+        commands += [f"alter @vdrive[dc] = {vctrl}", "op"]
+        for unit in units(code):
+            kind = "sg13_lv_pmos" if unit == "xrp" or unit.startswith("xmp") else "sg13_lv_nmos"
+            device = f"@n.xcp.{unit}.n{kind}"
+            for quantity in ("vds", "vdss"):
+                commands.append(f"echo {point_name(code, vctrl)} {unit} {quantity} = "
+                                f"$&{device}[{quantity}] >> {data_file}")
+    return deck(setup, code_levels[0][1], code_levels[0][0],
+                "Pump units' margin to saturation, detector held", sources,
+                f"Vdrive vctrl 0 {code_levels[0][1]}", "reltol=1e-4", commands)
+
+
+def units(code):
+    """The unit sources and sinks that conduct at code, the replica's among them."""
+    groups = ["8"] + [str(k) for k, bit in enumerate(code_bits(code)) if bit]
+    return ([f"xmp{group}" for group in groups] + ["xrp"] +
+            [f"xmn{group}" for group in groups] + ["xrn"])
+
+
+def read_margins(path):
+    """Smallest margin to saturation of the sources and of the sinks at each point, in V."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 5 or words[3] != "=":
+            raise spice.SimulationError(f"{path}: unparsed line '{line}'")
+        try:
+            values[tuple(words[:3])] = abs(float(words[4]))
+        except ValueError:
+            raise spice.SimulationError(f"{path}: unparsed value in '{line}'") from None
+    margins = {}
+    for point, unit, _ in values:
+        vdss = values.get((point, unit, "vdss"))
+        vds = values.get((point, unit, "vds"))
+        if vds is None or vdss is None:
+            raise spice.SimulationError(f"{path}: {unit} at {point} lacks vds or vdss")
+        side = "sink" if unit == "xrn" or unit.startswith("xmn") else "source"
+        key = (point, side)
+        margins[key] = min(margins.get(key, np.inf), vds - vdss)
+    return margins
+
+
+def report_margins(setup):
+    """Print each side's smallest margin to saturation at codes 0 and 31, both window ends."""
+    code_levels = [(code, vctrl) for code in MARGIN_CODES for vctrl in MARGIN_VCTRL]
+    folder = setup["dir"]
+    (folder / "margins.txt").unlink(missing_ok=True)
+    spice.run(margin_deck(setup, code_levels, "margins.txt"), folder, "margins")
+    margins = read_margins(folder / "margins.txt")
+    expected = {(point_name(*point), side) for point in code_levels for side in ("source", "sink")}
+    if set(margins) != expected:
+        raise spice.SimulationError("the margin run did not cover every code and window end")
+    for (point, side), margin in sorted(margins.items()):
+        spice.figure(f"margin_{side}_{point}_mv", 1e3 * margin)
+    spice.figure("margin_min_mv", 1e3 * min(margins.values()))
+
+
+def report_static_phase(setup, results=None):
+    """Print the static phase with the offset held, at the window ends and middle."""
     points = [(code, vctrl) for code in CODES for vctrl in PHASE_VCTRL]
-    spice.progress(f"pump: {setup['name']}, seed {setup['seed']}, {len(points)} points, "
-                   f"offsets +-{STEP * 1e12:.0f} ps, static phase alone")
-    results = measure_static(setup, points)
+    if results is None:
+        spice.progress(f"pump: {setup['name']}, seed {setup['seed']}, {len(points)} points, "
+                       f"offsets +-{STEP * 1e12:.0f} ps on every edge, static phase alone")
+        results = measure_held(setup, points)
 
     # Report each point's zero, and the unit current of the first
-    for (code, vctrl), (phase, _, _) in results.items():
-        spice.progress(f"code {code:2d}, vctrl {vctrl:.2f} V: zero at {phase * 1e12:7.2f} ps")
+    for (code, vctrl), (phase, slope, unit) in results.items():
+        spice.progress(f"code {code:2d}, vctrl {vctrl:.2f} V: zero at {phase * 1e12:7.2f} ps "
+                       f"with the offset held, slope {slope * 1e6:6.1f} uA")
     spice.figure("unit_ua", 1e6 * results[points[0]][2])
 
     # Keep the static phase farthest from zero over codes and the three window points
@@ -416,25 +520,27 @@ def report_static_phase(setup):
 
 
 def report_full(setup):
-    """Print the gains and the static phase from the full deck, over the lock range as well."""
+    """Print the gains, the static phase with the offset held and the units' margins."""
     points = [(code, vctrl) for code in CODES for vctrl in VCTRL]
-    spice.progress(f"pump: {setup['name']}, seed {setup['seed']}, {len(points)} points, "
-                   f"offsets +-{STEP * 1e12:.0f} ps")
-    results = measure(setup, points)
+    held = [(code, vctrl) for code in CODES for vctrl in PHASE_VCTRL]
+    spice.progress(f"pump: {setup['name']}, {len(points)} gain points and {len(held)} static "
+                   f"phase points, offsets +-{STEP * 1e12:.0f} ps")
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        gains = pool.submit(measure, setup, points)
+        phases = pool.submit(measure_held, setup, held)
+        margins = pool.submit(report_margins, setup)
+        results, held_results = gains.result(), phases.result()
+        margins.result()
 
     # Report each point as a share of its own units
     shares = {}
-    for (code, vctrl), (phase, slope, unit) in results.items():
+    for (code, vctrl), (_, slope, unit) in results.items():
         shares[(code, vctrl)] = slope / ((8 + code) * unit)
-        spice.progress(f"code {code:2d}, vctrl {vctrl:.2f} V: zero at {phase * 1e12:7.2f} ps, "
-                       f"gain {slope * 1e6:6.1f} uA ({100 * shares[(code, vctrl)]:.1f} % of "
-                       f"{8 + code} units of {unit * 1e6:.2f} uA)")
+        spice.progress(f"code {code:2d}, vctrl {vctrl:.2f} V: gain {slope * 1e6:6.1f} uA "
+                       f"({100 * shares[(code, vctrl)]:.1f} % of {8 + code} units of "
+                       f"{unit * 1e6:.2f} uA)")
         spice.figure(f"gain_{point_name(code, vctrl)}_pct", 100 * shares[(code, vctrl)])
-    spice.figure("unit_ua", 1e6 * results[points[0]][2])
-
-    # Keep the static phase farthest from zero over codes and the three window points
-    spice.figure("static_phase_ps",
-                 1e12 * farthest(results[(code, vctrl)][0] for code in CODES for vctrl in PHASE_VCTRL))
+    report_static_phase(setup, held_results)
 
     # Compare the gains with the trim's share over the lock range and the whole window
     lock = [share for (code, vctrl), share in shares.items()
@@ -443,15 +549,58 @@ def report_full(setup):
     spice.figure("gain_dev_window_pct", gain_deviation(shares.values()))
 
 
+def mismatch_group(setup):
+    """The setup with mismatch left on one device group only, where PUMP_MISMATCH_GROUP names one.
+
+    A copy of the netlist in the run folder sets mm_ok=0 on every kit device outside the group,
+    so that a sample draws the group's mismatch alone.
+    """
+    group = os.environ.get("PUMP_MISMATCH_GROUP")
+    if not group:
+        return setup
+    if group not in MISMATCH_GROUPS and group != "rest":
+        raise ValueError(f"no device group {group}; groups are "
+                         f"{' '.join(MISMATCH_GROUPS)} rest")
+    lines, cell, kept, held = [], None, 0, 0
+    for line in Path(setup["netlist"]).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1]
+        elif words and words[0].lower() == ".ends":
+            cell = None
+        elif words and words[0][0] in "Xx" and KIT_DEVICE.search(line):
+            if in_group(group, cell, words[0]):
+                kept += 1
+            else:
+                line += " mm_ok=0"
+                held += 1
+        lines.append(line)
+    if not kept:
+        raise ValueError(f"device group {group} matched no device of the netlist")
+    netlist = Path(setup["dir"]) / "cells_group.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    spice.progress(f"pump: mismatch on group {group} alone, {kept} devices, {held} held nominal")
+    return {**setup, "netlist": netlist}
+
+
+def in_group(group, cell, instance):
+    """Whether the instance of cell belongs to group, where rest takes every other device."""
+    if group == "rest":
+        return not any(in_group(name, cell, instance) for name in MISMATCH_GROUPS)
+    group_cell, pattern = MISMATCH_GROUPS[group]
+    return cell == group_cell and re.fullmatch(pattern, instance) is not None
+
+
 def main():
     parser = argparse.ArgumentParser(description="Pump gain and static phase bench, under signoff")
     parser.add_argument("--static-only", action="store_true",
-                        help="the short deck of the static phase alone, as in a mismatch sample")
+                        help="the static phase alone, as in a mismatch sample")
     arguments = parser.parse_args()
-    setup = spice.corner()
+    setup = mismatch_group(spice.corner())
 
-    # Measure a mismatch sample's static phase alone, in the short deck
-    if arguments.static_only or os.environ.get("SIGNOFF_SEED"):
+    # Measure a mismatch sample's static phase alone, and the nominal of a group's samples
+    if arguments.static_only or os.environ.get("SIGNOFF_SEED") or \
+            os.environ.get("PUMP_MISMATCH_GROUP"):
         report_static_phase(setup)
     else:
         report_full(setup)

@@ -78,15 +78,18 @@ XGP4F gp4 code4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 * ground and vgn (NMOS) or between vgl and vdd (PMOS), so pd and pu stay about 0.2 V from their
 * supplies whatever vctrl and the dump node do, and no charge moves between those nodes and
 * vctrl as the window changes. Each rail is a diode at the switches' current density over
-* 0.2 V of rppd. 6 pF of cap_cmim and 100 to 150 uA keep the gate charge of an edge from
-* moving a rail by more than a few mV, because every mV on a rail moves pd or pu with it.
-XGNP vgn pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=8 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XGND vgn vgn vgnr vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XGNR vgnr vss vss rppd w=1u l=7.3u b=0
+* 0.2 V of rppd, with 6 pF of cap_cmim. The drivers draw their gate charge from the rails, so a
+* rail sags until its diode current has dropped by that average, and it moves pd or pu with it.
+* At 300 and 450 uA the rails settle within about two reference cycles and sag about 25 mV at
+* slow. At a third of that they took five cycles, and the pump's zero in lock was 20 to 30 ps
+* away from its zero after aligned cycles.
+XGNP vgn pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=24 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+XGND vgn vgn vgnr vss sg13_lv_nmos w=1u l=0.13u ng=1 m=24 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGNR vgnr vss vss rppd w=3u l=7.3u b=0
 XGNC vgn vss cap_cmim w=63u l=63u
-XGLN vgl iref vss vss sg13_lv_nmos w=8u l=2u ng=4 m=12 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-XGLD vgl vgl vglr vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XGLR vdd vglr vss rppd w=2u l=9.46u b=0
+XGLN vgl iref vss vss sg13_lv_nmos w=8u l=2u ng=4 m=36 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XGLD vgl vgl vglr vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=36 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGLR vdd vglr vss rppd w=6u l=9.46u b=0
 XGLC vgl vss cap_cmim w=63u l=63u
 
 * Down switch drivers
@@ -182,17 +185,21 @@ XAR10 vbp rap1 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 
 * Dump amplifier, unity gain
 * Twice the tail current of the replica amplifier, because it must return the dump charge
-* of one-sided pulses within a reference cycle.
-XAD1 dan1 vctrl datn vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XAD2 dump dump datn vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* of one-sided pulses within a reference cycle. Near the window ends only one input pair
+* conducts, and its input device sits close to triode under the mirror's diode. The wide
+* mirrors and pairs lower both gate voltages, which halves the dump node's offset from vctrl
+* at 0.85 V (from -30 to -15 mV at slow). A switch that leaves saturation there passes that
+* offset to pu as charge every cycle.
+XAD1 dan1 vctrl datn vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XAD2 dump dump datn vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XAD3 datn iref vss vss sg13_lv_nmos w=8u l=2u ng=4 m=2 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-XAD4 dan1 dan1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XAD5 dump dan1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XAD6 dap1 vctrl datp vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XAD7 dump dump datp vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XAD4 dan1 dan1 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XAD5 dump dan1 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XAD6 dap1 vctrl datp vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XAD7 dump dump datp vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XAD8 datp pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XAD9 dap1 dap1 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XAD10 dump dap1 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XAD9 dap1 dap1 vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XAD10 dump dap1 vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 
 * Dump reservoir
 * Holds the dump node while the amplifier, good for 50 uA, catches up after a long one-sided pulse.

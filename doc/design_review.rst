@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work started. Each finding below was shown on a concrete failing
-case, and the plan was changed before the circuits were drawn up. The last column names the row or run
-that now covers the case, or says that it is still to come.
+case, and the plan was changed before the circuits were drawn up. The last column names the row, test
+or run that now covers the case, or says what does not cover it yet.
 
 First review of the plan
 ------------------------
@@ -24,8 +24,14 @@ First review of the plan
      - serious
      - The reference divider by two always runs. In lock the counter counts the divider output;
        only the fvco/4 tap, the force gates and the PFD hold are off.
-     - Still to come: logic bench drift case and the loop run with the monitor counting (the counter
-       is not built yet).
+     - The cocotb test ``drift_lost`` in ``tb/test_controller.py`` (row ``logic_bench``, on the typ,
+       slow, fast and falling-gain plants) lets the locked oscillator drift by 1.8 % with both
+       monitor flags held low. The lock monitor, which counts fb over windows of 2048 controller
+       cycles, sees the loss, reruns the search and relocks in the nearest band. On transistors, row
+       ``counter_exact`` (cal bench) counts a tap window and then an fb window after the select
+       changes, and the bench fails unless clk125 from the reference divider runs at 125 MHz. The
+       loop bench's whole-PLL runs keep the counter counting fb as in lock, but read neither its
+       count nor the monitor's flags.
    * - 2
      - With the divider at 16 the feedback runs at 375 to 422 MHz against 250 MHz, the PFD asks for
        down about 70 % of the time and the pump pulls a forced 0.60 V tap down by 0.1 to 0.5 V, so
@@ -34,15 +40,26 @@ First review of the plan
      - The PFD has a hold input that keeps both flip-flops reset during any force and until N is
        restored, and the pump current goes to its dump node while a force is set. Ladder taps settle
        21 pF within 1 µs.
-     - Hold and force are built into ``pfd`` and ``charge_pump``. Row ``force_error`` (cal bench) is
-       still to come.
+     - Hold and force are built into ``pfd`` and ``charge_pump``. Row ``force_error`` (cal bench,
+       every corner) steps vctrl from 0.60 V through the 0.35, 0.85 and 0.60 V taps for 1 µs each,
+       with the PFD held, the pump at code 16 and the loop filter on vctrl. Over the last 100 ns of
+       each step the reference and an fb clock at the search's top frequency divided by 16 run into
+       the held detector, and vctrl is read against its tap at the end of the step. Every test of
+       the logic bench also fails on a PFD released while vctrl is forced.
    * - 3
      - Calibrated cold and warmed to 125 °C, varactor threshold drift moves vctrl past 0.85 V, and a
        monitor of ±4 counts at W = 128 is wider than a band, so the loop slips while locked is set.
      - serious
      - ``vctrl_monitor`` comparators step the band toward the middle. The lock monitor uses W = 2048
        and declares loss above 4 counts.
-     - Still to come: logic bench slow-drift case and the model's temperature ramp.
+     - The cocotb test ``drift_follow`` in ``tb/test_controller.py`` (row ``logic_bench``, on the
+       typ, slow, fast and falling-gain plants) slows the locked oscillator by 1.1 % at 150 ppm/µs
+       with the monitor reading the plant's vctrl. It checks that the band steps one at a time
+       toward higher frequency, more than 20 µs apart, that lock holds and that vctrl ends inside
+       the window. The test ``drift_lost`` shows the lock monitor at W = 2048 declaring a loss. The
+       drift in both tests is a uniform scale on the plant's tuning table, though. No run
+       calibrates the transistor loop cold and warms it to 125 °C, and the model has no temperature
+       ramp, so following the varactor threshold drift itself is not shown yet.
    * - 4
      - At ss, 1.14 V and -40 °C the pair's Vthn + \|Vthp\| nears the supply, the current falls to a
        tenth of typical and the start-up gain drops below one. The 125 °C slow corner hides it.
@@ -54,27 +71,43 @@ First review of the plan
        the secant error at the gain bound the crossover reaches 4.21 MHz at slow.
      - serious
      - Trim windows of W = 512, trim aimed at 2.8 MHz, secant error carried at the 1.6 bound.
-     - Still to come: rows ``bandwidth_n24`` and ``bandwidth_n25`` (model).
+     - Rows ``bandwidth_n24`` and ``bandwidth_n25`` (model bench, every corner). The bench trims
+       as the controller does, from counts of the corner's own curve at 0.35 and 0.85 V over
+       ``TRIM_WINDOW`` cycles (1024 since finding 26) with ``TRIM_K``, and at N = 24 it takes the
+       code that the RTL's cold start chose on the corner's plant. The crossover is then read with
+       the pump gain and the local oscillator gain at the lock point, so the count resolution and
+       the secant error both enter.
    * - 6
      - The bandwidth was not defined. The design point has a 2.9 MHz crossover but a 4.4 MHz
        closed-loop -3 dB bandwidth, which fails 4.05 MHz.
      - serious
      - Loop bandwidth is the open-loop unity-gain frequency, where the phase margin is read. The
        -3 dB figure is printed for information.
-     - Still to come: a model test on a loop with a known crossover.
+     - The pytest ``test_crossover_and_margin_of_a_known_loop`` in ``tests/test_model.py`` checks
+       the model's crossover and margin against a third-order loop solved by hand (unity gain at
+       the geometric mean of zero and pole, 61.93°). The test
+       ``test_closed_loop_is_n_in_band_and_3db_above_crossover`` checks that the -3 dB figure lies
+       1.2 to 2.5 times above the crossover. The model bench reads ``bandwidth_n24`` and
+       ``bandwidth_n25`` from the crossover and prints the -3 dB figure (``bw3db_n24_mhz``) for
+       information.
    * - 7
      - A fixed tank capacitance bounded at the fast corner grows to 1.70 pF at slow and puts the top
        frequency at 6.11 GHz.
      - serious
      - The fixed part is bounded at typ (1.39 pF a side), so at most 1.53 pF at slow.
-     - Row ``cover_high`` at slow (osc bench, schematic until the tank is drawn).
+     - Row ``cover_high`` at slow (osc bench, with ``tank_tuning`` from its extraction since the
+       block was drawn). It reads 6.88 GHz at slow in the CI run on 9545eeb.
    * - 8
      - Varactor channels, pump drains and force gates add 0.3 to 0.4 pF to C2, which lowers the phase
        margin to 55 to 57° at the slow RC corner.
      - moderate
      - C2 counts every capacitance on vctrl. The osc bench measures the varactor part by .ac.
-     - The osc bench prints ``cvctrl_ff``. Rows ``phase_margin_n24`` and ``phase_margin_n25`` are
-       still to come.
+     - Rows ``phase_margin_n24`` and ``phase_margin_n25`` (model bench, every corner). The model
+       bench adds the oscillator's vctrl capacitance, from its own .ac run at band 16 and 0.60 V,
+       and the held pump's output capacitance, force gates included, to the filter's C2 before it
+       reads the margin, and prints the sum as ``c2_total_pf``. The osc bench prints
+       ``cvctrl_ff``. The monitor's input capacitance (``monitor_cin_ff``, cal bench) is printed
+       but not added.
    * - 9
      - A band span of 1.5 steps leaves 33 % overlap at typ, and a carry step of 1.1 LSB or the slow
        corner takes it to 24 to 27 %.
@@ -93,7 +126,10 @@ First review of the plan
        window, and at 125 °C leakage flips them.
      - serious
      - Dynamic toggles for the first three bits only, static ones above.
-     - Still to come: row ``counter_exact`` (cal bench).
+     - Row ``counter_exact`` (cal bench, every corner, so at 125 °C at slow). The counter starts
+       from a preset that carries the tap window into bit 12, counts a tap window at the highest
+       tap frequency of the search and an fb window, and then holds its count for 1 µs with the
+       gate closed before it is read and cleared.
 
 Second review of the plan
 -------------------------
@@ -274,7 +310,7 @@ each shown by a run, named in the last column. Figures are from the schematic.
    * - 25
      - A third to a half of the swing with step centres at the window edges gives only half an end
        slope inside the window, a ratio near 1.57 at typ, and a PMOS centre cannot go below
-       |Vthp| of about 0.51 V at slow and -40 °C.
+       \|Vthp\| of about 0.51 V at slow and -40 °C.
      - serious
      - The steps are spread from about 0.1 to 1.0 V, so the end segments sit about 0.2 V
        outside the window for a varactor swing amplitude of 0.25 to 0.35 V. The arrangement was
@@ -309,3 +345,135 @@ each shown by a run, named in the last column. Figures are from the schematic.
      - The held start is cut to one reference period and a margin (about 40 s of CPU against 104 s),
        and the loop bench takes its lock points from the model's block runs instead of its own.
      - CPU of each bench and corner, printed by ``.ci/run``.
+
+Review of the landed logic, model and layout
+--------------------------------------------
+
+The landed circuits, benches and documents were read again, with the logs of one clean-clone CI run
+on 7c8a900. That run took 92 minutes and met 24 of the 34 items of the ``pll`` configuration, and
+``tank_tuning`` was signed off. The loop was also worked out apart from the model, as a third-order
+loop from the R, C1, C2, oscillator gain and pump current that the model bench prints. It gave the
+model's crossover within 0.01 MHz at every corner, and the same phase margin once the half-period
+sampling delay was included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The specification asks for a CML-to-CMOS output buffer, but ``buffer`` is a single-ended
+       inverter chain driven from the tank, with a dummy load on inn. At slow it sits at a rail, so
+       the swing and the duty cycle read 0 and the jitter has no figure.
+     - serious
+     - A CML stage takes both tank outputs, and CMOS stages at a fan-out of 1.2 or less follow it.
+       The chain is chosen by a buffer study at slow before it is fixed.
+     - Open: the CML-to-CMOS buffer and its study are not built. Rows ``clock_swing``,
+       ``clock_duty`` and ``jitter`` stand in the pending list at slow.
+   * - 31
+     - The pump's unit sinks are 8/2 µm at 12.5 µA, which puts them in weak inversion. There the
+       current mismatch (σVth times gm/Id) and the current noise (which follows gm) are both largest
+       for their area. The pump's bias and units give the largest jitter term, 503 fs at typ and
+       664 fs at slow.
+     - serious
+     - The units work in moderate inversion where the headroom allows, and the mirror gates are
+       low-pass filtered. The pump bench prints each unit's margin to saturation at codes 0 and 31.
+     - Pump bench figures ``margin_*`` (codes 0 and 31, both window ends). Rows ``jitter`` and
+       ``static_phase``.
+   * - 32
+     - The loop settles at -26.5 ps at typ and -57.0 ps at slow, while the pump bench gives -9.8
+       and -26.6 ps at the same code and vctrl. The bench puts the offset on the measured cycle
+       only, so it misses the charge that the pump's rails and replica loop carry from one cycle to
+       the next.
+     - serious
+     - The pump bench holds the offset on every cycle, as the loop does in lock, and bench and loop
+       agree within 5 ps.
+     - The pump bench holds the fb offset on every cycle. Rows ``static_phase_corners`` and
+       ``lock_corners``.
+   * - 33
+     - The run took 92 of the 120 minutes that CI allows, before the controller's flow was added.
+       The faults stage reran the whole model bench at one corner after another on two busy cores,
+       for about 17 minutes.
+     - serious
+     - The plan's verification section cuts the benches to a budget of 60 minutes with the flow:
+       a short static-phase deck for the mismatch samples, single bias on five bands, a loop part
+       of the model bench for the filter fault, and a loop bench that runs only the block
+       simulations that its own figures need.
+     - CI wall time of each stage and CPU of each bench, printed by ``.ci/run``. See Bench timing,
+       section Sign-off run within an hour.
+   * - 34
+     - Rows 1 to 8 of this table still said that their cover was to come, though the logic bench,
+       the counter, the cal bench and the model had landed.
+     - moderate
+     - Each row names the test or run that covers it, or says what does not cover it yet.
+     - This table.
+
+Review of the slow-corner plan
+------------------------------
+
+One reviewer read the specification and the revised plan and worked the changed parts through by
+hand, without simulation, and the plan was fixed as below. The reviewer found two points sound: one
+oscillator period is the short clock phase of the first TSPC cell in both CML modes, and the 36 mW
+power row holds with a 14 mW buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - The inputs of a chain at fan-out 1.2 into 150 fF add up to about 750 fF, and with the drains
+       the chain switches about 1.3 pF. That is 11.5 mW at typ before the CML stage, against a
+       budget of 10 mW. A self-biased first inverter only recentres the swing and does not enlarge
+       it.
+     - serious
+     - The buffer's budget is 14 mW. The study prints the switched capacitance and the power, and
+       the size of the first CMOS stage is the lever on the buffer's jitter.
+     - Open: the CML-to-CMOS buffer and its study are not built. Rows ``clock_swing``,
+       ``clock_duty`` and ``jitter`` stand in the pending list at slow.
+   * - 36
+     - The pump's headroom was argued at the wrong end of the window. At slow and 0.85 V the PMOS
+       unit and its switch share 0.29 V, not 0.35 V, and a unit with a saturation voltage of 0.2 V
+       under a cascode switch goes 50 mV into triode at code 31.
+     - serious
+     - The top of the window sets the sizing. Every unit stays at least 50 mV above its saturation
+       voltage at both ends of the window at ss and 125 °C, and the margin is printed at codes 0
+       and 31.
+     - Pump bench figures ``margin_*`` (codes 0 and 31, both window ends). Rows ``jitter`` and
+       ``static_phase``.
+   * - 37
+     - ±15 ps of systematic and 25 ps of random static phase add up to exactly the 40 ps limit. The
+       random part grows at slow, where the reset pulse and the gate delays are longer, so a pump
+       that meets both parts at typ reaches about 46 ps at slow.
+     - serious
+     - ±10 ps systematic, 25 ps at 3σ random at slow, and 5 ps for the spread of a σ taken from
+       30 samples. The same 30 seeds also run at slow and at slow with -40 °C from a make target,
+       and their results are recorded.
+     - Rows ``static_phase`` and ``static_phase_corners``. The make targets ``pump-groups`` (30
+       seeds with mismatch on one device group at a time) and ``pump-slow-samples`` (30 seeds at
+       slow and at slow with -40 °C), recorded in Design failures, section Pump and PFD.
+   * - 38
+     - The plan's CPU budgets, with the faults and the drawn block, add up to about 440
+       CPU-minutes. That is 61 minutes at the 7.2 cores that the last run kept busy.
+     - serious
+     - The loop bench comes down to 40 minutes a corner, or the two configurations run side by
+       side.
+     - CI wall time of each stage and CPU of each bench, printed by ``.ci/run``. See Bench timing,
+       section Sign-off run within an hour.
+   * - 39
+     - The plan gave the divider's top frequency as 6.93 GHz in one place and 7.06 GHz in another,
+       timed the first TSPC cell's short phase at the CML output rather than at the cell's clock
+       pin, and named only 125 °C.
+     - moderate
+     - The phase is measured at the cell's clock pin at the divider bench's top frequency, at
+       125 °C and at -40 °C.
+     - Open: the first TSPC cell's clock-pin phase at the divider bench's top, at 125 °C and
+       -40 °C, is not measured yet. Row ``divider_ratios`` stands in the pending list at slow.
