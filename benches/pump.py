@@ -57,18 +57,14 @@ STEP = 20e-12
 # Keep the 10 ps cap, because a coarser one moves the gain share by 1 to 2 %
 MAX_STEP = 10e-12
 
-# The short deck of the static phase alone, for mismatch samples and --static-only. One history
-# run stops where the measured cycle's window opens and hands its node voltages to both offsets'
-# runs as .ic, so the two share one history; at the full deck's steps that hand-over gives every
-# zero to 0.005 ps. The history's step is left to the error control at reltol 1e-3 and the
-# measured runs cap theirs at 20 ps, which moves a zero by up to 0.2 ps at typ and 0.54 ps in
-# mismatch sample 1, but leaves the gains 1.4 to 1.8 % low, so the short deck reports none.
+# The static phase is the zero with fb carrying its offset on every edge, as in lock, since the
+# switch rails and the replica loop carry charge from cycle to cycle. Each offset's history runs
+# up to the last edge's window and hands its node voltages to the measured run over that window
+# as .ic. The history's step is left to the error control at reltol 1e-3 and the measured run
+# caps its step at 20 ps. At typ the nine zeros came within 0.4 ps of runs at the full deck's
+# steps throughout. Eight edges leave the zero at slow within about 1 ps of its settled value.
 HISTORY_RELTOL = 1e-3
 STATIC_MAX_STEP = 20e-12
-
-# The static phase is the zero with fb carrying its offset on every edge, as in lock, since the
-# switch rails and the replica loop carry charge from cycle to cycle. Each offset gets its own
-# history up to the last edge's window, then a measured run over that window.
 HELD_EDGES = 8
 
 # Loads on the bias outputs that this bench does not use
@@ -297,7 +293,7 @@ def continued(record, state, fork=HELD_FORK):
     """A measured run's record on the history's clock, with its first row from the history.
 
     The first row is the held operating point, where the source currents are those of the
-    holding and not of the circuit, so the history's currents at FORK stand in for them.
+    holding and not of the circuit, so the history's currents at the fork stand in for them.
     """
     time = record["time"]
     if len(time) == 0 or time[0] != 0.0:
@@ -474,6 +470,8 @@ def read_margins(path):
             values[tuple(words[:3])] = abs(float(words[4]))
         except ValueError:
             raise spice.SimulationError(f"{path}: unparsed value in '{line}'") from None
+    if not all(np.isfinite(value) for value in values.values()):
+        raise spice.SimulationError(f"{path}: a unit's voltage is not finite")
     margins = {}
     for point, unit, _ in values:
         vdss = values.get((point, unit, "vdss"))
@@ -486,6 +484,16 @@ def read_margins(path):
     return margins
 
 
+def check_units(values_path, code_levels):
+    """Fail unless every conducting unit of each point was written."""
+    written = {tuple(line.split()[:2]) for line in Path(values_path).read_text().splitlines()}
+    for code, vctrl in code_levels:
+        missing = [unit for unit in units(code) if (point_name(code, vctrl), unit) not in written]
+        if missing:
+            raise spice.SimulationError(f"the margin run wrote no {' '.join(missing)} at "
+                                        f"{point_name(code, vctrl)}")
+
+
 def report_margins(setup):
     """Print each side's smallest margin to saturation at codes 0 and 31, both window ends."""
     code_levels = [(code, vctrl) for code in MARGIN_CODES for vctrl in MARGIN_VCTRL]
@@ -493,6 +501,7 @@ def report_margins(setup):
     (folder / "margins.txt").unlink(missing_ok=True)
     spice.run(margin_deck(setup, code_levels, "margins.txt"), folder, "margins")
     margins = read_margins(folder / "margins.txt")
+    check_units(folder / "margins.txt", code_levels)
     expected = {(point_name(*point), side) for point in code_levels for side in ("source", "sink")}
     if set(margins) != expected:
         raise spice.SimulationError("the margin run did not cover every code and window end")
