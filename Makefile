@@ -85,15 +85,19 @@ crossings: setup pex
 	    --out build/signoff/crossing_hot_$$bench || status=1; \
 	done; exit $$status
 
-# static phase allocation, 30 seeds at typ with mismatch on one device group at a time
+# static phase allocation, 30 seeds at typ with mismatch on one device group at a time, and each
+# group's spread by point
 PUMP_GROUPS := detector_flops detector_outputs drivers_rails sources sinks_switches replica rest
 pump-groups: setup
 	mkdir -p build/pump
 	status=0; for group in $(PUMP_GROUPS); do \
+	  echo "pump-groups: $$group"; \
 	  PUMP_MISMATCH_GROUP=$$group signoff sim $(CONFIG) pump --corner typ --samples 30 \
 	    --out build/signoff/pump_group_$$group > build/pump/group_$$group.log 2>&1 || status=1; \
-	  echo "$$group: $$(grep -h 'mismatch:' build/pump/group_$$group.log || echo no samples)"; \
-	done | tee build/pump/groups.txt; exit $$status
+	done; \
+	python3 benches/pump_spread.py \
+	  $(foreach group,$(PUMP_GROUPS),$(group)=build/signoff/pump_group_$(group)) \
+	  | tee build/pump/groups.txt || status=1; exit $$status
 
 # the same 30 seeds at slow and at slow with -40 C
 pump-slow-samples: setup
@@ -103,8 +107,10 @@ pump-slow-samples: setup
 	  > build/pump/samples_slow.log 2>&1 || status=1; \
 	signoff sim $(CONFIG) pump --corner slow --at temp=-40 --samples 30 \
 	  --out build/signoff/pump_samples_slow_cold > build/pump/samples_slow_cold.log 2>&1 || status=1; \
-	grep -h "mismatch:\|^pump slow" build/pump/samples_slow.log build/pump/samples_slow_cold.log \
-	  | tee build/pump/samples.txt; exit $$status
+	grep -h "mismatch:" build/pump/samples_slow.log build/pump/samples_slow_cold.log; \
+	python3 benches/pump_spread.py slow=build/signoff/pump_samples_slow \
+	  slow_cold=build/signoff/pump_samples_slow_cold | tee build/pump/samples.txt || status=1; \
+	exit $$status
 
 # datasheet rows from the last whole sign-off run, named by RUN
 datasheet: setup

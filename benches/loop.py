@@ -509,6 +509,7 @@ def main():
     for ratio in (24, 25):
         spice.figure(f"pump_static_phase_n{ratio}_ps",
                      1e12 * parameters["points"][ratio]["pump"]["offset"])
+    spice.figure("settled_vs_pump_ps", 1e12 * (offset - parameters["points"][N]["pump"]["offset"]))
 
 
 if __name__ == "__main__":

@@ -152,6 +152,52 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   error tolerances (1.0 to 4.9 ps), trapezoid damping (1.5 ps), and two or four history cycles in
   place of three (2.6 and 2.3 ps). Ending the window before 13.8 ns loses the pulse itself (19 ps).
 
+- **The bench's zero was not the zero in lock.** The bench put the fb offset on the measured edge
+  only, after three aligned cycles. With the offset on every edge (scratch decks of the bench's
+  circuit at slow, 20 edges at the full deck's steps) the zeros settled 20 to 30 ps away from the
+  bench's: -37 to -59 ps at codes 16 and 31 against -22 to -34 ps, and +28 ps at code 0 and 0.85 V
+  against +45 ps. They settled over four to five cycles. The switch gate rails were the slow part.
+  Each sat on a diode and 2.2 kΩ of rppd with 6 pF, a time constant of about 17 ns, and the drivers'
+  gate charge pulled vgn down by 74 mV and vgl up by 53 mV over 14 cycles. At three times the rail
+  current (300 and 450 µA) the zeros settle within two cycles, and the codes 16 and 31 zeros at slow
+  came to -22 to -29 ps. The bench now holds the offset on every one of eight edges. Each offset's
+  history runs at reltol 1e-3 up to the last edge's window, and the window runs from that state at
+  the full deck's tolerance, which gives the zeros at typ within 0.4 ps of runs at the full deck's
+  steps throughout. A mismatch sample takes 82 to 135 CPU-s against 73 to 81 for the old short deck.
+- **Dump node offset at the window ends.** The dump amplifier held the dump node 30 mV below vctrl
+  at slow, code 0 and 0.85 V, and 7 mV above it at 0.35 V. Where a steering switch is in triode, pu
+  or pd follows the switch's drain, so every cycle moves C × (vctrl - dump) from vctrl to the dump
+  node. In a scratch deck that cancelled the offset, the zero at code 0 and 0.85 V at slow went from
+  +63 to +11 ps. Wider input pairs and mirrors (16 µm, pairs at 0.5 µm, mirrors at 1 µm) lower both
+  gate voltages and halved the offset at 0.85 V (-15 mV at slow, -10 mV at typ), and that sizing is
+  kept. With the amplifier alone on the dump node the offset is the same, so it is the amplifier's
+  own. At the ends one input pair works with its input device close to triode under the mirror
+  diode, while the other pair still conducts with unequal drain voltages, and the two halves settle
+  at offsets of opposite sign. Longer channels in pairs and mirrors (1 and 2 µm), twice the tail
+  current, and wider tails moved the offset by at most 3 mV.
+- **Units in triode at slow.** The bench prints each unit's margin to saturation. With the landed
+  sizes at slow the sources are 73 mV into triode at 0.85 V and 13 mV at 0.35 V, and the sinks 22 mV
+  at 0.35 V. At typ the sources are 11 mV into triode at 0.85 V, and every other margin is at least
+  34 mV (pump bench on the schematic, at slow in `make pump-slow-samples`). At 0.85 V the PMOS
+  switch, 1 µm a unit with its gate on vgl, drops about 0.1 V, and the 6/0.5 µm source needs 0.2 V.
+  A scratch resizing met every margin with at least 65 mV at slow: PMOS units 24/1 µm, PMOS switches
+  3 µm and NMOS switches 2 µm a unit, vgl lowered and vgn raised by longer rail resistors. Its zeros
+  at codes 16 and 31 improved (+0.9 and -8.4 ps at slow), but those at code 0 went to +87 ps at
+  0.85 V and -53 ps at 0.35 V at slow, and -36 ps at 0.35 V at fast. The switches of the 31 units
+  that code 0 leaves off still switch every cycle, and their now larger pu and pd nodes carry
+  C × (vctrl - dump) between vctrl and the dump node. It was not kept. The resizing needs a dump
+  node within about 2 mV of vctrl, or the switches of disabled groups held off.
+- **Driver delays at slow.** At slow the switch gates lag the detector outputs by 120 to 330 ps, and
+  the dn driver's rising edge, pulled up from vgn by an 8 µm PMOS, is the slowest. Twice the width in
+  the detector's output stages and the drivers, with five times the dn drivers' PMOS, brought the
+  codes 16 and 31 zeros at slow to -9 to +4.5 ps, but the code 0 zero at 0.85 V to +85 ps at slow,
+  and the one at 0.35 V to -33 ps at typ. Not kept.
+- **Mirror gates not filtered.** The jitter is integrated from 10 kHz, so a low-pass on the unit
+  gates needs its pole well below that to keep its own resistor's noise out of the band: about
+  1 MΩ of rppd and 20 pF for 8 kHz. Below the pole that resistor's noise on the gates is 128 nV/√Hz,
+  ten times the diode's white noise that it would replace, and the model's pump term does not yet
+  separate the bias cell's flicker noise from the units' own. The filter is not built.
+
 ## Bias
 
 - **Reference current rang in transient.** iref alternated by ±1 % from one time step to the next
