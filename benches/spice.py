@@ -128,7 +128,16 @@ def write_spiceinit(folder):
         if not path.exists():
             raise SimulationError(f"kit model {path} is missing")
         lines.append(f"osdi {path}")
-    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    # Replace the file in one step, because ngspice runs started in the same folder read it while
+    # another run writes it, and a run that reads it half written loads no resistor model
+    text = "\n".join(lines) + "\n"
+    path = Path(folder, ".spiceinit")
+    if path.exists() and path.read_text() == text:
+        return
+    partial = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
 
 
 def run(deck, folder, name="run"):

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import spice  # noqa: E402
@@ -61,3 +63,26 @@ def test_plain_run_waits_behind_an_urgent_one(tmp_path, monkeypatch):
     process = spice.start_when_free(["true"])
     assert process.wait() == 0
     assert len(checks) == 3
+
+
+def test_spiceinit_is_written_whole_and_left_alone_when_unchanged(tmp_path, monkeypatch):
+    pdk = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    pdk.mkdir(parents=True)
+    for name in spice.OSDI:
+        (pdk / name).write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    spice.write_spiceinit(tmp_path)
+    path = tmp_path / ".spiceinit"
+    text = path.read_text()
+    assert text.startswith("set num_threads=1\n")
+    assert text.count("osdi ") == len(spice.OSDI)
+    inode = path.stat().st_ino
+    spice.write_spiceinit(tmp_path)
+    assert path.stat().st_ino == inode
+    assert sorted(item.name for item in tmp_path.iterdir()) == [".spiceinit", "pdk"]
+
+
+def test_spiceinit_fails_without_a_kit_model(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SimulationError):
+        spice.write_spiceinit(tmp_path)
