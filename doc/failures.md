@@ -380,6 +380,13 @@ The oscillator figures in this section come from scratch runs of the osc bench's
   loop bench's runs go first. In the CI run on 9545eeb the loop bench finished its three corners 27
   minutes into a 39-minute stage.
 
+- **A run now and then found no resistor model.** Two of about 1700 pump decks of the allocation
+  runs stopped with "Unable to find definition of model ...:res_rppd", and the same decks ran clean
+  when repeated. Every bench rewrote ngspice's start-up file in its run folder before each run, so a
+  run that started while a neighbour was writing it could read it half written and load no r3_cmc
+  model. The file is now replaced in one step and left alone when unchanged. The two failed samples
+  were run again by hand with the same seed, header and netlist.
+
 ## Rows still missed
 
 Each row below is listed as missed in the pending list with its best figure. The attempts are
