@@ -383,7 +383,10 @@ sampling delay was included.
      - The units work in moderate inversion where the headroom allows, and the mirror gates are
        low-pass filtered. The pump bench prints each unit's margin to saturation at codes 0 and 31.
      - Pump bench figures ``margin_*`` (codes 0 and 31, both window ends). Rows ``jitter`` and
-       ``static_phase``.
+       ``static_phase``. Open: the units keep their sizes, and the mirror gates are not filtered,
+       because a filter with its pole below the 10 kHz start of the jitter band needs about 1 MΩ,
+       whose own noise below the pole is larger than the white noise of the diode that it
+       removes. See Design failures, section Pump and PFD.
    * - 32
      - The loop settles at -26.5 ps at typ and -57.0 ps at slow, while the pump bench gives -9.8
        and -26.6 ps at the same code and vctrl. The bench puts the offset on the measured cycle
@@ -392,8 +395,9 @@ sampling delay was included.
      - serious
      - The pump bench holds the offset on every cycle, as the loop does in lock, and bench and loop
        agree within 5 ps.
-     - The pump bench holds the fb offset on every cycle. Rows ``static_phase_corners`` and
-       ``lock_corners``.
+     - The pump bench holds the fb offset on every one of eight edges, and the switch rails
+       settle within two cycles. Rows ``static_phase_corners``, ``lock_corners`` and
+       ``settled_vs_pump`` (the loop's settled phase against the pump bench's zero, within 5 ps).
    * - 33
      - The run took 92 of the 120 minutes that CI allows, before the controller's flow was added.
        The faults stage reran the whole model bench at one corner after another on two busy cores,
@@ -447,8 +451,10 @@ power row holds with a 14 mW buffer.
      - The top of the window sets the sizing. Every unit stays at least 50 mV above its saturation
        voltage at both ends of the window at ss and 125 °C, and the margin is printed at codes 0
        and 31.
-     - Pump bench figures ``margin_*`` (codes 0 and 31, both window ends). Rows ``jitter`` and
-       ``static_phase``.
+     - Pump bench figures ``margin_*`` (codes 0 and 31, both window ends), listed as missed in
+       the pending list. Open: at slow the sources are 73 mV into triode at 0.85 V and the sinks
+       22 mV at 0.35 V. A resizing that meets every margin moved the zeros at code 0 to +87 and
+       -53 ps, through the dump node's offset (Design failures, section Pump and PFD).
    * - 37
      - ±15 ps of systematic and 25 ps of random static phase add up to exactly the 40 ps limit. The
        random part grows at slow, where the reset pulse and the gate delays are longer, so a pump
