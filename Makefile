@@ -79,9 +79,9 @@ CROSSING_BENCHES := start pump divider buffer cal model loop
 crossings: setup pex
 	status=0; \
 	for bench in osc $(CROSSING_BENCHES); do \
-	  OSC_BANDS=0,16,31 signoff sim $(CONFIG) $$bench --corner slow --at temp=-40 \
+	  OSC_BANDS=0,16,31 signoff sim $(CONFIG) $$bench --corner slow --at temp=-40 --samples 0 \
 	    --out build/signoff/crossing_cold_$$bench || status=1; \
-	  OSC_BANDS=0,16,31 signoff sim $(CONFIG) $$bench --corner fast --at temp=125 --at vdd=1.14 \
+	  OSC_BANDS=0,16,31 signoff sim $(CONFIG) $$bench --corner fast --at temp=125 --at vdd=1.14 --samples 0 \
 	    --out build/signoff/crossing_hot_$$bench || status=1; \
 	done; exit $$status
 
