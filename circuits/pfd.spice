@@ -4,22 +4,24 @@
 * Reference flip-flop
 * Dynamic reset flop. ref low precharges the set node, a rising ref then pulls ref_qb low, and
 * reset pulls the set node low, which lifts ref_qb until the next rising edge. The floating
-* nodes hold for at most half a 4 ns cycle. Every device of the detector is drawn four times
-* (m=4), because mismatch in the flops and reset path and in the output stages gave about 4 ps
-* of static phase spread each at typ, with the devices drawn once.
-XFr1 ref_pull ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4
+* nodes hold for at most half a 4 ns cycle. The detector's devices are drawn four times (m=4),
+* because mismatch in the flops and reset path and in the output stages gave about 4 ps of static
+* phase spread each at typ, with the devices drawn once. The four devices that ref and fb drive
+* are drawn once, so that the divider's last stage keeps its load. Drawn four times, they slowed
+* fb to a 270 ps edge at slow, and the loop settled 45 ps away from the pump's zero.
+XFr1 ref_pull ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFr2 ref_set reset ref_pull vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4
 XFr3 ref_set reset vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u m=4
 XFr4 ref_qb ref_set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
-XFr5 ref_qb ref ref_stack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
+XFr5 ref_qb ref ref_stack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XFr6 ref_stack ref_set vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
 
 * Feedback flip-flop
-XFf1 fb_pull fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4
+XFf1 fb_pull fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFf2 fb_set reset fb_pull vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4
 XFf3 fb_set reset vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u m=4
 XFf4 fb_qb fb_set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
-XFf5 fb_qb fb fb_stack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
+XFf5 fb_qb fb fb_stack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XFf6 fb_stack fb_set vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
 
 * Reset AND
