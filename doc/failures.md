@@ -192,6 +192,33 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   the detector's output stages and the drivers, with five times the dn drivers' PMOS, brought the
   codes 16 and 31 zeros at slow to -9 to +4.5 ps, but the code 0 zero at 0.85 V to +85 ps at slow,
   and the one at 0.35 V to -33 ps at typ. Not kept.
+- **Static phase spread under mismatch.** `make pump-groups` ran the 30 seeds at typ with mismatch
+  on one device group at a time, and `benches/pump_spread.py` gives each point's standard deviation
+  over the seeds (schematic, offset held on every edge). The first three groups ran on f95b535,
+  the last three on 07404f4, after the detector and the drivers were drawn four times. The group of
+  every other device (reference mirror, dump amplifier, force gates, code switches, bias, filter)
+  was not run. The whole mismatch at typ comes from the sign-off run of 07404f4 on the working tree.
+
+  | Mismatch on | Sigma by point at typ (ps) | Largest |
+  |---|---|---|
+  | Detector flops and reset path | 3.7 to 4.2 | 4.2 at code 31, 0.85 V |
+  | Detector output stages | 3.6 to 3.9 | 3.9 at code 31, 0.85 V |
+  | Pump drivers and switch rails | 5.2 to 6.3 | 6.3 at code 31, 0.85 V |
+  | Unit sources | 0.8 to 3.2 | 3.2 at code 0, 0.85 V |
+  | Unit sinks and steering switches | 2.6 to 5.2 | 5.2 at code 0, 0.85 V |
+  | Replica and its amplifier | 2.6 to 5.5 | 5.5 at code 0, 0.85 V |
+  | Every device, 07404f4 | 5.1 to 8.3 | 8.3 at code 0, 0.35 V |
+
+  Drawn once, the three timing groups gave 3.6 to 6.3 ps each, so they were drawn four times, and the
+  whole spread at typ came to 5.1 to 8.3 ps, which is 15 to 25 ps at 3 sigma. The unit groups and
+  the replica give most at code 0 and the window ends, where the units are closest to triode and
+  the dump node's offset is largest. `make pump-slow-samples` ran the same seeds on f95b535, before
+  the four-fold drawing: 10.2 to 15.4 ps at slow and 9.9 to 15.5 ps at slow with -40 °C, widest at
+  code 0 and 0.85 V, against the 8.3 ps that 25 ps at 3 sigma allows. It was not repeated on the
+  final circuit. The row's figure is each sample's point farthest from zero, and at typ those points
+  lie at -23 ps (code 0, 0.35 V) and +20 ps (code 0, 0.85 V), so the farthest point changes sign
+  between seeds and the row's 3 sigma band (-91.6 to +64.8 ps on 07404f4) is much wider than any
+  point's.
 - **Mirror gates not filtered.** The jitter is integrated from 10 kHz, so a low-pass on the unit
   gates needs its pole well below that to keep its own resistor's noise out of the band: about
   1 MΩ of rppd and 20 pF for 8 kHz. Below the pole that resistor's noise on the gates is 128 nV/√Hz,
@@ -394,10 +421,9 @@ schematic runs of the block's own bench at the corner named.
 
 | Row | Best figure | Attempts |
 |---|---|---|
-| `static_phase_corners` | +44.75 ps at slow (code 0, 0.85 V, CI run on ca582cf) | Cascode switches on 2 pF rails (typ -33.3 ps), the same on 6 pF rails (typ within ±13 ps, slow -44.4 ps), switches split by code group (slow +44.5 ps). The cause at slow is not isolated. |
-| `static_phase` | 3 sigma band -83.1 to +59.9 ps from 30 samples at typ (CI run on ca582cf) | The same three pump versions; the worst point flips between code 0 at 0.35 V and at 0.85 V. |
+| `static_phase` | 3 sigma band -91.6 to +64.8 ps from 30 samples at typ (sign-off run of 07404f4 on the working tree) | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (f95b535: per-point sigma 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ). The allocation by device group is under Pump and PFD. The figure picks each sample's point farthest from zero, which changes sign between the two ends of the window at code 0, so its band is wider than any point's. |
+| `settled_vs_pump` | -5.74 ps at slow, -5.52 ps at typ (sign-off run of 07404f4 on the working tree) | One attempt. The bench's zero moves by less than 1.3 ps between 8 and 16 held edges, so the bench is settled. A 20 ps fb edge in place of 50 ps moves the bench's zero by +7 ps at typ, away from the loop's. The loop's settling run drives fb from a behavioural divider, and the cause of the 5 ps is not isolated. |
 | `divider_ratios` | 32 miscounts at slow (6.90 GHz) | Four resizings of the first TSPC cell and converter, a two-PMOS charge path for x, a wider converter input (16 miscounts, odd ratios only), seven converter variants, a faster modulus latch. |
 | `clock_swing`, `clock_duty` | 0 at slow (output at a rail) | Six CML-then-CMOS chains and nine tank-driven chains, listed under Buffer. |
-| `jitter` | no value at slow (the other terms add to 1.24 ps) | The buffer's edge term has no slew while the buffer sits at a rail, so this row follows `clock_swing`. |
-| `lock_corners` | 55.6 ps at slow | The settling run settles 54.6 ps early at slow. Three changes of the loop bench (transistor runs about the settled phase, the oscillator's bias settled first, the faster tuning path) left it at 54.8 and 54.6 ps, because the settling run does not depend on them. Scratch runs of the pump with the offset on every cycle put its own zero at -43 to -48 ps there, so the cause is the pump's charge carried between cycles, which shares the attempts of `static_phase_corners`. |
+| `jitter` | no value at slow (the other terms add to 0.97 ps, sign-off run of 07404f4 on the working tree) | The buffer's edge term has no slew while the buffer sits at a rail, so this row follows `clock_swing`. |
 
