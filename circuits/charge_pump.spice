@@ -95,28 +95,26 @@ XGLC vgl vss cap_cmim w=63u l=63u
 * Down switch drivers
 * The first inverters pull down harder than up, so dn_1 and dnb_1 cross low and the second
 * stage turns the new switch on before the old one turns off. The second stages drive about
-* 60 fF of switch gate. Every driver device is drawn four times (m=4): drawn once, the drivers'
-* mismatch gave 3.5 ps of static phase spread at typ, and their edges at slow lagged the detector
-* by up to 330 ps.
-XDA1P dn_1 dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u m=4
-XDA1N dn_1 dn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u m=4
-XDA2P dn_g dn_1 vgn vgn sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u m=4
-XDA2N dn_g dn_1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u m=4
-XDB1P dnb_1 dnb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u m=4
-XDB1N dnb_1 dnb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u m=4
-XDB2P dnb_g dnb_1 vgn vgn sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u m=4
-XDB2N dnb_g dnb_1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u m=4
+* 60 fF of switch gate in about 100 ps.
+XDA1P dn_1 dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XDA1N dn_1 dn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XDA2P dn_g dn_1 vgn vgn sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XDA2N dn_g dn_1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XDB1P dnb_1 dnb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XDB1N dnb_1 dnb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XDB2P dnb_g dnb_1 vgn vgn sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XDB2N dnb_g dnb_1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * Up switch drivers
 * Here the first stage pulls up harder, for a high crossing into the vgl inverters.
-XUA1P up_1 up vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u m=4
-XUA1N up_1 up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u m=4
-XUA2P up_g up_1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 as=1.36p ad=1.14p ps=9.36u pd=7.52u m=4
-XUA2N up_g up_1 vgl vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u m=4
-XUB1P upb_1 upb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u m=4
-XUB1N upb_1 upb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u m=4
-XUB2P upb_g upb_1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 as=1.36p ad=1.14p ps=9.36u pd=7.52u m=4
-XUB2N upb_g upb_1 vgl vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u m=4
+XUA1P up_1 up vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+XUA1N up_1 up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XUA2P up_g up_1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 as=1.36p ad=1.14p ps=9.36u pd=7.52u
+XUA2N up_g up_1 vgl vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XUB1P upb_1 upb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+XUB1N upb_1 upb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XUB2P upb_g upb_1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 as=1.36p ad=1.14p ps=9.36u pd=7.52u
+XUB2N upb_g upb_1 vgl vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 
 * Up steering, 1 um a unit
 XUO8 vctrl upb_g pu8 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
