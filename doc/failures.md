@@ -210,7 +210,8 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   | Every device, 07404f4 | 5.1 to 8.3 | 8.3 at code 0, 0.35 V |
 
   Drawn once, the three timing groups gave 3.6 to 6.3 ps each, so they were drawn four times, and the
-  whole spread at typ came to 5.1 to 8.3 ps, which is 15 to 25 ps at 3 sigma. The unit groups and
+  whole spread at typ came to 5.1 to 8.3 ps, which is 15 to 25 ps at 3 sigma. That drawing was not
+  kept (next entry), so the landed detector and drivers are the single ones of f95b535. The unit groups and
   the replica give most at code 0 and the window ends, where the units are closest to triode and
   the dump node's offset is largest. `make pump-slow-samples` ran the same seeds on f95b535, before
   the four-fold drawing: 10.2 to 15.4 ps at slow and 9.9 to 15.5 ps at slow with -40 °C, widest at
@@ -219,6 +220,19 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   lie at -23 ps (code 0, 0.35 V) and +20 ps (code 0, 0.85 V), so the farthest point changes sign
   between seeds and the row's 3 sigma band (-91.6 to +64.8 ps on 07404f4) is much wider than any
   point's.
+- **Detector drawn four times.** With every detector and driver device drawn four times (07404f4),
+  the pump's zeros at codes 16 and 31 at slow came to -4 to -13 ps and the jitter estimate at typ to
+  0.70 ps, but the transistor loop failed at slow. The detector's inputs then loaded the divider's
+  last stage four times as much, its fb edge took 270 ps from 10 to 90 % at slow, and the loop with
+  the real divider settled about 45 ps away from the settling run, whose fb comes from a behavioural
+  divider with 30 ps edges. The N = 24 run at slow started 45 ps below the settled phase and did not
+  correct (first charge +1.5 fC, `correction_sign` -1), and the model agreement read 36 % at slow
+  and 24 % at typ. With the four input devices drawn once again (5354abb) the sign came right, but the
+  N = 24 run at slow still corrected only 6 ps in ten cycles and the agreement read 31 % at slow.
+  The four-fold internal nodes made the detector's timing depend more on the slope of its input edge.
+  The detector and drivers were put back to their single drawing, and the random part stays with
+  the allocation above. A wider detector needs an input stage that presents the divider with the old
+  load and both inputs with the same edge.
 - **Mirror gates not filtered.** The jitter is integrated from 10 kHz, so a low-pass on the unit
   gates needs its pole well below that to keep its own resistor's noise out of the band: about
   1 MΩ of rppd and 20 pF for 8 kHz. Below the pole that resistor's noise on the gates is 128 nV/√Hz,
