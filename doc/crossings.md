@@ -53,3 +53,33 @@ pump's static phase at high temperature and low supply, the divider's first TSPC
 buffer at slow silicon. The model bench's hang at slow and -40 °C is listed on its own. The pump's
 force_mid gate missed at slow and -40 °C, where both of its devices are near threshold at 0.60 V,
 and was widened.
+
+## Pump, cal and loop with the extracted tank
+
+After the pump's switch rails and dump amplifier were changed, and its bench began to hold the fb
+offset on every edge, the pump, cal and loop benches were run again at both crossings on commit
+2535f39, with `tank_tuning` from its extraction in every bench that holds it (`signoff sim
+signoff/pll.toml BENCH --corner slow --at temp=-40 --samples 0` and `--corner fast --at temp=125
+--at vdd=1.14 --samples 0`). The pump and cal figures are from the schematic, and the loop's from
+the schematic with `tank_tuning` extracted.
+
+| Bench | Figure | Slow, -40 °C | Fast, 125 °C, 1.14 V | Limit |
+|---|---|---|---|---|
+| pump | Static phase, offset held, worst of codes 0, 16, 31 at 0.35, 0.60, 0.85 V | +38.0 ps | **+40.7 ps** | ±40 ps |
+| pump | Static phase at codes 16 and 31 | -11.6 to +5.6 ps | -18.2 to -6.6 ps | ±40 ps |
+| pump | Incremental gain about the trim's share, 0.45 to 0.75 V | -5.9 % | -9.7 % | ±5 % |
+| pump | Smallest unit margin to saturation | -6.2 mV | -71.5 mV | ≥ 50 mV |
+| cal | Counter errors | 0 | 0 | 0 |
+| cal | Forced vctrl error | 4.34 mV | 0.48 mV | ≤ 10 mV |
+| cal | Monitor trip points | 0.331, 0.809 V | 0.330, 0.808 V | printed |
+| loop | Lock, last 50 cycles of the settling run | 20.5 ps | 16.0 ps | ≤ 40 ps |
+| loop | Settled phase against the pump bench's zero at N = 25 | -11.3 ps | -5.9 ps | ±5 ps |
+| loop | Counts, first correction (transistor runs) | 0, right | 0, right | 0, right |
+| loop | Model against transistors | **21.9 %** | 4.4 % | ≤ 20 % |
+| loop | Clock swing, duty | **0, 0** (at a rail) | 105.0 %, 51.1 % | ≥ 90 %, 45 to 55 % |
+
+Both pump misses sit at code 0 and 0.85 V, where the dump node's offset from vctrl is largest and
+the code's current is smallest. At slow and -40 °C the model agreement is 21.9 % against 9.0 % before
+the change, set by the N = 24 run, which starts 47 ps below the settled phase and corrects 10 ps in
+ten cycles. The loop's figures at these crossings are not rows, and the misses are listed in the
+pending list with the rows that they share a cause with.
