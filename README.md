@@ -44,7 +44,7 @@ lock; its registers and sequence are in [the controller guide](doc/registers.md)
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-21 on commit 3449b9b (`signoff run` in a clean
+Every figure below is from the CI run of 2026-12-21 on commit fcf878e (`signoff run` in a clean
 clone) with the kit's corner models. The drawn block `tank_tuning` is simulated from its extracted
 layout in every bench that holds it, and the other blocks from their schematics; the table says model
 where a figure comes from the phase-domain model fed by block simulations of the same corner. The
@@ -56,25 +56,26 @@ datasheet gives every row with its corner.
 | Highest frequency (≥ 6.25 GHz) | 6.67 GHz | 6.88 GHz | 6.39 GHz | osc bench, tank extracted |
 | Band overlap (≥ 30 %) | 45.0 % | 41.7 % | 45.8 % | osc bench, tank extracted |
 | Gain ratio, segmented (≤ 1.6) | 1.16 | 1.16 | 1.33 | osc bench, tank extracted |
-| Gain ratio, single bias (printed) | 1.80 | 2.07 | 3.17 | osc bench, tank extracted |
+| Gain ratio, single bias (printed) | 1.81 | 2.07 | 3.17 | osc bench, tank extracted |
 | Largest device voltage (≤ 1.6 V) | 1.37 V | 1.31 V | 1.46 V | osc bench, tank extracted |
 | Gain ratio of the drawn block alone (≤ 1.6) | 1.15 | 1.16 | 1.31 | tank bench, tank extracted |
-| Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 3.00, 2.98 MHz | 2.61, 2.61 MHz | 3.31, 3.34 MHz | model bench, model |
-| Phase margin N = 24, 25 (≥ 55°) | 58.6°, 58.6° | 59.6°, 59.6° | 57.2°, 57.2° | model bench, model |
+| Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 2.97, 2.95 MHz | 2.60, 2.60 MHz | 3.28, 3.30 MHz | model bench, model |
+| Phase margin N = 24, 25 (≥ 55°) | 58.4°, 58.4° | 59.4°, 59.4° | 57.0°, 57.0° | model bench, model |
 | Jitter, 10 kHz to 100 MHz (≤ 1.5 ps) | 0.87 ps | not measured (buffer stalls) | 0.55 ps | model bench, estimate from device noise |
-| Reference spur (≤ -45 dBc) | -71.4 dBc | -69.5 dBc | -77.1 dBc | model bench, model |
+| Reference spur (≤ -45 dBc) | -71.7 dBc | -69.9 dBc | -76.7 dBc | model bench, model |
 | Cold start to 100 ppm (≤ 50 µs) | 30.1 µs | 30.1 µs | 30.1 µs | model bench, RTL on Icarus with the model as plant |
-| Static phase, no mismatch (±40 ps) | -19.6 ps | +44.8 ps (missed) | -14.9 ps | pump bench |
-| Static phase, 30 mismatch samples, 3 sigma (±40 ps) | -83.1 to +59.9 ps (missed) | | | pump bench |
+| Static phase, no mismatch, offset held on every edge (±40 ps) | -20.4 ps | -32.2 ps | -14.8 ps | pump bench |
+| Static phase, 30 mismatch samples, 3 sigma (±40 ps) | -84.8 to +63.9 ps (missed) | | | pump bench |
 | Counter and forced vctrl (0 counts, ≤ 10 mV) | 0, 1.01 mV | 0, 2.04 mV | 0, 0.42 mV | cal bench |
 | Divider, ratios 16 to 31 at the top frequency (0) | 0 | 32 (missed) | 0 | divider bench |
 | Logic bench failures, reset unknowns (0) | 0, 0 | | | logic bench, RTL |
-| Lock, phase error over the last 50 cycles (≤ 40 ps) | 27.0 ps | 58.0 ps (missed) | 11.4 ps | loop bench, settling run (oscillator and divider behavioural) |
+| Lock, phase error over the last 50 cycles (≤ 40 ps) | 16.2 ps | 31.3 ps | 10.4 ps | loop bench, settling run (oscillator and divider behavioural) |
 | Divide count, whole transistor PLL at N = 25 and 24 (0 errors) | 0 | 0 | 0 | loop bench, transistor runs |
 | First correction against the start error (right) | right | right | right | loop bench, transistor runs |
-| Power at 6.25 GHz, buffer included (≤ 36 mW) | 15.3 mW | | | loop bench, transistor run |
+| Power at 6.25 GHz, buffer included (≤ 36 mW) | 16.0 mW | | | loop bench, transistor run |
 | Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 106.5 %, 50.7 % | 0, 0 (missed) | 108.8 %, 50.8 % | loop bench, transistor run |
-| Model against transistors (≤ 20 %) | 3.2 % | 7.5 % | 3.7 % | loop bench |
+| Model against transistors (≤ 20 %) | 8.2 % | 16.3 % | 5.2 % | loop bench |
+| Settled phase against the pump bench (±5 ps) | -6.7 ps (missed) | -8.7 ps (missed) | -5.4 ps (missed) | loop bench |
 
 The rows that are missed stand in `signoff/pending` with their figures, and their attempts are in
 [the failure notes](doc/failures.md).

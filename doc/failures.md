@@ -208,6 +208,7 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   | Unit sinks and steering switches | 2.6 to 5.2 | 5.2 at code 0, 0.85 V |
   | Replica and its amplifier | 2.6 to 5.5 | 5.5 at code 0, 0.85 V |
   | Every device, 07404f4 | 5.1 to 8.3 | 8.3 at code 0, 0.35 V |
+  | Every device, landed pump, CI run on fcf878e | 7.3 to 9.1 | 9.1 at code 0, 0.85 V |
 
   Drawn once, the three timing groups gave 3.6 to 6.3 ps each, so they were drawn four times, and the
   whole spread at typ came to 5.1 to 8.3 ps, which is 15 to 25 ps at 3 sigma. That drawing was not
@@ -219,7 +220,8 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   final circuit. The row's figure is each sample's point farthest from zero, and at typ those points
   lie at -23 ps (code 0, 0.35 V) and +20 ps (code 0, 0.85 V), so the farthest point changes sign
   between seeds and the row's 3 sigma band (-91.6 to +64.8 ps on 07404f4) is much wider than any
-  point's.
+  point's. On the landed pump the CI run on fcf878e gives 7.3 to 9.1 ps by point at typ and a band of
+  -84.8 to +63.9 ps.
 - **Detector drawn four times.** With every detector and driver device drawn four times (07404f4),
   the pump's zeros at codes 16 and 31 at slow came to -4 to -13 ps and the jitter estimate at typ to
   0.70 ps, but the transistor loop failed at slow. The detector's inputs then loaded the divider's
@@ -435,9 +437,9 @@ schematic runs of the block's own bench at the corner named.
 
 | Row | Best figure | Attempts |
 |---|---|---|
-| `static_phase` | 3 sigma band -91.6 to +64.8 ps from 30 samples at typ (sign-off run of 07404f4 on the working tree) | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (f95b535: per-point sigma 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ). The allocation by device group is under Pump and PFD. The figure picks each sample's point farthest from zero, which changes sign between the two ends of the window at code 0, so its band is wider than any point's. |
-| `settled_vs_pump` | -5.74 ps at slow, -5.52 ps at typ (sign-off run of 07404f4 on the working tree) | One attempt. The bench's zero moves by less than 1.3 ps between 8 and 16 held edges, so the bench is settled. A 20 ps fb edge in place of 50 ps moves the bench's zero by +7 ps at typ, away from the loop's. The loop's settling run drives fb from a behavioural divider, and the cause of the 5 ps is not isolated. |
+| `static_phase` | 3 sigma band -84.8 to +63.9 ps from 30 samples at typ, each point's sigma 7.3 to 9.1 ps (CI run on fcf878e) | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. The figure picks each sample's point farthest from zero, which changes sign between the two ends of the window at code 0, so its band is wider than any point's. |
+| `settled_vs_pump` | -8.7 ps at slow, -6.7 ps at typ, -5.4 ps at fast (CI run on fcf878e) | With the four-fold detector (07404f4) it read -5.7, -5.5 and -4.3 ps. The bench's zero moves by less than 1.3 ps between 8 and 16 held edges, so the bench is settled. A 20 ps fb edge in place of 50 ps moves the bench's zero by +7 ps at typ, away from the loop's. The loop's settling run drives fb from a behavioural divider, and the cause is not isolated. |
 | `divider_ratios` | 32 miscounts at slow (6.90 GHz) | Four resizings of the first TSPC cell and converter, a two-PMOS charge path for x, a wider converter input (16 miscounts, odd ratios only), seven converter variants, a faster modulus latch. |
 | `clock_swing`, `clock_duty` | 0 at slow (output at a rail) | Six CML-then-CMOS chains and nine tank-driven chains, listed under Buffer. |
-| `jitter` | no value at slow (the other terms add to 0.97 ps, sign-off run of 07404f4 on the working tree) | The buffer's edge term has no slew while the buffer sits at a rail, so this row follows `clock_swing`. |
+| `jitter` | no value at slow (the other terms add to 1.24 ps, CI run on fcf878e) | The buffer's edge term has no slew while the buffer sits at a rail, so this row follows `clock_swing`. |
 

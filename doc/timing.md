@@ -178,6 +178,17 @@ bench's decks were not changed at all and took 230/223/339 s on 9545eeb and 308/
 7c8a900, so the same decks vary by 30 % or more between runs on this machine, and a gap between two
 runs of that size says nothing of a bench. Why they vary was not measured.
 
+### Run with the held static phase
+
+The clean-clone run on fcf878e took 34 min 17 s, on another machine of the same kind with nothing
+else running: tests 9 s, `pll` 2022 s (specification stage 1892 s, faults stage 130 s) and
+`tank_tuning` 805 s beside it. By then the pump bench held the fb offset on every edge, so a mismatch
+sample took 92 to 116 CPU-s against 73 to 81 in the short deck before, and the pump bench 316 to
+349 CPU-s a corner. The loop bench took 1302 to 1457 CPU-s a corner against 2041 to 2192 on
+9545eeb with the same decks except the pump's held zero at its two lock points, so this machine's
+CPU per deck was lower than the earlier one's, and the two runs' wall times do not compare bench
+by bench.
+
 ### Figures before and after
 
 The table below holds every row of both configurations. The jitter row has no value in either run,
