@@ -561,16 +561,9 @@ def test_measure_held_solves_each_point_from_its_own_pair(tmp_path, monkeypatch,
     assert len(decks) == 3 * len(points)
 
 
-def test_measure_held_fails_when_the_pair_is_read_the_wrong_way_round(tmp_path, monkeypatch):
-    monkeypatch.setattr(pump.spice, "run_many", fake_held_runs(swapped=True))
-    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice",
-             "dir": tmp_path}
-    with pytest.raises(SimulationError):
-        pump.measure_held(setup, [(16, 0.35)])
-
-
-def test_measure_held_fails_when_the_windows_write_nothing(tmp_path, monkeypatch):
-    monkeypatch.setattr(pump.spice, "run_many", fake_held_runs(windows=False))
+@pytest.mark.parametrize("fault", [{"swapped": True}, {"windows": False}])
+def test_measure_held_fails_on_a_swapped_pair_or_unwritten_windows(tmp_path, monkeypatch, fault):
+    monkeypatch.setattr(pump.spice, "run_many", fake_held_runs(**fault))
     setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice",
              "dir": tmp_path}
     with pytest.raises(SimulationError):
