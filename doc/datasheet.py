@@ -1,6 +1,8 @@
 """Datasheet rows from a sign-off run"""
 
 import csv
+import itertools
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -14,6 +16,8 @@ EXTRACTED = "schematic with tank_tuning extracted"
 SOURCE = {"model": "model of blocks simulated with tank_tuning extracted", "loop": EXTRACTED, "osc": EXTRACTED,
           "start": EXTRACTED, "pump": "schematic", "cal": EXTRACTED, "divider": EXTRACTED,
           "tank": "tank_tuning extracted, core and coil schematic", "logic": "RTL", "flow": "netlist"}
+FROM_LOGS = "from the bench logs (no line in values.csv)"
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 def limits_of(configs):
@@ -30,9 +34,12 @@ def limits_of(configs):
         text = " and ".join(bound) if bound else "printed"
         if spec.get("stretch"):
             text += " (stretch)"
+        bench, _, figure = spec["figure"].partition(".")
         rows[spec["name"]] = {"limit": text, "unit": spec.get("unit", ""),
                               "about": spec.get("about", spec["name"]),
-                              "bench": spec["figure"].split(".")[0]}
+                              "bench": bench, "figure": figure,
+                              "corners": spec.get("corners", CORNERS), "at": spec.get("at", {}),
+                              "samples": spec.get("samples", 0)}
     return rows
 
 
@@ -60,20 +67,74 @@ def cell(value):
     return " to ".join(parts)
 
 
-def table(limits, values):
+def points_of(row):
+    """Where the row runs, as values.csv names it, and the folder of that run's log."""
+    conditions = {name.lower(): value if isinstance(value, list) else [value]
+                  for name, value in sorted(row["at"].items())}
+    points = []
+    for corner in dict.fromkeys(row["corners"]):
+        for values in itertools.product(*conditions.values()):
+            where = " ".join([corner, *(f"{name}={value}" for name, value in zip(conditions, values))])
+
+            # Name the folder as the sign-off tool does (slow temp=-40 runs in slow_temp_-40).
+            # The tool does not document this, so a change there shows up here as "no log".
+            points.append((where, re.sub(r"[^\w.+-]", "_", where)))
+    return points
+
+
+def logged(path, figure):
+    """The last value that a bench log prints for the figure, "no value" or "no log"."""
+    if not path.exists():
+        return "no log"
+    found = "no value"
+    line_of = re.compile(rf"\s*{re.escape(figure)}\s*=\s*(\S*)", re.IGNORECASE)
+    for line in path.read_text(errors="replace").splitlines():
+        match = line_of.match(line)
+        if not match:
+            continue
+        if not NUMBER.fullmatch(match[1]):
+            raise ValueError(f"{path}: {figure} is not a number in '{line.strip()}'")
+        found = f"{float(match[1]):.4g}"
+    return found
+
+
+def from_logs(row, spec):
+    """Each point's figure from its own bench log, for a row that values.csv leaves out."""
+    seen = {}
+    for where, folder in points_of(row):
+        seen[where] = logged(spec / row["bench"] / folder / "command.log", row["figure"])
+    return seen
+
+
+def table(limits, values, spec):
+    """Rows of the datasheet from one run's values.csv, and from its bench logs where the row has no line."""
     lines = ["| Row | Limit | Unit | typ | slow | fast | Other | Source |",
              "|---|---|---|---|---|---|---|---|"]
     for name, row in limits.items():
-        seen = values.get(name, {})
-        other = ", ".join(f"{where}: {cell(value)}" for where, value in seen.items()
-                          if where not in CORNERS)
-        figures = [cell(seen.get(corner, "")) for corner in CORNERS]
+        seen = {where: cell(value) for where, value in values.get(name, {}).items()}
+        source = f"{row['bench']} bench, {SOURCE.get(row['bench'], 'schematic')}"
+
+        # Leave a statistic over samples to the tool, because no single log holds it.
+        if not seen and not row["samples"]:
+            print(f"datasheet: {name} has no line in values.csv, reading the {row['bench']} bench logs",
+                  file=sys.stderr)
+            seen = from_logs(row, spec)
+            source += f", {FROM_LOGS}"
+
+        other = ", ".join(f"{where}: {value}" for where, value in seen.items() if where not in CORNERS)
+        figures = [seen.get(corner, "") for corner in CORNERS]
         if not seen:
             figures = ["no value in this run", "", ""]
-        source = f"{row['bench']} bench, {SOURCE.get(row['bench'], 'schematic')}"
         lines.append(f"| {row['about']} | {row['limit']} | {row['unit']} | "
                      + " | ".join(figures) + f" | {other} | {source} |")
     return lines
+
+
+def section(name, run, folder):
+    """One configuration's table from the run's folder (build/signoff in a whole sign-off)."""
+    limits = limits_of([ROOT / "signoff" / f"{name}.limits.toml", ROOT / "signoff" / f"{name}.toml"])
+    spec = folder / name / "spec"
+    return [f"Configuration `{name}`, {run}:", ""] + table(limits, values_of(spec / "values.csv"), spec) + [""]
 
 
 def main():
@@ -83,9 +144,7 @@ def main():
     print("datasheet: reading the limits and the run's values", file=sys.stderr)
     parts = []
     for name in ("pll", "tank_tuning"):
-        limits = limits_of([ROOT / "signoff" / f"{name}.limits.toml", ROOT / "signoff" / f"{name}.toml"])
-        values = values_of(ROOT / "build" / "signoff" / name / "spec" / "values.csv")
-        parts += [f"Configuration `{name}`, {run}:", ""] + table(limits, values) + [""]
+        parts += section(name, run, ROOT / "build" / "signoff")
     replace_section(DATASHEET, START, END, parts)
     print(f"datasheet: rows written from {run}", file=sys.stderr)
 
