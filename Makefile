@@ -8,7 +8,7 @@ CONFIG := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup gds pex layout-plot test check lock osc start crossings pump-groups \
-	pump-slow-samples datasheet clean
+	pump-slow-samples buffer-study datasheet clean
 
 # install the Python packages into a project venv
 $(VENV)/.done: requirements.txt
@@ -111,6 +111,19 @@ pump-slow-samples: setup
 	python3 benches/pump_spread.py slow=build/signoff/pump_samples_slow \
 	  slow_cold=build/signoff/pump_samples_slow_cold | tee build/pump/samples.txt || status=1; \
 	exit $$status
+
+# buffer front ends and chains on the tank's own waveform at slow, slow with -40 C and typ
+buffer-study: setup pex
+	mkdir -p build/buffer
+	status=0; \
+	BUFFER_STUDY=1 signoff sim $(CONFIG) buffer --corner slow --samples 0 \
+	  --out build/signoff/buffer_study_slow > build/buffer/study_slow.log 2>&1 || status=1; \
+	BUFFER_STUDY=1 signoff sim $(CONFIG) buffer --corner slow --at temp=-40 --samples 0 \
+	  --out build/signoff/buffer_study_slow_cold > build/buffer/study_slow_cold.log 2>&1 || status=1; \
+	BUFFER_STUDY=1 signoff sim $(CONFIG) buffer --corner typ --samples 0 \
+	  --out build/signoff/buffer_study_typ > build/buffer/study_typ.log 2>&1 || status=1; \
+	grep -h "buffer study\|= " build/signoff/buffer_study_*/spec/buffer/*/command.log \
+	  | tee build/buffer/study.txt || status=1; exit $$status
 
 # datasheet rows from the last whole sign-off run, named by RUN
 datasheet: setup

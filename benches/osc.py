@@ -37,8 +37,9 @@ SETTLE_PERIODS = 2
 MEASURE_PERIODS = 5
 
 # Coil series resistance and differential inductance, for the start kick
-# Next-stage inputs on the tank, estimated at 15 fF a side for the divider and for the buffer
-NEXT_STAGE_LOADS = ["Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 15f", "Cbufn outn 0 15f"]
+# Next-stage inputs on the tank, a side: the divider and buffer benches measure 14.5 fF and
+# 17.5 to 20 fF at the fundamental
+NEXT_STAGE_LOADS = ["Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 20f", "Cbufn outn 0 20f"]
 COIL_R = 3.066
 COIL_L = 0.8e-9
 
@@ -55,10 +56,10 @@ BENCH_NETS = {"outp": "outp", "outn": "outn", "vctrl": "vctrl", "single_bias": "
               "vdd": "vdd", "vss": "0", **{f"band{bit}": f"band{bit}" for bit in range(5)}}
 
 
-def devices():
-    """Terminal nets of every kit device of the core and tank, as bench vector names."""
+def devices(cells=CELLS, bench_nets=BENCH_NETS):
+    """Terminal nets of every kit device of the cells, as bench vector names."""
     found = {}
-    for cell, prefix in CELLS.values():
+    for cell, prefix in cells.values():
         text = (ROOT / "circuits" / f"{cell}.spice").read_text()
         header = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
         if header is None:
@@ -73,9 +74,9 @@ def devices():
                 raise spice.SimulationError(f"{cell}: unknown instance {words[0]}")
             nets = words[1:words.index(model)]
             found[f"{prefix}.{words[0].lower()}"] = [
-                BENCH_NETS[net] if net in ports else f"{prefix}.{net}".lower() for net in nets]
+                bench_nets[net] if net in ports else f"{prefix}.{net}".lower() for net in nets]
     if not found:
-        raise spice.SimulationError("no oscillator devices found")
+        raise spice.SimulationError("no devices found in " + ", ".join(cell for cell, _ in cells.values()))
     return found
 
 

@@ -112,13 +112,14 @@ that block extracted. CI runs `.ci/run`, which also installs missing system pack
 wall time of each stage, the CPU of each bench and corner, `signoff/pending` and its duration. The
 timing of the sign-off run is described in [the timing notes](doc/timing.md).
 
-Three long sweeps stay outside CI, and their results are recorded in the documents:
+Four long sweeps stay outside CI, and their results are recorded in the documents:
 
 | Target | Runs | Recorded in |
 |---|---|---|
 | `make crossings` | Each block's shortest bench at slow with -40 °C and at fast with 125 °C and 1.14 V | [the crossing runs](doc/crossings.md) |
 | `make pump-groups` | 30 mismatch seeds of the pump bench at typ with mismatch on one device group at a time, and each group's spread by point | [the failure notes](doc/failures.md), section Pump and PFD |
 | `make pump-slow-samples` | The same 30 seeds at slow and at slow with -40 °C | [the failure notes](doc/failures.md), section Pump and PFD |
+| `make buffer-study` | Buffer front ends and inverter chains driven by the tank's own waveform at slow, slow with -40 °C and typ | [the failure notes](doc/failures.md), section Buffer |
 
 ## Repository
 
