@@ -276,6 +276,37 @@ def wave_counts(wave, vdd, skip, periods):
     return cycle_counts(inputs, outputs, periods)
 
 
+def clock_phases(t, clock, level, start, end):
+    """High and low times of the whole clock phases between start and end."""
+    if not end > start:
+        raise ValueError("the window ends before it starts")
+    edges = [(time, "rise") for time in measure.crossings(t, clock, level, "rise")]
+    edges += [(time, "fall") for time in measure.crossings(t, clock, level, "fall")]
+    edges = sorted(edge for edge in edges if start <= edge[0] <= end)
+    if len(edges) < 3:
+        raise ValueError(f"{len(edges)} clock edges in the window, need a whole high and low phase")
+    high = [b[0] - a[0] for a, b in zip(edges, edges[1:]) if a[1] == "rise"]
+    low = [b[0] - a[0] for a, b in zip(edges, edges[1:]) if a[1] == "fall"]
+    return np.array(high), np.array(low)
+
+
+def short_phase(t, clock, level, start, end):
+    """Shortest whole high or low phase of a clock between start and end."""
+    high, low = clock_phases(t, clock, level, start, end)
+    return float(min(high.min(), low.min()))
+
+
+def counted_window(wave, vdd):
+    """Start and end of the counted output cycles of a run, or the run after SKIP if it stalled."""
+    t = wave["time"]
+    outputs = measure.crossings(t, wave["out"], vdd / 2, "rise")
+    outputs = outputs[outputs >= SKIP]
+    start = outputs[START_CYCLES] if outputs.size > START_CYCLES else SKIP
+    last = START_CYCLES + COUNTED
+    end = outputs[last] if outputs.size > last else t[-1]
+    return start, end
+
+
 def last_before(edges, times):
     index = np.searchsorted(edges, times) - 1
     if np.any(index < 0):
@@ -376,16 +407,27 @@ def main():
     spice.run_many(decks + [(recovery_deck(corner, top), folder / "recovery", "recovery")])
     spice.progress(f"divider: ngspice took {child_cpu() - before:.0f} CPU seconds")
 
-    # Count input cycles in each output cycle
+    # Count input cycles in each output cycle, and time the first TSPC cell's clock phases
     errors = 0
+    phase = np.inf
     for ratio in RATIOS:
         wave = spice.read_wrdata(folder / "count" / f"ratio{ratio}.txt", COLUMNS)
         counts = wave_counts(wave, vdd, SKIP, COUNTED)
+        # A clock that stops has no whole phase, so it counts as a phase of zero
+        try:
+            phase = min(phase, short_phase(wave["time"], wave["clk1"], vdd / 2,
+                                           *counted_window(wave, vdd)))
+        except ValueError as error:
+            spice.progress(f"ratio {ratio}: clk1 {error}")
+            phase = 0.0
         wrong = ratio_errors(counts, ratio)
         errors += wrong
         shown = ", ".join("none" if count is None else str(count) for count in counts)
         spice.progress(f"ratio {ratio} (p = {''.join(map(str, bits(ratio)[::-1]))}): counts {shown}"
                        + (f", {wrong} wrong" if wrong else ""))
+
+    spice.progress(f"divider: clk1 short phase {phase * 1e12:.1f} ps at {top / 1e9:.3f} GHz, "
+                   f"one oscillator period {1e12 / top:.1f} ps")
 
     # Count each part of the recovery run on its own, and judge the slow part
     wave = spice.read_wrdata(folder / "recovery" / "recovery.txt", COLUMNS)
@@ -415,6 +457,7 @@ def main():
     spice.figure("ratio_errors", errors, "{:d}")
     spice.figure("stall_errors", stall_errors, "{:d}")
     spice.figure("recovery_errors", recovery_errors, "{:d}")
+    spice.figure("clk1_short_phase_ps", phase * 1e12, "{:.1f}")
     spice.figure("power_mw", power * 1e3, "{:.3f}")
     spice.figure("cin_ff", capacitance * 1e15, "{:.2f}")
     spice.figure("delay_ps", delay * 1e12, "{:.1f}")

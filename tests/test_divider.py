@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from benches.divider import (bits, cycle_counts, ratio_errors, start_lines,
-                             top_frequency, wave_counts, window_counts)
+from benches.divider import (bits, clock_phases, cycle_counts, ratio_errors, short_phase,
+                             start_lines, top_frequency, wave_counts, window_counts)
 
 PERIOD = 1 / 7e9
 
@@ -145,3 +145,52 @@ def test_start_lines_name_the_instance():
     ics = [line for line in lines if line.startswith(".ic")]
     assert len(ics) == 3
     assert all("q)=0 " in line and "y)=1.14" in line for line in ics)
+
+
+# clock phases
+
+def square(high, low, cycles=6, edge=10e-12, step=1e-12):
+    """Clock of 0 to 1.2 V with linear edges, high and low times at 0.6 V."""
+    steps = round((high + low) / step)
+    index = np.arange(cycles * steps)
+    t = index * step
+    into = (index % steps) * step
+    rise = np.clip((into + edge / 2) / edge, 0.0, 1.0)
+    fall = np.clip((into - high + edge / 2) / edge, 0.0, 1.0)
+    return t, 1.2 * (rise - fall)
+
+
+@pytest.mark.parametrize("high, low", [(60e-12, 90e-12), (90e-12, 60e-12)])
+def test_the_short_phase_is_the_shorter_of_high_and_low(high, low):
+    t, clock = square(high, low)
+    assert short_phase(t, clock, 0.6, 0.1e-9, t[-1]) == pytest.approx(60e-12, abs=0.5e-12)
+    highs, lows = clock_phases(t, clock, 0.6, 0.1e-9, t[-1])
+    assert np.allclose(highs, high, atol=0.5e-12) and np.allclose(lows, low, atol=0.5e-12)
+
+
+def test_one_short_pulse_sets_the_phase():
+    t, clock = square(72e-12, 72e-12)
+    # Pull one low phase in to 40 ps, as a converter that shrinks a pulse would
+    pulse = (t > 0.5e-9) & (t < 0.54e-9)
+    clock[pulse] = 1.2
+    phase = short_phase(t, clock, 0.6, 0.0, t[-1])
+    assert 30e-12 < phase < 50e-12
+
+
+def test_phases_outside_the_window_are_left_out():
+    t, clock = square(60e-12, 90e-12, cycles=8)
+    # A glitch before the window must not set the phase
+    clock[(t > 0.155e-9) & (t < 0.165e-9)] = 0.0
+    assert short_phase(t, clock, 0.6, 0.4e-9, t[-1]) == pytest.approx(60e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("kind", ["flat", "step", "empty window"])
+def test_a_missing_clock_fails(kind):
+    t = np.arange(0.0, 1e-9, 1e-12)
+    clock = np.where(t > 0.5e-9, 1.2, 0.0) if kind == "step" else np.zeros_like(t)
+    end = t[-1]
+    if kind == "empty window":
+        t, clock = square(60e-12, 90e-12)
+        end = 0.0
+    with pytest.raises(ValueError):
+        short_phase(t, clock, 0.6, 0.0, end)
