@@ -72,7 +72,8 @@ EDGE_NOISE_BAND = (1e3, 1e11)
 # The top decade of the noise band may hold this share of a stage's noise. The
 # resistor-loaded pair outputs have their pole near 5 GHz, so a fifth of their noise lies
 # between 10 and 100 GHz, and the band can't go higher because of the models' floor.
-# Their part above 100 GHz, under 4 % at typ, is left out.
+# Their part above 100 GHz, under 4 % at typ, is left out. An inverter with the bias
+# resistor of a coupled stage on its output is resistor-loaded in the same way.
 ROLLOFF = 0.1
 PAIR_ROLLOFF = 0.3
 RAILS = {"vdd": True, "0": False}
@@ -703,6 +704,12 @@ def pair_plan(stage, waves):
             "follow": list(switching), "outputs": outputs, "left_out": False}
 
 
+def resistor_loaded(elements, plan):
+    """Whether a resistor ends on one of the stage's outputs."""
+    outputs = set(plan.get("outputs") or plan["node"].split(","))
+    return any(model in ("r", "rppd") and outputs & set(nodes[:2]) for model, nodes in elements)
+
+
 def edge_noise(run, block, folder):
     """Edge jitter of one block, the rss of the stages on its timing path.
 
@@ -778,7 +785,7 @@ def edge_noise(run, block, folder):
         if table.shape[1] != 2 or table.shape[0] < 10:
             raise spice.SimulationError(f"{place / 'noise.txt'} has the wrong shape")
         f, density = table[:, 0], table[:, 1] ** 2
-        rolloff = ROLLOFF if plan["sweep"] else PAIR_ROLLOFF
+        rolloff = ROLLOFF if plan["sweep"] and not resistor_loaded(elements, plan) else PAIR_ROLLOFF
         sigma, _ = noise.edge_timing(f, density, plan["slope"], F_REF / 2, NOISE_FREQS, rolloff)
         rows.append({**plan, "f": f, "density": density, "sigma": sigma, "rolloff": rolloff})
         total = np.trapezoid(density, f)

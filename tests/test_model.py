@@ -661,3 +661,20 @@ def test_latch_holds_the_track_tail_high_and_the_data_at_balance(track):
     assert plan["kind"] == "cml" and plan["probe"] == "v(xk.ln,xk.lp)"
     with pytest.raises(ValueError):
         bench.pair_plan(stage, {**waves, "xk.n1b": data})
+
+
+# resistor-loaded stages
+
+ELEMENTS = [("sg13_lv_nmos", ("x.s1", "x.g1", "0", "0")), ("sg13_lv_pmos", ("x.s1", "x.g1", "vdd", "vdd")),
+            ("rppd", ("x.s1", "x.g1", "0")), ("c", ("x.s0", "0")), ("rppd", ("vdd", "x.p", "0"))]
+
+
+@pytest.mark.parametrize("plan, loaded", [
+    ({"node": "x.s1"}, True),
+    ({"node": "x.s0"}, False),
+    ({"node": "x.g1"}, True),
+    ({"node": "x.p,x.n", "outputs": ["x.p", "x.n"]}, True),
+    ({"node": "x.q,x.r", "outputs": ["x.q", "x.r"]}, False),
+])
+def test_a_resistor_on_an_output_marks_the_stage(plan, loaded):
+    assert bench.resistor_loaded(ELEMENTS, plan) is loaded

@@ -88,9 +88,47 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
 
 - **Divider stops above about 6.7 GHz at slow.** Checked at the oscillator's true top, the first
   TSPC cell, clocked at fvco/2, counts right to about 6.60 GHz at slow, divides by three at 6.75 GHz
-  and stops at 6.90 GHz, because node x recharges through three series PMOS in the short clock-low
-  half. Four resizings failed (see the pending list). The stall clears once the input returns to
-  6.00 GHz.
+  and stops at 6.90 GHz. This was first put down to node x, which recharges through three series
+  PMOS, and four resizings of the cell and converter failed. The stall clears once the input returns
+  to 6.00 GHz.
+- **The converter, not node x, set the limit.** Probed at 6.93 GHz and slow, x recharged within
+  55 ps of the falling clock, and the clock-low phase was 196 ps long. The clock-high phase at clk1
+  was only 92 ps and peaked at 1.0 V, too short for y to fall and q to rise. Each of the four
+  inverters ran at a fan-out of two with stage delays of 40 to 60 ps, so no stage reached its rails,
+  and their duty errors added up to 52 ps. In a divide-by-three cycle the same chain shrank the
+  short low phase by a further 34 ps, because each stage still carried part of the long phase
+  before it.
+- **Wider PMOS in the converter's inverters.** A 3:1 ratio in every stage moved the first inverter's
+  threshold off the centre of sense, and clk1 stopped toggling. The same ratio in the last three
+  stages only gave 85 ps, because the third stage then held its own high phase longer.
+- **Narrower clock devices in the first cell alone.** Halving them lifted the clock-high phase from
+  92 to 101 ps only, since the earlier stages set it, and the cell still stopped.
+- **Skewed third inverter.** A wider NMOS balanced the phases at 6.60 GHz (150 and 152 ps), but the
+  short low phase of a divide-by-three cycle fell to 94 ps and a 25 ps glitch made ratio 17 count 18.
+- **Three-stage converter with a wider pair.** The short phase reached 104 ps at 6.93 GHz, but the
+  converter dropped the first clock pulse after a divide-by-three cycle, and ratio 17 counted 19.
+- **Four stages at a fan-out of two with a wider pair.** The short phase reached 124 ps, yet a pulse
+  after the divide-by-three cycle rose only to 0.65 V, and the odd ratios counted two too many.
+- **Narrower modulus and swallow latch clocks in the first cell.** With the faster converter, modout
+  stayed high for two clock periods, so ratio 17 counted 18 and ratio 18 counted 19 or 20.
+- **Modulus latch too slow for the short low phase.** With the latches restored, ratios 16 and 17
+  counted right at 6.93 GHz, but ratios 18 and 19 swallowed twice. After q fell, xm rose through the
+  clock and q PMOS too slowly, modout stayed high into the next high phase, and the swallow latch
+  took it again. A weaker xs pull-up or a weaker swallow pull-down did not help.
+- **What works.** The converter's pair and mirror are 1.5 times wider on a 0.43 kΩ tail, and its
+  four inverters taper by about 1.7 into the first cell. The first cell is a cell of its own
+  (`divider_tspc23_first`). Its clocked pull-ups of x and y are narrower, which lightens the clock,
+  and its xm pull-up through q and its modout pull-down are wider, so modout falls within the short
+  low phase. Every ratio from 16 to 31 counts right at the divider bench's top at slow (6.929 GHz)
+  and at slow with -40 °C (6.942 GHz), and the divider recovers after a stall at both. The short
+  clock phase at clk1 is 123.6 ps at slow and 121.5 ps at -40 °C, against oscillator periods of
+  144.3 and 144.1 ps. The slowest node is q, which crosses mid-supply 117 ps after the rising clock
+  at slow and 110 ps at -40 °C, against a shortest high phase of 131 and 137 ps, so the margin is
+  14 and 27 ps. A sweep of ratios 16 to 19 above the top found every ratio right up to 6.93 GHz at
+  slow and 7.05 GHz at -40 °C. Ratio 19 fails at 6.98 GHz at slow, because q rises so late that
+  modout and then swallow stay short of the rail.
+- **Wider q pull-up for more margin.** A 5 µm q pull-up with 2.5 µm evaluation devices for y made
+  ratio 18 count 20 at 6.98 GHz at slow and gained nothing, so it was not kept.
 - **Operating-point nodesets had no effect.** They named xcml.outp and xcml.outn, which are port
   nodes of the CML cell, so ngspice ignored them. They now name cmlp and cmln.
 - **Recovery counts after a stall were wrong.** Counting N periods from the start of the overspeed
@@ -277,6 +315,52 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   instead of 31. At ss and 1.14 V an inverter's gain near its trip point is below one at 6.25 GHz
   (0.60 V in gives 0.53, 0.46 and 0.34 V over three stages), so only an input already near rail to
   rail is restored. The bench's rise count caught runs that a swing and duty check had passed.
+
+- **The benches drove the buffer from a sine of 0.4 V a side.** The tank's own waveform is much
+  larger, because the complementary core swings each side from near vss to near vdd: 0.008 to
+  1.073 V at slow, -0.019 to 1.115 V at slow with -40 °C and -0.030 to 1.189 V at typ. The buffer
+  bench and the buffer study now replay the tank's last period, taken from an oscillator run at the
+  same corner with `tank_tuning` extracted, as seven harmonics through 50 ohm.
+
+### Buffer study
+
+`make buffer-study` on b8702f3 drives each candidate with the tank's own waveform. Each front end
+feeds the chain's first AC-coupled stage, and the chain is the product's (fan-out 1.2 from a 4.5 µm
+NMOS, eleven stages into 150 fF). The plain chain has only its first stage coupled, and the restored
+chain couples every second stage and biases it from its own output.
+
+| Figure | slow | slow, -40 °C | typ |
+|---|---|---|---|
+| Tank swing a side (V) | 0.008 to 1.073 | -0.019 to 1.115 | -0.030 to 1.189 |
+| CML pair with a 2 mA mirrored tail, output (V) | 0.314 to 1.012, chain runs | 0.224 to 1.014, chain stops | 0.244 to 1.020, chain runs |
+| CML pair without a tail, output (V) | 0.130 to 0.959, chain runs | 0.096 to 0.975, chain runs | 0.096 to 0.973, chain runs |
+| Self-biased inverter on 54 fF, output (V) | 0.383 to 0.761, chain runs | 0.356 to 0.777, chain stops | 0.318 to 0.859, chain runs |
+| Smallest sine a side for 90 % swing, restored chain (V) | 0.25 | 0.45 | 0.25 |
+| Smallest sine a side for 90 % swing, plain chain (V) | none up to 0.55 | none up to 0.55 | 0.25 |
+| Width of a 72 ps pulse after 11 stages, plain chain (ps) | stops after 9 stages at 134.6 | stops after 8 stages at 133.5 | 81.9 |
+| Largest change a stage, plain chain (ps) | 21.3 | 20.6 | 5.1 |
+| Width after 11 stages, restored chain (ps) | 79.4 | 79.1 | 79.2 |
+| Chain power and switched capacitance | 8.21 mW, 1.01 pF | 8.30 mW, 1.02 pF | 11.12 mW, 1.24 pF |
+
+At slow a plain inverter stretches the pulse by 5 to 6 ps a stage, and the step grows as the pulse
+moves off 50 %, so a plain chain stops within nine stages from any input. A stage that is coupled
+and biased from its own output holds the gate at the output's average, which brings the pulse back
+to the half period every second stage. The restored chain then needs 0.9 V peak to peak at -40 °C,
+which only the CML pair without a tail delivers. A tail mirrored from the bias sits in triode at
+ss, because the tank's common mode is 0.54 V, and it cuts the swing to 0.79 V. The study selects
+that pair and the restored chain. The chain's switched capacitance at typ is 1.24 pF, close to the
+1.3 pF estimate, and the whole buffer takes 13.2 mW at typ in the buffer bench.
+
+- **First cut of the new buffer.** An 8 µm pair with a tail mirrored 40 times from the bias,
+  0.78 kohm loads, a chain from a 3 µm NMOS with thirteen stages and 3 ns bias time constants ran
+  at typ (50.7 %) but gave 42 % duty at slow and stopped at slow with -40 °C in the 30 ns bench.
+  The tail sat at 0.03 to 0.14 V, and the CML output reached only 0.56 to 1.13 V. Dropping the
+  tail, 1.25 kohm loads, a 10 µm pair, a chain from 4.5 µm and 1.5 ns time constants fixed both.
+  An 8 µm pair, which would load the tank with the 15 fF of the old estimate, stopped at -40 °C
+  again. The pair loads each tank side with 17.5 to 20 fF, and the benches' tank load estimate for
+  the buffer is now 20 fF.
+- **A coupled second stage.** Coupling and self-biasing the first two stages made -40 °C worse,
+  because the first stage's output does not reach the rails there and the coupling loses more.
 
 ## Loop
 
