@@ -372,8 +372,12 @@ sampling delay was included.
      - serious
      - A CML stage takes both tank outputs, and CMOS stages at a fan-out of 1.2 or less follow it.
        The chain is chosen by a buffer study at slow before it is fixed.
-     - Open: the CML-to-CMOS buffer and its study are not built. Rows ``clock_swing``,
-       ``clock_duty`` and ``jitter`` stand in the pending list at slow.
+     - Closed: ``buffer`` is a CML pair without a tail on both tank outputs, then eleven
+       inverters at fan-out 1.2 with every second one AC-coupled and self-biased, chosen by
+       ``make buffer-study`` (failure notes, Buffer). The buffer bench runs it from the tank's own
+       waveform at every corner and both crossings (rows ``buffer_swing``, ``buffer_duty`` and
+       ``buffer_device_voltage``), and the loop bench at slow gives 105.9 % swing and 50.4 % duty
+       (sign-off run of the loop bench at slow on b8702f3 with the divider of 24bc52e).
    * - 31
      - The pump's unit sinks are 8/2 µm at 12.5 µA, which puts them in weak inversion. There the
        current mismatch (σVth times gm/Id) and the current noise (which follows gm) are both largest
@@ -441,8 +445,9 @@ power row holds with a 14 mW buffer.
      - serious
      - The buffer's budget is 14 mW. The study prints the switched capacitance and the power, and
        the size of the first CMOS stage is the lever on the buffer's jitter.
-     - Open: the CML-to-CMOS buffer and its study are not built. Rows ``clock_swing``,
-       ``clock_duty`` and ``jitter`` stand in the pending list at slow.
+     - Closed: ``make buffer-study`` on b8702f3 prints 1.24 pF and 11.1 mW at typ for the chain,
+       and the buffer bench gives 13.2 mW at typ for the whole buffer. The buffer's edge term is
+       88 fs at slow, 87 fs of it from the first coupled stage (model bench at slow on 95b68be).
    * - 36
      - The pump's headroom was argued at the wrong end of the window. At slow and 0.85 V the PMOS
        unit and its switch share 0.29 V, not 0.35 V, and a unit with a saturation voltage of 0.2 V
@@ -481,5 +486,7 @@ power row holds with a 14 mW buffer.
      - moderate
      - The phase is measured at the cell's clock pin at the divider bench's top frequency, at
        125 °C and at -40 °C.
-     - Open: the first TSPC cell's clock-pin phase at the divider bench's top, at 125 °C and
-       -40 °C, is not measured yet. Row ``divider_ratios`` stands in the pending list at slow.
+     - Closed: the divider bench prints ``clk1_short_phase_ps`` at the first cell's clock pin at
+       its top frequency. It reads 123.6 ps at slow (6.929 GHz) and 121.5 ps at slow with -40 °C
+       (6.942 GHz), and every ratio counts right at both (failure notes, Divider). The limit was
+       the converter, not node x.

@@ -115,18 +115,19 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   counted right at 6.93 GHz, but ratios 18 and 19 swallowed twice. After q fell, xm rose through the
   clock and q PMOS too slowly, modout stayed high into the next high phase, and the swallow latch
   took it again. A weaker xs pull-up or a weaker swallow pull-down did not help.
-- **What works.** The converter's pair and mirror are 1.5 times wider on a 0.43 kΩ tail, and its
-  four inverters taper by about 1.7 into the first cell. The first cell is a cell of its own
-  (`divider_tspc23_first`). Its clocked pull-ups of x and y are narrower, which lightens the clock,
-  and its xm pull-up through q and its modout pull-down are wider, so modout falls within the short
-  low phase. Every ratio from 16 to 31 counts right at the divider bench's top at slow (6.929 GHz)
-  and at slow with -40 °C (6.942 GHz), and the divider recovers after a stall at both. The short
-  clock phase at clk1 is 123.6 ps at slow and 121.5 ps at -40 °C, against oscillator periods of
-  144.3 and 144.1 ps. The slowest node is q, which crosses mid-supply 117 ps after the rising clock
-  at slow and 110 ps at -40 °C, against a shortest high phase of 131 and 137 ps, so the margin is
-  14 and 27 ps. A sweep of ratios 16 to 19 above the top found every ratio right up to 6.93 GHz at
-  slow and 7.05 GHz at -40 °C. Ratio 19 fails at 6.98 GHz at slow, because q rises so late that
-  modout and then swallow stay short of the rail.
+- **What works.** The figures below are divider bench runs on the circuits of 24bc52e, schematic
+  with `tank_tuning` extracted, and the crossing runs on 95b68be repeat them. The converter's pair
+  and mirror are 1.5 times wider on a 0.43 kΩ tail, and its four inverters taper by about 1.7 into
+  the first cell. The first cell is a cell of its own (`divider_tspc23_first`). Its clocked pull-ups
+  of x and y are narrower, which lightens the clock, and its xm pull-up through q and its modout
+  pull-down are wider, so modout falls within the short low phase. Every ratio from 16 to 31 counts
+  right at the divider bench's top at slow (6.929 GHz) and at slow with -40 °C (6.942 GHz), and the
+  divider recovers after a stall at both. The short clock phase at clk1 is 123.6 ps at slow and
+  121.5 ps at -40 °C, against oscillator periods of 144.3 and 144.1 ps. The slowest node is q, which
+  crosses mid-supply 117 ps after the rising clock at slow and 110 ps at -40 °C, against a shortest
+  high phase of 131 and 137 ps, so the margin is 14 and 27 ps. A sweep of ratios 16 to 19 above the
+  top found every ratio right up to 6.93 GHz at slow and 7.05 GHz at -40 °C. Ratio 19 fails at 6.98
+  GHz at slow, because q rises so late that modout and then swallow stay short of the rail.
 - **Wider q pull-up for more margin.** A 5 µm q pull-up with 2.5 µm evaluation devices for y made
   ratio 18 count 20 at 6.98 GHz at slow and gained nothing, so it was not kept.
 - **Operating-point nodesets had no effect.** They named xcml.outp and xcml.outn, which are port
@@ -523,7 +524,4 @@ schematic runs of the block's own bench at the corner named.
 |---|---|---|
 | `static_phase` | 3 sigma band -84.8 to +63.9 ps from 30 samples at typ, each point's sigma 7.3 to 9.1 ps (CI run on fcf878e) | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. The figure picks each sample's point farthest from zero, which changes sign between the two ends of the window at code 0, so its band is wider than any point's. |
 | `settled_vs_pump` | -8.7 ps at slow, -6.7 ps at typ, -5.4 ps at fast (CI run on fcf878e) | With the four-fold detector (07404f4) it read -5.7, -5.5 and -4.3 ps. The bench's zero moves by less than 1.3 ps between 8 and 16 held edges, so the bench is settled. A 20 ps fb edge in place of 50 ps moves the bench's zero by +7 ps at typ, away from the loop's. The loop's settling run drives fb from a behavioural divider, and the cause is not isolated. |
-| `divider_ratios` | 32 miscounts at slow (6.90 GHz) | Four resizings of the first TSPC cell and converter, a two-PMOS charge path for x, a wider converter input (16 miscounts, odd ratios only), seven converter variants, a faster modulus latch. |
-| `clock_swing`, `clock_duty` | 0 at slow (output at a rail) | Six CML-then-CMOS chains and nine tank-driven chains, listed under Buffer. |
-| `jitter` | no value at slow (the other terms add to 1.24 ps, CI run on fcf878e) | The buffer's edge term has no slew while the buffer sits at a rail, so this row follows `clock_swing`. |
 
