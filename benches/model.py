@@ -705,9 +705,14 @@ def pair_plan(stage, waves):
 
 
 def resistor_loaded(elements, plan):
-    """Whether a resistor ends on one of the stage's outputs."""
+    """Whether a resistor ends on one of the stage's outputs, or across a coupling cap from one."""
     outputs = set(plan.get("outputs") or plan["node"].split(","))
-    return any(model in ("r", "rppd") and outputs & set(nodes[:2]) for model, nodes in elements)
+    reached = set(outputs)
+    for model, nodes in elements:
+        ends = set(nodes[:2])
+        if model in ("c", "cap_cmim") and ends & outputs and not ends & set(RAILS):
+            reached |= ends
+    return any(model in ("r", "rppd") and reached & set(nodes[:2]) for model, nodes in elements)
 
 
 def edge_noise(run, block, folder):

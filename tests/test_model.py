@@ -666,13 +666,16 @@ def test_latch_holds_the_track_tail_high_and_the_data_at_balance(track):
 # resistor-loaded stages
 
 ELEMENTS = [("sg13_lv_nmos", ("x.s1", "x.g1", "0", "0")), ("sg13_lv_pmos", ("x.s1", "x.g1", "vdd", "vdd")),
-            ("rppd", ("x.s1", "x.g1", "0")), ("c", ("x.s0", "0")), ("rppd", ("vdd", "x.p", "0"))]
+            ("rppd", ("x.s1", "x.g1", "0")), ("c", ("x.s0", "0")), ("rppd", ("vdd", "x.p", "0")),
+            ("cap_cmim", ("x.s3", "x.g1")), ("c", ("x.s4", "0")), ("c", ("x.s4", "x.s5"))]
 
 
 @pytest.mark.parametrize("plan, loaded", [
     ({"node": "x.s1"}, True),
     ({"node": "x.s0"}, False),
     ({"node": "x.g1"}, True),
+    ({"node": "x.s3"}, True),
+    ({"node": "x.s4"}, False),
     ({"node": "x.p,x.n", "outputs": ["x.p", "x.n"]}, True),
     ({"node": "x.q,x.r", "outputs": ["x.q", "x.r"]}, False),
 ])

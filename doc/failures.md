@@ -480,6 +480,13 @@ model fed by schematic block runs.
   .noise run of the divider converter's third stage, held at its trip point, found no operating point
   within 16 minutes, so the model bench did not finish there. The other crossing and the three
   corners finish. It is listed.
+- **Edge noise of the new buffer failed the band check.** Held at its trip point, a coupled buffer
+  stage has its bias resistor on its output, and a stage that drives a coupling cap sees the next
+  stage's resistor through it. Both keep 10 to 18 % of their noise in the top decade of the band,
+  against 10 % for an inverter, so the model bench stopped at slow (before the CI run) and at fast
+  (CI run on 659cc94). Such stages now take the 30 % of the resistor-loaded pairs, and the model
+  bench finishes at every corner (model bench at fast after the change: jitter 0.547 ps, buffer
+  term 29 fs).
 
 ## Sign-off run time
 
