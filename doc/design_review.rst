@@ -376,8 +376,8 @@ sampling delay was included.
        inverters at fan-out 1.2 with every second one AC-coupled and self-biased, chosen by
        ``make buffer-study`` (failure notes, Buffer). The buffer bench runs it from the tank's own
        waveform at every corner and both crossings (rows ``buffer_swing``, ``buffer_duty`` and
-       ``buffer_device_voltage``), and the loop bench at slow gives 105.9 % swing and 50.4 % duty
-       (sign-off run of the loop bench at slow on b8702f3 with the divider of 24bc52e).
+       ``buffer_device_voltage``), and the whole PLL in lock gives 105.9 % swing and 50.4 % duty
+       at slow and a jitter of 1.24 ps there (CI run on f95ee63).
    * - 31
      - The pump's unit sinks are 8/2 µm at 12.5 µA, which puts them in weak inversion. There the
        current mismatch (σVth times gm/Id) and the current noise (which follows gm) are both largest
@@ -447,7 +447,8 @@ power row holds with a 14 mW buffer.
        the size of the first CMOS stage is the lever on the buffer's jitter.
      - Closed: ``make buffer-study`` on b8702f3 prints 1.24 pF and 11.1 mW at typ for the chain,
        and the buffer bench gives 13.2 mW at typ for the whole buffer. The buffer's edge term is
-       88 fs at slow, 87 fs of it from the first coupled stage (model bench at slow on 95b68be).
+       88 fs at slow, 87 fs of it from the first coupled stage, and the whole PLL takes 24.0 mW at
+       typ (CI run on f95ee63).
    * - 36
      - The pump's headroom was argued at the wrong end of the window. At slow and 0.85 V the PMOS
        unit and its switch share 0.29 V, not 0.35 V, and a unit with a saturation voltage of 0.2 V

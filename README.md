@@ -31,11 +31,11 @@ capacitors. The coil is a pi model with a Q of 10.
 | `vco_core` | Tail-free complementary cross-coupled pair |
 | `tank_tuning` | 5-bit cap_cmim bank with NMOS switches and off plates at 0.63 vdd, six segmented sg13_lv_nmos varactor pairs (three on vctrl, three on a follower one Vgs below it) on their own rppd ladders, single_bias switches |
 | `coil` | Pi model of the 0.8 nH differential coil, Q = 10 at 6.1 GHz |
-| `divider_cml23`, `cml_to_cmos`, `divider_tspc23` | CML 2/3 cell, converter, three TSPC 2/3 cells: 16 to 31 |
+| `divider_cml23`, `cml_to_cmos`, `divider_tspc23_first`, `divider_tspc23` | CML 2/3 cell, converter, the first TSPC 2/3 cell with its own sizing and two more: 16 to 31 |
 | `counter` | Reference divider by two (clk125), clock select, gate retimed to the counted clock, 13-bit ripple counter (three TSPC toggles, ten static) |
 | `vctrl_monitor` | Two clocked comparators of vctrl against v035 and v085 |
 | `bias` | V/R reference current in rppd, VDD ladder taps, start-up circuit |
-| `buffer` | Tank-driven inverter chain with self-biased AC-coupled stages into 150 fF |
+| `buffer` | CML pair without a tail on both tank outputs, rppd loads, then eleven inverters at fan-out 1.2 with every second one AC-coupled and self-biased, into 150 fF |
 
 `vco`, `divider` and `pll` hold only their own instances. The controller `pll_controller` (SystemVerilog in
 `rtl/`) starts the loop, searches the band, trims the pump to the measured oscillator gain and watches
@@ -44,7 +44,7 @@ lock; its registers and sequence are in [the controller guide](doc/registers.md)
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-21 on commit fcf878e (`signoff run` in a clean
+Every figure below is from the CI run of 2026-12-21 on commit f95ee63 (`signoff run` in a clean
 clone) with the kit's corner models. The drawn block `tank_tuning` is simulated from its extracted
 layout in every bench that holds it, and the other blocks from their schematics; the table says model
 where a figure comes from the phase-domain model fed by block simulations of the same corner. The
@@ -53,29 +53,30 @@ datasheet gives every row with its corner.
 | Row (specification limit) | typ | slow | fast | Run |
 |---|---|---|---|---|
 | Lowest frequency (≤ 6.00 GHz) | 5.46 GHz | 5.49 GHz | 5.39 GHz | osc bench, tank extracted |
-| Highest frequency (≥ 6.25 GHz) | 6.67 GHz | 6.88 GHz | 6.39 GHz | osc bench, tank extracted |
+| Highest frequency (≥ 6.25 GHz) | 6.66 GHz | 6.87 GHz | 6.38 GHz | osc bench, tank extracted |
 | Band overlap (≥ 30 %) | 45.0 % | 41.7 % | 45.8 % | osc bench, tank extracted |
-| Gain ratio, segmented (≤ 1.6) | 1.16 | 1.16 | 1.33 | osc bench, tank extracted |
-| Gain ratio, single bias (printed) | 1.81 | 2.07 | 3.17 | osc bench, tank extracted |
+| Gain ratio, segmented (≤ 1.6) | 1.16 | 1.15 | 1.33 | osc bench, tank extracted |
+| Gain ratio, single bias (printed) | 1.77 | 2.07 | 3.13 | osc bench, tank extracted |
 | Largest device voltage (≤ 1.6 V) | 1.37 V | 1.31 V | 1.46 V | osc bench, tank extracted |
-| Gain ratio of the drawn block alone (≤ 1.6) | 1.15 | 1.16 | 1.31 | tank bench, tank extracted |
-| Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 2.97, 2.95 MHz | 2.60, 2.60 MHz | 3.28, 3.30 MHz | model bench, model |
-| Phase margin N = 24, 25 (≥ 55°) | 58.4°, 58.4° | 59.4°, 59.4° | 57.0°, 57.0° | model bench, model |
-| Jitter, 10 kHz to 100 MHz (≤ 1.5 ps) | 0.87 ps | not measured (buffer stalls) | 0.55 ps | model bench, estimate from device noise |
-| Reference spur (≤ -45 dBc) | -71.7 dBc | -69.9 dBc | -76.7 dBc | model bench, model |
-| Cold start to 100 ppm (≤ 50 µs) | 30.1 µs | 30.1 µs | 30.1 µs | model bench, RTL on Icarus with the model as plant |
+| Gain ratio of the drawn block alone (≤ 1.6) | 1.16 | 1.15 | 1.32 | tank bench, tank extracted |
+| Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 2.94, 3.00 MHz | 2.60, 2.62 MHz | 3.26, 3.21 MHz | model bench, model |
+| Phase margin N = 24, 25 (≥ 55°) | 58.4°, 58.3° | 59.3°, 59.3° | 57.0°, 57.0° | model bench, model |
+| Jitter, 10 kHz to 100 MHz (≤ 1.5 ps) | 0.84 ps | 1.24 ps | 0.55 ps | model bench, estimate from device noise |
+| Reference spur (≤ -45 dBc) | -72.1 dBc | -70.5 dBc | -75.1 dBc | model bench, model |
+| Cold start to 100 ppm (≤ 50 µs) | 30.2 µs | 30.2 µs | 30.2 µs | model bench, RTL on Icarus with the model as plant |
 | Static phase, no mismatch, offset held on every edge (±40 ps) | -20.4 ps | -32.2 ps | -14.8 ps | pump bench |
 | Static phase, 30 mismatch samples, 3 sigma (±40 ps) | -84.8 to +63.9 ps (missed) | | | pump bench |
 | Counter and forced vctrl (0 counts, ≤ 10 mV) | 0, 1.01 mV | 0, 2.04 mV | 0, 0.42 mV | cal bench |
-| Divider, ratios 16 to 31 at the top frequency (0) | 0 | 32 (missed) | 0 | divider bench |
+| Divider, ratios 16 to 31 at the top frequency (0) | 0 | 0 | 0 | divider bench |
 | Logic bench failures, reset unknowns (0) | 0, 0 | | | logic bench, RTL |
-| Lock, phase error over the last 50 cycles (≤ 40 ps) | 16.2 ps | 31.3 ps | 10.4 ps | loop bench, settling run (oscillator and divider behavioural) |
+| Lock, phase error over the last 50 cycles (≤ 40 ps) | 16.0 ps | 30.9 ps | 10.9 ps | loop bench, settling run (oscillator and divider behavioural) |
 | Divide count, whole transistor PLL at N = 25 and 24 (0 errors) | 0 | 0 | 0 | loop bench, transistor runs |
 | First correction against the start error (right) | right | right | right | loop bench, transistor runs |
-| Power at 6.25 GHz, buffer included (≤ 36 mW) | 16.0 mW | | | loop bench, transistor run |
-| Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 106.5 %, 50.7 % | 0, 0 (missed) | 108.8 %, 50.8 % | loop bench, transistor run |
-| Model against transistors (≤ 20 %) | 8.2 % | 16.3 % | 5.2 % | loop bench |
-| Settled phase against the pump bench (±5 ps) | -6.7 ps (missed) | -8.7 ps (missed) | -5.4 ps (missed) | loop bench |
+| Power at 6.25 GHz, buffer included (≤ 36 mW) | 24.0 mW | | | loop bench, transistor run |
+| Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 111.6 %, 50.5 % | 105.9 %, 50.4 % | 111.6 %, 50.6 % | loop bench, transistor run |
+| Buffer alone on the tank's waveform, swing and duty (≥ 90 %, 45 to 55 %) | 111.8 %, 50.5 % | 106.1 %, 50.4 % | 112.0 %, 50.6 % | buffer bench, tank extracted |
+| Model against transistors (≤ 20 %) | 8.8 % | 16.1 % | 6.6 % | loop bench |
+| Settled phase against the pump bench (±5 ps) | -6.8 ps (missed) | -9.0 ps (missed) | -5.4 ps (missed) | loop bench |
 
 The rows that are missed stand in `signoff/pending` with their figures, and their attempts are in
 [the failure notes](doc/failures.md).

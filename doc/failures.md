@@ -530,5 +530,5 @@ schematic runs of the block's own bench at the corner named.
 | Row | Best figure | Attempts |
 |---|---|---|
 | `static_phase` | 3 sigma band -84.8 to +63.9 ps from 30 samples at typ, each point's sigma 7.3 to 9.1 ps (CI run on fcf878e) | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. The figure picks each sample's point farthest from zero, which changes sign between the two ends of the window at code 0, so its band is wider than any point's. |
-| `settled_vs_pump` | -8.7 ps at slow, -6.7 ps at typ, -5.4 ps at fast (CI run on fcf878e) | With the four-fold detector (07404f4) it read -5.7, -5.5 and -4.3 ps. The bench's zero moves by less than 1.3 ps between 8 and 16 held edges, so the bench is settled. A 20 ps fb edge in place of 50 ps moves the bench's zero by +7 ps at typ, away from the loop's. The loop's settling run drives fb from a behavioural divider, and the cause is not isolated. |
+| `settled_vs_pump` | -9.0 ps at slow, -6.8 ps at typ, -5.4 ps at fast (CI run on f95ee63) | With the four-fold detector (07404f4) it read -5.7, -5.5 and -4.3 ps. The bench's zero moves by less than 1.3 ps between 8 and 16 held edges, so the bench is settled. A 20 ps fb edge in place of 50 ps moves the bench's zero by +7 ps at typ, away from the loop's. The loop's settling run drives fb from a behavioural divider, and the cause is not isolated. |
 

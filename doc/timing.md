@@ -189,6 +189,15 @@ sample took 92 to 116 CPU-s against 73 to 81 in the short deck before, and the p
 CPU per deck was lower than the earlier one's, and the two runs' wall times do not compare bench
 by bench.
 
+### Run with the CML-to-CMOS buffer
+
+The clean-clone run on f95ee63 took 28 min 12 s with the controller's flow being tried on two cores
+beside it: tests 6 s, `pll` 1667 s (specification stage 1569 s, faults stage 97 s) and `tank_tuning`
+909 s beside it. The buffer bench now runs the oscillator for its tank waveform and the buffer for
+30 ns, 17 to 18 CPU-s a corner. The loop bench took 925 to 1130 CPU-s a corner, the divider 231 to
+262 and the model 266 to 341. The run before it, on 659cc94 with the machine to itself, took
+23 min 9 s and stopped at the model bench at fast, which the next commit mended.
+
 ### Figures before and after
 
 The table below holds every row of both configurations. The jitter row has no value in either run,
