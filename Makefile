@@ -8,7 +8,7 @@ CONFIG := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup gds pex layout-plot test check lock osc start crossings pump-groups \
-	pump-slow-samples buffer-study datasheet clean
+	pump-slow-samples buffer-study datasheet flow flow-reset clean
 
 # install the Python packages into a project venv
 $(VENV)/.done: requirements.txt
@@ -124,6 +124,20 @@ buffer-study: setup pex
 	  --out build/signoff/buffer_study_typ > build/buffer/study_typ.log 2>&1 || status=1; \
 	grep -h "buffer study\|= " build/signoff/buffer_study_*/spec/buffer/*/command.log \
 	  | tee build/buffer/study.txt || status=1; exit $$status
+
+# the controller through the stock OpenROAD flow alone, as the flow bench runs it in CI
+flow: setup
+	python3 flow/run.py
+
+# the logic bench's reset test on the flow's final netlist, gate level on Icarus, outside CI
+FLOW_NETLIST := build/flow/results/ihp-sg13g2/pll_controller/base/6_final.v
+flow-reset: setup
+	status=0; \
+	python3 tb/run.py reset --plant tests/cases/plant_typ.json --netlist $(FLOW_NETLIST) \
+	  --result build/flow_reset/reset.json || status=$$?; \
+	python3 -c 'import json; result = json.load(open("build/flow_reset/reset.json")); \
+	  print("reset_unknowns =", result["reset_unknowns"], result["unknown_bits"])' || status=1; \
+	exit $$status
 
 # datasheet rows from the last whole sign-off run, named by RUN
 datasheet: setup

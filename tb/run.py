@@ -3,6 +3,8 @@
 
 import argparse
 import json
+import os
+import re
 import shutil
 import sys
 import tempfile
@@ -28,6 +30,7 @@ def main():
     parser.add_argument("--plant", required=True, help="plant file (JSON)")
     parser.add_argument("--result", required=True, help="result file to write (JSON)")
     parser.add_argument("--keep", action="store_true", help="keep the simulation folder")
+    parser.add_argument("--netlist", help="gate-level netlist to run in place of the RTL, on the kit's cell models")
     args = parser.parse_args()
 
     # Check the request
@@ -62,6 +65,20 @@ def main():
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         fail("no RTL in rtl/")
+    gate_level = {}
+    if args.netlist:
+        models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+        sources = [Path(args.netlist).resolve(), models / "sg13g2_stdcell.v", models / "sg13g2_udp.v"]
+        missing = [str(path) for path in sources if not path.is_file()]
+        if missing:
+            fail(f"missing for the gate-level run: {' '.join(missing)}")
+
+        # Pass the RTL's parameters on, since a netlist keeps none
+        defaults = re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", (ROOT / "rtl" / f"{TOP}.sv").read_text())
+        if not defaults:
+            fail(f"no parameters found in rtl/{TOP}.sv")
+        gate_level = {f"NETLIST_{name}": value for name, value in defaults}
+        print(f"run.py: gate level, {sources[0]}", flush=True)
     try:
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=work,
                      timescale=("1ns", "1ps"), build_args=["-g2012"],
@@ -70,7 +87,7 @@ def main():
         runner.test(test_module="test_controller", hdl_toplevel=TOP, build_dir=work,
                     test_dir=work, test_filter=rf"\.({names})$",
                     extra_env={"PLANT_FILE": str(plant), "RESULT_FILE": str(result),
-                               "PYTHONPATH": str(ROOT / "tb")})
+                               "PYTHONPATH": str(ROOT / "tb"), **gate_level})
     except (SystemExit, Exception) as error:
         fail(f"simulation did not finish: {error!r}")
 

@@ -27,7 +27,10 @@ US = 1e-6
 
 
 def parameter(dut, name):
-    """Read a module parameter of the RTL under test."""
+    """Read a module parameter of the RTL under test, or of the RTL that a netlist came from."""
+    given = os.environ.get(f"NETLIST_{name}")
+    if given is not None:
+        return int(given)
     try:
         return int(getattr(dut, name).value)
     except (AttributeError, TypeError, ValueError) as error:

@@ -113,7 +113,7 @@ that block extracted. CI runs `.ci/run`, which also installs missing system pack
 wall time of each stage, the CPU of each bench and corner, `signoff/pending` and its duration. The
 timing of the sign-off run is described in [the timing notes](doc/timing.md).
 
-Four long sweeps stay outside CI, and their results are recorded in the documents:
+These targets run outside CI, or repeat one of its benches alone, and their results are recorded in the documents:
 
 | Target | Runs | Recorded in |
 |---|---|---|
@@ -121,6 +121,8 @@ Four long sweeps stay outside CI, and their results are recorded in the document
 | `make pump-groups` | 30 mismatch seeds of the pump bench at typ with mismatch on one device group at a time, and each group's spread by point | [the failure notes](doc/failures.md), section Pump and PFD |
 | `make pump-slow-samples` | The same 30 seeds at slow and at slow with -40 °C | [the failure notes](doc/failures.md), section Pump and PFD |
 | `make buffer-study` | Buffer front ends and inverter chains driven by the tank's own waveform at slow, slow with -40 °C and typ | [the failure notes](doc/failures.md), section Buffer |
+| `make flow` | The controller through the kit's stock OpenROAD flow alone. CI runs the same flow as the `flow` bench | [the controller layout](doc/flow.md) |
+| `make flow-reset` | The logic bench's reset test on the flow's final netlist, gate level on Icarus | [the controller layout](doc/flow.md), section Gate-level reset |
 
 ## Repository
 
