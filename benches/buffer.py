@@ -133,6 +133,7 @@ def main():
     spice.figure("duty_pct", duty, "{:.2f}")
     spice.figure("power_mw", power * 1e3, "{:.3f}")
     spice.figure("cin_ff", input_capacitance(wave, FREQUENCY) * 1e15, "{:.2f}")
+    spice.figure("oscillator_power_mw", shape["power"] * 1e3, "{:.3f}")
 
     # Largest voltage across any device over the whole run
     data = spice.read_wrdata(folder / "stress.txt", stress_nets)

@@ -37,10 +37,10 @@ def deck(corner):
               *osc.NEXT_STAGE_LOADS,
               f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
               ".options method=trap klu",
-              ".save v(outp) v(outn)",
+              ".save v(outp) v(outn) i(Vdd)",
               ".control",
               f"tran {STEP:.3e} {STOP:.3e} 0 {STEP:.3e}",
-              "wrdata tank.txt v(outp) v(outn)",
+              "wrdata tank.txt v(outp) v(outn) i(Vdd)",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -96,10 +96,22 @@ def sources(shape, frequency, nodes=("srcp", "srcn")):
     return lines
 
 
+def supply_power(time, current, vdd, skip=SKIP):
+    """Mean power drawn from vdd after skip, from the supply source's current."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    keep = time >= skip
+    if np.count_nonzero(keep) < 2 or not vdd > 0:
+        raise ValueError("no supply current to average after the skip")
+    span = time[keep][-1] - time[keep][0]
+    return float(-vdd * np.trapezoid(current[keep], time[keep]) / span)
+
+
 def shape(corner, folder):
-    """Run the oscillator at the corner and return its last period as harmonics."""
+    """Run the oscillator at the corner and return its last period as harmonics, and its power."""
     spice.run(deck(corner), folder, "tank")
-    wave = spice.read_wrdata(folder / "tank.txt", ["outp", "outn"])
+    wave = spice.read_wrdata(folder / "tank.txt", ["outp", "outn", "idd"])
     frequency, outp, outn = last_period(wave["time"], wave["outp"], wave["outn"])
     return {"frequency": frequency, "p": harmonics(outp), "n": harmonics(outn),
-            "low": float(min(outp.min(), outn.min())), "high": float(max(outp.max(), outn.max()))}
+            "low": float(min(outp.min(), outn.min())), "high": float(max(outp.max(), outn.max())),
+            "power": supply_power(wave["time"], wave["idd"], corner["vdd"])}

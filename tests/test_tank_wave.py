@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from benches.tank_wave import harmonics, last_period, rebuild, sources
+from benches.tank_wave import harmonics, last_period, rebuild, sources, supply_power
 
 POINTS = 256
 PHASE = np.arange(POINTS) / POINTS
@@ -84,3 +84,17 @@ def test_sources_replay_each_side_at_the_new_frequency():
     assert first["srcp"][1] == pytest.approx(0.5, abs=1e-3)
     assert first["srcp"][2] == pytest.approx(6.25e9)
     assert (first["srcn"][5] - first["srcp"][5]) % 360 == pytest.approx(180, abs=0.5)
+
+
+# supply power
+
+def test_power_is_the_mean_draw_after_the_skip():
+    t = np.arange(0.0, 6e-9, 1e-12)
+    current = np.where(t < 4e-9, -9e-3, -3e-3) + 1e-3 * np.sin(2 * np.pi * 6e9 * t)
+    assert supply_power(t, current, 1.2, skip=4e-9) == pytest.approx(3.6e-3, rel=0.01)
+
+
+def test_a_run_that_ends_before_the_skip_fails():
+    t = np.arange(0.0, 3e-9, 1e-12)
+    with pytest.raises(ValueError):
+        supply_power(t, -np.ones_like(t), 1.2, skip=4e-9)
