@@ -100,3 +100,39 @@ def test_crossing_folders_follow_the_conditions():
     row = {"corners": ["fast"], "at": {"vdd": 1.14, "temp": [-40, 125]}}
     assert datasheet.points_of(row) == [("fast temp=-40 vdd=1.14", "fast_temp_-40_vdd_1.14"),
                                         ("fast temp=125 vdd=1.14", "fast_temp_125_vdd_1.14")]
+
+
+# power by block
+
+def test_power_by_block_leaves_the_rest_to_the_pump():
+    lines = datasheet.power_table(CASES / "power" / "pll" / "spec", "case run")
+    rows = {line.split("|")[1].strip(): float(line.split("|")[2]) for line in lines
+            if line.startswith("| ") and not line.startswith("| Block")}
+    assert rows["Oscillator core with its tank"] == 5.5
+    assert rows["Clock buffer into 150 fF"] == 13.0
+    assert rows["Pump, PFD, bias and filter"] == pytest.approx(24.0 - 5.5 - 13.0 - 3.0 - 0.1)
+    assert rows["Whole PLL in lock"] == 24.0
+
+
+def test_power_needs_every_log(tmp_path):
+    spec = tmp_path / "spec"
+    (spec / "loop" / "typ").mkdir(parents=True)
+    (spec / "loop" / "typ" / "command.log").write_text("power_mw = 24.0\n")
+    with pytest.raises(ValueError):
+        datasheet.power_table(spec, "case run")
+
+
+# controller tables
+
+def test_guide_tables_are_copied_whole():
+    lines = datasheet.controller_tables(CASES / "guide.md")
+    assert "| Search | band | 125 |" in lines
+    assert "| 0 | control | 0 | start | write | 0 |" in lines
+    assert "The search text." not in lines and "Unused bits read 0." not in lines
+
+
+def test_a_missing_heading_fails(tmp_path):
+    guide = tmp_path / "guide.md"
+    guide.write_text("# Controller\n\n## Registers\n\n| A | B |\n|---|---|\n| 0 | 1 |\n")
+    with pytest.raises(ValueError):
+        datasheet.controller_tables(guide)
