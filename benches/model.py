@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 
-from benches import osc, spice  # noqa: E402
+from benches import osc, spice, tank_wave  # noqa: E402
 import divider  # noqa: E402
 import pump  # noqa: E402
 from model import loop, noise, plant  # noqa: E402
@@ -80,8 +80,9 @@ RAILS = {"vdd": True, "0": False}
 # An input that moves less than this in the block's transient is taken as held.
 TOGGLE_SWING = 0.1
 SWEEP_STEP = 0.005
-BUFFER_AMPLITUDE = 0.4
-# The coupled stages settle on their own trip points with time constants near 5 ns.
+# Tank swing a side for the divider's edges, the low end of its range
+DIVIDER_AMPLITUDE = 0.4
+# The buffer's coupled stages settle on their own trip points within about 10 ns.
 BUFFER_STOP = 25e-9
 BUFFER_SKIP = 20e-9
 SAMPLER = 150e-15
@@ -516,16 +517,19 @@ def edge_instance(run, block, static):
     """
     vdd = run["vdd"]
     if block == "buffer":
-        swing = 0 if static else BUFFER_AMPLITUDE
         f_out = RATIOS[-1] * F_REF
-        return [f"Vsrcp srcp 0 sin({vdd / 2} {swing} {f_out:.6e} 0 0 0)",
-                f"Vsrcn srcn 0 sin({vdd / 2} {swing} {f_out:.6e} 0 0 180)",
+        shape = run["tank_shape"]
+        if static:
+            sources = [f"Vsrcp srcp 0 {shape['p'][0]:.5f}", f"Vsrcn srcn 0 {shape['n'][0]:.5f}"]
+        else:
+            sources = tank_wave.sources(shape, f_out)
+        return [*sources,
                 "Rsrcp srcp inp 50", "Rsrcn srcn inn 50",
                 *bias_copy(vdd),
                 "Xbuf inp inn ibias out vdd 0 buffer",
                 f"Cload out 0 {SAMPLER:.3e}"], {"vss": "0"}, "xbuf"
     if block == "divider":
-        swing = 0 if static else BUFFER_AMPLITUDE
+        swing = 0 if static else DIVIDER_AMPLITUDE
         f_in = DIVIDER_RATIO * F_REF
         lines = [f"Vsrcp srcp 0 sin({vdd / 2} {swing} {f_in:.6e} 0 0 0)",
                  f"Vsrcn srcn 0 sin({vdd / 2} {swing} {f_in:.6e} 0 0 180)",
@@ -724,6 +728,10 @@ def edge_noise(run, block, folder):
     slope of the slower edge at the same level in the block's transient.
     """
     vdd = run["vdd"]
+
+    # Drive the buffer from the tank's own waveform at this corner, held at its mean when static
+    if block == "buffer" and "tank_shape" not in run:
+        run["tank_shape"] = tank_wave.shape(run, folder / "tank")
     elements, stages = block_stages(run, block)
     probes = sorted({node for stage in stages for node in stage["outputs"] + stage["inputs"]}
                     - set(RAILS))
