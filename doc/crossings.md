@@ -112,3 +112,34 @@ The divider's two stall miscounts at slow and -40 °C fall in the deliberate ove
 the top, and it counts right again once the input returns to 6.00 GHz. The clock now switches at
 both crossings. The model agreement at slow and -40 °C stays just over 20 %, as before the buffer
 change, and it is listed in the pending list.
+
+## Oscillator, start, cal and model with the extracted tank
+
+The osc (bands 0, 16 and 31), start and cal benches were run again at both crossings on commit
+46f2f25, and the model bench on d7efed9, which drives the buffer's edge deck from the tank's own
+waveform. Every bench holds `tank_tuning` from its extraction. With three bands the osc bench has no
+band overlap figure.
+
+| Bench | Figure | Slow, -40 °C | Fast, 125 °C, 1.14 V | Limit |
+|---|---|---|---|---|
+| osc (bands 0, 16, 31) | Lowest, highest frequency | 5.497, 6.898 GHz | 5.494, 6.552 GHz | ≤ 6.00, ≥ 6.25 GHz |
+| osc (bands 0, 16, 31) | Gain ratio, segmented | 1.289 | 1.237 | ≤ 1.6 |
+| osc (bands 0, 16, 31) | Gain ratio, single bias | 2.398 | 3.027 | printed |
+| osc (bands 0, 16, 31) | Largest device voltage | 1.377 V | 1.279 V | ≤ 1.6 V |
+| start | Amplitude after 50 ns, weakest band | 1.069 V | 1.082 V | ≥ 0.4 V |
+| cal | Counter errors | 0 | 0 | 0 |
+| cal | Forced vctrl error | 4.34 mV | 0.48 mV | ≤ 10 mV |
+| cal | Monitor trip points | 0.331, 0.809 V | 0.330, 0.808 V | printed |
+| model | Bandwidth N = 24, 25 | 2.79, 2.82 MHz | stopped (see below) | 1.95 to 4.05 MHz |
+| model | Phase margin N = 24, 25 | 59.0°, 58.9° | stopped | ≥ 55° |
+| model | Reference spur | -68.5 dBc | stopped | ≤ -45 dBc |
+| model | Cold start to 100 ppm | 30.5 µs | stopped | ≤ 50 µs |
+| model | Jitter, estimate from device noise | 1.30 ps | stopped | ≤ 1.5 ps |
+
+The model bench now finishes at slow with -40 °C, where it used to hang on the converter's third
+stage. Its jitter there is 1.30 ps (PFD 646 fs, divider 502 fs, buffer 67 fs). With the buffer
+still driven by a 0.4 V sine, the same crossing found the buffer's output stopped and gave no
+jitter, because the restored chain needs about 0.45 V a side at -40 °C. At fast with 125 °C and
+1.14 V the model bench stops on the DC sweep of the converter's last stage, held from its third
+stage for the divider's edge noise, which finds no operating point. That miss is listed in the
+pending list.
