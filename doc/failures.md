@@ -479,7 +479,13 @@ model fed by schematic block runs.
 - **No operating point for a held converter stage at slow and -40 °C.** At the cold crossing the
   .noise run of the divider converter's third stage, held at its trip point, found no operating point
   within 16 minutes, so the model bench did not finish there. The other crossing and the three
-  corners finish. It is listed.
+  corners finish. With the faster converter of 24bc52e the bench finishes at slow and -40 °C
+  (model bench on d7efed9), but at fast with 125 °C and 1.14 V the DC sweep of the converter's last
+  stage, held from its third stage, finds no operating point instead. That is listed.
+- **The model drove the buffer from a 0.4 V sine.** At slow and -40 °C the buffer's output then
+  stopped in the model's edge deck and the jitter had no figure, although the buffer bench, driven
+  by the tank's own waveform, switches there. The restored chain needs about 0.45 V a side at -40 °C
+  (buffer study). The model now takes the tank's waveform from an oscillator run at the corner.
 - **Edge noise of the new buffer failed the band check.** Held at its trip point, a coupled buffer
   stage has its bias resistor on its output, and a stage that drives a coupling cap sees the next
   stage's resistor through it. Both keep 10 to 18 % of their noise in the top decade of the band,
