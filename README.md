@@ -84,7 +84,8 @@ The rows that are missed stand in `signoff/pending` with their figures, and thei
 ## Getting started
 
 You need the sign-off tool `signoff`, ngspice with the kit's OSDI models, Icarus Verilog, KLayout with
-Python, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off: only a run
+Python, the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) and the IHP SG13G2 kit
+under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off: only a run
 whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed nothing
 but what stands in `signoff/pending`.
 
@@ -134,5 +135,6 @@ These targets run outside CI, or repeat one of its benches alone, and their resu
 | `rtl/`, `tb/` | Controller SystemVerilog, its cocotb testbench and plant |
 | `tests/` | pytest tests of the measurements and the model, test cases and the planted faults |
 | `layout/` | The KLayout script that draws `tank_tuning`, and the finger merge of its extraction |
+| `flow/` | The controller's design for the stock OpenROAD flow, and the script that runs it and reads its reports |
 | `signoff/` | Configurations, the copies of the specification's limits, and the pending list |
-| `doc/` | Datasheet, controller guide, design review, failure notes, varactor table, timing, plots and the scripts that draw them |
+| `doc/` | Datasheet, controller guide, controller layout, design review, failure notes, crossing runs, varactor table, timing, plots and the scripts that draw them |
