@@ -130,12 +130,17 @@ def run_flow():
                f"WORK_HOME={WORK}", f"NUM_CORES={CORES}", *TARGETS]
     progress(" ".join(command))
 
+    # Drop the calling make's job flags. Under CI's make -j the flow's make inherited them and
+    # raced between its own goals (no rule for 2_1_floorplan.sdc), so it runs one job at a time.
+    env = {name: value for name, value in os.environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+
     # Keep the whole output in a log and pass the stage names on
     started = time.time()
     log = WORK / "flow.log"
     with open(log, "w") as output:
         process = subprocess.Popen(command, cwd=WORK, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True)
+                                   stderr=subprocess.STDOUT, text=True, env=env)
         for line in process.stdout:
             output.write(line)
             stage = re.match(r"Running (\S+), stage (\S+)", line)

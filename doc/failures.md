@@ -494,6 +494,14 @@ model fed by schematic block runs.
   bench finishes at every corner (model bench at fast after the change: jitter 0.547 ps, buffer
   term 29 fs).
 
+## Controller flow
+
+- **The flow raced under CI's make.** The flow bench passed when run alone, but in the CI run on
+  9cef907 the flow's make stopped at once with "No rule to make target 2_1_floorplan.sdc", because
+  it inherited the job flags of CI's `make -j` through the environment and built its two goals in
+  parallel. `flow/run.py` now drops those flags, and the flow ran clean with them set (0 violations,
+  slacks 0.1805 and 0.1157 ns).
+
 ## Sign-off run time
 
 The oscillator figures in this section come from scratch runs of the osc bench's own decks at typ
