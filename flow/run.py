@@ -11,6 +11,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import spice  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 WORK = ROOT / "build" / "flow"
 PLATFORM = "ihp-sg13g2"
@@ -161,6 +165,9 @@ def main():
         sys.exit(1)
     for name, value in values.items():
         print(f"{name} = {value:g}" if isinstance(value, int) else f"{name} = {value:.4f}", flush=True)
+
+    # Give CI's record the CPU of the flow's tools
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

@@ -44,7 +44,7 @@ lock; its registers and sequence are in [the controller guide](doc/registers.md)
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-21 on commit f95ee63 (`signoff run` in a clean
+Every figure below is from the CI run of 2026-12-21 on commit 20cdff3 (`signoff run` in a clean
 clone) with the kit's corner models. The drawn block `tank_tuning` is simulated from its extracted
 layout in every bench that holds it, and the other blocks from their schematics; the table says model
 where a figure comes from the phase-domain model fed by block simulations of the same corner. The
@@ -69,6 +69,7 @@ datasheet gives every row with its corner.
 | Counter and forced vctrl (0 counts, ≤ 10 mV) | 0, 1.01 mV | 0, 2.04 mV | 0, 0.42 mV | cal bench |
 | Divider, ratios 16 to 31 at the top frequency (0) | 0 | 0 | 0 | divider bench |
 | Logic bench failures, reset unknowns (0) | 0, 0 | | | logic bench, RTL |
+| Controller on the stock flow: violations, worst slack at the slow and fast library (0, ≥ 0 ns) | 0, 0.181 ns, 0.116 ns | | | flow bench, routed netlist with a 5 % derate |
 | Lock, phase error over the last 50 cycles (≤ 40 ps) | 16.0 ps | 30.9 ps | 10.9 ps | loop bench, settling run (oscillator and divider behavioural) |
 | Divide count, whole transistor PLL at N = 25 and 24 (0 errors) | 0 | 0 | 0 | loop bench, transistor runs |
 | First correction against the start error (right) | right | right | right | loop bench, transistor runs |

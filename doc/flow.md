@@ -75,7 +75,8 @@ not been compared with its netlist.
 
 The figures below are from `signoff sim signoff/pll.toml flow --corner typ` of 2026-12-21 on the
 working tree over commit f95ee63, with the flow design described here. The flow ran on two cores
-while CI used the rest of the machine, and took 5 min 0 s.
+while CI used the rest of the machine, and took 5 min 0 s. The flow bench of the CI run on 20cdff3
+gave the same three figures.
 
 | Figure | Value |
 |---|---|

@@ -198,6 +198,14 @@ beside it: tests 6 s, `pll` 1667 s (specification stage 1569 s, faults stage 97 
 262 and the model 266 to 341. The run before it, on 659cc94 with the machine to itself, took
 23 min 9 s and stopped at the model bench at fast, which the next commit mended.
 
+### Run with the controller's flow
+
+The clean-clone run on 20cdff3 took 24 min 38 s: tests 7 s, `pll` 1451 s (specification stage
+1370 s, faults stage 80 s) and `tank_tuning` 770 s beside it. It is the first run with the `flow`
+bench, which takes the controller through the stock OpenROAD flow on two cores in about 4 minutes
+beside the analog benches, so it does not lengthen the run. The flow bench printed no CPU figure in
+that run; it prints one from the next commit on.
+
 ### Figures before and after
 
 The table below holds every row of both configurations. The jitter row has no value in either run,
