@@ -1,0 +1,3 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Phase error over the last 50 reference cycles, transistor loop | at most 40 | 16.04 | ps | typ | 16.04 | 16.04 | passed |
