@@ -62,7 +62,7 @@ def failures(rows, code):
 
 def line_of(row):
     found = f"{row['Worst']} {row['Unit']}".strip() + f" at {row['Where']}" if row["Worst"] else "no value"
-    return f"  {row['Status']:<16} {row['Row']}: {found} ({row['Limit']})"
+    return f"  {row['Status']:<23} {row['Row']}: {found} ({row['Limit']})"
 
 
 def main():

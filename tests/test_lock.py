@@ -37,8 +37,8 @@ def test_missed_row_draws_the_plot_and_passes(tmp_path):
     assert done.returncode == 0
     assert plot.read_bytes().startswith(b"\x89PNG")
     assert "settled phase -27.2 ps" in done.stderr
-    assert "  missed           Loop's settled phase minus the pump bench's zero" in done.stdout
-    assert done.stdout.count("  met ") == 10
+    assert "  missed on the schematic Loop's settled phase minus the pump bench's zero" in done.stdout
+    assert done.stdout.count("  met on the schematic ") == 10
     assert "1 of 11 rows missed" in done.stdout
 
 

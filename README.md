@@ -103,9 +103,11 @@ A missed row, such as `settled_vs_pump` today, is printed as missed and does not
 because the bench still gave every figure. `make lock` fails, and draws no plot, when a row has no
 value because the bench stopped or printed no figure, or when `signoff sim` itself stops. It also
 fails when the plot can't be drawn.
-On 8 cores with nothing else running it took 21 min 0 s on commit 1a68bba, about 40 s of them to
-draw and extract `tank_tuning`. Most of that is the settling run and then the two transistor runs,
-each one ngspice run on one thread.
+From a fresh clone with `CORES=3`, beside other simulations on the same machine, it took 14 min 56 s
+on commit f3ad03e. It ended with exit 0 and the plot drawn, and printed `settled_vs_pump` as missed.
+About 40 s of that went to installing the Python packages and to drawing and extracting
+`tank_tuning`. Most of the rest is the settling run and then the two transistor runs, each one
+ngspice run on one thread.
 
 This passes the tests: the measurement tests, then `signoff run` on every configuration in
 `signoff/` (the PLL and the drawn block `tank_tuning`, side by side):
