@@ -94,8 +94,9 @@ PFD_STOP = 12e-9
 PFD_SKIP = 4e-9
 PFD_LEAD = 10e-12
 PFD_EDGE = 50e-12
-# Each PFD output drives 10 to 23 fF of pump gate, so 20 fF stands in for the pump.
-PFD_LOAD = 20e-15
+# The pump's gated drivers take twice the gate charge of its old first stages (8 to 10 fF a
+# volt in one rising edge), so the 20 fF that stood in for the pump is doubled.
+PFD_LOAD = 40e-15
 # 100 Mohm from every node carries the DC sweeps through the TSPC cells' floating nodes,
 # where 10 Gohm still fails at the trip point. Its noise current is under 1 % of a stage's.
 HELD_RSHUNT = 1e8

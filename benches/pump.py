@@ -424,11 +424,11 @@ def measure_held(setup, points, tag="held"):
     return results
 
 
-def margin_deck(setup, code_levels, data_file):
+def margin_deck(setup, code_levels, data_file, dump_file="dump.txt"):
     """Operating points with the detector held and vctrl driven, at each (code, vctrl).
 
     Each point writes every unit's drain-source and saturation voltage into data_file, one
-    line of 'name = value' a quantity.
+    line of 'name = value' a quantity, and the dump node's offset from vctrl into dump_file.
     """
     vdd = setup["vdd"]
     sources = (f"Vref ref 0 0\nVfb fb 0 0\nVhold hold_source 0 {vdd}\n"
@@ -437,7 +437,9 @@ def margin_deck(setup, code_levels, data_file):
     for code, vctrl in code_levels:
         commands += [f"alter @vcode{k}[dc] = {level * vdd:.4g}"
                      for k, level in enumerate(code_bits(code))]
-        commands += [f"alter @vdrive[dc] = {vctrl}", "op"]
+        commands += [f"alter @vdrive[dc] = {vctrl}", "op",
+                     "let dump_offset = v(xcp.dump) - v(vctrl)",
+                     f"echo {point_name(code, vctrl)} = $&dump_offset >> {dump_file}"]
         for unit in units(code):
             kind = "sg13_lv_pmos" if unit == "xrp" or unit.startswith("xmp") else "sg13_lv_nmos"
             device = f"@n.xcp.{unit}.n{kind}"
@@ -484,6 +486,25 @@ def read_margins(path):
     return margins
 
 
+def read_dump_offsets(path):
+    """The dump node's offset from vctrl at each point, in V."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    offsets = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            raise spice.SimulationError(f"{path}: unparsed line '{line}'")
+        try:
+            offsets[words[0]] = float(words[2])
+        except ValueError:
+            raise spice.SimulationError(f"{path}: unparsed value in '{line}'") from None
+        if not np.isfinite(offsets[words[0]]):
+            raise spice.SimulationError(f"{path}: the offset at {words[0]} is not finite")
+    return offsets
+
+
 def check_units(values_path, code_levels):
     """Fail unless every conducting unit of each point was written."""
     written = {tuple(line.split()[:2]) for line in Path(values_path).read_text().splitlines()}
@@ -498,8 +519,9 @@ def report_margins(setup):
     """Print each side's smallest margin to saturation at codes 0 and 31, both window ends."""
     code_levels = [(code, vctrl) for code in MARGIN_CODES for vctrl in MARGIN_VCTRL]
     folder = setup["dir"]
-    (folder / "margins.txt").unlink(missing_ok=True)
-    spice.run(margin_deck(setup, code_levels, "margins.txt"), folder, "margins")
+    for name in ("margins.txt", "dump.txt"):
+        (folder / name).unlink(missing_ok=True)
+    spice.run(margin_deck(setup, code_levels, "margins.txt", "dump.txt"), folder, "margins")
     margins = read_margins(folder / "margins.txt")
     check_units(folder / "margins.txt", code_levels)
     expected = {(point_name(*point), side) for point in code_levels for side in ("source", "sink")}
@@ -508,6 +530,13 @@ def report_margins(setup):
     for (point, side), margin in sorted(margins.items()):
         spice.figure(f"margin_{side}_{point}_mv", 1e3 * margin)
     spice.figure("margin_min_mv", 1e3 * min(margins.values()))
+
+    # Print the dump node's offset from vctrl at the same points
+    offsets = read_dump_offsets(folder / "dump.txt")
+    if set(offsets) != {point_name(*point) for point in code_levels}:
+        raise spice.SimulationError("the margin run did not write the dump offset at every point")
+    for point, offset in sorted(offsets.items()):
+        spice.figure(f"dump_offset_{point}_mv", 1e3 * offset)
 
 
 def report_static_phase(setup, results=None):

@@ -92,57 +92,272 @@ XGLD vgl vgl vglr vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=36 as=0.34p ad=0.34p ps=2
 XGLR vdd vglr vss rppd w=6u l=9.46u b=0
 XGLC vgl vss cap_cmim w=63u l=63u
 
-* Down switch drivers
-* The first inverters pull down harder than up, so dn_1 and dnb_1 cross low and the second
-* stage turns the new switch on before the old one turns off. The second stages drive about
-* 60 fF of switch gate in about 100 ps.
-XDA1P dn_1 dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XDA1N dn_1 dn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XDA2P dn_g dn_1 vgn vgn sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-XDA2N dn_g dn_1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XDB1P dnb_1 dnb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XDB1N dnb_1 dnb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XDB2P dnb_g dnb_1 vgn vgn sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-XDB2N dnb_g dnb_1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* First stages
+* The dn first inverters pull down harder than up, so dn_1 and dnb_1 cross low and the second
+* stages turn the new switch on before the old one turns off. The up first inverters pull up
+* harder, for a high crossing into the vgl stages.
+XDA1P dn_1 dn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDA1N dn_1 dn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.57p ad=1.02p ps=4.14u pd=6.68u
+XDB1P dnb_1 dnb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDB1N dnb_1 dnb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.57p ad=1.02p ps=4.14u pd=6.68u
+XUA1P up_1 up vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 as=1.1p ad=0.95p ps=7.76u pd=6.52u
+XUA1N up_1 up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUB1P upb_1 upb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 as=1.1p ad=0.95p ps=7.76u pd=6.52u
+XUB1N upb_1 upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Up switch drivers
-* Here the first stage pulls up harder, for a high crossing into the vgl inverters.
-XUA1P up_1 up vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
-XUA1N up_1 up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XUA2P up_g up_1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 as=1.36p ad=1.14p ps=9.36u pd=7.52u
-XUA2N up_g up_1 vgl vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-XUB1P upb_1 upb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
-XUB1N upb_1 upb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XUB2P upb_g upb_1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 as=1.36p ad=1.14p ps=9.36u pd=7.52u
-XUB2N upb_g upb_1 vgl vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+* Gated second stages
+* Each group has its own second stage, a NOR on vgn or a NAND on vgl, whose code input holds
+* the group's switches off while the code leaves it out. Idle switches that toggled moved
+* C x (vctrl - dump) through their floating pu and pd every cycle. A copy with the inverse code
+* input drives dummy switch gates, so the rails carry the same gate charge at every code. The
+* base group's code inputs are tied on, and it keeps the same stack so that its edges match.
+* A unit's slice on vgn is 0.4 um in the stacked signal device and 2 um in the static one,
+* because the pull-up has only vgn of gate drive. At 0.25 um the NMOS switches turned on 80 ps
+* after the PMOS ones at slow. A unit's slice on vgl is 0.25 um and 1 um.
+
+* dn switch drivers
+XDAS8 dn_s8 vss vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDAP8 dn_g8 dn_1 dn_s8 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=8 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDAN8 dn_g8 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAH8 dn_g8 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAS0 dn_s0 codeb0 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDAP0 dn_g0 dn_1 dn_s0 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDAN0 dn_g0 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAH0 dn_g0 codeb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAS0D dn_s0d code0 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDAP0D dn_x0 dn_1 dn_s0d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDAN0D dn_x0 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAH0D dn_x0 code0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAS1 dn_s1 codeb1 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDAP1 dn_g1 dn_1 dn_s1 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=2 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDAN1 dn_g1 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAH1 dn_g1 codeb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAS1D dn_s1d code1 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDAP1D dn_x1 dn_1 dn_s1d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=2 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDAN1D dn_x1 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAH1D dn_x1 code1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAS2 dn_s2 codeb2 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDAP2 dn_g2 dn_1 dn_s2 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=4 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDAN2 dn_g2 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAH2 dn_g2 codeb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAS2D dn_s2d code2 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDAP2D dn_x2 dn_1 dn_s2d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=4 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDAN2D dn_x2 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAH2D dn_x2 code2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAS3 dn_s3 codeb3 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDAP3 dn_g3 dn_1 dn_s3 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=8 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDAN3 dn_g3 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAH3 dn_g3 codeb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAS3D dn_s3d code3 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDAP3D dn_x3 dn_1 dn_s3d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=8 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDAN3D dn_x3 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAH3D dn_x3 code3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAS4 dn_s4 codeb4 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDAP4 dn_g4 dn_1 dn_s4 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=16 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDAN4 dn_g4 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAH4 dn_g4 codeb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAS4D dn_s4d code4 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDAP4D dn_x4 dn_1 dn_s4d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=16 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDAN4D dn_x4 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAH4D dn_x4 code4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* dnb switch drivers
+XDBS8 dnb_s8 vss vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDBP8 dnb_g8 dnb_1 dnb_s8 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=8 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDBN8 dnb_g8 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBH8 dnb_g8 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBS0 dnb_s0 codeb0 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDBP0 dnb_g0 dnb_1 dnb_s0 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDBN0 dnb_g0 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBH0 dnb_g0 codeb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBS0D dnb_s0d code0 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDBP0D dnb_x0 dnb_1 dnb_s0d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDBN0D dnb_x0 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBH0D dnb_x0 code0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBS1 dnb_s1 codeb1 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDBP1 dnb_g1 dnb_1 dnb_s1 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=2 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDBN1 dnb_g1 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBH1 dnb_g1 codeb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBS1D dnb_s1d code1 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDBP1D dnb_x1 dnb_1 dnb_s1d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=2 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDBN1D dnb_x1 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBH1D dnb_x1 code1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBS2 dnb_s2 codeb2 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDBP2 dnb_g2 dnb_1 dnb_s2 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=4 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDBN2 dnb_g2 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBH2 dnb_g2 codeb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBS2D dnb_s2d code2 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDBP2D dnb_x2 dnb_1 dnb_s2d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=4 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDBN2D dnb_x2 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBH2D dnb_x2 code2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBS3 dnb_s3 codeb3 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDBP3 dnb_g3 dnb_1 dnb_s3 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=8 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDBN3 dnb_g3 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBH3 dnb_g3 codeb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBS3D dnb_s3d code3 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDBP3D dnb_x3 dnb_1 dnb_s3d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=8 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDBN3D dnb_x3 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBH3D dnb_x3 code3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBS4 dnb_s4 codeb4 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDBP4 dnb_g4 dnb_1 dnb_s4 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=16 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDBN4 dnb_g4 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBH4 dnb_g4 codeb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBS4D dnb_s4d code4 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDBP4D dnb_x4 dnb_1 dnb_s4d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=16 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDBN4D dnb_x4 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBH4D dnb_x4 code4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* up switch drivers
+XUAP8 up_g8 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAH8 up_g8 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAN8 up_g8 up_1 up_s8 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUAS8 up_s8 vdd vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAP0 up_g0 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAH0 up_g0 code0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAN0 up_g0 up_1 up_s0 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUAS0 up_s0 code0 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAP0D up_x0 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAH0D up_x0 codeb0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAN0D up_x0 up_1 up_s0d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUAS0D up_s0d codeb0 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAP1 up_g1 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAH1 up_g1 code1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAN1 up_g1 up_1 up_s1 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=2 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUAS1 up_s1 code1 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAP1D up_x1 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAH1D up_x1 codeb1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAN1D up_x1 up_1 up_s1d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=2 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUAS1D up_s1d codeb1 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAP2 up_g2 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAH2 up_g2 code2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAN2 up_g2 up_1 up_s2 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=4 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUAS2 up_s2 code2 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAP2D up_x2 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAH2D up_x2 codeb2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAN2D up_x2 up_1 up_s2d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=4 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUAS2D up_s2d codeb2 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAP3 up_g3 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAH3 up_g3 code3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAN3 up_g3 up_1 up_s3 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUAS3 up_s3 code3 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAP3D up_x3 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAH3D up_x3 codeb3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAN3D up_x3 up_1 up_s3d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUAS3D up_s3d codeb3 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAP4 up_g4 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAH4 up_g4 code4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAN4 up_g4 up_1 up_s4 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUAS4 up_s4 code4 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAP4D up_x4 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAH4D up_x4 codeb4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAN4D up_x4 up_1 up_s4d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUAS4D up_s4d codeb4 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* upb switch drivers
+XUBP8 upb_g8 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBH8 upb_g8 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBN8 upb_g8 upb_1 upb_s8 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUBS8 upb_s8 vdd vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBP0 upb_g0 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBH0 upb_g0 code0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBN0 upb_g0 upb_1 upb_s0 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUBS0 upb_s0 code0 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBP0D upb_x0 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBH0D upb_x0 codeb0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBN0D upb_x0 upb_1 upb_s0d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUBS0D upb_s0d codeb0 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBP1 upb_g1 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBH1 upb_g1 code1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBN1 upb_g1 upb_1 upb_s1 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=2 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUBS1 upb_s1 code1 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBP1D upb_x1 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBH1D upb_x1 codeb1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBN1D upb_x1 upb_1 upb_s1d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=2 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUBS1D upb_s1d codeb1 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBP2 upb_g2 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBH2 upb_g2 code2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBN2 upb_g2 upb_1 upb_s2 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=4 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUBS2 upb_s2 code2 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBP2D upb_x2 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBH2D upb_x2 codeb2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBN2D upb_x2 upb_1 upb_s2d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=4 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUBS2D upb_s2d codeb2 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBP3 upb_g3 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBH3 upb_g3 code3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBN3 upb_g3 upb_1 upb_s3 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUBS3 upb_s3 code3 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBP3D upb_x3 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBH3D upb_x3 codeb3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBN3D upb_x3 upb_1 upb_s3d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUBS3D upb_s3d codeb3 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBP4 upb_g4 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBH4 upb_g4 code4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBN4 upb_g4 upb_1 upb_s4 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUBS4 upb_s4 code4 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBP4D upb_x4 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBH4D upb_x4 codeb4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBN4D upb_x4 upb_1 upb_s4d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUBS4D upb_s4d codeb4 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Up steering, 1 um a unit
-XUO8 vctrl upb_g pu8 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUO0 vctrl upb_g pu0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUO1 vctrl upb_g pu1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUO2 vctrl upb_g pu2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUO3 vctrl upb_g pu3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUO4 vctrl upb_g pu4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUD8 dump up_g pu8 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUD0 dump up_g pu0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUD1 dump up_g pu1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUD2 dump up_g pu2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUD3 dump up_g pu3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUD4 dump up_g pu4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUO8 vctrl upb_g8 pu8 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUO0 vctrl upb_g0 pu0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUO1 vctrl upb_g1 pu1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUO2 vctrl upb_g2 pu2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUO3 vctrl upb_g3 pu3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUO4 vctrl upb_g4 pu4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUD8 dump up_g8 pu8 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUD0 dump up_g0 pu0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUD1 dump up_g1 pu1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUD2 dump up_g2 pu2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUD3 dump up_g3 pu3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUD4 dump up_g4 pu4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Down steering, 1 um a unit
-XDO8 vctrl dn_g pd8 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDO0 vctrl dn_g pd0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDO1 vctrl dn_g pd1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDO2 vctrl dn_g pd2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDO3 vctrl dn_g pd3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDO4 vctrl dn_g pd4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDD8 dump dnb_g pd8 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDD0 dump dnb_g pd0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDD1 dump dnb_g pd1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDD2 dump dnb_g pd2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDD3 dump dnb_g pd3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDD4 dump dnb_g pd4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDO8 vctrl dn_g8 pd8 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDO0 vctrl dn_g0 pd0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDO1 vctrl dn_g1 pd1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDO2 vctrl dn_g2 pd2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDO3 vctrl dn_g3 pd3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDO4 vctrl dn_g4 pd4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDD8 dump dnb_g8 pd8 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDD0 dump dnb_g0 pd0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDD1 dump dnb_g1 pd1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDD2 dump dnb_g2 pd2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDD3 dump dnb_g3 pd3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDD4 dump dnb_g4 pd4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Dummy switch gates
+* One switch copy a unit for each idle driver, with source and drain on a node at the pd or pu
+* level, so that its channel charge matches a real switch's. A group's two dummies on a node
+* toggle in opposite directions and return most of that charge to each other.
+XDAL0 dummy_n dn_x0 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDAL1 dummy_n dn_x1 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDAL2 dummy_n dn_x2 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDAL3 dummy_n dn_x3 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDAL4 dummy_n dn_x4 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDBL0 dummy_n dnb_x0 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDBL1 dummy_n dnb_x1 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDBL2 dummy_n dnb_x2 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDBL3 dummy_n dnb_x3 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDBL4 dummy_n dnb_x4 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAL0 dummy_p up_x0 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAL1 dummy_p up_x1 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAL2 dummy_p up_x2 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAL3 dummy_p up_x3 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAL4 dummy_p up_x4 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBL0 dummy_p upb_x0 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBL1 dummy_p upb_x1 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBL2 dummy_p upb_x2 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBL3 dummy_p upb_x3 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBL4 dummy_p upb_x4 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Dummy channel nodes
+* No DC flows here, so 26 kohm to each rail diode's source holds them at the pd and pu level.
+XDNR dummy_n vgnr vss rppd w=0.5u l=50u b=0
+XDNC dummy_n vss cap_cmim w=15u l=15u
+XDPR vglr dummy_p vss rppd w=0.5u l=50u b=0
+XDPC dummy_p vss cap_cmim w=15u l=15u
 
 * Replica branch
 * Eight units through eight unit switches on the same rails, so the replica's pu and pd copy
@@ -248,11 +463,51 @@ Cwpbias pbias vss 3f
 Cwvgn vgn vss 10f
 Cwvgl vgl vss 10f
 
-* Switch gate lines along the 39 unit switches
-Cwdn_g dn_g vss 6f
-Cwdnb_g dnb_g vss 6f
-Cwup_g up_g vss 6f
-Cwupb_g upb_g vss 6f
+* Switch gate lines, longer for the larger groups, and the dummies' the same
+Cwdn_g8 dn_g8 vss 2f
+Cwdn_g0 dn_g0 vss 1f
+Cwdn_g1 dn_g1 vss 1f
+Cwdn_g2 dn_g2 vss 1.5f
+Cwdn_g3 dn_g3 vss 2f
+Cwdn_g4 dn_g4 vss 3f
+Cwdn_x0 dn_x0 vss 1f
+Cwdn_x1 dn_x1 vss 1f
+Cwdn_x2 dn_x2 vss 1.5f
+Cwdn_x3 dn_x3 vss 2f
+Cwdn_x4 dn_x4 vss 3f
+Cwdnb_g8 dnb_g8 vss 2f
+Cwdnb_g0 dnb_g0 vss 1f
+Cwdnb_g1 dnb_g1 vss 1f
+Cwdnb_g2 dnb_g2 vss 1.5f
+Cwdnb_g3 dnb_g3 vss 2f
+Cwdnb_g4 dnb_g4 vss 3f
+Cwdnb_x0 dnb_x0 vss 1f
+Cwdnb_x1 dnb_x1 vss 1f
+Cwdnb_x2 dnb_x2 vss 1.5f
+Cwdnb_x3 dnb_x3 vss 2f
+Cwdnb_x4 dnb_x4 vss 3f
+Cwup_g8 up_g8 vss 2f
+Cwup_g0 up_g0 vss 1f
+Cwup_g1 up_g1 vss 1f
+Cwup_g2 up_g2 vss 1.5f
+Cwup_g3 up_g3 vss 2f
+Cwup_g4 up_g4 vss 3f
+Cwup_x0 up_x0 vss 1f
+Cwup_x1 up_x1 vss 1f
+Cwup_x2 up_x2 vss 1.5f
+Cwup_x3 up_x3 vss 2f
+Cwup_x4 up_x4 vss 3f
+Cwupb_g8 upb_g8 vss 2f
+Cwupb_g0 upb_g0 vss 1f
+Cwupb_g1 upb_g1 vss 1f
+Cwupb_g2 upb_g2 vss 1.5f
+Cwupb_g3 upb_g3 vss 2f
+Cwupb_g4 upb_g4 vss 3f
+Cwupb_x0 upb_x0 vss 1f
+Cwupb_x1 upb_x1 vss 1f
+Cwupb_x2 upb_x2 vss 1.5f
+Cwupb_x3 upb_x3 vss 2f
+Cwupb_x4 upb_x4 vss 3f
 
 * Group gate lines, longer for the larger groups
 Cwgn0 gn0 vss 2f
@@ -291,8 +546,54 @@ Cwforce_midb force_midb vss 1f
 Cwforce_highb force_highb vss 1f
 Cwvgnr vgnr vss 1f
 Cwvglr vglr vss 1f
-Cwdn_1 dn_1 vss 1f
-Cwdnb_1 dnb_1 vss 1f
-Cwup_1 up_1 vss 1f
-Cwupb_1 upb_1 vss 1f
+Cwdn_1 dn_1 vss 4f
+Cwdnb_1 dnb_1 vss 4f
+Cwup_1 up_1 vss 4f
+Cwupb_1 upb_1 vss 4f
+Cwdummy_n dummy_n vss 2f
+Cwdummy_p dummy_p vss 2f
+Cwdn_s8 dn_s8 vss 0.5f
+Cwdn_s0 dn_s0 vss 0.5f
+Cwdn_s0d dn_s0d vss 0.5f
+Cwdn_s1 dn_s1 vss 0.5f
+Cwdn_s1d dn_s1d vss 0.5f
+Cwdn_s2 dn_s2 vss 0.5f
+Cwdn_s2d dn_s2d vss 0.5f
+Cwdn_s3 dn_s3 vss 0.5f
+Cwdn_s3d dn_s3d vss 0.5f
+Cwdn_s4 dn_s4 vss 0.5f
+Cwdn_s4d dn_s4d vss 0.5f
+Cwdnb_s8 dnb_s8 vss 0.5f
+Cwdnb_s0 dnb_s0 vss 0.5f
+Cwdnb_s0d dnb_s0d vss 0.5f
+Cwdnb_s1 dnb_s1 vss 0.5f
+Cwdnb_s1d dnb_s1d vss 0.5f
+Cwdnb_s2 dnb_s2 vss 0.5f
+Cwdnb_s2d dnb_s2d vss 0.5f
+Cwdnb_s3 dnb_s3 vss 0.5f
+Cwdnb_s3d dnb_s3d vss 0.5f
+Cwdnb_s4 dnb_s4 vss 0.5f
+Cwdnb_s4d dnb_s4d vss 0.5f
+Cwup_s8 up_s8 vss 0.5f
+Cwup_s0 up_s0 vss 0.5f
+Cwup_s0d up_s0d vss 0.5f
+Cwup_s1 up_s1 vss 0.5f
+Cwup_s1d up_s1d vss 0.5f
+Cwup_s2 up_s2 vss 0.5f
+Cwup_s2d up_s2d vss 0.5f
+Cwup_s3 up_s3 vss 0.5f
+Cwup_s3d up_s3d vss 0.5f
+Cwup_s4 up_s4 vss 0.5f
+Cwup_s4d up_s4d vss 0.5f
+Cwupb_s8 upb_s8 vss 0.5f
+Cwupb_s0 upb_s0 vss 0.5f
+Cwupb_s0d upb_s0d vss 0.5f
+Cwupb_s1 upb_s1 vss 0.5f
+Cwupb_s1d upb_s1d vss 0.5f
+Cwupb_s2 upb_s2 vss 0.5f
+Cwupb_s2d upb_s2d vss 0.5f
+Cwupb_s3 upb_s3 vss 0.5f
+Cwupb_s3d upb_s3d vss 0.5f
+Cwupb_s4 upb_s4 vss 0.5f
+Cwupb_s4d upb_s4d vss 0.5f
 .ends charge_pump

@@ -49,7 +49,7 @@ XH5N reset reset_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 * Up outputs
 * The pass gate in the complementary path stands in for the third inverter, so up and upb switch
 * together. The last stages pull down harder than up, so up and upb cross near 0.2 V and one of
-* the pump's PMOS switches is always on. Each drives 10 to 23 fF of pump gate.
+* the pump's PMOS switches is always on. Each drives 8 to 10 fF of pump gate.
 XOr1P up_a ref_qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XOr1N up_a ref_qb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XOr2P up_b up_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -659,13 +659,17 @@ def test_margin_deck_holds_the_detector_and_drives_each_point(tmp_path):
     # Alters, operating point, echoes
     commands = control_lines(deck)
     assert [line.split()[0] for line in commands] == (
-        ["alter"] * 6 + ["op"] + ["echo"] * 8 + ["alter"] * 6 + ["op"] + ["echo"] * 28)
+        ["alter"] * 6 + ["op", "let", "echo"] + ["echo"] * 8 + ["alter"] * 6 +
+        ["op", "let", "echo"] + ["echo"] * 28)
     assert commands[:6] == [f"alter @vcode{k}[dc] = 0" for k in range(5)] + [
         "alter @vdrive[dc] = 0.35"]
-    assert commands[15:21] == [f"alter @vcode{k}[dc] = 1.2" for k in range(5)] + [
+    assert commands[7:9] == ["let dump_offset = v(xcp.dump) - v(vctrl)",
+                             "echo c00_v035 = $&dump_offset >> dump.txt"]
+    assert commands[17:23] == [f"alter @vcode{k}[dc] = 1.2" for k in range(5)] + [
         "alter @vdrive[dc] = 0.85"]
+    assert commands[25] == "echo c31_v085 = $&dump_offset >> dump.txt"
     kinds = (("xmp8", "p"), ("xrp", "p"), ("xmn8", "n"), ("xrn", "n"))
-    assert commands[7:15] == [
+    assert commands[9:17] == [
         f"echo c00_v035 {unit} {quantity} = $&@n.xcp.{unit}.nsg13_lv_{kind}mos[{quantity}] "
         f">> margins.txt" for unit, kind in kinds for quantity in ("vds", "vdss")]
     assert commands[-1] == (
@@ -683,6 +687,10 @@ UNIT_MARGINS = {
 }
 ECHO = re.compile(r"echo (\w+) (\w+) (vds|vdss) = \$&@n\.xcp\.(\w+)\.n(sg13_lv_[np]mos)"
                   r"\[(vds|vdss)\] >> (\S+)")
+DUMP_ECHO = re.compile(r"echo (\w+) = \$&dump_offset >> (\S+)")
+
+# Dump node offset from vctrl (V) at each point
+DUMP_OFFSETS = {"c00_v035": 0.0071, "c00_v085": -0.0152, "c31_v035": 0.0043, "c31_v085": -0.0098}
 
 
 def fake_margin_run(skip=""):
@@ -704,6 +712,10 @@ def fake_margin_run(skip=""):
         if written:
             with open(folder / data_file, "a") as out:
                 out.write("\n".join(written) + "\n")
+        for point, dump_file in DUMP_ECHO.findall(deck):
+            if point != skip:
+                with open(folder / dump_file, "a") as out:
+                    out.write(f"{point} = {DUMP_OFFSETS[point]:.6g}\n")
     return run
 
 
@@ -721,6 +733,43 @@ def test_report_margins_prints_each_side_and_the_smallest(tmp_path, monkeypatch,
         "margin_source_c31_v035_mv": 33.0, "margin_sink_c31_v035_mv": 41.0,
         "margin_source_c31_v085_mv": -8.0, "margin_sink_c31_v085_mv": 70.0,
         "margin_min_mv": -10.6}, abs=1e-3)
+
+
+def test_report_margins_prints_the_dump_offset_of_each_point(tmp_path, monkeypatch, capsys):
+    print("pump: dump node offset from vctrl at codes 0 and 31, both window ends")
+    monkeypatch.setattr(pump.spice, "run", fake_margin_run())
+    pump.report_margins({"vdd": 1.2, "header": tmp_path / "h.spice",
+                         "netlist": tmp_path / "n.spice", "dir": tmp_path})
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                if line.startswith("dump_offset_"))}
+    assert printed == pytest.approx({"dump_offset_c00_v035_mv": 7.1,
+                                     "dump_offset_c00_v085_mv": -15.2,
+                                     "dump_offset_c31_v035_mv": 4.3,
+                                     "dump_offset_c31_v085_mv": -9.8}, abs=1e-3)
+
+
+def test_report_margins_fails_on_a_dump_offset_not_written(tmp_path, monkeypatch):
+    run = fake_margin_run()
+
+    def run_without_last_offset(deck, folder, name="run"):
+        run(deck, folder, name)
+        lines = (folder / "dump.txt").read_text().splitlines()
+        (folder / "dump.txt").write_text("\n".join(lines[:-1]) + "\n")
+    monkeypatch.setattr(pump.spice, "run", run_without_last_offset)
+    with pytest.raises(SimulationError):
+        pump.report_margins({"vdd": 1.2, "header": tmp_path / "h.spice",
+                             "netlist": tmp_path / "n.spice", "dir": tmp_path})
+
+
+@pytest.mark.parametrize("text", [None, "c00_v035 = \n", "c00_v035 = abc\n",
+                                  "c00_v035 0.01\n", "c00_v035 = nan\n"])
+def test_read_dump_offsets_fails_on_a_missing_or_garbled_file(tmp_path, text):
+    path = tmp_path / "dump.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SimulationError):
+        pump.read_dump_offsets(path)
 
 
 @pytest.mark.parametrize("skip", ["c31_v085", "every"])
