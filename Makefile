@@ -60,6 +60,7 @@ CORES ?= $(shell nproc)
 LOCK_RUN := build/signoff/pll.sim.loop
 # signoff sim exits 1 for a missed row as for a failed run. So pass its exit code to
 # sim_verdict.py, which prints every row and fails only when a run gave no value or signoff stopped.
+# A row that the pending list gives as not built has no bench yet, and fails nothing.
 lock: setup pex
 	rm -rf $(LOCK_RUN)
 	PLL_WORKERS=$(CORES) signoff sim -j $(CORES) $(CONFIG) loop --corner typ --out $(LOCK_RUN) & \
@@ -67,7 +68,7 @@ lock: setup pex
 	while [ ! -f $$log ] && kill -0 $$sim 2>/dev/null; do sleep 1; done; \
 	[ -f $$log ] && tail -n +1 --pid=$$sim -f $$log >&2; \
 	wait $$sim; status=$$?; \
-	python3 benches/sim_verdict.py $(LOCK_RUN) $$status
+	python3 benches/sim_verdict.py $(LOCK_RUN) $$status signoff/pending signoff/pll.limits.toml
 	python3 doc/plots.py lock $(LOCK_RUN)/spec/loop/typ
 
 osc: setup pex

@@ -13,6 +13,9 @@ from benches import sim_verdict
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "lock"
 TABLES = CASES / "tables"
+PENDING = CASES / "signoff" / "pending"
+LIMITS = CASES / "signoff" / "pll.limits.toml"
+QUADRATURE_POWER = "Supply power in lock at 6.25 GHz with the quadrature output on, buffer included"
 COPIED = ["Makefile", "doc/plots.py", "benches/sim_verdict.py"]
 
 
@@ -21,6 +24,7 @@ def make_lock(tmp_path, case):
     for name in COPIED:
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)
+    shutil.copytree(CASES / "signoff", tmp_path / "signoff")
     path = os.pathsep.join([str(CASES / "bin"), str(Path(sys.executable).parent), os.environ["PATH"]])
     env = {name: value for name, value in os.environ.items()
            if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
@@ -40,6 +44,39 @@ def test_missed_row_draws_the_plot_and_passes(tmp_path):
     assert "  missed on the schematic Loop's settled phase minus the pump bench's zero" in done.stdout
     assert done.stdout.count("  met on the schematic ") == 10
     assert "1 of 11 rows missed" in done.stdout
+
+
+def test_unbuilt_row_without_value_draws_the_plot_and_passes(tmp_path):
+    done, plot = make_lock(tmp_path, "unbuilt")
+    assert done.returncode == 0
+    assert plot.read_bytes().startswith(b"\x89PNG")
+    assert f"  not measured            {QUADRATURE_POWER}: no value (at most 36)  [not built yet]" \
+        in done.stdout
+    assert "1 of 12 rows missed" in done.stdout
+
+
+def test_unbuilt_rows_are_read_from_the_pending_list():
+    print("sim_verdict: rows given as not built in the case's pending list")
+    unbuilt = sim_verdict.unbuilt_rows(PENDING, LIMITS)
+    assert unbuilt == {QUADRATURE_POWER, "Smallest peak-to-peak swing of the four phases into "
+                       "their loads, as a share of the supply"}
+    rows = sim_verdict.read_rows(CASES / "unbuilt" / "run" / "spec" / "table.md")
+    assert sim_verdict.failures(rows, 1, unbuilt) == []
+    assert sim_verdict.failures(rows, 1) != []
+    assert sim_verdict.failures(rows, 1, {"Loop's settled phase minus the pump bench's zero "
+                                          "at the N = 25 lock point"}) != []
+
+
+@pytest.mark.parametrize("pending, limits", [
+    ("pending_cases/unknown_row", "signoff/pll.limits.toml"),
+    ("signoff/pending", "pending_cases/garbled.limits.toml"),
+    ("signoff/pending", "pending_cases/absent.toml"),
+    ("pending_cases/absent", "signoff/pll.limits.toml"),
+])
+def test_unknown_or_garbled_pending_list_fails(pending, limits):
+    print(f"sim_verdict: pending {pending} with limits {limits}")
+    with pytest.raises((ValueError, OSError, sim_verdict.tomllib.TOMLDecodeError)):
+        sim_verdict.unbuilt_rows(CASES / pending, CASES / limits)
 
 
 def test_crashed_bench_fails_without_a_plot(tmp_path):
@@ -105,7 +142,8 @@ def test_missing_or_garbled_table_fails(table):
         sim_verdict.read_rows(TABLES / table)
 
 
-@pytest.mark.parametrize("arguments", [[], ["build"], ["build", "one"], ["build", "-1"]])
+@pytest.mark.parametrize("arguments", [[], ["build"], ["build", "one"], ["build", "-1"],
+                                       ["build", "1"], ["build", "1", "pending"]])
 def test_bad_arguments_fail(arguments):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "sim_verdict.py"), *arguments],
                           capture_output=True, text=True, timeout=30)

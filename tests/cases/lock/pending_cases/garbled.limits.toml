@@ -1,0 +1,3 @@
+kind = "models"
+[[spec]
+name = "power_quadrature"
