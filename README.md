@@ -26,7 +26,7 @@ capacitors. The coil is a pi model with a Q of 10.
 | Cell | Contents |
 |---|---|
 | `pfd` | Tristate PFD of dynamic flip-flops, reset AND with a 150 to 250 ps delay, hold input |
-| `charge_pump` | Current-steering pump, (8 + code) pump units of iref/2, cascode steering switches on gate rails, dump node held at vctrl, force gates to v035, v060, v085 |
+| `charge_pump` | Current-steering pump, (8 + code) pump units of iref/2, cascode steering switches on gate rails, a gated driver stage for each code group that holds an idle group's switches off, dump node held at vctrl, force gates to v035, v060, v085 |
 | `loop_filter` | 11 kΩ rppd, 20 pF and 0.9 pF cap_cmim |
 | `vco_core` | Tail-free complementary cross-coupled pair |
 | `tank_tuning` | 5-bit cap_cmim bank with NMOS switches and off plates at 0.63 vdd, six segmented sg13_lv_nmos varactor pairs (three on vctrl, three on a follower one Vgs below it) on their own rppd ladders, single_bias switches |
@@ -102,7 +102,8 @@ At the end it prints each of the bench's rows with the verdict of `signoff sim` 
 A missed row, such as `settled_vs_pump` today, is printed as missed and does not fail `make lock`,
 because the bench still gave every figure. `make lock` fails, and draws no plot, when a row has no
 value because the bench stopped or printed no figure, or when `signoff sim` itself stops. It also
-fails when the plot can't be drawn.
+fails when the plot can't be drawn. A row that `signoff/pending` gives as not built yet, such as
+`power_quadrature`, has no bench to give its value, so it is printed with that mark and fails nothing.
 From a fresh clone with `CORES=3`, beside other simulations on the same machine, it took 14 min 56 s
 on commit f3ad03e. It ended with exit 0 and the plot drawn, and printed `settled_vs_pump` as missed.
 About 40 s of that went to installing the Python packages and to drawing and extracting
