@@ -460,7 +460,9 @@ power row holds with a 14 mW buffer.
      - Pump bench figures ``margin_*`` (codes 0 and 31, both window ends), listed as missed in
        the pending list. Open: at slow the sources are 73 mV into triode at 0.85 V and the sinks
        22 mV at 0.35 V. A resizing that meets every margin moved the zeros at code 0 to +87 and
-       -53 ps, through the dump node's offset (Design failures, section Pump and PFD).
+       -53 ps, through the dump node's offset. With the idle groups held off, a resizing that met
+       every margin at the operating point lost the gain at 0.85 V instead, because the switch
+       that is left 60 mV works in triode (Design failures, section Pump and PFD).
    * - 37
      - ±15 ps of systematic and 25 ps of random static phase add up to exactly the 40 ps limit. The
        random part grows at slow, where the reset pulse and the gate delays are longer, so a pump
@@ -491,3 +493,143 @@ power row holds with a 14 mW buffer.
        its top frequency. It reads 123.6 ps at slow (6.929 GHz) and 121.5 ps at slow with -40 °C
        (6.942 GHz), and every ratio counts right at both (failure notes, Divider). The limit was
        the converter, not node x.
+
+Review of the landed slow-corner work
+-------------------------------------
+
+The landed circuits, benches and documents were read with one clean-clone CI run (43ff3ef) and the
+waveforms of its N = 25 transistor run and settling run at typ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - At code 0 the switches of the 31 disabled units still toggled every cycle and moved
+       C × (vctrl - dump) between vctrl and the dump node. The nominal zeros at typ were -20.4,
+       -5.9 and +16.7 ps at 0.35, 0.60 and 0.85 V at code 0, against -4 to -13 ps at codes 16 and
+       31.
+     - serious
+     - Each code group has its own gated second stage, which holds the group's steering switches
+       off while the code leaves it out.
+     - Row ``static_phase_corners`` and the pump bench's nine zeros, now one-signed at every corner:
+       -3.1 to -8.2 ps at typ, -11.2 to -15.5 ps at slow and -1.4 to -5.3 ps at fast (pump bench,
+       schematic, Design failures, section Pump and PFD).
+   * - 41
+     - The loop settles 9.0, 6.8 and 5.4 ps earlier than the pump bench's zero at slow, typ and
+       fast.
+     - serious
+     - Find the cause with the loop's own fb edge and vctrl ripple in the pump bench, with input
+       stages that keep the divider's load.
+     - Row ``settled_vs_pump``, listed as missed. Open until the matched detector is built.
+   * - 42
+     - Three timing groups of minimum-size devices (detector flip-flops, output stages, pump drivers)
+       give about 8 ps of static phase spread by point at typ.
+     - serious
+     - Four times the gate area by width at minimum length, behind input stages.
+     - Row ``static_phase``, listed as missed. Open until the matched detector is built.
+   * - 43
+     - The first TSPC cell's slowest node beats its clock phase by 14 ps at slow's top frequency,
+       ratio 19 fails at 6.98 GHz, and the divider bench drives the CML cell from a sine smaller
+       than the tank's swing. The front was never extracted.
+     - serious
+     - Draw the front and hold it to a row at 2 % above the reachable top frequency, driven by the
+       tank's waveform.
+     - Row ``front_overspeed`` of the ``divider_front`` limits, listed as not built. Open until the
+       front is drawn.
+   * - 44
+     - The highest frequency at fast is 6.38 GHz against the 6.25 GHz that must be covered, and
+       about 20 fF a side of new tank load lowers it by 0.7 %.
+     - moderate
+     - Count every new input pair in the oscillator bench's tank load and take fixed capacitance
+       out of the tank rather than moving the range's other end.
+     - Row ``cover_high``. The quadrature input pair joins the tank load when that block is built.
+   * - 45
+     - The buffer spends 13.25 mW on a load whose own CV²f is 1.35 mW, with a fan-out of 1.2 set
+       before the restoring stages existed.
+     - moderate
+     - A study of a larger fan-out with restoring stages when the buffer is drawn.
+     - Row ``power``. Open, later work.
+   * - 46
+     - clk_out swings -0.06 to 1.28 V at typ (111.6 %), and 140 mV of that lies past the rails.
+     - moderate
+     - Give the settled high and low levels beside the peak-to-peak swing in the datasheet.
+     - Row ``clock_swing``. Open, the datasheet does not give the settled levels yet.
+   * - 47
+     - The edge jitter leaves out the detector flip-flops' clocked arcs, TSPC clock to q and the
+       buffer's CML pair, and divides the detector's set nodes by their slower precharge edge.
+     - moderate
+     - Model the reworked detector's arcs as they switch.
+     - Row ``jitter`` and the pending row ``edge_jitter_scope``. Open until the matched detector
+       is built.
+
+Review of the plan for the matched detector, the drawn front and the quadrature output
+--------------------------------------------------------------------------------------
+
+The specification, the revised plan, the new rows, the landed circuits and the figures of the CI
+run on 43ff3ef were read, and the changed parts were worked through by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - The row's figure is each sample's farthest point with its sign. With zeros at -10 and
+       +10 ps and 6 ps of spread its standard deviation is about 15 ps and the band about ±43 to
+       ±46 ps, so a sum of systematic and random parts does not bound the row.
+     - serious
+     - All nine nominal zeros on one side of zero, or every zero within ±6 ps.
+     - Row ``static_phase`` and the pump bench's nine zeros at three corners (entry 40).
+       The 30 samples at typ give a band of -54.3 to +38.5 ps, against -84.8 to +63.9 ps before.
+       Each point's sigma is 9.4 to 12.6 ps and the farthest point still changes sign between
+       seeds, so the row is still missed, and its random part stays with the matched detector.
+   * - 49
+     - At the same W/L, twice W and L on the timing path quadruples load and delay and halves the
+       threshold spread, so the delay spread and the edge noise double.
+     - serious
+     - Gate area by width at minimum length with loads scaled; long channels for current sources
+       only.
+     - Rows ``static_phase`` and ``jitter``. Open until the matched detector is built.
+   * - 50
+     - Switching the quadrature input pair's current changes the tank load by 5 to 12 fF a side,
+       which moves the locked loop's phase by 60 to 150 ps.
+     - serious
+     - Keep the input pair biased in both states and switch only the latch tails and the chains.
+     - Row ``quadrature_toggle``, listed as not built.
+   * - 51
+     - The divider bench's top at slow is 6.916 GHz and ratio 19 fails at 6.98 GHz, so a fixed
+       7.0 GHz row is missed on today's schematic.
+     - serious
+     - The row counts every ratio at 2 % above the corner's reachable top.
+     - Row ``front_overspeed``, listed as not built.
+   * - 52
+     - Stepping the front's frequency by 50 MHz until a miss would take 35 CPU-minutes or more a
+       corner at typ.
+     - serious
+     - One pass of every ratio at the row's frequency in CI, and the open search as a recorded make
+       target.
+     - CI wall time. Open until the front's bench exists.
+   * - 53
+     - A faster fb edge moves the bench's zero positive while the loop sits below it, so input
+       stages alone do not equalise the two.
+     - moderate
+     - Find the cause first with the loop's own fb edge and ripple.
+     - Row ``settled_vs_pump``. Open until the matched detector is built.
+   * - 54
+     - Held idle groups would leave the switch-gate rails sagging by about 5, 15 and 25 mV at codes
+       0, 16 and 31 at slow, about 10 ps between codes at 0.5 ps a millivolt.
+     - moderate
+     - A gated driver whose group is idle toggles a dummy load of the same switch gates.
+     - A rail run at slow with every gated stage and its dummy, at codes 0, 16 and 31 and three
+       control voltages: vgn and vgl keep their cycle means within 0.7 mV of each other, against
+       12.7 and 9.8 mV with the dummy loads taken out (Design failures, section Pump and PFD).

@@ -143,3 +143,31 @@ jitter, because the restored chain needs about 0.45 V a side at -40 °C. At fast
 1.14 V the model bench stops on the DC sweep of the converter's last stage, held from its third
 stage for the divider's edge noise, which finds no operating point. That miss is listed in the
 pending list.
+
+## Pump and loop with the gated pump drivers
+
+After each code group of the pump got its own gated driver stage, the pump and loop benches were run
+again at both crossings on commit 15e695c (`signoff sim signoff/pll.toml BENCH --corner slow --at
+temp=-40 --samples 0` and `--corner fast --at temp=125 --at vdd=1.14 --samples 0`, with
+`OSC_BANDS=0,16,31` for the loop). The pump figures are from the schematic, and the loop's from the
+schematic with `tank_tuning` extracted.
+
+| Bench | Figure | Slow, -40 °C | Fast, 125 °C, 1.14 V | Limit |
+|---|---|---|---|---|
+| pump | Static phase, offset held, codes 0, 16, 31 at 0.35, 0.60, 0.85 V | -9.3 to +5.3 ps | -12.8 to -2.0 ps | ±40 ps |
+| pump | Incremental gain about the trim's share, 0.45 to 0.75 V and window | +7.0 %, -10.5 % | -7.3 %, -17.0 % | ±5 %, ±10 % |
+| pump | Smallest unit margin to saturation | -6.2 mV | -71.6 mV | ≥ 50 mV |
+| pump | Dump node's offset from vctrl at 0.35 and 0.85 V, codes 0 and 31 | +4.8 to +5.0, -9.2 to -12.0 mV | +10.8 to +11.7, -2.5 to -10.0 mV | printed |
+| loop | Lock, last 50 cycles of the settling run | 19.1 ps | 12.5 ps | ≤ 40 ps |
+| loop | Settled phase against the pump bench's zero at N = 25 | -13.1 ps | -6.7 ps | ±5 ps |
+| loop | Counts, first correction (transistor runs) | 0, right | 0, right | 0, right |
+| loop | Model against transistors | **24.0 %** | 4.6 % | ≤ 20 % |
+| loop | Clock swing, duty | 110.1 %, 49.0 % | 109.2 %, 51.0 % | ≥ 90 %, 45 to 55 % |
+| loop | Power at 6.25 GHz | 17.2 mW | 23.2 mW | ≤ 36 mW |
+
+At fast and 125 °C the nine zeros keep one sign. At slow and -40 °C the zeros at codes 16 and 31
+and 0.85 V turn positive (+1.5 and +5.3 ps) while code 0 at 0.35 V sits at -9.3 ps, so neither one
+sign nor ±6 ps holds there. The crossing misses of the old pump, +38.0 and +40.7 ps at code 0 and
+0.85 V, are gone. At slow and -40 °C the model agreement reads 24.0 % against 21.1 % with the shared
+drivers (95b68be), set again by the N = 24 run (11.96 % at N = 25), and stays listed in the pending
+list.

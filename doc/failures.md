@@ -280,6 +280,67 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   ten times the diode's white noise that it would replace, and the model's pump term does not yet
   separate the bias cell's flicker noise from the units' own. The filter is not built.
 
+- **Idle groups held still.** The figures of this entry are the pump bench on the schematic with
+  the offset held on every edge, run with `signoff sim signoff/pll.toml pump` at each corner, or
+  its nine held points alone from a scratch copy of the bench's netlist. Each code group now has
+  its own gated second stage, a NOR on vgn for the NMOS switches and a NAND on vgl for the PMOS
+  ones, and a copy with the inverse code input drives dummy switch gates. The first version kept
+  the old first stages, which then drove 2.6 times their load. The dump switches turned off late,
+  and the slopes read 1.35 to 1.47 times the pump current at typ. With the first stages drawn twice
+  as wide the nine zeros were one-signed, but at -10 to -26 ps at typ, -33 to -61 ps at slow and -3
+  to -12 ps at fast. The NOR's stacked PMOS pull-up, with only vgn of gate drive, turned the NMOS
+  switches on 263 ps after dn at slow, against 139 ps for the PMOS switches after up. A unit's
+  slice of 0.4 µm in the signal device and 2 µm in the static one (from 0.25 and 1 µm) gave the
+  landed zeros: -3.1 to -8.2 ps at typ, -11.2 to -15.5 ps at slow and -1.4 to -5.3 ps at fast,
+  with each code's three points within 5 ps of each other. Before, the same bench gave -20.4,
+  -5.9 and +16.7 ps at code 0 and -4.0 to -13.2 ps at codes 16 and 31 at typ (CI run on 43ff3ef).
+  The incremental gain at typ is now 0.78 to 0.89 of the units (-4.8 % about the trim's share over
+  0.45 to 0.75 V and -9.0 % over the window), against 0.66 to 0.88 before. At slow it is -11.3 %
+  and -20.0 % (0.69 of the units at code 31 and 0.85 V, where the sources are in triode), and at
+  fast +7.8 %.
+- **Dump switches left ungated.** An idle group's pu and pd meet only the dump node when its vctrl
+  switches alone are held, so a variant gated only those and drove the dump switches from one
+  inverter pair as before. It took about 60 % of the gated pump's CPU, but its zeros followed the
+  vgn stage's slice steeply: +22 to +32 ps at typ and +35 to +55 ps at slow at 0.4 µm, -6.8 to
+  +13.9 ps at slow at 0.3 µm (both signs), and -20 to -61 ps at 0.25 µm, with up to 20 ps between
+  a code's two window ends. It was not kept.
+- **Rail load by code.** A scratch run at slow measured the cycle means of vgn and vgl with the
+  detector running at codes 0, 16 and 31 and 0.35, 0.60 and 0.85 V. With the dummy loads the means
+  stay within 0.7 mV of each other (vgn 774.5 to 775.2 mV, vgl 337.7 to 338.2 mV). With the dummy
+  loads taken out, vgn runs from 787.3 mV at code 0 to 774.9 mV at code 31 and vgl from 328.3 to
+  338.1 mV, 12.7 and 9.8 mV apart.
+- **Units at their margins, once more.** Three resizings were run at slow on the gated pump. PMOS
+  units of 24/1 µm alone raise the sources' margin at 0.85 V from -72.6 to -39.8 mV, because the
+  kit's saturation voltage of the unit stays at 0.18 V. Units of 24/1 µm with 2 µm PMOS switches
+  and the rails moved by longer rppd (vgl rail 24 µm, vgn rail 15 µm) met every margin at the
+  operating point with at least 58 mV, but the charge slope at code 31 and 0.85 V fell to 23 µA
+  and the bench stopped. With 20 and 14 µm rails every margin was at least 50.9 mV, the zeros at
+  slow spread from -22.3 to +15.7 ps, and the slopes at 0.85 V fell to 66, 101 and 106 µA at codes
+  0, 16 and 31, 0.28 to 0.70 of those at 0.60 V. At slow and 0.85 V the PMOS unit and its switch
+  share 0.29 V. A unit 50 mV above its 0.18 V saturation voltage leaves the switch 60 mV, so the
+  switch works in triode, pu follows vctrl and the dump node, and the cascode that holds the gain
+  is gone at the top of the window. None was kept, and the landed units keep their sizes.
+- **Spread under mismatch with gated drivers.** The 30 seeds at typ on the gated pump
+  (`signoff sim signoff/pll.toml pump --corner typ --samples 30` on 15e695c) give each point a
+  sigma of 9.4 to 12.6 ps, against 7.3 to 9.1 ps with the shared drivers, and the row's band is
+  -54.3 to +38.5 ps (was -84.8 to +63.9 ps). The farthest point still changes sign between seeds,
+  because the nominal zeros at typ lie only 3 to 8 ps below zero. Code 0 spreads most (12.1 to
+  12.6 ps against 9.4 to 9.9 ps at codes 16 and 31), where the base group's own stages, a slice of
+  0.4 or 0.25 µm for each of its 8 units, carry the whole edge alone. Each switch gate was driven
+  before by one inverter of 8 µm for all 39 units. The drivers' gate area belongs to the timing
+  path that the matched detector is sized with. `make pump-slow-samples` on 15e695c ran the same
+  seeds at slow and at slow with -40 °C: each point's sigma is 13.4 to 18.1 ps at slow and 13.6
+  to 15.9 ps at slow with -40 °C (10.2 to 15.4 and 9.9 to 15.5 ps with the shared drivers), widest
+  at code 0 and 0.35 V, and the row's band is -80.5 to +48.5 ps and -76.0 to +68.6 ps. The target
+  exits with an error there, since `signoff sim` does so for a missed row.
+- **Detector load of the gated drivers.** The pump's first stages were drawn twice as wide to
+  drive the gated stages and their dummies, so each detector output now charges 8 to 10 fF a volt
+  of pump gate in one rising edge, against 4 to 5 fF before (scratch transient at typ). The model
+  doubles the load that stands in for the pump (20 to 40 fF), and its detector edge term at slow
+  grew from 788 to 1092 fs. The jitter at slow reads 1.452 ps against 1.5 ps and the 1.2 ps
+  stretch, against 1.242 ps before (`signoff sim signoff/pll.toml model --corner slow` on
+  15e695c). The detector's own gate area is the lever, with the matched detector.
+
 ## Bias
 
 - **Reference current rang in transient.** iref alternated by ±1 % from one time step to the next
@@ -543,6 +604,6 @@ schematic runs of the block's own bench at the corner named.
 
 | Row | Best figure | Attempts |
 |---|---|---|
-| `static_phase` | 3 sigma band -84.8 to +63.9 ps from 30 samples at typ, each point's sigma 7.3 to 9.1 ps (CI run on fcf878e) | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. The figure picks each sample's point farthest from zero, which changes sign between the two ends of the window at code 0, so its band is wider than any point's. |
+| `static_phase` | 3 sigma band -54.3 to +38.5 ps from 30 samples at typ, each point's sigma 9.4 to 12.6 ps (`signoff sim` of the pump bench with 30 samples on 15e695c) | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. |
 | `settled_vs_pump` | -9.0 ps at slow, -6.8 ps at typ, -5.4 ps at fast (CI run on f95ee63) | With the four-fold detector (07404f4) it read -5.7, -5.5 and -4.3 ps. The bench's zero moves by less than 1.3 ps between 8 and 16 held edges, so the bench is settled. A 20 ps fb edge in place of 50 ps moves the bench's zero by +7 ps at typ, away from the loop's. The loop's settling run drives fb from a behavioural divider, and the cause is not isolated. |
 
