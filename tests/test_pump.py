@@ -719,34 +719,23 @@ def fake_margin_run(skip=""):
     return run
 
 
-def test_report_margins_prints_each_side_and_the_smallest(tmp_path, monkeypatch, capsys):
-    print("pump: margins of each side at codes 0 and 31, both window ends")
+def test_report_margins_prints_each_side_the_smallest_and_the_dump_offset(
+        tmp_path, monkeypatch, capsys):
+    print("pump: margins of each side and the dump offset at codes 0 and 31, both window ends")
     monkeypatch.setattr(pump.spice, "run", fake_margin_run())
     pump.report_margins({"vdd": 1.2, "header": tmp_path / "h.spice",
                          "netlist": tmp_path / "n.spice", "dir": tmp_path})
     printed = {name: float(value) for name, value in
                (line.split(" = ") for line in capsys.readouterr().out.splitlines()
-                if line.startswith("margin_"))}
+                if line.startswith(("margin_", "dump_offset_")))}
     assert printed == pytest.approx({
         "margin_source_c00_v035_mv": 34.0, "margin_sink_c00_v035_mv": 40.6,
         "margin_source_c00_v085_mv": -10.6, "margin_sink_c00_v085_mv": 74.5,
         "margin_source_c31_v035_mv": 33.0, "margin_sink_c31_v035_mv": 41.0,
         "margin_source_c31_v085_mv": -8.0, "margin_sink_c31_v085_mv": 70.0,
-        "margin_min_mv": -10.6}, abs=1e-3)
-
-
-def test_report_margins_prints_the_dump_offset_of_each_point(tmp_path, monkeypatch, capsys):
-    print("pump: dump node offset from vctrl at codes 0 and 31, both window ends")
-    monkeypatch.setattr(pump.spice, "run", fake_margin_run())
-    pump.report_margins({"vdd": 1.2, "header": tmp_path / "h.spice",
-                         "netlist": tmp_path / "n.spice", "dir": tmp_path})
-    printed = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.splitlines()
-                if line.startswith("dump_offset_"))}
-    assert printed == pytest.approx({"dump_offset_c00_v035_mv": 7.1,
-                                     "dump_offset_c00_v085_mv": -15.2,
-                                     "dump_offset_c31_v035_mv": 4.3,
-                                     "dump_offset_c31_v085_mv": -9.8}, abs=1e-3)
+        "margin_min_mv": -10.6,
+        "dump_offset_c00_v035_mv": 7.1, "dump_offset_c00_v085_mv": -15.2,
+        "dump_offset_c31_v035_mv": 4.3, "dump_offset_c31_v085_mv": -9.8}, abs=1e-3)
 
 
 def test_report_margins_fails_on_a_dump_offset_not_written(tmp_path, monkeypatch):
