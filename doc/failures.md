@@ -604,6 +604,6 @@ schematic runs of the block's own bench at the corner named.
 
 | Row | Best figure | Attempts |
 |---|---|---|
-| `static_phase` | 3 sigma band -54.3 to +38.5 ps from 30 samples at typ, each point's sigma 9.4 to 12.6 ps (`signoff sim` of the pump bench with 30 samples on 15e695c) | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. |
-| `settled_vs_pump` | -9.0 ps at slow, -6.8 ps at typ, -5.4 ps at fast (CI run on f95ee63) | With the four-fold detector (07404f4) it read -5.7, -5.5 and -4.3 ps. The bench's zero moves by less than 1.3 ps between 8 and 16 held edges, so the bench is settled. A 20 ps fb edge in place of 50 ps moves the bench's zero by +7 ps at typ, away from the loop's. The loop's settling run drives fb from a behavioural divider, and the cause is not isolated. |
+| `static_phase` | 3 sigma band -54.3 to +38.5 ps from 30 samples at typ, each point's sigma 9.4 to 12.6 ps (CI run on b582564, and `signoff sim` of the pump bench with 30 samples on 15e695c) | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. |
+| `settled_vs_pump` | -9.3 ps at slow, -7.4 ps at typ, -6.0 ps at fast (CI run on b582564, the gated pump; -9.0, -6.8 and -5.4 ps on f95ee63) | With the four-fold detector (07404f4) it read -5.7, -5.5 and -4.3 ps. The bench's zero moves by less than 1.3 ps between 8 and 16 held edges, so the bench is settled. A 20 ps fb edge in place of 50 ps moves the bench's zero by +7 ps at typ, away from the loop's. The loop's settling run drives fb from a behavioural divider, and the cause is not isolated. |
 

@@ -206,6 +206,16 @@ bench, which takes the controller through the stock OpenROAD flow on two cores i
 beside the analog benches, so it does not lengthen the run. The flow bench printed no CPU figure in
 that run; it prints one from the next commit on.
 
+### Run with the gated pump drivers
+
+The clean-clone run on b582564 took 45 min 14 s with the machine to itself: tests 19 s, `pll`
+2676 s (specification stage 2495 s, faults stage 180 s) and `tank_tuning` 1373 s beside it, for
+19,991 CPU-s of benches in all. The pump's gated driver stages and their dummies raised its
+transistor count from 133 to 321, so every deck that holds the pump costs more. The pump bench
+took 592 to 638 CPU-s a corner (240 before) and 174 to 215 CPU-s a mismatch sample (74 to 81),
+the loop bench 1612 to 1898 CPU-s a corner (925 to 1130), and the pump fault's rerun 601 CPU-s
+(240). The 30 samples now take about 95 CPU-minutes of the run's 333.
+
 ### Figures before and after
 
 The table below holds every row of both configurations. The jitter row has no value in either run,
