@@ -297,7 +297,10 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   The incremental gain at typ is now 0.78 to 0.89 of the units (-4.8 % about the trim's share over
   0.45 to 0.75 V and -9.0 % over the window), against 0.66 to 0.88 before. At slow it is -11.3 %
   and -20.0 % (0.69 of the units at code 31 and 0.85 V, where the sources are in triode), and at
-  fast +7.8 %.
+  fast +7.8 %. The pump alone draws 1.49, 1.73 and 1.96 mW at codes 0, 16 and 31 at typ (0.60 V,
+  aligned edges, a scratch copy of the bench's deck with the pump on a supply of its own), against
+  1.44 to 1.91 mW with the shared drivers and the plan's 0.7 mW. The two switch-gate rails take
+  0.9 mW of it whatever the code.
 - **Dump switches left ungated.** An idle group's pu and pd meet only the dump node when its vctrl
   switches alone are held, so a variant gated only those and drove the dump switches from one
   inverter pair as before. It took about 60 % of the gated pump's CPU, but its zeros followed the
