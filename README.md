@@ -104,8 +104,10 @@ because the bench still gave every figure. `make lock` fails, and draws no plot,
 value because the bench stopped or printed no figure, or when `signoff sim` itself stops. It also
 fails when the plot can't be drawn. A row that `signoff/pending` gives as not built yet, such as
 `power_quadrature`, has no bench to give its value, so it is printed with that mark and fails nothing.
-From a fresh clone with `CORES=3`, beside other simulations on the same machine, it took 14 min 56 s
-on commit f3ad03e. It ended with exit 0 and the plot drawn, and printed `settled_vs_pump` as missed.
+From a fresh clone on 8 cores with nothing else running, it took 23 min 1 s on commit a726f60. It
+ended with exit 0 and the plot drawn, printed `settled_vs_pump` as missed and `power_quadrature` as
+not built. The gated pump drivers of that commit made the loop's transistor runs longer, and the
+same target took 14 min 56 s with `CORES=3` on commit f3ad03e.
 About 40 s of that went to installing the Python packages and to drawing and extracting
 `tank_tuning`. Most of the rest is the settling run and then the two transistor runs, each one
 ngspice run on one thread.
