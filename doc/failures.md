@@ -600,6 +600,13 @@ The oscillator figures in this section come from scratch runs of the osc bench's
   model. The file is now replaced in one step and left alone when unchanged. The two failed samples
   were run again by hand with the same seed, header and netlist.
 
+- **Tank bench timed out beside the gated pump.** The clean-clone run on 1302eae stopped
+  `tank_tuning` with "the command of bench tank had not finished after 30 minutes", though the bench
+  takes 42 to 69 CPU-s. It waits in `benches/spice.py` for a core behind the PLL's benches, and with
+  the gated pump those take about 110 CPU-minutes more (the run on b582564 finished its tank
+  specification stage in 1366 s, close to the limit). The tank bench's time-out is now 90 minutes,
+  as every PLL bench's is, for the same reason.
+
 ## Rows still missed
 
 Each row below is listed as missed in the pending list with its best figure. The attempts are
