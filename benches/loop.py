@@ -26,7 +26,6 @@ LAST_CYCLES = 50
 # settling run, behavioural oscillator and divider
 PHASE_STEP = 200e-12
 SETTLE = 1.0e-6
-FB_EDGE_SHARPNESS = 25
 
 # transistor run, started in lock
 TRANSISTOR_CYCLES = 10
@@ -184,9 +183,10 @@ def settle_deck(corner, code, curve, cvctrl, vctrl, phase, stop, release):
         f"Cvco vctrl 0 {cvctrl:.5e}",
         "Ctheta theta 0 1",
         f"Btheta 0 theta i = 2*pi*({frequency} - {N * F_REF:.6e})",
-        "* behavioural divider by N with rail-to-rail edges of about 30 ps",
-        f"Bfb fb 0 v = {vdd / 2}*(1 + tanh({FB_EDGE_SHARPNESS}*sin(2*pi*{F_REF:.6e}*time "
-        f"+ v(theta)/{N} + {phase:.9f})))",
+        "* behavioural divider by N with the pump bench's fb edge, a ramp of 50 ps from rail to rail,",
+        "* since the detector's zero follows the shape of the fb edge as well as its middle",
+        f"Bfb fb 0 v = {vdd}*min(1, max(0, 0.5 + sin(2*pi*{F_REF:.6e}*time "
+        f"+ v(theta)/{N} + {phase:.9f})/{2 * np.pi * F_REF * EDGE:.6e}))",
         "",
         f".ic v(vctrl)={vctrl:.5f} v(theta)=0",
         ".options method=trap reltol=1e-4",

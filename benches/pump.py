@@ -26,13 +26,14 @@ PHASE_VCTRL = (0.35, 0.60, 0.85)
 MARGIN_CODES = (0, 31)
 
 # Device groups of the static phase allocation, by cell and instance name
+# The detector's input stages count with its flip-flops, whose edges they make.
 MISMATCH_GROUPS = {
-    "detector_flops": ("pfd", r"X(F|A|D|H)\w*"),
-    "detector_outputs": ("pfd", r"XO\w*"),
-    "drivers_rails": ("charge_pump", r"X(DA|DB|UA|UB|GNP|GND|GNR|GNC|GLN|GLD|GLR|GLC)\w*"),
-    "sources": ("charge_pump", r"X(MP|GP)\w*"),
-    "sinks_switches": ("charge_pump", r"X(MN|GN[0-4]|UO|UD|DO|DD)\w*"),
-    "replica": ("charge_pump", r"X(R|AR|BN|BP|CZ|CLP)\w*"),
+    "detector_flops": (("pfd", r"X(F|A|D|H)\w*"), ("pfd_input", r"XI\w*")),
+    "detector_outputs": (("pfd", r"XO\w*"),),
+    "drivers_rails": (("charge_pump", r"X(DA|DB|UA|UB|GNP|GND|GNR|GNC|GLN|GLD|GLR|GLC)\w*"),),
+    "sources": (("charge_pump", r"X(MP|GP)\w*"),),
+    "sinks_switches": (("charge_pump", r"X(MN|GN[0-4]|UO|UD|DO|DD)\w*"),),
+    "replica": (("charge_pump", r"X(R|AR|BN|BP|CZ|CLP)\w*"),),
 }
 KIT_DEVICE = re.compile(r"\b(sg13_\w+|rppd|rsil|rhigh|cap_cmim)\b")
 MARGIN_VCTRL = (0.35, 0.85)
@@ -240,6 +241,12 @@ Xcp up upb dn dnb code4 code3 code2 code1 code0 force_low force_mid force_high
 + v035 v060 v085 iref pump vdd 0 charge_pump
 Vmeas pump vctrl 0
 Xlf vctrl 0 loop_filter
+* The PLL's route estimates between the detector and the pump, and on vctrl
+Cwup up 0 2f
+Cwupb upb 0 2f
+Cwdn dn 0 2f
+Cwdnb dnb 0 2f
+Cwvctrl vctrl 0 10f
 {initial}
 
 .options {options}
@@ -625,8 +632,8 @@ def in_group(group, cell, instance):
     """Whether the instance of cell belongs to group, where rest takes every other device."""
     if group == "rest":
         return not any(in_group(name, cell, instance) for name in MISMATCH_GROUPS)
-    group_cell, pattern = MISMATCH_GROUPS[group]
-    return cell == group_cell and re.fullmatch(pattern, instance) is not None
+    return any(cell == group_cell and re.fullmatch(pattern, instance) is not None
+               for group_cell, pattern in MISMATCH_GROUPS[group])
 
 
 def main():

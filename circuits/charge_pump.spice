@@ -116,241 +116,241 @@ XUB1N upb_1 upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * after the PMOS ones at slow. A unit's slice on vgl is 0.25 um and 1 um.
 
 * dn switch drivers
-XDAS8 dn_s8 vss vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDAP8 dn_g8 dn_1 dn_s8 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=8 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDAN8 dn_g8 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAH8 dn_g8 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAS0 dn_s0 codeb0 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDAP0 dn_g0 dn_1 dn_s0 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDAN0 dn_g0 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAH0 dn_g0 codeb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAS0D dn_s0d code0 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDAP0D dn_x0 dn_1 dn_s0d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDAN0D dn_x0 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAH0D dn_x0 code0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAS1 dn_s1 codeb1 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDAP1 dn_g1 dn_1 dn_s1 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=2 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDAN1 dn_g1 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAH1 dn_g1 codeb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAS1D dn_s1d code1 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDAP1D dn_x1 dn_1 dn_s1d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=2 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDAN1D dn_x1 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAH1D dn_x1 code1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAS2 dn_s2 codeb2 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDAP2 dn_g2 dn_1 dn_s2 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=4 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDAN2 dn_g2 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAH2 dn_g2 codeb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAS2D dn_s2d code2 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDAP2D dn_x2 dn_1 dn_s2d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=4 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDAN2D dn_x2 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAH2D dn_x2 code2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAS3 dn_s3 codeb3 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDAP3 dn_g3 dn_1 dn_s3 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=8 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDAN3 dn_g3 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAH3 dn_g3 codeb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAS3D dn_s3d code3 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDAP3D dn_x3 dn_1 dn_s3d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=8 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDAN3D dn_x3 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAH3D dn_x3 code3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAS4 dn_s4 codeb4 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDAP4 dn_g4 dn_1 dn_s4 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=16 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDAN4 dn_g4 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAH4 dn_g4 codeb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAS4D dn_s4d code4 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDAP4D dn_x4 dn_1 dn_s4d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=16 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDAN4D dn_x4 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDAH4D dn_x4 code4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAS8 dn_s8 vss vgn vgn sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u
+XDAP8 dn_g8 dn_1 dn_s8 vgn sg13_lv_pmos w=3.2u l=0.13u ng=8 as=1.088p ad=1.088p ps=11.84u pd=11.84u
+XDAN8 dn_g8 dn_1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XDAH8 dn_g8 vss vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XDAS0 dn_s0 codeb0 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDAP0 dn_g0 dn_1 dn_s0 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDAN0 dn_g0 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAH0 dn_g0 codeb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAS0D dn_s0d code0 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDAP0D dn_x0 dn_1 dn_s0d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDAN0D dn_x0 dn_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAH0D dn_x0 code0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDAS1 dn_s1 codeb1 vgn vgn sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XDAP1 dn_g1 dn_1 dn_s1 vgn sg13_lv_pmos w=0.8u l=0.13u ng=2 as=0.272p ad=0.272p ps=2.96u pd=2.96u
+XDAN1 dn_g1 dn_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XDAH1 dn_g1 codeb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XDAS1D dn_s1d code1 vgn vgn sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XDAP1D dn_x1 dn_1 dn_s1d vgn sg13_lv_pmos w=0.8u l=0.13u ng=2 as=0.272p ad=0.272p ps=2.96u pd=2.96u
+XDAN1D dn_x1 dn_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XDAH1D dn_x1 code1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XDAS2 dn_s2 codeb2 vgn vgn sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+XDAP2 dn_g2 dn_1 dn_s2 vgn sg13_lv_pmos w=1.6u l=0.13u ng=4 as=0.544p ad=0.544p ps=5.92u pd=5.92u
+XDAN2 dn_g2 dn_1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XDAH2 dn_g2 codeb2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XDAS2D dn_s2d code2 vgn vgn sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+XDAP2D dn_x2 dn_1 dn_s2d vgn sg13_lv_pmos w=1.6u l=0.13u ng=4 as=0.544p ad=0.544p ps=5.92u pd=5.92u
+XDAN2D dn_x2 dn_1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XDAH2D dn_x2 code2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XDAS3 dn_s3 codeb3 vgn vgn sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u
+XDAP3 dn_g3 dn_1 dn_s3 vgn sg13_lv_pmos w=3.2u l=0.13u ng=8 as=1.088p ad=1.088p ps=11.84u pd=11.84u
+XDAN3 dn_g3 dn_1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XDAH3 dn_g3 codeb3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XDAS3D dn_s3d code3 vgn vgn sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u
+XDAP3D dn_x3 dn_1 dn_s3d vgn sg13_lv_pmos w=3.2u l=0.13u ng=8 as=1.088p ad=1.088p ps=11.84u pd=11.84u
+XDAN3D dn_x3 dn_1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XDAH3D dn_x3 code3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XDAS4 dn_s4 codeb4 vgn vgn sg13_lv_pmos w=32u l=0.13u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u
+XDAP4 dn_g4 dn_1 dn_s4 vgn sg13_lv_pmos w=6.4u l=0.13u ng=16 as=2.176p ad=2.176p ps=23.68u pd=23.68u
+XDAN4 dn_g4 dn_1 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XDAH4 dn_g4 codeb4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XDAS4D dn_s4d code4 vgn vgn sg13_lv_pmos w=32u l=0.13u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u
+XDAP4D dn_x4 dn_1 dn_s4d vgn sg13_lv_pmos w=6.4u l=0.13u ng=16 as=2.176p ad=2.176p ps=23.68u pd=23.68u
+XDAN4D dn_x4 dn_1 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XDAH4D dn_x4 code4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
 
 * dnb switch drivers
-XDBS8 dnb_s8 vss vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDBP8 dnb_g8 dnb_1 dnb_s8 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=8 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDBN8 dnb_g8 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBH8 dnb_g8 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBS0 dnb_s0 codeb0 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDBP0 dnb_g0 dnb_1 dnb_s0 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDBN0 dnb_g0 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBH0 dnb_g0 codeb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBS0D dnb_s0d code0 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDBP0D dnb_x0 dnb_1 dnb_s0d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDBN0D dnb_x0 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBH0D dnb_x0 code0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBS1 dnb_s1 codeb1 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDBP1 dnb_g1 dnb_1 dnb_s1 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=2 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDBN1 dnb_g1 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBH1 dnb_g1 codeb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBS1D dnb_s1d code1 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDBP1D dnb_x1 dnb_1 dnb_s1d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=2 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDBN1D dnb_x1 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBH1D dnb_x1 code1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBS2 dnb_s2 codeb2 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDBP2 dnb_g2 dnb_1 dnb_s2 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=4 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDBN2 dnb_g2 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBH2 dnb_g2 codeb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBS2D dnb_s2d code2 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDBP2D dnb_x2 dnb_1 dnb_s2d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=4 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDBN2D dnb_x2 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBH2D dnb_x2 code2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBS3 dnb_s3 codeb3 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDBP3 dnb_g3 dnb_1 dnb_s3 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=8 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDBN3 dnb_g3 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBH3 dnb_g3 codeb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBS3D dnb_s3d code3 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDBP3D dnb_x3 dnb_1 dnb_s3d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=8 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDBN3D dnb_x3 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBH3D dnb_x3 code3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBS4 dnb_s4 codeb4 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDBP4 dnb_g4 dnb_1 dnb_s4 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=16 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDBN4 dnb_g4 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBH4 dnb_g4 codeb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBS4D dnb_s4d code4 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDBP4D dnb_x4 dnb_1 dnb_s4d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 m=16 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDBN4D dnb_x4 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDBH4D dnb_x4 code4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBS8 dnb_s8 vss vgn vgn sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u
+XDBP8 dnb_g8 dnb_1 dnb_s8 vgn sg13_lv_pmos w=3.2u l=0.13u ng=8 as=1.088p ad=1.088p ps=11.84u pd=11.84u
+XDBN8 dnb_g8 dnb_1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XDBH8 dnb_g8 vss vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XDBS0 dnb_s0 codeb0 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDBP0 dnb_g0 dnb_1 dnb_s0 vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDBN0 dnb_g0 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBH0 dnb_g0 codeb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBS0D dnb_s0d code0 vgn vgn sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDBP0D dnb_x0 dnb_1 dnb_s0d vgn sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDBN0D dnb_x0 dnb_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBH0D dnb_x0 code0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDBS1 dnb_s1 codeb1 vgn vgn sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XDBP1 dnb_g1 dnb_1 dnb_s1 vgn sg13_lv_pmos w=0.8u l=0.13u ng=2 as=0.272p ad=0.272p ps=2.96u pd=2.96u
+XDBN1 dnb_g1 dnb_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XDBH1 dnb_g1 codeb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XDBS1D dnb_s1d code1 vgn vgn sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XDBP1D dnb_x1 dnb_1 dnb_s1d vgn sg13_lv_pmos w=0.8u l=0.13u ng=2 as=0.272p ad=0.272p ps=2.96u pd=2.96u
+XDBN1D dnb_x1 dnb_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XDBH1D dnb_x1 code1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XDBS2 dnb_s2 codeb2 vgn vgn sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+XDBP2 dnb_g2 dnb_1 dnb_s2 vgn sg13_lv_pmos w=1.6u l=0.13u ng=4 as=0.544p ad=0.544p ps=5.92u pd=5.92u
+XDBN2 dnb_g2 dnb_1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XDBH2 dnb_g2 codeb2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XDBS2D dnb_s2d code2 vgn vgn sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+XDBP2D dnb_x2 dnb_1 dnb_s2d vgn sg13_lv_pmos w=1.6u l=0.13u ng=4 as=0.544p ad=0.544p ps=5.92u pd=5.92u
+XDBN2D dnb_x2 dnb_1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XDBH2D dnb_x2 code2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XDBS3 dnb_s3 codeb3 vgn vgn sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u
+XDBP3 dnb_g3 dnb_1 dnb_s3 vgn sg13_lv_pmos w=3.2u l=0.13u ng=8 as=1.088p ad=1.088p ps=11.84u pd=11.84u
+XDBN3 dnb_g3 dnb_1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XDBH3 dnb_g3 codeb3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XDBS3D dnb_s3d code3 vgn vgn sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u
+XDBP3D dnb_x3 dnb_1 dnb_s3d vgn sg13_lv_pmos w=3.2u l=0.13u ng=8 as=1.088p ad=1.088p ps=11.84u pd=11.84u
+XDBN3D dnb_x3 dnb_1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XDBH3D dnb_x3 code3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XDBS4 dnb_s4 codeb4 vgn vgn sg13_lv_pmos w=32u l=0.13u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u
+XDBP4 dnb_g4 dnb_1 dnb_s4 vgn sg13_lv_pmos w=6.4u l=0.13u ng=16 as=2.176p ad=2.176p ps=23.68u pd=23.68u
+XDBN4 dnb_g4 dnb_1 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XDBH4 dnb_g4 codeb4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XDBS4D dnb_s4d code4 vgn vgn sg13_lv_pmos w=32u l=0.13u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u
+XDBP4D dnb_x4 dnb_1 dnb_s4d vgn sg13_lv_pmos w=6.4u l=0.13u ng=16 as=2.176p ad=2.176p ps=23.68u pd=23.68u
+XDBN4D dnb_x4 dnb_1 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XDBH4D dnb_x4 code4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
 
 * up switch drivers
-XUAP8 up_g8 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAH8 up_g8 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAN8 up_g8 up_1 up_s8 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUAS8 up_s8 vdd vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUAP0 up_g0 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAH0 up_g0 code0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAN0 up_g0 up_1 up_s0 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUAS0 up_s0 code0 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUAP0D up_x0 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAH0D up_x0 codeb0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAN0D up_x0 up_1 up_s0d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUAS0D up_s0d codeb0 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUAP1 up_g1 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAH1 up_g1 code1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAN1 up_g1 up_1 up_s1 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=2 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUAS1 up_s1 code1 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUAP1D up_x1 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAH1D up_x1 codeb1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAN1D up_x1 up_1 up_s1d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=2 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUAS1D up_s1d codeb1 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUAP2 up_g2 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAH2 up_g2 code2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAN2 up_g2 up_1 up_s2 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=4 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUAS2 up_s2 code2 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUAP2D up_x2 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAH2D up_x2 codeb2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAN2D up_x2 up_1 up_s2d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=4 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUAS2D up_s2d codeb2 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUAP3 up_g3 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAH3 up_g3 code3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAN3 up_g3 up_1 up_s3 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUAS3 up_s3 code3 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUAP3D up_x3 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAH3D up_x3 codeb3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAN3D up_x3 up_1 up_s3d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUAS3D up_s3d codeb3 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUAP4 up_g4 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAH4 up_g4 code4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAN4 up_g4 up_1 up_s4 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUAS4 up_s4 code4 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUAP4D up_x4 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAH4D up_x4 codeb4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUAN4D up_x4 up_1 up_s4d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUAS4D up_s4d codeb4 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAP8 up_g8 up_1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XUAH8 up_g8 vdd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XUAN8 up_g8 up_1 up_s8 vss sg13_lv_nmos w=2u l=0.13u ng=8 as=0.68p ad=0.68p ps=9.44u pd=9.44u
+XUAS8 up_s8 vdd vgl vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XUAP0 up_g0 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAH0 up_g0 code0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAN0 up_g0 up_1 up_s0 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUAS0 up_s0 code0 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAP0D up_x0 up_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAH0D up_x0 codeb0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUAN0D up_x0 up_1 up_s0d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUAS0D up_s0d codeb0 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAP1 up_g1 up_1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XUAH1 up_g1 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XUAN1 up_g1 up_1 up_s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.36u pd=2.36u
+XUAS1 up_s1 code1 vgl vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XUAP1D up_x1 up_1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XUAH1D up_x1 codeb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XUAN1D up_x1 up_1 up_s1d vss sg13_lv_nmos w=0.5u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.36u pd=2.36u
+XUAS1D up_s1d codeb1 vgl vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XUAP2 up_g2 up_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XUAH2 up_g2 code2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XUAN2 up_g2 up_1 up_s2 vss sg13_lv_nmos w=1u l=0.13u ng=4 as=0.34p ad=0.34p ps=4.72u pd=4.72u
+XUAS2 up_s2 code2 vgl vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XUAP2D up_x2 up_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XUAH2D up_x2 codeb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XUAN2D up_x2 up_1 up_s2d vss sg13_lv_nmos w=1u l=0.13u ng=4 as=0.34p ad=0.34p ps=4.72u pd=4.72u
+XUAS2D up_s2d codeb2 vgl vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XUAP3 up_g3 up_1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XUAH3 up_g3 code3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XUAN3 up_g3 up_1 up_s3 vss sg13_lv_nmos w=2u l=0.13u ng=8 as=0.68p ad=0.68p ps=9.44u pd=9.44u
+XUAS3 up_s3 code3 vgl vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XUAP3D up_x3 up_1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XUAH3D up_x3 codeb3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XUAN3D up_x3 up_1 up_s3d vss sg13_lv_nmos w=2u l=0.13u ng=8 as=0.68p ad=0.68p ps=9.44u pd=9.44u
+XUAS3D up_s3d codeb3 vgl vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XUAP4 up_g4 up_1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XUAH4 up_g4 code4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XUAN4 up_g4 up_1 up_s4 vss sg13_lv_nmos w=4u l=0.13u ng=16 as=1.36p ad=1.36p ps=18.88u pd=18.88u
+XUAS4 up_s4 code4 vgl vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+XUAP4D up_x4 up_1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XUAH4D up_x4 codeb4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XUAN4D up_x4 up_1 up_s4d vss sg13_lv_nmos w=4u l=0.13u ng=16 as=1.36p ad=1.36p ps=18.88u pd=18.88u
+XUAS4D up_s4d codeb4 vgl vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
 
 * upb switch drivers
-XUBP8 upb_g8 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBH8 upb_g8 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBN8 upb_g8 upb_1 upb_s8 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUBS8 upb_s8 vdd vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBP0 upb_g0 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBH0 upb_g0 code0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBN0 upb_g0 upb_1 upb_s0 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUBS0 upb_s0 code0 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBP0D upb_x0 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBH0D upb_x0 codeb0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBN0D upb_x0 upb_1 upb_s0d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUBS0D upb_s0d codeb0 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBP1 upb_g1 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBH1 upb_g1 code1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBN1 upb_g1 upb_1 upb_s1 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=2 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUBS1 upb_s1 code1 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBP1D upb_x1 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBH1D upb_x1 codeb1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBN1D upb_x1 upb_1 upb_s1d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=2 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUBS1D upb_s1d codeb1 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBP2 upb_g2 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBH2 upb_g2 code2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBN2 upb_g2 upb_1 upb_s2 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=4 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUBS2 upb_s2 code2 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBP2D upb_x2 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBH2D upb_x2 codeb2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBN2D upb_x2 upb_1 upb_s2d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=4 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUBS2D upb_s2d codeb2 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBP3 upb_g3 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBH3 upb_g3 code3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBN3 upb_g3 upb_1 upb_s3 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUBS3 upb_s3 code3 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBP3D upb_x3 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBH3D upb_x3 codeb3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBN3D upb_x3 upb_1 upb_s3d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUBS3D upb_s3d codeb3 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBP4 upb_g4 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBH4 upb_g4 code4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBN4 upb_g4 upb_1 upb_s4 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUBS4 upb_s4 code4 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBP4D upb_x4 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBH4D upb_x4 codeb4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUBN4D upb_x4 upb_1 upb_s4d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XUBS4D upb_s4d codeb4 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBP8 upb_g8 upb_1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XUBH8 upb_g8 vdd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XUBN8 upb_g8 upb_1 upb_s8 vss sg13_lv_nmos w=2u l=0.13u ng=8 as=0.68p ad=0.68p ps=9.44u pd=9.44u
+XUBS8 upb_s8 vdd vgl vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XUBP0 upb_g0 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBH0 upb_g0 code0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBN0 upb_g0 upb_1 upb_s0 vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUBS0 upb_s0 code0 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBP0D upb_x0 upb_1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBH0D upb_x0 codeb0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUBN0D upb_x0 upb_1 upb_s0d vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XUBS0D upb_s0d codeb0 vgl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBP1 upb_g1 upb_1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XUBH1 upb_g1 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XUBN1 upb_g1 upb_1 upb_s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.36u pd=2.36u
+XUBS1 upb_s1 code1 vgl vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XUBP1D upb_x1 upb_1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XUBH1D upb_x1 codeb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XUBN1D upb_x1 upb_1 upb_s1d vss sg13_lv_nmos w=0.5u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.36u pd=2.36u
+XUBS1D upb_s1d codeb1 vgl vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XUBP2 upb_g2 upb_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XUBH2 upb_g2 code2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XUBN2 upb_g2 upb_1 upb_s2 vss sg13_lv_nmos w=1u l=0.13u ng=4 as=0.34p ad=0.34p ps=4.72u pd=4.72u
+XUBS2 upb_s2 code2 vgl vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XUBP2D upb_x2 upb_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XUBH2D upb_x2 codeb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XUBN2D upb_x2 upb_1 upb_s2d vss sg13_lv_nmos w=1u l=0.13u ng=4 as=0.34p ad=0.34p ps=4.72u pd=4.72u
+XUBS2D upb_s2d codeb2 vgl vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XUBP3 upb_g3 upb_1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XUBH3 upb_g3 code3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XUBN3 upb_g3 upb_1 upb_s3 vss sg13_lv_nmos w=2u l=0.13u ng=8 as=0.68p ad=0.68p ps=9.44u pd=9.44u
+XUBS3 upb_s3 code3 vgl vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XUBP3D upb_x3 upb_1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XUBH3D upb_x3 codeb3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XUBN3D upb_x3 upb_1 upb_s3d vss sg13_lv_nmos w=2u l=0.13u ng=8 as=0.68p ad=0.68p ps=9.44u pd=9.44u
+XUBS3D upb_s3d codeb3 vgl vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XUBP4 upb_g4 upb_1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XUBH4 upb_g4 code4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XUBN4 upb_g4 upb_1 upb_s4 vss sg13_lv_nmos w=4u l=0.13u ng=16 as=1.36p ad=1.36p ps=18.88u pd=18.88u
+XUBS4 upb_s4 code4 vgl vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+XUBP4D upb_x4 upb_1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XUBH4D upb_x4 codeb4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XUBN4D upb_x4 upb_1 upb_s4d vss sg13_lv_nmos w=4u l=0.13u ng=16 as=1.36p ad=1.36p ps=18.88u pd=18.88u
+XUBS4D upb_s4d codeb4 vgl vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
 
 * Up steering, 1 um a unit
-XUO8 vctrl upb_g8 pu8 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUO0 vctrl upb_g0 pu0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUO1 vctrl upb_g1 pu1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUO2 vctrl upb_g2 pu2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUO3 vctrl upb_g3 pu3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUO4 vctrl upb_g4 pu4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUD8 dump up_g8 pu8 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUD0 dump up_g0 pu0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUD1 dump up_g1 pu1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUD2 dump up_g2 pu2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUD3 dump up_g3 pu3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUD4 dump up_g4 pu4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUO8 vctrl upb_g8 pu8 vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XUO0 vctrl upb_g0 pu0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUO1 vctrl upb_g1 pu1 vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XUO2 vctrl upb_g2 pu2 vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XUO3 vctrl upb_g3 pu3 vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XUO4 vctrl upb_g4 pu4 vdd sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+XUD8 dump up_g8 pu8 vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XUD0 dump up_g0 pu0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUD1 dump up_g1 pu1 vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XUD2 dump up_g2 pu2 vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XUD3 dump up_g3 pu3 vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XUD4 dump up_g4 pu4 vdd sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
 
 * Down steering, 1 um a unit
-XDO8 vctrl dn_g8 pd8 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDO0 vctrl dn_g0 pd0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDO1 vctrl dn_g1 pd1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDO2 vctrl dn_g2 pd2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDO3 vctrl dn_g3 pd3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDO4 vctrl dn_g4 pd4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDD8 dump dnb_g8 pd8 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDD0 dump dnb_g0 pd0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDD1 dump dnb_g1 pd1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDD2 dump dnb_g2 pd2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDD3 dump dnb_g3 pd3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDD4 dump dnb_g4 pd4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDO8 vctrl dn_g8 pd8 vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XDO0 vctrl dn_g0 pd0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDO1 vctrl dn_g1 pd1 vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XDO2 vctrl dn_g2 pd2 vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XDO3 vctrl dn_g3 pd3 vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XDO4 vctrl dn_g4 pd4 vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+XDD8 dump dnb_g8 pd8 vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XDD0 dump dnb_g0 pd0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDD1 dump dnb_g1 pd1 vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XDD2 dump dnb_g2 pd2 vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XDD3 dump dnb_g3 pd3 vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XDD4 dump dnb_g4 pd4 vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
 
 * Dummy switch gates
 * One switch copy a unit for each idle driver, with source and drain on a node at the pd or pu
 * level, so that its channel charge matches a real switch's. A group's two dummies on a node
 * toggle in opposite directions and return most of that charge to each other.
-XDAL0 dummy_n dn_x0 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDAL1 dummy_n dn_x1 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDAL2 dummy_n dn_x2 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDAL3 dummy_n dn_x3 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDAL4 dummy_n dn_x4 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDBL0 dummy_n dnb_x0 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDBL1 dummy_n dnb_x1 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDBL2 dummy_n dnb_x2 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDBL3 dummy_n dnb_x3 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDBL4 dummy_n dnb_x4 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUAL0 dummy_p up_x0 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUAL1 dummy_p up_x1 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUAL2 dummy_p up_x2 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUAL3 dummy_p up_x3 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUAL4 dummy_p up_x4 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBL0 dummy_p upb_x0 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBL1 dummy_p upb_x1 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBL2 dummy_p upb_x2 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBL3 dummy_p upb_x3 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUBL4 dummy_p upb_x4 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDAL0 dummy_n dn_x0 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDAL1 dummy_n dn_x1 dummy_n vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XDAL2 dummy_n dn_x2 dummy_n vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XDAL3 dummy_n dn_x3 dummy_n vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XDAL4 dummy_n dn_x4 dummy_n vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+XDBL0 dummy_n dnb_x0 dummy_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDBL1 dummy_n dnb_x1 dummy_n vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XDBL2 dummy_n dnb_x2 dummy_n vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XDBL3 dummy_n dnb_x3 dummy_n vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XDBL4 dummy_n dnb_x4 dummy_n vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+XUAL0 dummy_p up_x0 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUAL1 dummy_p up_x1 dummy_p vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XUAL2 dummy_p up_x2 dummy_p vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XUAL3 dummy_p up_x3 dummy_p vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XUAL4 dummy_p up_x4 dummy_p vdd sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+XUBL0 dummy_p upb_x0 dummy_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUBL1 dummy_p upb_x1 dummy_p vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XUBL2 dummy_p upb_x2 dummy_p vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XUBL3 dummy_p upb_x3 dummy_p vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XUBL4 dummy_p upb_x4 dummy_p vdd sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
 
 * Dummy channel nodes
 * No DC flows here, so 26 kohm to each rail diode's source holds them at the pd and pu level.

@@ -777,8 +777,12 @@ def test_report_margins_fails_on_a_point_not_written(tmp_path, monkeypatch, skip
 
 CELLS = """\
 * Cells of the pump bench, a few devices each
+.subckt pfd_input in out vdd vss
+XI1N mid in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends pfd_input
 .subckt pfd ref fb hold up upb dn dnb vdd vss
-XFr1 ref_pull ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XIref ref ref_in vdd vss pfd_input
+XFr1 ref_pull ref_in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XOr1N up_a ref_qb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 .ends pfd
 .subckt charge_pump up upb dn dnb code4 code3 code2 code1 code0 force_low force_mid force_high
@@ -796,7 +800,7 @@ XR1 vctrl zero vss rppd w=1u l=42.5u b=0
 Xbias en iref vdd vss bias
 .ends loop_filter
 """
-DEVICES = {"XFr1", "XOr1N", "XMP8", "XMN8", "XGNR", "XCZ", "XAD1", "XR1"}
+DEVICES = {"XI1N", "XFr1", "XOr1N", "XMP8", "XMN8", "XGNR", "XCZ", "XAD1", "XR1"}
 
 
 def group_setup(folder, cells=CELLS):
@@ -807,7 +811,7 @@ def group_setup(folder, cells=CELLS):
 
 
 @pytest.mark.parametrize("group, kept", [
-    ("detector_flops", {"XFr1"}), ("detector_outputs", {"XOr1N"}),
+    ("detector_flops", {"XI1N", "XFr1"}), ("detector_outputs", {"XOr1N"}),
     ("drivers_rails", {"XGNR"}), ("sources", {"XMP8"}), ("sinks_switches", {"XMN8"}),
     ("replica", {"XCZ"}), ("rest", {"XAD1", "XR1"}),
 ])

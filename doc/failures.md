@@ -344,6 +344,28 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   stretch, against 1.242 ps before (`signoff sim signoff/pll.toml model --corner slow` on
   15e695c). The detector's own gate area is the lever, with the matched detector.
 
+- **Matched detector, fb edge and driver fingers.** Scratch runs of the pump bench's held zero
+  at the N = 25 lock point (schematic) found what moved the loop's settled phase away from the
+  bench's zero: the settling run's behavioural fb edge (a tanh of the same middle slope) moved the
+  zero by -4.5, -5.0 and -3.6 ps at typ, slow and fast, and the PLL's 2 fF route loads on the
+  detector outputs, missing from the bench, by -1.0 to -2.4 ps. The real divider's fb edge, 123 and
+  168 ps from 10 to 90 % at typ and slow, moved it by -43 ps at slow with the old detector and
+  -55 ps with input stages, since an inverter's delay follows its input's slope. The divider now
+  ends in a two-inverter driver (fb rises in 24 ps at slow in the divider bench), the settling
+  run's fb is a 50 ps ramp like the bench's, and the bench carries the route loads. The detector
+  has one input stage on ref and one on fb, and its flip-flops, reset path and first output
+  inverters four times the gate area. With its last stages and the pump's first stages also four
+  times wider, the zeros moved 20 ps across the vctrl window at slow, so both keep their sizes.
+  The kit's mismatch draws width and length offsets once an instance whatever its multiplier, so
+  the gated drivers' m = 8 slices of 0.15 um carried 2.7 % of width spread; they are now single
+  multi-finger devices. Results (signoff sim on the working tree, schematic): zeros -2.7 to -6.8
+  ps at typ, -8.7 to -14.2 at slow, -1.1 to -4.9 at fast; 30 samples at typ give a sigma of 7.6
+  to 9.7 ps by point and a band of -39.6 to +28.6 ps (met, 0.4 ps inside); settled_vs_pump -0.75,
+  -0.99 and -0.22 ps at typ, slow and fast; at slow the loop locks within 10.4 ps with 12.2 %
+  agreement, and the jitter is 1.319 ps (pfd 955 fs, pump bias 571 fs, divider 669 fs, against
+  1092, 658 and 653 before). Not run on this circuit: make pump-groups, make pump-slow-samples,
+  the crossings, and a clean-clone CI run.
+
 ## Bias
 
 - **Reference current rang in transient.** iref alternated by ±1 % from one time step to the next
