@@ -22,8 +22,10 @@ VCO_SKIP = 1.5e-9
 # tank swing a side, the low end of its range, around vdd/2
 AMPLITUDE = 0.4
 SOURCE_R = 50
-LOAD_OUT = 5e-15
-LOAD_TAP = 5e-15
+# The PLL's loads: fb runs 150 um to the detector (12 fF of route) into the detector's input
+# stage and the counter, about 4 fF of gate each; the tap runs 100 um (8 fF) to the counter.
+LOAD_OUT = 20e-15
+LOAD_TAP = 12e-15
 
 RATIOS = range(16, 32)
 COUNT_DECKS = 4
@@ -53,9 +55,9 @@ RECOVERY_PERIODS = 4
 RECOVERY_SETTLE = 2
 PWL_POINTS = 24
 
-COLUMNS = ["inp", "inn", "srcp", "srcn", "out", "tap", "clk3", "clk1", "cmlp", "cmln",
+COLUMNS = ["inp", "inn", "srcp", "srcn", "out", "clk2", "clk3", "clk1", "cmlp", "cmln",
            "idd", "ibias"]
-PROBES = ["v(inp)", "v(inn)", "v(srcp)", "v(srcn)", "v(out)", "v(tap)", "v(xdiv.clk3)",
+PROBES = ["v(inp)", "v(inn)", "v(srcp)", "v(srcn)", "v(out)", "v(xdiv.clk2)", "v(xdiv.clk3)",
           "v(xdiv.clk1)", "v(xdiv.cmlp)", "v(xdiv.cmln)", "i(Vdd)", "i(Vib)"]
 
 
@@ -322,7 +324,7 @@ def input_delay(wave, vdd):
     if outputs.size < COUNTED:
         raise spice.SimulationError(f"{outputs.size} out edges in the power run")
     edge = outputs
-    for column in ("clk3", "tap", "clk1"):
+    for column in ("clk3", "clk2", "clk1"):
         edge = last_before(measure.crossings(t, wave[column], vdd / 2, "rise"), edge)
     # the converter inverts, so a rising clk1 follows a falling CML output
     edge = last_before(measure.crossings(t, wave["cmlp"] - wave["cmln"], 0.0, "fall"), edge)

@@ -89,7 +89,6 @@ SAMPLER = 150e-15
 DIVIDER_RATIO = 25
 DIVIDER_STOP = 10.5e-9
 DIVIDER_SKIP = 4.5e-9
-DIVIDER_LOAD = 5e-15
 PFD_STOP = 12e-9
 PFD_SKIP = 4e-9
 PFD_LEAD = 10e-12
@@ -539,7 +538,7 @@ def edge_instance(run, block, static):
             lines += [f"Vp{bit} p{bit}src 0 {vdd * level}", f"Rp{bit} p{bit}src p{bit} 50"]
         lines += [*bias_copy(vdd),
                   "Xdiv inp inn p3 p2 p1 p0 ibias out tap vdd 0 divider",
-                  f"Cout out 0 {DIVIDER_LOAD:.3e}", f"Ctap tap 0 {DIVIDER_LOAD:.3e}",
+                  f"Cout out 0 {divider.LOAD_OUT:.3e}", f"Ctap tap 0 {divider.LOAD_TAP:.3e}",
                   *divider.start_lines("xdiv", vdd)]
         return lines, {"vss": "0"}, "xdiv"
     if block == "pfd":

@@ -21,10 +21,14 @@ XIfb fb fb_in vdd vss pfd_input
 * Reference flip-flop
 * Dynamic reset flop. ref low precharges the set node, a rising ref then pulls ref_qb low, and
 * reset pulls the set node low, which lifts ref_qb until the next rising edge. The floating
-* nodes hold for at most half a 4 ns cycle. Every device from here to the first output inverters
-* has four times the gate area of the minimum-size path, by width at minimum length, and each
-* stage's load grows with it, so the delays stay and their random spread halves. A longer
-* channel at the same W/L would quadruple load and delay for half the threshold spread.
+* nodes hold for at most half a 4 ns cycle. Every device from here to the reset driver has four
+* times the gate area of the minimum-size path, by width at minimum length, and each stage's load
+* grows with it, so the delays stay and their random spread halves. A longer channel at the same
+* W/L would quadruple load and delay for half the threshold spread. The first output inverters
+* are twice the minimum-size path: they drive the second ones at a fan-out near one, and at four
+* times their output pole went past 3 GHz, so that the model's held-stage noise at that node no
+* longer fell off within its 100 GHz band. Their delay is a few ps, so by the kit's threshold
+* spread their share of the offset spread is a fraction of a ps at either size (an estimate).
 XFr1 ref_pull ref_in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
 XFr2 ref_set reset ref_pull vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
 XFr3 ref_set reset vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.63p ad=0.912p ps=6.16u pd=3.16u
@@ -71,14 +75,14 @@ XH5N reset reset_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 * the pump's PMOS switches is always on. The last stages keep the minimum-size path's widths,
 * because their load, the pump's first stages, keeps its size: with the last stages four times
 * wider the pump's zero moved by 20 ps across the vctrl window at slow.
-XOr1P up_a ref_qb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u
-XOr1N up_a ref_qb vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.63p ad=0.912p ps=6.16u pd=3.16u
+XOr1P up_a ref_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
+XOr1N up_a ref_qb vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XOr2P up_b up_a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
 XOr2N up_b up_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XOr3P up up_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XOr3N up up_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XOr4P upb_a ref_qb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u
-XOr4N upb_a ref_qb vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.63p ad=0.912p ps=6.16u pd=3.16u
+XOr4P upb_a ref_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
+XOr4N upb_a ref_qb vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XOrTP upb_b vss upb_a vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
 XOrTN upb_b vdd upb_a vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XOr5P upb upb_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -86,21 +90,21 @@ XOr5N upb upb_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.
 
 * Dn outputs
 * Here the pull-up is the strong side, for a crossing near 0.9 V into the NMOS switches.
-XOf1P dn_a fb_qb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u
-XOf1N dn_a fb_qb vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.63p ad=0.912p ps=6.16u pd=3.16u
+XOf1P dn_a fb_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
+XOf1N dn_a fb_qb vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XOf2P dn_b dn_a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
 XOf2N dn_b dn_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XOf3P dn dn_b vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
 XOf3N dn dn_b vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
-XOf4P dnb_a fb_qb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u
-XOf4N dnb_a fb_qb vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.63p ad=0.912p ps=6.16u pd=3.16u
+XOf4P dnb_a fb_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
+XOf4N dnb_a fb_qb vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XOfTP dnb_b vss dnb_a vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
 XOfTN dnb_b vdd dnb_a vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XOf5P dnb dnb_b vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
 XOf5N dnb dnb_b vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
 
 * Wire loads
-* Four times the device width, about twice the wire length inside the cell.
+* Two to four times the device width, about twice the wire length inside the cell.
 Cwref_in ref_in vss 2f
 Cwfb_in fb_in vss 2f
 Cwref_set ref_set vss 2f

@@ -526,13 +526,21 @@ waveforms of its N = 25 transistor run and settling run at typ.
      - serious
      - Find the cause with the loop's own fb edge and vctrl ripple in the pump bench, with input
        stages that keep the divider's load.
-     - Row ``settled_vs_pump``, listed as missed. Open until the matched detector is built.
+     - Closed: row ``settled_vs_pump`` is met at every corner, -0.57, -1.22 and -0.06 ps at typ, slow and fast
+       (signoff sim of the loop bench, schematic). The
+       causes were the settling run's tanh fb edge (-4.5 to -5.0 ps), the route loads that the pump
+       bench left out (-1.0 to -2.4 ps) and the divider's own slow fb edge, now driven by two
+       inverters (Design failures, section Pump and PFD).
    * - 42
      - Three timing groups of minimum-size devices (detector flip-flops, output stages, pump drivers)
        give about 8 ps of static phase spread by point at typ.
      - serious
      - Four times the gate area by width at minimum length, behind input stages.
-     - Row ``static_phase``, listed as missed. Open until the matched detector is built.
+     - Row ``static_phase``, listed as missed. The input stages, flip-flops and reset path are
+       four times; the first output inverters are twice, since at four times the model's held-stage
+       noise at their output no longer fell off within its band. The 30 samples at typ give -42.8
+       to +22.8 ps (-39.6 to +28.6 ps with them at four times), signoff sim of the pump bench,
+       schematic. ``make pump-groups`` has not been run on this detector.
    * - 43
      - The first TSPC cell's slowest node beats its clock phase by 14 ps at slow's top frequency,
        ratio 19 fails at 6.98 GHz, and the divider bench drives the CML cell from a sine smaller
@@ -565,8 +573,9 @@ waveforms of its N = 25 transistor run and settling run at typ.
        buffer's CML pair, and divides the detector's set nodes by their slower precharge edge.
      - moderate
      - Model the reworked detector's arcs as they switch.
-     - Row ``jitter`` and the pending row ``edge_jitter_scope``. Open until the matched detector
-       is built.
+     - Row ``jitter`` and the pending row ``edge_jitter_scope``. Open: the matched detector is
+       built, but its arcs are still counted through their static arcs, and its input stages are
+       not on the counted path.
 
 Review of the plan for the matched detector, the drawn front and the quadrature output
 --------------------------------------------------------------------------------------
@@ -599,7 +608,10 @@ run on 43ff3ef were read, and the changed parts were worked through by hand.
      - serious
      - Gate area by width at minimum length with loads scaled; long channels for current sources
        only.
-     - Rows ``static_phase`` and ``jitter``. Open until the matched detector is built.
+     - Rows ``static_phase`` and ``jitter``. The detector's timing path takes gate area by width
+       at minimum length (four times, the first output inverters twice). The jitter at slow is
+       1.31 ps with a PFD term of 958 fs (model bench at slow, signoff sim, schematic); the
+       static_phase band is in entry 42.
    * - 50
      - Switching the quadrature input pair's current changes the tank load by 5 to 12 fF a side,
        which moves the locked loop's phase by 60 to 150 ps.
@@ -624,7 +636,8 @@ run on 43ff3ef were read, and the changed parts were worked through by hand.
        stages alone do not equalise the two.
      - moderate
      - Find the cause first with the loop's own fb edge and ripple.
-     - Row ``settled_vs_pump``. Open until the matched detector is built.
+     - Closed with entry 41: the settling run drives fb with the pump bench's 50 ps ramp and the
+       divider ends in a two-inverter driver, so the real fb edge is close to that ramp.
    * - 54
      - Held idle groups would leave the switch-gate rails sagging by about 5, 15 and 25 mV at codes
        0, 16 and 31 at slow, about 10 ps between codes at 0.5 ps a millivolt.

@@ -99,7 +99,7 @@ make lock
 
 It runs on every core (`CORES=4 make lock` takes fewer) and prints the bench's progress as it goes.
 At the end it prints each of the bench's rows with the verdict of `signoff sim` and draws the plot.
-A missed row, such as `settled_vs_pump` today, is printed as missed and does not fail `make lock`,
+A missed row is printed as missed and does not fail `make lock`,
 because the bench still gave every figure. `make lock` fails, and draws no plot, when a row has no
 value because the bench stopped or printed no figure, or when `signoff sim` itself stops. It also
 fails when the plot can't be drawn. A row that `signoff/pending` gives as not built yet, such as

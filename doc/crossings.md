@@ -9,6 +9,10 @@ schematic, except the model rows, which come from the model fed by schematic blo
 an estimate from device noise). The runs were made on 2026-12-20 on the working tree while the blocks were being revised, on the final
 circuits of each block unless the table says otherwise.
 
+The crossings have not been run again since the detector took its input stages and its larger
+timing path, the pump's gated drivers became single multi-finger devices and the divider took its
+fb and tap drivers; the pump, loop, model and divider rows below are from the circuits before them.
+
 | Bench | Figure | Slow, -40 °C | Fast, 125 °C, 1.14 V | Limit |
 |---|---|---|---|---|
 | osc (bands 0, 16, 31) | Gain ratio, segmented | 1.24 | 1.24 | ≤ 1.6 |

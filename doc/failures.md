@@ -363,8 +363,34 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   to 9.7 ps by point and a band of -39.6 to +28.6 ps (met, 0.4 ps inside); settled_vs_pump -0.75,
   -0.99 and -0.22 ps at typ, slow and fast; at slow the loop locks within 10.4 ps with 12.2 %
   agreement, and the jitter is 1.319 ps (pfd 955 fs, pump bias 571 fs, divider 669 fs, against
-  1092, 658 and 653 before). Not run on this circuit: make pump-groups, make pump-slow-samples,
-  the crossings, and a clean-clone CI run.
+  1092, 658 and 653 before). Not run on that circuit: make pump-groups, make pump-slow-samples,
+  the crossings.
+- **The model stopped on the four-fold detector's first output inverters.** The clean-clone CI run
+  on 2eb6d48 failed after 3341 s: the model bench stopped at typ and at fast with "noise density
+  has not fallen by the top of the band". With the first output inverters (8/4.8 um) driving the
+  second ones (4/2 um) at a fan-out near one half, the held output node's pole lay near 3 GHz, and
+  10.4 % of its noise lay between 10 and 100 GHz at typ against the model's 10 % (the share that
+  bounds what the band leaves out above 100 GHz). At twice the minimum size (4/2.4 um) the share
+  is 7 % at typ and 8.5 % at fast, but the pump bench's zeros moved by about -4 ps at typ and -6
+  ps at slow (-7.0 to -11.0 ps at typ, -14.6 to -20.5 at slow, -4.0 to -7.9 at fast), so the 30
+  samples at typ give -42.8 to +22.8 ps, against -39.6 to +28.6 ps at four times, and
+  static_phase is listed as missed again. The same 30 seeds at slow give -64.8 to +27.2 ps (figure
+  sigma 15.3 ps) and at fast -31.1 to +17.2 ps (signoff sim of the pump bench at each corner,
+  schematic); the slow band had not been run on 2eb6d48.
+- **The divider's loads were 5 fF in its bench and the model.** With the output driver in place the
+  model's held stage at the divider's output, loaded by 5 fF, held 12.3 % of its noise in the top
+  decade at fast. In the PLL fb carries 12 fF of route and two input gates, and the tap 8 fF of
+  route and the counter's input, so both benches now load out with 20 fF and the tap with 12 fF.
+  With 12 fF on the tap, which was the first TSPC cell's own output and the second cell's clock,
+  the divider bench at slow counted ratios 17, 21 and 25 wrong at 6.916 GHz (5 wrong counts),
+  so the divider failed at its top frequency in the PLL as drawn, unseen by a bench with 5 fF.
+  A two-inverter tap driver now takes the tap off the cell's output (clk2). The divider bench
+  counts every ratio at every corner again (divider_ratios 0; delay 968, 1336 and 717 ps at typ,
+  slow and fast), the cal bench counts exactly at slow, and the model finishes at every corner
+  (jitter 0.868, 1.306 and 0.563 ps at typ, slow and fast; signoff sim, schematic). On these
+  circuits the loop bench meets every built row at every corner: settled_vs_pump -0.57, -1.22 and
+  -0.06 ps, lock within 9.5, 16.8 and 6.5 ps, agreement 15.6, 12.4 and 15.6 % (typ, slow, fast;
+  signoff sim, schematic).
 
 ## Bias
 
@@ -636,6 +662,5 @@ schematic runs of the block's own bench at the corner named.
 
 | Row | Best figure | Attempts |
 |---|---|---|
-| `static_phase` | 3 sigma band -54.3 to +38.5 ps from 30 samples at typ, each point's sigma 9.4 to 12.6 ps (CI run on b582564, and `signoff sim` of the pump bench with 30 samples on 15e695c) | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. |
-| `settled_vs_pump` | -9.3 ps at slow, -7.4 ps at typ, -6.0 ps at fast (CI run on b582564, the gated pump; -9.0, -6.8 and -5.4 ps on f95ee63) | With the four-fold detector (07404f4) it read -5.7, -5.5 and -4.3 ps. The bench's zero moves by less than 1.3 ps between 8 and 16 held edges, so the bench is settled. A 20 ps fb edge in place of 50 ps moves the bench's zero by +7 ps at typ, away from the loop's. The loop's settling run drives fb from a behavioural divider, and the cause is not isolated. |
+| `static_phase` | 3 sigma band -42.8 to +22.8 ps from 30 samples at typ, figure sigma 10.9 ps (`signoff sim` of the pump bench on the circuits that this table lands with); -54.3 to +38.5 ps in the CI run on b582564 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (the circuits that this table lands with): -42.8 to +22.8 ps at typ, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps. |
 
