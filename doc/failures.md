@@ -391,6 +391,30 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   circuits the loop bench meets every built row at every corner: settled_vs_pump -0.57, -1.22 and
   -0.06 ps, lock within 9.5, 16.8 and 6.5 ps, agreement 15.6, 12.4 and 15.6 % (typ, slow, fast;
   signoff sim, schematic).
+- **Spread by point on the matched detector.** The 30 seeds of the pump bench at each corner on the
+  circuits with the first output inverters at twice (`signoff sim` of the pump bench, schematic;
+  `benches/pump_spread.py` over its sample logs) give each point's sigma as 7.4 to 9.5 ps at typ
+  (widest at code 0), 10.2 to 13.3 ps at slow and 5.3 to 6.9 ps at fast, against 7.3 to 9.1 ps at
+  typ and 10.2 to 15.4 ps at slow on the landed gated pump before. The aim was 6 ps at typ and 8.3
+  ps at slow. `make pump-groups` has not been run on this detector, so the allocation by group below
+  is worked out, not measured.
+- **Floor of the static phase spread (analysis).** A stage's delay spread is its delay times the
+  spread of its current, t × (gm/I) × σVt, with σVt = A/√(WL) and A = 3.9 mV·µm for the kit's
+  NMOS and 2.2 mV·µm for its PMOS. At the detector's minimum sizes (1 to 2 µm at 0.13 µm) that is
+  about 6 % of a 20 ps stage delay, 1.2 ps a stage, and some ten stages on each of the up and down
+  paths, which fits the measured 3.7 to 4.2 ps for the flip-flops and reset path and 3.6 to 3.9 ps
+  for the output stages. Four times the gate area with loads scaled keeps the delays and halves both, to
+  about 2 ps each. The groups that were not scaled then set the floor: pump drivers and switch
+  rails 5.2 to 6.3 ps, unit sinks and switches 2.6 to 5.2, replica and its amplifier 2.6 to 5.5,
+  whose sum in quadrature at mid values is about 8 ps; with the detector's 2 and 2 ps that gives
+  about 8.5 ps, as measured. So the detector alone cannot bring a point under 6 ps at typ. The next
+  levers are the pump's gated drivers and first stages at four times (tried on 2eb6d48's way there:
+  the zeros moved 20 ps across the vctrl window at slow) and the replica amplifier's input pair
+  area. The delay that 250 MHz allows is not the bound: the detector's path and reset pulse take a few hundred ps of a
+  4 ns cycle, so gate area could grow another four times with loads scaled, at the cost of the
+  divider's and reference's load (taken by the input stages), power and the edge noise of larger
+  but slower first stages. With the present spread the row's band at typ is the figure's mean (-10.0 ps)
+  less 3 times its sigma (10.9 ps), -42.8 ps, and at slow -64.8 ps, so a point sigma under 8.3 ps at slow needs the pump groups' spread near halved.
 
 ## Bias
 
