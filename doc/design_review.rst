@@ -527,7 +527,7 @@ waveforms of its N = 25 transistor run and settling run at typ.
      - Find the cause with the loop's own fb edge and vctrl ripple in the pump bench, with input
        stages that keep the divider's load.
      - Closed: row ``settled_vs_pump`` is met at every corner, -0.57, -1.22 and -0.06 ps at typ, slow and fast
-       (signoff sim of the loop bench, schematic). The
+       (clean-clone CI run on 8caedb8, schematic). The
        causes were the settling run's tanh fb edge (-4.5 to -5.0 ps), the route loads that the pump
        bench left out (-1.0 to -2.4 ps) and the divider's own slow fb edge, now driven by two
        inverters (Design failures, section Pump and PFD).
@@ -539,8 +539,10 @@ waveforms of its N = 25 transistor run and settling run at typ.
      - Row ``static_phase``, listed as missed. The input stages, flip-flops and reset path are
        four times; the first output inverters are twice, since at four times the model's held-stage
        noise at their output no longer fell off within its band. The 30 samples at typ give -42.8
-       to +22.8 ps (-39.6 to +28.6 ps with them at four times), signoff sim of the pump bench,
-       schematic. ``make pump-groups`` has not been run on this detector.
+       to +22.8 ps (clean-clone CI run on 8caedb8; -39.6 to +28.6 ps with them at four times,
+       signoff sim of the pump bench), schematic. ``make pump-groups`` on 8caedb8 gives the
+       detector's groups 3.5 to 3.6 and 3.3 to 3.4 ps by point and the pump drivers 5.8 to 7.5 ps
+       (Design failures, section Pump and PFD).
    * - 43
      - The first TSPC cell's slowest node beats its clock phase by 14 ps at slow's top frequency,
        ratio 19 fails at 6.98 GHz, and the divider bench drives the CML cell from a sine smaller
@@ -610,7 +612,7 @@ run on 43ff3ef were read, and the changed parts were worked through by hand.
        only.
      - Rows ``static_phase`` and ``jitter``. The detector's timing path takes gate area by width
        at minimum length (four times, the first output inverters twice). The jitter at slow is
-       1.31 ps with a PFD term of 958 fs (model bench at slow, signoff sim, schematic); the
+       1.31 ps with a PFD term of 958 fs (model bench at slow, clean-clone CI run on 8caedb8); the
        static_phase band is in entry 42.
    * - 50
      - Switching the quadrature input pair's current changes the tank load by 5 to 12 fF a side,

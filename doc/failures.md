@@ -391,30 +391,36 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   circuits the loop bench meets every built row at every corner: settled_vs_pump -0.57, -1.22 and
   -0.06 ps, lock within 9.5, 16.8 and 6.5 ps, agreement 15.6, 12.4 and 15.6 % (typ, slow, fast;
   signoff sim, schematic).
-- **Spread by point on the matched detector.** The 30 seeds of the pump bench at each corner on the
-  circuits with the first output inverters at twice (`signoff sim` of the pump bench, schematic;
-  `benches/pump_spread.py` over its sample logs) give each point's sigma as 7.4 to 9.5 ps at typ
-  (widest at code 0), 10.2 to 13.3 ps at slow and 5.3 to 6.9 ps at fast, against 7.3 to 9.1 ps at
-  typ and 10.2 to 15.4 ps at slow on the landed gated pump before. The aim was 6 ps at typ and 8.3
-  ps at slow. `make pump-groups` has not been run on this detector, so the allocation by group below
-  is worked out, not measured.
+- **Spread by point on the matched detector.** The 30 seeds of the pump bench at each corner on
+  8caedb8 (`signoff sim` of the pump bench, schematic; `benches/pump_spread.py` over its sample
+  logs) give each point's sigma as 7.4 to 9.5 ps at typ (widest at code 0), 10.2 to 13.3 ps at
+  slow and 5.3 to 6.9 ps at fast, against 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow on the
+  landed gated pump before. The aim was 6 ps at typ and 8.3 ps at slow. `make pump-groups` on
+  8caedb8 (typ, 30 seeds, mismatch on one group at a time; the last four groups were run by the
+  same `signoff sim` command beside the target's loop to finish in time, and
+  `benches/pump_spread.py` read all seven) gives sigma by point: detector flip-flops, reset path
+  and input stages 3.5 to 3.6 ps (3.7 to 4.2 before), detector output stages 3.3 to 3.4 (3.6 to
+  3.9), pump drivers and switch rails 5.8 to 7.5 (5.2 to 6.3), unit sources 0.7 to 1.5 (0.8 to
+  3.2), unit sinks and steering switches 2.2 to 4.6 (2.6 to 5.2), replica and its amplifier 2.1
+  to 3.3 (2.6 to 5.5), the rest 0.1 to 0.3.
 - **Floor of the static phase spread (analysis).** A stage's delay spread is its delay times the
   spread of its current, t × (gm/I) × σVt, with σVt = A/√(WL) and A = 3.9 mV·µm for the kit's
-  NMOS and 2.2 mV·µm for its PMOS. At the detector's minimum sizes (1 to 2 µm at 0.13 µm) that is
-  about 6 % of a 20 ps stage delay, 1.2 ps a stage, and some ten stages on each of the up and down
-  paths, which fits the measured 3.7 to 4.2 ps for the flip-flops and reset path and 3.6 to 3.9 ps
-  for the output stages. Four times the gate area with loads scaled keeps the delays and halves both, to
-  about 2 ps each. The groups that were not scaled then set the floor: pump drivers and switch
-  rails 5.2 to 6.3 ps, unit sinks and switches 2.6 to 5.2, replica and its amplifier 2.6 to 5.5,
-  whose sum in quadrature at mid values is about 8 ps; with the detector's 2 and 2 ps that gives
-  about 8.5 ps, as measured. So the detector alone cannot bring a point under 6 ps at typ. The next
-  levers are the pump's gated drivers and first stages at four times (tried on 2eb6d48's way there:
-  the zeros moved 20 ps across the vctrl window at slow) and the replica amplifier's input pair
-  area. The delay that 250 MHz allows is not the bound: the detector's path and reset pulse take a few hundred ps of a
-  4 ns cycle, so gate area could grow another four times with loads scaled, at the cost of the
-  divider's and reference's load (taken by the input stages), power and the edge noise of larger
-  but slower first stages. With the present spread the row's band at typ is the figure's mean (-10.0 ps)
-  less 3 times its sigma (10.9 ps), -42.8 ps, and at slow -64.8 ps, so a point sigma under 8.3 ps at slow needs the pump groups' spread near halved.
+  NMOS and 2.2 mV·µm for its PMOS. At the detector's old minimum sizes (1 to 2 µm at 0.13 µm) that
+  is about 6 % of a 20 ps stage delay, 1.2 ps a stage, over some ten stages on each of the up and
+  down paths, which fits the 3.7 to 4.2 and 3.6 to 3.9 ps measured then. Four times the gate area
+  with loads scaled should halve a group, but the groups moved only by 5 to 15 %: the flip-flop
+  group now carries the two input stages, whose delay difference is the phase error itself and
+  whose devices (1 to 6 µm) drive four-fold flip-flop inputs, and the output group keeps its last
+  stages at the old size and its first inverters at twice. The largest group is now the pump's
+  drivers and switch rails, 5.8 to 7.5 ps, not scaled with the detector: at four times the zeros
+  moved 20 ps across the vctrl window at slow. In quadrature the groups give 8.3 to 10.3 ps by
+  point, against 7.4 to 9.5 ps with every device's mismatch at once, so none of them alone brings a point under 6
+  ps at typ: that needs the drivers' group near halved and the detector's input stages at four
+  times as well. The delay that 250 MHz allows is not the bound: the detector's path and reset
+  pulse take a few hundred ps of a 4 ns cycle, so gate area could grow another four times with
+  loads scaled, at the cost of the divider's and reference's load, power and the drivers' effect
+  on the zeros. With the present spread the row's band at typ is the figure's mean (-10.0 ps)
+  less 3 times its sigma (10.9 ps), -42.8 ps, and at slow -64.8 ps.
 
 ## Bias
 
@@ -686,5 +692,5 @@ schematic runs of the block's own bench at the corner named.
 
 | Row | Best figure | Attempts |
 |---|---|---|
-| `static_phase` | 3 sigma band -42.8 to +22.8 ps from 30 samples at typ, figure sigma 10.9 ps (`signoff sim` of the pump bench on the circuits that this table lands with); -54.3 to +38.5 ps in the CI run on b582564 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (the circuits that this table lands with): -42.8 to +22.8 ps at typ, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps. |
+| `static_phase` | 3 sigma band -42.8 to +22.8 ps from 30 samples at typ, figure sigma 10.9 ps (clean-clone CI run on 8caedb8); -54.3 to +38.5 ps in the CI run on b582564 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (8caedb8): -42.8 to +22.8 ps at typ in its clean-clone CI run, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps (signoff sim of the pump bench). |
 
