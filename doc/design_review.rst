@@ -536,8 +536,8 @@ waveforms of its N = 25 transistor run and settling run at typ.
        give about 8 ps of static phase spread by point at typ.
      - serious
      - Four times the gate area by width at minimum length, behind input stages.
-     - Row ``static_phase``, listed as missed. The input stages, flip-flops and reset path are
-       four times; the first output inverters are twice, since at four times the model's held-stage
+     - Row ``static_phase``, listed as missed. Behind the input stages, the flip-flops and reset
+       path are four times; the first output inverters are twice, since at four times the model's held-stage
        noise at their output no longer fell off within its band. The 30 samples at typ give -42.8
        to +22.8 ps (clean-clone CI run on 8caedb8; -39.6 to +28.6 ps with them at four times,
        signoff sim of the pump bench), schematic. ``make pump-groups`` on 8caedb8 gives the
