@@ -25,10 +25,11 @@ XIfb fb fb_in vdd vss pfd_input
 * times the gate area of the minimum-size path, by width at minimum length, and each stage's load
 * grows with it, so the delays stay and their random spread halves. A longer channel at the same
 * W/L would quadruple load and delay for half the threshold spread. The first output inverters
-* are twice the minimum-size path: they drive the second ones at a fan-out near one, and at four
-* times their output pole went past 3 GHz, so that the model's held-stage noise at that node no
-* longer fell off within its 100 GHz band. Their delay is a few ps, so by the kit's threshold
-* spread their share of the offset spread is a fraction of a ps at either size (an estimate).
+* are twice the minimum-size path and drive the second ones at a fan-out near one. At four times
+* their output node's pole lay near 3 GHz, and the model's held-stage noise there no longer fell
+* off within its 100 GHz band (10.4 % in the top decade at typ, against 10 %). At twice, the
+* pump's zeros sit about 4 ps lower at typ, and the output stages' group spreads 3.3 to 3.4 ps
+* by point under mismatch at typ (failure notes, Pump and PFD).
 XFr1 ref_pull ref_in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
 XFr2 ref_set reset ref_pull vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
 XFr3 ref_set reset vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.63p ad=0.912p ps=6.16u pd=3.16u

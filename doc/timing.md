@@ -216,6 +216,14 @@ took 592 to 638 CPU-s a corner (240 before) and 174 to 215 CPU-s a mismatch samp
 the loop bench 1612 to 1898 CPU-s a corner (925 to 1130), and the pump fault's rerun 601 CPU-s
 (240). The 30 samples now take about 95 CPU-minutes of the run's 333.
 
+### Run with the matched detector
+
+The clean-clone run on 6d92ee2 took 40 min 23 s with the machine to itself: tests 19 s, `pll`
+2386 s (specification stage 2244 s, faults stage 141 s) and `tank_tuning` 1317 s beside it, for
+17,782 CPU-s of benches in all. The pump bench took 479 to 604 CPU-s a corner, the loop bench 1423
+to 1622 and the model bench 340 to 435. The run before it on 2eb6d48 stopped at 55 min 40 s with
+the model bench failed at typ and fast.
+
 ### Figures before and after
 
 The table below holds every row of both configurations. The jitter row has no value in either run,
