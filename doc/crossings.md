@@ -12,6 +12,12 @@ circuits of each block unless the table says otherwise.
 The crossings have not been run again since the detector took its input stages and its larger
 timing path, the pump's gated drivers became single multi-finger devices and the divider took its
 fb and tap drivers; the pump, loop, model and divider rows below are from the circuits before them.
+On 6d92ee2's circuits three of them were run again, and none finished: at slow with -40 °C the loop
+and model benches stop at the pump's gain at a lock point ("charge slope -33.3 uA is not near the
+pump current of 263.3 uA") and the pump bench at code 31 and 0.45 V ("Transient op failed, timestep
+too small"); at fast with 125 °C and 1.14 V the model bench stops on the DC sweep of the divider's
+held stage at clk1 with the same ngspice error. The pending list holds both, and the failure notes
+the cause found so far.
 
 | Bench | Figure | Slow, -40 °C | Fast, 125 °C, 1.14 V | Limit |
 |---|---|---|---|---|

@@ -421,6 +421,17 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   loads scaled, at the cost of the divider's and reference's load, power and the drivers' effect
   on the zeros. With the present spread the row's band at typ is the figure's mean (-10.0 ps)
   less 3 times its sigma (10.9 ps), -42.8 ps, and at slow -64.8 ps.
+- **The pump's gain failed at slow with -40 °C.** On 6d92ee2's circuits the loop and model benches
+  at slow with -40 °C stopped at the pump's gain at a lock point (a charge slope of -33.3 µA against
+  a pump current of 263.3 µA), and the pump bench stopped at code 31 and 0.45 V on ngspice's
+  "Transient op failed, timestep too small" (`signoff sim`, schematic with `tank_tuning` extracted).
+  A scratch rerun of the N = 25 gain deck (code 15, 0.69 V) shows the up path 70 ps slower than the
+  dn path: up rises 189 ps after the flip-flop's output falls and dn 119 ps after it, so up is 300
+  ps wide against dn's 390 ps. The up path ends in the last stage's 0.8 µm PMOS, which makes the
+  rising edge of up into the pump's first stages, and at ss and -40 °C it is the slow side. The loop
+  bench finished at this crossing on 15e695c, before the detector's rework; the cause of the change
+  is not isolated, and no fix was tried. The model bench at fast with 125 °C and 1.14 V now stops on
+  the DC sweep of the divider's held stage at clk1 with the same ngspice error.
 
 ## Bias
 
