@@ -295,9 +295,10 @@ def pump_point(run, vctrl, code, folder, lock_current=True):
         return gains
 
     # Run the lock offset, saving the switch drives too
-    probes = ("i(Vmeas)", "v(up)", "v(dn)")
+    probes = ("i(Vmeas)", "v(up)", "v(dn)", "v(vctrl)")
     spice.run(pump.gain_deck(setup, vctrl, code, offset, "lock.txt", probes), folder, "lock")
-    data = spice.read_wrdata(folder / "lock.txt", ["current", "up", "dn"])
+    data = spice.read_wrdata(folder / "lock.txt", ["current", "up", "dn", "vctrl"])
+    pump.check_start(data, vctrl)
 
     # Read the reference harmonic of the current and the switches' on-time
     measured = np.atleast_1d(pump.MEASURED)

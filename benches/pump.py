@@ -68,6 +68,23 @@ HISTORY_RELTOL = 1e-3
 STATIC_MAX_STEP = 20e-12
 HELD_EDGES = 8
 
+# A run's vctrl must start at its point. A history's vctrl, which is written only at its end,
+# moves up to 40 mV from it (code 31 at slow with -40 C: seven offset edges land on the filter's
+# 1 pF ahead of its 12 kohm and 22 pF), while a run whose operating point failed starts near
+# 0 V, so HELD_DRIFT tells them apart at every point from 0.35 V up.
+START_TOLERANCE = 1e-3
+HELD_DRIFT = 0.15
+START_PROBES = ("i(Vmeas)", "i(Viref)", "v(vctrl)")
+
+# The detector's nodes that float at the start, with every gate around them off: the reset
+# AND's two series middles and the flip-flops' stacks. At slow with -40 C ngspice found no
+# operating point without a start for them, fell back to a transient op that drops the .ic
+# lines, and ran the point from vctrl near 0 V. The values are those they settle to.
+def detector_nodeset(vdd):
+    return (f".nodeset v(xpfd.and_left)={vdd} v(xpfd.and_right)={vdd} v(xpfd.ref_stack)=0 "
+            f"v(xpfd.fb_stack)=0")
+
+
 # Loads on the bias outputs that this bench does not use
 BIAS_LOAD = "sg13_lv_nmos w=4u l=2u ng=2 m=4 as=1.36p ad=0.76p ps=9.36u pd=4.76u"
 
@@ -248,6 +265,7 @@ Cwdn dn 0 2f
 Cwdnb dnb 0 2f
 Cwvctrl vctrl 0 10f
 {initial}
+{detector_nodeset(vdd)}
 
 .options {options}
 .control
@@ -338,6 +356,20 @@ def unit_current(data, measured=MEASURED):
     return float(mean / REFERENCE_UNITS)
 
 
+def check_start(data, vctrl, tolerance=START_TOLERANCE):
+    """Fail unless a run's vctrl record starts at the point's vctrl.
+
+    When ngspice finds no operating point it falls back to a transient op, which drops the
+    .ic lines, and the run then starts wherever that op leaves vctrl.
+    """
+    record = data.get("vctrl")
+    if record is None or len(record) == 0 or not np.isfinite(record[0]):
+        raise spice.SimulationError("a pump run has no vctrl record")
+    if abs(record[0] - vctrl) > tolerance:
+        raise spice.SimulationError(
+            f"a pump run starts at vctrl = {record[0]:.4f} V, not at {vctrl:.4f} V")
+
+
 def zero_offset(offsets, charges, current):
     """Offset of zero net charge on the line through two points, and the slope there."""
     if offsets[1] == offsets[0]:
@@ -375,14 +407,16 @@ def measure(setup, points, tag="pump"):
     for code, vctrl in points:
         name = f"{tag}_{point_name(code, vctrl)}"
         runs = [(offset, f"{name}_{side}.txt") for side, offset in zip("mp", offsets)]
-        jobs.append((offsets_deck(setup, vctrl, code, runs), folder, name))
+        jobs.append((offsets_deck(setup, vctrl, code, runs, START_PROBES), folder, name))
     spice.run_many(jobs)
 
     results = {}
     for code, vctrl in points:
         name = f"{tag}_{point_name(code, vctrl)}"
-        data = [spice.read_wrdata(folder / f"{name}_{side}.txt", ["current", "reference"])
-                for side in "mp"]
+        data = [spice.read_wrdata(folder / f"{name}_{side}.txt",
+                                  ["current", "reference", "vctrl"]) for side in "mp"]
+        for run in data:
+            check_start(run, vctrl)
         unit = unit_current(data[0])
         phase, slope = zero_offset(offsets, [charge(run) for run in data], (8 + code) * unit)
         results[(code, vctrl)] = (phase, slope, unit)
@@ -409,6 +443,10 @@ def measure_held(setup, points, tag="held"):
                      f"{tag}_{point_name(code, vctrl)}_history"))
     spice.run_many(jobs)
     states = {key: read_state(folder / f"{name}_state.txt") for key, name in names.items()}
+    for (point, _), state in states.items():
+        if abs(state["vctrl"] - point[1]) > HELD_DRIFT:
+            raise spice.SimulationError(
+                f"a pump history ends at vctrl = {state['vctrl']:.4f} V, not near {point[1]:.4f} V")
 
     # Run each offset's last window from its history's state
     jobs = []

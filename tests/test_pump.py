@@ -224,10 +224,15 @@ def test_every_history_cycle_pumps():
 
 # measurement through the decks
 
-def fake_runs(zero, slope, reversed_files=False):
-    """run_many stand-in that writes a charge of slope times (offset - zero) for each run."""
+def fake_runs(zero, slope, reversed_files=False, start=None):
+    """run_many stand-in that writes a charge of slope times (offset - zero) for each run.
+
+    vctrl starts at the deck's own .ic value, or at start when given.
+    """
     def run_many(jobs):
         for deck, folder, _ in jobs:
+            held = float(re.search(r"\.ic v\(vctrl\)=(\S+)", deck).group(1))
+            vctrl = np.full(12000 * (pump.CYCLES + 1), held if start is None else start)
             files = [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata ")]
             if reversed_files:
                 files.reverse()
@@ -237,7 +242,8 @@ def fake_runs(zero, slope, reversed_files=False):
                 data = pulse_train(width, current=sign * slope, steps=12000)
                 reference = np.full_like(data["time"], 2 * pump.UNIT_CURRENT)
                 np.savetxt(folder / name, np.column_stack(
-                    [data["time"], data["current"], data["time"], reference]))
+                    [data["time"], data["current"], data["time"], reference, data["time"],
+                     vctrl]))
     return run_many
 
 
@@ -262,6 +268,37 @@ def test_measure_fails_when_the_pair_is_read_the_wrong_way_round(tmp_path, monke
              "dir": tmp_path}
     with pytest.raises(SimulationError):
         pump.measure(setup, [(16, 0.6)])
+
+
+@pytest.mark.parametrize("start", [0.0072, 0.6])
+def test_measure_fails_when_a_run_starts_off_its_vctrl(tmp_path, monkeypatch, start):
+    print(f"pump: a run at 0.69 V whose vctrl starts at {start} V")
+    slope = 0.86 * 23 * pump.UNIT_CURRENT
+    monkeypatch.setattr(pump.spice, "run_many", fake_runs(-7e-12, slope, start=start))
+    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice",
+             "dir": tmp_path}
+    with pytest.raises(SimulationError, match="starts at vctrl"):
+        pump.measure(setup, [(15, 0.69)])
+
+
+@pytest.mark.parametrize("record", [{"vctrl": np.array([0.6905, 0.7])}, {"vctrl": np.array([0.6895])}])
+def test_start_within_a_millivolt_passes(record):
+    pump.check_start(record, 0.69)
+
+
+@pytest.mark.parametrize("record", [{}, {"vctrl": np.array([])}, {"vctrl": np.array([np.nan])},
+                                    {"vctrl": np.array([0.692])}, {"vctrl": np.array([0.688])}])
+def test_start_fails_without_a_record_or_off_the_point(record):
+    with pytest.raises(SimulationError):
+        pump.check_start(record, 0.69)
+
+
+def test_every_deck_gives_the_detector_floating_nodes_a_start(tmp_path):
+    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    text = pump.gain_deck(setup, 0.6, 16, 0.0, "x.txt")
+    line = next(line for line in text.splitlines() if line.startswith(".nodeset"))
+    for node in ("and_left", "and_right", "ref_stack", "fb_stack"):
+        assert f"v(xpfd.{node})=" in line
 
 
 @pytest.mark.parametrize("name", ["measure", "measure_held"])
@@ -489,14 +526,19 @@ def window_record(width, current, steps=16001, ramp=2e-12):
     return time, np.interp(time, corners, [0.0, 0.0, current, current, 0.0, 0.0])
 
 
+# vctrl marks a history's offset at 2 mV for 20 ps, inside the drift that measure_held allows
+MARK = 1e8
+
+
 def fake_held_runs(share=0.86, held_current=1.8e-3, order="forward", swapped=False,
-                   windows=True, decks=None):
+                   windows=True, decks=None, drift=0.0):
     """run_many stand-in for the histories and the windows of measure_held.
 
     A history writes each offset's state with vctrl marking the offset, read from fb's first
     rise. A window checks that its state is its own offset's, then writes a charge of share of
     its code's units times (offset - zero), with held_current in its first row as ngspice's held
-    operating point has it. swapped writes each window into the other offset's file.
+    operating point has it. swapped writes each window into the other offset's file. drift
+    moves every history's vctrl at the fork.
     """
     def run_many(jobs):
         for deck, folder, name in (jobs if order == "forward" else jobs[::-1]):
@@ -509,7 +551,7 @@ def fake_held_runs(share=0.86, held_current=1.8e-3, order="forward", swapped=Fal
             # History runs
             if files[0].endswith("_state.txt"):
                 for wave, state_file in zip(fb_waves(deck), files):
-                    marked = vctrl + 1e9 * (wave[2] - pump.edge_time(0))
+                    marked = vctrl + drift + MARK * (wave[2] - pump.edge_time(0))
                     write_state(folder / state_file, [pump.HELD_FORK, 1.2, 0.0, marked, 0.8, 0.4,
                                                       0.0, 2 * pump.UNIT_CURRENT])
                 continue
@@ -519,7 +561,7 @@ def fake_held_runs(share=0.86, held_current=1.8e-3, order="forward", swapped=Fal
             # Window runs
             offset = fb_waves(deck)[0][2] - pump.WINDOW_BEFORE
             marked = float(re.search(r"v\(vctrl\)=(\S+)", deck).group(1))
-            assert (marked - vctrl) / 1e9 == pytest.approx(offset, abs=1e-15)
+            assert (marked - vctrl) / MARK == pytest.approx(offset, abs=1e-15)
             zero = HELD_ZEROS[code, vctrl]
             sign = 1 if offset > zero else -1
             time, current = window_record(abs(offset - zero),
@@ -569,6 +611,16 @@ def test_measure_held_fails_on_a_swapped_pair_or_unwritten_windows(tmp_path, mon
     with pytest.raises(SimulationError):
         pump.measure_held(setup, [(16, 0.35)])
     assert len(list(tmp_path.glob("*_state.txt"))) == 2
+
+
+@pytest.mark.parametrize("drift", [-0.34, 0.2])
+def test_measure_held_fails_on_a_history_that_ends_off_its_vctrl(tmp_path, monkeypatch, drift):
+    print(f"pump: a history at 0.35 V that ends {drift * 1e3:+.0f} mV away")
+    monkeypatch.setattr(pump.spice, "run_many", fake_held_runs(drift=drift))
+    setup = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice",
+             "dir": tmp_path}
+    with pytest.raises(SimulationError, match="history ends at vctrl"):
+        pump.measure_held(setup, [(16, 0.35)])
 
 
 # margin to saturation
