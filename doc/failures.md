@@ -425,13 +425,22 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   at slow with -40 °C stopped at the pump's gain at a lock point (a charge slope of -33.3 µA against
   a pump current of 263.3 µA), and the pump bench stopped at code 31 and 0.45 V on ngspice's
   "Transient op failed, timestep too small" (`signoff sim`, schematic with `tank_tuning` extracted).
-  A scratch rerun of the N = 25 gain deck (code 15, 0.69 V) shows the up path 70 ps slower than the
-  dn path: up rises 189 ps after the flip-flop's output falls and dn 119 ps after it, so up is 300
-  ps wide against dn's 390 ps. The up path ends in the last stage's 0.8 µm PMOS, which makes the
-  rising edge of up into the pump's first stages, and at ss and -40 °C it is the slow side. The loop
-  bench finished at this crossing on 15e695c, before the detector's rework; the cause of the change
-  is not isolated, and no fix was tried. The model bench at fast with 125 °C and 1.14 V now stops on
-  the DC sweep of the divider's held stage at clk1 with the same ngspice error.
+  Cause: the pump's decks found no operating point. With hold high and both clocks low, the reset
+  AND's two series middles and the flip-flops' stack nodes float with every gate around them off;
+  the gain deck's op then failed gmin and source stepping, and ngspice fell back to a transient op
+  that drops the .ic lines, so the N = 25 run (code 15, 0.69 V) started at vctrl = 7 mV and measured a
+  pump at its rail. The op alone of the same deck failed in the same way, and converged with a
+  1 Tohm shunt on every node or with a start for those four nodes alone (scratch decks from the
+  model bench's files). An earlier note here, that up rose 70 ps after dn in that deck, came from
+  the run at 7 mV and says nothing of the lock point. Fix: every pump deck gives the four nodes a
+  start (.nodeset at the values they settle to), a gain run whose vctrl does not start within 1 mV
+  of its point fails, and so does a history that ends more than 150 mV from it (a history moves
+  vctrl by up to 40 mV). On de0ccdb the three benches finish at slow with -40 °C: the pump's nine
+  zeros within -14.7 ps, the loop's lock 16.8 ps, settled_vs_pump -3.2 ps, model agreement 14.2 %,
+  the model's bandwidths 3.36 and 3.45 MHz and jitter 1.24 ps (`signoff sim --corner slow --at
+  temp=-40 --samples 0`, schematic with `tank_tuning` extracted). The model bench at fast with
+  125 °C and 1.14 V still stops on the DC sweep of the divider's held stage at clk1 ("trouble with
+  node inp" at 0.46 V of the 0 to 1.14 V sweep), not mended.
 
 ## Bias
 
