@@ -95,15 +95,17 @@ XGLC vgl vss cap_cmim w=63u l=63u
 * First stages
 * The dn first inverters pull down harder than up, so dn_1 and dnb_1 cross low and the second
 * stages turn the new switch on before the old one turns off. The up first inverters pull up
-* harder, for a high crossing into the vgl stages.
-XDA1P dn_1 dn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDA1N dn_1 dn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.57p ad=1.02p ps=4.14u pd=6.68u
-XDB1P dnb_1 dnb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDB1N dnb_1 dnb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.57p ad=1.02p ps=4.14u pd=6.68u
-XUA1P up_1 up vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 as=1.1p ad=0.95p ps=7.76u pd=6.52u
-XUA1N up_1 up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUB1P upb_1 upb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 as=1.1p ad=0.95p ps=7.76u pd=6.52u
-XUB1N upb_1 upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* harder, for a high crossing into the vgl stages. They are four times the first drawing's
+* (0.5 and 1.5 um), because each drives the gated stages' 38 um of gate, about 70 slices of
+* 0.15 to 0.4 um, and a faster edge there shrinks every slice's threshold spread in time.
+XDA1P dn_1 dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XDA1N dn_1 dn vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+XDB1P dnb_1 dnb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XDB1N dnb_1 dnb vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+XUA1P up_1 up vdd vdd sg13_lv_pmos w=10u l=0.13u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
+XUA1N up_1 up vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XUB1P upb_1 upb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
+XUB1N upb_1 upb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * Gated second stages
 * Each group has its own second stage, a NOR on vgn or a NAND on vgl, whose code input holds

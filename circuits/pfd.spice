@@ -73,21 +73,22 @@ XH5N reset reset_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 * Up outputs
 * The pass gate in the complementary path stands in for the third inverter, so up and upb switch
 * together. The last stages pull down harder than up, so up and upb cross near 0.2 V and one of
-* the pump's PMOS switches is always on. The last stages keep the minimum-size path's widths,
-* because their load, the pump's first stages, keeps its size: with the last stages four times
-* wider the pump's zero moved by 20 ps across the vctrl window at slow.
+* the pump's PMOS switches is always on. The last stages are twice the minimum-size path and
+* their load, the pump's first stages, four times its first drawing, so each keeps the fan-out
+* that it had with both at half that (2.6 on up, 1.1 on dn). Last stages four times wider with
+* their load unchanged moved the pump's zero by 20 ps across the vctrl window at slow.
 XOr1P up_a ref_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
 XOr1N up_a ref_qb vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XOr2P up_b up_a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
 XOr2N up_b up_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XOr3P up up_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XOr3N up up_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XOr3P up up_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XOr3N up up_b vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 XOr4P upb_a ref_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
 XOr4N upb_a ref_qb vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XOrTP upb_b vss upb_a vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
 XOrTN upb_b vdd upb_a vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XOr5P upb upb_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XOr5N upb upb_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XOr5P upb upb_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XOr5N upb upb_b vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
 * Dn outputs
 * Here the pull-up is the strong side, for a crossing near 0.9 V into the NMOS switches.
@@ -95,14 +96,14 @@ XOf1P dn_a fb_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.3
 XOf1N dn_a fb_qb vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XOf2P dn_b dn_a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
 XOf2N dn_b dn_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XOf3P dn dn_b vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
-XOf3N dn dn_b vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+XOf3P dn dn_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u
+XOf3N dn dn_b vss vss sg13_lv_nmos w=2.2u l=0.13u ng=2 as=0.748p ad=0.418p ps=5.76u pd=2.96u
 XOf4P dnb_a fb_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
 XOf4N dnb_a fb_qb vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XOfTP dnb_b vss dnb_a vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=2.76u
 XOfTN dnb_b vdd dnb_a vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XOf5P dnb dnb_b vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
-XOf5N dnb dnb_b vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+XOf5P dnb dnb_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u
+XOf5N dnb dnb_b vss vss sg13_lv_nmos w=2.2u l=0.13u ng=2 as=0.748p ad=0.418p ps=5.76u pd=2.96u
 
 * Wire loads
 * Two to four times the device width, about twice the wire length inside the cell.
