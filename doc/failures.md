@@ -421,6 +421,22 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   loads scaled, at the cost of the divider's and reference's load, power and the drivers' effect
   on the zeros. With the present spread the row's band at typ is the figure's mean (-10.0 ps)
   less 3 times its sigma (10.9 ps), -42.8 ps, and at slow -64.8 ps.
+- **Static phase met at typ with faster edges into the pump's gated stages.** The floor analysis
+  above put the pump drivers' group first. Its common part is the first stage of each switch
+  drive, which fans out to the gated stages' 38 µm of gate in about 70 slices of 0.15 to 0.4 µm,
+  each slice's threshold spread reaching time through that edge's slope. The first stages went
+  from twice to four times their first drawing (dn 2/6 µm, up 10/2 µm) and the detector's last
+  stages from the first drawing to twice (up 1.6/3 µm, dn 5/2.2 µm), so every stage keeps its
+  fan-out (10acdec). 30 seeds at typ: figure mean -9.6 ps, sigma 9.2 ps (10.9 before), band
+  -37.3 to +18.0 ps, met (`signoff sim` of the pump bench at typ, schematic). Nine zeros -5.4 to
+  -11.0 ps at typ, -12.9 to -22.4 at slow, -2.1 to -6.9 at fast, one sign. The pump's gain share
+  fell from about 0.97 to 0.81 to 0.89 of the units at typ, nearer the trim's 0.86, and the model's
+  PFD jitter term from 611, 958 and 389 fs to 265, 411 and 172 fs at typ, slow and fast (the up
+  output's edge at slow is 3.8 V/ns, from 1.9); the jitter is 0.687, 0.996 and 0.448 ps, and the
+  1.2 ps stretch is met at every corner. The transistor loop keeps every row: lock 8.4, 19.1 and
+  4.4 ps, settled_vs_pump -0.7, -1.5 and +0.2 ps, model agreement 15.7, 13.2 and 15.5 %
+  (`signoff sim` of the loop and model benches at each corner with `--samples 0`, schematic with
+  `tank_tuning` extracted).
 - **The pump's gain failed at slow with -40 °C.** On 6d92ee2's circuits the loop and model benches
   at slow with -40 °C stopped at the pump's gain at a lock point (a charge slope of -33.3 µA against
   a pump current of 263.3 µA), and the pump bench stopped at code 31 and 0.45 V on ngspice's
@@ -707,10 +723,11 @@ The oscillator figures in this section come from scratch runs of the osc bench's
 
 ## Rows still missed
 
-Each row below is listed as missed in the pending list with its best figure. The attempts are
-schematic runs of the block's own bench at the corner named.
+The rows of the specification that stayed missed over several attempts, with their attempts.
+None is in the pending list now: `static_phase` was met on 10acdec. The attempts are schematic
+runs of the block's own bench at the corner named.
 
 | Row | Best figure | Attempts |
 |---|---|---|
-| `static_phase` | 3 sigma band -42.8 to +22.8 ps from 30 samples at typ, figure sigma 10.9 ps (clean-clone CI run on 8caedb8); -54.3 to +38.5 ps in the CI run on b582564 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (8caedb8): -42.8 to +22.8 ps at typ in its clean-clone CI run, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps (signoff sim of the pump bench). |
+| `static_phase` (met on 10acdec) | 3 sigma band -37.3 to +18.0 ps from 30 samples at typ, figure sigma 9.2 ps (signoff sim on 10acdec); -42.8 to +22.8 ps in the clean-clone CI run on 8caedb8 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (8caedb8): -42.8 to +22.8 ps at typ in its clean-clone CI run, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps (signoff sim of the pump bench).. The pump's first stages at four times and the detector's last stages at twice (10acdec): -37.3 to +18.0 ps at typ, met. |
 
