@@ -536,13 +536,14 @@ waveforms of its N = 25 transistor run and settling run at typ.
        give about 8 ps of static phase spread by point at typ.
      - serious
      - Four times the gate area by width at minimum length, behind input stages.
-     - Row ``static_phase``, listed as missed. Behind the input stages, the flip-flops and reset
-       path are four times; the first output inverters are twice, since at four times the model's held-stage
-       noise at their output no longer fell off within its band. The 30 samples at typ give -42.8
-       to +22.8 ps (clean-clone CI run on 8caedb8; -39.6 to +28.6 ps with them at four times,
-       signoff sim of the pump bench), schematic. ``make pump-groups`` on 8caedb8 gives the
-       detector's groups 3.5 to 3.6 and 3.3 to 3.4 ps by point and the pump drivers 5.8 to 7.5 ps
-       (Design failures, section Pump and PFD).
+     - Closed: row ``static_phase`` is met at typ, -37.3 to +18.0 ps from 30 samples (signoff sim
+       of the pump bench on 10acdec, schematic). Behind the input stages, the flip-flops and reset
+       path are four times; the first output inverters and the last stages are twice, since at four
+       times the model's held-stage noise at the first ones' output no longer fell off within its
+       band; the pump's first driver stages are four times. Before the last two steps the band was
+       -42.8 to +22.8 ps (clean-clone CI run on 8caedb8), and ``make pump-groups`` on 8caedb8 gave
+       the detector's groups 3.5 to 3.6 and 3.3 to 3.4 ps by point and the pump drivers 5.8 to
+       7.5 ps (Design failures, section Pump and PFD).
    * - 43
      - The first TSPC cell's slowest node beats its clock phase by 14 ps at slow's top frequency,
        ratio 19 fails at 6.98 GHz, and the divider bench drives the CML cell from a sine smaller
@@ -604,6 +605,8 @@ run on 43ff3ef were read, and the changed parts were worked through by hand.
        The 30 samples at typ give a band of -54.3 to +38.5 ps, against -84.8 to +63.9 ps before.
        Each point's sigma is 9.4 to 12.6 ps and the farthest point still changes sign between
        seeds, so the row is still missed, and its random part stays with the matched detector.
+       On 10acdec the nine zeros are -5.4 to -11.0 ps at typ, -12.9 to -22.4 at slow and -2.1 to
+       -6.9 at fast, one sign everywhere, and the band at typ is -37.3 to +18.0 ps (entry 42).
    * - 49
      - At the same W/L, twice W and L on the timing path quadruples load and delay and halves the
        threshold spread, so the delay spread and the edge noise double.
@@ -611,9 +614,10 @@ run on 43ff3ef were read, and the changed parts were worked through by hand.
      - Gate area by width at minimum length with loads scaled; long channels for current sources
        only.
      - Rows ``static_phase`` and ``jitter``. The detector's timing path takes gate area by width
-       at minimum length (four times, the first output inverters twice). The jitter at slow is
-       1.31 ps with a PFD term of 958 fs (model bench at slow, clean-clone CI run on 8caedb8); the
-       static_phase band is in entry 42.
+       at minimum length (four times, the output inverters twice, the pump's first stages four
+       times). The jitter at slow is 0.996 ps with a PFD term of 411 fs (signoff sim of the model
+       bench at slow on 10acdec, schematic; 1.31 ps and 958 fs in the clean-clone CI run on
+       8caedb8); the static_phase band is in entry 42.
    * - 50
      - Switching the quadrature input pair's current changes the tank load by 5 to 12 fF a side,
        which moves the locked loop's phase by 60 to 150 ps.
