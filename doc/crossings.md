@@ -9,15 +9,12 @@ schematic, except the model rows, which come from the model fed by schematic blo
 an estimate from device noise). The runs were made on 2026-12-20 on the working tree while the blocks were being revised, on the final
 circuits of each block unless the table says otherwise.
 
-The crossings have not been run again since the detector took its input stages and its larger
-timing path, the pump's gated drivers became single multi-finger devices and the divider took its
-fb and tap drivers; the pump, loop, model and divider rows below are from the circuits before them.
-On 6d92ee2's circuits three of them were run again, and none finished: at slow with -40 °C the loop
-and model benches stop at the pump's gain at a lock point ("charge slope -33.3 uA is not near the
-pump current of 263.3 uA") and the pump bench at code 31 and 0.45 V ("Transient op failed, timestep
-too small"); at fast with 125 °C and 1.14 V the model bench stops on the DC sweep of the divider's
-held stage at clk1 with the same ngspice error. The pending list holds both, and the failure notes
-the cause found so far.
+The tables below are in the order the runs were made; the last section holds the pump, loop and
+model figures of the landed circuits (10acdec). The osc, start, divider, buffer and cal rows are
+from the circuits before the detector took its input stages and its larger timing path, the pump's
+gated drivers became single multi-finger devices and the divider took its fb and tap drivers; they
+have not been run again since. The model bench at fast with 125 °C and 1.14 V stops on the DC
+sweep of the divider's held stage at clk1, which the pending list holds.
 
 | Bench | Figure | Slow, -40 °C | Fast, 125 °C, 1.14 V | Limit |
 |---|---|---|---|---|
@@ -181,3 +178,37 @@ sign nor ±6 ps holds there. The crossing misses of the old pump, +38.0 and +40.
 0.85 V, are gone. At slow and -40 °C the model agreement reads 24.0 % against 21.1 % with the shared
 drivers (95b68be), set again by the N = 24 run (11.96 % at N = 25), and stays listed in the pending
 list.
+
+## Pump, loop and model on the landed circuits
+
+The pump and loop benches were run at both crossings, and the model bench at slow with -40 °C, on
+the circuits of commit 10acdec (the pump's first stages at four times, the detector's last stages
+at twice), with `signoff sim signoff/pll.toml BENCH --corner slow --at temp=-40 --samples 0` and
+`--corner fast --at temp=125 --at vdd=1.14 --samples 0`, every band in the loop's tuning. The pump
+figures are from the schematic, and the loop's and model's from the schematic with `tank_tuning`
+extracted; jitter is an estimate from device noise. On 6d92ee2's circuits these benches had stopped
+at slow with -40 °C, because the pump's decks found no operating point there and ngspice's fallback
+dropped their .ic lines (failure notes, section Pump and PFD); every pump deck now gives the
+detector's floating nodes a start, and a run off its vctrl fails.
+
+| Bench | Figure | Slow, -40 °C | Fast, 125 °C, 1.14 V | Limit |
+|---|---|---|---|---|
+| pump | Static phase, offset held, codes 0, 16, 31 at 0.35, 0.60, 0.85 V | -11.9 to -5.8 ps | -15.6 to -2.9 ps | ±40 ps |
+| pump | Incremental gain about the trim's share, 0.45 to 0.75 V and window | +6.6 %, -6.6 % | +4.7 %, -13.1 % | ±5 %, ±10 % |
+| pump | Smallest unit margin to saturation | -6.2 mV | -71.6 mV | ≥ 50 mV |
+| pump | Dump node's offset from vctrl at 0.35 and 0.85 V, codes 0 and 31 | +4.8 to +5.0, -9.2 to -12.0 mV | +10.8 to +11.7, -2.5 to -10.0 mV | printed |
+| loop | Lock, last 50 cycles of the settling run | 11.9 ps | 7.7 ps | ≤ 40 ps |
+| loop | Settled phase against the pump bench's zero | -2.9 ps | -0.3 ps | ±5 ps |
+| loop | Counts, first correction (transistor runs) | 0, right | 0, right | 0, right |
+| loop | Model against transistors | 12.5 % | 15.4 % | ≤ 20 % |
+| loop | Clock swing, duty | 110.7 %, 49.0 % | 109.2 %, 51.0 % | ≥ 90 %, 45 to 55 % |
+| loop | Power at 6.25 GHz | 17.5 mW | 23.5 mW | ≤ 36 mW |
+| model | Bandwidth N = 24, 25 | 2.89, 2.91 MHz | not finished | 1.95 to 4.05 MHz |
+| model | Phase margin N = 24, 25 | 58.9°, 58.8° | not finished | ≥ 55° |
+| model | Reference spur | -81.0 dBc | not finished | ≤ -45 dBc |
+| model | Cold start to 100 ppm | 30.4 µs | not finished | ≤ 50 µs |
+| model | Jitter, estimate from device noise | 1.07 ps | not finished | ≤ 1.5 ps |
+
+The model bench was not run at fast with 125 °C and 1.14 V on these circuits: on 6d92ee2's it
+stopped on the DC sweep of the divider's held stage at clk1, a part that 10acdec does not change.
+
