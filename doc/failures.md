@@ -436,7 +436,13 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   1.2 ps stretch is met at every corner. The transistor loop keeps every row: lock 8.4, 19.1 and
   4.4 ps, settled_vs_pump -0.7, -1.5 and +0.2 ps, model agreement 15.7, 13.2 and 15.5 %
   (`signoff sim` of the loop and model benches at each corner with `--samples 0`, schematic with
-  `tank_tuning` extracted).
+  `tank_tuning` extracted). `make pump-slow-samples` on 10acdec (30 seeds, schematic): sigma by
+  point 8.2 to 11.7 ps at slow and 8.8 to 10.9 ps at slow with -40 °C, widest at code 0 (aim 8.3
+  ps at slow, not reached); the row's statistic gives -59.1 to +14.6 ps at slow (-64.8 to +27.2
+  ps on 8caedb8) and -48.7 to +28.4 ps at slow with -40 °C. The row asks its band at typ only; the
+  target exits 1 because signoff sim reports these bands against ±40 ps. `make pump-groups` was
+  not run on 10acdec (about 90 CPU-minutes on eight cores, left for the CI run's time), so the
+  allocation above is that of 8caedb8.
 - **The pump's gain failed at slow with -40 °C.** On 6d92ee2's circuits the loop and model benches
   at slow with -40 °C stopped at the pump's gain at a lock point (a charge slope of -33.3 µA against
   a pump current of 263.3 µA), and the pump bench stopped at code 31 and 0.45 V on ngspice's
