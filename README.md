@@ -44,7 +44,7 @@ lock; its registers and sequence are in [the controller guide](doc/registers.md)
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-22 on commit 6d92ee2 (`signoff run` in a clean
+Every figure below is from the CI run of 2026-12-23 on commit 8bd2025 (`signoff run` in a clean
 clone) with the kit's corner models. The drawn block `tank_tuning` is simulated from its extracted
 layout in every bench that holds it, and the other blocks from their schematics; the table says model
 where a figure comes from the phase-domain model fed by block simulations of the same corner. The
@@ -59,27 +59,28 @@ datasheet gives every row with its corner.
 | Gain ratio, single bias (printed) | 1.77 | 2.07 | 3.13 | osc bench, tank extracted |
 | Largest device voltage (≤ 1.6 V) | 1.37 V | 1.31 V | 1.46 V | osc bench, tank extracted |
 | Gain ratio of the drawn block alone (≤ 1.6) | 1.16 | 1.15 | 1.32 | tank bench, tank extracted |
-| Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 3.22, 3.26 MHz | 2.95, 3.02 MHz | 3.48, 3.42 MHz | model bench, model |
-| Phase margin N = 24, 25 (≥ 55°) | 58.1°, 58.0° | 58.6°, 58.4° | 56.9°, 57.0° | model bench, model |
-| Jitter, 10 kHz to 100 MHz (≤ 1.5 ps) | 0.87 ps | 1.31 ps | 0.56 ps | model bench, estimate from device noise |
-| Reference spur (≤ -45 dBc) | -91.7 dBc | -84.8 dBc | -90.8 dBc | model bench, model |
-| Cold start to 100 ppm (≤ 50 µs) | 30.2 µs | 30.1 µs | 30.2 µs | model bench, RTL on Icarus with the model as plant |
-| Static phase, no mismatch, offset held on every edge (±40 ps) | -11.0 ps | -20.5 ps | -7.9 ps | pump bench |
-| Static phase, 30 mismatch samples, 3 sigma (±40 ps) | -42.8 to +22.8 ps (missed) | | | pump bench |
+| Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 3.02, 3.07 MHz | 2.69, 2.70 MHz | 3.29, 3.24 MHz | model bench, model |
+| Phase margin N = 24, 25 (≥ 55°) | 58.4°, 58.3° | 59.2°, 59.2° | 57.1°, 57.1° | model bench, model |
+| Jitter, 10 kHz to 100 MHz (≤ 1.5 ps) | 0.69 ps | 1.00 ps | 0.45 ps | model bench, estimate from device noise |
+| Reference spur (≤ -45 dBc) | -79.3 dBc | -74.6 dBc | -82.6 dBc | model bench, model |
+| Cold start to 100 ppm (≤ 50 µs) | 30.2 µs | 30.2 µs | 30.2 µs | model bench, RTL on Icarus with the model as plant |
+| Static phase, no mismatch, offset held on every edge (±40 ps) | -11.0 ps | -22.4 ps | -6.9 ps | pump bench |
+| Static phase, 30 mismatch samples, 3 sigma (±40 ps) | -37.3 to +18.0 ps | | | pump bench |
 | Counter and forced vctrl (0 counts, ≤ 10 mV) | 0, 1.01 mV | 0, 2.04 mV | 0, 0.42 mV | cal bench |
 | Divider, ratios 16 to 31 at the top frequency (0) | 0 | 0 | 0 | divider bench |
 | Logic bench failures, reset unknowns (0) | 0, 0 | | | logic bench, RTL |
 | Controller on the stock flow: violations, worst slack at the slow and fast library (0, ≥ 0 ns) | 0, 0.180 ns, 0.116 ns | | | flow bench, routed netlist with a 5 % derate |
-| Lock, phase error over the last 50 cycles (≤ 40 ps) | 9.5 ps | 16.8 ps | 6.5 ps | loop bench, settling run (oscillator and divider behavioural) |
+| Lock, phase error over the last 50 cycles (≤ 40 ps) | 8.4 ps | 19.1 ps | 4.4 ps | loop bench, settling run (oscillator and divider behavioural) |
 | Divide count, whole transistor PLL at N = 25 and 24 (0 errors) | 0 | 0 | 0 | loop bench, transistor runs |
 | First correction against the start error (right) | right | right | right | loop bench, transistor runs |
-| Power at 6.25 GHz, buffer included (≤ 36 mW) | 24.2 mW | | | loop bench, transistor run |
+| Power at 6.25 GHz, buffer included (≤ 36 mW) | 24.3 mW | | | loop bench, transistor run |
 | Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 111.6 %, 50.5 % | 105.9 %, 50.4 % | 111.6 %, 50.6 % | loop bench, transistor run |
 | Buffer alone on the tank's waveform, swing and duty (≥ 90 %, 45 to 55 %) | 111.8 %, 50.5 % | 106.1 %, 50.4 % | 112.0 %, 50.6 % | buffer bench, tank extracted |
-| Model against transistors (≤ 20 %) | 15.6 % | 12.4 % | 15.6 % | loop bench |
-| Settled phase against the pump bench (±5 ps) | -0.57 ps | -1.22 ps | -0.06 ps | loop bench |
+| Model against transistors (≤ 20 %) | 15.7 % | 13.2 % | 15.5 % | loop bench |
+| Settled phase against the pump bench (±5 ps) | -0.72 ps | -1.49 ps | +0.19 ps | loop bench |
 
-The rows that are missed stand in `signoff/pending` with their figures, and their attempts are in
+Every row built so far is met. The rows of the quadrature output and the drawn divider front, not
+built yet, stand in `signoff/pending`, and the attempts of rows once missed are in
 [the failure notes](doc/failures.md).
 
 ## Getting started

@@ -224,6 +224,14 @@ The clean-clone run on 6d92ee2 took 40 min 23 s with the machine to itself: test
 to 1622 and the model bench 340 to 435. The run before it on 2eb6d48 stopped at 55 min 40 s with
 the model bench failed at typ and fast.
 
+### Run with the faster switch drives, and the release run
+
+The clean-clone run on 8bd2025 took 41 min 7 s with the machine to itself: tests 22 s, `pll`
+2426 s (specification stage 2270 s, faults stage 156 s) and `tank_tuning` 987 s beside it, for
+18,139 CPU-s of benches in all. `signoff run --release` on each configuration, from a clean clone
+of a573aa7 (the same circuits and benches) while crossing and sample runs shared the machine, took
+4434 s for `pll` and 541 s for `tank_tuning`; its `pll` figures equal those of the CI run.
+
 ### Figures before and after
 
 The table below holds every row of both configurations. The jitter row has no value in either run,
