@@ -440,9 +440,12 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   point 8.2 to 11.7 ps at slow and 8.8 to 10.9 ps at slow with -40 °C, widest at code 0 (aim 8.3
   ps at slow, not reached); the row's statistic gives -59.1 to +14.6 ps at slow (-64.8 to +27.2
   ps on 8caedb8) and -48.7 to +28.4 ps at slow with -40 °C. The row asks its band at typ only; the
-  target exits 1 because signoff sim reports these bands against ±40 ps. `make pump-groups` was
-  not run on 10acdec (about 90 CPU-minutes on eight cores, left for the CI run's time), so the
-  allocation above is that of 8caedb8.
+  target exits 1 because signoff sim reports these bands against ±40 ps. `make pump-groups
+  PUMP_GROUPS="drivers_rails detector_outputs"` on 10acdec (30 seeds at typ, the two groups that
+  the change touched): pump drivers and switch rails 3.3 to 4.8 ps by point (5.8 to 7.5 on
+  8caedb8), widest at code 0, and the detector's output stages 2.8 to 2.9 ps (3.3 to 3.4). The other
+  five groups were not run again on 10acdec (about 65 CPU-minutes on eight cores), so their figures
+  above are those of 8caedb8.
 - **The pump's gain failed at slow with -40 °C.** On 6d92ee2's circuits the loop and model benches
   at slow with -40 °C stopped at the pump's gain at a lock point (a charge slope of -33.3 µA against
   a pump current of 263.3 µA), and the pump bench stopped at code 31 and 0.45 V on ngspice's
