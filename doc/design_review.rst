@@ -615,9 +615,10 @@ run on 43ff3ef were read, and the changed parts were worked through by hand.
        only.
      - Rows ``static_phase`` and ``jitter``. The detector's timing path takes gate area by width
        at minimum length (four times, the output inverters twice, the pump's first stages four
-       times). The jitter at slow is 0.996 ps with a PFD term of 411 fs (signoff sim of the model
-       bench at slow on 10acdec, schematic; 1.31 ps and 958 fs in the clean-clone CI run on
-       8caedb8); the static_phase band is in entry 42.
+       times). The jitter at slow, an estimate from device noise, is 0.996 ps with a PFD term of
+       411 fs (signoff sim of the model bench at slow on 10acdec, model fed by schematic runs;
+       1.31 ps and 958 fs in the clean-clone CI run on 8caedb8); the static_phase band is in
+       entry 42.
    * - 50
      - Switching the quadrature input pair's current changes the tank load by 5 to 12 fF a side,
        which moves the locked loop's phase by 60 to 150 ps.

@@ -432,11 +432,12 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   -11.0 ps at typ, -12.9 to -22.4 at slow, -2.1 to -6.9 at fast, one sign. The pump's gain share
   fell from about 0.97 to 0.81 to 0.89 of the units at typ, nearer the trim's 0.86, and the model's
   PFD jitter term from 611, 958 and 389 fs to 265, 411 and 172 fs at typ, slow and fast (the up
-  output's edge at slow is 3.8 V/ns, from 1.9); the jitter is 0.687, 0.996 and 0.448 ps, and the
-  1.2 ps stretch is met at every corner. The transistor loop keeps every row: lock 8.4, 19.1 and
+  output's edge at slow is 3.8 V/ns, 2.0 with the last stages at their first drawing); the jitter,
+  an estimate from device noise, is 0.687, 0.996 and 0.448 ps, and the 1.2 ps stretch is met at
+  every corner. The transistor loop keeps every row: lock 8.4, 19.1 and
   4.4 ps, settled_vs_pump -0.7, -1.5 and +0.2 ps, model agreement 15.7, 13.2 and 15.5 %
   (`signoff sim` of the loop and model benches at each corner with `--samples 0`, schematic with
-  `tank_tuning` extracted). `make pump-slow-samples` on 10acdec (30 seeds, schematic): sigma by
+  `tank_tuning` extracted; the jitter from the model fed by those runs). `make pump-slow-samples` on 10acdec (30 seeds, schematic): sigma by
   point 8.2 to 11.7 ps at slow and 8.8 to 10.9 ps at slow with -40 °C, widest at code 0 (aim 8.3
   ps at slow, not reached); the row's statistic gives -59.1 to +14.6 ps at slow (-64.8 to +27.2
   ps on 8caedb8) and -48.7 to +28.4 ps at slow with -40 °C. The row asks its band at typ only; the
@@ -462,7 +463,7 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   of its point fails, and so does a history that ends more than 150 mV from it (a history moves
   vctrl by up to 40 mV). On de0ccdb the three benches finish at slow with -40 °C: the pump's nine
   zeros within -14.7 ps, the loop's lock 16.8 ps, settled_vs_pump -3.2 ps, model agreement 14.2 %,
-  the model's bandwidths 3.36 and 3.45 MHz and jitter 1.24 ps (`signoff sim --corner slow --at
+  the model's bandwidths 3.36 and 3.45 MHz and jitter 1.24 ps (estimate from device noise) (`signoff sim --corner slow --at
   temp=-40 --samples 0`, schematic with `tank_tuning` extracted). The model bench at fast with
   125 °C and 1.14 V still stops on the DC sweep of the divider's held stage at clk1 ("trouble with
   node inp" at 0.46 V of the 0 to 1.14 V sweep), not mended.
