@@ -68,6 +68,14 @@ EDGE_OUTPUTS = {"pfd": ("up", "dn"), "divider": ("out",), "buffer": ("out",)}
 # pulses together, so its timing moves no net charge, and the pump steers on the average of
 # up and upb (dn and dnb), which one side bounds.
 EDGE_STARTS = {"pfd": ("xpfd.reset",), "divider": (), "buffer": ()}
+# The detector's edges are timed on the arcs that switch them: each edge of up and dn is walked
+# back through the inputs that switched last, to the ref and fb ports (leading edges, through
+# the input stages and the flip-flops' clocked arcs) or to reset (trailing edges, through the
+# set nodes' falling edges). Each stage is held at its output's crossing with every node of the
+# block where the transient had it, and its noise current is integrated over the edge.
+SWITCHING_BLOCKS = ("pfd",)
+# An input that crossed more than this before a stage's edge did not launch it
+ARC_REACH = 1e-9
 EDGE_NOISE_BAND = (1e3, 1e11)
 # The top decade of the noise band may hold this share of a stage's noise. The
 # resistor-loaded pair outputs have their pole near 5 GHz, so a fifth of their noise lies
@@ -728,6 +736,8 @@ def edge_noise(run, block, folder):
     the chain's small-signal gain, and its output noise is divided by the
     slope of the slower edge at the same level in the block's transient.
     """
+    if block in SWITCHING_BLOCKS:
+        return switching_noise(run, block, folder)
     vdd = run["vdd"]
 
     # Drive the buffer from the tank's own waveform at this corner, held at its mean when static
@@ -814,6 +824,109 @@ def edge_noise(run, block, folder):
     return {"sigma": total, "stages": rows}
 
 
+def arc_noise_deck(run, block, row, held):
+    """Noise current of one stage at its edge's crossing.
+
+    The stage's output is held at the crossing through a noiseless sense
+    resistor, and every other node of the block at its level of that instant,
+    so the stage's own devices alone carry noise into the output.
+    """
+    lines, _, _ = edge_instance(run, block, static=True)
+    text = edge_header(run, f"{block} stage {row['node']} at its "
+                            f"{'rising' if row['rising'] else 'falling'} edge") + lines + [
+        *(f"Vheld{index} {node} 0 dc {level:.5f}"
+          for index, (node, level) in enumerate(sorted(held.items()))),
+        f"Vout sense 0 dc {row['level']:.5f} ac 1",
+        f"Rsense sense {row['node']} {SENSE_OHMS} noisy=0",
+        f".options rshunt={HELD_RSHUNT:g}",
+        ".control",
+        "op",
+        "wrdata current.txt i(Vout)",
+        f"noise v({row['node']},sense) Vout dec 10 {EDGE_NOISE_BAND[0]:g} {EDGE_NOISE_BAND[1]:g}",
+        "setplot noise1",
+        "wrdata noise.txt onoise_spectrum",
+        "quit", ".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+def switching_noise(run, block, folder):
+    """Edge jitter of one block, the rss of the stages that switch each edge of its outputs.
+
+    Every edge of every output is walked back as it switches (noise.edge_arc).
+    Each stage on it is held at its output's crossing, with its inputs and
+    every other node where the transient had them, and the noise current into
+    its output is integrated over the edge (noise.switching_edge_timing). A
+    stage on two edges counts on each, as other devices conduct on each.
+    """
+    vdd, level = run["vdd"], run["vdd"] / 2
+    elements, stages = block_stages(run, block)
+    inputs = {}
+    for stage in stages:
+        for node in stage["outputs"]:
+            inputs[node] = stage["inputs"]
+    probes = sorted({node for stage in stages for node in stage["nodes"] + stage["inputs"]}
+                    - set(RAILS))
+    spice.run(edge_transient_deck(run, block, probes), folder, "edges")
+    data = spice.read_wrdata(folder / "edges.txt", probes)
+    skip = {"pfd": PFD_SKIP}[block]
+    late = data["time"] >= skip
+    time = data["time"][late]
+    waves = {node: data[node][late] for node in probes}
+
+    arcs = []
+    for output in EDGE_OUTPUTS[block]:
+        for rising in (True, False):
+            arc = noise.edge_arc(time, waves, inputs, output, rising, level,
+                                 EDGE_STARTS[block], ARC_REACH)
+            spice.progress(f"model: {block} {'rising' if rising else 'falling'} {output}: "
+                           + " <- ".join(f"{row['node']} {'up' if row['rising'] else 'down'}"
+                                         for row in arc)
+                           + f" <- {arc[-1]['switching']}")
+            arcs += arc
+
+    # Hold each stage at its crossing, every node outside it where the transient had it
+    own = {node: stage["nodes"] for stage in stages for node in stage["outputs"]}
+    places, jobs = [], []
+    for index, row in enumerate(arcs):
+        row["level"] = level
+        held = {node: float(np.interp(row["time"], time, waves[node]))
+                for node in probes if node not in own[row["node"]]}
+        place = folder / f"arc{index}"
+        places.append(place)
+        jobs.append((arc_noise_deck(run, block, row, held), place, "noise"))
+    spice.run_many(jobs)
+
+    rows = []
+    for row, place in zip(arcs, places):
+        current = np.loadtxt(place / "current.txt", ndmin=2)
+        if current.shape != (1, 2):
+            raise spice.SimulationError(f"{place / 'current.txt'} has the wrong shape")
+        # The source takes the current that the stage drives into its output node
+        drive = float(current[0, 1])
+        if (drive > 0) != row["rising"]:
+            raise spice.SimulationError(f"{block} stage at {row['node']} held at its "
+                                        f"{'rising' if row['rising'] else 'falling'} crossing "
+                                        f"drives {drive * 1e6:.1f} uA against its edge")
+        table = np.loadtxt(place / "noise.txt", ndmin=2)
+        if table.shape[1] != 2 or table.shape[0] < 10:
+            raise spice.SimulationError(f"{place / 'noise.txt'} has the wrong shape")
+        f, density = table[:, 0], (table[:, 1] / SENSE_OHMS) ** 2
+        window = level / abs(row["slope"])
+        sigma, _ = noise.switching_edge_timing(f, density, abs(drive), window, F_REF / 2,
+                                               NOISE_FREQS)
+        rows.append({**row, "f": f, "density": density, "current": abs(drive),
+                     "window": window, "sigma": sigma})
+        spice.progress(f"model: {block} {row['node']} "
+                       f"{'rising' if row['rising'] else 'falling'} from {row['switching']}: "
+                       f"{abs(drive) * 1e6:.1f} uA, slope {row['slope'] / 1e9:.1f} V/ns, "
+                       f"{abs(drive / row['slope']) * 1e15:.1f} fF, window "
+                       f"{window * 1e12:.1f} ps, noise {np.sqrt(density[0]) * 1e12:.2f} pA/rtHz "
+                       f"at {f[0]:g} Hz and {np.sqrt(density[-1]) * 1e12:.2f} at {f[-1]:g} Hz, "
+                       f"edge {sigma * 1e15:.1f} fs")
+    total = float(np.sqrt(sum(row["sigma"] ** 2 for row in rows)))
+    return {"sigma": total, "stages": rows}
+
+
 def pair_slope(plan, time, waves, place):
     """Slope of a pair stage's output where it crosses its balance level."""
     if len(plan["outputs"]) == 2:
@@ -829,8 +942,12 @@ def edge_train_noise(edges, nyquist):
     """Timing noise in s^2/Hz of a block's edges, its stages added."""
     total = np.zeros_like(NOISE_FREQS)
     for row in edges["stages"]:
-        total += noise.edge_timing(row["f"], row["density"], row["slope"], nyquist, NOISE_FREQS,
-                                   row["rolloff"])[1]
+        if "current" in row:
+            total += noise.switching_edge_timing(row["f"], row["density"], row["current"],
+                                                 row["window"], nyquist, NOISE_FREQS)[1]
+        else:
+            total += noise.edge_timing(row["f"], row["density"], row["slope"], nyquist,
+                                       NOISE_FREQS, row["rolloff"])[1]
     return total
 
 
@@ -1038,8 +1155,9 @@ def rows(run, parameters, jitter=True):
                                                 for name in sources])
         jitters[n] = {name: loop.rms_jitter(NOISE_FREQS, density, n * F_REF, *JITTER_BAND)
                       for name, density in sources.items()}
-    spice.progress("model: the PFD, divider and buffer terms hold every stage on their timing "
-                   "paths that has a DC point; the edges listed above without one are not "
+    spice.progress("model: the PFD term follows each edge of up and dn through the stages that "
+                   "switch it; the divider and buffer terms hold every stage on their timing "
+                   "paths that has a DC point, and the edges listed above without one are not "
                    "estimated")
     worst = max(RATIOS, key=lambda n: jitters[n]["total"])
     for name, value in jitters[worst].items():

@@ -508,3 +508,101 @@ def edge_timing(f, density, slope, nyquist, at, rolloff=0.1):
     # Read the rest directly
     below = np.exp(np.interp(np.log(np.minimum(at, nyquist)), np.log(f), np.log(floor)))
     return float(np.sqrt(total) / abs(slope)), (below + folded) / slope ** 2
+
+
+def crossings(time, v, level):
+    """Time and signed slope in V/s of each crossing of level, found by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if time.ndim != 1 or v.shape != time.shape or time.size < 2:
+        raise ValueError("need a 1-D waveform of two samples or more")
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(v)):
+        raise ValueError("time must rise and the waveform must be finite")
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    slope = (v[index + 1] - v[index]) / (time[index + 1] - time[index])
+    return time[index] + (level - v[index]) / slope, slope
+
+
+def edge_arc(time, waves, inputs, output, rising, level, stops=(), reach=1e-9):
+    """The stages that launch one edge of output, walked back as they switch.
+
+    inputs maps each node that a stage drives to that stage's inputs. The edge
+    is output's last crossing of level in the direction given. At each stage
+    the input whose own crossing of level comes last before the stage's
+    crossing, and no more than reach before it, launched the edge; the walk
+    goes on from that crossing and ends at an input that no stage drives or
+    that is in stops. Returns one row a stage, from output back: node, rising,
+    time and slope of its crossing, and the switching input with its direction.
+    """
+    rows, node, before, want = [], output, np.inf, bool(rising)
+    while True:
+        if node not in inputs:
+            raise ValueError(f"no stage drives {node}")
+        if any(row["node"] == node for row in rows):
+            raise ValueError(f"the edge's walk comes back to {node}")
+        times, slopes = crossings(time, waves[node], level)
+        mine = np.nonzero(((slopes > 0) == want) & (times < before))[0]
+        if mine.size == 0:
+            raise ValueError(f"{node} has no {'rising' if want else 'falling'} crossing of "
+                             f"{level:g} V before {before:g} s")
+        at, slope = float(times[mine[-1]]), float(slopes[mine[-1]])
+        latest = None
+        for other in inputs[node]:
+            t, s = crossings(time, waves[other], level)
+            early = np.nonzero((t < at) & (t >= at - reach))[0]
+            if early.size and (latest is None or t[early[-1]] > latest[1]):
+                latest = (other, float(t[early[-1]]), bool(s[early[-1]] > 0))
+        if latest is None:
+            raise ValueError(f"no input of the stage at {node} crosses {level:g} V within "
+                             f"{reach:g} s before its edge at {at:g} s")
+        rows.append({"node": node, "rising": want, "time": at, "slope": slope,
+                     "switching": latest[0], "switching_rising": latest[2]})
+        if latest[0] in stops or latest[0] not in inputs:
+            return rows
+        node, before, want = latest[0], latest[1] + 1e-18, latest[2]
+
+
+def switching_edge_timing(f, current_density, current, window, nyquist, at):
+    """Jitter of one edge in s rms and the timing noise of the edge train in s^2/Hz at at.
+
+    The node is charged by one network as it switches: current is the stage's
+    current at the crossing and current_density (A^2/Hz, one-sided) the noise
+    of its devices there, with its inputs and output held at their levels of
+    that instant. The node integrates the noise over window, the swing to the
+    crossing over the slope, so the edge moves by the noise charge over the
+    current: the density times (window / current)^2 through a sinc^2 of width
+    1 / window. Above the band's top the density is taken as white at its top
+    value. Below the Nyquist frequency of the edge rate the timing noise is
+    read directly, so flicker stays at low offsets, and the part above folds
+    into the band as white noise.
+    """
+    f = np.asarray(f, dtype=float)
+    density = np.asarray(current_density, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if f.ndim != 1 or density.shape != f.shape or f.size < 3:
+        raise ValueError("frequency and density must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(density))):
+        raise ValueError("noise density holds a non-finite value")
+    if np.any(np.diff(f) <= 0) or np.any(density < 0) or f[0] <= 0:
+        raise ValueError("frequencies must be positive and rise, densities must not be negative")
+    if not (np.isfinite(current) and current > 0 and np.isfinite(window) and window > 0):
+        raise ValueError("current and window must be finite and positive")
+    if not f[0] <= np.min(at) or not nyquist < f[-1] or f[-1] * window < 1:
+        raise ValueError(f"noise from {f[0]:g} to {f[-1]:g} Hz does not cover the offsets, the "
+                         f"Nyquist frequency {nyquist:g} Hz and 1 / window")
+    timing = density * (window / current) ** 2 * np.sinc(f * window) ** 2
+    tail = density[-1] / (2 * np.pi ** 2 * current ** 2 * f[-1])
+    total = np.trapezoid(timing, f) + tail
+    if total <= 0:
+        raise ValueError("the stage has no noise")
+
+    # Fold the part above the Nyquist frequency
+    grid = np.concatenate([[nyquist], f[f > nyquist]])
+    floor = np.maximum(timing, 1e-300)
+    upper = np.exp(np.interp(np.log(grid), np.log(f), np.log(floor)))
+    folded = (np.trapezoid(upper, grid) + tail) / nyquist
+
+    # Read the rest directly
+    below = np.exp(np.interp(np.log(np.minimum(at, nyquist)), np.log(f), np.log(floor)))
+    return float(np.sqrt(total)), below + folded

@@ -614,6 +614,133 @@ def test_garbled_edge_noise_fails(change):
         noise.edge_timing(f, density, slope, nyquist, [1e4])
 
 
+# Edges timed as they switch
+
+def ramp_edges(rise_at, fall_at, edge=20e-12, stop=4e-9, step=1e-12, high=1.2):
+    """A node that rises at rise_at and falls at fall_at, each with a linear edge of edge."""
+    time = np.arange(0, stop, step)
+    up = np.clip((time - rise_at) / edge + 0.5, 0, 1)
+    down = np.clip((time - fall_at) / edge + 0.5, 0, 1)
+    return time, high * (up - down)
+
+
+def test_crossings_give_time_and_slope_with_their_signs():
+    print("rise centred at 1 ns, fall at 2.5 ns, 20 ps edges of 1.2 V")
+    time, v = ramp_edges(1e-9, 2.5e-9)
+    times, slopes = noise.crossings(time, v, 0.6)
+    assert times == pytest.approx([1e-9, 2.5e-9], abs=1e-15)
+    assert slopes == pytest.approx([6e10, -6e10], rel=1e-6)
+    with pytest.raises(ValueError):
+        noise.crossings(time[::-1], v, 0.6)
+
+
+def chain(first, second):
+    """Stage c has inputs a and b; a and b cross at first and second, c 30 ps after the later."""
+    time, a = ramp_edges(first, 3.5e-9)
+    _, b = ramp_edges(second, 3.6e-9)
+    _, c = ramp_edges(max(first, second) + 30e-12, 3.7e-9)
+    _, c = time, 1.2 - c
+    _, d = ramp_edges(max(first, second) + 60e-12, 3.8e-9)
+    return time, {"a": a, "b": b, "c": c, "d": d}
+
+
+@pytest.mark.parametrize("first, second, launcher", [(1.0e-9, 1.2e-9, "b"),
+                                                    (1.2e-9, 1.0e-9, "a")])
+def test_the_arc_follows_the_input_that_switched_last(first, second, launcher):
+    print(f"a at {first * 1e9:.1f} ns, b at {second * 1e9:.1f} ns: {launcher} launches c")
+    time, waves = chain(first, second)
+    inputs = {"c": ["a", "b"], "d": ["c"], "b": ["x"], "a": ["x"]}
+    waves["x"] = np.zeros_like(time)
+    arc = noise.edge_arc(time, waves, inputs, "d", True, 0.6, stops=("a", "b"))
+    assert [row["node"] for row in arc] == ["d", "c"]
+    assert [row["rising"] for row in arc] == [True, False]
+    assert arc[0]["switching"] == "c" and arc[0]["switching_rising"] is False
+    assert arc[1]["switching"] == launcher and arc[1]["switching_rising"] is True
+    assert arc[0]["time"] - arc[1]["time"] == pytest.approx(30e-12, abs=1e-15)
+    assert arc[1]["slope"] == pytest.approx(-6e10, rel=1e-6)
+
+
+def test_the_arc_of_the_other_edge_takes_its_own_crossings():
+    print("falling d: c rises at 3.7 ns after b's fall at 3.6 ns")
+    time, waves = chain(1.0e-9, 1.2e-9)
+    arc = noise.edge_arc(time, waves, {"c": ["a", "b"], "d": ["c"]}, "d", False, 0.6)
+    assert [(row["node"], row["rising"]) for row in arc] == [("d", False), ("c", True)]
+    assert arc[1]["switching"] == "b" and arc[1]["switching_rising"] is False
+    assert arc[1]["time"] == pytest.approx(3.7e-9, abs=1e-15)
+
+
+def test_an_arc_without_a_launching_input_fails():
+    time, waves = chain(1.0e-9, 1.2e-9)
+    inputs = {"c": ["a", "b"], "d": ["c"]}
+    with pytest.raises(ValueError):
+        noise.edge_arc(time, waves, inputs, "d", True, 0.6, reach=20e-12)
+    waves["still"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        noise.edge_arc(time, waves, {"still": ["a"]}, "still", True, 0.6)
+    with pytest.raises(ValueError):
+        noise.edge_arc(time, waves, inputs, "a", True, 0.6)
+
+
+def test_a_loop_of_stages_fails():
+    print("d rises at 1.0 and 2.0 ns and falls at 1.9 ns, c rises at 1.97 ns, each the other's input")
+    time, first = ramp_edges(1.0e-9, 1.9e-9)
+    _, second = ramp_edges(2.0e-9, 3.8e-9)
+    _, c = ramp_edges(1.97e-9, 3.9e-9)
+    waves = {"d": first + second, "c": c}
+    with pytest.raises(ValueError, match="comes back to d"):
+        noise.edge_arc(time, waves, {"d": ["c"], "c": ["d"]}, "d", True, 0.6)
+
+
+def test_white_current_noise_over_a_known_edge():
+    print("white 1e-23 A^2/Hz, 100 uA over a 50 ps window")
+    f = np.logspace(3, 11, 2001)
+    density = np.full_like(f, 1e-23)
+    sigma, _ = noise.switching_edge_timing(f, density, 100e-6, 50e-12, 125e6, [1e4])
+    assert sigma == pytest.approx(np.sqrt(1e-23 * 50e-12 / (2 * 100e-6 ** 2)), rel=5e-3)
+    assert sigma == pytest.approx(50.0e-15, rel=5e-3)
+    # twice the current halves it, twice the window gives the square root of two
+    assert noise.switching_edge_timing(f, density, 200e-6, 50e-12, 125e6, [1e4])[0] == \
+        pytest.approx(sigma / 2, rel=1e-3)
+    assert noise.switching_edge_timing(f, density, 100e-6, 100e-12, 125e6, [1e4])[0] == \
+        pytest.approx(sigma * np.sqrt(2), rel=1e-2)
+
+
+def test_switching_edge_train_holds_its_jitter_below_nyquist():
+    print("white 1e-23 A^2/Hz with a 1 MHz flicker corner, 100 uA, 50 ps")
+    f = np.logspace(3, 11, 2001)
+    white = np.full_like(f, 1e-23)
+    nyquist = 125e6
+    at = np.logspace(3, np.log10(nyquist), 2001)
+    sigma, train = noise.switching_edge_timing(f, white, 100e-6, 50e-12, nyquist, at)
+    assert np.trapezoid(train, at) == pytest.approx(sigma ** 2, rel=5e-3)
+    _, flicker = noise.switching_edge_timing(f, white * (1 + 1e6 / f), 100e-6, 50e-12, nyquist,
+                                             [1e3, 1e4])
+    _, flat = noise.switching_edge_timing(f, white, 100e-6, 50e-12, nyquist, [1e3, 1e4])
+    assert (flicker[0] - flat[0]) / (flicker[1] - flat[1]) == pytest.approx(10, rel=1e-3)
+    assert flicker[1] - flat[1] == pytest.approx(1e-23 * 100 * (50e-12 / 100e-6) ** 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", ["unsorted", "negative", "nan", "current", "window", "band"])
+def test_garbled_switching_noise_fails(change):
+    f = np.logspace(3, 11, 101)
+    density = np.full_like(f, 1e-23)
+    current, window = 100e-6, 50e-12
+    if change == "unsorted":
+        f = f[::-1]
+    elif change == "negative":
+        density[5] = -1e-25
+    elif change == "nan":
+        density[5] = np.nan
+    elif change == "current":
+        current = -100e-6
+    elif change == "window":
+        window = 0.0
+    else:
+        f = np.logspace(3, 10, 101)
+    with pytest.raises(ValueError):
+        noise.switching_edge_timing(f, density, current, window, 125e6, [1e4])
+
+
 # Stage plans of the model bench
 
 def square(period, cycles=8, samples=4000, low=0.0, high=1.2, shift=0.0):
