@@ -576,9 +576,14 @@ waveforms of its N = 25 transistor run and settling run at typ.
        buffer's CML pair, and divides the detector's set nodes by their slower precharge edge.
      - moderate
      - Model the reworked detector's arcs as they switch.
-     - Row ``jitter`` and the pending row ``edge_jitter_scope``. Open: the matched detector is
-       built, but its arcs are still counted through their static arcs, and its input stages are
-       not on the counted path.
+     - Row ``jitter`` and the pending row ``edge_jitter_scope``. Closed for the detector: the
+       model bench walks each edge of up and dn back through the input that switched last (the
+       leading edges through the input stages and the flip-flops' clocked arcs, the trailing edges
+       through the set nodes' falling edges) and integrates each stage's noise current over its
+       edge; tests with known answers in ``tests/test_model.py``. PFD term 102 fs at typ and
+       164 fs at slow, against 265 and 411 fs before (``signoff sim`` of the model bench on
+       846d84d, estimate from device noise; Design failures, section Model). Open for the divider's
+       TSPC clock to q and the buffer's CML pair, which the pending row holds.
 
 Review of the plan for the matched detector, the drawn front and the quadrature output
 --------------------------------------------------------------------------------------

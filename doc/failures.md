@@ -663,7 +663,27 @@ model fed by schematic block runs.
 - **Clocked arcs with no DC point.** An edge that reaches its node only while the opposite network
   is off (the PFD flip-flops' clock edges, TSPC clock to q) can't be held at a DC point in ngspice.
   These arcs are listed by the bench and left out; the same nodes are counted through their static
-  arcs.
+  arcs. The detector's arcs are now timed as they switch (next entry); the divider's TSPC clock to q
+  and the buffer's CML pair are still left out, which the pending list holds.
+- **The detector's edge term was neither a bound above nor below.** Held at DC trip points, the
+  detector's term left out the flip-flops' clocked arcs and the input stages (the counted path
+  started at reset and followed only the static arcs), so a leading edge of up or dn had no term of
+  its own, and it divided each stage's noise by the slower of its two edges, which for the set nodes
+  is the precharge through two series PMOS, about three times slower than the falling edge that
+  reset drives. Fix: the model bench walks each edge of up and dn back through the input that
+  switched last before each stage's crossing (leading edges to the ref and fb ports, through the
+  input stages and the clocked arcs; trailing edges to reset, through the set nodes' falling edges),
+  holds each stage's output at its crossing through a noiseless sense resistor with every other
+  node of the detector where the transient had it, and integrates the stage's noise current over
+  the edge: (window / current)² through a sinc² of width 1 / window, the window being the half
+  swing over the crossing's slope, flicker kept at low offsets. Each stage line prints its current,
+  slope and the capacitance that they imply (13 to 60 fF at typ, the outputs 48 to 50 fF with the
+  pump's 40 fF). The up output's rising edge, from its narrow pull-up, is the largest single term,
+  177 fs at typ and 294 fs at slow of the edges' 238 and 403 fs. The jitter terms, an estimate from
+  device noise, by `signoff sim` of the model bench at typ and slow on 846d84d (schematic with
+  `tank_tuning` extracted): PFD 265 -> 102 fs at typ and 411 -> 164 fs at slow (the CI run on
+  8bd2025 before); the pump bias term is the same circuit's, 448 fs at typ and 577 fs at slow; the
+  jitter 0.687 -> 0.642 ps at typ and 0.996 -> 0.922 ps at slow.
 - **No operating point for a held converter stage at slow and -40 °C.** At the cold crossing the
   .noise run of the divider converter's third stage, held at its trip point, found no operating point
   within 16 minutes, so the model bench did not finish there. The other crossing and the three
