@@ -212,3 +212,10 @@ detector's floating nodes a start, and a run off its vctrl fails.
 The model bench was not run at fast with 125 °C and 1.14 V on these circuits: on 6d92ee2's it
 stopped on the DC sweep of the divider's held stage at clk1, a part that 10acdec does not change.
 
+With the detector's edges timed as they switch (846d84d, a change of the model bench alone), the
+model bench at slow with -40 °C was run again (`signoff sim signoff/pll.toml model --corner slow
+--at temp=-40 --samples 0`, schematic with `tank_tuning` extracted): bandwidths 2.89 and 2.91 MHz,
+margins 58.9° and 58.8°, spur -81.0 dBc and cold start 30.4 µs as before, and the jitter 1.02 ps
+against 1.07 ps, with a PFD term of 121 fs, the pump bias 857 fs and the divider 508 fs (estimate
+from device noise). It was not run at fast with 125 °C and 1.14 V.
+
