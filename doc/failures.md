@@ -445,8 +445,18 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   PUMP_GROUPS="drivers_rails detector_outputs"` on 10acdec (30 seeds at typ, the two groups that
   the change touched): pump drivers and switch rails 3.3 to 4.8 ps by point (5.8 to 7.5 on
   8caedb8), widest at code 0, and the detector's output stages 2.8 to 2.9 ps (3.3 to 3.4). The other
-  five groups were not run again on 10acdec (about 65 CPU-minutes on eight cores), so their figures
-  above are those of 8caedb8.
+  five groups were run afterwards on the same circuits, with the model change of 846d84d, which
+  touches no pump deck (`make pump-groups PUMP_GROUPS="detector_flops sources sinks_switches
+  replica rest"`, 30 seeds at typ, schematic, about 65 minutes on eight cores), so all seven
+  groups are now from 10acdec's circuits. Sigma by point, after (8caedb8 before): detector
+  flip-flops, reset path and input stages 3.5 to 3.7 ps (3.5 to 3.6), detector output stages 2.8 to
+  2.9 (3.3 to 3.4), pump drivers and switch rails 3.3 to 4.8 (5.8 to 7.5), unit sources 0.7 to 1.5
+  (0.7 to 1.5), unit sinks and switches 2.1 to 4.4 (2.2 to 4.6), widest at code 0, replica and its
+  amplifier 2.2 to 3.2 (2.1 to 3.3), the rest 0.2 to 0.4 (0.1 to 0.3). The root sum of squares of
+  the seven groups' widest sigmas is 8.8 ps, against the 9.2 ps figure sigma with all devices,
+  which also holds the spread of the farthest point between codes; no group reaches the 6 ps aim
+  by point alone, and the sinks and switches at code 0 and the drivers now lead beside the
+  flip-flops.
 - **The pump's gain failed at slow with -40 °C.** On 6d92ee2's circuits the loop and model benches
   at slow with -40 °C stopped at the pump's gain at a lock point (a charge slope of -33.3 µA against
   a pump current of 263.3 µA), and the pump bench stopped at code 31 and 0.45 V on ngspice's
