@@ -433,8 +433,8 @@ def complementary_pairs(waveforms):
     return pairs
 
 
-def crossing_slopes(time, v, level):
-    """Slope in V/s of each crossing of level, rising positive."""
+def crossings(time, v, level):
+    """Time and signed slope in V/s of each crossing of level, found by linear interpolation."""
     time = np.asarray(time, dtype=float)
     v = np.asarray(v, dtype=float)
     if time.ndim != 1 or v.shape != time.shape or time.size < 2:
@@ -443,7 +443,13 @@ def crossing_slopes(time, v, level):
         raise ValueError("time must rise and the waveform must be finite")
     above = v > level
     index = np.nonzero(above[1:] != above[:-1])[0]
-    return (v[index + 1] - v[index]) / (time[index + 1] - time[index])
+    slope = (v[index + 1] - v[index]) / (time[index + 1] - time[index])
+    return time[index] + (level - v[index]) / slope, slope
+
+
+def crossing_slopes(time, v, level):
+    """Slope in V/s of each crossing of level, rising positive."""
+    return crossings(time, v, level)[1]
 
 
 def slower_edge(slopes):
@@ -499,29 +505,7 @@ def edge_timing(f, density, slope, nyquist, at, rolloff=0.1):
     if total <= 0 or np.trapezoid(density[top], f[top]) > rolloff * total:
         raise ValueError("noise density has not fallen by the top of the band")
 
-    # Fold the part above the Nyquist frequency
-    grid = np.concatenate([[nyquist], f[f > nyquist]])
-    floor = np.maximum(density, 1e-300)
-    upper = np.exp(np.interp(np.log(grid), np.log(f), np.log(floor)))
-    folded = np.trapezoid(upper, grid) / nyquist
-
-    # Read the rest directly
-    below = np.exp(np.interp(np.log(np.minimum(at, nyquist)), np.log(f), np.log(floor)))
-    return float(np.sqrt(total) / abs(slope)), (below + folded) / slope ** 2
-
-
-def crossings(time, v, level):
-    """Time and signed slope in V/s of each crossing of level, found by linear interpolation."""
-    time = np.asarray(time, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if time.ndim != 1 or v.shape != time.shape or time.size < 2:
-        raise ValueError("need a 1-D waveform of two samples or more")
-    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(v)):
-        raise ValueError("time must rise and the waveform must be finite")
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    slope = (v[index + 1] - v[index]) / (time[index + 1] - time[index])
-    return time[index] + (level - v[index]) / slope, slope
+    return float(np.sqrt(total) / abs(slope)), edge_train(f, density, 0.0, nyquist, at) / slope ** 2
 
 
 def edge_arc(time, waves, inputs, output, rising, level, stops=(), reach=1e-9):
@@ -563,6 +547,19 @@ def edge_arc(time, waves, inputs, output, rising, level, stops=(), reach=1e-9):
         node, before, want = latest[0], latest[1] + 1e-18, latest[2]
 
 
+def edge_train(f, density, tail, nyquist, at):
+    """A density at the offsets at, the part above the Nyquist frequency and tail folded in as white.
+
+    Below the Nyquist frequency the density is read directly, so flicker stays
+    at low offsets; tail is the area beyond the band's top.
+    """
+    grid = np.concatenate([[nyquist], f[f > nyquist]])
+    floor = np.maximum(density, 1e-300)
+    upper = np.exp(np.interp(np.log(grid), np.log(f), np.log(floor)))
+    folded = (np.trapezoid(upper, grid) + tail) / nyquist
+    return np.exp(np.interp(np.log(np.minimum(at, nyquist)), np.log(f), np.log(floor))) + folded
+
+
 def switching_edge_timing(f, current_density, current, window, nyquist, at):
     """Jitter of one edge in s rms and the timing noise of the edge train in s^2/Hz at at.
 
@@ -597,12 +594,4 @@ def switching_edge_timing(f, current_density, current, window, nyquist, at):
     if total <= 0:
         raise ValueError("the stage has no noise")
 
-    # Fold the part above the Nyquist frequency
-    grid = np.concatenate([[nyquist], f[f > nyquist]])
-    floor = np.maximum(timing, 1e-300)
-    upper = np.exp(np.interp(np.log(grid), np.log(f), np.log(floor)))
-    folded = (np.trapezoid(upper, grid) + tail) / nyquist
-
-    # Read the rest directly
-    below = np.exp(np.interp(np.log(np.minimum(at, nyquist)), np.log(f), np.log(floor)))
-    return float(np.sqrt(total)), below + folded
+    return float(np.sqrt(total)), edge_train(f, timing, tail, nyquist, at)
