@@ -4,6 +4,7 @@ import itertools
 import re
 
 import numpy as np
+from scipy.special import sici
 
 # Edges right after a kick are left out of the phase fit while the amplitude settles
 SKIP_AFTER_KICK = 1
@@ -560,7 +561,7 @@ def edge_train(f, density, tail, nyquist, at):
     return np.exp(np.interp(np.log(np.minimum(at, nyquist)), np.log(f), np.log(floor))) + folded
 
 
-def switching_edge_timing(f, current_density, current, window, nyquist, at):
+def switching_edge_timing(f, current_density, current, window, nyquist, at, tail_share=0.3):
     """Jitter of one edge in s rms and the timing noise of the edge train in s^2/Hz at at.
 
     The node is charged by one network as it switches: current is the stage's
@@ -570,7 +571,8 @@ def switching_edge_timing(f, current_density, current, window, nyquist, at):
     crossing over the slope, so the edge moves by the noise charge over the
     current: the density times (window / current)^2 through a sinc^2 of width
     1 / window. Above the band's top the density is taken as white at its top
-    value. Below the Nyquist frequency of the edge rate the timing noise is
+    value, whose part through the sinc^2 is integrated in closed form, and
+    that part may hold at most tail_share of the total. Below the Nyquist frequency of the edge rate the timing noise is
     read directly, so flicker stays at low offsets, and the part above folds
     into the band as white noise.
     """
@@ -585,13 +587,21 @@ def switching_edge_timing(f, current_density, current, window, nyquist, at):
         raise ValueError("frequencies must be positive and rise, densities must not be negative")
     if not (np.isfinite(current) and current > 0 and np.isfinite(window) and window > 0):
         raise ValueError("current and window must be finite and positive")
-    if not f[0] <= np.min(at) or not nyquist < f[-1] or f[-1] * window < 1:
-        raise ValueError(f"noise from {f[0]:g} to {f[-1]:g} Hz does not cover the offsets, the "
-                         f"Nyquist frequency {nyquist:g} Hz and 1 / window")
+    if not f[0] <= np.min(at) or not nyquist < f[-1]:
+        raise ValueError(f"noise from {f[0]:g} to {f[-1]:g} Hz does not cover the offsets and "
+                         f"the Nyquist frequency {nyquist:g} Hz")
     timing = density * (window / current) ** 2 * np.sinc(f * window) ** 2
-    tail = density[-1] / (2 * np.pi ** 2 * current ** 2 * f[-1])
+
+    # Beyond the top, the integral of sinc^2 from x0 = pi f window is
+    # sin^2(x0) / x0 + pi / 2 - Si(2 x0), over pi window
+    x0 = np.pi * f[-1] * window
+    beyond = (np.sin(x0) ** 2 / x0 + np.pi / 2 - sici(2 * x0)[0]) / (np.pi * window)
+    tail = density[-1] * (window / current) ** 2 * beyond
     total = np.trapezoid(timing, f) + tail
     if total <= 0:
         raise ValueError("the stage has no noise")
+    if tail > tail_share * total:
+        raise ValueError(f"{tail / total:.0%} of the edge's noise lies beyond the band's top at "
+                         f"{f[-1]:g} Hz, more than {tail_share:.0%}")
 
     return float(np.sqrt(total)), edge_train(f, timing, tail, nyquist, at)

@@ -736,9 +736,18 @@ def test_garbled_switching_noise_fails(change):
     elif change == "window":
         window = 0.0
     else:
-        f = np.logspace(3, 10, 101)
+        f = np.logspace(3, np.log10(3e9), 101)
     with pytest.raises(ValueError):
         noise.switching_edge_timing(f, density, current, window, 125e6, [1e4])
+
+
+@pytest.mark.parametrize("window", [8e-12, 20e-12])
+def test_a_short_edge_takes_its_tail_beyond_the_band(window):
+    print(f"white 1e-23 A^2/Hz, 100 uA, {window * 1e12:.0f} ps window, band to 100 GHz")
+    f = np.logspace(3, 11, 2001)
+    density = np.full_like(f, 1e-23)
+    sigma, _ = noise.switching_edge_timing(f, density, 100e-6, window, 125e6, [1e4])
+    assert sigma == pytest.approx(np.sqrt(1e-23 * window / (2 * 100e-6 ** 2)), rel=5e-3)
 
 
 # Stage plans of the model bench
