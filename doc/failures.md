@@ -694,6 +694,15 @@ model fed by schematic block runs.
   `tank_tuning` extracted): PFD 265 -> 102 fs at typ and 411 -> 164 fs at slow (the CI run on
   8bd2025 before); the pump bias term is the same circuit's, 448 fs at typ and 577 fs at slow; the
   jitter 0.687 -> 0.642 ps at typ and 0.996 -> 0.922 ps at slow.
+- **The detector's shortest edge at fast outran the noise band.** In the clean-clone CI run on
+  5641730 the model bench stopped at fast: the switching edge timing then asked the band's top
+  (100 GHz) to lie at least 1 / window above zero, and a detector stage at fast switches in under
+  10 ps of window. The tail beyond the band had been taken as the sinc²'s mean of one half, which
+  holds only well past its first lobe. Fix (e199a9a): the white density at the band's top is carried
+  through the sinc² beyond it in closed form (sin²(x0) / x0 + π / 2 - Si(2 x0), over π window), and
+  that tail may hold at most 30 % of the edge's noise; tests with 8 and 20 ps windows give the white
+  answer within 0.5 %. The detector's term at typ moved from 238.42 to 238.35 fs of edge noise, and
+  the fast corner times every edge (a scratch run of the detector's edges alone at fast).
 - **No operating point for a held converter stage at slow and -40 °C.** At the cold crossing the
   .noise run of the divider converter's third stage, held at its trip point, found no operating point
   within 16 minutes, so the model bench did not finish there. The other crossing and the three
