@@ -44,7 +44,7 @@ lock; its registers and sequence are in [the controller guide](doc/registers.md)
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-23 on commit 8bd2025 (`signoff run` in a clean
+Every figure below is from the CI run of 2026-12-23 on commit 9ae4288 (`signoff run` in a clean
 clone) with the kit's corner models. The drawn block `tank_tuning` is simulated from its extracted
 layout in every bench that holds it, and the other blocks from their schematics; the table says model
 where a figure comes from the phase-domain model fed by block simulations of the same corner. The
@@ -61,7 +61,7 @@ datasheet gives every row with its corner.
 | Gain ratio of the drawn block alone (≤ 1.6) | 1.16 | 1.15 | 1.32 | tank bench, tank extracted |
 | Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 3.02, 3.07 MHz | 2.69, 2.70 MHz | 3.29, 3.24 MHz | model bench, model |
 | Phase margin N = 24, 25 (≥ 55°) | 58.4°, 58.3° | 59.2°, 59.2° | 57.1°, 57.1° | model bench, model |
-| Jitter, 10 kHz to 100 MHz (≤ 1.5 ps) | 0.69 ps | 1.00 ps | 0.45 ps | model bench, estimate from device noise |
+| Jitter, 10 kHz to 100 MHz (≤ 1.5 ps) | 0.64 ps | 0.92 ps | 0.42 ps | model bench, estimate from device noise |
 | Reference spur (≤ -45 dBc) | -79.3 dBc | -74.6 dBc | -82.6 dBc | model bench, model |
 | Cold start to 100 ppm (≤ 50 µs) | 30.2 µs | 30.2 µs | 30.2 µs | model bench, RTL on Icarus with the model as plant |
 | Static phase, no mismatch, offset held on every edge (±40 ps) | -11.0 ps | -22.4 ps | -6.9 ps | pump bench |
@@ -79,7 +79,7 @@ datasheet gives every row with its corner.
 | Model against transistors (≤ 20 %) | 15.7 % | 13.2 % | 15.5 % | loop bench |
 | Settled phase against the pump bench (±5 ps) | -0.72 ps | -1.49 ps | +0.19 ps | loop bench |
 
-Every row built so far is met. The rows of the quadrature output and the drawn divider front, not
+Every row built so far is met. The rows of the quadrature output, the oscillator regulator and the drawn divider front, not
 built yet, stand in `signoff/pending`, and the attempts of rows once missed are in
 [the failure notes](doc/failures.md).
 
