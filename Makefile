@@ -8,7 +8,7 @@ CONFIG := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup gds pex layout-plot test check lock osc start crossings pump-groups \
-	pump-slow-samples buffer-study datasheet flow flow-reset clean
+	pump-slow-samples buffer-study datasheet doc-plots flow flow-reset clean
 
 # install the Python packages into a project venv
 $(VENV)/.done: requirements.txt
@@ -55,7 +55,8 @@ signoff-%:
 check: setup
 	python3 -m pytest -q tests
 
-# transistor loop at typ and its plot, on every core, with the bench's progress as it runs
+# transistor loop at typ and its plot, on every core, with the bench's progress as it runs. The
+# plot goes into build/plots, since the documents' plots come from a named CI run (make doc-plots).
 CORES ?= $(shell nproc)
 LOCK_RUN := build/signoff/pll.sim.loop
 # signoff sim exits 1 for a missed row as for a failed run. So pass its exit code to
@@ -69,11 +70,11 @@ lock: setup pex
 	[ -f $$log ] && tail -n +1 --pid=$$sim -f $$log >&2; \
 	wait $$sim; status=$$?; \
 	python3 benches/sim_verdict.py $(LOCK_RUN) $$status signoff/pending signoff/pll.limits.toml
-	python3 doc/plots.py lock $(LOCK_RUN)/spec/loop/typ
+	python3 doc/plots.py lock $(LOCK_RUN)/spec/loop/typ build/plots/lock_transient.png
 
 osc: setup pex
 	signoff sim $(CONFIG) osc --corner typ
-	python3 doc/plots.py tuning build/signoff/pll.sim.osc/spec/osc/typ
+	python3 doc/plots.py tuning build/signoff/pll.sim.osc/spec/osc/typ build/plots/tuning_curves.png
 
 start: setup pex
 	signoff sim $(CONFIG) start --corner slow --at temp=-40
@@ -146,6 +147,13 @@ flow-reset: setup
 # datasheet rows from the last whole sign-off run, named by RUN
 datasheet: setup
 	python3 doc/datasheet.py "$(RUN)"
+
+# the documents' lock transient, tuning and phase noise plots from a whole sign-off run's folder,
+# named by RUN (build/signoff/pll of a CI run)
+doc-plots: setup
+	python3 doc/plots.py lock "$(RUN)/spec/loop/typ" doc/lock_transient.png
+	python3 doc/plots.py tuning "$(RUN)/spec/osc/typ" doc/tuning_curves.png
+	python3 doc/phase_noise.py "$(RUN)/spec/model/typ/model/phase_noise_n25.csv" --out doc/phase_noise.png
 
 clean:
 	rm -rf build

@@ -323,12 +323,12 @@ def start_point(corner, folder, point, code, ratio):
             "nets": bias["nets"], "drift": bias["drift"]}
 
 
-def transistor_run(corner, folder, point, code, ratio, start, settled, step):
-    """Ten reference cycles started in lock, step away from the settled phase.
+def transistor_run(corner, folder, point, code, ratio, start, lock, step):
+    """Ten reference cycles started in lock, step away from the lock phase.
 
     start is start_point's: the run starts at its vctrl, which cancels the held
     start's frequency offset and the oscillator's bias drift after it, with the bias
-    settled, and with the reference placed settled + step ahead of the fb edge
+    settled, and with the reference placed lock + step ahead of the fb edge
     found, moved by the frequency change.
     """
     vdd = corner["vdd"]
@@ -336,7 +336,7 @@ def transistor_run(corner, folder, point, code, ratio, start, settled, step):
     running = start["running"]
     point = {**point, "vctrl": start["vctrl"]}
     first_fb = start["fb"] * running / target
-    first_ref = first_fb - (settled + step)
+    first_ref = first_fb - (lock + step)
     release = first_ref - T_REF / 2
     ref_delay = first_ref - EDGE / 2 - np.floor(first_ref / T_REF) * T_REF
     stop = first_ref + (TRANSISTOR_CYCLES + 0.6) * T_REF
@@ -369,9 +369,23 @@ def transistor_run(corner, folder, point, code, ratio, start, settled, step):
         "errors": errors, "counts": counts, "charge": charge, "ratio": ratio,
         "power": -vdd * np.trapezoid(run["idd"][last], t) / (t[-1] - t[0]),
         "swing": swing, "duty": duty,
-        # the correction is judged against the start's distance from the lock point
-        "right": transistor_run_measure.correction_right(errors[0] - settled, charge, point["kvco"]),
     }
+
+
+def transistor_chain(corner, folder, point, ratio, step):
+    """Held start and oscillator bias run, then ten reference cycles about the pump's zero."""
+    start = start_point(corner, folder, point, point["code"], ratio)
+    return transistor_run(corner, folder, point, point["code"], ratio, start,
+                          point["pump"]["offset"], step)
+
+
+def timed(walls, name, function, *arguments):
+    """Call function and keep its wall time under name."""
+    begun = time.monotonic()
+    try:
+        return function(*arguments)
+    finally:
+        walls[name] = time.monotonic() - begun
 
 
 def settle_run(corner, folder, code, curve, cvctrl, vctrl):
@@ -426,7 +440,8 @@ def main():
     spice.urgent = True
 
     spice.progress("model block runs: lock points, trim, pump gains and filter")
-    parameters = model_bench.blocks(corner, noise_sources=False, whole_plant=False)
+    walls = {}
+    parameters = timed(walls, "block runs", model_bench.blocks, corner, False, False)
     filt = parameters["filter"]
     points = {}
     for name, (ratio, _) in TRANSISTOR_RUNS.items():
@@ -437,35 +452,33 @@ def main():
         spice.progress(f"ratio {ratio}: band {point['band']}, vctrl {point['vctrl']:.4f} V, "
                        f"gain {point['kvco'] / 1e6:.1f} MHz/V, pump code {point['code']}")
 
-    # Run the settling run beside both held starts and their oscillator bias runs
-    spice.progress("settling run (200 ps step, behavioural oscillator and divider), held starts "
-                   "and oscillator bias runs")
+    # Run the settling run beside both transistor chains, each released about its own lock
+    # point's pump zero, which the settled phase must meet within settled_vs_pump's 5 ps
+    spice.progress("settling run (200 ps step, behavioural oscillator and divider) beside the "
+                   "transistor chains (held start, oscillator bias run, ten reference cycles from "
+                   "lock at N = 25 and 24)")
     point = points["n25"]
     curve = fit_curve(point["volts"], point["freqs"], point["vctrl"])
     with ThreadPoolExecutor(max_workers=1 + len(TRANSISTOR_RUNS)) as pool:
-        settling = pool.submit(settle_run, corner, folder, point["code"], curve,
-                               parameters["cvctrl"], point["vctrl"])
-        starts = {name: pool.submit(start_point, corner, folder / name, points[name],
-                                    points[name]["code"], ratio)
-                  for name, (ratio, _) in TRANSISTOR_RUNS.items()}
+        settling = pool.submit(timed, walls, "settling run", settle_run, corner, folder,
+                               point["code"], curve, parameters["cvctrl"], point["vctrl"])
+        chains = {name: pool.submit(timed, walls, f"transistor chain N = {ratio}",
+                                    transistor_chain, corner, folder / name, points[name], ratio,
+                                    step)
+                  for name, (ratio, step) in TRANSISTOR_RUNS.items()}
         settle = settling.result()
-        started = {name: future.result() for name, future in starts.items()}
-
-    # Start the transistor runs a step either side of the loop's settled phase
+        transistor = {name: future.result() for name, future in chains.items()}
     settled = float(np.mean(settle["errors"][-LAST_CYCLES:]))
-    spice.progress(f"settled phase {settled * 1e12:.1f} ps; transistor runs: ten reference "
-                   "cycles from lock at N = 25 and 24")
-    with ThreadPoolExecutor(max_workers=len(TRANSISTOR_RUNS)) as pool:
-        futures = {name: pool.submit(transistor_run, corner, folder / name, points[name],
-                                     points[name]["code"], ratio, started[name], settled, step)
-                   for name, (ratio, step) in TRANSISTOR_RUNS.items()}
-        transistor = {name: future.result() for name, future in futures.items()}
+    spice.progress(f"settled phase {settled * 1e12:.1f} ps")
     for name, result in transistor.items():
+        result["right"] = transistor_run_measure.correction_right(
+            result["errors"][0] - settled, result["charge"], points[name]["kvco"])
         spice.progress(f"ratio {result['ratio']}: counts {result['counts'].tolist()}, phase errors (ps) "
                        f"{np.round(result['errors'] * 1e12, 1).tolist()}, "
                        f"first charge {result['charge'] * 1e15:.1f} fC")
 
     spice.progress("model against the same steps")
+    begun = time.monotonic()
     # Compare every run about the settled phase, since the static phase error is judged by the
     # pump bench's rows and by lock_error, not by the step response
     values = model_bench.loop_values(parameters, N)
@@ -477,6 +490,11 @@ def main():
     for name, run in transistor.items():
         shares[name] = agreement(run["errors"], run["errors"][0],
                                  model_bench.loop_values(parameters, run["ratio"]), offset)
+    walls["model's response"] = time.monotonic() - begun
+
+    # Report where the bench's wall time went, the settling run and the chains side by side
+    spice.progress("wall time: " + ", ".join(f"{name} {seconds:.0f} s"
+                                             for name, seconds in walls.items()))
 
     main_run = transistor["n25"]
     spice.figure("lock_error_ps", 1e12 * settle["lock_error"])

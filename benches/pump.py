@@ -63,7 +63,9 @@ MAX_STEP = 10e-12
 # up to the last edge's window and hands its node voltages to the measured run over that window
 # as .ic. The history's step is left to the error control at reltol 1e-3 and the measured run
 # caps its step at 20 ps. At typ the nine zeros came within 0.4 ps of runs at the full deck's
-# steps throughout. Eight edges leave the zero at slow within about 1 ps of its settled value.
+# steps throughout. Seven edges move a zero at slow by 0.8 ps against eight, and at eight the zero
+# at code 31 and 0.85 V there still moves by about 0.8 ps an edge and settles about 2 ps further
+# out (-15.7 ps at 8 edges, -17.3 at 12, -17.6 at 16).
 HISTORY_RELTOL = 1e-3
 STATIC_MAX_STEP = 20e-12
 HELD_EDGES = 8

@@ -11,7 +11,8 @@ XBK vcas vcas vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XBKP vcas pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 m=1 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 
 * Sinks, base 8 units and binary code groups
-* W/L = 8/2 puts a unit in weak inversion, saturated above 0.15 V, with sigma(Vth) near 1 mV.
+* W/L = 8/2 at 12.5 uA gives gm/Id near 12.5 /V at typ, saturated above 0.16 V (0.21 V at slow),
+* with sigma(Vth) near 1 mV.
 * Each group drains into its own node and steering pair, so every switch runs at the same
 * current density whatever the code.
 XMN8 pd8 iref vss vss sg13_lv_nmos w=8u l=2u ng=4 m=8 as=2.12p ad=1.52p ps=14.1u pd=9.52u

@@ -10,8 +10,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-HERE = Path(__file__).resolve().parent
-
 
 def read_csv(path):
     path = Path(path)
@@ -24,7 +22,7 @@ def read_csv(path):
     return rows
 
 
-def tuning(folder):
+def tuning(folder, out):
     """Tuning curves of every band, and the gain of bands 0, 16 and 31 in both modes."""
     rows = read_csv(Path(folder) / "curves.csv")
     figure, (curves, gains) = plt.subplots(1, 2, figsize=(10, 4))
@@ -62,12 +60,11 @@ def tuning(folder):
     gains.legend(fontsize=7)
     figure.suptitle(f"Oscillator tuning, tank_tuning extracted, {Path(folder).name} (osc bench)")
     figure.tight_layout()
-    out = HERE / "tuning_curves.png"
     figure.savefig(out, dpi=90)
     print(f"wrote {out}")
 
 
-def lock(folder):
+def lock(folder, out):
     """Phase error and vctrl of the transistor loop after the phase step."""
     folder = Path(folder)
     error = np.array([[float(r["ref_edge_s"]), float(r["fb_minus_ref_s"])]
@@ -97,12 +94,12 @@ def lock(folder):
                     "PFD, pump, filter and bias schematic; oscillator and divider behavioural",
                     fontsize=10)
     figure.tight_layout()
-    out = HERE / "lock_transient.png"
     figure.savefig(out, dpi=90)
     print(f"wrote {out}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3 or sys.argv[1] not in ("tuning", "lock"):
-        raise SystemExit("usage: plots.py tuning|lock RUN_FOLDER")
-    {"tuning": tuning, "lock": lock}[sys.argv[1]](sys.argv[2])
+    if len(sys.argv) != 4 or sys.argv[1] not in ("tuning", "lock"):
+        raise SystemExit("usage: plots.py tuning|lock RUN_FOLDER OUT_PNG")
+    Path(sys.argv[3]).parent.mkdir(parents=True, exist_ok=True)
+    {"tuning": tuning, "lock": lock}[sys.argv[1]](sys.argv[2], sys.argv[3])

@@ -33,13 +33,14 @@ def make_lock(tmp_path, case):
     done = subprocess.run(["make", "--no-print-directory", "-o", "setup", "-o", "pex", "lock"],
                           cwd=tmp_path, env=env, capture_output=True, text=True, timeout=120)
     print(done.stdout, done.stderr)
-    return done, tmp_path / "doc" / "lock_transient.png"
+    return done, tmp_path / "build" / "plots" / "lock_transient.png"
 
 
 def test_missed_row_draws_the_plot_and_passes(tmp_path):
     done, plot = make_lock(tmp_path, "missed")
     assert done.returncode == 0
     assert plot.read_bytes().startswith(b"\x89PNG")
+    assert not (tmp_path / "doc" / "lock_transient.png").exists()
     assert "settled phase -27.2 ps" in done.stderr
     assert "  missed on the schematic Loop's settled phase minus the pump bench's zero" in done.stdout
     assert done.stdout.count("  met on the schematic ") == 10

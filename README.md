@@ -92,7 +92,7 @@ whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN h
 but what stands in `signoff/pending`.
 
 On a fresh machine, this runs the main job, the loop bench at typ (model block runs, both whole
-transistor runs and the settling run), and draws its plot into `doc/lock_transient.png`:
+transistor runs and the settling run), and draws its plot into `build/plots/lock_transient.png`:
 
 ```
 make lock
@@ -111,7 +111,12 @@ not built. The gated pump drivers of that commit made the loop's transistor runs
 same target took 14 min 56 s with `CORES=3` on commit f3ad03e.
 About 40 s of that went to installing the Python packages and to drawing and extracting
 `tank_tuning`. Most of the rest is the settling run and then the two transistor runs, each one
-ngspice run on one thread.
+ngspice run on one thread. Those figures predate the loop bench's current form, in which the
+transistor runs go beside the settling run.
+
+The plots in `doc/` come from the CI run that the results table names, not from `make lock`.
+`make doc-plots RUN=build/signoff/pll` draws the lock transient, tuning and phase noise plots
+from a whole sign-off run's folder.
 
 This passes the tests: the measurement tests, then `signoff run` on every configuration in
 `signoff/` (the PLL and the drawn block `tank_tuning`, side by side):

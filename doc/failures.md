@@ -477,6 +477,35 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   temp=-40 --samples 0`, schematic with `tank_tuning` extracted). The model bench at fast with
   125 °C and 1.14 V still stops on the DC sweep of the divider's held stage at clk1 ("trouble with
   node inp" at 0.46 V of the 0 to 1.14 V sweep), not mended.
+- **Units left where the headroom puts them.** The plan asks for unit sources and sinks in moderate
+  inversion rather than weak, because both the current mismatch (sigma(Vth) times gm/Id) and the
+  current noise (which follows gm) grow with gm/Id. An operating point of single units at 12.5 µA
+  (a scratch deck, diode-connected, on the pump bench's typ and slow headers) shows where they sit.
+
+  | Unit (W/L in µm) | gm/Id at typ | Vdsat at typ | gm/Id at slow | Vdsat at slow |
+  |---|---|---|---|---|
+  | PMOS 6/0.5, landed | 10.9 /V | 0.175 V | 9.1 /V | 0.214 V |
+  | PMOS 48/0.5 | 19.7 /V | 0.121 V | 15.7 /V | 0.153 V |
+  | PMOS 2/0.5 | 6.9 /V | 0.247 V | 5.8 /V | 0.296 V |
+  | PMOS 2/1.5 | 4.1 /V | 0.380 V | 3.4 /V | 0.451 V |
+  | NMOS 8/2, landed | 12.5 /V | 0.162 V | 9.2 /V | 0.213 V |
+  | NMOS 32/2 | 19.9 /V | 0.127 V | 14.6 /V | 0.166 V |
+  | NMOS 2/2 | 7.0 /V | 0.248 V | 5.2 /V | 0.327 V |
+
+  The landed units are in the upper part of moderate inversion already, not in weak inversion as
+  the pump's netlist said (its comment is corrected). Going further toward strong inversion costs
+  saturation voltage that the window does not have. At slow and 0.85 V the PMOS unit and its switch
+  share 1.14 - 0.85 = 0.29 V, and the landed sources are already 72.6 mV into triode there. A 2/0.5
+  unit would need 0.296 V for itself alone, about 80 mV more, and a 2/0.5 sink at 0.35 V 0.327 V
+  against 0.213, with the landed sinks 22.3 mV into triode. It would lower the unit's current noise
+  by about 2 dB (gm down to 0.63 of the landed unit's), and at the same gate area its current
+  mismatch falls only with a longer channel, whose saturation voltage (0.45 V at slow for 2/1.5)
+  fits neither end of the window. Wider units go the other way. They buy 50 to 60 mV of headroom at
+  gm/Id 15 to 20 /V, with about 2 dB more current noise and larger pu and pd nodes, which carried
+  the idle groups' charge that set the code 0 zeros in the 24/1 µm resizing above. So the units keep
+  their sizes and `pump_unit_margin` stays a known miss. The lever left is more headroom, a
+  narrower vctrl window than the plan's 0.35 to 0.85 V, which the oscillator's bands and overlap
+  would have to pay for.
 
 ## Bias
 
@@ -769,6 +798,31 @@ The oscillator figures in this section come from scratch runs of the osc bench's
   the gated pump those take about 110 CPU-minutes more (the run on b582564 finished its tank
   specification stage in 1366 s, close to the limit). The tank bench's time-out is now 90 minutes,
   as every PLL bench's is, for the same reason.
+
+- **Mismatch samples in a shorter deck.** A sample runs the pump bench's static phase alone, each
+  of the nine points as two eight-edge histories (fb 20 ps early and late on every edge, reltol
+  1e-3) and two 4 ns windows from their states (reltol 1e-4, 20 ps step cap), 148 to 168 CPU-s in
+  the CI run on 9ae4288. Scratch copies of that deck, with the schematic and corner files of that
+  run, were cut in three ways and compared with the whole bench's nine zeros (which use the same
+  eight-edge deck). The largest difference over the nine points, with the point where it falls:
+
+  | Deck | typ | slow |
+  |---|---|---|
+  | 4 edges | 1.11 ps (code 31, 0.85 V) | not run |
+  | 5 edges | 0.63 ps (code 31, 0.85 V) | 3.26 ps (code 31, 0.85 V) |
+  | 6 edges | 0.30 ps (code 31, 0.85 V) | 1.89 ps (code 31, 0.85 V) |
+  | 7 edges | 0.11 ps (code 31, 0.85 V) | 0.82 ps (code 31, 0.85 V) |
+  | 6 edges, windows at reltol 1e-3 | 1.40 ps (code 16, 0.35 V) | not run |
+  | 8 edges, histories at reltol 2e-3 | 0.48 ps (code 31, 0.85 V) | 0.73 ps (code 31, 0.60 V) |
+
+  Loading the kit and finding the operating point take about 0.9 s of a 2.8 s window deck, and a
+  history costs about 0.8 s an edge for each offset, so six edges would have saved about a fifth of
+  a sample. None
+  keeps every zero within 0.5 ps at both corners, so the samples keep the whole bench's deck. The
+  zero at slow converges slowly with the number of edges: at code 31 and 0.85 V it reads -12.5,
+  -13.8, -14.9 and -15.7 ps after 5 to 8 edges and -16.8, -17.3 and -17.6 ps after 10, 12 and 16, so
+  the eight-edge figure there lies about 2 ps short of its settled value. The points that set the
+  rows (code 31 at 0.35 V, -22.4 ps at slow) move by less than 0.1 ps from six edges on.
 
 ## Rows still missed
 
