@@ -614,13 +614,56 @@ def held_inputs(switching, levels):
     return lines
 
 
+def fanout_levels(elements, stages, plan, waves, vdd):
+    """Outputs of the stages that a swept stage drives, each at the rail nearer its median.
+
+    The swept output reaches these stages through their gates alone, so holding their outputs
+    leaves its DC transfer as it was. A node that resistors join to the swept stage stays free,
+    and so does a node that the plan already holds.
+    """
+    own = [set(stage["nodes"]) for stage in stages if plan["node"] in stage["outputs"]]
+    if len(own) != 1:
+        raise ValueError(f"{len(own)} stages drive {plan['node']}")
+
+    # Gather the nodes that resistors join to the stage
+    joined, todo = set(own[0]), list(own[0])
+    while todo:
+        here = todo.pop()
+        for model, nodes in elements:
+            if model in noise.RESISTORS and here in nodes[:2]:
+                for node in nodes[:2]:
+                    if node not in joined and node not in RAILS:
+                        joined.add(node)
+                        todo.append(node)
+
+    # Put each driven output at a rail. A level between the rails would leave the stages after
+    # it half on, and their floating nodes would then find no operating point either.
+    held = joined | set(plan["switching"]) | set(plan["levels"])
+    driven = sorted({node for stage in stages if plan["node"] in stage["inputs"]
+                     for node in stage["outputs"]} - held)
+    levels = {}
+    for node in driven:
+        if node not in waves:
+            raise ValueError(f"the transient has no wave at {node}")
+        median = float(np.median(waves[node]))
+        if not np.isfinite(median):
+            raise ValueError(f"the wave at {node} is not finite")
+        levels[node] = vdd if median > vdd / 2 else 0.0
+    return levels
+
+
 def stage_sweep_deck(run, block, plan):
-    """DC sweep of a stage's switching input, held by a noiseless source, for its trip point."""
+    """DC sweep of a stage's switching input, held by a noiseless source, for its trip point.
+
+    The outputs of the stages that it drives are held too (fanout_levels).
+    """
     lines, _, _ = edge_instance(run, block, static=True)
     vdd = run["vdd"]
     text = edge_header(run, f"{block} stage {plan['node']} transfer") + lines + [
         f"Vstage held 0 dc {vdd / 2:.4f}",
         *held_inputs(plan["switching"], plan["levels"]),
+        *(f"Vfanout{index} {node} 0 dc {level:.5f}"
+          for index, (node, level) in enumerate(sorted(plan["fanout"].items()))),
         f".options rshunt={HELD_RSHUNT:g}",
         ".control",
         f"dc Vstage 0 {vdd:.4f} {SWEEP_STEP}",
@@ -791,6 +834,13 @@ def edge_noise(run, block, folder):
     # Find each CMOS trip point, then the noise there
     timed = [key for key in plans if not plans[key]["left_out"]]
     places = {key: folder / f"stage{index}" for index, key in enumerate(timed)}
+
+    # Hold what each swept stage drives. The swept output clocks the stages after it, and at fast
+    # with 125 C the first TSPC cell's floating nodes, the chain behind it and the modulus
+    # feedback into the CML cell flip part way through the sweep, where ngspice finds no point.
+    for key in timed:
+        if plans[key]["sweep"]:
+            plans[key]["fanout"] = fanout_levels(elements, stages, plans[key], waves, vdd)
     spice.run_many([(stage_sweep_deck(run, block, plans[key]), place, "sweep")
                     for key, place in places.items() if plans[key]["sweep"]])
     for key, place in places.items():

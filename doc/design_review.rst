@@ -658,3 +658,61 @@ run on 43ff3ef were read, and the changed parts were worked through by hand.
      - A rail run at slow with every gated stage and its dummy, at codes 0, 16 and 31 and three
        control voltages: vgn and vgl keep their cycle means within 0.7 mV of each other, against
        12.7 and 9.8 mV with the dummy loads taken out (Design failures, section Pump and PFD).
+
+Review of the landed static phase work
+--------------------------------------
+
+The landed circuits, benches and documents were read with one clean-clone CI run (a8d1521) and the
+waveforms of its N = 25 transistor run at typ. The supply figures come from that run's osc and start
+decks with only the supply sources changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 55
+     - The oscillator moves by -802 MHz/V of supply at typ in band 16 at 0.60 V, so 1 mV rms of
+       white supply noise from 10 kHz to 100 MHz gives 1.8 to 2.2 ps by itself against the 1.5 ps
+       row, and no row constrains it.
+     - serious
+     - A dedicated regulator for the whole ``vco`` cell, with rows on the oscillator's frequency.
+     - Rows ``supply_pushing`` and ``supply_jitter``, listed as not built until the regulator
+       exists.
+   * - 56
+     - CI took 47 min 0 s on a8d1521 against 34 on 43ff3ef. The 30 pump samples took 190 to 226
+       CPU-s each and the pump fault reran the whole pump bench (725 CPU-s), and the quadrature,
+       front and regulator benches would add about 15 minutes.
+     - serious
+     - The samples run the shortest deck that keeps the nominal zeros within 0.5 ps of the whole
+       bench's, the pump fault gets a short bench, CI within 50 minutes.
+     - CI wall time. @@CI@@
+   * - 57
+     - Static phase under mismatch has 2.7 ps of margin at typ (band -37.3 to +18.0 ps) and none
+       at slow, where the same seeds give -59.1 to +14.6 ps, and -48.7 to +28.4 ps at slow with
+       -40 °C.
+     - moderate
+     - No row change, since the row asks typ. The timing path's gate area stays the lever, and
+       every change to the detector or the pump reruns the samples at slow.
+     - Row ``static_phase`` and ``make pump-slow-samples``. Open at slow: on 7d4889f the 30
+       seeds give -59.1 to +14.6 ps at slow and -48.7 to +28.4 ps at slow with -40 °C (sigma by
+       point 8.2 to 11.7 ps), the same as on 10acdec, because the samples keep the whole bench's
+       deck, which no shorter deck matched within 0.5 ps at slow (Design failures, section Sign-off
+       run time).
+   * - 58
+     - At fast with 125 °C and 1.14 V the model bench stopped on the DC sweep of the divider's held
+       stage at clk1 ("trouble with node inp" at 0.46 V), so that crossing had no jitter, bandwidth
+       or margin.
+     - moderate
+     - Mend the held stage's sweep and run the model bench at both crossings.
+     - Closed: each held stage's trip-point sweep holds the outputs of the stages that it drives
+       at a rail, and the model bench finishes at both crossings. At the hot crossing it gives
+       bandwidths of 2.865 and 2.871 MHz, phase margins of 57.3°, a cold start of 29.98 µs and a
+       jitter of 0.586 ps, and at the cold crossing 2.886 and 2.906 MHz, 58.8° and 58.9°, 30.45 µs
+       and 1.020 ps (signoff sim of the model bench on 7d4889f with the mended sweep, model fed by
+       schematic runs with tank_tuning extracted, jitter an estimate from device noise; crossing
+       record, section Model at both crossings).

@@ -779,6 +779,67 @@ def test_tspc_output_stage_leaves_its_clock_edge_out():
         bench.cmos_plan(stage, "out", {"clk": np.zeros(100), "xk.xtspc.y": np.zeros(100)}, 1.2)
 
 
+def kind_elements(text=None):
+    elements = noise.flat_elements(text or KINDS.read_text(), "kinds", "xk", {"vss": "0"})
+    return elements, noise.channel_stages(elements, RAILS, ["out"])
+
+
+# Medians 0.3, 0.5 and 0.7 V, means 0.3, 0.78 and 0.42 V
+FANOUT_WAVES = {"xk.n1b": np.full(100, 0.3), "xk.ln": np.array([0.5] * 60 + [1.2] * 40),
+                "xk.lp": np.array([0.7] * 60 + [0.0] * 40)}
+
+
+def test_a_swept_nand_holds_the_inverter_and_latch_it_drives():
+    print("NAND at n1 swept, its inverter and latch held at the rails nearer their medians")
+    elements, stages = kind_elements()
+    plan = {"node": "xk.n1", "switching": ["a"], "levels": {"b": 1.2}}
+    levels = bench.fanout_levels(elements, stages, plan, FANOUT_WAVES, 1.2)
+    assert levels == {"xk.n1b": 0.0, "xk.ln": 0.0, "xk.lp": 1.2}
+    plan["levels"]["xk.lp"] = 1.0
+    assert bench.fanout_levels(elements, stages, plan, FANOUT_WAVES, 1.2) == {"xk.n1b": 0.0,
+                                                                              "xk.ln": 0.0}
+    plan = {"node": "out", "switching": ["xk.xtspc.y"], "levels": {"clk": 1.2}}
+    assert bench.fanout_levels(elements, stages, plan, FANOUT_WAVES, 1.2) == {}
+
+
+def test_a_node_joined_by_a_resistor_stays_free_in_the_sweep():
+    print("resistor from n1 to n1b")
+    text = KINDS.read_text().replace("XCcouple out far",
+                                     "XRjoin n1 n1b vss rppd w=1u l=6u b=0\nXCcouple out far")
+    elements, stages = kind_elements(text)
+    plan = {"node": "xk.n1", "switching": ["a"], "levels": {"b": 1.2}}
+    assert bench.fanout_levels(elements, stages, plan, FANOUT_WAVES, 1.2) == {"xk.ln": 0.0,
+                                                                              "xk.lp": 1.2}
+
+
+def test_the_sweep_deck_holds_the_fanout():
+    print("sweep deck of the NAND with its fan-out held")
+    plan = {"node": "xk.n1", "probe": "v(xk.n1)", "switching": ["a"], "levels": {"b": 1.2},
+            "fanout": {"xk.ln": 1.2, "xk.n1b": 0.0}}
+    deck = bench.stage_sweep_deck({"vdd": 1.2, "header": Path("h"), "netlist": Path("n")},
+                                  "pfd", plan).splitlines()
+    assert [line for line in deck if line.startswith("Vfanout")] == [
+        "Vfanout0 xk.ln 0 dc 1.20000", "Vfanout1 xk.n1b 0 dc 0.00000"]
+    del plan["fanout"]
+    with pytest.raises(KeyError):
+        bench.stage_sweep_deck({"vdd": 1.2, "header": Path("h"), "netlist": Path("n")}, "pfd", plan)
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "undriven"])
+def test_garbled_fanout_fails(change):
+    elements, stages = kind_elements()
+    plan = {"node": "xk.n1", "switching": ["a"], "levels": {"b": 1.2}}
+    waves = dict(FANOUT_WAVES)
+    if change == "missing":
+        del waves["xk.ln"]
+    elif change == "nan":
+        waves["xk.n1b"] = np.full(100, np.nan)
+    else:
+        plan["node"] = "xk.nowhere"
+    with pytest.raises(ValueError):
+        bench.fanout_levels(elements, stages, plan, waves, 1.2)
+
+
 @pytest.mark.parametrize("track", ["ckp", "ckn"])
 def test_latch_holds_the_track_tail_high_and_the_data_at_balance(track):
     print(f"CML latch with its track device on {track}")

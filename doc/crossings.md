@@ -9,12 +9,14 @@ schematic, except the model rows, which come from the model fed by schematic blo
 an estimate from device noise). The runs were made on 2026-12-20 on the working tree while the blocks were being revised, on the final
 circuits of each block unless the table says otherwise.
 
-The tables below are in the order the runs were made; the last section holds the pump, loop and
-model figures of the landed circuits (10acdec). The osc, start, divider, buffer and cal rows are
-from the circuits before the detector took its input stages and its larger timing path, the pump's
-gated drivers became single multi-finger devices and the divider took its fb and tap drivers; they
-have not been run again since. The model bench at fast with 125 °C and 1.14 V stops on the DC
-sweep of the divider's held stage at clk1, which the pending list holds.
+The tables below are in the order the runs were made. The section on the landed circuits holds the
+pump and loop figures of 10acdec, and the last section the model figures at both crossings on
+7d4889f. The osc, start, divider, buffer and cal rows are from the circuits before the detector
+took its input stages and its larger timing path, the pump's gated drivers became single
+multi-finger devices and the divider took its fb and tap drivers; they have not been run again
+since. The model bench at fast with 125 °C and 1.14 V used to stop on the DC sweep of the divider's
+held stage at clk1, and it finishes since each such sweep holds the outputs of the stages that it
+drives.
 
 | Bench | Figure | Slow, -40 °C | Fast, 125 °C, 1.14 V | Limit |
 |---|---|---|---|---|
@@ -219,3 +221,56 @@ margins 58.9° and 58.8°, spur -81.0 dBc and cold start 30.4 µs as before, and
 against 1.07 ps, with a PFD term of 121 fs, the pump bias 857 fs and the divider 508 fs (estimate
 from device noise). It was not run at fast with 125 °C and 1.14 V.
 
+## Model at both crossings
+
+The model bench was run at both crossings on commit 7d4889f with the working tree's change to
+`benches/model.py`, one crossing after the other, with `signoff sim signoff/pll.toml model --corner
+fast --at temp=125 --at vdd=1.14 --samples 0` and `--corner slow --at temp=-40 --samples 0`. The
+figures come from the model fed by schematic block runs with `tank_tuning` extracted, and the jitter
+is an estimate from device noise. The loop's transistor deck (bench `loop`) was not run again.
+
+Before the change the bench stopped at fast with 125 °C and 1.14 V. For the divider's edge term
+each CMOS stage on the timing path is swept at DC for its trip point, and the sweep of the stage at
+clk1 carried the whole divider with it. At 0.46 V on the converter's third stage, while clk1 was
+still near 1.10 V, the first TSPC cell's floating nodes, the TSPC chain behind it and the modulus
+feedback into the CML cell changed state together, and ngspice found no operating point there from
+either direction of the sweep ("trouble with node inp"). The swept stage reaches those stages
+through their gates alone, so a sweep now holds the outputs of the stages that it drives at the
+rail nearer their median in the block's transient. Nodes that a resistor joins to the swept stage
+stay free. The noise runs at the trip points still hold the whole block free, with its real loads.
+
+| Figure | Slow, -40 °C | Fast, 125 °C, 1.14 V | Limit or budget |
+|---|---|---|---|
+| Bandwidth N = 24, 25 | 2.89, 2.91 MHz | 2.87, 2.87 MHz | 1.95 to 4.05 MHz |
+| Closed-loop -3 dB bandwidth N = 24, 25 | 4.74, 4.77 MHz | 4.64, 4.65 MHz | printed |
+| Phase margin N = 24, 25 | 58.9°, 58.8° | 57.3°, 57.3° | ≥ 55° |
+| Lock band, pump code N = 24 | band 18, code 17 | band 14, code 20 | printed |
+| Lock band, pump code N = 25 | band 12, code 15 | band 7, code 18 | printed |
+| Oscillator gain N = 24, 25 | 164.8, 187.6 MHz/V | 144.5, 161.9 MHz/V | printed |
+| Reference spur | -81.0 dBc | -75.2 dBc | ≤ -45 dBc |
+| Cold start to 100 ppm | 30.4 µs | 30.0 µs | ≤ 50 µs |
+| Jitter, sampler clock (estimate from device noise) | 1.020 ps (N = 24) | 0.586 ps (N = 25) | ≤ 1.5 ps, 1.2 ps stretch |
+| Term: oscillator | 53 fs | 68 fs | 300 fs |
+| Term: pump bias and units | 857 fs | 320 fs | 300 fs |
+| Term: filter R, varactor bias | 39, 151 fs | 44, 156 fs | 250 fs together |
+| Term: PFD | 121 fs | 103 fs | 400 fs |
+| Term: divider | 508 fs | 443 fs | 400 fs |
+| Term: buffer | 67 fs | 49 fs | 300 fs |
+| Edge jitter of PFD, divider, buffer | 292, 806, 110 fs | 255, 816, 96 fs | printed |
+
+Every row that the model bench measures is met at both crossings. The jitter and its terms are
+those of the worse ratio. At slow with -40 °C the controller's cold start trimmed code 17 at N = 24,
+where the model's count gives 16, and the bandwidth and margin are taken at the controller's code.
+The pump bias and divider terms are over their budgets at both crossings, and the pump bias term
+alone is 857 fs at the cold one. As at the sign-off corners, the divider's term leaves out the TSPC
+clock-to-q arcs, which have no DC point.
+
+At slow with -40 °C every figure and stage line is the one that the run on 846d84d in the section
+above gave, except the detector's: its edges moved by up to 0.1 fs, its edge jitter from 292.55 to
+292.48 fs and its term from 120.51 to 120.50 fs. The detector's edges are timed as they switch and
+take no DC sweep, so the change does not reach them, and the run on 846d84d predates the changes to
+their timing in 5641730 and e199a9a. The model bench at fast, typ and slow was also run once each
+with the change (`signoff sim signoff/pll.toml model --corner fast --samples 0` and so on), and
+every printed figure and stage line equals that of the CI run on 9ae4288 at the same corner. A scratch
+sweep of the failing stage with a 1 mV step and the whole divider free put its trip within 3 µV of
+the held sweep's.

@@ -475,8 +475,8 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   zeros within -14.7 ps, the loop's lock 16.8 ps, settled_vs_pump -3.2 ps, model agreement 14.2 %,
   the model's bandwidths 3.36 and 3.45 MHz and jitter 1.24 ps (estimate from device noise) (`signoff sim --corner slow --at
   temp=-40 --samples 0`, schematic with `tank_tuning` extracted). The model bench at fast with
-  125 °C and 1.14 V still stops on the DC sweep of the divider's held stage at clk1 ("trouble with
-  node inp" at 0.46 V of the 0 to 1.14 V sweep), not mended.
+  125 °C and 1.14 V still stopped on the DC sweep of the divider's held stage at clk1 ("trouble
+  with node inp" at 0.46 V of the 0 to 1.14 V sweep), mended later (section Model).
 - **Units left where the headroom puts them.** The plan asks for unit sources and sinks in moderate
   inversion rather than weak, because both the current mismatch (sigma(Vth) times gm/Id) and the
   current noise (which follows gm) grow with gm/Id. An operating point of single units at 12.5 µA
@@ -737,7 +737,8 @@ model fed by schematic block runs.
   within 16 minutes, so the model bench did not finish there. The other crossing and the three
   corners finish. With the faster converter of 24bc52e the bench finishes at slow and -40 °C
   (model bench on d7efed9), but at fast with 125 °C and 1.14 V the DC sweep of the converter's last
-  stage, held from its third stage, finds no operating point instead. That is listed.
+  stage, held from its third stage, finds no operating point instead. That was listed until it was
+  mended (below).
 - **The model drove the buffer from a 0.4 V sine.** At slow and -40 °C the buffer's output then
   stopped in the model's edge deck and the jitter had no figure, although the buffer bench, driven
   by the tank's own waveform, switches there. The restored chain needs about 0.45 V a side at -40 °C
@@ -749,6 +750,21 @@ model fed by schematic block runs.
   (CI run on 659cc94). Such stages now take the 30 % of the resistor-loaded pairs, and the model
   bench finishes at every corner (model bench at fast after the change: jitter 0.547 ps, buffer
   term 29 fs).
+- **The model bench stopped at the hot crossing.** At fast with 125 °C and 1.14 V the DC sweep of
+  the divider's held stage at clk1 (the converter's output) failed at 0.46 V of its sweep with
+  "trouble with node inp", from either direction. The sweep carried the whole divider with it, and
+  part way through the first TSPC cell's floating nodes, the TSPC chain behind it and the modulus
+  feedback into the CML cell changed state together, where ngspice found no operating point. The
+  clk1 transfer itself is smooth there: a 1 mV sweep gets past the jump and puts the trip at
+  0.59225 V. Fix: each held stage's trip-point sweep holds the outputs of the stages that it drives
+  at the rail nearer their median in the block's transient, since the swept output reaches them
+  through their gates alone. A first try held them at their median levels, and the sweep of the
+  converter's second stage then failed at its first point, because a level between the rails
+  leaves the next stages half on. The trip at clk1 moved by less than 3 µV against the 1 mV sweep
+  with the divider free, the noise decks at the trip points keep the whole block free, and the
+  model bench's figures at typ, slow and fast equal those of the CI run on 9ae4288. The bench now
+  finishes at both crossings (jitter 0.586 ps hot and 1.020 ps cold, an estimate from device noise;
+  crossing record, section Model at both crossings).
 
 ## Controller flow
 
@@ -823,6 +839,10 @@ The oscillator figures in this section come from scratch runs of the osc bench's
   -13.8, -14.9 and -15.7 ps after 5 to 8 edges and -16.8, -17.3 and -17.6 ps after 10, 12 and 16, so
   the eight-edge figure there lies about 2 ps short of its settled value. The points that set the
   rows (code 31 at 0.35 V, -22.4 ps at slow) move by less than 0.1 ps from six edges on.
+  `make pump-slow-samples` was run once more on 7d4889f with that deck (30 seeds, schematic, 149 to
+  181 CPU-s a sample). It repeats the figures of 10acdec to the printed digit, since neither the
+  pump's circuits nor its deck changed: the row's statistic gives -59.1 to +14.6 ps at slow and
+  -48.7 to +28.4 ps at slow with -40 °C, with sigma by point 8.2 to 11.7 and 8.8 to 10.9 ps.
 
 ## Rows still missed
 
