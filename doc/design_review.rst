@@ -690,7 +690,12 @@ decks with only the supply sources changed.
      - serious
      - The samples run the shortest deck that keeps the nominal zeros within 0.5 ps of the whole
        bench's, the pump fault gets a short bench, CI within 50 minutes.
-     - CI wall time. @@CI@@
+     - CI wall time. The clean-clone run on a41c25c took 35 min 25 s. The pump fault runs the
+       static phase deck alone (bench ``pump_static``, 149 CPU-s against 470) and the loop bench's
+       transistor runs go beside its settling run. The samples keep the whole bench's deck, because
+       no shorter deck kept the nine zeros within 0.5 ps at slow (Design failures, section Sign-off
+       run time), and the specification stage is bound by its CPU, 7.5 cores busy on average
+       (Bench timing, section Run with the transistor runs beside the settling run).
    * - 57
      - Static phase under mismatch has 2.7 ps of margin at typ (band -37.3 to +18.0 ps) and none
        at slow, where the same seeds give -59.1 to +14.6 ps, and -48.7 to +28.4 ps at slow with

@@ -44,7 +44,7 @@ lock; its registers and sequence are in [the controller guide](doc/registers.md)
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-23 on commit 9ae4288 (`signoff run` in a clean
+Every figure below is from the CI run of 2026-12-23 on commit a41c25c (`signoff run` in a clean
 clone) with the kit's corner models. The drawn block `tank_tuning` is simulated from its extracted
 layout in every bench that holds it, and the other blocks from their schematics; the table says model
 where a figure comes from the phase-domain model fed by block simulations of the same corner. The
@@ -74,9 +74,9 @@ datasheet gives every row with its corner.
 | Divide count, whole transistor PLL at N = 25 and 24 (0 errors) | 0 | 0 | 0 | loop bench, transistor runs |
 | First correction against the start error (right) | right | right | right | loop bench, transistor runs |
 | Power at 6.25 GHz, buffer included (≤ 36 mW) | 24.3 mW | | | loop bench, transistor run |
-| Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 111.6 %, 50.5 % | 105.9 %, 50.4 % | 111.6 %, 50.6 % | loop bench, transistor run |
+| Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 111.6 %, 50.5 % | 105.9 %, 50.3 % | 111.6 %, 50.6 % | loop bench, transistor run |
 | Buffer alone on the tank's waveform, swing and duty (≥ 90 %, 45 to 55 %) | 111.8 %, 50.5 % | 106.1 %, 50.4 % | 112.0 %, 50.6 % | buffer bench, tank extracted |
-| Model against transistors (≤ 20 %) | 15.7 % | 13.2 % | 15.5 % | loop bench |
+| Model against transistors (≤ 20 %) | 15.6 % | 12.9 % | 15.5 % | loop bench |
 | Settled phase against the pump bench (±5 ps) | -0.72 ps | -1.49 ps | +0.19 ps | loop bench |
 
 Every row built so far is met. The rows of the quadrature output, the oscillator regulator and the drawn divider front, not
@@ -137,7 +137,8 @@ These targets run outside CI, or repeat one of its benches alone, and their resu
 |---|---|---|
 | `make crossings` | Each block's shortest bench at slow with -40 °C and at fast with 125 °C and 1.14 V | [the crossing runs](doc/crossings.md) |
 | `make pump-groups` | 30 mismatch seeds of the pump bench at typ with mismatch on one device group at a time, and each group's spread by point | [the failure notes](doc/failures.md), section Pump and PFD |
-| `make pump-slow-samples` | The same 30 seeds at slow and at slow with -40 °C | [the failure notes](doc/failures.md), section Pump and PFD |
+| `make pump-slow-samples` | The same 30 seeds at slow and at slow with -40 °C | [the failure notes](doc/failures.md), sections Pump and PFD and Sign-off run time |
+| `make doc-plots RUN=build/signoff/pll` | The lock transient, tuning and phase noise plots of `doc/` from a whole sign-off run's folder | [the datasheet](doc/datasheet.md) |
 | `make buffer-study` | Buffer front ends and inverter chains driven by the tank's own waveform at slow, slow with -40 °C and typ | [the failure notes](doc/failures.md), section Buffer |
 | `make flow` | The controller through the kit's stock OpenROAD flow alone. CI runs the same flow as the `flow` bench | [the controller layout](doc/flow.md) |
 | `make flow-reset` | The logic bench's reset test on the flow's final netlist, gate level on Icarus | [the controller layout](doc/flow.md), section Gate-level reset |
@@ -147,7 +148,7 @@ These targets run outside CI, or repeat one of its benches alone, and their resu
 | Folder | Contents |
 |---|---|
 | `circuits/` | One subcircuit a file |
-| `benches/` | Command benches (`loop`, `osc`, `model`, `pump`, `divider`, `cal`, `start`, `buffer`, `logic`, `tank`) and the ngspice runner |
+| `benches/` | Command benches (`loop`, `osc`, `model`, `pump`, `divider`, `cal`, `start`, `buffer`, `logic`, `tank`; `pump_static` and `model_loop` run `pump` and `model` in part) and the ngspice runner |
 | `model/` | Phase-domain model, noise and plant functions, and the measurements |
 | `rtl/`, `tb/` | Controller SystemVerilog, its cocotb testbench and plant |
 | `tests/` | pytest tests of the measurements and the model, test cases and the planted faults |

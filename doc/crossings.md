@@ -223,8 +223,8 @@ from device noise). It was not run at fast with 125 °C and 1.14 V.
 
 ## Model at both crossings
 
-The model bench was run at both crossings on commit 7d4889f with the working tree's change to
-`benches/model.py`, one crossing after the other, with `signoff sim signoff/pll.toml model --corner
+The model bench was run at both crossings on commit 7d4889f with the change to
+`benches/model.py` that a41c25c commits, one crossing after the other, with `signoff sim signoff/pll.toml model --corner
 fast --at temp=125 --at vdd=1.14 --samples 0` and `--corner slow --at temp=-40 --samples 0`. The
 figures come from the model fed by schematic block runs with `tank_tuning` extracted, and the jitter
 is an estimate from device noise. The loop's transistor deck (bench `loop`) was not run again.

@@ -33,12 +33,15 @@ The loop bench therefore uses the two-run form of the specification:
    a 30 ns run of the oscillator alone settles the varactor bias, which drifts for about 20 ns after
    a start from the operating point. Each run is then released with its bias set by .ic, at the vctrl
    that puts it on frequency, with the divider 50 ps late (N = 25) or early (N = 24) against the
-   settling run's settled phase. Over ten reference cycles it counts the oscillator cycles in every
-   divider period (`count_errors`), checks that the pump's charge over the first cycle moves the
-   oscillator against the start error (`correction_sign`, 1 when right), and gives `power_mw` and
-   the clock's swing and duty over the last five cycles.
+   pump bench's held zero at its own lock point. Over ten reference cycles it counts the oscillator
+   cycles in every divider period (`count_errors`), checks that the pump's charge over the first
+   cycle moves the oscillator against the start error from the settling run's settled phase
+   (`correction_sign`, 1 when right), and gives `power_mw` and the clock's swing and duty over the
+   last five cycles.
 
-The settling run and both held starts run side by side, then both transistor runs.
+The settling run and both transistor chains (held start, bias run and transistor run) run side by
+side. The row `settled_vs_pump` holds the settled phase within 5 ps of the pump's zero at N = 25,
+so the transistor runs need not wait for the settling run to start near lock.
 
 ## CPU of the sign-off run
 
@@ -231,6 +234,63 @@ The clean-clone run on 8bd2025 took 41 min 7 s with the machine to itself: tests
 18,139 CPU-s of benches in all. `signoff run --release` on each configuration, from a clean clone
 of a573aa7 (the same circuits and benches) while crossing and sample runs shared the machine, took
 4434 s for `pll` and 541 s for `tank_tuning`; its `pll` figures equal those of the CI run.
+
+### Run with the transistor runs beside the settling run
+
+The clean-clone run on a41c25c took 35 min 25 s with the machine to itself: tests 21 s, `pll`
+2087 s (specification stage 1992 s, faults stage 95 s) and `tank_tuning` 852 s beside it. The run
+before it, on 9ae4288, took 35 min 51 s: tests 20 s, `pll` 2115 s (specification stage 1978 s,
+faults stage 136 s) and `tank_tuning` 1149 s. Two changes came between them.
+
+- The loop bench prints where its wall time goes, and its transistor chains (held start,
+  oscillator bias run and the ten reference cycles) now run beside the settling run instead of
+  after it. Each transistor run is released 50 ps either side of its own lock point's pump zero,
+  which `settled_vs_pump` holds within 5 ps of the settled phase, so it does not wait for the
+  settling run to end. In `signoff sim signoff/pll.toml loop --corner typ` on 7d4889f (the machine
+  shared with other runs) the block runs took 63 s, the settling run 534 s, the two chains 438 and
+  441 s and the model's response under a second, so the bench took about 600 s of wall time
+  against about 960 s when the transistor runs followed the settling run (block runs, 513 s of
+  settling run and 350 s of transistor runs in the run on 9ae4288). In the CI run the settling run
+  took 504 to 524 s a corner and the chains 389 to 633 s.
+- The pump fault is judged on a bench of its own, `pump_static`, which runs the static phase deck
+  alone (the deck of every mismatch sample) at typ. The faults stage reran the whole pump bench
+  for 470 CPU-s and now runs that deck for 149 CPU-s, and it caught the fault with a static phase of
+  +80.0 ps against ±40 ps in the CI run on a41c25c. The new bench
+  adds 150 CPU-s to the specification stage.
+
+The specification stage did not get shorter. Its benches used 14,972 CPU-s on 8 cores in 1992 s,
+7.5 cores on average, and its last benches (the osc bench, the pump samples and the model bench's
+noise part) ended within three minutes of each other, so the stage is bound by its CPU and not by
+the loop bench's chain. The mismatch samples keep the whole bench's static phase deck, 149 to 167
+CPU-s each and 4577 CPU-s in all, because no shorter deck kept the nine zeros within 0.5 ps at slow
+(failure notes, section Sign-off run time).
+
+The CPU of each bench and corner, as `.ci/run` printed it (s, typ/slow/fast):
+
+| Bench | 9ae4288 | a41c25c |
+|---|---|---|
+| loop | 1400/1289/1466 | 1373/1267/1425 |
+| osc | 566/428/668 | 563/437/655 |
+| pump | 480/434/470 | 453/431/471 |
+| pump, 30 mismatch samples at typ | 4603 in all (148 to 168 each) | 4577 in all (149 to 167 each) |
+| pump_static | not a bench | 150 at typ |
+| model | 317/303/371 | 313/301/372 |
+| model_loop | 198 at typ | 198 at typ |
+| divider | 215/219/236 | 211/228/245 |
+| cal | 194/189/270 | 212/204/279 |
+| buffer | 15/15/17 | 15/16/16 |
+| start (slow, -40 °C) | 142 | 136 |
+| flow | 357 | 374 |
+| logic | 46 | 50 |
+| fault_pump | 470 (pump at typ) | 149 (pump_static at typ) |
+| fault_filter | 196 (model_loop at typ) | 190 (model_loop at typ) |
+| fault_search | 25 (logic) | 26 (logic) |
+| tank (`tank_tuning`) | 45/41/55 | 45/36/56 |
+
+The figures of both runs are equal except those of the transistor runs, which start from the pump's
+zero instead of the settled phase: the model's agreement moved from 15.72, 13.18 and 15.49 % to
+15.56, 12.91 and 15.55 % (typ, slow, fast), and the clock's swing and duty by at most 0.03 % and
+0.002 %.
 
 ### Figures before and after
 
