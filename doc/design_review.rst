@@ -690,7 +690,9 @@ decks with only the supply sources changed.
      - serious
      - The samples run the shortest deck that keeps the nominal zeros within 0.5 ps of the whole
        bench's, the pump fault gets a short bench, CI within 50 minutes.
-     - CI wall time. The clean-clone run on a41c25c took 35 min 25 s. The pump fault runs the
+     - CI wall time. The clean-clone run on a41c25c took 35 min 25 s, and the runs on b3fdd9d and
+       2b12e8f (the same decks) 40 min 57 s and 39 min 35 s with 13 to 15 % more CPU on every
+       bench. The model bench's runs now go ahead of the pump samples. The pump fault runs the
        static phase deck alone (bench ``pump_static``, 149 CPU-s against 470) and the loop bench's
        transistor runs go beside its settling run. The samples keep the whole bench's deck, because
        no shorter deck kept the nine zeros within 0.5 ps at slow (Design failures, section Sign-off

@@ -287,8 +287,25 @@ The CPU of each bench and corner, as `.ci/run` printed it (s, typ/slow/fast):
 | fault_search | 25 (logic) | 26 (logic) |
 | tank (`tank_tuning`) | 45/41/55 | 45/36/56 |
 
-The figures of both runs are equal except those of the transistor runs, which start from the pump's
-zero instead of the settled phase: the model's agreement moved from 15.72, 13.18 and 15.49 % to
+Two more clean-clone runs followed on the same day. The run on b3fdd9d (the same benches and
+circuits as a41c25c, with documents, the pending list's text and the rows' descriptions changed)
+took 40 min 57 s: tests 21 s, `pll` 2419 s (specification stage 2302 s, faults stage 116 s),
+`tank_tuning` 1032 s beside it. Every bench took about 15 % more CPU than on a41c25c (18,001 CPU-s
+in all against about 15,600), as runs of the same decks on this machine have done before. Its
+specification stage ended with the three model benches alone for about two and a half minutes,
+since the model bench is one chain of runs that waited behind the pump samples for cores. From
+2b12e8f on, the model bench's runs go ahead of the samples, as the loop bench's do. The run on
+2b12e8f took 39 min 35 s: tests 22 s, `pll` 2333 s (specification stage 2229 s, faults stage 104 s)
+and `tank_tuning` 1345 s beside it, with 17,674 CPU-s of benches, which is again about 13 % more than
+on a41c25c for the same decks (loop 1830/1677/1844, osc 564/435/678, pump 487/456/504, model
+390/370/460, samples 4873 in all, 155 to 188 each). The stage was bound by its CPU to the end: its
+last benches finished within 20 s of each other, and 17,674 CPU-s on 8 cores take 2209 s against
+its 2229 s. Its values.csv equals that of the run on a41c25c. A run of about 35 minutes on a quiet
+machine can therefore take close to 40 on a busier one, and the next blocks must take CPU out of
+the stage, not only wall time.
+
+The figures of the runs on 9ae4288 and a41c25c are equal except those of the transistor runs, which
+start from the pump's zero instead of the settled phase: the model's agreement moved from 15.72, 13.18 and 15.49 % to
 15.56, 12.91 and 15.55 % (typ, slow, fast), and the clock's swing and duty by at most 0.03 % and
 0.002 %.
 
