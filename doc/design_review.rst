@@ -706,7 +706,7 @@ decks with only the supply sources changed.
      - No row change, since the row asks typ. The timing path's gate area stays the lever, and
        every change to the detector or the pump reruns the samples at slow.
      - Row ``static_phase`` and ``make pump-slow-samples``. Open at slow: on 7d4889f the 30
-       seeds give -59.1 to +14.6 ps at slow and -48.7 to +28.4 ps at slow with -40 °C (sigma by
+       seeds (pump bench, schematic) give -59.1 to +14.6 ps at slow and -48.7 to +28.4 ps at slow with -40 °C (sigma by
        point 8.2 to 11.7 ps), the same as on 10acdec, because the samples keep the whole bench's
        deck, which no shorter deck matched within 0.5 ps at slow (Design failures, section Sign-off
        run time).

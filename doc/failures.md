@@ -480,7 +480,8 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
 - **Units left where the headroom puts them.** The plan asks for unit sources and sinks in moderate
   inversion rather than weak, because both the current mismatch (sigma(Vth) times gm/Id) and the
   current noise (which follows gm) grow with gm/Id. An operating point of single units at 12.5 µA
-  (a scratch deck, diode-connected, on the pump bench's typ and slow headers) shows where they sit.
+  (a scratch deck of the kit's models, diode-connected, on the pump bench's typ and slow headers)
+  shows where they sit.
 
   | Unit (W/L in µm) | gm/Id at typ | Vdsat at typ | gm/Id at slow | Vdsat at slow |
   |---|---|---|---|---|

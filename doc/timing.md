@@ -255,7 +255,7 @@ faults stage 136 s) and `tank_tuning` 1149 s. Two changes came between them.
 - The pump fault is judged on a bench of its own, `pump_static`, which runs the static phase deck
   alone (the deck of every mismatch sample) at typ. The faults stage reran the whole pump bench
   for 470 CPU-s and now runs that deck for 149 CPU-s, and it caught the fault with a static phase of
-  +80.0 ps against ±40 ps in the CI run on a41c25c. The new bench
+  +80.0 ps against ±40 ps in the CI run on a41c25c (schematic). The new bench
   adds 150 CPU-s to the specification stage.
 
 The specification stage did not get shorter. Its benches used 14,972 CPU-s on 8 cores in 1992 s,
@@ -305,7 +305,8 @@ machine can therefore take close to 40 on a busier one, and the next blocks must
 the stage, not only wall time.
 
 The figures of the runs on 9ae4288 and a41c25c are equal except those of the transistor runs, which
-start from the pump's zero instead of the settled phase: the model's agreement moved from 15.72, 13.18 and 15.49 % to
+start from the pump's zero instead of the settled phase (loop bench, schematic with `tank_tuning` extracted): the
+model's agreement moved from 15.72, 13.18 and 15.49 % to
 15.56, 12.91 and 15.55 % (typ, slow, fast), and the clock's swing and duty by at most 0.03 % and
 0.002 %.
 
