@@ -21,6 +21,7 @@ RUNS = [
     ("plant_fast", "all"),
     ("plant_falling", "all"),
     ("plant_no_band", "cal_fail"),
+    ("plant_no_rail", "rail_fail"),
 ]
 
 

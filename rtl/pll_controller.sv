@@ -7,7 +7,7 @@ module pll_controller #(
     input  logic        clk125,
     input  logic        rst_n,
 
-    input  logic [1:0]  addr,
+    input  logic [2:0]  addr,
     input  logic [7:0]  wdata,
     input  logic        we,
     output logic [7:0]  rdata,
@@ -17,6 +17,8 @@ module pll_controller #(
     input  logic        vctrl_low,
 
     output logic        bias_en,
+    output logic        reg_en,
+    output logic        reg_bypass,
     output logic        pfd_hold,
     output logic        force_low,
     output logic        force_mid,
@@ -35,7 +37,6 @@ module pll_controller #(
 );
 
     // Times in clk125 cycles
-    localparam int BIAS_CYCLES     = 250;
     localparam int SETTLE_CYCLES   = 125;
     localparam int STEP_CYCLES     = 32;
     localparam int IGNORE_CYCLES   = 250;
@@ -49,8 +50,14 @@ module pll_controller #(
     localparam int ACQUIRE_WINDOWS = 4;
     localparam int DIVIDE_BITS     = 18;
 
+    // Wait from reg_en, or from a reg_bypass change, to the search settle. It is the rail's settle at the
+    // worst corner plus at least 20 %, and never less than the bias and oscillator start (250 cycles).
+    // Until the regulator's settle is measured, it is the 10 us settle limit plus 20 %, 1500 cycles (12 us).
+    localparam int REG_WAIT        = 1500;
+    localparam int TIMER_BITS      = $clog2(REG_WAIT);
+
     typedef enum logic [3:0] {
-        BIAS, SEARCH_SETTLE, SEARCH_STEP, SEARCH_COUNT,
+        RAIL_WAIT, SEARCH_SETTLE, SEARCH_STEP, SEARCH_COUNT,
         TRIM_LOW, TRIM_LOW_COUNT, TRIM_HIGH, TRIM_HIGH_COUNT,
         TRIM_CHECK, TRIM_DIVIDE, RELEASE, TRACK, FAILED
     } state_t;
@@ -67,6 +74,7 @@ module pll_controller #(
     logic       start_pulse;
     logic       manual;
     logic [3:0] ratio_reg;
+    logic       bypass_field;
     logic       band_write, pump_write;
     logic [4:0] write_code;
     logic       falling;
@@ -85,6 +93,7 @@ module pll_controller #(
         .single_bias (single_bias),
         .manual      (manual),
         .ratio       (ratio_reg),
+        .reg_bypass  (bypass_field),
         .band_write  (band_write),
         .pump_write  (pump_write),
         .write_code  (write_code)
@@ -145,7 +154,7 @@ module pll_controller #(
     );
 
     // Sequencer state
-    logic [11:0] timer;
+    logic [TIMER_BITS-1:0] timer;
     logic [4:0]  ratio_n;
     logic [4:0]  trial_bit;
     logic        extra_step;
@@ -165,6 +174,9 @@ module pll_controller #(
     // Search error and the kept code
     logic [12:0] search_error;
     logic [4:0]  kept;
+    logic        first_window;
+
+    assign first_window = trial_bit == 5'b10000;
 
     assign kept = (count_value > search_target) ? band : (band & ~trial_bit);
 
@@ -195,7 +207,7 @@ module pll_controller #(
 
     // Events that restart the sequence
     logic window_end, acquire_timeout, monitor_act, step_down, step_blocked;
-    logic calibrate, manual_release;
+    logic wait_done, calibrate, manual_release, bypass_change;
 
     assign window_end      = (state == TRACK) && count_done;
     assign acquire_timeout = !locked && !(lock_good && good_windows == 2'd1)
@@ -204,22 +216,28 @@ module pll_controller #(
     assign step_down       = act_high ^ falling;
     assign step_blocked    = step_down ? (band == 5'd0) : (band == 5'd31);
 
+    assign wait_done = (state == RAIL_WAIT) && (timer == '0);
+
     assign calibrate = !manual && (
-           (start_pulse && state != BIAS)
-        || (state == BIAS && timer == '0)
+           (start_pulse && state != RAIL_WAIT)
+        || wait_done
         || (window_end && locked && lock_bad)
         || (window_end && acquire_timeout)
         || (monitor_act && (repeat_timer != '0 || step_blocked)));
 
-    assign manual_release = manual && ((start_pulse && state != BIAS) || (state == BIAS && timer == '0));
+    assign manual_release = manual && ((start_pulse && state != RAIL_WAIT) || wait_done);
+
+    assign bypass_change = (calibrate || manual_release) && !wait_done && (bypass_field != reg_bypass);
 
     assign count_cancel = calibrate || manual_release;
 
     always_ff @(posedge clk125 or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            state           <= BIAS;
-            timer           <= 12'(BIAS_CYCLES - 1);
+            state           <= RAIL_WAIT;
+            timer           <= TIMER_BITS'(REG_WAIT - 1);
             bias_en         <= 1'b0;
+            reg_en          <= 1'b0;
+            reg_bypass      <= 1'b0;
             pfd_hold        <= 1'b1;
             force_low       <= 1'b0;
             force_mid       <= 1'b1;
@@ -249,16 +267,19 @@ module pll_controller #(
             ignore_timer    <= '0;
             repeat_timer    <= '0;
         end else begin
+            // Enable the regulator one edge after the bias
             bias_en      <= 1'b1;
+            reg_en       <= bias_en;
             count_start  <= 1'b0;
             divide_start <= 1'b0;
 
-            if (timer != '0) timer <= timer - 12'd1;
+            // Count the rail wait from reg_en
+            if (timer != '0 && (reg_en || state != RAIL_WAIT)) timer <= timer - 1'b1;
             if (ignore_timer != '0) ignore_timer <= ignore_timer - 12'd1;
             if (repeat_timer != '0) repeat_timer <= repeat_timer - 12'd1;
 
             case (state)
-                BIAS: ;
+                RAIL_WAIT: ;
 
                 // Settle the middle tap at the first trial band
                 SEARCH_SETTLE: if (timer == '0) begin
@@ -271,8 +292,13 @@ module pll_controller #(
                     count_length <= 12'(SEARCH_WINDOW);
                 end
 
-                // Keep a trial bit while the count lies above target
-                SEARCH_COUNT: if (count_done) begin
+                // Fail on a first count of zero, as from a rail that is not up
+                SEARCH_COUNT: if (count_done && first_window && count_value == '0) begin
+                    state    <= FAILED;
+                    busy     <= 1'b0;
+                    cal_fail <= 1'b1;
+                end else if (count_done) begin
+                    // Keep a trial bit while the count lies above target
                     if (search_error < best_error) begin
                         best_error <= search_error;
                         best_band  <= band;
@@ -282,13 +308,13 @@ module pll_controller #(
                     if (!extra_step && trial_bit != 5'b00001) begin
                         trial_bit <= trial_bit >> 1;
                         band      <= kept | (trial_bit >> 1);
-                        timer     <= 12'(STEP_CYCLES - 1);
+                        timer     <= TIMER_BITS'(STEP_CYCLES - 1);
                         state     <= SEARCH_STEP;
                     end else if (!extra_step && kept == 5'd0) begin
                         // Band 0 is never a trial, so count it before choosing
                         extra_step <= 1'b1;
                         band       <= 5'd0;
-                        timer      <= 12'(STEP_CYCLES - 1);
+                        timer      <= TIMER_BITS'(STEP_CYCLES - 1);
                         state      <= SEARCH_STEP;
                     end else begin
                         state <= TRIM_LOW;
@@ -305,13 +331,13 @@ module pll_controller #(
                         band      <= best_band;
                         force_mid <= 1'b0;
                         force_low <= 1'b1;
-                        timer     <= 12'(SETTLE_CYCLES - 1);
+                        timer     <= TIMER_BITS'(SETTLE_CYCLES - 1);
                         state     <= TRIM_LOW_COUNT;
                     end
                 end
 
                 TRIM_LOW_COUNT: begin
-                    if (timer == 12'd1) begin
+                    if (timer == TIMER_BITS'(1)) begin
                         count_start  <= 1'b1;
                         count_length <= 12'(TRIM_WINDOW);
                     end
@@ -319,14 +345,14 @@ module pll_controller #(
                         count_low  <= count_value;
                         force_low  <= 1'b0;
                         force_high <= 1'b1;
-                        timer      <= 12'(SETTLE_CYCLES - 1);
+                        timer      <= TIMER_BITS'(SETTLE_CYCLES - 1);
                         state      <= TRIM_HIGH_COUNT;
                     end
                 end
 
                 // Count at the high tap
                 TRIM_HIGH_COUNT: begin
-                    if (timer == 12'd1) begin
+                    if (timer == TIMER_BITS'(1)) begin
                         count_start  <= 1'b1;
                         count_length <= 12'(TRIM_WINDOW);
                     end
@@ -361,7 +387,7 @@ module pll_controller #(
                         pump_code <= 5'(quotient - DIVIDE_BITS'(8));
                     end
                     ratio_p <= 4'(ratio_n - 5'd16);
-                    timer   <= 12'(SETTLE_CYCLES - 1);
+                    timer   <= TIMER_BITS'(SETTLE_CYCLES - 1);
                     state   <= RELEASE;
                 end
 
@@ -422,7 +448,7 @@ module pll_controller #(
             if (calibrate) begin
                 state        <= SEARCH_SETTLE;
                 count_start  <= 1'b0;
-                timer        <= 12'(SETTLE_CYCLES - 1);
+                timer        <= TIMER_BITS'(SETTLE_CYCLES - 1);
                 pfd_hold     <= 1'b1;
                 force_low    <= 1'b0;
                 force_mid    <= 1'b1;
@@ -447,7 +473,7 @@ module pll_controller #(
             if (manual_release) begin
                 state        <= RELEASE;
                 count_start  <= 1'b0;
-                timer        <= 12'(SETTLE_CYCLES - 1);
+                timer        <= TIMER_BITS'(SETTLE_CYCLES - 1);
                 pfd_hold     <= 1'b1;
                 force_low    <= 1'b0;
                 force_mid    <= 1'b1;
@@ -461,6 +487,13 @@ module pll_controller #(
                 busy         <= 1'b1;
                 ignore_timer <= '0;
                 repeat_timer <= '0;
+            end
+
+            // Take a new reg_bypass at a start and wait for the rail again
+            if (bypass_change) begin
+                reg_bypass <= bypass_field;
+                state      <= RAIL_WAIT;
+                timer      <= TIMER_BITS'(REG_WAIT - 1);
             end
         end
     end

@@ -13,6 +13,7 @@ MONITOR_HIGH = 0.85
 PUMP_UNIT = 12.5e-6
 COUNT_LAG = 2
 START_DELAY = 1e-6
+RAIL_SETTLE = 8e-6
 SUBSTEPS = 16
 RELEASE_PHASE = 0.5
 
@@ -46,6 +47,12 @@ def check(params):
                 raise ValueError(f"plant: {name} must be a positive number, not {value!r}")
         elif not isinstance(value, kind):
             raise ValueError(f"plant: {name} must be a {kind.__name__}")
+
+    # Check the rail settle, which is optional and null for a rail that never comes up
+    settle = params.get("rail_settle_s", RAIL_SETTLE)
+    if settle is not None and (isinstance(settle, bool) or not isinstance(settle, (int, float))
+                               or not math.isfinite(settle) or settle <= 0):
+        raise ValueError(f"plant: rail_settle_s must be a positive number or null, not {settle!r}")
 
     # Check the tuning table
     vctrl, bands, table = params["vctrl_v"], params["bands"], params["f_hz"]
@@ -137,6 +144,7 @@ class Plant:
         self.c1 = params["c1_f"]
         self.c2 = params["c2_f"]
         self.force_tau = params["force_tau_s"]
+        self.rail_settle = params.get("rail_settle_s", RAIL_SETTLE)
 
         # Loop and oscillator state
         self.time = 0.0
@@ -146,6 +154,9 @@ class Plant:
         self.tap_phase = 0.0
         self.fb_phase = 0.0
         self.bias_since = None
+        self.regulator_since = None
+        self.bypass = None
+        self.bypass_since = None
         self.held = True
         self.band = None
         self.curve = None
@@ -185,8 +196,15 @@ class Plant:
         elapsed = min(max(time - start, 0.0), duration)
         return 1.0 + rate * elapsed
 
+    def rail_up(self, time):
+        """The oscillator's rail, up a settle time after reg_en rises and down while reg_en is low."""
+        return (self.rail_settle is not None and self.regulator_since is not None
+                and time - self.regulator_since >= self.rail_settle)
+
     def oscillator(self, vctrl, time):
         if self.oscillator_dead or self.bias_since is None or time - self.bias_since < START_DELAY:
+            return 0.0
+        if not self.rail_up(time):
             return 0.0
         return interpolate(vctrl, self.tuning.vctrl, self.curve) * self.drift_factor(time)
 
@@ -203,6 +221,10 @@ class Plant:
             self.bias_since = self.time
         if not out["bias_en"]:
             self.bias_since = None
+        if out["reg_en"] and self.regulator_since is None:
+            self.regulator_since = self.time
+        if not out["reg_en"]:
+            self.regulator_since = None
         ratio = 16 + out["ratio_p"]
         self.code = out["pump_code"]
 
@@ -212,6 +234,15 @@ class Plant:
             self.violation("two forces at once: " + " ".join(forces))
         if forces and not out["pfd_hold"]:
             self.violation("PFD released while vctrl is forced")
+
+        # Check the supply protocol
+        if out["reg_en"] and not out["bias_en"]:
+            self.violation("reg_en set without bias_en")
+        if self.bypass is not None and out["reg_bypass"] != self.bypass:
+            self.bypass_since = self.time
+            if not out["pfd_hold"]:
+                self.violation("reg_bypass changed with the loop closed")
+        self.bypass = out["reg_bypass"]
 
         # Move vctrl
         if forces and out["bias_en"]:
@@ -278,6 +309,9 @@ class Plant:
             self.gate_cycles = 0
             if not self.gate_select and out["ratio_p"] != 0:
                 self.violation("tap counted with the divider not at 16")
+            if self.bypass_since is not None and self.rail_settle is not None \
+                    and self.time - self.bypass_since < self.rail_settle:
+                self.violation("count window opened while the rail settles after a reg_bypass change")
         if out["count_gate"]:
             if out["count_select"] != self.gate_select:
                 self.violation("count_select changed with the gate open")

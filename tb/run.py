@@ -11,11 +11,11 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TESTS = ["cold_start", "acquisition_flags", "monitor", "drift_follow", "drift_lost",
-         "registers", "reset", "cal_fail"]
 
-# A plant that reaches the target takes every test but cal_fail
-REACHING = TESTS[:-1]
+# A plant that reaches the target on a rail that comes up takes every test but cal_fail and rail_fail
+REACHING = ["cold_start", "acquisition_flags", "monitor", "drift_follow", "drift_lost",
+            "registers", "reset", "supply_register", "bypass_in_lock", "supply_wait"]
+TESTS = REACHING + ["cal_fail", "rail_fail"]
 TOP = "pll_controller"
 
 
@@ -26,7 +26,8 @@ def fail(text):
 
 def main():
     parser = argparse.ArgumentParser(description="Run controller tests on Icarus around a plant.")
-    parser.add_argument("test", help="test name, several joined by commas, or all (every test but cal_fail)")
+    parser.add_argument("test", help="test name, several joined by commas, or all (every test but "
+                                     "cal_fail and rail_fail)")
     parser.add_argument("--plant", required=True, help="plant file (JSON)")
     parser.add_argument("--result", required=True, help="result file to write (JSON)")
     parser.add_argument("--keep", action="store_true", help="keep the simulation folder")
@@ -73,8 +74,9 @@ def main():
         if missing:
             fail(f"missing for the gate-level run: {' '.join(missing)}")
 
-        # Pass the RTL's parameters on, since a netlist keeps none
-        defaults = re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", (ROOT / "rtl" / f"{TOP}.sv").read_text())
+        # Pass the RTL's parameters and REG_WAIT on, since a netlist keeps none
+        defaults = re.findall(r"(?:parameter|localparam)\s+int\s+(\w+)\s*=\s*(\d+)",
+                              (ROOT / "rtl" / f"{TOP}.sv").read_text())
         if not defaults:
             fail(f"no parameters found in rtl/{TOP}.sv")
         gate_level = {f"NETLIST_{name}": value for name, value in defaults}

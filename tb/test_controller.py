@@ -13,13 +13,14 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from plant import CLOCK_PERIOD, Plant, load, settle_time  # noqa: E402
 
-OUTPUTS = ["bias_en", "pfd_hold", "force_low", "force_mid", "force_high", "band", "pump_code",
-           "ratio_p", "single_bias", "count_select", "count_gate", "count_clear", "locked",
-           "cal_done", "cal_fail", "busy", "rdata"]
-PLANT_OUTPUTS = ["bias_en", "pfd_hold", "force_low", "force_mid", "force_high", "band",
-                 "pump_code", "ratio_p", "count_select", "count_gate", "count_clear"]
-RESET_VALUES = {"bias_en": 0, "pfd_hold": 1, "force_low": 0, "force_mid": 1, "force_high": 0,
-                "count_gate": 0, "count_clear": 0, "locked": 0, "cal_done": 0, "cal_fail": 0}
+OUTPUTS = ["bias_en", "reg_en", "reg_bypass", "pfd_hold", "force_low", "force_mid", "force_high",
+           "band", "pump_code", "ratio_p", "single_bias", "count_select", "count_gate", "count_clear",
+           "locked", "cal_done", "cal_fail", "busy", "rdata"]
+PLANT_OUTPUTS = ["bias_en", "reg_en", "reg_bypass", "pfd_hold", "force_low", "force_mid", "force_high",
+                 "band", "pump_code", "ratio_p", "count_select", "count_gate", "count_clear"]
+RESET_VALUES = {"bias_en": 0, "reg_en": 0, "reg_bypass": 0, "pfd_hold": 1, "force_low": 0,
+                "force_mid": 1, "force_high": 0, "count_gate": 0, "count_clear": 0, "locked": 0,
+                "cal_done": 0, "cal_fail": 0}
 LOCK_PPM = 100e-6
 COLD_START_LIMIT_US = 50.0
 SEARCH_WINDOW = 128
@@ -59,6 +60,14 @@ class Bench:
 
     def log(self, text):
         self.dut._log.info(f"{self.name}: {text}")
+
+    def rises(self, name):
+        """Times from reset release at which a one-bit output went from 0 to 1."""
+        return [time for time, event, old, new in self.events if event == name and not old and new]
+
+    @staticmethod
+    def cycles(duration_us):
+        return round(duration_us * US / CLOCK_PERIOD)
 
     def check(self, condition, text):
         if condition:
@@ -115,7 +124,8 @@ class Bench:
                     value = 0
                 out[name] = value
             self.out = out
-            for name in ["band", "locked", "busy", "cal_fail", "pfd_hold"]:
+            for name in ["band", "locked", "busy", "cal_fail", "pfd_hold", "bias_en", "reg_en",
+                         "reg_bypass", "count_gate"]:
                 if name in previous and previous[name] != out[name]:
                     self.events.append((self.since_reset_us(), name, previous[name], out[name]))
             previous = out
@@ -478,6 +488,157 @@ async def registers(dut):
     status = await bench.read_register(3)
     bench.check(status is not None and status & 0x0F == 0x03, f"status reads {status:#04x}, locked and cal_done")
     bench.check_lock(ratio=25)
+    bench.finish()
+
+
+def hex_text(value):
+    return "unknown" if value is None else f"{value:#04x}"
+
+
+@cocotb.test()
+async def supply_register(dut):
+    bench = Bench(dut, "supply_register")
+    reg_wait = parameter(dut, "REG_WAIT")
+    await bench.start()
+
+    # Read the reset value, then write every bit
+    value = await bench.read_register(4)
+    bench.check(value == 0, f"supply reads {hex_text(value)} after reset, expected 0")
+    await bench.write(4, 0xFF)
+    value = await bench.read_register(4)
+    bench.check(value == 0x01, f"supply reads {hex_text(value)} after writing 0xff, reg_bypass alone")
+    values = [await bench.read_register(address) for address in range(8)]
+    bench.log(f"addresses 0 to 7 read {[hex_text(value) for value in values]}")
+    bench.check(values[:3] == [0x80, 16, 16], "control, band and pump keep their reset values")
+    bench.check(values[5:] == [0, 0, 0], "addresses 5 to 7 read 0")
+    bench.check(bench.read("reg_bypass") == 0, "reg_bypass output clear after the write")
+
+    # Calibrate from reset with the bit written but not taken
+    locked = await bench.wait_for(lambda: bench.out["locked"] or bench.out["cal_fail"], 100.0)
+    bench.check(locked and bench.out["locked"] == 1, f"locked at {bench.since_reset_us():.1f} us")
+    bench.check(not bench.rises("reg_bypass") and bench.out["reg_bypass"] == 0,
+                "reg_bypass output clear through the first calibration and lock")
+
+    # Start again, which takes the bit and waits for the rail
+    bench.log("start with reg_bypass written")
+    bench.events.clear()
+    await bench.write(0, 0x81)
+    taken = await bench.wait_for(lambda: bench.out["reg_bypass"] == 1, 0.1)
+    bench.check(taken, "reg_bypass output set at the next start")
+    relocked = await bench.wait_for(lambda: bench.out["locked"] == 1 or bench.out["cal_fail"] == 1, 100.0)
+    bench.check(relocked and bench.out["locked"] == 1,
+                f"locked again with reg_bypass set at {bench.since_reset_us():.1f} us")
+    changes = bench.rises("reg_bypass")
+    gates = [time for time in bench.rises("count_gate") if changes and time > changes[0]]
+    first = bench.cycles(gates[0] - changes[0]) if gates else None
+    bench.check(first is not None and first >= reg_wait,
+                f"first count window {first} cycles after the reg_bypass change, REG_WAIT {reg_wait}")
+    value = await bench.read_register(4)
+    bench.check(value == 0x01, f"supply reads {hex_text(value)} in lock")
+
+    # Clear the bit, which reaches the output at the next start
+    await bench.write(4, 0x00)
+    await bench.wait_us(1.0)
+    bench.check(bench.out["reg_bypass"] == 1 and bench.out["locked"] == 1,
+                "reg_bypass output held and lock kept after clearing the bit")
+    await bench.write(0, 0x81)
+    cleared = await bench.wait_for(lambda: bench.out["reg_bypass"] == 0, 0.1)
+    bench.check(cleared, "reg_bypass output clear at the next start")
+    relocked = await bench.wait_for(lambda: bench.out["locked"] == 1 or bench.out["cal_fail"] == 1, 100.0)
+    bench.check(relocked and bench.out["locked"] == 1,
+                f"locked again with reg_bypass clear at {bench.since_reset_us():.1f} us")
+    await bench.wait_us(2.0)
+    bench.check_lock()
+    bench.finish()
+
+
+@cocotb.test()
+async def bypass_in_lock(dut):
+    bench = Bench(dut, "bypass_in_lock")
+    if not await cold_lock(bench):
+        bench.finish()
+    await bench.wait_us(2.0)
+
+    # Write reg_bypass in lock and watch two lock windows
+    bench.log("reg_bypass written in lock")
+    start = bench.since_reset_us()
+    await bench.write(4, 0x01)
+    await bench.wait_us(40.0)
+    value = await bench.read_register(4)
+    bench.check(value == 0x01, f"supply reads {hex_text(value)} after the write")
+    later = [event for event in bench.events if event[0] > start]
+    bench.check(bench.out["reg_bypass"] == 0 and not [event for event in later if event[1] == "reg_bypass"],
+                "reg_bypass output unchanged in lock")
+    reruns = [event for event in later if event[1] in ("locked", "busy", "pfd_hold")]
+    bench.check(not reruns, "lock held with no rerun" + (f" ({reruns[0]})" if reruns else ""))
+    bench.check_lock()
+    bench.finish()
+
+
+@cocotb.test()
+async def supply_wait(dut):
+    bench = Bench(dut, "supply_wait")
+    reg_wait = parameter(dut, "REG_WAIT")
+
+    # Let the rail settle four cycles inside the wait
+    bench.plant.rail_settle = (reg_wait - 4) * CLOCK_PERIOD
+    bench.log(f"REG_WAIT {reg_wait} cycles, rail settled {bench.plant.rail_settle / US:.3f} us after reg_en")
+    await cold_lock(bench)
+
+    # Check the enable order and the wait
+    bias, regulator, gates = bench.rises("bias_en"), bench.rises("reg_en"), bench.rises("count_gate")
+    bench.check(len(bias) == 1 and len(regulator) == 1, "bias_en and reg_en rise once")
+    gap = bench.cycles(regulator[0] - bias[0]) if bias and regulator else None
+    bench.check(gap == 1, f"reg_en {gap} cycle after bias_en")
+    first = bench.cycles(gates[0] - regulator[0]) if regulator and gates else None
+    bench.check(first is not None and first >= reg_wait,
+                f"first count window {first} cycles after reg_en, REG_WAIT {reg_wait}")
+
+    # Judge the calibration on the late rail
+    await bench.wait_us(4.0)
+    band = bench.out["band"]
+    bands = bench.expected_bands()
+    bench.check(band in bands, f"band {band} is the nearest at 0.60 V {bands}")
+    settled, flag = bench.check_lock(deadline_us=COLD_START_LIMIT_US)
+    bench.result.update({"first_window_cycles": first,
+                         "lock_us": round(settled, 3) if settled is not None else None})
+    bench.finish()
+
+
+@cocotb.test()
+async def rail_fail(dut):
+    bench = Bench(dut, "rail_fail")
+    bench.check(bench.plant.rail_settle is None, "the plant's rail never comes up")
+    await bench.start()
+    ended = await bench.wait_for(lambda: bench.out["cal_fail"] or bench.out["locked"], 60.0)
+    bench.check(ended and bench.out["cal_fail"] == 1, f"cal_fail set at {bench.since_reset_us():.1f} us")
+
+    # Check that the search stopped at its first window
+    gates = bench.rises("count_gate")
+    bench.check(len(gates) == 1, f"{len(gates)} count windows, one expected")
+    steps = [event for event in bench.events if event[1] == "band"]
+    bench.check(not steps and bench.out["band"] == 16, f"no band chosen, band {bench.out['band']}")
+    await bench.wait_us(10.0)
+    out = bench.out
+    bench.check(out["force_mid"] == 1 and out["force_low"] == 0 and out["force_high"] == 0
+                and out["pfd_hold"] == 1, "loop open at the middle tap")
+    bench.check(out["locked"] == 0 and out["cal_done"] == 0 and out["busy"] == 0,
+                "locked, cal_done and busy clear")
+    bench.check(out["pump_code"] == 16, f"pump code {out['pump_code']} left at 16")
+    status = await bench.read_register(3)
+    bench.check(status is not None and status & 0x0F == 0x04,
+                f"status reads {hex_text(status)}, cal_fail alone")
+
+    # Start again with the rail still down
+    bench.log("start with the rail still down")
+    bench.events.clear()
+    await bench.write(0, 0x81)
+    rerun = await bench.wait_for(lambda: bench.out["busy"] == 1, 1.0)
+    bench.check(rerun and bench.out["cal_fail"] == 0, "start clears cal_fail and reruns the search")
+    ended = await bench.wait_for(lambda: bench.out["busy"] == 0, 60.0)
+    bench.check(ended and bench.out["cal_fail"] == 1, f"cal_fail set again at {bench.since_reset_us():.1f} us")
+    bench.check(len(bench.rises("count_gate")) == 1 and bench.out["band"] == 16, "again one window and band 16")
+    bench.result["cal_fail"] = bench.out["cal_fail"]
     bench.finish()
 
 

@@ -15,19 +15,19 @@ import plant  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 
 
-def flat_params(f_low=6.0e9, f_high=5.0e9, slope=0.0):
+def flat_params(f_low=6.0e9, f_high=5.0e9, slope=0.0, rail_settle=1e-6):
     """Two listed bands, frequency linear in vctrl by slope (Hz/V) about 0.6 V."""
     vctrl = [0.0, 0.6, 1.2]
     rows = [[f + slope * (v - 0.6) for v in vctrl] for f in (f_low, f_high)]
     return {"corner": "typ", "f_ref_hz": 250e6, "vdd": 1.2, "vctrl_v": vctrl, "bands": [0, 31],
             "f_hz": rows, "pump_gain_share": 0.95, "r_ohm": 11e3, "c1_f": 20e-12,
-            "c2_f": 1.25e-12, "force_tau_s": 2e-7}
+            "c2_f": 1.25e-12, "force_tau_s": 2e-7, "rail_settle_s": rail_settle}
 
 
 def outputs(**changes):
-    out = {"bias_en": 1, "pfd_hold": 1, "force_low": 0, "force_mid": 1, "force_high": 0,
-           "band": 0, "pump_code": 16, "ratio_p": 0, "count_select": 0, "count_gate": 0,
-           "count_clear": 0}
+    out = {"bias_en": 1, "reg_en": 1, "reg_bypass": 0, "pfd_hold": 1, "force_low": 0,
+           "force_mid": 1, "force_high": 0, "band": 0, "pump_code": 16, "ratio_p": 0,
+           "count_select": 0, "count_gate": 0, "count_clear": 0}
     out.update(changes)
     return out
 
@@ -78,6 +78,16 @@ def test_corner_cases_cover_the_targets():
     assert no_band.frequency(0, 1.2) < 6.0e9
 
 
+def test_rail_cases():
+    for name in ["typ", "slow", "fast", "falling", "no_band"]:
+        params = plant.load(CASES / f"plant_{name}.json")
+        assert plant.Plant(params).rail_settle == plant.RAIL_SETTLE
+    no_rail = plant.load(CASES / "plant_no_rail.json")
+    assert no_rail["rail_settle_s"] is None
+    typical = plant.load(CASES / "plant_typ.json")
+    assert {key: value for key, value in no_rail.items() if key != "rail_settle_s"} == typical
+
+
 # plant file
 
 def test_missing_field_fails():
@@ -96,6 +106,11 @@ def test_missing_field_fails():
     ("bands", [0.5, 31]),
     ("r_ohm", "11k"),
     ("force_tau_s", 0),
+    ("rail_settle_s", 0),
+    ("rail_settle_s", -8e-6),
+    ("rail_settle_s", "8us"),
+    ("rail_settle_s", True),
+    ("rail_settle_s", float("inf")),
 ])
 def test_garbled_table_fails(field, value):
     params = copy.deepcopy(flat_params())
@@ -138,6 +153,82 @@ def test_tap_counted_off_ratio_16_is_flagged():
     model = plant.Plant(flat_params())
     run(model, outputs(ratio_p=8, count_gate=1), 4)
     assert any("divider not at 16" in text for text in model.violations)
+
+
+# rail
+
+def tap_count(model, out):
+    """Count the tap over one search window under out."""
+    run(model, dict(out, count_clear=1), 1)
+    run(model, dict(out, count_gate=1), 128)
+    return run(model, out, plant.COUNT_LAG + 2)["count"]
+
+
+def test_rail_settles_after_reg_en():
+    model = plant.Plant(flat_params(rail_settle=8e-6))
+    run(model, outputs(reg_en=0), 250)
+    assert tap_count(model, outputs(reg_en=0)) == 0
+    run(model, outputs(), 850)
+    assert tap_count(model, outputs()) == 0
+    run(model, outputs(), 150)
+    assert tap_count(model, outputs()) in (1535, 1536)
+
+
+def test_rail_settle_defaults_to_8_us():
+    params = flat_params()
+    del params["rail_settle_s"]
+    model = plant.Plant(params)
+    assert model.rail_settle == pytest.approx(8e-6)
+    run(model, outputs(), 990)
+    assert not model.rail_up(model.time)
+    run(model, outputs(), 20)
+    assert model.rail_up(model.time)
+
+
+def test_rail_that_never_comes_up():
+    model = plant.Plant(flat_params(rail_settle=None))
+    run(model, outputs(), 5000)
+    assert tap_count(model, outputs()) == 0
+    assert model.fvco == 0.0
+
+
+def test_reg_en_low_stops_the_oscillator():
+    model = plant.Plant(flat_params())
+    run(model, outputs(), 200)
+    assert model.fvco > 0
+    run(model, outputs(reg_en=0), 1)
+    assert model.fvco == 0.0
+    run(model, outputs(), 120)
+    assert model.fvco == 0.0
+    run(model, outputs(), 10)
+    assert model.fvco > 0
+
+
+def test_reg_en_before_bias_is_flagged():
+    model = plant.Plant(flat_params())
+    run(model, outputs(bias_en=0), 1)
+    assert any("reg_en set without bias_en" in text for text in model.violations)
+
+
+def test_bypass_change_in_lock_is_flagged():
+    model = plant.Plant(flat_params())
+    run(model, outputs(pfd_hold=0, force_mid=0), 10)
+    run(model, outputs(pfd_hold=0, force_mid=0, reg_bypass=1), 1)
+    assert any("loop closed" in text for text in model.violations)
+
+
+def test_count_soon_after_a_bypass_change_is_flagged():
+    model = plant.Plant(flat_params(rail_settle=2e-6))
+    run(model, outputs(), 300)
+    run(model, outputs(reg_bypass=1), 200)
+    assert not model.violations
+    tap_count(model, outputs(reg_bypass=1))
+    assert any("reg_bypass change" in text for text in model.violations)
+    model = plant.Plant(flat_params(rail_settle=2e-6))
+    run(model, outputs(), 300)
+    run(model, outputs(reg_bypass=1), 260)
+    tap_count(model, outputs(reg_bypass=1))
+    assert not model.violations
 
 
 # closed loop
