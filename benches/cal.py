@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import netcheck, osc, spice  # noqa: E402
+from benches import netcheck, osc, rail, spice  # noqa: E402
 from model import measure  # noqa: E402
 
 PARENTS = ["vco"]
@@ -265,13 +265,13 @@ def kick_lines(amplitude, frequency, common):
     return common + half, common - half
 
 
-def osc_deck(corner, guess):
-    """Band 0 at vctrl = 0 and at vdd, one transient each."""
+def osc_deck(corner, guess, state):
+    """Band 0 at vctrl = 0 and at vdd, one transient each, on the regulator's settled rail."""
     vdd = corner["vdd"]
     period = 1 / guess
     step = period / OSC_STEPS
     stop = (OSC_SETTLE + OSC_PERIODS) * period
-    outp, outn = kick_lines(vdd - 0.05, guess, 0.45 * vdd)
+    outp, outn = kick_lines(state["rail"] - 0.05, guess, 0.45 * state["rail"])
     lines = ["* Oscillator at band 0, both rails",
              f".include {corner['header']}",
              f".include {corner['netlist']}",
@@ -282,12 +282,14 @@ def osc_deck(corner, guess):
     for bit in range(5):
         lines += source(f"band{bit}", f"band{bit}", "0")
     lines += source("single", "single", "0")
-    lines += ["Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+    lines += [rail.instance(),
+              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vosc 0 vco",
               "",
               "* divider and buffer inputs",
               *osc.NEXT_STAGE_LOADS,
               "",
               f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
+              *rail.preset(state),
               ".options method=trap",
               ".save v(outp) v(outn)",
               ".control"]
@@ -460,7 +462,8 @@ def child_cpu():
 
 
 def top_frequency(corner, folder):
-    text, settle = osc_deck(corner, 7.0e9)
+    state = rail.settled(corner, folder / "rail")
+    text, settle = osc_deck(corner, 7.0e9, state)
     check_transistors(corner, [text])
     spice.run(text, folder, "osc")
     result = {}

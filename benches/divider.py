@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import osc, spice  # noqa: E402
+from benches import osc, rail, spice  # noqa: E402
 from model import measure  # noqa: E402
 
 # Oscillator at its top, band 0 with vctrl at either rail
@@ -98,10 +98,10 @@ def start_lines(prefix, vdd):
     return lines
 
 
-def vco_deck(corner):
-    """Band 0 with vctrl at vss, then at vdd, each from a steady-state tank."""
+def vco_deck(corner, state):
+    """Band 0 with vctrl at vss, then at vdd, each from a steady-state tank on the settled rail."""
     vdd = corner["vdd"]
-    outp, outn = osc.kick(vdd - 0.05, VCO_GUESS, 0.45 * vdd)
+    outp, outn = osc.kick(state["rail"] - 0.05, VCO_GUESS, 0.45 * state["rail"])
     lines = [f"Oscillator top, {corner['name']}",
              f".include {corner['header']}",
              f".include {corner['netlist']}",
@@ -113,12 +113,14 @@ def vco_deck(corner):
         level = vdd if TOP_BAND >> bit & 1 else 0
         lines += [f"Vband{bit} band{bit}_src 0 {level}", f"Rband{bit} band{bit}_src band{bit} 50"]
     lines += ["Vsingle single_src 0 0", "Rsingle single_src single 50",
-              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+              rail.instance(),
+              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vosc 0 vco",
               "",
               "* divider and buffer inputs, 15 fF a side each",
               *osc.NEXT_STAGE_LOADS,
               "",
               f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
+              *rail.preset(state),
               ".options method=trap",
               ".save v(outp) v(outn)",
               ".control"]
@@ -390,7 +392,8 @@ def main():
     # Find the oscillator's top at this corner
     spice.progress(f"divider: oscillator band {TOP_BAND} at both vctrl rails, {corner['name']}, "
                    f"{vdd} V, {corner['temp']} C")
-    spice.run(vco_deck(corner), folder / "vco", "vco")
+    state = rail.settled(corner, folder / "rail")
+    spice.run(vco_deck(corner, state), folder / "vco", "vco")
     rails = {name: vco_frequency(folder / "vco" / f"vco_{name}.txt") for name in ("vss", "vdd")}
     top = top_frequency(list(rails.values()))
     spice.progress("divider: band 0 runs at " + ", ".join(

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import model as model_bench  # noqa: E402
-from benches import cal, divider, netcheck, osc, spice  # noqa: E402
+from benches import cal, divider, netcheck, osc, rail, spice  # noqa: E402
 from model import clock, loop as loop_model, measure, noise  # noqa: E402
 from model import transistor_run as transistor_run_measure  # noqa: E402
 
@@ -86,14 +86,16 @@ def stimulus(corner, ref_delay, release):
     return lines
 
 
-def transistor_deck(corner, point, code, ratio, ref_delay, release, stop, tank=None):
+def transistor_deck(corner, point, code, ratio, ref_delay, release, stop, tank=None, supply=None):
     """The whole PLL on transistors from its lock point, buffer into the sampler load.
 
-    tank maps tank_tuning's inner nets to their start voltages.
+    tank maps tank_tuning's inner nets to their start voltages, and supply is the
+    regulator's start state (the corner's settled state where it is None).
     """
     vdd = corner["vdd"]
     vctrl = point["vctrl"]
-    outp, outn = osc.kick(vdd - 0.05, ratio * F_REF, 0.45 * vdd)
+    supply = corner["rail"] if supply is None else supply
+    outp, outn = osc.kick(supply["rail"] - 0.05, ratio * F_REF, 0.45 * supply["rail"])
     lines = [f"Transistor loop, N = {ratio}, {corner['name']}",
              f".include {corner['header']}",
              f".include {corner['netlist']}"]
@@ -103,7 +105,7 @@ def transistor_deck(corner, point, code, ratio, ref_delay, release, stop, tank=N
     lines += [
         "",
         "* loop",
-        "Xpll ref hold en code4 code3 code2 code1 code0 force_low force_mid force_high",
+        "Xpll ref hold en en 0 code4 code3 code2 code1 code0 force_low force_mid force_high",
         "+ band4 band3 band2 band1 band0 single_bias p3 p2 p1 p0 select gate clear vctrl clk_out",
         "+ fb tap clk125 " + " ".join(f"count{bit}" for bit in reversed(range(COUNT_BITS)))
         + " high low vdd 0 pll",
@@ -121,6 +123,7 @@ def transistor_deck(corner, point, code, ratio, ref_delay, release, stop, tank=N
         f".ic v(xpll.outp)={outp:.5f} v(xpll.outn)={outn:.5f}",
         f".ic v(vctrl)={vctrl:.5f} v(xpll.xlf.zero)={vctrl:.5f}",
         *[f".ic v(xpll.xvco.xtank.{net})={value:.5f}" for net, value in sorted((tank or {}).items())],
+        *rail.preset(supply, prefix="xpll.xreg", rail="xpll.vosc"),
         *divider.start_lines("xpll.xdiv", vdd),
         *cal.start_lines("xpll.xcnt", 0, vdd, gate_high=True),
         ".options method=trap reltol=1e-3 rshunt=1e10 klu",
@@ -249,10 +252,12 @@ def inner_nets(text, cell):
     return inner
 
 
-def tank_deck(corner, band, vctrl, ratio, nets):
-    """The oscillator alone at one band and vctrl, with the osc bench's load estimates."""
+def tank_deck(corner, band, vctrl, ratio, nets, supply_nets):
+    """The oscillator alone at one band and vctrl on its regulator, with the osc bench's load
+    estimates."""
     vdd = corner["vdd"]
-    outp, outn = osc.kick(vdd - 0.05, ratio * F_REF, 0.45 * vdd)
+    state = corner["rail"]
+    outp, outn = osc.kick(state["rail"] - 0.05, ratio * F_REF, 0.45 * state["rail"])
     bits_on = {f"band{4 - i}": b for i, b in enumerate(bits(band, 5))}
     lines = [f"Oscillator bias settling, band {band}, vctrl {vctrl:.4f} V, {corner['name']}",
              f".include {corner['header']}",
@@ -263,14 +268,17 @@ def tank_deck(corner, band, vctrl, ratio, nets):
              *[f"V{name} {name}src 0 {vdd * level}\nR{name} {name}src {name} 50"
                for name, level in bits_on.items()],
              "Vsingle singlesrc 0 0", "Rsingle singlesrc single 50",
-             "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+             rail.instance(),
+             "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vosc 0 vco",
              *osc.NEXT_STAGE_LOADS,
              f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
+             *rail.preset(state),
              ".options method=trap klu",
              f".tran 1p {TANK_SETTLE:.4e} 0 3p",
              ".control", "set wr_singlescale", "run",
              "let vtank = v(outp) - v(outn)",
-             "wrdata tank.dat vtank " + " ".join(f"v(xvco.xtank.{net})" for net in nets),
+             "wrdata tank.dat vtank " + " ".join(f"v(xvco.xtank.{net})" for net in nets)
+             + " v(vosc) " + " ".join(f"v(xreg.{net})" for net in supply_nets),
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -281,14 +289,18 @@ def tank_settle(corner, folder, band, vctrl, ratio):
     The early frequency is read over the same span as in the held start.
     """
     nets = inner_nets(Path(corner["netlist"]).read_text(), "tank_tuning")
-    run = simulate(tank_deck(corner, band, vctrl, ratio, nets), folder, "tank", ["vtank", *nets])
+    supply_nets = rail.inner_nets()
+    columns = ["vtank", *nets, "vosc", *[f"reg_{net}" for net in supply_nets]]
+    run = simulate(tank_deck(corner, band, vctrl, ratio, nets, supply_nets), folder, "tank", columns)
     t = run["time"]
     late = t >= TANK_SETTLE - TANK_AVERAGE
     early = measure.frequency(t[t <= HELD_STOP], run["vtank"][t <= HELD_STOP],
                               skip=HELD_SETTLE)
     settled = measure.frequency(t[late], run["vtank"][late])
+    supply = {"rail": float(np.mean(run["vosc"][late])),
+              "nets": {net: float(np.mean(run[f"reg_{net}"][late])) for net in supply_nets}}
     return {"nets": {net: float(np.mean(run[net][late])) for net in nets},
-            "drift": settled / early}
+            "supply": supply, "drift": settled / early}
 
 
 def held_run(corner, folder, point, code, ratio):
@@ -313,6 +325,9 @@ def start_point(corner, folder, point, code, ratio):
 
     Neither needs the settling run, so both run beside it.
     """
+    # Settle the regulator at this lock point's own load, so that the rail does not move after it
+    corner = {**corner, "rail": rail.settled(corner, folder / "rail", band=point["band"],
+                                             vctrl=point["vctrl"])}
     held = held_run(corner, folder, point, code, ratio)
     target = ratio * F_REF
     vctrl = point["vctrl"] + (target - held["running"]) / point["kvco"]
@@ -320,7 +335,7 @@ def start_point(corner, folder, point, code, ratio):
     # Settle the oscillator's bias at that vctrl, then take out its drift after the held start
     bias = tank_settle(corner, folder / "tank", point["band"], vctrl, ratio)
     return {**held, "vctrl": vctrl - target * (bias["drift"] - 1) / point["kvco"],
-            "nets": bias["nets"], "drift": bias["drift"]}
+            "nets": bias["nets"], "supply": bias["supply"], "drift": bias["drift"]}
 
 
 def transistor_run(corner, folder, point, code, ratio, start, lock, step):
@@ -340,7 +355,8 @@ def transistor_run(corner, folder, point, code, ratio, start, lock, step):
     release = first_ref - T_REF / 2
     ref_delay = first_ref - EDGE / 2 - np.floor(first_ref / T_REF) * T_REF
     stop = first_ref + (TRANSISTOR_CYCLES + 0.6) * T_REF
-    text = transistor_deck(corner, point, code, ratio, ref_delay, release, stop, start["nets"])
+    text = transistor_deck(corner, point, code, ratio, ref_delay, release, stop, start["nets"],
+                           start["supply"])
     check_transistors(corner, text)
     run = simulate(text, folder / "transistor", "loop", COLUMNS)
 

@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 
-from benches import osc, spice, tank_wave  # noqa: E402
+from benches import osc, rail, spice, tank_wave  # noqa: E402
+from benches import reg as reg_bench  # noqa: E402
 import divider  # noqa: E402
 import pump  # noqa: E402
 from model import loop, noise, plant  # noqa: E402
@@ -60,6 +61,8 @@ NOISE_FREQS = np.logspace(3, 9, 31)
 FLICKER_LOW = 1e4
 FLICKER_HIGH = 1e6
 JITTER_BAND = (10e3, 100e6)
+# Supply noise of the supply_jitter rows, white over the jitter band
+SUPPLY_NOISE = 1e-3
 
 # Edge noise of the PFD, divider and buffer
 EDGE_BLOCKS = ("pfd", "divider", "buffer")
@@ -134,7 +137,8 @@ def band_curves(run, bands, folder, centres=None):
     """
     jobs, decks = {}, []
     for band in bands:
-        text, centres_run, points, period = osc.tuning_deck(run, band, "seg", centres=centres)
+        text, centres_run, points, period = osc.tuning_deck(run, band, "seg", run["rail"],
+                                                            centres=centres)
         place = folder / (f"band{band:02d}" if centres is None else f"middle{band:02d}")
         jobs[band] = (centres_run, points, period, place)
         decks.append((text, place, "tune"))
@@ -209,7 +213,7 @@ def oscillator(run, folder, whole_plant=True):
         points[n] = {"band": band, "vctrl": vctrl, "kvco": kvco, "f_low": low, "f_high": high,
                      "volts": curve["volts"], "freqs": curve["f"]}
 
-    spice.run(osc.capacitance_deck(run), folder / "cap", "cap")
+    spice.run(osc.capacitance_deck(run, run["rail"]), folder / "cap", "cap")
     log = (folder / "cap" / "cap.log").read_text()
     values = [float(line.split("=")[1]) for line in log.splitlines()
               if line.strip().startswith("cv =")]
@@ -336,7 +340,8 @@ def isf_deck(run, band, vctrl, f_estimate):
         wave += [f"{time:.6e} 0", f"{time + KICK_EDGE:.6e} {amplitude:.6e}",
                  f"{time + KICK_EDGE + KICK_WIDTH:.6e} {amplitude:.6e}",
                  f"{time + 2 * KICK_EDGE + KICK_WIDTH:.6e} 0"]
-    outp, outn = osc.kick(vdd - 0.05, f_estimate, 0.45 * vdd)
+    level = run["rail"]["rail"]
+    outp, outn = osc.kick(level - 0.05, f_estimate, 0.45 * level)
     lines = ["* Oscillator sensitivity by charge kicks",
              f".include {run['header']}",
              f".include {run['netlist']}",
@@ -345,13 +350,15 @@ def isf_deck(run, band, vctrl, f_estimate):
              f"Vdd vdd 0 {vdd}",
              f"Vctrl vctrl 0 {vctrl:.4f}"]
     lines += band_sources(run, band)
-    lines += ["Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+    lines += [rail.instance(),
+              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vosc 0 vco",
               *osc.NEXT_STAGE_LOADS,
               "",
               "* Kicks into outp and out of outn",
               "Ikick outn outp pwl(" + " ".join(wave) + ")",
               "",
               f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
+              *rail.preset(run["rail"]),
               ".options method=trap klu",
               ".save v(outp) v(outn)",
               ".control",
@@ -381,8 +388,10 @@ def tank_noise_deck(run, band, vctrl, states, f0):
              f"Vdd vdd 0 {vdd}",
              f"Vctrl vctrl 0 {vctrl:.4f}"]
     lines += band_sources(run, band)
-    lines += ["Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+    lines += [rail.instance(),
+              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vosc 0 vco",
               *osc.NEXT_STAGE_LOADS,
+              *rail.nodeset(run["rail"]),
               "",
               "* Hold both ends through noiseless sense resistors",
               f"Vp sp 0 dc {states[0][0]:.4f} ac 1",
@@ -447,8 +456,10 @@ def varactor_noise_deck(run, band, vctrl, controls):
              f"Vdd vdd 0 {vdd}",
              f"Vctrl vctrl 0 dc {vctrl:.4f} ac 1"]
     lines += band_sources(run, band)
-    lines += ["Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+    lines += [rail.instance(),
+              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vosc 0 vco",
               *osc.NEXT_STAGE_LOADS,
+              *rail.nodeset(run["rail"]),
               ".control"]
     for index, (gate, channel) in enumerate(controls):
         lines += [f"noise v({tank_node(gate)},{tank_node(channel)}) Vctrl dec 5 "
@@ -1011,6 +1022,7 @@ def blocks(run, noise_sources=True, whole_plant=True):
     """
     folder = run["dir"] / "model"
     start = cpu()
+    run["rail"] = rail.settled(run, folder / "rail")
     curves, points, cvctrl = oscillator(run, folder / "osc", whole_plant)
     spice.progress(f"model: oscillator done, {cpu() - start:.0f} s CPU")
 
@@ -1070,6 +1082,10 @@ def blocks(run, noise_sources=True, whole_plant=True):
         else:
             spice.progress(f"model: {block} edge jitter {edges[block]['sigma'] * 1e15:.1f} fs")
 
+    # The rail's own noise, its transfer from vdd and its pushing on the oscillator
+    spice.progress("model: oscillator rail")
+    parameters["supply"] = reg_bench.supply_terms(run, run["rail"], folder / "supply")
+
     parameters["oscillator_noise"] = vco
     parameters["edge_noise"] = edges
     return parameters
@@ -1088,6 +1104,7 @@ def phase_noise(parameters, n):
         "pump_bias": pump_timing * transfer["timing"],
         "filter_r": resistor * transfer["resistor"],
         "varactor_bias": point["varactor_noise"] * transfer["control"],
+        "regulator": rail_noise(parameters) * rail_transfer(parameters, n),
     }
 
     # Detector and divider edges enter like the reference, the buffer at the output
@@ -1100,6 +1117,36 @@ def phase_noise(parameters, n):
         sources["buffer"] = (2 * np.pi * f_out) ** 2 * edge_train_noise(edges["buffer"], f_out)
     sources["total"] = sum(sources.values())
     return sources
+
+
+def rail_transfer(parameters, n):
+    """Power transfer of a rail voltage to the output phase, through the loop's error transfer."""
+    values = loop_values(parameters, n)
+    control = loop.noise_transfers(NOISE_FREQS, **values, f_ref=F_REF,
+                                   delay=SAMPLING_DELAY)["control"]
+    return control * (parameters["supply"]["k_rail"] / values["kvco"]) ** 2
+
+
+def rail_noise(parameters):
+    """The regulator's own rail noise in V^2/Hz on the model's frequencies."""
+    supply = parameters["supply"]
+    return np.interp(np.log(NOISE_FREQS), np.log(supply["noise_freqs"]), supply["noise"]) ** 2
+
+
+def supply_noise(parameters, n, bypass=False):
+    """Output phase noise from 1 mV rms of white supply noise over the jitter band.
+
+    The supply reaches the frequency through the rail (its transfer times the rail's pushing)
+    and directly through the next stages on vdd.
+    """
+    supply = parameters["supply"]
+    transfer = supply["transfer_bypass" if bypass else "transfer"]
+    f = np.log(NOISE_FREQS)
+    path = (np.interp(f, np.log(supply["freqs"]), transfer.real)
+            + 1j * np.interp(f, np.log(supply["freqs"]), transfer.imag))
+    pushing = np.abs(path * supply["k_rail"] + supply["direct"]) / supply["k_rail"]
+    density = SUPPLY_NOISE ** 2 / (JITTER_BAND[1] - JITTER_BAND[0])
+    return density * pushing ** 2 * rail_transfer(parameters, n)
 
 
 def loop_values(parameters, n, code=None):
@@ -1214,6 +1261,10 @@ def rows(run, parameters, jitter=True):
         if name != "total":
             spice.figure(f"jitter_{name}_fs", value * 1e15)
     spice.figure("jitter_ratio", worst, "{:d}")
+    spice.figure("jitter_regulator_ps", jitters[worst]["regulator"] * 1e12)
+    for name, bypass in (("supply_jitter_ps", False), ("supply_jitter_bypass_ps", True)):
+        spice.figure(name, max(loop.rms_jitter(NOISE_FREQS, supply_noise(parameters, n, bypass),
+                                               n * F_REF, *JITTER_BAND) for n in RATIOS) * 1e12)
     edges = parameters["edge_noise"]
     for block in EDGE_BLOCKS:
         if "error" not in edges[block]:

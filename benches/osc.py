@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import spice  # noqa: E402
+from benches import rail, spice  # noqa: E402
 from model.measure import (carry_step, crossings, device_stress,  # noqa: E402
                            frequency, gain_ratio, local_slopes, overlap_pct)
 
@@ -53,7 +53,7 @@ def band_estimate(band):
 DEVICE_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"}
 CELLS = {"core": ("vco_core", "xvco.xcore"), "tank": ("tank_tuning", "xvco.xtank")}
 BENCH_NETS = {"outp": "outp", "outn": "outn", "vctrl": "vctrl", "single_bias": "single",
-              "vdd": "vdd", "vss": "0", **{f"band{bit}": f"band{bit}" for bit in range(5)}}
+              "vdd": "vosc", "vss": "0", **{f"band{bit}": f"band{bit}" for bit in range(5)}}
 
 
 def devices(cells=CELLS, bench_nets=BENCH_NETS):
@@ -105,9 +105,10 @@ def kick(amplitude, f, common):
     return common + half, common - half
 
 
-def tuning_deck(run, band, mode, stress=False, parts=False, centres=None):
+def tuning_deck(run, band, mode, state, stress=False, parts=False, centres=None):
     """One band and mode: a transient from the same start at each control voltage.
 
+    state is the regulator's settled state (rail.settled), which every run starts from.
     centres replaces the mode's control voltages, each still measured at -DV and +DV.
 
     With stress, the first and last control voltages also write every device
@@ -119,13 +120,14 @@ def tuning_deck(run, band, mode, stress=False, parts=False, centres=None):
     period = 1 / band_estimate(band)
     step = period / STEPS_A_PERIOD
     stop = (SETTLE_PERIODS + MEASURE_PERIODS) * period
-    outp, outn = kick(vdd - 0.05, 1 / period, 0.45 * vdd)
+    outp, outn = kick(state["rail"] - 0.05, 1 / period, 0.45 * state["rail"])
     lines = ["* Oscillator tuning",
              f".include {run['header']}",
              f".include {run['netlist']}"]
     if parts:
         lines += [f".include {ROOT / 'circuits' / 'vco_core.spice'}",
-                  f".include {ROOT / 'circuits' / 'coil.spice'}"]
+                  f".include {ROOT / 'circuits' / 'coil.spice'}",
+                  f".include {rail.REGULATOR}"]
     lines += [f".include {ROOT / 'circuits' / 'vco.spice'}",
               "",
               f"Vdd vdd 0 {vdd}",
@@ -135,12 +137,14 @@ def tuning_deck(run, band, mode, stress=False, parts=False, centres=None):
         lines += [f"Vband{bit} band{bit}_src 0 {level}", f"Rband{bit} band{bit}_src band{bit} 50"]
     lines += [f"Vsingle single_src 0 {vdd if mode == 'single' else 0}",
               "Rsingle single_src single 50",
-              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+              rail.instance(),
+              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vosc 0 vco",
               "",
               *NEXT_STAGE_LOADS,
               "",
-              "* Start near the steady state",
+              "* Start near the steady state, the regulator at its settled state",
               f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
+              *rail.preset(state),
               "* KLU gives Sparse 1.3's frequencies to 0.4 ppm for a third less CPU, so the oscillator",
               "* decks and the whole-PLL runs take it. .noise keeps Sparse 1.3, since KLU breaks it.",
               ".options method=trap klu"]
@@ -198,7 +202,7 @@ def point_frequency(path, period):
     return fine
 
 
-def capacitance_deck(run):
+def capacitance_deck(run, state):
     """Small-signal capacitance on vctrl, middle band, 0.60 V."""
     vdd = run["vdd"]
     lines = ["* Control line capacitance",
@@ -210,8 +214,10 @@ def capacitance_deck(run):
     for bit in range(BITS):
         lines.append(f"Vband{bit} band{bit} 0 {vdd if MID_BAND >> bit & 1 else 0}")
     lines += ["Vsingle single 0 0",
-              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+              rail.instance(),
+              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vosc 0 vco",
               *NEXT_STAGE_LOADS,
+              *rail.nodeset(state),
               ".control", "ac lin 1 1e6 1e6",
               "let cv = -imag(i(Vctrl)) / (2 * pi * 1e6)",
               "print cv", "quit", ".endc", ".end"]
@@ -273,18 +279,22 @@ def main(tank=False):
     complete = bands == list(BANDS)
     device_map = None if tank else devices()
 
+    # Settle the regulator with the running oscillator as its load
+    state = rail.settled(run, folder / "rail", parts=tank)
+
     # Run every band and mode, and the vctrl capacitance
     plan = [("seg", band) for band in bands]
     if not tank:
         plan += [("single", band) for band in SINGLE_BANDS]
     jobs, decks = {}, []
     for mode, band in plan:
-        text, centres, points, period = tuning_deck(run, band, mode, stress=not tank, parts=tank)
+        text, centres, points, period = tuning_deck(run, band, mode, state, stress=not tank,
+                                                    parts=tank)
         place = folder / f"{mode}{band:02d}"
         jobs[mode, band] = dict(centres=centres, points=points, period=period, folder=place)
         decks.append((text, place, "tune"))
     if not tank:
-        decks.append((capacitance_deck(run), folder / "cap", "cap"))
+        decks.append((capacitance_deck(run, state), folder / "cap", "cap"))
     spice.progress(f"{folder.name}: {len(decks)} decks at {run['name']}, {run['temp']:g} C, "
                    f"{sum(len(job['points']) for job in jobs.values())} oscillator points")
     spice.run_many(decks)

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import osc, spice  # noqa: E402
+from benches import osc, rail, spice  # noqa: E402
 
 ROOT = spice.ROOT
 STOP = 50e-9
@@ -18,7 +18,8 @@ BANDS = {"slowest": 31, "fastest": 0}
 VCTRL = 0.60
 
 
-def deck(run, band):
+def deck(run, band, state):
+    """Start from rest on the regulator, preset at its lowest settled rail."""
     vdd = run["vdd"]
     ramp = f"pwl(0 0 {RAMP:g} {vdd})"
     lines = ["* Oscillator start-up",
@@ -26,20 +27,23 @@ def deck(run, band):
              f".include {run['netlist']}",
              f".include {ROOT / 'circuits' / 'vco.spice'}",
              "",
-             "* Supply and controls ramp up together from rest",
-             f"Vdd vdd 0 {ramp}",
+             "* Controls ramp up from rest, the regulator is already settled",
+             f"Vdd vdd 0 {vdd}",
              f"Vctrl vctrl 0 pwl(0 0 {RAMP:g} {VCTRL})"]
     for bit in range(5):
         level = ramp if band >> bit & 1 else "0"
         lines += [f"Vband{bit} band{bit}_src 0 {level}", f"Rband{bit} band{bit}_src band{bit} 50"]
     lines += ["Vsingle single_src 0 0", "Rsingle single_src single 50",
-              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+              rail.instance(),
+              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vosc 0 vco",
               "",
               "* Next-stage input estimates, 15 fF a side each for the divider and the buffer",
               *osc.NEXT_STAGE_LOADS,
               "",
-              "* Kick: 1 mV of differential imbalance, every other node at 0 V",
+              "* Kick: 1 mV of differential imbalance, every oscillator node at 0 V and the rail at",
+              "* its final value less the settle band and the reference's spread",
               ".ic v(outp)=0.5m v(outn)=-0.5m",
+              *rail.preset(state, low=rail.SETTLE_BAND_V + rail.SPREAD_V),
               ".options method=trap",
               ".control",
               f"tran 3p {STOP:g} 0 3p uic",
@@ -74,11 +78,14 @@ def main():
     run = spice.corner()
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # Run both bands
+    # Settle the regulator, then start both bands from rest on it
+    state = rail.settled(run, run["dir"] / "start" / "rail")
+    spice.progress(f"start: rail preset at {state['rail'] - rail.SETTLE_BAND_V - rail.SPREAD_V:.4f} V, "
+                   f"{(rail.SETTLE_BAND_V + rail.SPREAD_V) * 1e3:.0f} mV under its settled value")
     jobs = []
     for label, band in BANDS.items():
         folder = run["dir"] / "start" / label
-        jobs.append((deck(run, band), folder, "start"))
+        jobs.append((deck(run, band, state), folder, "start"))
     spice.progress(f"start: bands {list(BANDS.values())} at {run['name']}, {run['temp']} C")
     spice.run_many(jobs)
 

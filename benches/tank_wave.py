@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from benches import osc, spice
+from benches import osc, rail, spice
 from model import measure
 
 # The complementary core swings each side close to both rails, so the shape hardly
@@ -17,10 +17,10 @@ POINTS = 256
 HARMONICS = 7
 
 
-def deck(corner):
-    """The oscillator on one band with the divider and buffer input loads."""
+def deck(corner, state):
+    """The oscillator on one band with the divider and buffer input loads, on the settled rail."""
     vdd = corner["vdd"]
-    outp, outn = osc.kick(vdd - 0.05, osc.band_estimate(BAND), 0.45 * vdd)
+    outp, outn = osc.kick(state["rail"] - 0.05, osc.band_estimate(BAND), 0.45 * state["rail"])
     lines = [f"Tank waveform, band {BAND}, {corner['name']}",
              f".include {corner['header']}",
              f".include {corner['netlist']}",
@@ -33,9 +33,11 @@ def deck(corner):
         level = vdd if BAND >> bit & 1 else 0
         lines += [f"Vband{bit} band{bit}_src 0 {level}", f"Rband{bit} band{bit}_src band{bit} 50"]
     lines += ["Vsingle single_src 0 0", "Rsingle single_src single 50",
-              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vdd 0 vco",
+              rail.instance(),
+              "Xvco outp outn vctrl band4 band3 band2 band1 band0 single vosc 0 vco",
               *osc.NEXT_STAGE_LOADS,
               f".ic v(outp)={outp:.5f} v(outn)={outn:.5f}",
+              *rail.preset(state),
               ".options method=trap klu",
               ".save v(outp) v(outn) i(Vdd)",
               ".control",
@@ -109,7 +111,8 @@ def supply_power(time, current, vdd, skip=SKIP):
 
 def shape(corner, folder):
     """Run the oscillator at the corner and return its last period as harmonics, and its power."""
-    spice.run(deck(corner), folder, "tank")
+    state = corner["rail"] if "rail" in corner else rail.settled(corner, folder / "rail")
+    spice.run(deck(corner, state), folder, "tank")
     wave = spice.read_wrdata(folder / "tank.txt", ["outp", "outn", "idd"])
     frequency, outp, outn = last_period(wave["time"], wave["outp"], wave["outn"])
     return {"frequency": frequency, "p": harmonics(outp), "n": harmonics(outn),

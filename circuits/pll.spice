@@ -1,5 +1,5 @@
 * Sampling-clock PLL
-.subckt pll ref hold en code4 code3 code2 code1 code0 force_low force_mid force_high
+.subckt pll ref hold en reg_en reg_bypass code4 code3 code2 code1 code0 force_low force_mid force_high
 + band4 band3 band2 band1 band0 single_bias p3 p2 p1 p0 select gate clear vctrl clk_out fb tap
 + clk125 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1
 + count0 high low vdd vss
@@ -13,8 +13,9 @@ xcp up upb dn dnb code4 code3 code2 code1 code0 force_low force_mid force_high
 + v035 v060 v085 iref vctrl vdd vss charge_pump
 xlf vctrl vss loop_filter
 
-* oscillator
-xvco outp outn vctrl band4 band3 band2 band1 band0 single_bias vdd vss vco
+* oscillator on its own rail
+xreg vdd reg_en reg_bypass vosc vss regulator
+xvco outp outn vctrl band4 band3 band2 band1 band0 single_bias vosc vss vco
 
 * feedback divider and output buffer
 xdiv outp outn p3 p2 p1 p0 ibias_div fb tap vdd vss divider

@@ -13,6 +13,8 @@ capacitors. The coil is a pi model with a Q of 10.
 ## Block diagram
 
 ```
+                                                            vdd ──► regulator ──vosc──┐ reg_en, reg_bypass
+                                                                                      ▼
  ref 250 MHz ──┬──► pfd ──up/dn──► charge_pump ──► loop_filter ──vctrl──► vco ──► buffer ──► clk_out (150 fF)
                │     ▲  hold          ▲ code, force                  │     ▲ band, single_bias
                │     └──── fb ◄──── divider 16..31 ◄────────────────┼─────┘
@@ -36,8 +38,10 @@ capacitors. The coil is a pi model with a Q of 10.
 | `vctrl_monitor` | Two clocked comparators of vctrl against v035 and v085 |
 | `bias` | V/R reference current in rppd, VDD ladder taps, start-up circuit |
 | `buffer` | CML pair without a tail on both tank outputs, rppd loads, then eleven inverters at fan-out 1.2 with every second one AC-coupled and self-biased, into 150 fF |
+| `regulator` | PMOS-pass low-dropout regulator from vdd to the rail vosc of the whole `vco` cell. Its reference is a replica of one core half fed from the rail, so the rail follows the core's threshold sum rather than vdd. The pass device mirrors the load of a fast pair, an integrator trims that pair for the rail's DC value, 600 pF of cap_cmim decouple the core. reg_bypass turns the pass device fully on and the amplifier off |
 
-`vco`, `divider` and `pll` hold only their own instances. The controller `pll_controller` (SystemVerilog in
+`divider` and `pll` hold only their own instances, and `vco` its instances and 87 fF of fixed tank
+capacitance a side, which takes back the rise in frequency that the lower rail brings. The controller `pll_controller` (SystemVerilog in
 `rtl/`) starts the loop, searches the band, trims the pump to the measured oscillator gain and watches
 lock; its registers and sequence are in [the controller guide](doc/registers.md). Ports are listed in
 [the datasheet](doc/datasheet.md).
@@ -148,7 +152,7 @@ These targets run outside CI, or repeat one of its benches alone, and their resu
 | Folder | Contents |
 |---|---|
 | `circuits/` | One subcircuit a file |
-| `benches/` | Command benches (`loop`, `osc`, `model`, `pump`, `divider`, `cal`, `start`, `buffer`, `logic`, `tank`; `pump_static` and `model_loop` run `pump` and `model` in part) and the ngspice runner |
+| `benches/` | Command benches (`loop`, `osc`, `model`, `pump`, `divider`, `cal`, `start`, `buffer`, `reg`, `logic`, `tank`; `pump_static` and `model_loop` run `pump` and `model` in part), the ngspice runner and the regulator's settled state for every bench that holds the oscillator |
 | `model/` | Phase-domain model, noise and plant functions, and the measurements |
 | `rtl/`, `tb/` | Controller SystemVerilog, its cocotb testbench and plant |
 | `tests/` | pytest tests of the measurements and the model, test cases and the planted faults |
