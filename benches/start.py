@@ -19,7 +19,12 @@ VCTRL = 0.60
 
 
 def deck(run, band, state):
-    """Start from rest on the regulator, preset at its lowest settled rail."""
+    """Start from rest on the regulator, preset at its lowest settled rail.
+
+    The operating point holds the regulator at its preset state, with the oscillator at its
+    balance and the controls at 0 V. A start with uic would leave the devices' inner nodes
+    and the capacitors' series nodes of the regulator at 0 V and collapse the rail.
+    """
     vdd = run["vdd"]
     ramp = f"pwl(0 0 {RAMP:g} {vdd})"
     lines = ["* Oscillator start-up",
@@ -40,13 +45,13 @@ def deck(run, band, state):
               "* Next-stage input estimates, 15 fF a side each for the divider and the buffer",
               *osc.NEXT_STAGE_LOADS,
               "",
-              "* Kick: 1 mV of differential imbalance, every oscillator node at 0 V and the rail at",
+              "* Kick: 2 fC across the tank, about 1 mV of differential imbalance, with the rail at",
               "* its final value less the settle band and the reference's spread",
-              ".ic v(outp)=0.5m v(outn)=-0.5m",
+              "Ikick outn outp pulse(0 1u 0 1p 1p 1p 1)",
               *rail.preset(state, low=rail.SETTLE_BAND_V + rail.SPREAD_V),
               ".options method=trap",
               ".control",
-              f"tran 3p {STOP:g} 0 3p uic",
+              f"tran 3p {STOP:g} 0 3p",
               "let vd = v(outp) - v(outn)",
               "wrdata start.txt vd",
               "quit",

@@ -775,6 +775,56 @@ model fed by schematic block runs.
   parallel. `flow/run.py` now drops those flags, and the flow ran clean with them set (0 violations,
   slacks 0.1805 and 0.1157 ns).
 
+## Oscillator regulator
+
+The figures in this section come from `signoff sim` of the named bench at the corner named, with
+`tank_tuning` extracted and every other block from its schematic, or from scratch decks of the
+regulator alone into the oscillator's average current and conductance (8.7 mS, 1.5 to 4.5 mA),
+where the text says so.
+
+- **The rail was too low for the varactor taps.** The first reference, a replica of one core half at
+  about 2 uA/um, held the rail at 0.86 to 0.88 V at slow. The tank's bias ladders run from the rail,
+  so their taps fell with it and moved the varactors' C(V) steps, and the gain ratio of band 0 rose to
+  1.78 to 1.87 at slow (osc bench, bands 0, 16 and 31). Scratch runs of band 0 at slow on a plain
+  rail gave 1.45 at 0.94 V and 1.34 at 1.00 V. The rail was raised to 0.93 V at slow, the highest that
+  still leaves the pass device its saturation voltage plus 50 mV there, because the kit's PSP model
+  puts that voltage at no less than about 0.15 V at 125 °C even in weak inversion. The osc bench at
+  slow then gave a gain ratio of 1.573.
+- **The first reference did not start the core at slow and -40 °C.** With the rail regulated to 1.066 V
+  there and preset 20 mV lower, neither band started within 50 ns (start bench). The rail now follows
+  the replica 1.065 times higher, so that at slow and -40 °C it asks for more than the supply and runs
+  in dropout at 1.12 V. Preset to 1.10 V, the slowest band then reaches 1.02 V of amplitude.
+- **The bootstrapped reference took half of the loop gain.** The replica is fed from the rail, so its
+  voltage followed the rail by 0.45 against the divider's 0.857 below the filter's corner, and a plain
+  five-transistor integrator had a DC gain of only about 20 at its small drain-source voltage. The
+  first circuit rejected the supply by only 12 to 23 dB at DC (scratch decks), 97 mV/V at typ on the
+  reg bench, which with the oscillator's -1222 MHz/V against its rail gave 123 MHz/V of pushing. The
+  circuit was then reworked with a constant-gm bias, a folded fast pair and a two-stage integrator,
+  which gave 4.9 mV/V at typ (13.5 MHz/V) and 8.9 mV/V at slow.
+- **A resistive load found the regulator's dead state.** The bench's operating point into a plain
+  resistor converged to vosc near 0 V at slow. The presets' load draws nothing below 0.55 V, as the
+  core draws nothing below its threshold sum, and the operating points start from the state with the
+  oscillator itself as the load.
+- **The supply current under-read the oscillator.** Averaged over a 12 ns run that started from the
+  oscillator's DC balance, the supply current read 1.17 mA at slow where the oscillator drew about 2.6
+  mA, because the decoupling supplied the rest while the rail sagged. The current is now read through
+  a 0 V meter in the oscillator's supply.
+- **A held rail is not held.** The direct coupling from vdd through the divider and buffer read
+  -102 MHz/V at typ, because the preset pass gate does not follow vdd and the rail moved by 80 mV/V in
+  the short runs. That move is now taken out through the rail's own pushing, which leaves -4 to -9
+  MHz/V at typ.
+- **The loop's transistor runs drifted.** With the regulator preset for band 16's current, the rail
+  of the N = 24 run (band 22) kept moving after the bias run, the run's frequency drifted by 644 ppm,
+  and the model's agreement rose to 33.3 % (loop bench at typ). Each lock point now settles the
+  regulator at its own band and control voltage.
+- **A start with uic collapsed the rail.** The series node inside each cap_cmim and the devices' inner
+  nodes start at 0 V with uic, so the preset rail fell to 0.23 V within a nanosecond. The start bench
+  now starts from an operating point that holds the preset, with the oscillator at its balance and a
+  2 fC kick.
+- **Changing the divider without its capacitors.** Raising the rail by changing the divider's upper
+  resistor left the capacitive divider that carries it above 100 kHz at the old ratio, and the rail
+  then crept by 20 mV over 20 us after power-on. Both capacitors were resized with the resistors.
+
 ## Sign-off run time
 
 The oscillator figures in this section come from scratch runs of the osc bench's own decks at typ
