@@ -37,9 +37,9 @@ SETTLE_PERIODS = 2
 MEASURE_PERIODS = 5
 
 # Coil series resistance and differential inductance, for the start kick
-# Next-stage inputs on the tank, a side: the divider and buffer benches measure 14.5 fF and
-# 17.5 to 20 fF at the fundamental
-NEXT_STAGE_LOADS = ["Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 20f", "Cbufn outn 0 20f"]
+# Next-stage inputs on the tank, a side: the divider bench measures 14.5 fF at the fundamental,
+# and the buffer's pair, 16 um since the regulated rail, about 30 fF
+NEXT_STAGE_LOADS = ["Cdivp outp 0 15f", "Cdivn outn 0 15f", "Cbufp outp 0 30f", "Cbufn outn 0 30f"]
 COIL_R = 3.066
 COIL_L = 0.8e-9
 

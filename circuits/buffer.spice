@@ -10,10 +10,11 @@ XMdiode ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.6
 * device would sit in triode at ss and 1.14 V and only cut the swing. The pair's
 * sources go to vss instead and each side switches fully. 1.25 kohm over the pair's
 * on resistance brings each output to about 0.1 and 1.0 V at ss and -40 C, the swing
-* that the first coupled inverter needs there. Narrower pairs lose that swing. The
-* pair loads each tank side with 17.5 to 20 fF.
-XMinp cmln inp vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
-XMinn cmlp inn vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
+* that the first coupled inverter needs there. On the regulated rail the tank's top
+* falls to 0.81 V at slow, and 16 um keeps the swing there, where 10 um gave a duty
+* cycle of 60 %. The pair loads each tank side with about 30 fF.
+XMinp cmln inp vss vss sg13_lv_nmos w=16u l=0.13u ng=6 as=3.92p ad=3.2p ps=26.2u pd=19.2u
+XMinn cmlp inn vss vss sg13_lv_nmos w=16u l=0.13u ng=6 as=3.92p ad=3.2p ps=26.2u pd=19.2u
 XRloadp vdd cmlp vss rppd w=1u l=4u b=0
 XRloadn vdd cmln vss rppd w=1u l=4u b=0
 

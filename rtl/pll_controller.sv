@@ -52,8 +52,8 @@ module pll_controller #(
 
     // Wait from reg_en, or from a reg_bypass change, to the search settle. It is the rail's settle at the
     // worst corner plus at least 20 %, and never less than the bias and oscillator start (250 cycles).
-    // Until the regulator's settle is measured, it is the 10 us settle limit plus 20 %, 1500 cycles (12 us).
-    localparam int REG_WAIT        = 1500;
+    // The reg bench's settle is 4.92 us at slow, the worst corner, so 750 cycles (6 us).
+    localparam int REG_WAIT        = 750;
     localparam int TIMER_BITS      = $clog2(REG_WAIT);
 
     typedef enum logic [3:0] {

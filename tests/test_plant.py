@@ -174,12 +174,12 @@ def test_rail_settles_after_reg_en():
     assert tap_count(model, outputs()) in (1535, 1536)
 
 
-def test_rail_settle_defaults_to_8_us():
+def test_rail_settle_defaults_to_5_us():
     params = flat_params()
     del params["rail_settle_s"]
     model = plant.Plant(params)
-    assert model.rail_settle == pytest.approx(8e-6)
-    run(model, outputs(), 990)
+    assert model.rail_settle == pytest.approx(5e-6)
+    run(model, outputs(), 615)
     assert not model.rail_up(model.time)
     run(model, outputs(), 20)
     assert model.rail_up(model.time)

@@ -19,6 +19,8 @@ reference taken as noiseless.
 | `ref` | in | 250 MHz reference, CMOS levels |
 | `hold` | in | High keeps both PFD flip-flops reset; released on a reference edge |
 | `en` | in | Bias enable |
+| `reg_en` | in | Regulator enable; the controller raises it one clk125 cycle after `en` |
+| `reg_bypass` | in | High turns the regulator's pass device fully on and its amplifier off |
 | `code4` to `code0` | in | Pump current, (8 + code) pump units of iref/2 (12.5 µA nominal) |
 | `force_low`, `force_mid`, `force_high` | in | Steer the pump to its dump node and tie vctrl to v035, v060 or v085 |
 | `band4` to `band0` | in | Capacitor bank; a set bit switches its capacitors in and lowers the frequency |
@@ -34,10 +36,10 @@ reference taken as noiseless.
 | `clk125` | out | Reference divided by two, the controller's clock |
 | `count12` to `count0` | out | Counter value, read on clk125 after the window |
 | `high`, `low` | out | vctrl above v085 or below v035, registered on clk125 |
-| `vdd`, `vss` | supply | 1.2 V ± 5 % |
+| `vdd`, `vss` | supply | 1.2 V ± 5 %; the oscillator runs from its own regulated rail `vosc`, inside the block |
 
 All control inputs are CMOS levels and active high. The controller `pll_controller` drives them. It
-runs the calibration below by itself after reset and releases the loop about 29.1 µs later. Its ports,
+runs the calibration below by itself after reset and releases the loop about 33 µs later. Its ports,
 the search and trim rules and the lock monitor are described in [the controller guide](registers.md),
 from which the two tables are copied.
 

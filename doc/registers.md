@@ -30,7 +30,7 @@ After reset the controller runs the whole sequence by itself. Times are in clk12
 
 | Step | Outputs | Cycles |
 |---|---|---|
-| Bias, regulator and rail settle | `bias_en` set, `reg_en` one cycle later, PFD held, vctrl at 0.60 V | 1500 (`REG_WAIT`) from `reg_en` |
+| Bias, regulator and rail settle | `bias_en` set, `reg_en` one cycle later, PFD held, vctrl at 0.60 V | 750 (`REG_WAIT`) from `reg_en` |
 | Search settle | Band 16, divider at 16, tap counted | 125 |
 | Five search steps | 32 cycles of settling, then a count over W = 128 | 5 × 166 |
 | Trim at 0.35 V | `force_low`, 125 cycles of settling, count over W = `TRIM_WINDOW` | 1154 |
@@ -83,7 +83,7 @@ To run the loop at your own codes, write control with manual set, write the band
 |---|---|---|
 | `TRIM_K` | 168 | Trim constant for the window in use; it doubles with `TRIM_WINDOW` |
 | `TRIM_WINDOW` | 1024 | Trim count window in clk125 cycles. It is 1024 rather than 512 because the pump's incremental gain near lock moves by more than ±5 % over the lock voltages, and the longer window halves the count error |
-| `REG_WAIT` (local) | 1500 | Wait from `reg_en`, or from a change of `reg_bypass`, to the search settle, in clk125 cycles. Until the regulator's settle is measured it is the 10 µs settle limit plus 20 %. Set it to the measured settle at the worst corner plus at least 20 %, and to no less than 250 cycles. The timer's width follows it |
+| `REG_WAIT` (local) | 750 | Wait from `reg_en`, or from a change of `reg_bypass`, to the search settle, in clk125 cycles. It is the reg bench's settle at the worst corner (4.92 µs at slow) plus 20 %, and must be no less than 250 cycles. The timer's width follows it |
 
 ## Testbench
 
@@ -96,7 +96,7 @@ The cocotb testbench `tb/test_controller.py` runs the RTL on Icarus and closes t
 | `pump_gain_share` | Incremental pump gain as a share of (8 + code) × 12.5 µA |
 | `r_ohm`, `c1_f`, `c2_f` | Loop filter |
 | `force_tau_s` | Time constant of the forced taps |
-| `rail_settle_s` | Time from `reg_en` until the oscillator's rail is up, 8 µs when the field is absent, `null` for a rail that never comes up. The oscillator counts nothing until then and stops when `reg_en` drops |
+| `rail_settle_s` | Time from `reg_en` until the oscillator's rail is up, 5 µs when the field is absent, `null` for a rail that never comes up. The oscillator counts nothing until then and stops when `reg_en` drops |
 
 You run one test, several joined by commas, or `all` (every test but `cal_fail` and `rail_fail`) with
 
@@ -123,15 +123,15 @@ Every test also fails on a count window of an unexpected length, two forces at o
 
 ## Logic bench
 
-`benches/logic.py` (bench `logic`) runs every test on the plants `tests/cases/plant_typ.json`, `plant_slow.json`, `plant_fast.json` and `plant_falling.json`, `cal_fail` on `plant_no_band.json`, and `rail_fail` on `plant_no_rail.json`. It prints `failures` (failed checks over all runs) and `reset_unknowns` (output bits unknown in the reset test, the largest over the runs). It fails when Icarus or cocotb is missing or a test does not run. The plant cases are test inputs built from the oscillator figures of the datasheet with a model of a fixed, a switched and a varactor capacitance, not product figures. `plant_falling.json` mirrors the typical table about 0.60 V for a reversed gain, `plant_no_band.json` scales it by 0.85 so that no band reaches 6.00 GHz, and `plant_no_rail.json` is the typical table on a rail that never comes up. The other plants leave the rail at its 8 µs default.
+`benches/logic.py` (bench `logic`) runs every test on the plants `tests/cases/plant_typ.json`, `plant_slow.json`, `plant_fast.json` and `plant_falling.json`, `cal_fail` on `plant_no_band.json`, and `rail_fail` on `plant_no_rail.json`. It prints `failures` (failed checks over all runs) and `reset_unknowns` (output bits unknown in the reset test, the largest over the runs). It fails when Icarus or cocotb is missing or a test does not run. The plant cases are test inputs built from the oscillator figures of the datasheet with a model of a fixed, a switched and a varactor capacitance, not product figures. `plant_falling.json` mirrors the typical table about 0.60 V for a reversed gain, `plant_no_band.json` scales it by 0.85 so that no band reaches 6.00 GHz, and `plant_no_rail.json` is the typical table on a rail that never comes up. The other plants leave the rail at its 5 µs default.
 
-The figures below come from `signoff sim signoff/pll.toml logic --corner typ` with `PLL_WORKERS=1`, the RTL on Icarus against the plant cases with `TRIM_WINDOW` = 1024, `TRIM_K` = 168 and `REG_WAIT` = 1500 (53 s of CPU).
+The figures below come from `signoff sim signoff/pll.toml logic --corner typ` with `PLL_WORKERS=1`, the RTL on Icarus against the plant cases with `TRIM_WINDOW` = 1024, `TRIM_K` = 168 and `REG_WAIT` = 750 (54 s of CPU).
 
 | Figure | typ plant | slow plant | fast plant | falling plant |
 |---|---|---|---|---|
 | Checks failed | 0 | 0 | 0 | 0 |
-| Reset release to 100 ppm | 39.94 µs | 39.92 µs | 39.95 µs | 39.94 µs |
-| Reset release to the lock flag | 71.99 µs | 71.99 µs | 71.99 µs | 71.99 µs |
+| Reset release to 100 ppm | 33.94 µs | 33.92 µs | 33.95 µs | 33.94 µs |
+| Reset release to the lock flag | 65.99 µs | 65.99 µs | 65.99 µs | 65.99 µs |
 | Band, pump code | 18, 19 | 20, 18 | 13, 19 | 18, 19 |
 
 The `cal_fail` run on `plant_no_band.json` passes its 10 checks and the `rail_fail` run on `plant_no_rail.json` its 13, and the bench prints `failures = 0` and `reset_unknowns = 0`. Note that the lock flag comes later than the cold-start limit of 50 µs, because it needs two full windows after release. The cold-start figure is therefore the time to 100 ppm.
