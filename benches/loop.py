@@ -219,10 +219,21 @@ def simulate(text, folder, name, columns):
     spice.run(text, folder, name)
     spice.progress(f"{Path(folder).name}/{name}: done after {time.monotonic() - start:.0f} s")
     path = Path(folder) / f"{name}.dat"
-    data = np.loadtxt(path, ndmin=2)
+    data = distinct_times(np.loadtxt(path, ndmin=2))
     if data.shape[1] != len(columns) + 1:
         raise spice.SimulationError(f"{path}: {data.shape[1]} columns, expected {len(columns) + 1}")
     return dict(zip(["time"] + columns, data.T))
+
+
+def distinct_times(data):
+    """Rows of a wrdata file with the repeated times left out, failing on a time that falls.
+
+    wrdata prints six digits, so steps shorter than that near a breakpoint repeat a time.
+    """
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise spice.SimulationError("the run's time falls between two rows")
+    return data[np.concatenate([[True], steps > 0])]
 
 
 def edges(run, name, level, after=0.0):

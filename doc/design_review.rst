@@ -681,8 +681,12 @@ decks with only the supply sources changed.
        row, and no row constrains it.
      - serious
      - A dedicated regulator for the whole ``vco`` cell, with rows on the oscillator's frequency.
-     - Rows ``supply_pushing`` and ``supply_jitter``, listed as not built until the regulator
-       exists.
+     - Rows ``supply_pushing`` and ``supply_jitter`` on the ``reg`` and model benches. The
+       regulator's own share of the pushing is 5.3 MHz/V at slow and the row reads 46.6 MHz/V there (clean-clone CI run on c4b8ca5),
+       because the divider's and buffer's inputs on vdd push the tank by -39.5 MHz/V, so the row
+       stands open in the pending list. ``supply_jitter`` reads 0.269 ps at slow (signoff sim of
+       the reg and model benches on c4b8ca5's regulator, schematic with tank_tuning extracted,
+       jitter an estimate from device noise).
    * - 56
      - CI took 47 min 0 s on a8d1521 against 34 on 43ff3ef. The 30 pump samples took 190 to 226
        CPU-s each and the pump fault reran the whole pump bench (725 CPU-s), and the quadrature,
@@ -723,3 +727,63 @@ decks with only the supply sources changed.
        and 1.020 ps (signoff sim of the model bench on 7d4889f with the mended sweep, model fed by
        schematic runs with tank_tuning extracted, jitter an estimate from device noise; crossing
        record, section Model at both crossings).
+
+Review of the plan for the oscillator regulator
+-----------------------------------------------
+
+The review of the regulator's plan read the specification, the plan and the rows before the work
+began. Its findings and what the landed regulator does with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 59
+     - A fixed 1.08 V rail leaves the pass device 60 mV at ss, 1.14 V and 125 °C, in triode.
+     - serious
+     - The rail follows the core's threshold sum through a replica of one core half, low when hot
+       and high when cold, and fixed capacitance outside the drawn tank takes back the range.
+     - Row ``regulator_headroom``: 52.3 mV at slow with the heaviest band's current, 170 mV at
+       fast (reg bench, signoff sim). The rail is 0.931 V at slow, the highest that keeps the
+       margin, because the kit's model puts the saturation voltage at 0.15 V or more at 125 °C;
+       at slow and -40 °C it runs in dropout at 1.12 V. 87 fF a side in ``vco`` bring the highest
+       frequency at slow to 6.855 GHz against 6.871 GHz before (osc bench). The lower rail moved
+       the varactor taps with it and raised the gain ratio at slow from 1.15 to 1.57 (Design
+       failures, section Oscillator regulator).
+   * - 60
+     - A start read after the rail reaches 95 % and a transient pushing measurement overrun their
+       budgets.
+     - serious
+     - The start runs on a regulator preset to its lowest settled rail, and the pushing is the
+       product of the rail's DC transfer and the oscillator's pushing against its rail, plus the
+       direct coupling, checked by one regulated run.
+     - Rows ``start_cold`` (1.02 V at slow with -40 °C from a rail preset 20 mV under its settled
+       value) and ``supply_pushing`` (product and check printed by the reg bench, 46.6 and 50.8
+       MHz/V at slow, CI run on c4b8ca5).
+   * - 61
+     - A reference powered from the rail has a stable state at vosc = 0, and a slow filter leaves
+       the rail short when the wait ends.
+     - serious
+     - A start-up circuit, a fast start of the reference filter, the settle measured from power-on
+       in the controller's order, the wait at the worst settle plus 20 %, and the search only on a
+       nonzero count.
+     - Row ``regulator_settle`` (4.92 µs at slow, the worst corner) and ``REG_WAIT`` = 750 cycles
+       (6 µs). The logic bench's tests ``supply_wait`` and ``rail_fail`` cover the wait and a
+       rail that never comes up, which ends in cal_fail.
+   * - 62
+     - A sharp high-pass for the loop's error transfer underestimated the supply noise.
+     - moderate
+     - The model shapes both rail terms by 1/(1 + L).
+     - Rows ``regulator_jitter`` (0.170 ps at slow) and ``supply_jitter`` (0.269 ps at slow, 2.63 ps
+       bypassed), model bench, estimates from device noise.
+   * - 63
+     - reg_bypass written in lock steps the rail by 90 to 140 mV and loses lock.
+     - moderate
+     - The bit takes effect at the next start, as the ratio does, and the controller waits again.
+     - Logic bench test ``bypass_in_lock``: the read-back changes, the output does not, and lock is
+       held.

@@ -48,43 +48,52 @@ lock; its registers and sequence are in [the controller guide](doc/registers.md)
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-23 on commit a41c25c (`signoff run` in a clean
-clone) with the kit's corner models. The drawn block `tank_tuning` is simulated from its extracted
-layout in every bench that holds it, and the other blocks from their schematics; the table says model
-where a figure comes from the phase-domain model fed by block simulations of the same corner. The
-datasheet gives every row with its corner.
+Every figure below is from the CI run of 2026-12-23 on commit c4b8ca5 (`signoff run` in a clean
+clone) with the kit's corner models, except the loop bench at slow, which stopped in that run on a
+repeated time in its settling run's data file and is still to be run with the mended reading. The
+drawn block `tank_tuning` is simulated from its extracted layout in every bench that holds it, and
+the other blocks from their schematics; the table says model where a figure comes from the
+phase-domain model fed by block simulations of the same corner. The datasheet gives every row with
+its corner.
 
 | Row (specification limit) | typ | slow | fast | Run |
 |---|---|---|---|---|
-| Lowest frequency (≤ 6.00 GHz) | 5.46 GHz | 5.49 GHz | 5.39 GHz | osc bench, tank extracted |
-| Highest frequency (≥ 6.25 GHz) | 6.66 GHz | 6.87 GHz | 6.38 GHz | osc bench, tank extracted |
-| Band overlap (≥ 30 %) | 45.0 % | 41.7 % | 45.8 % | osc bench, tank extracted |
-| Gain ratio, segmented (≤ 1.6) | 1.16 | 1.15 | 1.33 | osc bench, tank extracted |
-| Gain ratio, single bias (printed) | 1.77 | 2.07 | 3.13 | osc bench, tank extracted |
-| Largest device voltage (≤ 1.6 V) | 1.37 V | 1.31 V | 1.46 V | osc bench, tank extracted |
-| Gain ratio of the drawn block alone (≤ 1.6) | 1.16 | 1.15 | 1.32 | tank bench, tank extracted |
-| Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 3.02, 3.07 MHz | 2.69, 2.70 MHz | 3.29, 3.24 MHz | model bench, model |
-| Phase margin N = 24, 25 (≥ 55°) | 58.4°, 58.3° | 59.2°, 59.2° | 57.1°, 57.1° | model bench, model |
-| Jitter, 10 kHz to 100 MHz (≤ 1.5 ps) | 0.64 ps | 0.92 ps | 0.42 ps | model bench, estimate from device noise |
-| Reference spur (≤ -45 dBc) | -79.3 dBc | -74.6 dBc | -82.6 dBc | model bench, model |
-| Cold start to 100 ppm (≤ 50 µs) | 30.2 µs | 30.2 µs | 30.2 µs | model bench, RTL on Icarus with the model as plant |
+| Lowest frequency (≤ 6.00 GHz) | 5.47 GHz | 5.49 GHz | 5.48 GHz | osc bench, tank extracted |
+| Highest frequency (≥ 6.25 GHz) | 6.67 GHz | 6.83 GHz | 6.54 GHz | osc bench, tank extracted |
+| Band overlap (≥ 30 %) | 47.7 % | 43.0 % | 51.9 % | osc bench, tank extracted |
+| Gain ratio, segmented (≤ 1.6) | 1.47 | 1.57 | 1.49 | osc bench, tank extracted |
+| Gain ratio, single bias (printed) | 3.59 | 6.36 | 3.61 | osc bench, tank extracted |
+| Largest device voltage (≤ 1.6 V) | 1.24 V | 1.19 V | 1.30 V | osc bench, tank extracted |
+| Start at slow, -40 °C (≥ 0.4 V) | | 1.01 V | | start bench, tank extracted |
+| Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 3.18, 2.82 MHz | 2.77, 2.73 MHz | 3.28, 3.43 MHz | model bench, model |
+| Phase margin N = 24, 25 (≥ 55°) | 58.3°, 58.8° | 59.1°, 59.2° | 57.4°, 57.3° | model bench, model |
+| Jitter, 10 kHz to 100 MHz (≤ 1.5 ps) | 0.65 ps | 0.95 ps | 0.43 ps | model bench, estimate from device noise |
+| Reference spur (≤ -45 dBc) | -79.4 dBc | -73.9 dBc | -83.3 dBc | model bench, model |
+| Cold start to 100 ppm (≤ 50 µs) | 34.1 µs | 34.2 µs | 34.1 µs | model bench, RTL on Icarus with the model as plant |
 | Static phase, no mismatch, offset held on every edge (±40 ps) | -11.0 ps | -22.4 ps | -6.9 ps | pump bench |
 | Static phase, 30 mismatch samples, 3 sigma (±40 ps) | -37.3 to +18.0 ps | | | pump bench |
 | Counter and forced vctrl (0 counts, ≤ 10 mV) | 0, 1.01 mV | 0, 2.04 mV | 0, 0.42 mV | cal bench |
 | Divider, ratios 16 to 31 at the top frequency (0) | 0 | 0 | 0 | divider bench |
 | Logic bench failures, reset unknowns (0) | 0, 0 | | | logic bench, RTL |
-| Controller on the stock flow: violations, worst slack at the slow and fast library (0, ≥ 0 ns) | 0, 0.180 ns, 0.116 ns | | | flow bench, routed netlist with a 5 % derate |
-| Lock, phase error over the last 50 cycles (≤ 40 ps) | 8.4 ps | 19.1 ps | 4.4 ps | loop bench, settling run (oscillator and divider behavioural) |
-| Divide count, whole transistor PLL at N = 25 and 24 (0 errors) | 0 | 0 | 0 | loop bench, transistor runs |
-| First correction against the start error (right) | right | right | right | loop bench, transistor runs |
-| Power at 6.25 GHz, buffer included (≤ 36 mW) | 24.3 mW | | | loop bench, transistor run |
-| Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 111.6 %, 50.5 % | 105.9 %, 50.3 % | 111.6 %, 50.6 % | loop bench, transistor run |
-| Buffer alone on the tank's waveform, swing and duty (≥ 90 %, 45 to 55 %) | 111.8 %, 50.5 % | 106.1 %, 50.4 % | 112.0 %, 50.6 % | buffer bench, tank extracted |
-| Model against transistors (≤ 20 %) | 15.6 % | 12.9 % | 15.5 % | loop bench |
-| Settled phase against the pump bench (±5 ps) | -0.72 ps | -1.49 ps | +0.19 ps | loop bench |
+| Controller on the stock flow: violations, worst slack at the slow and fast library (0, ≥ 0 ns) | 0, 0.161 ns, 0.122 ns | | | flow bench, routed netlist with a 5 % derate |
+| Lock, phase error over the last 50 cycles (≤ 40 ps) | 7.3 ps | not run | 4.2 ps | loop bench, settling run (oscillator and divider behavioural) |
+| Divide count, whole transistor PLL at N = 25 and 24 (0 errors) | 0 | not run | 0 | loop bench, transistor runs |
+| First correction against the start error (right) | right | not run | right | loop bench, transistor runs |
+| Power at 6.25 GHz, buffer and regulator included (≤ 36 mW) | 22.6 mW | | | loop bench, transistor run |
+| Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 111.6 %, 50.5 % | not run | 111.7 %, 50.6 % | loop bench, transistor run |
+| Buffer alone on the tank's waveform, swing and duty (≥ 90 %, 45 to 55 %) | 111.8 %, 50.5 % | 105.6 %, 50.4 % | 112.1 %, 50.6 % | buffer bench, tank extracted |
+| Model against transistors (≤ 20 %) | 5.7 % | not run | 11.4 % | loop bench |
+| Settled phase against the pump bench (±5 ps) | -0.76 ps | not run | +0.06 ps | loop bench |
+| Supply pushing, regulated (≤ 20 MHz/V) | 16.2 MHz/V | 46.6 MHz/V (missed) | 5.8 MHz/V | reg bench, tank extracted |
+| Supply pushing, bypassed (printed) | 997 MHz/V | 1125 MHz/V | 1085 MHz/V | reg bench, tank extracted |
+| Regulator's phase margin (≥ 45°), settle (≤ 10 µs) | 67.7°, 3.45 µs | 71.0°, 4.92 µs | 58.2°, 1.76 µs | reg bench, tank extracted |
+| Pass device above saturation (≥ 50 mV) | 73.9 mV | 52.3 mV | 170 mV | reg bench, tank extracted |
+| Regulator jitter (≤ 0.2 ps), supply jitter (≤ 0.3 ps), bypassed (printed) | 0.11, 0.17, 2.21 ps | 0.17, 0.27, 2.63 ps | 0.10, 0.13, 2.35 ps | model bench, estimate from device noise |
 
-Every row built so far is met. The rows of the quadrature output, the oscillator regulator and the drawn divider front, not
-built yet, stand in `signoff/pending`, and the attempts of rows once missed are in
+The rail is 0.993 V at typ, 0.931 V at slow and 0.974 V at fast (reg bench). Every row built so far
+is met but `supply_pushing` at slow, where the divider's and buffer's inputs on vdd push the tank by
+themselves. It stands in `signoff/pending` with the rows of the quadrature output and the drawn
+divider front, not built yet, and the attempts of rows once missed are in
 [the failure notes](doc/failures.md).
 
 ## Getting started

@@ -274,3 +274,14 @@ with the change (`signoff sim signoff/pll.toml model --corner fast --samples 0` 
 every printed figure and stage line equals that of the CI run on 9ae4288 at the same corner. A scratch
 sweep of the failing stage with a 1 mV step and the whole divider free put its trip within 3 µV of
 the held sweep's.
+
+## The regulator at the crossings
+
+At slow with -40 °C the regulator asks for more than the 1.14 V supply and runs in dropout, with
+the rail at 1.12 V and the oscillator's average current of 3.8 mA (start bench's settled state).
+Started from a rail preset 20 mV lower, the slowest band reaches 1.02 V of differential amplitude
+after 50 ns (start bench, clean-clone CI run on 7c5e979 and signoff sim on c4b8ca5's regulator,
+schematic with tank_tuning extracted). At fast with 125 °C and 1.14 V the rail follows the lower
+threshold sum down to about 0.65 V (operating point of the regulator with the oscillator at rest,
+band 16). None of the other benches, the model bench among them, was run at either crossing on the
+regulated rail, so the figures of the sections above belong to the oscillator on vdd.

@@ -799,8 +799,24 @@ where the text says so.
   five-transistor integrator had a DC gain of only about 20 at its small drain-source voltage. The
   first circuit rejected the supply by only 12 to 23 dB at DC (scratch decks), 97 mV/V at typ on the
   reg bench, which with the oscillator's -1222 MHz/V against its rail gave 123 MHz/V of pushing. The
-  circuit was then reworked with a constant-gm bias, a folded fast pair and a two-stage integrator,
-  which gave 4.9 mV/V at typ (13.5 MHz/V) and 8.9 mV/V at slow.
+  circuit was reworked twice. A constant-gm bias for the tails, a resistor-loaded preamp ahead of
+  the gate driver and a two-stage integrator gave 4.9 mV/V at typ and 8.9 mV/V at slow, but only
+  42.9° of loop margin at fast (clean-clone CI run on 7c5e979). The landed circuit integrates with
+  a Miller stage into the pass gate and takes its crossing down to 10 to 25 MHz with a 2 nF MOS
+  capacitor beside the 600 pF of cap_cmim: 4.9 mV/V at slow and 2.1 mV/V at fast, with 71° and 58°
+  of margin (reg bench).
+- **The supply still pushes through the next stages.** With the rail held, vdd moves the tank by
+  -39.5 MHz/V at slow, -8.7 at typ and -2.2 at fast through the divider's and buffer's input stages,
+  which stay on vdd (reg bench). At slow that alone misses the 20 MHz/V of `supply_pushing`, whatever
+  the regulator does: the three regulators gave 123 MHz/V at typ (first circuit), 46.5 MHz/V at slow
+  (7c5e979, CI) and 46.6 MHz/V at slow (c4b8ca5, CI). The row stands in the pending list. The lever is
+  the bias of those input stages, which comes from the supply ladder, not the regulator.
+- **The buffer lost its duty cycle at slow.** On the regulated rail the tank at slow swings from 0.05
+  to 0.81 V a side, and the buffer's CML pair of 10 um no longer pulled its outputs low enough: the
+  buffer bench gave a duty cycle of 60.0 % and a swing of 91.2 %, and the transistor loop 45.2 % and
+  90.5 % (CI run on 7c5e979). A pair of 16 um gives 50.4 % and 105.6 % at slow, 50.5 % and 111.8 %
+  at typ and 50.6 % and 112.1 % at fast (buffer bench), with the largest buffer device voltage at
+  1.589 V at fast against 1.6 V.
 - **A resistive load found the regulator's dead state.** The bench's operating point into a plain
   resistor converged to vosc near 0 V at slow. The presets' load draws nothing below 0.55 V, as the
   core draws nothing below its threshold sum, and the operating points start from the state with the
@@ -821,6 +837,10 @@ where the text says so.
   nodes start at 0 V with uic, so the preset rail fell to 0.23 V within a nanosecond. The start bench
   now starts from an operating point that holds the preset, with the oscillator at its balance and a
   2 fC kick.
+- **The settling run repeated a time.** In the clean-clone run on c4b8ca5 the loop bench at slow
+  stopped with "time does not increase": its settling run, on the new lock band 11, took steps
+  shorter than the six digits that wrdata prints near 104 ns, so nine rows repeated their time.
+  The bench now drops a row that repeats the time before it and still fails on a time that falls.
 - **Changing the divider without its capacitors.** Raising the rail by changing the divider's upper
   resistor left the capacitive divider that carries it above 100 kHz at the old ratio, and the rail
   then crept by 20 mV over 20 us after power-on. Both capacitors were resized with the resistors.
@@ -898,10 +918,10 @@ The oscillator figures in this section come from scratch runs of the osc bench's
 ## Rows still missed
 
 The rows of the specification that stayed missed over several attempts, with their attempts.
-None is in the pending list now: `static_phase` was met on 10acdec. The attempts are schematic
+`supply_pushing` stands in the pending list; `static_phase` was met on 10acdec. The attempts are schematic
 runs of the block's own bench at the corner named.
 
 | Row | Best figure | Attempts |
 |---|---|---|
 | `static_phase` (met on 10acdec) | 3 sigma band -37.3 to +18.0 ps from 30 samples at typ, figure sigma 9.2 ps (signoff sim on 10acdec); -42.8 to +22.8 ps in the clean-clone CI run on 8caedb8 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (8caedb8): -42.8 to +22.8 ps at typ in its clean-clone CI run, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps (signoff sim of the pump bench).. The pump's first stages at four times and the detector's last stages at twice (10acdec): -37.3 to +18.0 ps at typ, met. |
-
+| `supply_pushing` | 46.6 MHz/V at slow against 20 (reg bench in the clean-clone CI run on c4b8ca5, schematic with tank_tuning extracted); 16.2 at typ and 5.8 at fast | First regulator, a five-transistor integrator and a bootstrapped replica: 97 mV/V of rail per volt, 123 MHz/V at typ. A constant-gm bias, a preamp and a two-stage integrator (7c5e979): 46.5 MHz/V at slow in its clean-clone CI run. A Miller integrator with a 2 nF MOS capacitor (landed): the rail moves 4.9 mV/V at slow, 5.3 MHz/V, and the divider's and buffer's inputs on vdd add -39.5 MHz/V. Section Oscillator regulator. |

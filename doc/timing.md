@@ -310,6 +310,41 @@ model's agreement moved from 15.72, 13.18 and 15.49 % to
 15.56, 12.91 and 15.55 % (typ, slow, fast), and the clock's swing and duty by at most 0.03 % and
 0.002 %.
 
+### Runs with the oscillator regulator
+
+Every bench that holds the oscillator now runs it on the regulator, preset to its settled state
+with the oscillator's average current, and the `reg` bench is new. Two clean-clone runs were made
+while the regulator was finished, with a helper's design runs sharing the machine in the first.
+The run on 7c5e979 took 46 min 47 s: tests 20 s, `pll` 2767 s (specification stage 2622 s, faults
+stage 144 s), `tank_tuning` 2072 s beside it. The run on c4b8ca5 took 41 min 5 s with the machine
+to itself: tests about 20 s, `pll` 2423 s (specification stage 2292 s, faults stage 131 s) and
+`tank_tuning` 1710 s beside it. Its loop bench at slow stopped on a repeated time in its settling
+run's data file (failure notes, section Oscillator regulator), so its specification stage lacks that
+bench's slow figures.
+
+The CPU of each bench and corner in the run on c4b8ca5, as `.ci/run` printed it (s, typ/slow/fast),
+against a41c25c:
+
+| Bench | a41c25c | c4b8ca5 |
+|---|---|---|
+| loop | 1373/1267/1425 | 1651/1519 (stopped)/1692 |
+| osc | 563/437/655 | 800/650/972 |
+| pump | 453/431/471 | 416/370/441 |
+| model | 313/301/372 | 456/412/548 |
+| model_loop | 198 at typ | 283 at typ |
+| divider | 211/228/245 | 188/198/222 |
+| cal | 212/204/279 | 205/193/288 |
+| buffer | 15/16/16 | 33/29/35 |
+| reg | not a bench | 113/84/134 |
+| start (slow, -40 °C) | 136 | 232 |
+| flow | 374 | 432 |
+| logic | 50 | 66 |
+
+The regulator costs most in the osc bench (about 45 % more, since each of its 14 points a band now
+starts from an operating point with the regulator in it) and the model bench (its rail terms run
+the reg bench's supply decks). CI stays within 50 minutes, but with the quadrature output and the
+drawn front still to come it has little room left.
+
 ### Figures before and after
 
 The table below holds every row of both configurations. The jitter row has no value in either run,
