@@ -50,7 +50,8 @@ lock; its registers and sequence are in [the controller guide](doc/registers.md)
 
 Every figure below is from the CI run of 2026-12-23 on commit c4b8ca5 (`signoff run` in a clean
 clone) with the kit's corner models, except the loop bench at slow, which stopped in that run on a
-repeated time in its settling run's data file and is still to be run with the mended reading. The
+repeated time in its settling run's data file; its slow column comes from `signoff sim` of the loop
+bench at slow on 52e6d25, which reads that file with the repeated times left out. The
 drawn block `tank_tuning` is simulated from its extracted layout in every bench that holds it, and
 the other blocks from their schematics; the table says model where a figure comes from the
 phase-domain model fed by block simulations of the same corner. The datasheet gives every row with
@@ -76,14 +77,14 @@ its corner.
 | Divider, ratios 16 to 31 at the top frequency (0) | 0 | 0 | 0 | divider bench |
 | Logic bench failures, reset unknowns (0) | 0, 0 | | | logic bench, RTL |
 | Controller on the stock flow: violations, worst slack at the slow and fast library (0, ≥ 0 ns) | 0, 0.161 ns, 0.122 ns | | | flow bench, routed netlist with a 5 % derate |
-| Lock, phase error over the last 50 cycles (≤ 40 ps) | 7.3 ps | not run | 4.2 ps | loop bench, settling run (oscillator and divider behavioural) |
-| Divide count, whole transistor PLL at N = 25 and 24 (0 errors) | 0 | not run | 0 | loop bench, transistor runs |
-| First correction against the start error (right) | right | not run | right | loop bench, transistor runs |
+| Lock, phase error over the last 50 cycles (≤ 40 ps) | 7.3 ps | 18.0 ps | 4.2 ps | loop bench, settling run (oscillator and divider behavioural) |
+| Divide count, whole transistor PLL at N = 25 and 24 (0 errors) | 0 | 0 | 0 | loop bench, transistor runs |
+| First correction against the start error (right) | right | right | right | loop bench, transistor runs |
 | Power at 6.25 GHz, buffer and regulator included (≤ 36 mW) | 22.6 mW | | | loop bench, transistor run |
-| Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 111.6 %, 50.5 % | not run | 111.7 %, 50.6 % | loop bench, transistor run |
+| Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 111.6 %, 50.5 % | 105.2 %, 49.6 % | 111.7 %, 50.6 % | loop bench, transistor run |
 | Buffer alone on the tank's waveform, swing and duty (≥ 90 %, 45 to 55 %) | 111.8 %, 50.5 % | 105.6 %, 50.4 % | 112.1 %, 50.6 % | buffer bench, tank extracted |
-| Model against transistors (≤ 20 %) | 5.7 % | not run | 11.4 % | loop bench |
-| Settled phase against the pump bench (±5 ps) | -0.76 ps | not run | +0.06 ps | loop bench |
+| Model against transistors (≤ 20 %) | 5.7 % | 6.8 % | 11.4 % | loop bench |
+| Settled phase against the pump bench (±5 ps) | -0.76 ps | -1.36 ps | +0.06 ps | loop bench |
 | Supply pushing, regulated (≤ 20 MHz/V) | 16.2 MHz/V | 46.6 MHz/V (missed) | 5.8 MHz/V | reg bench, tank extracted |
 | Supply pushing, bypassed (printed) | 997 MHz/V | 1125 MHz/V | 1085 MHz/V | reg bench, tank extracted |
 | Regulator's phase margin (≥ 45°), settle (≤ 10 µs) | 67.7°, 3.45 µs | 71.0°, 4.92 µs | 58.2°, 1.76 µs | reg bench, tank extracted |
