@@ -129,26 +129,24 @@ def running_deck(run, state, bypass, parts, loads, band=BAND, vctrl=VCTRL):
     return "\n".join(lines) + "\n"
 
 
-def resistor_deck(run, bypass, parts, loads_ohm, guess):
-    """The regulator alone into resistors, one op each, every inner net printed.
+def resistor_deck(run, bypass, parts, ohms, guess, probes=()):
+    """The regulator alone into a resistor, its operating point with every inner net printed.
 
-    Each resistor draws nothing below the core's threshold sum, as the core does, and the
-    ops start from guess, the state with the oscillator's DC load, because the regulator
-    into a plain resistor also has its dead state at vosc = 0.
+    The resistor draws nothing below the core's threshold sum, as the core does, and the
+    operating point starts from guess, the state with the oscillator's DC load, because the
+    regulator into a plain resistor also has its dead state at vosc = 0. probes are further
+    (name, vector) pairs to print.
     """
     vdd = run["vdd"]
     nets = inner_nets()
     lines = header(run, "Regulator into a resistor", parts)
-    lines += [f"Vdd vdd 0 {vdd}", instance(bypass=bypass), f".param ohms={loads_ohm[0]:.6g}",
-              f"Bload vosc 0 i=v(vosc)/ohms*(1+tanh((v(vosc)-{THRESHOLD})/0.02))/2",
-              *nodeset(guess),
-              ".control"]
-    for index, ohms in enumerate(loads_ohm):
-        lines += [f"alterparam ohms={ohms:.6g}", "reset", "op",
-                  "let level = v(vosc)", f"echo r{index}_rail = $&level",
-                  "let level = i(Vdd)", f"echo r{index}_supply = $&level"]
-        for net in nets:
-            lines += [f"let level = v(xreg.{net})", f"echo r{index}_{net} = $&level"]
+    lines += [f"Vdd vdd 0 {vdd}", instance(bypass=bypass),
+              f"Bload vosc 0 i=v(vosc)/{ohms:.6g}*(1+tanh((v(vosc)-{THRESHOLD})/0.02))/2",
+              *nodeset(guess), ".control", "op"]
+    printed = [("r0_rail", "v(vosc)"), ("r0_supply", "i(Vdd)"),
+               *[(f"r0_{net}", f"v(xreg.{net})") for net in nets], *probes]
+    for name, vector in printed:
+        lines += [f"let level = {vector}", f"echo {name} = $&level"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", nets
 
@@ -207,12 +205,12 @@ def settled(run, folder, bypass=False, parts=False, loads=None, band=BAND, vctrl
 
     # Settle into a resistor that draws that current
     ohms = first["rail"] / current
-    text, nets = resistor_deck(run, bypass, parts, [ohms], first)
+    text, nets = resistor_deck(run, bypass, parts, ohms, first)
     values = read_levels(spice.run(text, folder, "settled"),
                          [f"r0_{name}" for name in ["rail", "supply", *nets]])
     state = state_of(values, 0, nets)
     quiescent = state["supply"] - current
-    state.update(current=current, quiescent=quiescent, rest_rail=first["rail"])
+    state.update(current=current, quiescent=quiescent)
     spice.progress(f"rail: {state['rail']:.4f} V with {current * 1e3:.3f} mA of oscillator "
                    f"current{' (bypassed)' if bypass else ''}, {quiescent * 1e3:.3f} mA quiescent")
     return state

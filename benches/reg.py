@@ -246,10 +246,9 @@ def settle_time(time, value, window=SETTLE_WINDOW):
 
 def pass_margin(run, state, ohms, folder):
     """Pass device's drain-source voltage less its saturation voltage, in V."""
-    text, nets = rail.resistor_deck(run, False, False, [ohms], state)
-    text = text.replace("quit", "let vds = @n.xreg.xmpass.nsg13_lv_pmos[vds]\n"
-                        "let vdss = @n.xreg.xmpass.nsg13_lv_pmos[vdss]\n"
-                        "echo pass_vds = $&vds\necho pass_vdss = $&vdss\nquit")
+    device = "@n.xreg.xmpass.nsg13_lv_pmos"
+    text, _ = rail.resistor_deck(run, False, False, ohms, state,
+                                 [("pass_vds", f"{device}[vds]"), ("pass_vdss", f"{device}[vdss]")])
     values = rail.read_levels(spice.run(text, folder, "pass"), ["pass_vds", "pass_vdss"])
     return abs(values["pass_vds"]) - abs(values["pass_vdss"])
 
