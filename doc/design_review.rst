@@ -731,8 +731,10 @@ decks with only the supply sources changed.
 Review of the plan for the oscillator regulator
 -----------------------------------------------
 
-The review of the regulator's plan read the specification, the plan and the rows before the work
-began. Its findings and what the landed regulator does with them:
+The findings below are those of the design review of the architecture, section Review of the plan
+for the oscillator regulator, with what the landed regulator does about each. Figures are from the
+clean-clone CI run on c4b8ca5 (schematic with tank_tuning extracted) unless a row names another
+run.
 
 .. list-table::
    :header-rows: 1
@@ -749,11 +751,12 @@ began. Its findings and what the landed regulator does with them:
      - The rail follows the core's threshold sum through a replica of one core half, low when hot
        and high when cold, and fixed capacitance outside the drawn tank takes back the range.
      - Row ``regulator_headroom``: 52.3 mV at slow with the heaviest band's current, 170 mV at
-       fast (reg bench, signoff sim). The rail is 0.931 V at slow, the highest that keeps the
+       fast (reg bench, CI run on c4b8ca5, schematic with tank_tuning extracted). The rail is 0.931 V at slow, the highest that keeps the
        margin, because the kit's model puts the saturation voltage at 0.15 V or more at 125 °C;
        at slow and -40 °C it runs in dropout at 1.12 V. 87 fF a side in ``vco`` bring the highest
-       frequency at slow to 6.855 GHz against 6.871 GHz before (osc bench). The lower rail moved
-       the varactor taps with it and raised the gain ratio at slow from 1.15 to 1.57 (Design
+       frequency at slow to 6.831 GHz against 6.871 GHz before (osc bench, CI runs on c4b8ca5 and
+       a41c25c). The lower rail moved
+       the varactor taps with it and raised the gain ratio at slow from 1.15 to 1.57 (same runs; Design
        failures, section Oscillator regulator).
    * - 60
      - A start read after the rail reaches 95 % and a transient pushing measurement overrun their
@@ -764,7 +767,7 @@ began. Its findings and what the landed regulator does with them:
        direct coupling, checked by one regulated run.
      - Rows ``start_cold`` (1.02 V at slow with -40 °C from a rail preset 20 mV under its settled
        value) and ``supply_pushing`` (product and check printed by the reg bench, 46.6 and 50.8
-       MHz/V at slow, CI run on c4b8ca5).
+       MHz/V at slow).
    * - 61
      - A reference powered from the rail has a stable state at vosc = 0, and a slow filter leaves
        the rail short when the wait ends.

@@ -15,7 +15,7 @@ reference taken as noiseless.
 The oscillator runs from its own rail `vosc`, made inside the block by a low-dropout regulator with
 a PMOS pass device. Its reference is a replica of one core half, so the rail follows the core's
 threshold sum: 0.993 V at typ, 0.931 V at slow and 0.974 V at fast, and in dropout at 1.12 V at slow
-with -40 °C (reg and start benches, CI run on c4b8ca5). It rejects the supply by 2 to 5 mV/V at DC.
+with -40 °C (reg and start benches, schematic with tank_tuning extracted, CI run on c4b8ca5). It rejects the supply by 2 to 5 mV/V at DC.
 With `reg_bypass` set, the pass device is fully on and the rail follows vdd less its drop. The bit
 takes effect at the next calibration, and the controller waits 750 clk125 cycles after `reg_en`
 before the band search. The regulator draws 0.37 to 0.41 mA besides the oscillator's current.

@@ -780,20 +780,24 @@ model fed by schematic block runs.
 The figures in this section come from `signoff sim` of the named bench at the corner named, with
 `tank_tuning` extracted and every other block from its schematic, or from scratch decks of the
 regulator alone into the oscillator's average current and conductance (8.7 mS, 1.5 to 4.5 mA),
-where the text says so.
+where the text says so. The first regulator's runs were made on the circuit of 281d0e8, the
+reworked one's on 7c5e979 and the landed one's on c4b8ca5, each before or at that commit; the CI
+runs named are clean-clone runs of those commits.
 
 - **The rail was too low for the varactor taps.** The first reference, a replica of one core half at
   about 2 uA/um, held the rail at 0.86 to 0.88 V at slow. The tank's bias ladders run from the rail,
   so their taps fell with it and moved the varactors' C(V) steps, and the gain ratio of band 0 rose to
-  1.78 to 1.87 at slow (osc bench, bands 0, 16 and 31). Scratch runs of band 0 at slow on a plain
-  rail gave 1.45 at 0.94 V and 1.34 at 1.00 V. The rail was raised to 0.93 V at slow, the highest that
+  1.78 to 1.87 at slow (osc bench, bands 0, 16 and 31, first regulator). Scratch decks of band 0 at
+  slow on a fixed rail (6 ns runs, schematic with tank_tuning extracted) gave 1.45 at 0.94 V and 1.34
+  at 1.00 V. The rail was raised to 0.93 V at slow, the highest that
   still leaves the pass device its saturation voltage plus 50 mV there, because the kit's PSP model
   puts that voltage at no less than about 0.15 V at 125 °C even in weak inversion. The osc bench at
-  slow then gave a gain ratio of 1.573.
+  slow then gave a gain ratio of 1.573 (reworked regulator), and 1.571 in the CI run on c4b8ca5.
 - **The first reference did not start the core at slow and -40 °C.** With the rail regulated to 1.066 V
-  there and preset 20 mV lower, neither band started within 50 ns (start bench). The rail now follows
+  there and preset 20 mV lower, neither band started within 50 ns (start bench, first regulator). The rail now follows
   the replica 1.065 times higher, so that at slow and -40 °C it asks for more than the supply and runs
-  in dropout at 1.12 V. Preset to 1.10 V, the slowest band then reaches 1.02 V of amplitude.
+  in dropout at 1.12 V. Preset to 1.10 V, the slowest band then reaches 1.02 V of amplitude (start
+  bench, CI run on 7c5e979) and 1.01 V (CI run on c4b8ca5).
 - **The bootstrapped reference took half of the loop gain.** The replica is fed from the rail, so its
   voltage followed the rail by 0.45 against the divider's 0.857 below the filter's corner, and a plain
   five-transistor integrator had a DC gain of only about 20 at its small drain-source voltage. The
@@ -804,10 +808,10 @@ where the text says so.
   42.9° of loop margin at fast (clean-clone CI run on 7c5e979). The landed circuit integrates with
   a Miller stage into the pass gate and takes its crossing down to 10 to 25 MHz with a 2 nF MOS
   capacitor beside the 600 pF of cap_cmim: 4.9 mV/V at slow and 2.1 mV/V at fast, with 71° and 58°
-  of margin (reg bench).
+  of margin (reg bench on c4b8ca5's circuit, and the same margins in its CI run).
 - **The supply still pushes through the next stages.** With the rail held, vdd moves the tank by
   -39.5 MHz/V at slow, -8.7 at typ and -2.2 at fast through the divider's and buffer's input stages,
-  which stay on vdd (reg bench). At slow that alone misses the 20 MHz/V of `supply_pushing`, whatever
+  which stay on vdd (reg bench on c4b8ca5's circuit). At slow that alone misses the 20 MHz/V of `supply_pushing`, whatever
   the regulator does: the three regulators gave 123 MHz/V at typ (first circuit), 46.5 MHz/V at slow
   (7c5e979, CI) and 46.6 MHz/V at slow (c4b8ca5, CI). The row stands in the pending list. The lever is
   the bias of those input stages, which comes from the supply ladder, not the regulator.
@@ -815,7 +819,8 @@ where the text says so.
   to 0.81 V a side, and the buffer's CML pair of 10 um no longer pulled its outputs low enough: the
   buffer bench gave a duty cycle of 60.0 % and a swing of 91.2 %, and the transistor loop 45.2 % and
   90.5 % (CI run on 7c5e979). A pair of 16 um gives 50.4 % and 105.6 % at slow, 50.5 % and 111.8 %
-  at typ and 50.6 % and 112.1 % at fast (buffer bench), with the largest buffer device voltage at
+  at typ and 50.6 % and 112.1 % at fast (buffer bench on c4b8ca5's circuits, the same in its CI
+  run), with the largest buffer device voltage at
   1.589 V at fast against 1.6 V.
 - **A resistive load found the regulator's dead state.** The bench's operating point into a plain
   resistor converged to vosc near 0 V at slow. The presets' load draws nothing below 0.55 V, as the

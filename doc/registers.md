@@ -125,7 +125,7 @@ Every test also fails on a count window of an unexpected length, two forces at o
 
 `benches/logic.py` (bench `logic`) runs every test on the plants `tests/cases/plant_typ.json`, `plant_slow.json`, `plant_fast.json` and `plant_falling.json`, `cal_fail` on `plant_no_band.json`, and `rail_fail` on `plant_no_rail.json`. It prints `failures` (failed checks over all runs) and `reset_unknowns` (output bits unknown in the reset test, the largest over the runs). It fails when Icarus or cocotb is missing or a test does not run. The plant cases are test inputs built from the oscillator figures of the datasheet with a model of a fixed, a switched and a varactor capacitance, not product figures. `plant_falling.json` mirrors the typical table about 0.60 V for a reversed gain, `plant_no_band.json` scales it by 0.85 so that no band reaches 6.00 GHz, and `plant_no_rail.json` is the typical table on a rail that never comes up. The other plants leave the rail at its 5 µs default.
 
-The figures below come from `signoff sim signoff/pll.toml logic --corner typ` with `PLL_WORKERS=1`, the RTL on Icarus against the plant cases with `TRIM_WINDOW` = 1024, `TRIM_K` = 168 and `REG_WAIT` = 750 (54 s of CPU).
+The figures below come from `signoff sim signoff/pll.toml logic --corner typ` on the RTL of c4b8ca5, the RTL on Icarus against the plant cases with `TRIM_WINDOW` = 1024, `TRIM_K` = 168 and `REG_WAIT` = 750 (54 s of CPU).
 
 | Figure | typ plant | slow plant | fast plant | falling plant |
 |---|---|---|---|---|
