@@ -50,8 +50,10 @@ lock; its registers and sequence are in [the controller guide](doc/registers.md)
 
 Every figure below is from the CI run of 2026-12-23 on commit c4b8ca5 (`signoff run` in a clean
 clone) with the kit's corner models, except the loop bench at slow, which stopped in that run on a
-repeated time in its settling run's data file; its slow column comes from `signoff sim` of the loop
-bench at slow on 52e6d25, which reads that file with the repeated times left out. The
+repeated time in its settling run's data file; its slow column comes from the clean-clone CI run on
+3ec359c, whose bench reads that file with the repeated times left out (the same figures as
+`signoff sim` of the loop bench at slow on 52e6d25). Every other figure of that run equals the one
+below. The
 drawn block `tank_tuning` is simulated from its extracted layout in every bench that holds it, and
 the other blocks from their schematics; the table says model where a figure comes from the
 phase-domain model fed by block simulations of the same corner. The datasheet gives every row with

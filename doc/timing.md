@@ -340,6 +340,14 @@ against a41c25c:
 | flow | 374 | 432 |
 | logic | 50 | 66 |
 
+The run on 3ec359c, whose circuits equal c4b8ca5's and whose loop bench reads repeated times, passed
+with exit 0 in 48 min 36 s: tests 19 s, `pll` 2877 s (specification stage 2748 s, faults stage
+129 s) and `tank_tuning` 2185 s beside it. Its benches used 19,952 CPU-s in the specification
+stage against 16,948 on c4b8ca5, of which the loop bench's whole slow run accounts for about 130 s
+more; the rest is every bench running 10 to 15 % slower, as on b3fdd9d (loop 1842/1649/1991, osc
+915/715/1100, model 496/432/579). That is over the 40 minutes of the budget, within the 50 that
+hold once every block is built.
+
 The regulator costs most in the osc bench (about 45 % more, since each of its 14 points a band now
 starts from an operating point with the regulator in it) and the model bench (its rail terms run
 the reg bench's supply decks). CI stays within 50 minutes, but with the quadrature output and the
