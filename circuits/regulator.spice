@@ -7,6 +7,7 @@
 * core's threshold sum and neither vdd nor a bias generator. The divider puts the rail at 1.24
 * times the replica: 0.93 V at slow, which leaves the pass device its saturation voltage plus
 * 50 mV, and above the supply at slow and -40 C, where the core needs its dropout rail to start.
+* Where the threshold sum is low, the floor below holds the rail up instead.
 XMrn nbias nbias vss vss sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 XMrp nbias nbias rep rep sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u
 XRfeed vosc rep vss rppd w=1u l=90.6u b=0
@@ -58,6 +59,40 @@ XMk3 bias_mirror kick vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps
 XRbf bias tail_bias vss rppd w=0.5u l=1923u b=0
 XCbf tail_bias vss cap_cmim w=75u l=75u
 XMbs bias holdb tail_bias vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Generate the floor
+* A second constant-gm cell, whose current times an rppd rises with temperature as the mobility
+* falls, while the replica falls with the thresholds. At fast process and 125 C the replica alone
+* put the rail at 0.65 V, where the bands with most capacitance did not start. The floor holds it
+* at 0.75 V there and at 0.84 V at typical process and 125 C. At slow it lies 0.11 V under rep,
+* and at typ and fast 0.3 V and more, so the clamp below stays off and the rail follows the
+* replica. The cell runs from the rail, because from vdd its current moved 42 %/V.
+XMf3 floor_mirror floor_mirror vosc vosc sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
+XMf4 floor_bias floor_mirror vosc vosc sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
+XMf1 floor_bias floor_bias vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMf2 floor_mirror floor_bias floor_degen vss sg13_lv_nmos w=64u l=1u ng=8 as=13.6p ad=10.9p ps=83.4u pd=66.7u
+XRfq floor_degen vss vss rppd w=1u l=54u b=0
+XMf5 floor floor_mirror vosc vosc sg13_lv_pmos w=32u l=2u ng=4 as=8.16p ad=5.44p ps=50.1u pd=33.4u
+XRfloor floor vss vss rppd w=1u l=166u b=0
+
+* Start the floor cell
+* floor_kick stays high while the cell carries nothing and pulls its mirror on.
+XMfku floor_kick vss vosc vosc sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfkd floor_kick floor_bias vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMfks floor_mirror floor_kick vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Hold the replica above the floor
+* Where rep falls below the floor, the comparator turns XMclamp on, which feeds rep until it sits
+* at the floor, so the reference and the rail follow the floor there. Elsewhere clamp_gate sits at
+* the rail and XMclamp is off, and rep carries no extra current. Ccomp sets the clamp loop's
+* crossing near 1 MHz, far under the pole of the rep node.
+XMct clamp_tail floor_bias vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMca clamp_gate floor clamp_tail vss sg13_lv_nmos w=40u l=1u ng=4 as=8.5p ad=6.8p ps=54u pd=41u
+XMcb clamp_diode rep clamp_tail vss sg13_lv_nmos w=40u l=1u ng=4 as=8.5p ad=6.8p ps=54u pd=41u
+XMcm clamp_diode clamp_diode vosc vosc sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
+XMco clamp_gate clamp_diode vosc vosc sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
+XMclamp rep clamp_gate vosc vosc sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
+XCcomp clamp_gate vosc cap_cmim w=26u l=26u
 
 * Divide the rail
 * k = 0.807. Cbot is trimmed with the pair's gate capacitance on fb so that the capacitive ratio

@@ -790,3 +790,8 @@ run.
      - The bit takes effect at the next start, as the ratio does, and the controller waits again.
      - Logic bench test ``bypass_in_lock``: the read-back changes, the output does not, and lock is
        held.
+   * - 64
+     - At fast with 125 °C the rail fell to 0.647 V and bands 23 to 31 did not start from rest.
+     - serious
+     - A clamp holds the replica at a floor from a rail-powered constant-gm cell: 0.747 V there.
+     - Rows ``cover_low_hot``, ``band_overlap_hot``, ``band_overlap_typ_hot`` (osc_hot bench).

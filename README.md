@@ -38,7 +38,7 @@ capacitors. The coil is a pi model with a Q of 10.
 | `vctrl_monitor` | Two clocked comparators of vctrl against v035 and v085 |
 | `bias` | V/R reference current in rppd, VDD ladder taps, start-up circuit |
 | `buffer` | CML pair without a tail on both tank outputs, rppd loads, then eleven inverters at fan-out 1.2 with every second one AC-coupled and self-biased, into 150 fF |
-| `regulator` | PMOS-pass low-dropout regulator from vdd to the rail vosc of the whole `vco` cell. Its reference is a replica of one core half fed from the rail, so the rail follows the core's threshold sum rather than vdd. The pass device mirrors the load of a fast pair, an integrator trims that pair for the rail's DC value, 600 pF of cap_cmim decouple the core. reg_bypass turns the pass device fully on and the amplifier off |
+| `regulator` | PMOS-pass low-dropout regulator from vdd to the rail vosc of the whole `vco` cell. Its reference is a replica of one core half fed from the rail, so the rail follows the core's threshold sum rather than vdd. Where that sum is low (fast process at 125 °C), a clamp holds the replica at a floor from a second constant-gm cell. The pass device mirrors the load of a fast pair, an integrator trims that pair for the rail's DC value, 600 pF of cap_cmim decouple the core. reg_bypass turns the pass device fully on and the amplifier off |
 
 `divider` and `pll` hold only their own instances, and `vco` its instances and 87 fF of fixed tank
 capacitance a side, which takes back the rise in frequency that the lower rail brings. The controller `pll_controller` (SystemVerilog in
@@ -93,10 +93,24 @@ its corner.
 | Pass device above saturation (≥ 50 mV) | 73.9 mV | 52.3 mV | 170 mV | reg bench, tank extracted |
 | Regulator jitter (≤ 0.2 ps), supply jitter (≤ 0.3 ps), bypassed (printed) | 0.11, 0.17, 2.21 ps | 0.17, 0.27, 2.63 ps | 0.10, 0.13, 2.35 ps | model bench, estimate from device noise |
 
-The rail is 0.993 V at typ, 0.931 V at slow and 0.974 V at fast (reg bench). Every row built so far
-is met but `supply_pushing` at slow, where the divider's and buffer's inputs on vdd push the tank by
-themselves. It stands in `signoff/pending` with the rows of the quadrature output and the drawn
-divider front, not built yet, and the attempts of rows once missed are in
+At the hot crossings every band is started from rest on its regulator (osc_hot bench, `signoff sim`
+on the regulator of this commit, schematic with tank_tuning extracted):
+
+| Row (specification limit) | fast, 125 °C, 1.14 V | typ, 125 °C |
+|---|---|---|
+| Lowest and highest frequency reached (≤ 6.00 GHz, ≥ 6.25 GHz) | 5.62, 6.73 GHz | 5.56, 6.79 GHz |
+| Band overlap, a band that does not start counting as none (≥ 30 %) | 47.6 % | 45.8 % |
+| Gain ratio, bands 0, 16 and 31 (≤ 1.6) | 2.71 (missed) | 1.92 (no row) |
+| Start amplitude after 50 ns (≥ 0.4 V) | 0.48 V | |
+| Pass device above saturation (≥ 50 mV), supply pushing (≤ 20 MHz/V) | 226 mV, 13.9 MHz/V | |
+
+The rail is 0.993 V at typ, 0.931 V at slow and 0.974 V at fast, where the replica sets it, and
+0.747 V at fast with 125 °C and 0.836 V at typ with 125 °C, where the floor does (reg bench). Every
+row built so far is met except `supply_pushing` at slow, where the divider's and buffer's inputs on
+vdd push the tank by themselves, `static_phase` at slow, whose mismatch samples now run at every
+corner, and `gain_ratio_hot`, because the varactor ladders' taps follow the low rail at fast with
+125 °C. They stand in `signoff/pending` with the rows not built yet (the quadrature output, the drawn
+divider front, the temperature drift and ramp), and the attempts of rows once missed are in
 [the failure notes](doc/failures.md).
 
 ## Getting started
@@ -164,7 +178,7 @@ These targets run outside CI, or repeat one of its benches alone, and their resu
 | Folder | Contents |
 |---|---|
 | `circuits/` | One subcircuit a file |
-| `benches/` | Command benches (`loop`, `osc`, `model`, `pump`, `divider`, `cal`, `start`, `buffer`, `reg`, `logic`, `tank`; `pump_static` and `model_loop` run `pump` and `model` in part), the ngspice runner and the regulator's settled state for every bench that holds the oscillator |
+| `benches/` | Command benches (`loop`, `osc`, `osc_hot`, `model`, `pump`, `divider`, `cal`, `start`, `buffer`, `reg`, `logic`, `tank`; `pump_static` and `model_loop` run `pump` and `model` in part), the ngspice runner and the regulator's settled state for every bench that holds the oscillator |
 | `model/` | Phase-domain model, noise and plant functions, and the measurements |
 | `rtl/`, `tb/` | Controller SystemVerilog, its cocotb testbench and plant |
 | `tests/` | pytest tests of the measurements and the model, test cases and the planted faults |

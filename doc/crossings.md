@@ -281,7 +281,13 @@ At slow with -40 °C the regulator asks for more than the 1.14 V supply and runs
 the rail at 1.12 V and the oscillator's average current of 3.8 mA (start bench's settled state).
 Started from a rail preset 20 mV lower, the slowest band reaches 1.02 V of differential amplitude
 after 50 ns (start bench, clean-clone CI run on 7c5e979 and signoff sim on c4b8ca5's regulator,
-schematic with tank_tuning extracted). At fast with 125 °C and 1.14 V the rail follows the lower
-threshold sum down to about 0.65 V (operating point of the regulator with the oscillator at rest,
-band 16). None of the other benches, the model bench among them, was run at either crossing on the
+schematic with tank_tuning extracted). The reg bench stops there, because in dropout the loop gain
+has no unity crossing (`signoff sim` on the regulator with the floor clamp, which is off at that
+crossing).
+
+At fast with 125 °C and 1.14 V the replica alone put the rail at 0.647 V, where bands 23 to 31 did
+not start from rest. The floor clamp now holds it at 0.747 V (reg bench), every band starts within
+12 ns and the start bench's weakest band reaches 0.48 V (osc_hot and start benches, `signoff sim`,
+schematic with tank_tuning extracted). The osc_hot, start and reg benches are rows at that crossing
+now. The other benches, the model bench among them, were not run at either crossing on the
 regulated rail, so the figures of the sections above belong to the oscillator on vdd.

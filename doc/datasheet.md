@@ -15,7 +15,12 @@ reference taken as noiseless.
 The oscillator runs from its own rail `vosc`, made inside the block by a low-dropout regulator with
 a PMOS pass device. Its reference is a replica of one core half, so the rail follows the core's
 threshold sum: 0.993 V at typ, 0.931 V at slow and 0.974 V at fast, and in dropout at 1.12 V at slow
-with -40 °C (reg and start benches, schematic with tank_tuning extracted, CI run on c4b8ca5). It rejects the supply by 2 to 5 mV/V at DC.
+with -40 °C (reg and start benches, schematic with tank_tuning extracted, CI run on c4b8ca5). Where
+the threshold sum is low, a clamp holds the replica at a floor taken from a second constant-gm cell,
+and the rail stays at 0.747 V at fast with 125 °C and 1.14 V and at 0.836 V at typ with 125 °C, so
+that every band starts from rest there (reg and osc_hot benches, `signoff sim` before the CI run).
+At typ, slow and fast the floor lies 0.11 V or more under the replica and the clamp is off. The
+regulator rejects the supply by 2 to 5 mV/V at DC.
 With `reg_bypass` set, the pass device is fully on and the rail follows vdd less its drop. The bit
 takes effect at the next calibration, and the controller waits 750 clk125 cycles after `reg_en`
 before the band search. The regulator draws 0.37 to 0.41 mA besides the oscillator's current.
@@ -279,18 +284,24 @@ corner for 30 ns, and its output reaches 50 % within about 10 ns of the start.
 
 ## Rows not met
 
-Every row of the specification that is built is met. The pending list holds the rows not built
-yet and the project's own known misses, with their best figures and reasons, and the attempts are
-in [the failure notes](failures.md). In short (figures from the CI run on 8bd2025, schematic,
-except where a line names another run):
+Three rows of the specification that are built are missed, and stand in the pending list with the
+rows not built yet and the project's own known misses, with their best figures and reasons. The
+attempts are in [the failure notes](failures.md). In short (figures from the CI run on 8bd2025,
+schematic, except where a line names another run):
 
-- Static phase under mismatch, met: the 30 samples at typ give a 3 sigma band of -37.3 to +18.0 ps
-  against ±40 ps. Without mismatch the nine zeros keep one sign at every corner, -5.4 to -11.0 ps at
+- Supply pushing at slow, 46.6 MHz/V against 20 MHz/V, through the divider's and buffer's input
+  stages on vdd (reg bench, CI run on c4b8ca5).
+- Gain ratio at fast with 125 °C and 1.14 V, 2.71 against 1.6 (osc_hot bench, `signoff sim`
+  before the CI run). The varactor ladders run from the rail, which the floor holds at 0.747 V
+  there, and their taps fall with it.
+- Static phase under mismatch, missed at slow: the 30 samples at typ give a 3 sigma band of -37.3 to
+  +18.0 ps against ±40 ps. Without mismatch the nine zeros keep one sign at every corner, -5.4 to -11.0 ps at
   typ, -12.9 to -22.4 ps at slow and -2.1 to -6.9 ps at fast. The same 30 seeds give -59.1 to +14.6
-  ps at slow and -48.7 to +28.4 ps at slow with -40 °C, where the row does not apply (`make
-  pump-slow-samples` on 10acdec, the same circuits).
+  ps at slow and -48.7 to +28.4 ps at slow with -40 °C (`make pump-slow-samples` on 10acdec, the
+  same circuits), and the row applies at every corner.
 - The pump's gain (own row) is 0.81 to 0.89 of its units at typ over codes and the window, +3.9 %
   and -5.6 % from the trim's share of 0.86 against 5 % and 10 %, and -7.3 % and -14.6 % at slow,
   +5.7 % at fast (`signoff sim` of the pump bench on 10acdec). At slow the unit sources are 73 mV
   into triode at 0.85 V.
-- The quadrature output and the drawn divider front are not built yet.
+- The quadrature output, the drawn divider front, the temperature drift rows and the temperature
+  ramp after calibration are not built yet.

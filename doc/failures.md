@@ -850,6 +850,50 @@ runs named are clean-clone runs of those commits.
   resistor left the capacitive divider that carries it above 100 kHz at the old ratio, and the rail
   then crept by 20 mV over 20 us after power-on. Both capacitors were resized with the resistors.
 
+## Oscillator start at the hot crossing
+
+The figures in this section come from `signoff sim` of the named bench on the regulator named, with
+`tank_tuning` extracted and every other block from its schematic, or from scratch decks of the
+oscillator on a fixed rail where the text says so (net differential conductance of the tank at
+resonance from an .ac at the operating point, band 31 at 0.35 V, the next stages as capacitors).
+
+- **The high-capacitance bands did not start at fast with 125 °C.** The rail followed 1.24 times
+  the replica's threshold sum, which falls to 0.52 V at fast process and 125 °C, so the rail fell to
+  0.647 V. There the tail-free pair's conductance no longer covered the coil's loss, which grows as
+  1/f² toward the low bands: band 31 read +0.42 mS at 0.35 V, bands 23 to 31 did not start from
+  rest, the lowest frequency reached was 6.023 GHz and the overlap 0 % (osc_hot bench on the
+  regulator of 85a0357). At typ with 125 °C the rail was 0.788 V and band 31 at 0.35 V read
+  +0.03 mS. The osc bench had not seen it, because it starts each band from a kicked steady state
+  and reads seven periods, and the start bench ran only at slow with -40 °C.
+- **No law of the replica alone raises the hot rail and keeps the others.** The pass device's margin
+  pins the rail at slow (0.931 V, 125 °C, 1.14 V), and the gain ratio pins it at typ and fast, since
+  the ladders' taps follow the rail: a replica of 1 um devices with the divider at 1.095 gave 0.702 V
+  at fast with 125 °C, but 0.942 V at typ and 0.895 V at fast, where the tank bench's gain ratio
+  rose to 1.602 and 1.759 (from 1.471 and 1.476). Over ten replica lengths, widths and currents
+  (scratch decks of the replica alone), the ratios of the replica at fast with 125 °C and at typ to
+  that at slow summed to 1.75 to 1.78, where 1.82 is needed. An offset of a constant-gm current
+  through the divider's upper resistor had the same trade and, with the cell on vdd, moved 42 %/V
+  with the supply.
+- **A floor compared beside ref settled slowly.** The floor first entered the preamp and the
+  integrator as a third input beside ref, which gave the right rails (0.744 V at fast with 125 °C),
+  but the replica follows the rail by 0.45 through its feed, so ref stayed within 35 mV of the floor
+  and kept half of the control. After hold, ref crept with its 68 us filter and the rail still moved
+  by 2.3 mV over the last 4 us of the reg bench's 20 us settle run, so the bench stopped.
+- **Landed: a clamp on the replica.** A comparator turns on a PMOS that feeds rep wherever rep falls
+  below the floor, so the one reference follows the floor there and settles during hold. The floor is
+  a second constant-gm cell, run from the rail, into an rppd. At typ, slow and fast the clamp is off
+  and the rails are unchanged to 0.5 mV. At fast with 125 °C and 1.14 V the rail is 0.747 V, band 31
+  reads -1.51 mS and every band settles within 12 ns, the lowest frequency reached is 5.625 GHz and
+  the overlap 47.6 %; at typ with 125 °C the rail is 0.836 V and the overlap 45.8 % (osc_hot bench).
+  The reg bench gives a pass margin of 52.1 mV at slow (52.3 mV before), 226 mV and 13.9 MHz/V of
+  pushing at fast with 125 °C and 1.14 V, and 71.2°, 67.8° and 58.3° of loop margin at slow, typ and
+  fast. The core was left as it is: 10 % more width in place of the fixed capacitors raised band 31
+  at fast with 125 °C by 0.4 mS only, and longer channels lowered it (scratch decks).
+- **The gain ratio at fast with 125 °C stays missed.** The ladders' taps follow the rail, and at
+  0.747 V band 31's gain ratio is 2.71 (5.42 and 6.50 in bands 0 and 16 at 0.647 V). The floor
+  cannot rise much further, because at slow it already lies only 0.11 V under rep, and the ladders
+  are part of the drawn block. `gain_ratio_hot` stands in the pending list.
+
 ## Sign-off run time
 
 The oscillator figures in this section come from scratch runs of the osc bench's own decks at typ
