@@ -31,10 +31,11 @@ layout-plot: gds
 	klayout -zz -r layout/tank_tuning.py -rd out=build/gds/tank_tuning.gds -rd png=doc/layout.png
 
 # signoff starts a specification's runs in the order of its rows, which puts the loop bench, the
-# longest chain, behind the pump samples. With a core for every bench and corner they all start at
-# once, and the benches' ngspice runs then wait in benches/spice.py for a real core, the loop
-# bench's first.
-signoff-pll: SIGNOFF_FLAGS := -j 64
+# longest chain, behind the pump samples (90 of them, 30 at each corner). With a job for every bench,
+# corner and sample they all start at once, and the benches' ngspice runs then wait in
+# benches/spice.py for a real core, the loop and model benches' first. At 64 jobs the loop bench
+# waited behind the samples.
+signoff-pll: SIGNOFF_FLAGS := -j 256
 
 # measurement tests, then the whole sign-off of every configuration, side by side so that the
 # drawn block's checks fill the cores that the PLL's last benches leave idle
