@@ -19,7 +19,7 @@ CONTROLLER_END = "<!-- end of copied controller tables -->"
 CORNERS = ["typ", "slow", "fast"]
 EXTRACTED = "schematic with tank_tuning extracted"
 SOURCE = {"model": "model of blocks simulated with tank_tuning extracted", "loop": EXTRACTED, "osc": EXTRACTED,
-          "reg": EXTRACTED, "start": EXTRACTED, "pump": "schematic", "cal": EXTRACTED, "divider": EXTRACTED,
+          "reg": EXTRACTED, "osc_hot": EXTRACTED, "start": EXTRACTED, "pump": "schematic", "cal": EXTRACTED, "divider": EXTRACTED,
           "buffer": "schematic, driven by the waveform of the tank with tank_tuning extracted",
           "tank": "tank_tuning extracted, core and coil schematic", "logic": "RTL", "flow": "netlist"}
 FROM_LOGS = "from the bench logs (no line in values.csv)"

@@ -48,33 +48,30 @@ lock; its registers and sequence are in [the controller guide](doc/registers.md)
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-23 on commit c4b8ca5 (`signoff run` in a clean
-clone) with the kit's corner models, except the loop bench at slow, which stopped in that run on a
-repeated time in its settling run's data file; its slow column comes from the clean-clone CI run on
-3ec359c, whose bench reads that file with the repeated times left out (the same figures as
-`signoff sim` of the loop bench at slow on 52e6d25). Every other figure of that run equals the one
-below. The
-drawn block `tank_tuning` is simulated from its extracted layout in every bench that holds it, and
-the other blocks from their schematics; the table says model where a figure comes from the
-phase-domain model fed by block simulations of the same corner. The datasheet gives every row with
-its corner.
+Every figure below is from the CI run of 2026-12-24 on commit 08b36d5 (`signoff run` in a clean
+clone) with the kit's corner models. That run ended FAIL on two lines of the pending list that named
+stretch rows, which fail nothing while not measured; every other failure it printed stands in the
+pending list, and the lines were taken out after it. The drawn block `tank_tuning` is simulated from
+its extracted layout in every bench that holds it, and the other blocks from their schematics; the
+table says model where a figure comes from the phase-domain model fed by block simulations of the
+same corner. The datasheet gives every row with its corner.
 
 | Row (specification limit) | typ | slow | fast | Run |
 |---|---|---|---|---|
 | Lowest frequency (≤ 6.00 GHz) | 5.47 GHz | 5.49 GHz | 5.48 GHz | osc bench, tank extracted |
 | Highest frequency (≥ 6.25 GHz) | 6.67 GHz | 6.83 GHz | 6.54 GHz | osc bench, tank extracted |
 | Band overlap (≥ 30 %) | 47.7 % | 43.0 % | 51.9 % | osc bench, tank extracted |
-| Gain ratio, segmented (≤ 1.6) | 1.47 | 1.57 | 1.49 | osc bench, tank extracted |
-| Gain ratio, single bias (printed) | 3.59 | 6.36 | 3.61 | osc bench, tank extracted |
+| Gain ratio, segmented (≤ 1.6) | 1.47 | 1.57 | 1.48 | osc bench, tank extracted |
+| Gain ratio, single bias (printed) | 3.59 | 6.35 | 3.59 | osc bench, tank extracted |
 | Largest device voltage (≤ 1.6 V) | 1.24 V | 1.19 V | 1.30 V | osc bench, tank extracted |
 | Start at slow, -40 °C (≥ 0.4 V) | | 1.01 V | | start bench, tank extracted |
-| Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 3.18, 2.82 MHz | 2.77, 2.73 MHz | 3.28, 3.43 MHz | model bench, model |
-| Phase margin N = 24, 25 (≥ 55°) | 58.3°, 58.8° | 59.1°, 59.2° | 57.4°, 57.3° | model bench, model |
+| Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 3.18, 2.82 MHz | 2.76, 2.73 MHz | 3.28, 3.43 MHz | model bench, model |
+| Phase margin N = 24, 25 (≥ 55°) | 58.3°, 58.8° | 59.2°, 59.2° | 57.4°, 57.3° | model bench, model |
 | Jitter, 10 kHz to 100 MHz (≤ 1.5 ps) | 0.65 ps | 0.95 ps | 0.43 ps | model bench, estimate from device noise |
 | Reference spur (≤ -45 dBc) | -79.4 dBc | -73.9 dBc | -83.3 dBc | model bench, model |
 | Cold start to 100 ppm (≤ 50 µs) | 34.1 µs | 34.2 µs | 34.1 µs | model bench, RTL on Icarus with the model as plant |
 | Static phase, no mismatch, offset held on every edge (±40 ps) | -11.0 ps | -22.4 ps | -6.9 ps | pump bench |
-| Static phase, 30 mismatch samples, 3 sigma (±40 ps) | -37.3 to +18.0 ps | | | pump bench |
+| Static phase, 30 mismatch samples, 3 sigma (±40 ps) | -37.3 to +18.0 ps | -59.1 to +14.6 ps (missed) | -27.9 to +17.2 ps | pump bench |
 | Counter and forced vctrl (0 counts, ≤ 10 mV) | 0, 1.01 mV | 0, 2.04 mV | 0, 0.42 mV | cal bench |
 | Divider, ratios 16 to 31 at the top frequency (0) | 0 | 0 | 0 | divider bench |
 | Logic bench failures, reset unknowns (0) | 0, 0 | | | logic bench, RTL |
@@ -85,16 +82,16 @@ its corner.
 | Power at 6.25 GHz, buffer and regulator included (≤ 36 mW) | 22.6 mW | | | loop bench, transistor run |
 | Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 111.6 %, 50.5 % | 105.2 %, 49.6 % | 111.7 %, 50.6 % | loop bench, transistor run |
 | Buffer alone on the tank's waveform, swing and duty (≥ 90 %, 45 to 55 %) | 111.8 %, 50.5 % | 105.6 %, 50.4 % | 112.1 %, 50.6 % | buffer bench, tank extracted |
-| Model against transistors (≤ 20 %) | 5.7 % | 6.8 % | 11.4 % | loop bench |
-| Settled phase against the pump bench (±5 ps) | -0.76 ps | -1.36 ps | +0.06 ps | loop bench |
-| Supply pushing, regulated (≤ 20 MHz/V) | 16.2 MHz/V | 46.6 MHz/V (missed) | 5.8 MHz/V | reg bench, tank extracted |
-| Supply pushing, bypassed (printed) | 997 MHz/V | 1125 MHz/V | 1085 MHz/V | reg bench, tank extracted |
-| Regulator's phase margin (≥ 45°), settle (≤ 10 µs) | 67.7°, 3.45 µs | 71.0°, 4.92 µs | 58.2°, 1.76 µs | reg bench, tank extracted |
-| Pass device above saturation (≥ 50 mV) | 73.9 mV | 52.3 mV | 170 mV | reg bench, tank extracted |
-| Regulator jitter (≤ 0.2 ps), supply jitter (≤ 0.3 ps), bypassed (printed) | 0.11, 0.17, 2.21 ps | 0.17, 0.27, 2.63 ps | 0.10, 0.13, 2.35 ps | model bench, estimate from device noise |
+| Model against transistors (≤ 20 %) | 5.6 % | 6.3 % | 11.5 % | loop bench |
+| Settled phase against the pump bench (±5 ps) | -0.78 ps | -1.39 ps | +0.03 ps | loop bench |
+| Supply pushing, regulated (≤ 20 MHz/V) | 16.2 MHz/V | 45.7 MHz/V (missed) | 5.4 MHz/V | reg bench, tank extracted |
+| Supply pushing, bypassed (printed) | 997 MHz/V | 1124 MHz/V | 1085 MHz/V | reg bench, tank extracted |
+| Regulator's phase margin (≥ 45°), settle (≤ 10 µs) | 67.8°, 3.46 µs | 71.2°, 3.07 µs | 58.3°, 1.76 µs | reg bench, tank extracted |
+| Pass device above saturation (≥ 50 mV) | 73.8 mV | 52.1 mV | 170 mV | reg bench, tank extracted |
+| Regulator jitter (≤ 0.2 ps), supply jitter (≤ 0.3 ps), bypassed (printed) | 0.11, 0.17, 2.21 ps | 0.17, 0.27, 2.64 ps | 0.10, 0.13, 2.35 ps | model bench, estimate from device noise |
 
-At the hot crossings every band is started from rest on its regulator (osc_hot bench, `signoff sim`
-on the regulator of this commit, schematic with tank_tuning extracted):
+At the hot crossings every band is started from rest on its regulator (osc_hot, start and reg
+benches in the same CI run, schematic with tank_tuning extracted):
 
 | Row (specification limit) | fast, 125 °C, 1.14 V | typ, 125 °C |
 |---|---|---|

@@ -287,7 +287,8 @@ crossing).
 
 At fast with 125 °C and 1.14 V the replica alone put the rail at 0.647 V, where bands 23 to 31 did
 not start from rest. The floor clamp now holds it at 0.747 V (reg bench), every band starts within
-12 ns and the start bench's weakest band reaches 0.48 V (osc_hot and start benches, `signoff sim`,
+12 ns and the start bench's weakest band reaches 0.48 V (osc_hot and start benches, clean-clone CI run
+on 08b36d5,
 schematic with tank_tuning extracted). The osc_hot, start and reg benches are rows at that crossing
 now. The other benches, the model bench among them, were not run at either crossing on the
 regulated rail, so the figures of the sections above belong to the oscillator on vdd.

@@ -884,10 +884,11 @@ resonance from an .ac at the operating point, band 31 at 0.35 V, the next stages
   a second constant-gm cell, run from the rail, into an rppd. At typ, slow and fast the clamp is off
   and the rails are unchanged to 0.5 mV. At fast with 125 °C and 1.14 V the rail is 0.747 V, band 31
   reads -1.51 mS and every band settles within 12 ns, the lowest frequency reached is 5.625 GHz and
-  the overlap 47.6 %; at typ with 125 °C the rail is 0.836 V and the overlap 45.8 % (osc_hot bench).
+  the overlap 47.6 %; at typ with 125 °C the rail is 0.836 V and the overlap 45.8 % (osc_hot bench,
+  clean-clone CI run on 08b36d5, and the same in `signoff sim` before it).
   The reg bench gives a pass margin of 52.1 mV at slow (52.3 mV before), 226 mV and 13.9 MHz/V of
   pushing at fast with 125 °C and 1.14 V, and 71.2°, 67.8° and 58.3° of loop margin at slow, typ and
-  fast. The core was left as it is: 10 % more width in place of the fixed capacitors raised band 31
+  fast (the same CI run). The core was left as it is: 10 % more width in place of the fixed capacitors raised band 31
   at fast with 125 °C by 0.4 mS only, and longer channels lowered it (scratch decks).
 - **The gain ratio at fast with 125 °C stays missed.** The ladders' taps follow the rail, and at
   0.747 V band 31's gain ratio is 2.71 (5.42 and 6.50 in bands 0 and 16 at 0.647 V). The floor
@@ -967,10 +968,12 @@ The oscillator figures in this section come from scratch runs of the osc bench's
 ## Rows still missed
 
 The rows of the specification that stayed missed over several attempts, with their attempts.
-`supply_pushing` stands in the pending list; `static_phase` was met on 10acdec. The attempts are schematic
+`supply_pushing`, `static_phase` (missed at slow since its samples run at every corner) and
+`gain_ratio_hot` stand in the pending list. The attempts are schematic
 runs of the block's own bench at the corner named.
 
 | Row | Best figure | Attempts |
 |---|---|---|
-| `static_phase` (met on 10acdec) | 3 sigma band -37.3 to +18.0 ps from 30 samples at typ, figure sigma 9.2 ps (signoff sim on 10acdec); -42.8 to +22.8 ps in the clean-clone CI run on 8caedb8 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (8caedb8): -42.8 to +22.8 ps at typ in its clean-clone CI run, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps (signoff sim of the pump bench).. The pump's first stages at four times and the detector's last stages at twice (10acdec): -37.3 to +18.0 ps at typ, met. |
-| `supply_pushing` | 46.6 MHz/V at slow against 20 (reg bench in the clean-clone CI run on c4b8ca5, schematic with tank_tuning extracted); 16.2 at typ and 5.8 at fast | First regulator, a five-transistor integrator and a bootstrapped replica: 97 mV/V of rail per volt, 123 MHz/V at typ. A constant-gm bias, a preamp and a two-stage integrator (7c5e979): 46.5 MHz/V at slow in its clean-clone CI run. A Miller integrator with a 2 nF MOS capacitor (landed): the rail moves 4.9 mV/V at slow, 5.3 MHz/V, and the divider's and buffer's inputs on vdd add -39.5 MHz/V. Section Oscillator regulator. |
+| `static_phase` (met at typ on 10acdec, missed at slow) | -59.1 to +14.6 ps at slow in the clean-clone CI run on 08b36d5, where the row first ran its samples at every corner; 3 sigma band -37.3 to +18.0 ps from 30 samples at typ, figure sigma 9.2 ps (signoff sim on 10acdec); -42.8 to +22.8 ps in the clean-clone CI run on 8caedb8 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (8caedb8): -42.8 to +22.8 ps at typ in its clean-clone CI run, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps (signoff sim of the pump bench).. The pump's first stages at four times and the detector's last stages at twice (10acdec): -37.3 to +18.0 ps at typ, met. |
+| `supply_pushing` | 45.7 MHz/V at slow against 20 (reg bench in the clean-clone CI run on 08b36d5, schematic with tank_tuning extracted); 16.2 at typ and 5.4 at fast; 46.6 MHz/V at slow on c4b8ca5 | First regulator, a five-transistor integrator and a bootstrapped replica: 97 mV/V of rail per volt, 123 MHz/V at typ. A constant-gm bias, a preamp and a two-stage integrator (7c5e979): 46.5 MHz/V at slow in its clean-clone CI run. A Miller integrator with a 2 nF MOS capacitor (landed): the rail moves 4.9 mV/V at slow, 5.3 MHz/V, and the divider's and buffer's inputs on vdd add -39.5 MHz/V. Section Oscillator regulator. |
+| `gain_ratio_hot` | 2.705 at fast with 125 °C and 1.14 V against 1.6 (osc_hot bench in the clean-clone CI run on 08b36d5, schematic with tank_tuning extracted); 1.919 at typ with 125 °C | One attempt: the floor clamp raised the rail there from 0.647 to 0.747 V, and the worst ratio went from 5.42 and 6.50 in bands 0 and 16 (band 31 did not start) to 2.71 in band 31. The floor cannot rise far before it reaches the replica at slow. Section Oscillator start at the hot crossing. |

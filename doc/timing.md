@@ -353,6 +353,26 @@ starts from an operating point with the regulator in it) and the model bench (it
 the reg bench's supply decks). CI stays within 50 minutes, but with the quadrature output and the
 drawn front still to come it has little room left.
 
+### Run with the hot crossing rows
+
+The limits now run the static phase's 30 mismatch samples at typ, slow and fast, and hold the
+oscillator, start and regulator rows at fast with 125 °C and 1.14 V and at typ with 125 °C. The
+clean-clone run on 08b36d5 took 93 min 17 s: tests 23 s, `pll` 5550 s (specification stage 5315 s,
+faults stage 234 s) and `tank_tuning` 4195 s beside it. It ended FAIL on two pending lines that named
+stretch rows, which were then taken out. Its specification stage used 40,645 CPU-s, 7.6 cores on
+average, against 19,952 on 3ec359c. The 90 samples took 18,723 CPU-s of it (189 to 238 each), the new
+osc_hot bench 1312 and 1390, the start bench at the hot crossing 158 and the reg bench there 142.
+The other benches took 20 to 48 % more CPU than on 3ec359c with circuits that differ only in the
+regulator's floor clamp, which is off at typ, slow and fast (loop 2243/2035/2388, osc 1319/985/1453,
+model 724/627/856). Why the same decks took more CPU was not measured.
+
+A first run on 786e536 was stopped after 25 minutes: with 64 jobs for signoff, the 90 samples took
+the jobs ahead of the loop and model benches, which had not started. `make test` now gives `pll`
+256 jobs, and every bench and sample starts at once and waits for a core in benches/spice.py.
+
+The run is over the 50 minutes that the plan allows. The samples alone need about 39 minutes of the
+8 cores, so the CPU must come out of the sample deck and the oscillator benches.
+
 ### Figures before and after
 
 The table below holds every row of both configurations. The jitter row has no value in either run,
