@@ -84,8 +84,8 @@ XMfks floor_mirror floor_kick vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=
 * Hold the replica above the floor
 * Where rep falls below the floor, the comparator turns XMclamp on, which feeds rep until it sits
 * at the floor, so the reference and the rail follow the floor there. Elsewhere clamp_gate sits at
-* the rail and XMclamp is off, and rep carries no extra current. Ccomp sets the clamp loop's
-* crossing near 1 MHz, far under the pole of the rep node.
+* the rail and XMclamp is off, and rep carries no extra current. XCcomp gives the clamp loop its
+* dominant pole at clamp_gate, below the pole of the rep node.
 XMct clamp_tail floor_bias vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMca clamp_gate floor clamp_tail vss sg13_lv_nmos w=40u l=1u ng=4 as=8.5p ad=6.8p ps=54u pd=41u
 XMcb clamp_diode rep clamp_tail vss sg13_lv_nmos w=40u l=1u ng=4 as=8.5p ad=6.8p ps=54u pd=41u
