@@ -188,18 +188,26 @@ def refined_crossings(time, value):
     return np.array(refined)
 
 
-def point_frequency(path, period):
-    data = spice.read_wrdata(path, ["vd"])
-    time, vd = data["time"], data["vd"]
-    coarse = frequency(time, vd, skip=SETTLE_PERIODS * period, min_periods=3)
+def frequency_after(time, vd, start):
+    """Frequency over the whole periods after start, by refined crossings, checked against
+    the plain crossings."""
+    coarse = frequency(time, vd, skip=start, min_periods=3)
     edges = refined_crossings(time, vd)
-    edges = edges[edges >= SETTLE_PERIODS * period]
+    edges = edges[edges >= start]
     if edges.size < 4:
-        raise ValueError(f"{path}: {edges.size} edges after the settling span")
+        raise ValueError(f"{edges.size} edges after {start:g} s")
     fine = (edges.size - 1) / (edges[-1] - edges[0])
     if abs(fine / coarse - 1) > 1e-3:
-        raise ValueError(f"{path}: refined and plain frequency differ by {fine / coarse - 1:.2e}")
+        raise ValueError(f"refined and plain frequency differ by {fine / coarse - 1:.2e}")
     return fine
+
+
+def point_frequency(path, period):
+    data = spice.read_wrdata(path, ["vd"])
+    try:
+        return frequency_after(data["time"], data["vd"], SETTLE_PERIODS * period)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
 
 
 def capacitance_deck(run, state):

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import divider, osc, rail, reg, spice  # noqa: E402
-from model.measure import frequency, gain_ratio, local_slopes, overlap_pct  # noqa: E402
+from model.measure import gain_ratio, local_slopes, overlap_pct  # noqa: E402
 
 ROOT = spice.ROOT
 ENDS = (0.35, 0.85)
@@ -49,7 +49,6 @@ RATIO = 24
 # cells, which the .ac keeps: at fast, 125 C and 1.14 V a 12 ns run took 27 s of CPU with the cells
 # and 10 s without, the whole bench 2948 s of ngspice against 1186 s, with the same 23 bands
 # reaching, the same conductances and their frequencies 0.3 to 0.4 % lower
-START_STAGES = False
 
 # Largest distance of the rail at rest from the settled state; further, the operating point
 # has left the regulator's running state
@@ -82,10 +81,10 @@ def circuit(run, band, vctrl, stages=True):
     return lines
 
 
-def ac_deck(run, state, band, vctrl, stages=True):
+def ac_deck(run, state, band, vctrl):
     """Operating point with the oscillator at its balance, then the tank's differential voltage
     for 1 A of differential current into outp."""
-    lines = ["* Tank admittance at rest", *circuit(run, band, vctrl, stages),
+    lines = ["* Tank admittance at rest", *circuit(run, band, vctrl),
              "", "* 1 A ac into outp and out of outn", "Iac outn outp dc 0 ac 1",
              *rail.nodeset(state),
              "* With the next stages, gmin stepping fails on the divider's TSPC nodes, which have no",
@@ -98,11 +97,11 @@ def ac_deck(run, state, band, vctrl, stages=True):
     return "\n".join(lines) + "\n"
 
 
-def tran_deck(run, state, band, vctrl, stop, stages=True):
+def tran_deck(run, state, band, vctrl, stop):
     """Start from the operating point at rest, the regulator preset at its settled state."""
     step = 1 / osc.band_estimate(band) / STEPS_A_PERIOD
     current = KICK_CHARGE / KICK_WIDTH
-    lines = ["* Oscillator start from rest", *circuit(run, band, vctrl, stages),
+    lines = ["* Oscillator start from rest", *circuit(run, band, vctrl, stages=False),
              "", "* Kick into outp, a pulse of 1 ps edges holding KICK_CHARGE",
              f"Ikick 0 outp pulse(0 {current:.6g} 0 1p 1p {KICK_WIDTH - 1e-12:.4g} 1)",
              *rail.preset(state),
@@ -180,21 +179,6 @@ def is_settled(previous, last, floor=FLOOR, tolerance=TOLERANCE):
     return bool(previous > 0 and last >= floor and abs(last / previous - 1) <= tolerance)
 
 
-def settled_frequency(time, vd, start):
-    """Frequency over the whole periods after start, by refined crossings as osc.point_frequency."""
-    time = np.asarray(time, dtype=float)
-    vd = np.asarray(vd, dtype=float)
-    coarse = frequency(time, vd, skip=start, min_periods=3)
-    edges = osc.refined_crossings(time, vd)
-    edges = edges[edges >= start]
-    if edges.size < 4:
-        raise ValueError(f"{edges.size} edges after {start:g} s")
-    fine = (edges.size - 1) / (edges[-1] - edges[0])
-    if abs(fine / coarse - 1) > 1e-3:
-        raise ValueError(f"refined and plain frequency differ by {fine / coarse - 1:.2e}")
-    return fine
-
-
 def band_ends(results, bands):
     """Each band's (low, high) frequency where both ends settled, else None."""
     ends = {}
@@ -232,9 +216,9 @@ def overlap_with_gaps(ends):
     return min(pairs)
 
 
-def start_end(run, state, band, vctrl, folder, stages=START_STAGES):
+def start_end(run, state, band, vctrl, folder):
     """One band at one end: its conductance at rest, with the next stages, and, where it can
-    start, its start runs, with the next stages where stages is true."""
+    start, its start runs, with their input capacitance."""
     folder = Path(folder)
     log = spice.run(ac_deck(run, state, band, vctrl), folder, "ac")
     rest = rail.read_levels(log, ["rest_rail_v"])["rest_rail_v"]
@@ -251,7 +235,7 @@ def start_end(run, state, band, vctrl, folder, stages=START_STAGES):
         return result
     for stop in (SHORT_STOP, LONG_STOP):
         name = f"start{stop * 1e9:.0f}ns"
-        log = spice.run(tran_deck(run, state, band, vctrl, stop, stages), folder, name)
+        log = spice.run(tran_deck(run, state, band, vctrl, stop), folder, name)
         time, vd = read_wave(folder / "wave.txt", stop)
         previous, last = envelope(time, vd)
         settled = is_settled(previous, last)
@@ -259,7 +243,7 @@ def start_end(run, state, band, vctrl, folder, stages=START_STAGES):
                       run_rail=rail.read_levels(log, ["run_rail_v"])["run_rail_v"])
         (folder / "wave.txt").replace(folder / f"{name}.txt")
         if settled:
-            result["f"] = settled_frequency(time, vd, time[-1] - 2 * WINDOW)
+            result["f"] = osc.frequency_after(time, vd, time[-1] - 2 * WINDOW)
             spice.progress(f"osc_hot: {text}, settled by {stop * 1e9:.0f} ns at "
                            f"{last:.3f} V, {result['f'] / 1e9:.4f} GHz")
             return result
@@ -286,8 +270,7 @@ def main():
     # Every band at both ends: conductance at rest, then the start runs where it can start
     plan = [(band, vctrl) for band in bands for vctrl in ENDS]
     spice.progress(f"osc_hot: {len(plan)} band ends at {run['name']}, {run['temp']:g} C, "
-                   f"{run['vdd']:g} V, next stages in the .ac and "
-                   f"{'in' if START_STAGES else 'as their loads in'} the start runs")
+                   f"{run['vdd']:g} V, next stages in the .ac and as their loads in the start runs")
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         found = list(pool.map(lambda item: start_end(
             run, state, item[0], item[1], folder / f"band{item[0]:02d}_{item[1] * 100:.0f}"), plan))

@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import osc_hot, spice
+from benches import osc, osc_hot, spice
 from model.measure import overlap_pct
 
 STEP = 3e-12
@@ -92,7 +92,7 @@ def test_settled_frequency_reads_the_settled_part(tmp_path):
     v = np.tanh(3 * np.sin(phase)) * np.minimum(1.0, 0.1 + t / 4e-9)
     write_wave(tmp_path / "wave.txt", t, v)
     t, v = osc_hot.read_wave(tmp_path / "wave.txt", stop)
-    assert osc_hot.settled_frequency(t, v, stop - 2 * osc_hot.WINDOW) == pytest.approx(FREQ, rel=2e-6)
+    assert osc.frequency_after(t, v, stop - 2 * osc_hot.WINDOW) == pytest.approx(FREQ, rel=2e-6)
 
 
 def test_read_wave_refuses_missing_short_or_garbled_files(tmp_path):
@@ -263,16 +263,17 @@ def test_kick_holds_its_charge_into_outp():
     assert " uic" not in text and ".ic v(xreg.fb)=0.520000" in text
 
 
-def test_decks_hold_the_control_line_and_the_next_stages():
+def test_decks_hold_the_control_line_and_their_loads():
     for text in (osc_hot.ac_deck(RUN, STATE, 21, 0.85),
                  osc_hot.tran_deck(RUN, STATE, 21, 0.85, osc_hot.LONG_STOP)):
         assert "Vctrl vctrl_src 0 0.8500" in text
         assert "Rctrl vctrl_src vctrl 1k" in text
-        assert "xdiv outp outn p3 p2 p1 p0 ibias_div fb tap vdd 0 divider" in text
         assert "Xreg vdd vdd 0 vosc 0 regulator" in text
         # band 21 = 10101
         assert "Vband0 band0_src 0 1.14" in text and "Vband1 band1_src 0 0" in text
         assert "Vband4 band4_src 0 1.14" in text
-    assert "Iac outn outp dc 0 ac 1" in osc_hot.ac_deck(RUN, STATE, 21, 0.85)
-    loads = osc_hot.tran_deck(RUN, STATE, 21, 0.85, osc_hot.SHORT_STOP, stages=False)
+    rest = osc_hot.ac_deck(RUN, STATE, 21, 0.85)
+    assert "Iac outn outp dc 0 ac 1" in rest
+    assert "xdiv outp outn p3 p2 p1 p0 ibias_div fb tap vdd 0 divider" in rest
+    loads = osc_hot.tran_deck(RUN, STATE, 21, 0.85, osc_hot.SHORT_STOP)
     assert "xdiv" not in loads and "Cdivp outp 0 15f" in loads
