@@ -867,7 +867,8 @@ resonance from an .ac at the operating point, band 31 at 0.35 V, the next stages
   and reads seven periods, and the start bench ran only at slow with -40 °C.
 - **No law of the replica alone raises the hot rail and keeps the others.** The pass device's margin
   pins the rail at slow (0.931 V, 125 °C, 1.14 V), and the gain ratio pins it at typ and fast, since
-  the ladders' taps follow the rail: a replica of 1 um devices with the divider at 1.095 gave 0.702 V
+  the ladders' taps follow the rail: a replica of 1 um devices with the divider at 1.095 (an
+  uncommitted variant of the regulator) gave 0.702 V
   at fast with 125 °C, but 0.942 V at typ and 0.895 V at fast, where the tank bench's gain ratio
   rose to 1.602 and 1.759 (from 1.471 and 1.476). Over ten replica lengths, widths and currents
   (scratch decks of the replica alone), the ratios of the replica at fast with 125 °C and at typ to
