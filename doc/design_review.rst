@@ -794,4 +794,5 @@ run.
      - At fast with 125 °C the rail fell to 0.647 V and bands 23 to 31 did not start from rest.
      - serious
      - A clamp holds the replica at a floor from a rail-powered constant-gm cell: 0.747 V there.
-     - Rows ``cover_low_hot``, ``band_overlap_hot``, ``band_overlap_typ_hot`` (osc_hot bench).
+     - Rows ``cover_low_hot``, ``band_overlap_hot``, ``band_overlap_typ_hot`` (osc_hot bench, CI run
+       on 08b36d5, schematic with tank_tuning extracted).
