@@ -99,6 +99,10 @@ XGLC vgl vss cap_cmim w=63u l=63u
 * harder, for a high crossing into the vgl stages. They are four times the first drawing's
 * (0.5 and 1.5 um), because each drives the gated stages' 38 um of gate, about 70 slices of
 * 0.15 to 0.4 um, and a faster edge there shrinks every slice's threshold spread in time.
+* The upb first inverter's pull-down, which ends the up pulse at the vctrl switches, is 2.8 um
+* against the up one's 2 um. With both at 2 um the up pulse outlasted the dn pulse by 8 ps at typ
+* and 12 ps at slow, a gate-delay skew that put the pump's zeros at -5 to -11 ps at typ and -13
+* to -22 ps at slow; 2.8 um ends it about 15 ps sooner at slow and keeps the zeros within 6 ps.
 XDA1P dn_1 dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 XDA1N dn_1 dn vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
 XDB1P dnb_1 dnb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
@@ -106,7 +110,7 @@ XDB1N dnb_1 dnb vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.1
 XUA1P up_1 up vdd vdd sg13_lv_pmos w=10u l=0.13u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
 XUA1N up_1 up vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 XUB1P upb_1 upb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
-XUB1N upb_1 upb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XUB1N upb_1 upb vss vss sg13_lv_nmos w=2.8u l=0.13u ng=2 as=0.952p ad=0.532p ps=6.96u pd=3.56u
 
 * Gated second stages
 * Each group has its own second stage, a NOR on vgn or a NAND on vgl, whose code input holds

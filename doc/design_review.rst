@@ -796,3 +796,8 @@ run.
      - A clamp holds the replica at a floor from a rail-powered constant-gm cell: 0.747 V there.
      - Rows ``cover_low_hot``, ``band_overlap_hot``, ``band_overlap_typ_hot`` (osc_hot bench, CI run
        on 08b36d5, schematic with tank_tuning extracted).
+   * - 65
+     - The up pulse outlasted the dn pulse by 12 ps at slow, so the pump's zeros sat at -13 to -22 ps.
+     - serious
+     - The upb first inverter's pull-down at 2.8 µm.
+     - Zeros within ±5.6 ps at every corner; ``static_phase`` still missed at slow.

@@ -292,3 +292,14 @@ on 08b36d5,
 schematic with tank_tuning extracted). The osc_hot, start and reg benches are rows at that crossing
 now. The other benches, the model bench among them, were not run at either crossing on the
 regulated rail, so the figures of the sections above belong to the oscillator on vdd.
+
+## Pump with the up pulse balanced
+
+After the upb first inverter's pull-down went from 2 to 2.8 µm, the pump's static phase deck alone
+was run at both crossings (`signoff sim signoff/pll.toml pump_static --corner slow --at temp=-40
+--samples 0` and `--corner fast --at temp=125 --at vdd=1.14 --samples 0`, schematic). The other
+benches were not run at the crossings on this circuit.
+
+| Bench | Figure | Slow, -40 °C | Fast, 125 °C, 1.14 V | Limit |
+|---|---|---|---|---|
+| pump_static | Nine zeros, codes 0, 16, 31 at 0.35, 0.60, 0.85 V, offset held | +3.5 to +10.5 ps | -6.0 to +7.5 ps | ±40 ps |

@@ -95,7 +95,7 @@ The controller's layout from the kit's stock OpenROAD flow is described in
 
 Corners are typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors wcs) and fast
 (ff, 1.26 V, -40 °C, bcs). The start-up row runs at slow with -40 °C, and the static phase row under
-mismatch runs 30 fixed-seed samples at typ. The table is generated from the named sign-off run; a cell
+mismatch runs 30 fixed-seed samples at typ, slow and fast. The table is generated from the named sign-off run; a cell
 is empty where the row does not run at that corner. Where the run's table of values has no line for a
 row, because one of its corners gave no value, each corner's figure is read from that corner's bench
 log, the Source column says so, and a cell reads "no value" where the log printed none and "no log"
@@ -305,15 +305,17 @@ schematic, except where a line names another run):
 - Gain ratio at fast with 125 °C and 1.14 V, 2.71 against 1.6 (osc_hot bench, CI run on
   08b36d5). The varactor ladders run from the rail, which the floor holds at 0.747 V
   there, and their taps fall with it.
-- Static phase under mismatch, missed at slow: the 30 samples give a 3 sigma band of -37.3 to +18.0
-  ps at typ, -59.1 to +14.6 ps at slow and -27.9 to +17.2 ps at fast against ±40 ps (CI run on
-  08b36d5). Without mismatch the nine zeros keep one sign at every corner, -5.4 to -11.0 ps at
-  typ, -12.9 to -22.4 ps at slow and -2.1 to -6.9 ps at fast. The same 30 seeds give -59.1 to +14.6
-  ps at slow and -48.7 to +28.4 ps at slow with -40 °C (`make pump-slow-samples` on 10acdec, the
-  same circuits), and the row applies at every corner.
-- The pump's gain (own row) is 0.81 to 0.89 of its units at typ over codes and the window, +3.9 %
-  and -5.6 % from the trim's share of 0.86 against 5 % and 10 %, and -7.3 % and -14.6 % at slow,
-  +5.7 % at fast (`signoff sim` of the pump bench on 10acdec). At slow the unit sources are 73 mV
+- Static phase under mismatch, missed at slow: with the up pulse balanced against the dn pulse the
+  30 samples give a 3 sigma band of -23.0 to +35.7 ps at typ, -47.1 to +51.9 ps at slow and -16.0
+  to +26.9 ps at fast against ±40 ps (`signoff sim` of the pump bench at each corner, schematic).
+  Without mismatch the nine zeros lie at 0.0 to +5.6 ps at typ, -5.6 to +4.8 ps at slow and +0.5
+  to +5.0 ps at fast, so at slow the farthest point changes sign from seed to seed, and each
+  point's sigma there is 8.1 to 11.6 ps, widest at code 0. The slow band was -59.1 to +14.6 ps
+  before (CI run on 08b36d5). The 30 seeds at slow with -40 °C (`make pump-slow-samples`) were not
+  run on this circuit.
+- The pump's gain (own row) is 0.82 to 0.89 of its units at typ over codes and the window, +3.8 %
+  and -4.9 % from the trim's share of 0.86 against 5 % and 10 %, and -6.7 % and -12.8 % at slow,
+  +5.8 % at fast (`signoff sim` of the pump bench with the up pulse balanced). At slow the unit sources are 73 mV
   into triode at 0.85 V.
 - The quadrature output, the drawn divider front, the temperature drift rows and the temperature
   ramp after calibration are not built yet.

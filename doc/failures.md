@@ -508,6 +508,59 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   narrower vctrl window than the plan's 0.35 to 0.85 V, which the oscillator's bands and overlap
   would have to pay for.
 
+- **Static phase under mismatch missed at slow.** With the row's 30 samples at typ, slow and fast,
+  the CI run on 08b36d5 gave -59.1 to +14.6 ps at slow. Two parts set it. The nine zeros without
+  mismatch sat at -12.9 to -22.4 ps at slow (-5.4 to -11.0 at typ), and each point's sigma was 8.2
+  to 11.7 ps at slow. Cause of the first part (a scratch copy of the bench's window deck at code 16
+  and 0.60 V, the steering pairs' gate crossings timed from each input's edge and from reset): at
+  aligned edges the up pulse at the steering switches outlasted the dn pulse by 8.4 ps at typ and
+  11.5 ps at slow, because the up pulse ended 22 ps after the dn pulse behind reset at slow while
+  it began only 10.6 ps after it. Its end waits on upb_1 falling through the 2 µm pull-down of the
+  upb first inverter.
+  - Attempt 1, landed: that pull-down at 2.8 µm ends the up pulse 15 ps sooner at slow. The nine
+    zeros (pump_static bench at each corner, schematic) are 0.0 to +5.6 ps at typ, -5.6 to +4.8 ps
+    at slow and +0.5 to +5.0 ps at fast, within the plan's ±10 ps of systematic error at every
+    corner; at 4 µm they were +7.0 to +12.5, +4.2 to +16.1 and +5.4 to +9.7 ps. The 30 seeds at
+    slow (`signoff sim` of the pump bench, schematic) give each point a sigma of 8.1 to 11.6 ps,
+    widest at code 0, and a band of -47.1 to +51.9 ps (figure from -25.8 to +30.2 ps, sigma 16.5):
+    the zeros now straddle zero across the window (-5.6 ps at 0.35 V, +4.8 ps at 0.85 V), so the
+    farthest point changes sign from seed to seed. Moving the CI run's samples on 08b36d5 by each
+    point's change of nominal zero predicts -49.1 to +52.2 ps at slow (the run: -47.1 to +51.9),
+    -23.3 to +36.0 ps at typ and -16.3 to +27.1 ps at fast, and any fraction from 0 to 1.2 of that
+    change leaves the slow band at least 49 ps from zero on one side, so no placement of the zeros
+    alone meets the row at slow: the spread must fall by about a third. The 30 seeds at typ and
+    fast give -23.0 to +35.7 ps and -16.0 to +26.9 ps, met. The pump's gain stays within 0.1 to
+    1.8 points of its share before, and the loop and model benches meet every built row at typ,
+    slow and fast: lock within 4.5, 0.8 and 3.3 ps (18.0 ps at slow before), settled_vs_pump
+    -0.86, -1.20 and +0.04 ps, agreement 5.9, 6.4 and 11.7 %, jitter 0.645, 0.944 and 0.431 ps
+    (estimate from device noise), reference spur -94.6, -86.1 and -93.4 dBc (`signoff sim` with
+    `--samples 0`, schematic with tank_tuning extracted; jitter and spur from the model fed by
+    those runs). The static deck at the crossings gives +3.5 to +10.5 ps at slow with -40 °C
+    and -6.0 to +7.5 ps at fast with 125 °C and 1.14 V.
+  - Allocation at slow on that circuit (20 seeds a group, a scratch copy of the static deck at code
+    0 and code 16, 0.60 V, schematic; sigma at code 0 / code 16): detector flip-flops, reset path
+    and input stages 3.4 / 3.5 ps, detector output stages 3.9 / 3.9, pump drivers and switch rails
+    6.2 / 5.1, unit sources 1.9 / 1.2, unit sinks and steering switches 7.5 / 3.9, replica and its
+    amplifier 2.9 / 3.3, the rest 0.2 / 0.2. Within the sinks and switches the base group's NMOS
+    steering pair alone gives 6.4 / 2.2 ps, its PMOS pair 3.0 / 1.0 and the sinks 1.3 / 0.8: code 0
+    runs on the base group's 8 µm switches alone, whose threshold spread at 0.13 µm is 3.8 mV.
+  - Attempt 2: the base group's four steering switches and their gated stages four times wider
+    (32 µm switches). Sigma at slow fell from 11.0 to 8.4 ps at code 0 and from 8.1 to 7.4 ps at
+    code 16 (30 seeds, the two points), but the code 0 zero at 0.85 V went to -42.3 ps at slow and
+    the one at 0.35 V to +13.5 ps: at the window ends the wider, weaker-driven switches leave
+    saturation and carry charge between vctrl and the dump node. Twice as wide gave -24.4 ps there;
+    twice as wide and twice as long put code 0 at +3.6 to +34.9 ps at slow, and the NMOS pair alone
+    four times wider at +32.6 to +42.1 ps, because the base group's edges then leave the other
+    groups'.
+    Not kept.
+  - Attempt 3: less make-before-break overlap, the first stages' weak devices twice as wide (dn
+    pull-ups 4 µm, up pull-downs 4 and 5.6 µm). Sigma at slow 10.3 / 7.7 ps at the two points,
+    little better, and the zeros spread to -26.3 to -3.2 ps at slow across the window. Not kept.
+  - What is left: code 0 needs a base group whose steering pair matches better without leaving
+    saturation at the window ends, for example a narrower vctrl window or switch-gate rails of
+    their own for the base group, and the drivers' and detector's timing groups need to fall by
+    about a third together.
+
 ## Bias
 
 - **Reference current rang in transient.** iref alternated by ±1 % from one time step to the next
@@ -975,6 +1028,6 @@ runs of the block's own bench at the corner named.
 
 | Row | Best figure | Attempts |
 |---|---|---|
-| `static_phase` (met at typ on 10acdec, missed at slow) | -59.1 to +14.6 ps at slow in the clean-clone CI run on 08b36d5, where the row first ran its samples at every corner; 3 sigma band -37.3 to +18.0 ps from 30 samples at typ, figure sigma 9.2 ps (signoff sim on 10acdec); -42.8 to +22.8 ps in the clean-clone CI run on 8caedb8 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (8caedb8): -42.8 to +22.8 ps at typ in its clean-clone CI run, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps (signoff sim of the pump bench).. The pump's first stages at four times and the detector's last stages at twice (10acdec): -37.3 to +18.0 ps at typ, met. |
+| `static_phase` (met at typ on 10acdec, missed at slow) | -47.1 to +51.9 ps at slow with the up pulse balanced (`signoff sim` of the pump bench, schematic; -23.0 to +35.7 ps at typ and -16.0 to +26.9 ps at fast, met); -59.1 to +14.6 ps at slow in the clean-clone CI run on 08b36d5, where the row first ran its samples at every corner; 3 sigma band -37.3 to +18.0 ps from 30 samples at typ, figure sigma 9.2 ps (signoff sim on 10acdec); -42.8 to +22.8 ps in the clean-clone CI run on 8caedb8 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (8caedb8): -42.8 to +22.8 ps at typ in its clean-clone CI run, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps (signoff sim of the pump bench).. The pump's first stages at four times and the detector's last stages at twice (10acdec): -37.3 to +18.0 ps at typ, met. The up pulse balanced against the dn pulse by the upb first inverter's pull-down, and two variants that cut the spread at code 0 or the drivers' overlap, not kept (section Pump and PFD, entry Static phase under mismatch missed at slow). |
 | `supply_pushing` | 45.7 MHz/V at slow against 20 (reg bench in the clean-clone CI run on 08b36d5, schematic with tank_tuning extracted); 16.2 at typ and 5.4 at fast; 46.6 MHz/V at slow on c4b8ca5 | First regulator, a five-transistor integrator and a bootstrapped replica: 97 mV/V of rail per volt, 123 MHz/V at typ. A constant-gm bias, a preamp and a two-stage integrator (7c5e979): 46.5 MHz/V at slow in its clean-clone CI run. A Miller integrator with a 2 nF MOS capacitor (landed): the rail moves 4.9 mV/V at slow, 5.3 MHz/V, and the divider's and buffer's inputs on vdd add -39.5 MHz/V. Section Oscillator regulator. |
 | `gain_ratio_hot` | 2.705 at fast with 125 °C and 1.14 V against 1.6 (osc_hot bench in the clean-clone CI run on 08b36d5, schematic with tank_tuning extracted); 1.919 at typ with 125 °C | One attempt: the floor clamp raised the rail there from 0.647 to 0.747 V, and the worst ratio went from 5.42 and 6.50 in bands 0 and 16 (band 31 did not start) to 2.71 in band 31. The floor cannot rise far before it reaches the replica at slow. Section Oscillator start at the hot crossing. |
