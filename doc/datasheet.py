@@ -23,6 +23,9 @@ SOURCE = {"model": "model of blocks simulated with tank_tuning extracted", "loop
           "buffer": "schematic, driven by the waveform of the tank with tank_tuning extracted",
           "tank": "tank_tuning extracted, core and coil schematic", "logic": "RTL", "flow": "netlist"}
 FROM_LOGS = "from the bench logs (no line in values.csv)"
+
+# Conditions of a row's run that its text in the limits leaves out, by row name
+CONDITIONS = {"regulator_settle": "vdd applied at once, en at once and reg_en one controller cycle later"}
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
@@ -131,7 +134,8 @@ def table(limits, values, spec):
         figures = [seen.get(corner, "") for corner in CORNERS]
         if not seen:
             figures = ["no value in this run", "", ""]
-        lines.append(f"| {row['about']} | {row['limit']} | {row['unit']} | "
+        about = f"{row['about']}; {CONDITIONS[name]}" if name in CONDITIONS else row["about"]
+        lines.append(f"| {about} | {row['limit']} | {row['unit']} | "
                      + " | ".join(figures) + f" | {other} | {source} |")
     return lines
 

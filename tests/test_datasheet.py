@@ -47,6 +47,14 @@ def test_missing_row_is_read_from_the_logs(rows):
     assert row["Source"] == f"model bench, {datasheet.SOURCE['model']}, {datasheet.FROM_LOGS}"
 
 
+def test_a_row_condition_is_appended_to_its_text(monkeypatch):
+    monkeypatch.setattr(datasheet, "CONDITIONS", {"gain_ratio": "vdd applied at once"})
+    rows = rows_of("run")
+    assert "Oscillator gain ratio; vdd applied at once" in rows
+    assert "Oscillator gain ratio" not in rows
+    assert "Integrated jitter" in rows
+
+
 def test_repeated_line_gives_the_last(rows):
     row = rows["Reference spur"]
     assert [row["typ"], row["slow"], row["fast"]] == ["-71.72", "-69.9", "-76.68"]

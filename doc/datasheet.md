@@ -56,6 +56,14 @@ runs the calibration below by itself after reset and releases the loop about 33 
 the search and trim rules and the lock monitor are described in [the controller guide](registers.md),
 from which the two tables are copied.
 
+Release reset only once vdd has settled within 1.14 to 1.26 V. The regulator's settle time and the
+cold-start time below hold for that start alone: the settle row was run with vdd applied at once,
+`en` at once and `reg_en` one controller cycle later. A reset of 10 µs, or a release while vdd still
+ramps, starts the band search on a rail far from its settled value, because the regulator's timers
+and reference filter have not yet discharged or charged, and the band and the pump code are then
+chosen for the wrong rail. Hold reset long enough for them to discharge. No restart or supply ramp
+has been simulated here, so no minimum reset time is given.
+
 <!-- controller: copied by doc/datasheet.py from the controller guide, do not edit by hand -->
 
 The calibration sequence, in clk125 cycles of 8 ns:
@@ -154,7 +162,7 @@ Configuration `pll`, the clean-clone CI run of 2026-12-24 on commit 08b36d5:
 | Magnitude of the oscillator's frequency change per volt of supply, regulated, band 16 at 0.60 V, between the corner's supply and 30 mV inside the range | ≤ 20 | MHz/V | 16.18 | 45.69 | 5.417 |  | reg bench, schematic with tank_tuning extracted |
 | The same with the regulator bypassed (datasheet only) | printed (stretch) | MHz/V | 996.7 | 1124 | 1085 |  | reg bench, schematic with tank_tuning extracted |
 | Phase margin of the regulator's loop, lightest and heaviest band's load, the smaller | ≥ 45 | deg | 67.8 | 71.16 | 58.29 |  | reg bench, schematic with tank_tuning extracted |
-| Time from power-on, bias, reference and regulator enabled in the controller's order, until the rail stays within 5 mV of its final value, oscillator's average load | ≤ 10 | us | 3.464 | 3.073 | 1.761 |  | reg bench, schematic with tank_tuning extracted |
+| Time from power-on, bias, reference and regulator enabled in the controller's order, until the rail stays within 5 mV of its final value, oscillator's average load; vdd applied at once, en at once and reg_en one controller cycle later | ≤ 10 | us | 3.464 | 3.073 | 1.761 |  | reg bench, schematic with tank_tuning extracted |
 | Pass device's drain-source voltage above its saturation voltage at the heaviest band's current | ≥ 50 | mV | 73.84 | 52.13 | 170.2 |  | reg bench, schematic with tank_tuning extracted |
 | Integrated jitter 10 kHz-100 MHz from the regulator's own noise through the rail's pushing, estimate from device noise | ≤ 0.2 | ps | 0.1113 | 0.1709 | 0.09624 |  | model bench, model of blocks simulated with tank_tuning extracted |
 | Integrated jitter 10 kHz-100 MHz from 1 mV rms of white supply noise over that band, through the regulator's supply rejection and the oscillator's pushing | ≤ 0.3 | ps | 0.1671 | 0.2686 | 0.1294 |  | model bench, model of blocks simulated with tank_tuning extracted |

@@ -1,6 +1,6 @@
 # Controller
 
-The controller `pll_controller` (in `rtl/`) starts the PLL from reset, picks the capacitor band, trims the pump current to the measured oscillator gain, closes the loop and then watches lock and the control voltage. It runs on clk125, the reference divided by two in the counter block. Reset (`rst_n`, active low) is asynchronous on assertion and synchronous on release, and every output has a defined value while reset is asserted, before the first clock edge too.
+The controller `pll_controller` (in `rtl/`) starts the PLL from reset, picks the capacitor band, trims the pump current to the measured oscillator gain, closes the loop and then watches lock and the control voltage. It runs on clk125, the reference divided by two in the counter block. Reset (`rst_n`, active low) is asynchronous on assertion and synchronous on release, and every output has a defined value while reset is asserted, before the first clock edge too. Release it only once vdd has settled within 1.14 to 1.26 V (section Start-up and calibration).
 
 ## Ports
 
@@ -38,7 +38,9 @@ After reset the controller runs the whole sequence by itself. Times are in clk12
 | Trim division | Back to 0.60 V | about 20 |
 | Release | 0.60 V held for 125 cycles at the final N, then the forces and the PFD hold drop on one edge | 125 |
 
-The wait counts from the edge on which `reg_en` rises and ends where the search settle begins. It lets the oscillator's rail settle and also covers the bias and the oscillator's start. The loop is released about 39.1 µs after reset.
+The wait counts from the edge on which `reg_en` rises and ends where the search settle begins. It lets the oscillator's rail settle and also covers the bias and the oscillator's start. The loop is released about 33.3 µs after reset, the 4158 cycles of the table and the one before `reg_en`.
+
+Release reset only once vdd has settled within 1.14 to 1.26 V. The regulator's settle time and the cold-start time in the datasheet hold for that start alone: the reg bench runs the settle with vdd applied at once, `en` at once and `reg_en` one controller cycle later. A reset of 10 µs, or a release while vdd still ramps, starts the band search on a rail far from its settled value, because the regulator's timers and reference filter have not yet discharged or charged, and the band and the pump code are then chosen for the wrong rail. Hold reset long enough for them to discharge. No restart or supply ramp has been simulated here, so this guide gives no minimum reset time.
 
 The search is a binary search over `band[4:0]` that starts at band 16 and keeps each trial bit while the count at 0.60 V lies above the target of N × 64, because more bank capacitance lowers the frequency. Of the bands that it counts, it keeps the one nearest the target. Band 0 is never a trial band, so when the search ends there one more step counts it.
 
