@@ -27,9 +27,12 @@ FATAL = re.compile(
 
 # Every bench and corner that signoff runs at once shares the machine's cores,
 # so a run waits for a free core here instead of adding to the load. Runs of a bench
-# on the sign-off's longest chain are marked urgent and go first.
+# on the sign-off's longest chain are marked urgent and go first, and a mismatch sample's runs
+# go after every other bench's. The samples are many and alike; without that a bench of short
+# sequential runs, which takes the lock anew for each, waited behind them for its whole time-out.
 SLOT_LOCK = Path("/tmp/pll-ngspice-slots.lock")
 URGENT_DIR = Path("/tmp/pll-ngspice-urgent")
+PLAIN_DIR = Path("/tmp/pll-ngspice-plain")
 POLL = 0.5
 BUSY = {"ngspice", "vvp", "klayout", "magic", "netgen"}
 urgent = False
@@ -67,35 +70,60 @@ def running_simulators():
     return count
 
 
-def urgent_waiting():
-    """Whether an urgent run of a live process waits for a core."""
-    if not URGENT_DIR.is_dir():
+def waiting_in(folder):
+    """Whether a run of a live process has its marker in folder, waiting for a core."""
+    if not folder.is_dir():
         return False
-    for marker in URGENT_DIR.iterdir():
+    for marker in folder.iterdir():
         if Path("/proc", marker.name.split("-")[0]).exists():
             return True
         marker.unlink(missing_ok=True)
     return False
 
 
-def start_when_free(command, **options):
-    """Start a process once fewer simulator runs than cores are under way, urgent runs first."""
-    cores = os.cpu_count() or 1
-    marker = None
+def urgent_waiting():
+    """Whether an urgent run of a live process waits for a core."""
+    return waiting_in(URGENT_DIR)
+
+
+def plain_waiting():
+    """Whether a run of a live process that is neither urgent nor a mismatch sample waits."""
+    return waiting_in(PLAIN_DIR)
+
+
+def level():
+    """The run's place in line: 2 urgent, 1 plain, 0 a mismatch sample (signoff set a seed)."""
     if urgent:
-        URGENT_DIR.mkdir(exist_ok=True)
-        marker = URGENT_DIR / f"{os.getpid()}-{threading.get_ident()}"
+        return 2
+    return 0 if os.environ.get("SIGNOFF_SEED") else 1
+
+
+def ahead_waiting(place):
+    """Whether a run of a higher place than place waits for a core."""
+    return (place < 2 and urgent_waiting()) or (place < 1 and plain_waiting())
+
+
+def start_when_free(command, **options):
+    """Start a process once fewer simulator runs than cores are under way, urgent runs first
+    and mismatch samples last."""
+    cores = os.cpu_count() or 1
+    place = level()
+    folder = {2: URGENT_DIR, 1: PLAIN_DIR}.get(place)
+    marker = None
+    if folder is not None:
+        folder.mkdir(exist_ok=True)
+        marker = folder / f"{os.getpid()}-{threading.get_ident()}"
         marker.touch()
     try:
         while True:
             with open(SLOT_LOCK, "a") as lock:
                 fcntl.flock(lock, fcntl.LOCK_EX)
-                while urgent or not urgent_waiting():
+                while not ahead_waiting(place):
                     if running_simulators() < cores:
                         return subprocess.Popen(command, **options)
                     time.sleep(POLL)
 
-            # Step back from the lock, so that an urgent run can take it
+            # Step back from the lock, so that a run ahead of this one can take it
             time.sleep(POLL)
     finally:
         if marker is not None:

@@ -65,6 +65,52 @@ def test_plain_run_waits_behind_an_urgent_one(tmp_path, monkeypatch):
     assert len(checks) == 3
 
 
+def test_places_in_line(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.setattr(spice, "urgent", False)
+    assert spice.level() == 1
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert spice.level() == 0
+    monkeypatch.setattr(spice, "urgent", True)
+    assert spice.level() == 2
+
+
+def test_plain_run_starts_and_leaves_no_marker(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.setattr(spice, "URGENT_DIR", tmp_path / "urgent")
+    monkeypatch.setattr(spice, "PLAIN_DIR", tmp_path / "plain")
+    monkeypatch.setattr(spice, "SLOT_LOCK", tmp_path / "slots.lock")
+    monkeypatch.setattr(spice, "running_simulators", lambda: 0)
+    process = spice.start_when_free(["true"])
+    assert process.wait() == 0
+    assert list((tmp_path / "plain").iterdir()) == []
+
+
+def test_sample_waits_behind_a_plain_run_and_a_plain_run_does_not(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "URGENT_DIR", tmp_path / "urgent")
+    monkeypatch.setattr(spice, "PLAIN_DIR", tmp_path / "plain")
+    monkeypatch.setattr(spice, "SLOT_LOCK", tmp_path / "slots.lock")
+    monkeypatch.setattr(spice, "running_simulators", lambda: 0)
+    monkeypatch.setattr(spice, "POLL", 0.01)
+    checks = []
+
+    # A plain run waits until the third look, as another bench's run would until its start
+    def waiting():
+        checks.append(1)
+        return len(checks) < 3
+
+    monkeypatch.setattr(spice, "plain_waiting", waiting)
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert spice.start_when_free(["true"]).wait() == 0
+    assert len(checks) == 3
+
+    # A plain run does not look at other plain runs
+    checks.clear()
+    monkeypatch.delenv("SIGNOFF_SEED")
+    assert spice.start_when_free(["true"]).wait() == 0
+    assert checks == []
+
+
 def test_spiceinit_is_written_whole_and_left_alone_when_unchanged(tmp_path, monkeypatch):
     pdk = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     pdk.mkdir(parents=True)
