@@ -48,10 +48,15 @@ lock; its registers and sequence are in [the controller guide](doc/registers.md)
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-24 on commit 08b36d5 (`signoff run` in a clean
-clone) with the kit's corner models. That run ended FAIL on two lines of the pending list that named
-stretch rows, which fail nothing while not measured; every other failure it printed stands in the
-pending list, and the lines were taken out after it. The drawn block `tank_tuning` is simulated from
+The figures below are from two CI runs (`signoff run` in a clean clone) with the kit's corner
+models. The pump, model and loop rows are from the run of 2026-12-25 on commit 0307df8, which holds
+the pump's balanced up pulse; that run ended FAIL because the reg bench at every corner and the
+osc_hot bench at both hot crossings timed out waiting for cores behind the mismatch samples (the
+scheduling is mended since, and no CI run has been made on that change). The oscillator, start,
+regulator, cal, divider, buffer and controller rows are from the run of 2026-12-24 on commit
+08b36d5, whose circuits of those blocks are the same, and which ended FAIL only on two lines of the
+pending list that named stretch rows, taken out after it. Every other failure of either run stands
+in the pending list. The drawn block `tank_tuning` is simulated from
 its extracted layout in every bench that holds it, and the other blocks from their schematics; the
 table says model where a figure comes from the phase-domain model fed by block simulations of the
 same corner. The datasheet gives every row with its corner.
@@ -65,30 +70,30 @@ same corner. The datasheet gives every row with its corner.
 | Gain ratio, single bias (printed) | 3.59 | 6.35 | 3.59 | osc bench, tank extracted |
 | Largest device voltage (≤ 1.6 V) | 1.24 V | 1.19 V | 1.30 V | osc bench, tank extracted |
 | Start at slow, -40 °C (≥ 0.4 V) | | 1.01 V | | start bench, tank extracted |
-| Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 3.18, 2.82 MHz | 2.76, 2.73 MHz | 3.28, 3.43 MHz | model bench, model |
+| Bandwidth N = 24, 25 (1.95 to 4.05 MHz) | 3.17, 2.82 MHz | 2.76, 2.73 MHz | 3.27, 3.43 MHz | model bench, model |
 | Phase margin N = 24, 25 (≥ 55°) | 58.3°, 58.8° | 59.2°, 59.2° | 57.4°, 57.3° | model bench, model |
-| Jitter, 10 kHz to 100 MHz (≤ 1.5 ps) | 0.65 ps | 0.95 ps | 0.43 ps | model bench, estimate from device noise |
-| Reference spur (≤ -45 dBc) | -79.4 dBc | -73.9 dBc | -83.3 dBc | model bench, model |
+| Jitter, 10 kHz to 100 MHz (≤ 1.5 ps) | 0.65 ps | 0.94 ps | 0.43 ps | model bench, estimate from device noise |
+| Reference spur (≤ -45 dBc) | -94.6 dBc | -86.1 dBc | -93.4 dBc | model bench, model |
 | Cold start to 100 ppm (≤ 50 µs) | 34.1 µs | 34.2 µs | 34.1 µs | model bench, RTL on Icarus with the model as plant |
-| Static phase, no mismatch, offset held on every edge (±40 ps) | -11.0 ps | -22.4 ps | -6.9 ps | pump bench |
-| Static phase, 30 mismatch samples, 3 sigma (±40 ps) | -37.3 to +18.0 ps | -59.1 to +14.6 ps (missed) | -27.9 to +17.2 ps | pump bench |
+| Static phase, no mismatch, offset held on every edge (±40 ps) | +5.6 ps | -5.6 ps | +5.0 ps | pump bench |
+| Static phase, 30 mismatch samples, 3 sigma (±40 ps) | -23.0 to +35.7 ps | -47.1 to +51.9 ps (missed) | -16.0 to +26.9 ps | pump bench |
 | Counter and forced vctrl (0 counts, ≤ 10 mV) | 0, 1.01 mV | 0, 2.04 mV | 0, 0.42 mV | cal bench |
 | Divider, ratios 16 to 31 at the top frequency (0) | 0 | 0 | 0 | divider bench |
 | Logic bench failures, reset unknowns (0) | 0, 0 | | | logic bench, RTL |
 | Controller on the stock flow: violations, worst slack at the slow and fast library (0, ≥ 0 ns) | 0, 0.161 ns, 0.122 ns | | | flow bench, routed netlist with a 5 % derate |
-| Lock, phase error over the last 50 cycles (≤ 40 ps) | 7.3 ps | 18.0 ps | 4.2 ps | loop bench, settling run (oscillator and divider behavioural) |
+| Lock, phase error over the last 50 cycles (≤ 40 ps) | 4.5 ps | 0.8 ps | 3.3 ps | loop bench, settling run (oscillator and divider behavioural) |
 | Divide count, whole transistor PLL at N = 25 and 24 (0 errors) | 0 | 0 | 0 | loop bench, transistor runs |
 | First correction against the start error (right) | right | right | right | loop bench, transistor runs |
 | Power at 6.25 GHz, buffer and regulator included (≤ 36 mW) | 22.6 mW | | | loop bench, transistor run |
-| Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 111.6 %, 50.5 % | 105.2 %, 49.6 % | 111.7 %, 50.6 % | loop bench, transistor run |
+| Clock swing, duty into 150 fF (≥ 90 %, 45 to 55 %) | 111.6 %, 50.5 % | 105.1 %, 49.7 % | 111.7 %, 50.6 % | loop bench, transistor run |
 | Buffer alone on the tank's waveform, swing and duty (≥ 90 %, 45 to 55 %) | 111.8 %, 50.5 % | 105.6 %, 50.4 % | 112.1 %, 50.6 % | buffer bench, tank extracted |
-| Model against transistors (≤ 20 %) | 5.6 % | 6.3 % | 11.5 % | loop bench |
-| Settled phase against the pump bench (±5 ps) | -0.78 ps | -1.39 ps | +0.03 ps | loop bench |
+| Model against transistors (≤ 20 %) | 5.9 % | 6.4 % | 11.7 % | loop bench |
+| Settled phase against the pump bench (±5 ps) | -0.86 ps | -1.20 ps | +0.04 ps | loop bench |
 | Supply pushing, regulated (≤ 20 MHz/V) | 16.2 MHz/V | 45.7 MHz/V (missed) | 5.4 MHz/V | reg bench, tank extracted |
 | Supply pushing, bypassed (printed) | 997 MHz/V | 1124 MHz/V | 1085 MHz/V | reg bench, tank extracted |
 | Regulator's phase margin (≥ 45°), settle (≤ 10 µs) | 67.8°, 3.46 µs | 71.2°, 3.07 µs | 58.3°, 1.76 µs | reg bench, tank extracted |
 | Pass device above saturation (≥ 50 mV) | 73.8 mV | 52.1 mV | 170 mV | reg bench, tank extracted |
-| Regulator jitter (≤ 0.2 ps), supply jitter (≤ 0.3 ps), bypassed (printed) | 0.11, 0.17, 2.21 ps | 0.17, 0.27, 2.64 ps | 0.10, 0.13, 2.35 ps | model bench, estimate from device noise |
+| Regulator jitter (≤ 0.2 ps), supply jitter (≤ 0.3 ps), bypassed (printed) | 0.11, 0.17, 2.21 ps | 0.17, 0.27, 2.63 ps | 0.10, 0.13, 2.35 ps | model bench, estimate from device noise |
 
 At the hot crossings every band is started from rest on its regulator (osc_hot, start and reg
 benches in the same CI run, schematic with tank_tuning extracted):

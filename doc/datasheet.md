@@ -315,7 +315,7 @@ schematic, except where a line names another run):
   there, and their taps fall with it.
 - Static phase under mismatch, missed at slow: with the up pulse balanced against the dn pulse the
   30 samples give a 3 sigma band of -23.0 to +35.7 ps at typ, -47.1 to +51.9 ps at slow and -16.0
-  to +26.9 ps at fast against ±40 ps (`signoff sim` of the pump bench at each corner, schematic).
+  to +26.9 ps at fast against ±40 ps (pump bench in the clean-clone CI run on 0307df8, schematic).
   Without mismatch the nine zeros lie at 0.0 to +5.6 ps at typ, -5.6 to +4.8 ps at slow and +0.5
   to +5.0 ps at fast, so at slow the farthest point changes sign from seed to seed, and each
   point's sigma there is 8.1 to 11.6 ps, widest at code 0. The slow band was -59.1 to +14.6 ps

@@ -1019,6 +1019,22 @@ The oscillator figures in this section come from scratch runs of the osc bench's
   pump's circuits nor its deck changed: the row's statistic gives -59.1 to +14.6 ps at slow and
   -48.7 to +28.4 ps at slow with -40 °C, with sigma by point 8.2 to 11.7 and 8.8 to 10.9 ps.
 
+- **Benches starved of cores behind the mismatch samples.** The clean-clone CI run on 0307df8
+  (94 min 21 s) gave no figure from the reg bench at typ, slow and fast or from the osc_hot bench
+  at both hot crossings: each was still running when its 90 minute time-out ran out. The reg bench
+  at typ needs about 200 CPU-s, in short sequential ngspice runs, and each run took the core
+  slots' lock anew among about a hundred waiting bench processes, most of them the 90 pump
+  samples; in the run on 08b36d5 the same benches had finished just inside the time-out. The
+  recorded CPU of the specification stage was 38,224 s without those benches, about 41,700 s with
+  them, so the stage is CPU-bound at about 87 minutes of eight cores. Fix: a sample's runs now
+  start only while no other bench's run waits (benches/spice.py), and the benches' time-outs are
+  110 minutes. No CI run has been made on the fix; the stage's CPU is still over the budget. The
+  reg bench at typ, slow and fast and the osc_hot bench at both hot crossings, run alone with
+  `signoff sim` on the same circuits, give the figures of the run on 08b36d5 to the printed digit
+  (for example the rail 0.993, 0.931, 0.974 and 0.747 V, settle 3.46, 3.07 and 1.76 µs, overlap
+  47.6 % at fast with 125 °C and 1.14 V), in 150 to 222 CPU-s a reg corner and 1288 and 1412 CPU-s
+  for osc_hot.
+
 ## Rows still missed
 
 The rows of the specification that stayed missed over several attempts, with their attempts.
@@ -1028,6 +1044,6 @@ runs of the block's own bench at the corner named.
 
 | Row | Best figure | Attempts |
 |---|---|---|
-| `static_phase` (met at typ on 10acdec, missed at slow) | -47.1 to +51.9 ps at slow with the up pulse balanced (`signoff sim` of the pump bench, schematic; -23.0 to +35.7 ps at typ and -16.0 to +26.9 ps at fast, met); -59.1 to +14.6 ps at slow in the clean-clone CI run on 08b36d5, where the row first ran its samples at every corner; 3 sigma band -37.3 to +18.0 ps from 30 samples at typ, figure sigma 9.2 ps (signoff sim on 10acdec); -42.8 to +22.8 ps in the clean-clone CI run on 8caedb8 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (8caedb8): -42.8 to +22.8 ps at typ in its clean-clone CI run, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps (signoff sim of the pump bench).. The pump's first stages at four times and the detector's last stages at twice (10acdec): -37.3 to +18.0 ps at typ, met. The up pulse balanced against the dn pulse by the upb first inverter's pull-down, and two variants that cut the spread at code 0 or the drivers' overlap, not kept (section Pump and PFD, entry Static phase under mismatch missed at slow). |
+| `static_phase` (met at typ on 10acdec, missed at slow) | -47.1 to +51.9 ps at slow with the up pulse balanced (clean-clone CI run on 0307df8 and `signoff sim` of the pump bench, schematic; -23.0 to +35.7 ps at typ and -16.0 to +26.9 ps at fast, met); -59.1 to +14.6 ps at slow in the clean-clone CI run on 08b36d5, where the row first ran its samples at every corner; 3 sigma band -37.3 to +18.0 ps from 30 samples at typ, figure sigma 9.2 ps (signoff sim on 10acdec); -42.8 to +22.8 ps in the clean-clone CI run on 8caedb8 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (8caedb8): -42.8 to +22.8 ps at typ in its clean-clone CI run, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps (signoff sim of the pump bench).. The pump's first stages at four times and the detector's last stages at twice (10acdec): -37.3 to +18.0 ps at typ, met. The up pulse balanced against the dn pulse by the upb first inverter's pull-down, and two variants that cut the spread at code 0 or the drivers' overlap, not kept (section Pump and PFD, entry Static phase under mismatch missed at slow). |
 | `supply_pushing` | 45.7 MHz/V at slow against 20 (reg bench in the clean-clone CI run on 08b36d5, schematic with tank_tuning extracted); 16.2 at typ and 5.4 at fast; 46.6 MHz/V at slow on c4b8ca5 | First regulator, a five-transistor integrator and a bootstrapped replica: 97 mV/V of rail per volt, 123 MHz/V at typ. A constant-gm bias, a preamp and a two-stage integrator (7c5e979): 46.5 MHz/V at slow in its clean-clone CI run. A Miller integrator with a 2 nF MOS capacitor (landed): the rail moves 4.9 mV/V at slow, 5.3 MHz/V, and the divider's and buffer's inputs on vdd add -39.5 MHz/V. Section Oscillator regulator. |
 | `gain_ratio_hot` | 2.705 at fast with 125 °C and 1.14 V against 1.6 (osc_hot bench in the clean-clone CI run on 08b36d5, schematic with tank_tuning extracted); 1.919 at typ with 125 °C | One attempt: the floor clamp raised the rail there from 0.647 to 0.747 V, and the worst ratio went from 5.42 and 6.50 in bands 0 and 16 (band 31 did not start) to 2.71 in band 31. The floor cannot rise far before it reaches the replica at slow. Section Oscillator start at the hot crossing. |
