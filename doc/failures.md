@@ -1033,7 +1033,9 @@ The oscillator figures in this section come from scratch runs of the osc bench's
   `signoff sim` on the same circuits, give the figures of the run on 08b36d5 to the printed digit
   (for example the rail 0.993, 0.931, 0.974 and 0.747 V, settle 3.46, 3.07 and 1.76 µs, overlap
   47.6 % at fast with 125 °C and 1.14 V), in 150 to 222 CPU-s a reg corner and 1288 and 1412 CPU-s
-  for osc_hot.
+  for osc_hot. With the fix, the reg bench at typ started 30 s after 16 mismatch samples of the static deck
+  at typ, which filled the eight cores, and finished in 208 s of wall time (`signoff sim` of both,
+  the samples stopped afterwards).
 
 ## Rows still missed
 
