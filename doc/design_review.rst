@@ -800,4 +800,5 @@ run.
      - The up pulse outlasted the dn pulse by 12 ps at slow, so the pump's zeros sat at -13 to -22 ps.
      - serious
      - The upb first inverter's pull-down at 2.8 µm.
-     - Zeros within ±5.6 ps at every corner; ``static_phase`` still missed at slow.
+     - Zeros within ±5.6 ps at every corner (pump bench, CI run on 0307df8, schematic);
+       ``static_phase`` still missed at slow.

@@ -96,7 +96,7 @@ same corner. The datasheet gives every row with its corner.
 | Regulator jitter (≤ 0.2 ps), supply jitter (≤ 0.3 ps), bypassed (printed) | 0.11, 0.17, 2.21 ps | 0.17, 0.27, 2.63 ps | 0.10, 0.13, 2.35 ps | model bench, estimate from device noise |
 
 At the hot crossings every band is started from rest on its regulator (osc_hot, start and reg
-benches in the same CI run, schematic with tank_tuning extracted):
+benches in the CI run on 08b36d5, schematic with tank_tuning extracted):
 
 | Row (specification limit) | fast, 125 °C, 1.14 V | typ, 125 °C |
 |---|---|---|
@@ -146,7 +146,11 @@ About 40 s of that went to installing the Python packages and to drawing and ext
 ngspice run on one thread. Those figures predate the loop bench's current form, in which the
 transistor runs go beside the settling run.
 
-The plots in `doc/` come from the CI run that the results table names, not from `make lock`.
+The plots in `doc/` come from the clean-clone CI run on c4b8ca5, not from `make lock`: the lock
+transient from the loop bench's settling run (oscillator and divider behavioural), the tuning
+curves from the osc bench (schematic with tank_tuning extracted) and the phase noise by source from
+the model bench (model fed by block simulations, estimate from device noise). They were not drawn
+again after the regulator's floor clamp and the pump's balanced up pulse.
 `make doc-plots RUN=build/signoff/pll` draws the lock transient, tuning and phase noise plots
 from a whole sign-off run's folder.
 

@@ -295,8 +295,8 @@ regulated rail, so the figures of the sections above belong to the oscillator on
 
 ## Pump with the up pulse balanced
 
-After the upb first inverter's pull-down went from 2 to 2.8 µm, the pump's static phase deck alone
-was run at both crossings (`signoff sim signoff/pll.toml pump_static --corner slow --at temp=-40
+After the upb first inverter's pull-down went from 2 to 2.8 µm (9a7bb34), the pump's static phase
+deck alone was run at both crossings on that commit's circuits (`signoff sim signoff/pll.toml pump_static --corner slow --at temp=-40
 --samples 0` and `--corner fast --at temp=125 --at vdd=1.14 --samples 0`, schematic). The other
 benches were not run at the crossings on this circuit.
 

@@ -323,7 +323,7 @@ schematic, except where a line names another run):
   run on this circuit.
 - The pump's gain (own row) is 0.82 to 0.89 of its units at typ over codes and the window, +3.8 %
   and -4.9 % from the trim's share of 0.86 against 5 % and 10 %, and -6.7 % and -12.8 % at slow,
-  +5.8 % at fast (`signoff sim` of the pump bench with the up pulse balanced). At slow the unit sources are 73 mV
+  +5.8 % at fast (pump bench in the clean-clone CI run on 0307df8, schematic). At slow the unit sources are 73 mV
   into triode at 0.85 V.
 - The quadrature output, the drawn divider front, the temperature drift rows and the temperature
   ramp after calibration are not built yet.

@@ -517,8 +517,8 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
   11.5 ps at slow, because the up pulse ended 22 ps after the dn pulse behind reset at slow while
   it began only 10.6 ps after it. Its end waits on upb_1 falling through the 2 µm pull-down of the
   upb first inverter.
-  - Attempt 1, landed: that pull-down at 2.8 µm ends the up pulse 15 ps sooner at slow. The nine
-    zeros (pump_static bench at each corner, schematic) are 0.0 to +5.6 ps at typ, -5.6 to +4.8 ps
+  - Attempt 1, landed (9a7bb34): that pull-down at 2.8 µm ends the up pulse 15 ps sooner at slow.
+    The nine zeros (pump_static bench at each corner on 9a7bb34's circuits, schematic) are 0.0 to +5.6 ps at typ, -5.6 to +4.8 ps
     at slow and +0.5 to +5.0 ps at fast, within the plan's ±10 ps of systematic error at every
     corner; at 4 µm they were +7.0 to +12.5, +4.2 to +16.1 and +5.4 to +9.7 ps. The 30 seeds at
     slow (`signoff sim` of the pump bench, schematic) give each point a sigma of 8.1 to 11.6 ps,
@@ -546,7 +546,7 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
     runs on the base group's 8 µm switches alone, whose threshold spread at 0.13 µm is 3.8 mV.
   - Attempt 2: the base group's four steering switches and their gated stages four times wider
     (32 µm switches). Sigma at slow fell from 11.0 to 8.4 ps at code 0 and from 8.1 to 7.4 ps at
-    code 16 (30 seeds, the two points), but the code 0 zero at 0.85 V went to -42.3 ps at slow and
+    code 16 (30 seeds, the two points, scratch copy of the static deck, schematic), but the code 0 zero at 0.85 V went to -42.3 ps at slow and
     the one at 0.35 V to +13.5 ps: at the window ends the wider, weaker-driven switches leave
     saturation and carry charge between vctrl and the dump node. Twice as wide gave -24.4 ps there;
     twice as wide and twice as long put code 0 at +3.6 to +34.9 ps at slow, and the NMOS pair alone
@@ -554,8 +554,9 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
     groups'.
     Not kept.
   - Attempt 3: less make-before-break overlap, the first stages' weak devices twice as wide (dn
-    pull-ups 4 µm, up pull-downs 4 and 5.6 µm). Sigma at slow 10.3 / 7.7 ps at the two points,
-    little better, and the zeros spread to -26.3 to -3.2 ps at slow across the window. Not kept.
+    pull-ups 4 µm, up pull-downs 4 and 5.6 µm). Sigma at slow 10.3 / 7.7 ps at the two points (30
+    seeds, the same scratch deck, schematic), little better, and the zeros spread to -26.3 to -3.2
+    ps at slow across the window (pump_static bench at slow, schematic). Not kept.
   - What is left: code 0 needs a base group whose steering pair matches better without leaving
     saturation at the window ends, for example a narrower vctrl window or switch-gate rails of
     their own for the base group, and the drivers' and detector's timing groups need to fall by
@@ -1030,12 +1031,12 @@ The oscillator figures in this section come from scratch runs of the osc bench's
   start only while no other bench's run waits (benches/spice.py), and the benches' time-outs are
   110 minutes. No CI run has been made on the fix; the stage's CPU is still over the budget. The
   reg bench at typ, slow and fast and the osc_hot bench at both hot crossings, run alone with
-  `signoff sim` on the same circuits, give the figures of the run on 08b36d5 to the printed digit
+  `signoff sim` on e82a611 (schematic with tank_tuning extracted), give the figures of the run on 08b36d5 to the printed digit
   (for example the rail 0.993, 0.931, 0.974 and 0.747 V, settle 3.46, 3.07 and 1.76 µs, overlap
   47.6 % at fast with 125 °C and 1.14 V), in 150 to 222 CPU-s a reg corner and 1288 and 1412 CPU-s
   for osc_hot. With the fix, the reg bench at typ started 30 s after 16 mismatch samples of the static deck
-  at typ, which filled the eight cores, and finished in 208 s of wall time (`signoff sim` of both,
-  the samples stopped afterwards).
+  at typ, which filled the eight cores, and finished in 208 s of wall time (`signoff sim` of both
+  on e82a611, the samples stopped afterwards).
 
 ## Rows still missed
 

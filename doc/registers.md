@@ -38,7 +38,7 @@ After reset the controller runs the whole sequence by itself. Times are in clk12
 | Trim division | Back to 0.60 V | about 20 |
 | Release | 0.60 V held for 125 cycles at the final N, then the forces and the PFD hold drop on one edge | 125 |
 
-The wait counts from the edge on which `reg_en` rises and ends where the search settle begins. It lets the oscillator's rail settle and also covers the bias and the oscillator's start. The loop is released about 33.3 µs after reset, the 4158 cycles of the table and the one before `reg_en`.
+The wait counts from the edge on which `reg_en` rises and ends where the search settle begins. It lets the oscillator's rail settle and also covers the bias and the oscillator's start. The loop is released about 33.3 µs after reset, by the count of the table's 4158 cycles and the one before `reg_en`.
 
 Release reset only once vdd has settled within 1.14 to 1.26 V. The regulator's settle time and the cold-start time in the datasheet hold for that start alone: the reg bench runs the settle with vdd applied at once, `en` at once and `reg_en` one controller cycle later. A reset of 10 µs, or a release while vdd still ramps, starts the band search on a rail far from its settled value, because the regulator's timers and reference filter have not yet discharged or charged, and the band and the pump code are then chosen for the wrong rail. Hold reset long enough for them to discharge. No restart or supply ramp has been simulated here, so this guide gives no minimum reset time.
 
