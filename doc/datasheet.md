@@ -318,9 +318,12 @@ schematic, except where a line names another run):
   to +26.9 ps at fast against ±40 ps (pump bench in the clean-clone CI run on 0307df8, schematic).
   Without mismatch the nine zeros lie at 0.0 to +5.6 ps at typ, -5.6 to +4.8 ps at slow and +0.5
   to +5.0 ps at fast, so at slow the farthest point changes sign from seed to seed, and each
-  point's sigma there is 8.1 to 11.6 ps, widest at code 0. The slow band was -59.1 to +14.6 ps
-  before (CI run on 08b36d5). The 30 seeds at slow with -40 °C (`make pump-slow-samples`) were not
-  run on this circuit.
+  point's sigma there is 8.1 to 11.6 ps, widest at code 0. The kit's 2 nm spread of gate length,
+  which a wider device at minimum length keeps, gives 6.4 ps of sigma at code 0 by itself, and the sigma
+  there falls from 11.8 to 9.1 ps without it (20 seeds on a scratch copy of the static deck, failure
+  notes, Pump and PFD), so the row at slow needs a detector and pump drivers with fewer or faster
+  stages at slow. The slow band was -59.1 to +14.6 ps before (CI run on 08b36d5). The 30 seeds at slow
+  with -40 °C (`make pump-slow-samples`) were not run on this circuit.
 - The pump's gain (own row) is 0.82 to 0.89 of its units at typ over codes and the window, +3.8 %
   and -4.9 % from the trim's share of 0.86 against 5 % and 10 %, and -6.7 % and -12.8 % at slow,
   +5.8 % at fast (pump bench in the clean-clone CI run on 0307df8, schematic). At slow the unit sources are 73 mV

@@ -557,10 +557,42 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
     pull-ups 4 µm, up pull-downs 4 and 5.6 µm). Sigma at slow 10.3 / 7.7 ps at the two points (30
     seeds, the same scratch deck, schematic), little better, and the zeros spread to -26.3 to -3.2
     ps at slow across the window (pump_static bench at slow, schematic). Not kept.
-  - What is left: code 0 needs a base group whose steering pair matches better without leaving
-    saturation at the window ends, for example a narrower vctrl window or switch-gate rails of
-    their own for the base group, and the drivers' and detector's timing groups need to fall by
-    about a third together.
+  - How the base group's NMOS pair sets code 0: 60 fF more on its pd node raised that pair's
+    share at slow from 6.4 to 9.9 ps (20 seeds, scratch copy of the static deck at code 0 and 0.60
+    V, schematic). The two switches hold pd at levels that differ by their threshold difference,
+    and the node's capacitance carries that step into vctrl every cycle, so most of the share is
+    charge rather than timing.
+  - Attempt 4: every NMOS steering switch, its dummies, the replica's NMOS switch and the vgn rail
+    diode at 0.2 µm instead of 0.13 µm, at 0.625 of the width, so that the gate area stays and the
+    switches' gate-source voltage at their current density moves by at most 24 mV at the five
+    corners and crossings (kit models, single devices at 100 µA). At slow the base NMOS pair's
+    share fell from 6.4 to 5.0 ps and all devices' sigma at code 0 from 11.8 to 11.3 ps (the same
+    20 seeds, the same scratch deck); the nine zeros without mismatch moved to -2.4 to +7.1 ps at
+    slow (pump_static in a scratch copy at each corner, schematic). Not kept: too little.
+  - Attempt 5: attempt 4 with the up drivers' gated NMOS stacks on vgl at 0.2 µm the same way:
+    11.2 ps at code 0, and the zeros at slow moved to +0.8 to +14.0 ps. Not kept.
+  - Attempt 6: the same switches, dummies and diode at 0.2 µm and 1.25 times the width, twice the
+    gate area, with the rail diode at the same density so that pd stays 0.2 V from ground. The
+    drivers then carry twice the gate charge: the zeros at slow fell to -52.5 to -19.1 ps and the
+    sigma at code 0 rose to 13.7 ps. Not kept.
+  - Cause of the spread left: the kit's mismatch model draws each instance's gate length with a
+    sigma of 2 nm whatever its width. At 0.13 µm that moves an NMOS near threshold (0.55 V at
+    slow, 125 °C) by 3.0 % of its current and a PMOS at full drive by 1.8 %, against 0.2 % and
+    0.7 % at 0.25 µm (kit models, single devices), so a device drawn wider at minimum length keeps
+    that part of its spread. With the length spread set to zero in a scratch copy of the kit's
+    mismatch parameters, sigma at code 0 and slow falls from 11.8 to 9.1 ps; with the length
+    spread alone it is 6.4 ps, from the detector 2.9, the pump's drivers and rails 2.1, the sinks
+    and switches 2.8, the replica 1.3 and the sources 1.0 ps (20 seeds a run, so the groups'
+    variances do not add up exactly). The timing path drawn four times wider at minimum length
+    therefore cannot halve its spread in this kit. A longer channel does not cure it either where
+    a stage drives the next stage's gates (an estimate, not run): at 0.18 µm a PMOS keeps about
+    half the relative spread, but drawn 1.4 times wider to keep its current it doubles its gate
+    load, so each stage's delay, and its spread in ps, stay about as they are; only stages that
+    drive a fixed load, like the steering switches of attempt 4, gain. Since even without the
+    length spread the sigma at code 0 (9.1 ps) is above the 8.3 ps by point that the plan's band
+    needs, the row at slow needs a timing path with fewer or faster stages at slow, with the up
+    and dn balance redone. That is a redesign of the detector and the pump's drivers, not done
+    here.
 
 ## Bias
 
@@ -1047,6 +1079,6 @@ runs of the block's own bench at the corner named.
 
 | Row | Best figure | Attempts |
 |---|---|---|
-| `static_phase` (met at typ on 10acdec, missed at slow) | -47.1 to +51.9 ps at slow with the up pulse balanced (clean-clone CI run on 0307df8 and `signoff sim` of the pump bench, schematic; -23.0 to +35.7 ps at typ and -16.0 to +26.9 ps at fast, met); -59.1 to +14.6 ps at slow in the clean-clone CI run on 08b36d5, where the row first ran its samples at every corner; 3 sigma band -37.3 to +18.0 ps from 30 samples at typ, figure sigma 9.2 ps (signoff sim on 10acdec); -42.8 to +22.8 ps in the clean-clone CI run on 8caedb8 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (8caedb8): -42.8 to +22.8 ps at typ in its clean-clone CI run, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps (signoff sim of the pump bench).. The pump's first stages at four times and the detector's last stages at twice (10acdec): -37.3 to +18.0 ps at typ, met. The up pulse balanced against the dn pulse by the upb first inverter's pull-down, and two variants that cut the spread at code 0 or the drivers' overlap, not kept (section Pump and PFD, entry Static phase under mismatch missed at slow). |
+| `static_phase` (met at typ on 10acdec, missed at slow) | -47.1 to +51.9 ps at slow with the up pulse balanced (clean-clone CI run on 0307df8 and `signoff sim` of the pump bench, schematic; -23.0 to +35.7 ps at typ and -16.0 to +26.9 ps at fast, met); -59.1 to +14.6 ps at slow in the clean-clone CI run on 08b36d5, where the row first ran its samples at every corner; 3 sigma band -37.3 to +18.0 ps from 30 samples at typ, figure sigma 9.2 ps (signoff sim on 10acdec); -42.8 to +22.8 ps in the clean-clone CI run on 8caedb8 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (8caedb8): -42.8 to +22.8 ps at typ in its clean-clone CI run, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps (signoff sim of the pump bench).. The pump's first stages at four times and the detector's last stages at twice (10acdec): -37.3 to +18.0 ps at typ, met. The up pulse balanced against the dn pulse by the upb first inverter's pull-down, and five variants that cut the spread at code 0, the drivers' overlap or the switches' length spread, not kept; the spread left comes largely from the kit's gate-length spread at minimum length, which alone gives 6.4 ps of sigma at code 0 and slow, where the sigma falls from 11.8 to 9.1 ps without it (section Pump and PFD, entry Static phase under mismatch missed at slow). |
 | `supply_pushing` | 45.7 MHz/V at slow against 20 (reg bench in the clean-clone CI run on 08b36d5, schematic with tank_tuning extracted); 16.2 at typ and 5.4 at fast; 46.6 MHz/V at slow on c4b8ca5 | First regulator, a five-transistor integrator and a bootstrapped replica: 97 mV/V of rail per volt, 123 MHz/V at typ. A constant-gm bias, a preamp and a two-stage integrator (7c5e979): 46.5 MHz/V at slow in its clean-clone CI run. A Miller integrator with a 2 nF MOS capacitor (landed): the rail moves 4.9 mV/V at slow, 5.3 MHz/V, and the divider's and buffer's inputs on vdd add -39.5 MHz/V. Section Oscillator regulator. |
 | `gain_ratio_hot` | 2.705 at fast with 125 °C and 1.14 V against 1.6 (osc_hot bench in the clean-clone CI run on 08b36d5, schematic with tank_tuning extracted); 1.919 at typ with 125 °C | One attempt: the floor clamp raised the rail there from 0.647 to 0.747 V, and the worst ratio went from 5.42 and 6.50 in bands 0 and 16 (band 31 did not start) to 2.71 in band 31. The floor cannot rise far before it reaches the replica at slow. Section Oscillator start at the hot crossing. |
