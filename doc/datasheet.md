@@ -322,8 +322,9 @@ schematic, except where a line names another run):
   which a wider device at minimum length keeps, gives 6.4 ps of sigma at code 0 by itself, and the sigma
   there falls from 11.8 to 9.1 ps without it (20 seeds on a scratch copy of the static deck, failure
   notes, Pump and PFD), so the row at slow needs a detector and pump drivers with fewer or faster
-  stages at slow. The slow band was -59.1 to +14.6 ps before (CI run on 08b36d5). The 30 seeds at slow
-  with -40 °C (`make pump-slow-samples`) were not run on this circuit.
+  stages at slow. The slow band was -59.1 to +14.6 ps before (CI run on 08b36d5). At slow with -40 °C the
+  same seeds give -22.7 to +48.5 ps, missed, with every point's mean above zero (`make
+  pump-slow-samples` on d497c18, schematic).
 - The pump's gain (own row) is 0.82 to 0.89 of its units at typ over codes and the window, +3.8 %
   and -4.9 % from the trim's share of 0.86 against 5 % and 10 %, and -6.7 % and -12.8 % at slow,
   +5.8 % at fast (pump bench in the clean-clone CI run on 0307df8, schematic). At slow the unit sources are 73 mV

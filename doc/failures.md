@@ -536,7 +536,11 @@ Each note gives what failed, its cause and the fix. Figures are from schematic r
     (estimate from device noise), reference spur -94.6, -86.1 and -93.4 dBc (`signoff sim` with
     `--samples 0`, schematic with tank_tuning extracted; jitter and spur from the model fed by
     those runs). The static deck at the crossings gives +3.5 to +10.5 ps at slow with -40 °C
-    and -6.0 to +7.5 ps at fast with 125 °C and 1.14 V.
+    and -6.0 to +7.5 ps at fast with 125 °C and 1.14 V. `make pump-slow-samples` on d497c18 (the
+    pump circuits of 9a7bb34, 30 seeds, schematic) repeats the slow band to the printed digit and
+    gives -22.7 to +48.5 ps at slow with -40 °C (-48.7 to +28.4 ps before), where the nine means
+    all lie above zero, +6.0 to +13.3 ps, and each point's sigma is 8.5 to 10.6 ps; the target
+    exits 1, as signoff sim reports both bands missed.
   - Allocation at slow on that circuit (20 seeds a group, a scratch copy of the static deck at code
     0 and code 16, 0.60 V, schematic; sigma at code 0 / code 16): detector flip-flops, reset path
     and input stages 3.4 / 3.5 ps, detector output stages 3.9 / 3.9, pump drivers and switch rails
