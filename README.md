@@ -48,15 +48,9 @@ lock; its registers and sequence are in [the controller guide](doc/registers.md)
 
 ## Results
 
-The figures below are from two CI runs (`signoff run` in a clean clone) with the kit's corner
-models. The pump, model and loop rows are from the run of 2026-12-25 on commit 0307df8, which holds
-the pump's balanced up pulse; that run ended FAIL because the reg bench at every corner and the
-osc_hot bench at both hot crossings timed out waiting for cores behind the mismatch samples (the
-scheduling is mended since, and no CI run has been made on that change). The oscillator, start,
-regulator, cal, divider, buffer and controller rows are from the run of 2026-12-24 on commit
-08b36d5, whose circuits of those blocks are the same, and which ended FAIL only on two lines of the
-pending list that named stretch rows, taken out after it. Every other failure of either run stands
-in the pending list. The drawn block `tank_tuning` is simulated from
+The figures below are from the CI run (`signoff run` in a clean clone) of 2026-12-25 on commit
+e810d21 with the kit's corner models. It took 74 min 33 s and ended SIGNOFF OPEN for `pll`, every
+failure standing in the pending list, and SIGNOFF PASS for `tank_tuning`. The drawn block `tank_tuning` is simulated from
 its extracted layout in every bench that holds it, and the other blocks from their schematics; the
 table says model where a figure comes from the phase-domain model fed by block simulations of the
 same corner. The datasheet gives every row with its corner.
@@ -96,7 +90,7 @@ same corner. The datasheet gives every row with its corner.
 | Regulator jitter (≤ 0.2 ps), supply jitter (≤ 0.3 ps), bypassed (printed) | 0.11, 0.17, 2.21 ps | 0.17, 0.27, 2.63 ps | 0.10, 0.13, 2.35 ps | model bench, estimate from device noise |
 
 At the hot crossings every band is started from rest on its regulator (osc_hot, start and reg
-benches in the CI run on 08b36d5, schematic with tank_tuning extracted):
+benches in the same run, schematic with tank_tuning extracted):
 
 | Row (specification limit) | fast, 125 °C, 1.14 V | typ, 125 °C |
 |---|---|---|
@@ -146,11 +140,10 @@ About 40 s of that went to installing the Python packages and to drawing and ext
 ngspice run on one thread. Those figures predate the loop bench's current form, in which the
 transistor runs go beside the settling run.
 
-The plots in `doc/` come from the clean-clone CI run on c4b8ca5, not from `make lock`: the lock
+The plots in `doc/` come from the clean-clone CI run on e810d21, not from `make lock`: the lock
 transient from the loop bench's settling run (oscillator and divider behavioural), the tuning
 curves from the osc bench (schematic with tank_tuning extracted) and the phase noise by source from
-the model bench (model fed by block simulations, estimate from device noise). They were not drawn
-again after the regulator's floor clamp and the pump's balanced up pulse.
+the model bench (model fed by block simulations, estimate from device noise).
 `make doc-plots RUN=build/signoff/pll` draws the lock transient, tuning and phase noise plots
 from a whole sign-off run's folder.
 

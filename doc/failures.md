@@ -1065,14 +1065,16 @@ The oscillator figures in this section come from scratch runs of the osc bench's
   recorded CPU of the specification stage was 38,224 s without those benches, about 41,700 s with
   them, so the stage is CPU-bound at about 87 minutes of eight cores. Fix: a sample's runs now
   start only while no other bench's run waits (benches/spice.py), and the benches' time-outs are
-  110 minutes. No CI run has been made on the fix; the stage's CPU is still over the budget. The
+  110 minutes. The stage's CPU is still over the budget. The
   reg bench at typ, slow and fast and the osc_hot bench at both hot crossings, run alone with
   `signoff sim` on e82a611 (schematic with tank_tuning extracted), give the figures of the run on 08b36d5 to the printed digit
   (for example the rail 0.993, 0.931, 0.974 and 0.747 V, settle 3.46, 3.07 and 1.76 µs, overlap
   47.6 % at fast with 125 °C and 1.14 V), in 150 to 222 CPU-s a reg corner and 1288 and 1412 CPU-s
   for osc_hot. With the fix, the reg bench at typ started 30 s after 16 mismatch samples of the static deck
   at typ, which filled the eight cores, and finished in 208 s of wall time (`signoff sim` of both
-  on e82a611, the samples stopped afterwards).
+  on e82a611, the samples stopped afterwards). The clean-clone CI run on e810d21, whose benches
+  and circuits are those of the fix, took 74 min 33 s, and every bench gave its figures: the reg
+  bench 111 to 193 CPU-s a corner and osc_hot 1066 and 1179, with the same figures as on 08b36d5.
 
 ## Rows still missed
 
