@@ -378,12 +378,12 @@ The run is over the 50 minutes that the plan allows. The samples alone need abou
 Since e82a611 a mismatch sample's runs wait for cores behind every other bench's runs (benches/spice.py).
 The clean-clone run on e810d21 took 74 min 33 s with the machine to itself: tests 22 s, `pll`
 4430 s (specification stage 4255 s, faults stage 174 s) and `tank_tuning` 1559 s beside it. Every
-bench gave its figures, and the reg and osc_hot benches, which had timed out behind the samples on
-0307df8, ended at 111 to 193 and 1066 to 1179 CPU-s a corner. The specification stage used 32,388
-CPU-s, 7.6 cores on average; the 90 samples took 13,807 of them (142 to 173 each), the loop bench
-1646 to 2088 a corner, the osc bench 900 to 1293 and osc_hot 1066 and 1179. The same decks took
-about a fifth less CPU than on 08b36d5, which was not measured further. The run is still over the
-50 minutes that the plan allows; the CPU must come out of the sample deck and the oscillator benches.
+bench gave its figures, among them the reg and osc_hot benches, which had timed out behind the
+samples on 0307df8. The specification stage used 32,388 CPU-s, 7.6 cores on average: the 90
+samples 13,807 (142 to 173 each), the loop bench 1646 to 2088 a corner, the osc bench 900 to 1293,
+osc_hot 1066 and 1179 and the reg bench 111 to 193. The same decks took about a fifth less CPU than
+on 08b36d5; why was not looked into. The run is still over the 50 minutes that the plan allows; the
+CPU must come out of the sample deck and the oscillator benches.
 
 ### Figures before and after
 
