@@ -96,7 +96,7 @@ benches in the same run, schematic with tank_tuning extracted):
 |---|---|---|
 | Lowest and highest frequency reached (≤ 6.00 GHz, ≥ 6.25 GHz) | 5.62, 6.73 GHz | 5.56, 6.79 GHz |
 | Band overlap, a band that does not start counting as none (≥ 30 %) | 47.6 % | 45.8 % |
-| Gain ratio, bands 0, 16 and 31 (≤ 1.6) | 2.71 (missed) | 1.92 (no row) |
+| Gain ratio, bands 0, 16 and 31 (≤ 1.6) | 2.71 (missed) | 1.92 (missed) |
 | Start amplitude after 50 ns (≥ 0.4 V) | 0.48 V | |
 | Pass device above saturation (≥ 50 mV), supply pushing (≤ 20 MHz/V) | 226 mV, 13.9 MHz/V | |
 
@@ -104,10 +104,10 @@ The rail is 0.993 V at typ, 0.931 V at slow and 0.974 V at fast, where the repli
 0.747 V at fast with 125 °C and 0.836 V at typ with 125 °C, where the floor does (reg bench). Every
 row built so far is met except `supply_pushing` at slow, where the divider's and buffer's inputs on
 vdd push the tank by themselves, `static_phase` at slow, whose mismatch samples now run at every
-corner, and `gain_ratio_hot`, because the varactor ladders' taps follow the low rail at fast with
-125 °C. They stand in `signoff/pending` with the rows not built yet (the quadrature output, the drawn
-divider front, the temperature drift and ramp), and the attempts of rows once missed are in
-[the failure notes](doc/failures.md).
+corner, and `gain_ratio_hot` and `gain_ratio_typ_hot`, because the varactor ladders' taps follow
+the low rail at 125 °C at fast and at typ. They stand in `signoff/pending` with the rows not built
+yet (the quadrature output, the drawn divider front, the temperature drift and ramp), and the
+attempts of rows once missed are in [the failure notes](doc/failures.md).
 
 ## Getting started
 

@@ -303,16 +303,18 @@ corner for 30 ns, and its output reaches 50 % within about 10 ns of the start.
 
 ## Rows not met
 
-Three rows of the specification that are built are missed, and stand in the pending list with the
+Four rows of the specification that are built are missed, and stand in the pending list with the
 rows not built yet and the project's own known misses, with their best figures and reasons. The
 attempts are in [the failure notes](failures.md). In short (figures from the clean-clone CI run on
 e810d21, schematic, except where a line names another run):
 
 - Supply pushing at slow, 45.7 MHz/V against 20 MHz/V, through the divider's and buffer's input
   stages on vdd (reg bench with tank_tuning extracted).
-- Gain ratio at fast with 125 °C and 1.14 V, 2.71 against 1.6 (osc_hot bench with tank_tuning
-  extracted). The varactor ladders run from the rail, which the floor holds at 0.747 V
-  there, and their taps fall with it.
+- Gain ratio at 125 °C, 2.71 at fast with 1.14 V and 1.92 at typ against 1.6 (osc_hot bench with
+  tank_tuning extracted). The varactor ladders run from the rail, which the floor holds at 0.747 V
+  and 0.836 V there, and their taps fall with it. A tap supply of its own would mend both, but
+  the one tried raised the supply pushing at slow (failure notes, section Oscillator start at the
+  hot crossing).
 - Static phase under mismatch, missed at slow: with the up pulse balanced against the dn pulse the
   30 samples give a 3 sigma band of -23.0 to +35.7 ps at typ, -47.1 to +51.9 ps at slow and -16.0
   to +26.9 ps at fast against ±40 ps (pump bench).

@@ -985,6 +985,52 @@ resonance from an .ac at the operating point, band 31 at 0.35 V, the next stages
   0.747 V band 31's gain ratio is 2.71 (5.42 and 6.50 in bands 0 and 16 at 0.647 V). The floor
   cannot rise much further, because at slow it already lies only 0.11 V under rep, and the ladders
   are part of the drawn block. `gain_ratio_hot` stands in the pending list.
+- **The gain ratio at typ with 125 °C is missed too.** The specification's gain row binds at every
+  corner, but it ran only at typ, slow and fast, and `gain_ratio_hot` only at fast with 125 °C and
+  1.14 V. At typ with 125 °C the floor holds the rail at 0.836 V against 0.993 V at 27 °C, the
+  ladders' taps fall with it, the segments' steps crowd below the top of the window, and bands 0,
+  16 and 31 give 1.919, 1.851 and 1.863 (osc_hot bench in the clean-clone CI run on e810d21; the
+  same figures from the bench's tuning deck run alone on cecc7ab). Row `gain_ratio_typ_hot` now
+  runs there and stands in the pending list. The runs below are scratch runs of the osc_hot
+  bench's tuning deck (bands 0, 16 and 31, segmented, on the settled regulator, schematic with
+  tank_tuning extracted) on copies of the circuits, none of which landed.
+  - *Diagnosis, the tank's supply pin on a fixed source:* with the core on its regulated rail and
+    only `tank_tuning`'s vdd pin on an ideal 0.93 V (1.0 V) source, the worst ratio is 1.399
+    (1.189) at typ with 125 °C and 1.239 (1.105) at fast with 125 °C and 1.14 V. So the taps'
+    level alone sets the miss, and a tap supply of 0.93 to 1.0 V at every temperature mends both
+    rows.
+  - *Attempt: a tap supply in the regulator.* A current-mode bandgap (npn13G2, one against eight,
+    rppd ratios) and a second low-dropout loop gave `vtap` for the ladders, the follower and the
+    bank pull-ups, 0.97 to 1.05 V over six corners and crossings, the core staying on `vosc`.
+    The worst ratios were 1.124 at typ with 125 °C, 1.102 at fast with 125 °C, 1.238 at slow,
+    1.451 at typ and 1.461 at fast. But vtap followed vdd by 27 mV/V at typ, 79 mV/V at slow and
+    57 mV/V at fast with 125 °C (a .dc of the regulator alone), at about 0.11 MHz/mV of vtap, and
+    the reg bench gave a supply pushing of 19.6 MHz/V at typ, 52.6 at slow and 17.8 at fast with
+    125 °C, against 16.2, 45.7 and 13.9. The miss at slow grew by 15 %, more than a tenth, so the
+    change was left out. The cause: each one-stage amplifier of these devices gives a gain of only
+    about 20 at slow, and the bandgap and the second loop pass on the mirrors' output conductance
+    almost whole. With an ideal amplifier in the bandgap (a diagnostic only) its output followed
+    vdd by -86 to -111 dB at 1 kHz. On the way, faults of the block itself were found and mended:
+    the transistors' self-heating node stalled every operating point (set off, at 2 uA each); at
+    fast with -40 °C the operating point found a state where neither transistor conducts, and a
+    tail copied from the bandgap's own current then latched it at a high current, which an
+    amplifier tail from the constant-gm cell and loads at half the mirror's density mended.
+  - *Attempt: two-stage amplifiers for the tap supply.* A second, PMOS stage in the bandgap's
+    amplifier, longer devices and matched loads in the second loop, and a longer pass device cut
+    vtap's following of vdd to 9, 32 and 26 mV/V (typ, slow, fast with 125 °C), not enough at
+    slow, and the bandgap's loop then oscillated from power-on (its mirror gate swung from 0.44
+    to 0.74 V at typ after 12 us) with 0.6 or 5 pF of compensation and 2 pF on Q1's node, and
+    the operating point failed at slow with -40 °C. Not kept.
+  - *Attempt: a higher floor.* The floor's resistor 12 % longer raised the rail at typ with
+    125 °C from 0.836 to 0.877 V and the worst ratio fell from 1.919 to 1.680 only; at fast with
+    125 °C the rail rose to 0.754 V alone, since the floor cell's mirror runs out of headroom on
+    that rail (ratio 2.497), and the rail at slow rose by 2 mV, where the pass device keeps only
+    52.1 mV against 50. Not kept.
+  - So both hot rows need a tap supply whose amplifiers reach a gain of several hundred at slow
+    and start cleanly (for example folded-cascode or properly compensated two-stage amplifiers),
+    or a core that runs on a rail with a set level at 125 °C, as the plan's section Level and
+    temperature slope of the rail asks. Both rows stay in the pending list with their best
+    figures.
 
 ## Sign-off run time
 
@@ -1079,12 +1125,13 @@ The oscillator figures in this section come from scratch runs of the osc bench's
 ## Rows still missed
 
 The rows of the specification that stayed missed over several attempts, with their attempts.
-`supply_pushing`, `static_phase` (missed at slow since its samples run at every corner) and
-`gain_ratio_hot` stand in the pending list. The attempts are schematic
+`supply_pushing`, `static_phase` (missed at slow since its samples run at every corner),
+`gain_ratio_hot` and `gain_ratio_typ_hot` stand in the pending list. The attempts are schematic
 runs of the block's own bench at the corner named.
 
 | Row | Best figure | Attempts |
 |---|---|---|
 | `static_phase` (met at typ on 10acdec, missed at slow) | -47.1 to +51.9 ps at slow with the up pulse balanced (clean-clone CI run on 0307df8 and `signoff sim` of the pump bench, schematic; -23.0 to +35.7 ps at typ and -16.0 to +26.9 ps at fast, met); -59.1 to +14.6 ps at slow in the clean-clone CI run on 08b36d5, where the row first ran its samples at every corner; 3 sigma band -37.3 to +18.0 ps from 30 samples at typ, figure sigma 9.2 ps (signoff sim on 10acdec); -42.8 to +22.8 ps in the clean-clone CI run on 8caedb8 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (8caedb8): -42.8 to +22.8 ps at typ in its clean-clone CI run, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps (signoff sim of the pump bench).. The pump's first stages at four times and the detector's last stages at twice (10acdec): -37.3 to +18.0 ps at typ, met. The up pulse balanced against the dn pulse by the upb first inverter's pull-down, and five variants that cut the spread at code 0, the drivers' overlap or the switches' length spread, not kept; the spread left comes largely from the kit's gate-length spread at minimum length, which alone gives 6.4 ps of sigma at code 0 and slow, where the sigma falls from 11.8 to 9.1 ps without it (section Pump and PFD, entry Static phase under mismatch missed at slow). |
 | `supply_pushing` | 45.7 MHz/V at slow against 20 (reg bench in the clean-clone CI run on 08b36d5, schematic with tank_tuning extracted); 16.2 at typ and 5.4 at fast; 46.6 MHz/V at slow on c4b8ca5 | First regulator, a five-transistor integrator and a bootstrapped replica: 97 mV/V of rail per volt, 123 MHz/V at typ. A constant-gm bias, a preamp and a two-stage integrator (7c5e979): 46.5 MHz/V at slow in its clean-clone CI run. A Miller integrator with a 2 nF MOS capacitor (landed): the rail moves 4.9 mV/V at slow, 5.3 MHz/V, and the divider's and buffer's inputs on vdd add -39.5 MHz/V. Section Oscillator regulator. |
-| `gain_ratio_hot` | 2.705 at fast with 125 °C and 1.14 V against 1.6 (osc_hot bench in the clean-clone CI run on 08b36d5, schematic with tank_tuning extracted); 1.919 at typ with 125 °C | One attempt: the floor clamp raised the rail there from 0.647 to 0.747 V, and the worst ratio went from 5.42 and 6.50 in bands 0 and 16 (band 31 did not start) to 2.71 in band 31. The floor cannot rise far before it reaches the replica at slow. Section Oscillator start at the hot crossing. |
+| `gain_ratio_hot` | 2.705 at fast with 125 °C and 1.14 V against 1.6 (osc_hot bench in the clean-clone CI run on e810d21, schematic with tank_tuning extracted) | The floor clamp raised the rail there from 0.647 to 0.747 V, and the worst ratio went from 5.42 and 6.50 in bands 0 and 16 (band 31 did not start) to 2.71 in band 31. A tap supply in the regulator (1.102, but the supply pushing at slow rose from 45.7 to 52.6 MHz/V), the same with two-stage amplifiers (its bandgap oscillated from power-on), and a 12 % higher floor (2.497). Section Oscillator start at the hot crossing. |
+| `gain_ratio_typ_hot` | 1.919 at typ with 125 °C against 1.6 (osc_hot bench in the clean-clone CI run on e810d21, schematic with tank_tuning extracted) | A tap supply in the regulator (1.124, but the supply pushing at slow rose from 45.7 to 52.6 MHz/V), the same with two-stage amplifiers (its bandgap oscillated from power-on), and a 12 % higher floor (1.680). Section Oscillator start at the hot crossing. |
