@@ -1018,9 +1018,14 @@ resonance from an .ac at the operating point, band 31 at 0.35 V, the next stages
   - *Attempt: two-stage amplifiers for the tap supply.* A second, PMOS stage in the bandgap's
     amplifier, longer devices and matched loads in the second loop, and a longer pass device cut
     vtap's following of vdd to 9, 32 and 26 mV/V (typ, slow, fast with 125 °C), not enough at
-    slow, and the bandgap's loop then oscillated from power-on (its mirror gate swung from 0.44
-    to 0.74 V at typ after 12 us) with 0.6 or 5 pF of compensation and 2 pF on Q1's node, and
-    the operating point failed at slow with -40 °C. Not kept.
+    slow, where about 3.5 MHz/V would still be added. The bandgap's loop first oscillated from
+    power-on (its mirror gate swung from 0.44 to 0.74 V at typ after 12 us) with 0.6 or 5 pF of
+    Miller capacitance: the capacitor fed the first stage past the second. 83 kohm in series with
+    5 pF set its crossing at 0.4 to 1.1 MHz with about 75 degrees (a broken-loop .ac of the
+    bandgap alone) and the start settled at typ, slow, fast and fast with 125 °C, but at slow with
+    -40 °C the start stopped with both transistors off (bg_a and bg_b at 0.466 V, the kick
+    detector already on at that level), and the start runs at typ with 125 °C and with -40 °C
+    stopped on a time step in Q1 at 125 ns. Not kept.
   - *Attempt: a higher floor.* The floor's resistor 12 % longer raised the rail at typ with
     125 °C from 0.836 to 0.877 V and the worst ratio fell from 1.919 to 1.680 only; at fast with
     125 °C the rail rose to 0.754 V alone, since the floor cell's mirror runs out of headroom on
@@ -1133,5 +1138,5 @@ runs of the block's own bench at the corner named.
 |---|---|---|
 | `static_phase` (met at typ on 10acdec, missed at slow) | -47.1 to +51.9 ps at slow with the up pulse balanced (clean-clone CI run on 0307df8 and `signoff sim` of the pump bench, schematic; -23.0 to +35.7 ps at typ and -16.0 to +26.9 ps at fast, met); -59.1 to +14.6 ps at slow in the clean-clone CI run on 08b36d5, where the row first ran its samples at every corner; 3 sigma band -37.3 to +18.0 ps from 30 samples at typ, figure sigma 9.2 ps (signoff sim on 10acdec); -42.8 to +22.8 ps in the clean-clone CI run on 8caedb8 | Cascode switches split by code group (-83.1 to +59.9 ps at typ, CI run on ca582cf). Stiffer rails and a wider dump amplifier with the offset held on every edge (the landed pump: per-point sigma 7.3 to 9.1 ps at typ and 10.2 to 15.4 ps at slow). The detector and the drivers drawn four times (07404f4: per-point sigma 5.1 to 8.3 ps at typ, not kept because the transistor loop failed at slow). The allocation by device group is under Pump and PFD. Gated drivers for each code group (15e695c): the nine nominal zeros keep one sign at every corner, -3.1 to -8.2 ps at typ, and the band narrowed from -84.8 to +63.9 ps to -54.3 to +38.5 ps, while the drivers' small slices raised each point's sigma to 9.4 to 12.6 ps. The figure picks each sample's point farthest from zero, which still changes sign between seeds because the zeros at typ lie only 3 to 8 ps below zero. The matched detector (input stages, four-fold flip-flops, reset path and first output inverters, single multi-finger pump drivers; 2eb6d48): -39.6 to +28.6 ps at typ, met there, but the model bench stopped at typ and fast on the first output inverters' fast node, and its slow band was not run. The first output inverters at twice (8caedb8): -42.8 to +22.8 ps at typ in its clean-clone CI run, figure sigma 10.9 ps, zeros -7.0 to -11.0 ps; at slow the same seeds give -64.8 to +27.2 ps (signoff sim of the pump bench).. The pump's first stages at four times and the detector's last stages at twice (10acdec): -37.3 to +18.0 ps at typ, met. The up pulse balanced against the dn pulse by the upb first inverter's pull-down, and five variants that cut the spread at code 0, the drivers' overlap or the switches' length spread, not kept; the spread left comes largely from the kit's gate-length spread at minimum length, which alone gives 6.4 ps of sigma at code 0 and slow, where the sigma falls from 11.8 to 9.1 ps without it (section Pump and PFD, entry Static phase under mismatch missed at slow). |
 | `supply_pushing` | 45.7 MHz/V at slow against 20 (reg bench in the clean-clone CI run on 08b36d5, schematic with tank_tuning extracted); 16.2 at typ and 5.4 at fast; 46.6 MHz/V at slow on c4b8ca5 | First regulator, a five-transistor integrator and a bootstrapped replica: 97 mV/V of rail per volt, 123 MHz/V at typ. A constant-gm bias, a preamp and a two-stage integrator (7c5e979): 46.5 MHz/V at slow in its clean-clone CI run. A Miller integrator with a 2 nF MOS capacitor (landed): the rail moves 4.9 mV/V at slow, 5.3 MHz/V, and the divider's and buffer's inputs on vdd add -39.5 MHz/V. Section Oscillator regulator. |
-| `gain_ratio_hot` | 2.705 at fast with 125 °C and 1.14 V against 1.6 (osc_hot bench in the clean-clone CI run on e810d21, schematic with tank_tuning extracted) | The floor clamp raised the rail there from 0.647 to 0.747 V, and the worst ratio went from 5.42 and 6.50 in bands 0 and 16 (band 31 did not start) to 2.71 in band 31. A tap supply in the regulator (1.102, but the supply pushing at slow rose from 45.7 to 52.6 MHz/V), the same with two-stage amplifiers (its bandgap oscillated from power-on), and a 12 % higher floor (2.497). Section Oscillator start at the hot crossing. |
-| `gain_ratio_typ_hot` | 1.919 at typ with 125 °C against 1.6 (osc_hot bench in the clean-clone CI run on e810d21, schematic with tank_tuning extracted) | A tap supply in the regulator (1.124, but the supply pushing at slow rose from 45.7 to 52.6 MHz/V), the same with two-stage amplifiers (its bandgap oscillated from power-on), and a 12 % higher floor (1.680). Section Oscillator start at the hot crossing. |
+| `gain_ratio_hot` | 2.705 at fast with 125 °C and 1.14 V against 1.6 (osc_hot bench in the clean-clone CI run on e810d21, schematic with tank_tuning extracted) | The floor clamp raised the rail there from 0.647 to 0.747 V, and the worst ratio went from 5.42 and 6.50 in bands 0 and 16 (band 31 did not start) to 2.71 in band 31. A tap supply in the regulator (1.102, but the supply pushing at slow rose from 45.7 to 52.6 MHz/V), the same with two-stage amplifiers (vtap still followed vdd by 32 mV/V at slow, and the start stopped at slow with -40 °C), and a 12 % higher floor (2.497). Section Oscillator start at the hot crossing. |
+| `gain_ratio_typ_hot` | 1.919 at typ with 125 °C against 1.6 (osc_hot bench in the clean-clone CI run on e810d21, schematic with tank_tuning extracted) | A tap supply in the regulator (1.124, but the supply pushing at slow rose from 45.7 to 52.6 MHz/V), the same with two-stage amplifiers (vtap still followed vdd by 32 mV/V at slow, and the start stopped at slow with -40 °C), and a 12 % higher floor (1.680). Section Oscillator start at the hot crossing. |
