@@ -1029,7 +1029,7 @@ resonance from an .ac at the operating point, band 31 at 0.35 V, the next stages
     with an ideal bias current, its output followed vdd by -35 dB at 1 kHz; with its mirrors alone
     on a quiet copy of vdd -38 dB, with its amplifier alone -31 dB, and with both -78 dB. So the
     mirrors and the amplifier must share one quiet supply, which vtap (0.92 to 0.95 V) cannot be
-    while the amplifier's pair and loads need about 0.8 V above vss at slow with -40 °C.
+    while the amplifier's pair and loads need about 1.0 V of supply at slow with -40 °C.
   - *Attempt: a higher floor.* The floor's resistor 12 % longer raised the rail at typ with
     125 °C from 0.836 to 0.877 V and the worst ratio fell from 1.919 to 1.680 only; at fast with
     125 °C the rail rose to 0.754 V alone, since the floor cell's mirror runs out of headroom on
