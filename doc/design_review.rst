@@ -803,8 +803,8 @@ run.
      - Zeros within ±5.6 ps at every corner (pump bench, CI run on 0307df8, schematic);
        ``static_phase`` still missed at slow.
    * - 66
-     - At 125 °C the gain ratio ran only at fast; at typ it is 1.92, as the ladders' taps fall with
-       the rail.
+     - At 125 °C the gain ratio ran only at fast; at typ it is 1.92.
      - serious
      - Not mended; three attempts in the failure notes.
-     - Row ``gain_ratio_typ_hot`` (osc_hot bench), pending.
+     - Row ``gain_ratio_typ_hot``, pending (osc_hot bench, CI run on f249a27, schematic with
+       tank_tuning extracted).

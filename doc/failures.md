@@ -991,9 +991,10 @@ resonance from an .ac at the operating point, band 31 at 0.35 V, the next stages
   ladders' taps fall with it, the segments' steps crowd below the top of the window, and bands 0,
   16 and 31 give 1.919, 1.851 and 1.863 (osc_hot bench in the clean-clone CI run on e810d21; the
   same figures from the bench's tuning deck run alone on cecc7ab). Row `gain_ratio_typ_hot` now
-  runs there and stands in the pending list. The runs below are scratch runs of the osc_hot
-  bench's tuning deck (bands 0, 16 and 31, segmented, on the settled regulator, schematic with
-  tank_tuning extracted) on copies of the circuits, none of which landed.
+  runs there and stands in the pending list. The runs below are scratch runs on copies of the
+  circuits, none of which landed, schematic with tank_tuning extracted: the osc_hot bench's tuning
+  deck (bands 0, 16 and 31, segmented, on the settled regulator) for the ratios, the reg bench for
+  the pushing, and decks of the regulator or the bandgap alone where the text says so.
   - *Diagnosis, the tank's supply pin on a fixed source:* with the core on its regulated rail and
     only `tank_tuning`'s vdd pin on an ideal 0.93 V (1.0 V) source, the worst ratio is 1.399
     (1.189) at typ with 125 °C and 1.239 (1.105) at fast with 125 °C and 1.14 V. So the taps'
